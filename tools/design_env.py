@@ -1,0 +1,64 @@
+"""Model header and cell netlist for design-time sweeps outside sign-off."""
+
+import os
+import pathlib
+import tomllib
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CELLS = ["rx_term", "ctle", "slicer", "mon_slicer", "ladder", "demux", "dco", "phase_sel", "cml2cmos", "div2", "bias"]
+
+
+def corner_table():
+    with open(ROOT / "signoff" / "eyemap.limits.toml", "rb") as handle:
+        limits = tomllib.load(handle)
+    return {corner["name"]: corner for corner in limits["corner"]}
+
+
+def write_inputs(name, work):
+    corners = corner_table()
+    if name not in corners:
+        raise ValueError(f"no corner named {name}")
+    corner = corners[name]
+    process = corner["process"]
+    res = corner.get("res", "nom" if process == "tt" else "typical")
+    cap = corner.get("cap", res)
+    pdk = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "combined"
+    rescap = "res_typical__cap_typical" if res in ("nom", "typical") else f"res_{res}__cap_{cap}"
+    res_param = "nom" if res in ("nom", "typical") else res
+    cap_param = "nom" if cap in ("nom", "typical") else cap
+    lines = [
+        f"* {name}",
+        ".param MC_MM_SWITCH=0",
+        ".param MC_PR_SWITCH=0",
+        ".param corner_factor=1",
+        ".param process_mc_factor=1",
+        ".param mismatch_factor=1",
+        f".include {pdk}/continuous/parameters_fet_{process}.spice",
+        f".include {pdk}/continuous/parameters_res_{res_param}.spice",
+        f".include {pdk}/continuous/parameters_cap_{cap_param}.spice",
+    ]
+    for part in ("global", "fet", "bjt", "diodes", "resistors", "capacitors"):
+        lines.append(f".include {pdk}/continuous/models_{part}.spice")
+    lines += [
+        f".include {pdk}/corners/{process}.spice",
+        f".include {pdk}/corners/{process}/specialized_cells.spice",
+        f".include {pdk}/rescap/{rescap}.spice",
+        f".include {pdk}/rescap/{rescap}__lin.spice",
+        f".temp {corner['temp']}",
+        f".param vdd={corner['vdd']}",
+    ]
+    for key, value in corner.get("params", {}).items():
+        lines.append(f".param {key}={value}")
+    work = pathlib.Path(work)
+    work.mkdir(parents=True, exist_ok=True)
+    header = work / "header.spice"
+    header.write_text("\n".join(lines) + "\n")
+    netlist = work / "cells.spice"
+    parts = []
+    for cell in CELLS:
+        path = ROOT / "build" / "xschem" / f"{cell}.spice"
+        if not path.is_file():
+            raise FileNotFoundError(f"{path} is missing: run make netlists")
+        parts.append(path.read_text())
+    netlist.write_text("\n".join(parts))
+    return header, netlist, corner
