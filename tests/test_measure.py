@@ -1,0 +1,323 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+from measure import align_delay, compare_bits, energy_per_bit_pj, eye, mean_power, sample  # noqa: E402
+from signals import nrz_pwl, prbs7  # noqa: E402
+
+UI = 1e-9
+
+
+def nrz(bits, t0=0.0, edge=100e-12, high=0.3, low=-0.3, start=None):
+    points = nrz_pwl(bits, UI, t0, edge, high, low)
+    t, v = (np.array(column) for column in zip(*points))
+    if start is not None and start < t[0]:
+        t, v = np.concatenate(([start], t)), np.concatenate(([v[0]], v))
+    return t, v
+
+
+def triangle_eye(bits, centre_shift=0.0, amplitude=0.3, offset=0.0):
+    """Straight lines between bit centres at +/-amplitude, bit k centred at (k + 0.5 + shift) UI."""
+    signs = 2 * np.array(bits) - 1
+    t = (np.arange(len(bits)) + 0.5 + centre_shift) * UI
+    return t, amplitude * signs + offset
+
+
+# sample
+
+def test_sample_uneven_steps():
+    t = np.array([0.0, 0.1e-9, 0.15e-9, 0.7e-9, 2e-9])
+    v = 2e9 * t + 1.0
+    instants = np.array([0.0, 0.05e-9, 0.5e-9, 1.999e-9, 2e-9])
+    assert sample(t, v, instants) == pytest.approx(2e9 * instants + 1.0, abs=1e-12)
+    assert sample(t, v, 1e-9) == pytest.approx(3.0)
+    assert isinstance(sample(t, v, 1e-9), float)
+
+
+@pytest.mark.parametrize("instants", [[-1e-12], [0.5e-9, 2.001e-9], [float("nan")]])
+def test_sample_rejects_instants_outside(instants):
+    with pytest.raises(ValueError):
+        sample([0.0, 1e-9, 2e-9], [0.0, 1.0, 0.0], instants)
+
+
+@pytest.mark.parametrize("t, v", [
+    ([0.0, 1e-9, 1e-9], [0.0, 1.0, 2.0]),
+    ([0.0, 2e-9, 1e-9], [0.0, 1.0, 2.0]),
+    ([0.0, 1e-9], [0.0, 1.0, 2.0]),
+    ([0.0], [0.0]),
+    ([0.0, 1e-9, 2e-9], [0.0, float("nan"), 2.0]),
+])
+def test_sample_rejects_bad_waveform(t, v):
+    with pytest.raises(ValueError):
+        sample(t, v, [0.5e-9])
+
+
+# compare_bits
+
+def delayed(bits, lag):
+    return [0] * lag + bits[:len(bits) - lag]
+
+
+def test_compare_identical_stream():
+    sent = prbs7(400)
+    assert compare_bits(sent, sent, settle=100, max_lag=20) == (0, 300, 0)
+
+
+def test_compare_finds_lag_and_planted_errors():
+    sent = prbs7(400)
+    received = delayed(sent, 5)
+    for index in (150, 151, 380):
+        received[index] ^= 1
+    received[40] ^= 1
+    assert compare_bits(sent, received, settle=100, max_lag=20) == (3, 300, 5)
+
+
+@pytest.mark.parametrize("lag", [2, 9])
+def test_compare_small_and_large_lag(lag):
+    sent = prbs7(300)
+    received = delayed(sent, lag)
+    received[200] ^= 1
+    assert compare_bits(sent, received, settle=20, max_lag=12) == (1, 280, lag)
+
+
+def test_compare_lag_beyond_settle_checks_fewer_bits():
+    sent = prbs7(200)
+    received = delayed(sent, 7)
+    assert compare_bits(sent, received, settle=0, max_lag=10) == (0, 193, 7)
+
+
+def test_compare_short_sent_list():
+    sent = prbs7(250)
+    received = delayed(prbs7(300), 3)
+    errors, checked, lag = compare_bits(sent, received, settle=10, max_lag=8)
+    assert (errors, checked, lag) == (0, 243, 3)
+
+
+def test_compare_inverted_stream_is_all_errors():
+    sent = prbs7(300)
+    received = [1 - bit for bit in sent]
+    errors, checked, lag = compare_bits(sent, received, settle=50, max_lag=0)
+    assert errors == checked == 250
+
+
+def test_compare_lag_outside_search_gives_errors():
+    sent = prbs7(400)
+    errors, checked, lag = compare_bits(sent, delayed(sent, 30), settle=100, max_lag=20)
+    assert errors > checked // 4
+
+
+def test_compare_period_tie_goes_to_smaller_lag():
+    sent = prbs7(400)
+    assert compare_bits(sent, delayed(sent, 3), settle=0, max_lag=135) == (0, 397, 3)
+
+
+def test_compare_accepts_numpy_bools():
+    sent = np.array(prbs7(200))
+    assert compare_bits(sent, sent.astype(bool), settle=10, max_lag=4) == (0, 190, 0)
+
+
+@pytest.mark.parametrize("sent, received, settle, max_lag", [
+    (prbs7(50), prbs7(50), 50, 0),
+    (prbs7(50), prbs7(50), 10, 60),
+    ([], [0, 1], 0, 0),
+    (prbs7(50), [], 0, 0),
+    (prbs7(50), [2] + prbs7(49), 0, 0),
+    (prbs7(50), [0.0, 1.0] * 25, 0, 0),
+    (prbs7(50), prbs7(50), -1, 0),
+    (prbs7(50), prbs7(50), 0, -1),
+    (prbs7(50), prbs7(50), 0, 1.5),
+])
+def test_compare_rejects_bad_input(sent, received, settle, max_lag):
+    with pytest.raises(ValueError):
+        compare_bits(sent, received, settle, max_lag)
+
+
+# align_delay
+
+@pytest.mark.parametrize("delay_steps", [0, 16, 211, 1280])
+def test_align_delay_on_grid(delay_steps):
+    bits = prbs7(300)
+    delay = delay_steps * UI / 64
+    t, v = nrz(bits, t0=2e-9 + delay, edge=200e-12, high=1.25, low=1.15, start=0.0)
+    assert align_delay(t, v, bits, UI, 2e-9) == pytest.approx(delay, abs=1e-15)
+
+
+def test_align_delay_between_grid_points():
+    bits = prbs7(300)
+    t, v = nrz(bits, t0=3.3e-9, edge=400e-12, start=0.0)
+    assert align_delay(t, v, bits, UI, 0.0) == pytest.approx(211 * UI / 64, abs=1e-15)
+    assert align_delay(t, v, bits, UI, 0.0, oversample=10) == pytest.approx(3.3e-9, abs=1e-15)
+
+
+def test_align_delay_stays_within_maximum():
+    bits = prbs7(300)
+    t, v = nrz(bits, t0=10e-9, start=0.0)
+    assert align_delay(t, v, bits, UI, 0.0, max_delay=12e-9) == pytest.approx(10e-9, abs=1e-15)
+    assert 0.0 <= align_delay(t, v, bits, UI, 0.0, max_delay=4e-9) <= 4e-9
+
+
+@pytest.mark.parametrize("change", [
+    {"bits": prbs7(300)[:10]},
+    {"max_delay": 295e-9},
+    {"bits": [0, 1, 2] * 100},
+    {"ui": -1e-9},
+    {"oversample": 1},
+    {"max_delay": -1e-12},
+    {"t0": -1e-6},
+])
+def test_align_delay_rejects_bad_input(change):
+    bits = prbs7(300)
+    t, v = nrz(bits)
+    arguments = {"t": t, "v": v, "bits": bits, "ui": UI, "t0": 0.0}
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        align_delay(**arguments)
+
+
+# eye
+
+BITS = prbs7(200)
+
+
+def test_eye_triangle_known_answer():
+    t, v = triangle_eye(BITS, amplitude=0.3, offset=0.075)
+    result = eye(t, v, BITS, UI, 0.0, skip=1)
+    assert result["height"] == pytest.approx(0.6, abs=1e-12)
+    assert result["best_phase"] == pytest.approx(0.5)
+    assert result["width"] == pytest.approx(0.75, abs=1e-9)
+    assert result["bits_used"] == len(BITS) - 2
+
+
+def test_eye_negative_offset_and_coarse_phases():
+    t, v = triangle_eye(BITS, amplitude=0.2, offset=-0.1)
+    result = eye(t, v, BITS, UI, 0.0, phases=32, skip=1)
+    assert result["height"] == pytest.approx(0.4, abs=1e-12)
+    assert result["width"] == pytest.approx(0.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("shift, best", [(0.25, 0.75), (-0.25, 0.25), (0.5, 0.0), (-0.5, 0.0), (0.375, 0.875),
+                                         (-0.625, 0.875)])
+def test_eye_shifted_centre(shift, best):
+    t, v = triangle_eye(BITS, centre_shift=shift, amplitude=0.3, offset=0.075)
+    result = eye(t, v, BITS, UI, 0.0, skip=2)
+    assert result["height"] == pytest.approx(0.6, abs=1e-12)
+    assert result["best_phase"] == pytest.approx(best)
+    assert result["best_offset"] == pytest.approx(0.5 + shift)
+    assert result["width"] == pytest.approx(0.75, abs=1e-9)
+
+
+def test_eye_flat_top_picks_centre():
+    t, v = nrz(BITS, edge=200e-12, start=-1e-9)
+    result = eye(t, v, BITS, UI, 0.0, skip=1)
+    assert result["height"] == pytest.approx(0.6)
+    assert result["best_phase"] == pytest.approx(0.5)
+    assert result["width"] == pytest.approx(1.0, abs=1e-9)
+
+
+def test_eye_closed_by_interferer():
+    t_main, v_main = nrz(BITS, edge=200e-12, high=0.2, low=-0.2, start=-1e-9)
+    t_other, v_other = nrz(prbs7(len(BITS) + 40)[40:], edge=200e-12, high=0.3, low=-0.3, start=-1e-9)
+    t = np.union1d(t_main, t_other)
+    v = np.interp(t, t_main, v_main) + np.interp(t, t_other, v_other)
+    result = eye(t, v, BITS, UI, 0.0, skip=1)
+    assert result["height"] == pytest.approx(-0.2)
+    assert result["width"] == 0.0
+
+
+def test_eye_open_but_off_threshold_has_no_width():
+    t, v = triangle_eye(BITS, amplitude=0.3, offset=0.45)
+    result = eye(t, v, BITS, UI, 0.0, skip=1)
+    assert result["height"] == pytest.approx(0.6)
+    assert result["width"] == 0.0
+
+
+def test_eye_inverted_polarity_is_closed():
+    t, v = triangle_eye(BITS, amplitude=0.3)
+    result = eye(t, -v, BITS, UI, 0.0, skip=1)
+    assert result["height"] == pytest.approx(-0.6)
+    assert result["width"] == 0.0
+
+
+def test_eye_skip_and_length():
+    t, v = triangle_eye(BITS)
+    assert eye(t, v, BITS, UI, 0.0, skip=10)["bits_used"] == len(BITS) - 11
+    assert eye(t, v, BITS[:150], UI, 0.0, skip=10)["bits_used"] == 140
+
+
+@pytest.mark.parametrize("change", [
+    {"skip": 0},
+    {"bits": [1] * 200},
+    {"bits": [0, 1, 2] * 70},
+    {"phases": 63},
+    {"phases": 2},
+    {"t_first": 300e-9},
+    {"ui": 0.0},
+    {"v": np.full(200, np.nan)},
+])
+def test_eye_rejects_bad_input(change):
+    t, v = triangle_eye(BITS)
+    arguments = {"t": t, "v": v, "bits": BITS, "ui": UI, "t_first": 0.0, "skip": 1}
+    arguments.update(change)
+    with pytest.raises(ValueError):
+        eye(**arguments)
+
+
+# mean_power
+
+def uneven_times():
+    fine = np.linspace(0.0, 1e-9, 400, endpoint=False)
+    coarse = np.linspace(1e-9, 4e-9, 7)
+    return np.concatenate((fine, coarse))
+
+
+def test_mean_power_constant_current():
+    t = uneven_times()
+    assert mean_power(t, np.full_like(t, 2e-3), np.full_like(t, 1.8), 0.3e-9, 3.7e-9) == pytest.approx(3.6e-3)
+
+
+def test_mean_power_ramp_on_uneven_steps():
+    t = uneven_times()
+    current = 1e6 * t
+    # the mean of a linear ramp is its value at the window centre, which a plain sample mean misses
+    assert mean_power(t, current, np.full_like(t, 1.5), 0.5e-9, 3.5e-9) == pytest.approx(1.5 * 2e-3, rel=1e-12)
+    assert mean_power(t, current, np.full_like(t, 1.5), 0.0, 1e-9) == pytest.approx(1.5 * 0.5e-3, rel=1e-12)
+
+
+def test_mean_power_constant_supply():
+    t = uneven_times()
+    assert mean_power(t, np.full_like(t, 2e-3), 1.8, 0.3e-9, 3.7e-9) == pytest.approx(3.6e-3)
+    assert mean_power(t, 2e-3, np.full_like(t, 1.8), 0.3e-9, 3.7e-9) == pytest.approx(3.6e-3)
+
+
+def test_mean_power_keeps_sign():
+    t = uneven_times()
+    assert mean_power(t, np.full_like(t, -2e-3), np.full_like(t, 1.8), 0.0, 4e-9) == pytest.approx(-3.6e-3)
+
+
+@pytest.mark.parametrize("t_start, t_stop", [(-1e-12, 2e-9), (1e-9, 4.1e-9), (2e-9, 2e-9), (3e-9, 1e-9)])
+def test_mean_power_rejects_bad_window(t_start, t_stop):
+    t = uneven_times()
+    with pytest.raises(ValueError):
+        mean_power(t, np.ones_like(t), np.ones_like(t), t_start, t_stop)
+
+
+@pytest.mark.parametrize("current, voltage", [(np.ones(406), 1.8), (1e-3, float("nan")), (1e-3, np.ones(2))])
+def test_mean_power_rejects_ragged_input(current, voltage):
+    t = uneven_times()
+    with pytest.raises(ValueError):
+        mean_power(t, current, voltage, 0.0, 1e-9)
+
+
+def test_energy_per_bit():
+    assert energy_per_bit_pj(12.5e-3, 1e9) == pytest.approx(12.5)
+    assert energy_per_bit_pj(3.6e-3, 2e9) == pytest.approx(1.8)
+
+
+@pytest.mark.parametrize("power, rate", [(-1e-3, 1e9), (1e-3, 0.0), (float("nan"), 1e9), (1e-3, float("inf"))])
+def test_energy_per_bit_rejects_bad_input(power, rate):
+    with pytest.raises(ValueError):
+        energy_per_bit_pj(power, rate)

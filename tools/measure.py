@@ -1,0 +1,258 @@
+"""Measurements on simulated lane waveforms: bit comparison, eye, power."""
+
+import math
+import numbers
+
+import numpy as np
+
+
+def _check_real(value, name):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Real) or not math.isfinite(value):
+        raise ValueError(f"{name} must be a finite number, got {value!r}")
+    return float(value)
+
+
+def _check_count(value, name, minimum):
+    if isinstance(value, (bool, np.bool_)) or not isinstance(value, numbers.Integral) or value < minimum:
+        raise ValueError(f"{name} must be an integer of at least {minimum}, got {value!r}")
+    return int(value)
+
+
+def _check_bits(bits, name):
+    array = np.asarray(bits)
+    if array.ndim != 1 or array.size == 0:
+        raise ValueError(f"{name} must be a non-empty list of bits")
+    if array.dtype.kind not in "biu":
+        raise ValueError(f"{name} must hold integers 0 and 1, got dtype {array.dtype}")
+    if np.any((array != 0) & (array != 1)):
+        raise ValueError(f"{name} holds values other than 0 and 1")
+    return array.astype(np.int8)
+
+
+def _check_waveform(t, v, name="v"):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if t.ndim != 1 or t.size < 2:
+        raise ValueError("t must be a 1-D array of at least two points")
+    if v.shape != t.shape:
+        raise ValueError(f"{name} has shape {v.shape}, t has {t.shape}")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(v))):
+        raise ValueError(f"t or {name} holds a value that is not finite")
+    if np.any(np.diff(t) <= 0):
+        raise ValueError("t does not increase")
+    return t, v
+
+
+def sample(t, v, instants):
+    """Linear interpolation of v at the given instants, all within t."""
+    t, v = _check_waveform(t, v)
+    points = np.asarray(instants, dtype=float)
+    if not np.all(np.isfinite(points)):
+        raise ValueError("an instant is not finite")
+    if points.size and (points.min() < t[0] or points.max() > t[-1]):
+        raise ValueError(f"instants span {points.min():.6g} to {points.max():.6g} s, outside the waveform "
+                         f"({t[0]:.6g} to {t[-1]:.6g} s)")
+    values = np.interp(points, t, v)
+    return float(values) if values.ndim == 0 else values
+
+
+def compare_bits(sent, received, settle, max_lag):
+    """Bit errors of `received` against `sent` delayed by the best lag.
+
+    received[i] is compared with sent[i - lag] for i >= settle. The lag is
+    picked from 0 to max_lag by the fewest errors over the bits that every
+    lag can check (i >= max(settle, max_lag) and i < len(sent)), so a lag
+    never wins by checking fewer bits; ties go to the smaller lag. The
+    errors and the count checked are then taken over every i >= settle
+    with sent[i - lag] present. Polarity is not searched. Returns
+    (errors, checked, lag).
+    """
+    sent = _check_bits(sent, "sent")
+    received = _check_bits(received, "received")
+    settle = _check_count(settle, "settle", 0)
+    max_lag = _check_count(max_lag, "max_lag", 0)
+
+    first = max(settle, max_lag)
+    stop = min(len(received), len(sent))
+    if stop <= first:
+        raise ValueError(f"no bit can be compared at every lag: settle {settle}, max_lag {max_lag}, "
+                         f"{len(sent)} sent, {len(received)} received")
+
+    window = received[first:stop]
+    search = [int(np.count_nonzero(window != sent[first - lag:stop - lag])) for lag in range(max_lag + 1)]
+    lag = int(np.argmin(search))
+
+    start = max(settle, lag)
+    stop = min(len(received), len(sent) + lag)
+    errors = int(np.count_nonzero(received[start:stop] != sent[start - lag:stop - lag]))
+    return errors, stop - start, lag
+
+
+def align_delay(t, v, bits, ui, t0, oversample=64, max_delay=None):
+    """Delay of the waveform v against the ideal NRZ of `bits` starting at t0.
+
+    Returns the d in [0, max_delay] (max_delay defaults to 32 UI) that
+    maximises the correlation of v, less its mean, with the +/-1 NRZ of
+    `bits` starting at t0 + d, on a grid of ui/oversample. Every candidate
+    is scored over the same time window, which must hold at least 8 UI.
+    """
+    t, v = _check_waveform(t, v)
+    bits = _check_bits(bits, "bits")
+    ui = _check_real(ui, "ui")
+    t0 = _check_real(t0, "t0")
+    oversample = _check_count(oversample, "oversample", 2)
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    max_delay = 32 * ui if max_delay is None else _check_real(max_delay, "max_delay")
+    if max_delay < 0:
+        raise ValueError("max_delay must not be negative")
+
+    step = ui / oversample
+    shifts = int(math.floor(max_delay / step + 1e-9))
+    available = int(math.floor((t[-1] - t0) / step - 0.5 + 1e-9)) + 1
+    end = min(available, len(bits) * oversample)
+    if end - shifts < 8 * oversample:
+        raise ValueError(f"the common window is {(end - shifts) * step:.3g} s, shorter than 8 UI: "
+                         "give a longer waveform or more bits, or a smaller max_delay")
+
+    # both sequences on the same grid, offset half a step from t0 so no sample sits on a bit boundary
+    grid = t0 + (np.arange(end) + 0.5) * step
+    if grid[shifts] < t[0]:
+        raise ValueError("the common window starts before the waveform")
+    ideal = 2.0 * np.repeat(bits, oversample)[:end] - 1.0
+    window = np.interp(grid[shifts:end], t, v)
+    window -= window.mean()
+
+    # score[k] pairs the window with the ideal delayed by (shifts - k) steps, so reverse it
+    size = 1 << int(math.ceil(math.log2(2 * end)))
+    spectrum = np.fft.rfft(ideal, size) * np.conj(np.fft.rfft(window, size))
+    score = np.fft.irfft(spectrum, size)[:shifts + 1][::-1]
+    return int(np.argmax(score)) * step
+
+
+def _crossing(a_in, a_out):
+    """Fraction of a phase step from an open point (a_in > 0) to where a reaches 0."""
+    return a_in / (a_in - a_out) if a_out <= 0 else 1.0
+
+
+def eye(t, v, bits, ui, t_first, phases=64, skip=0):
+    """Inner eye opening of v folded on the bit grid, decision threshold 0.
+
+    Bit k of `bits` lies in [t_first + k*ui, t_first + (k+1)*ui]. Phases are
+    taken from -0.5 to 1.5 UI about the start of each bit and compared with
+    that bit's value, so an eye that straddles the UI boundary is measured
+    whole. Bits from `skip` onwards are used while the waveform covers their
+    2 UI window. Returns height (largest min(v | 1) - max(v | 0), unit of v,
+    negative if closed), best_phase (fraction of UI, 0 <= x < 1), width
+    (UI, the contiguous span about the best phase with min(v | 1) > 0 >
+    max(v | 0), ends interpolated linearly, at most 1 UI) and bits_used.
+    best_offset is the same phase before wrapping (-0.5 to 1.5 UI), so
+    t_first + (k + best_offset)*ui is the centre of the eye of bit k.
+    """
+    t, v = _check_waveform(t, v)
+    bits = _check_bits(bits, "bits")
+    ui = _check_real(ui, "ui")
+    t_first = _check_real(t_first, "t_first")
+    phases = _check_count(phases, "phases", 4)
+    skip = _check_count(skip, "skip", 0)
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    if phases % 2:
+        raise ValueError("phases must be even")
+
+    offsets = np.arange(-phases // 2, phases + phases // 2) / phases
+    if t_first + (skip + offsets[0]) * ui < t[0]:
+        raise ValueError("the first bit's window starts before the waveform: raise skip or t_first")
+    last = min(len(bits), int(math.floor((t[-1] - t_first) / ui - offsets[-1] + 1e-9)) + 1)
+    if last <= skip:
+        raise ValueError("no bit lies inside the waveform")
+    used = bits[skip:last]
+    if used.min() == used.max():
+        raise ValueError("the bits used hold only one value, so the eye is undefined")
+
+    instants = t_first + (np.arange(skip, skip + used.size)[:, None] + offsets[None, :]) * ui
+    values = np.interp(instants, t, v)
+    ones = values[used == 1].min(axis=0)
+    zeros = values[used == 0].max(axis=0)
+    opening = ones - zeros
+
+    # centre of the longest run of phases holding the maximum, for flat-topped eyes
+    height = float(opening.max())
+    tolerance = 1e-9 * max(float(np.ptp(v)), abs(height), 1e-30)
+    at_top = opening >= height - tolerance
+    run_start, run_length, best_start, best_length = 0, 0, 0, 0
+    for index, flag in enumerate(at_top):
+        if flag:
+            if run_length == 0:
+                run_start = index
+            run_length += 1
+            if run_length > best_length:
+                best_start, best_length = run_start, run_length
+        else:
+            run_length = 0
+    best = best_start + (best_length - 1) // 2
+    best_offset = float(offsets[best_start] + (best_length - 1) / (2 * phases))
+
+    # open span about the best phase, each end where min(v | 1) or -max(v | 0) reaches 0
+    upper, lower = ones, -zeros
+    width = 0.0
+    if upper[best] > 0 and lower[best] > 0:
+        right = best
+        while right + 1 < len(offsets) and upper[right + 1] > 0 and lower[right + 1] > 0:
+            right += 1
+        right_end = float(right)
+        if right + 1 < len(offsets):
+            right_end += min(_crossing(upper[right], upper[right + 1]), _crossing(lower[right], lower[right + 1]))
+
+        left = best
+        while left > 0 and upper[left - 1] > 0 and lower[left - 1] > 0:
+            left -= 1
+        left_end = float(left)
+        if left > 0:
+            left_end -= min(_crossing(upper[left], upper[left - 1]), _crossing(lower[left], lower[left - 1]))
+
+        width = float(min((right_end - left_end) / phases, 1.0))
+
+    return {"height": height, "best_phase": best_offset % 1.0, "best_offset": best_offset, "width": width,
+            "bits_used": int(used.size)}
+
+
+def mean_power(t, i, v, t_start, t_stop):
+    """Mean of v*i over [t_start, t_stop], trapezoid rule on the given steps.
+
+    Either i or v may be a constant (a supply voltage). The product is
+    interpolated linearly at the window ends. Note that
+    ngspice reports a supply's branch current as negative while it delivers
+    power, so pass the negated current to get a positive consumption.
+    """
+    t = np.asarray(t, dtype=float)
+    if np.ndim(i) == 0:
+        i = np.full(t.shape, _check_real(i, "i"))
+    if np.ndim(v) == 0:
+        v = np.full(t.shape, _check_real(v, "v"))
+    t, i = _check_waveform(t, i, "i")
+    t, v = _check_waveform(t, v, "v")
+    t_start = _check_real(t_start, "t_start")
+    t_stop = _check_real(t_stop, "t_stop")
+    if not t_start < t_stop:
+        raise ValueError("the window is empty")
+    if t_start < t[0] or t_stop > t[-1]:
+        raise ValueError("the window lies outside the waveform")
+
+    power = v * i
+    inside = (t > t_start) & (t < t_stop)
+    times = np.concatenate(([t_start], t[inside], [t_stop]))
+    values = np.concatenate(([np.interp(t_start, t, power)], power[inside], [np.interp(t_stop, t, power)]))
+    energy = float(np.sum((values[1:] + values[:-1]) * np.diff(times)) / 2)
+    return energy / (t_stop - t_start)
+
+
+def energy_per_bit_pj(power_w, bit_rate):
+    """Energy per bit in pJ from a mean power in W and a bit rate in bit/s."""
+    power_w = _check_real(power_w, "power_w")
+    bit_rate = _check_real(bit_rate, "bit_rate")
+    if bit_rate <= 0:
+        raise ValueError("bit_rate must be positive")
+    if power_w < 0:
+        raise ValueError("power is negative: check the sign of the supply current")
+    return power_w / bit_rate * 1e12
