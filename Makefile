@@ -6,7 +6,9 @@ XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON ?= python3
 
-.PHONY: all netlists lane lane_short channel test unit rtl-test signoff pending sweep plots clean
+PYDEPS := numpy pytest
+
+.PHONY: deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep plots clean
 
 all: netlists
 
@@ -18,22 +20,25 @@ $(BUILD)/xschem/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/xschem $< >$(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-lane: netlists
+lane: deps netlists
 	signoff sim signoff/eyemap.toml lane --corner tt
 
-lane_short: netlists
+lane_short: deps netlists
 	signoff sim signoff/eyemap.toml lane_short --corner tt
 
 channel:
 	signoff sim signoff/eyemap.toml channel
 
-unit:
-	$(PYTHON) -m pytest -q tests
+deps:
+	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q $(PYDEPS)
+
+unit: deps
+	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
 rtl-test:
-	sh tb/run_eye_mem.sh $(BUILD)/tb
+	bash tb/run_eye_mem.sh $(BUILD)/tb
 
-signoff: netlists
+signoff: deps netlists
 	signoff run signoff/eyemap.toml
 
 pending:
@@ -44,6 +49,13 @@ test: unit rtl-test signoff pending
 
 sweep: netlists
 	$(PYTHON) tools/sweep_codes.py tt
+
+.PHONY: cellbench
+cellbench: netlists
+	@status=0; for deck in bench/*.spice; do \
+	  [ "$$deck" = bench/tx.spice ] && continue; \
+	  $(PYTHON) tools/cellbench.py $$deck tt || status=1; \
+	done; exit $$status
 
 plots:
 	$(PYTHON) tools/plot_channel.py

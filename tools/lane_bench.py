@@ -5,6 +5,7 @@ Usage: lane_bench.py lane|lane_short
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD.
 """
 
+import json
 import os
 import pathlib
 import subprocess
@@ -28,12 +29,12 @@ SUPPLIES = ["term", "ctle", "slicer", "mon", "demux", "dco", "clk", "div", "bias
 BIAS_UA = 20.0
 STEP_PS = 62.5
 SETTLE_UI = 100
-COMPARE_UI = 160
-START_NS = 20.0
-CLOCK_RUN_NS = 50.0
+COMPARE_UI = 136
+START_NS = 5.0
+CLOCK_RUN_NS = 40.0
 FRONT_RUN_UI = 200
-TRAN_STEP_PS = 2.0
-MAX_STEP_PS = 10.0
+TRAN_STEP_PS = 10.0
+MAX_STEP_PS = 40.0
 
 
 class BenchError(RuntimeError):
@@ -56,16 +57,16 @@ def environment():
     return header, netlist, corner, vdd, bias_scale, work
 
 
-def load_codes(corner):
+def load_codes(bench, corner):
     path = ROOT / "runs" / "codes.toml"
     with open(path, "rb") as handle:
         table = tomllib.load(handle)
-    if corner not in table:
-        raise BenchError(f"{path} has no codes for corner {corner}")
-    codes = table[corner]
+    codes = table.get(bench, {}).get(corner)
+    if codes is None:
+        raise BenchError(f"{path} has no codes for {bench} at {corner}")
     for key in ("boost", "band", "fine", "data_phase", "trim"):
         if key not in codes:
-            raise BenchError(f"{path} [{corner}] lacks {key}")
+            raise BenchError(f"{path} [{bench}.{corner}] lacks {key}")
     return codes
 
 
@@ -205,7 +206,8 @@ def clock_run(header, netlist, channel, codes, vdd, bias_scale, work):
     late = [e for e in e0 if e > CLOCK_RUN_NS * 1e-9 / 2]
     if len(late) < 4 or len(d0) < 4:
         raise BenchError("the DCO did not run: too few slicer clock edges in the clock run")
-    period = (late[-1] - late[0]) / (len(late) - 1)
+    # the slicer clocks run at half the bit rate
+    period = (late[-1] - late[0]) / (len(late) - 1) / 2
     return period, late[-1]
 
 
@@ -244,7 +246,7 @@ def front_run(header, netlist, channel, codes, vdd, bias_scale, work, period):
     result = eye(t, diff, bits, period, t0 + delay, phases=64, skip=SETTLE_UI // 2)
     if result["height"] <= 0:
         raise BenchError(f"the ctle eye is closed in the front-end run ({result['height'] * 1e3:.1f} mV)")
-    return delay + result["best_phase"] * period
+    return delay + result["best_offset"] * period
 
 
 def main():
@@ -253,12 +255,12 @@ def main():
         return 2
     bench = sys.argv[1]
     header, netlist, corner, vdd, bias_scale, work = environment()
-    codes = load_codes(corner)
+    codes = load_codes(bench, corner)
     channel = CHANNELS[bench]
     work.mkdir(parents=True, exist_ok=True)
 
     period, e0_edge = clock_run(header, netlist, channel, codes, vdd, bias_scale, work)
-    print(f"dco_period_ps = {period * 1e12:.3f}")
+    print(f"ui_ps = {period * 1e12:.3f}")
 
     centre = front_run(header, netlist, channel, codes, vdd, bias_scale, work, period)
     print(f"front_centre_ps = {centre * 1e12:.1f}")
@@ -267,7 +269,7 @@ def main():
     t_tx0 = e0_edge - centre + period / 2
     t_tx0 -= period * ((t_tx0 - START_NS * 1e-9) // period)
     t_first = t_tx0 + centre - period / 2
-    nbits = SETTLE_UI + COMPARE_UI + 24
+    nbits = SETTLE_UI + COMPARE_UI + 8
     bits = prbs7(nbits)
     stop = t_first + (nbits + 2) * period
     vectors = ["v(xlane.vinp)", "v(xlane.vinn)"]
@@ -280,6 +282,8 @@ def main():
     path.write_text(text)
     run_ngspice(path, work / "lane.log")
     t, data = read_wrdata(work / "lane.txt", vectors)
+    meta = {"bench": bench, "corner": corner, "period": period, "t_first": t_first, "bits": bits}
+    (work / "lane.json").write_text(json.dumps(meta))
 
     # received bits in UI order
     decisions = []
@@ -312,6 +316,13 @@ def main():
     print(f"bits_checked = {checked}")
     print(f"bit_lag_ui = {lag - 2}")
 
+    # where the d0 clock landed in its bit, against the centre the bench aimed at
+    window_edges = [e for e in rising_edges(t, data["v(xlane.ckd0)"], vdd / 2)
+                    if t_first + SETTLE_UI * period < e < t_first + (SETTLE_UI + COMPARE_UI) * period]
+    if window_edges:
+        offsets = [(((e - t_first) / period) % 1.0 - 0.5) * period for e in window_edges]
+        print(f"d0_clock_offset_ps = {sum(offsets) / len(offsets) * 1e12:.1f}")
+
     diff = data["v(xlane.vinp)"] - data["v(xlane.vinn)"]
     result = eye(t, diff, bits, period, t_first, phases=64, skip=SETTLE_UI)
     print(f"ctle_eye_height_mv = {result['height'] * 1e3:.2f}")
@@ -331,6 +342,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except BenchError as error:
+    except (BenchError, ValueError, OSError) as error:
         print(f"lane bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -1,0 +1,69 @@
+demux
+=====
+
+The cell splits a slicer's decisions, one every 2 ns, into two outputs at 250 MHz. A retiming flip-flop samples the master divider's clock ``div`` on the falling edge of the slicer clock ``clk`` and gives ``rclk``. ``q0`` takes ``d`` on the rising edge of ``rclk`` and ``q1`` on the falling edge. Because ``rclk`` follows the slicer's own clock, every demux captures ``d`` about 1.2 ns after its slicer's rising clock edge, near the middle of the 2 ns for which ``d`` is valid, at every phase code and corner.
+
+All three flip-flops are static master-slave flip-flops with transmission gates and clocked feedback inverters, each with its own output inverter. The retiming flip-flop regenerates through its feedback loops, so a ``div`` edge close to the falling ``clk`` edge resolves into one clean ``rclk`` edge, either on that cycle or on the next. The internal net ``rclk`` is probed by the lane bench.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - ``d``
+     - in
+     - slicer decision, valid from 100 to 300 ps after the rising ``clk`` edge until the next one
+   * - ``clk``
+     - in
+     - the slicer's CMOS clock, 500 MHz
+   * - ``div``
+     - in
+     - master divider output, 250 MHz (``q`` of the master ``div2``, ``qh`` for the d1 demux)
+   * - ``q0``, ``q1``
+     - out
+     - ``d`` taken at the rising and at the falling ``rclk`` edge, held for 4 ns
+   * - ``vdd``, ``vss``
+     - supply
+     - 1.8 V and ground
+
+Figures
+-------
+
+``bench/demux_capture_tt.spice``, ``bench/demux_capture_ss.spice`` and ``bench/demux_capture_ff.spice`` clock the cell at 500 MHz from a ramp source through 100 ohm (120 ps ramps) with ``div`` edges 100 ps after a rising ``clk`` edge. ``d`` is a PRBS7 sequence, one bit a cycle, with 60 ps edges through 100 ohm, changing 100, 200 and 300 ps after the rising ``clk`` edge. ``q0`` and ``q1`` are loaded with 10 fF. The deck compares each output 2 ns after the capturing ``clk`` edge with ``d`` at that edge.
+
+``bench/demux_window_tt.spice``, ``bench/demux_window_ss.spice`` and ``bench/demux_window_ff.spice`` move one ``div`` edge from 300 ps before to 300 ps after the falling ``clk`` edge and measure ``rclk``. The window is the span of ``div`` edge positions, relative to the falling ``clk`` edge at vdd/2, from the position where the ``rclk`` delay has grown by 10 % to the position from which ``rclk`` waits for the next falling edge. At every position ``rclk`` makes exactly one transition, without a runt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Bits checked, errors
+     - clk to rclk
+     - Retiming window
+     - Power
+   * - tt
+     - 198, 0
+     - 194 ps
+     - -25 to -12 ps
+     - 57 uW
+   * - ss
+     - 198, 0
+     - 249 ps
+     - -40 to -20 ps
+     - 53 uW
+   * - ff
+     - 198, 0
+     - 164 ps
+     - -15 to -4 ps
+     - 62 uW
+
+Every ``div`` edge more than 40 ps from the falling ``clk`` edge is therefore taken at its nominal delay, well inside the 300 ps that the lane's clock plan allows. The inputs load their drivers with about 7 fF (``d``), 2 fF (``clk``) and 3 fF (``div``).
+
+Schematic
+---------
+
+``cells/demux.sch`` is the source.

@@ -1,0 +1,102 @@
+mon_slicer
+==========
+
+The monitor slicer is the slicer of ``cells/slicer.sch`` with a reference input pair. The reference pair (3 um by 0.15 um, two fingers, equal to the input pair) has ``refn`` on the ``xp`` side and ``refp`` on the ``xn`` side, so the latch decides on (inp - inn) - (refp - refn). ``outp`` is high when the input difference is above the reference difference. The reference pair has its own clocked tail, equal to the input pair's, so the gain from the reference to the threshold does not depend on how far the ladder's common mode is from the CTLE's. The trim pair, the trim DAC and the output latch are those of the slicer (see ``doc/cells/slicer.rst``).
+
+The clock is gated inside the cell by a NAND with ``en`` and an inverter. When ``en`` is low the latch stays in precharge, the third input of the NOR latch holds ``outp`` low and ``outn`` high, and an nmos switch opens the path from ``ibias`` to the DAC's diode while a second nmos pulls the DAC gates to vss. The bias cell's output then rises to vdd and stops sourcing current.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Description
+   * - inp, inn
+     - in
+     - data from the CTLE output, common mode 1.2 to 1.45 V
+   * - refp, refn
+     - in
+     - reference pair from the ladder
+   * - clk
+     - in
+     - CMOS clock, high evaluates and low precharges
+   * - en
+     - in
+     - 1 runs the slicer; 0 stops the clock and the bias current (1.8 V CMOS)
+   * - outp, outn
+     - out
+     - decision, held for the whole cycle; outp high when inp - inn is above refp - refn plus the trim threshold; 0 and 1 while en is low
+   * - trim[6:0]
+     - in
+     - threshold code in two's complement, -64 to +63 (1.8 V CMOS)
+   * - ibias
+     - in
+     - 20 uA x bias_scale from the bias cell, sunk by the internal diode
+   * - vdd, vss
+     - inout
+     - supplies
+
+Figures
+-------
+
+Thresholds, trim and enable figures are from ``bench/slicer_mon_tt.spice``. The reference comes from the ladder cell, and the threshold is found by bisection on a DC input difference, 15 halvings of a 600 mV window, at the second clock edge. The ladder value is read at that edge. The bias current comes from a pmos mirror stand-in, so that its output can collapse when ``en`` is low. The inputs are driven through 50 ohm per leg at 1.35 V, the clock with 60 ps ramps through 100 ohm, and each output is loaded with 8 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+   * - threshold at levels 0, 7, 8, 9, 15 (mV)
+     - -190.8, -23.9, -0.05, +23.9, +166.9
+   * - ladder at the sampling edge, same levels (mV)
+     - -194.0, -24.2, -0.02, +24.2, +169.7
+   * - threshold per ladder level, levels 0 to 15 (mV)
+     - 23.84
+   * - trim LSB at level 8, end to end (mV)
+     - 1.354
+   * - threshold at codes -64 and +63, level 8 (mV)
+     - -86.5, +85.5
+   * - supply current at 500 MHz, en high, same decision every cycle (uA)
+     - 116.2
+   * - power with the bias current, same conditions (uW)
+     - 245
+   * - supply current, en low (nA)
+     - 18
+   * - current into ibias, en high and low
+     - 19.8 uA, 3 pA
+   * - outp and outn, en low (V)
+     - 0.000, 1.800
+
+The threshold per level is 0.7% below the ladder's 24.00 mV step, because the reference pair has slightly less gain than the input pair at the ladder's common mode and the monitor's kickback shifts the sampled ladder value. The trim LSB is 8% below the slicer's 1.47 mV and inside the 1 to 2 mV window.
+
+Decision figures are from ``bench/slicer_mon_decision_tt.spice`` and ``_ss``, set up as the slicer's decision decks with both reference inputs at the input common mode. The decision time runs from the rising edge of ``clk`` at the pin, so it includes the clock gate.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+   * - decision time, 5 mV input (ps)
+     - 578
+     - 760
+   * - decision time, 2 mV input (ps)
+     - 602
+     - 791
+   * - supply current at 500 MHz, data toggling (uA)
+     - 139.5
+     - 131.3
+   * - power with the bias current (uW)
+     - 287
+     - 254
+   * - input capacitance, clock low and high (fF)
+     - 2.16, 4.49
+     - 2.15, 4.38
+
+Source
+------
+
+Schematic ``cells/mon_slicer.sch``, symbol ``cells/mon_slicer.sym``. The decks include the xschem netlists as ``netlist/mon_slicer.spice`` and ``netlist/ladder.spice``.

@@ -1,0 +1,126 @@
+#!/usr/bin/env python3
+"""Short sweep for the lane's codes at one corner, until trained codes replace them.
+
+Usage: sweep_codes.py lane|lane_short CORNER [BAND ...]
+Writes the record runs/sweep/BENCH_CORNER.txt and the codes in runs/codes.toml.
+"""
+
+import concurrent.futures
+import pathlib
+import sys
+import tomllib
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import lane_bench  # noqa: E402
+from design_env import ROOT, write_inputs  # noqa: E402
+from measure import align_delay, eye  # noqa: E402
+from signals import prbs7, read_wrdata  # noqa: E402
+
+WORKERS = 4
+NOMINAL_UI = 1e-9
+
+
+def clock_period(header, netlist, corner, codes, work):
+    work.mkdir(parents=True, exist_ok=True)
+    period, _ = lane_bench.clock_run(header, netlist, lane_bench.CHANNELS["lane"], codes, corner["vdd"],
+                                     corner["params"]["bias_scale"], work)
+    return period
+
+
+def front_eye(header, netlist, corner, codes, channel, work):
+    """Eye at the ctle output at the nominal bit rate."""
+    work.mkdir(parents=True, exist_ok=True)
+    bits = prbs7(lane_bench.FRONT_RUN_UI)
+    t0 = lane_bench.START_NS * 1e-9
+    vectors = ["v(vinp)", "v(vinn)"]
+    stop_ns = (t0 + (lane_bench.FRONT_RUN_UI + 10) * NOMINAL_UI) * 1e9
+    body = lane_bench.front_body(codes, corner["vdd"], corner["params"]["bias_scale"], (NOMINAL_UI, t0, bits))
+    text = lane_bench.deck("sweep front-end run", header, netlist, channel, body, stop_ns, vectors, "front.txt")
+    path = work / "front.spice"
+    path.write_text(text)
+    lane_bench.run_ngspice(path, work / "front.log")
+    t, data = read_wrdata(work / "front.txt", vectors)
+    diff = data["v(vinp)"] - data["v(vinn)"]
+    delay = align_delay(t, diff, bits, NOMINAL_UI, t0)
+    return eye(t, diff, bits, NOMINAL_UI, t0 + delay, phases=64, skip=lane_bench.SETTLE_UI // 2)
+
+
+def write_codes(bench, corner_name, codes, record_name):
+    path = ROOT / "runs" / "codes.toml"
+    table = {}
+    if path.is_file():
+        with open(path, "rb") as handle:
+            table = tomllib.load(handle)
+    table.setdefault(bench, {})[corner_name] = dict(codes, record=record_name)
+    lines = ["# written by tools/sweep_codes.py; trained codes from the logic on the model replace these"]
+    for bench_name in sorted(table):
+        for name in sorted(table[bench_name], key=lambda n: ("tt", "ss", "ff").index(n) if n in ("tt", "ss", "ff") else 3):
+            entry = table[bench_name][name]
+            lines += ["", f"[{bench_name}.{name}]"]
+            for key in ("boost", "band", "fine", "data_phase"):
+                lines.append(f"{key} = {entry[key]}")
+            lines.append("trim = {" + ", ".join(f"{k} = {v}" for k, v in entry["trim"].items()) + "}")
+            lines.append(f'record = "{entry["record"]}"')
+    path.write_text("\n".join(lines) + "\n")
+
+
+def parallel(function, arguments):
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(function, arguments))
+
+
+def main():
+    if len(sys.argv) < 3 or sys.argv[1] not in lane_bench.CHANNELS:
+        print("usage: sweep_codes.py lane|lane_short CORNER [BAND ...]", file=sys.stderr)
+        return 2
+    bench, corner_name = sys.argv[1], sys.argv[2]
+    bands = [int(b) for b in sys.argv[3:]] or list(range(16))
+    channel = lane_bench.CHANNELS[bench]
+    work = ROOT / "build" / "sweep" / bench / corner_name
+    header, netlist, corner = write_inputs(corner_name, work)
+    record = [f"# code sweep for {bench} at {corner_name}, schematic, tools/sweep_codes.py"]
+    base = {"boost": 0, "band": bands[0], "fine": 128, "data_phase": 0,
+            "trim": {"d0": 0, "d1": 0, "e0": 0, "e1": 0, "mon": 0}}
+
+    # boost: largest eye at the ctle output, height times width
+    eyes = parallel(lambda code: front_eye(header, netlist, corner, dict(base, boost=code), channel,
+                                           work / f"boost{code}"), range(4))
+    record.append("# boost  height_mv  width_ui  height*width")
+    for code, result in enumerate(eyes):
+        record.append(f"{code:5d} {result['height'] * 1e3:10.2f} {result['width']:9.3f}"
+                      f" {result['height'] * 1e3 * result['width']:12.2f}")
+    boost = max(range(4), key=lambda c: max(eyes[c]["height"], 0) * eyes[c]["width"])
+
+    # band and fine: ends of the fine range in each band, then the fine code by interpolation
+    trials = [(band, fine) for band in bands for fine in (0, 255)]
+    periods = parallel(lambda trial: clock_period(header, netlist, corner, dict(base, band=trial[0], fine=trial[1]),
+                                                  work / f"band{trial[0]}_fine{trial[1]}"), trials)
+    record.append("# band  fine  ui_ps")
+    for (band, fine), period in zip(trials, periods):
+        record.append(f"{band:5d} {fine:5d} {period * 1e12:9.2f}")
+    spans = {}
+    for (band, fine), period in zip(trials, periods):
+        spans.setdefault(band, {})[fine] = period
+    inside = [band for band, span in spans.items() if span[255] <= NOMINAL_UI <= span[0]]
+    if not inside:
+        raise lane_bench.BenchError("no band holds 1 ns in its fine range")
+    band = min(inside, key=lambda b: abs((spans[b][0] + spans[b][255]) / 2 - NOMINAL_UI))
+    slow, fast = spans[band][0], spans[band][255]
+    fine = round(255 * (1 / NOMINAL_UI - 1 / slow) / (1 / fast - 1 / slow))
+    fine = min(max(fine, 0), 255)
+    check = clock_period(header, netlist, corner, dict(base, band=band, fine=fine), work / f"check{fine}")
+    record.append(f"# band {band}, fine {fine} by interpolation: ui {check * 1e12:.2f} ps")
+    codes = dict(base, boost=boost, band=band, fine=fine)
+    record.append(f"# chosen: boost {boost}, band {band}, fine {fine}, data phase 0 (the bench puts crossings on"
+                  " the edge clocks), trims 0 (the lane has no mismatch)")
+    out = ROOT / "runs" / "sweep" / f"{bench}_{corner_name}.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(record) + "\n")
+    write_codes(bench, corner_name, codes, f"runs/sweep/{bench}_{corner_name}.txt")
+    print("\n".join(record))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
