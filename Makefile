@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 PYDEPS := numpy pytest
 
-.PHONY: deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep plots clean
+.PHONY: deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases plots clean
 
 all: netlists
 
@@ -47,8 +47,16 @@ pending:
 
 test: unit rtl-test signoff pending
 
-sweep: netlists
-	$(PYTHON) tools/sweep_codes.py tt
+CORNER ?= tt
+BANDS ?=
+
+# short code sweeps and the phase scan; their records go to runs/
+sweep: deps netlists
+	$(PYTHON) tools/sweep_codes.py lane $(CORNER) $(BANDS)
+	$(PYTHON) tools/sweep_codes.py lane_short $(CORNER) $(BANDS)
+
+phases: deps netlists
+	$(PYTHON) tools/phase_scan.py $(CORNER)
 
 .PHONY: cellbench
 cellbench: netlists
@@ -59,6 +67,7 @@ cellbench: netlists
 
 plots:
 	$(PYTHON) tools/plot_channel.py
+	$(PYTHON) tools/plot_eye.py build/signoff/eyemap.sim.lane/spec/lane/tt doc/img/eye_lane_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -59,7 +59,7 @@ Findings
      - A signed 6-bit trim could not hold LSB <= 2 mV and range >= +-60 mV under a +-15% bias spread.
      - low
      - 7-bit signed trim with an LSB of 1 to 2 mV.
-     - ``bench/slicer_trim_lsb.spice`` at tt
+     - ``bench/slicer_offset.spice`` at tt, ss and ff (LSB 1.43 to 1.52 mV, range -91.6 to +90.3 mV at the worst corner)
    * - 10
      - The energy plan left out the logic, whose eye memory alone is 15 to 27 mW ungated.
      - medium

@@ -6,7 +6,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from measure import align_delay, compare_bits, energy_per_bit_pj, eye, mean_power, sample  # noqa: E402
+from measure import align_delay, compare_bits, crossings, demux_decisions, energy_per_bit_pj, eye, mean_power, sample  # noqa: E402
 from signals import nrz_pwl, prbs7  # noqa: E402
 
 UI = 1e-9
@@ -321,3 +321,66 @@ def test_energy_per_bit():
 def test_energy_per_bit_rejects_bad_input(power, rate):
     with pytest.raises(ValueError):
         energy_per_bit_pj(power, rate)
+
+
+# crossings and demux decisions
+
+def square(t, period, delay, high=1.8):
+    """Square wave with 20 ps linear edges, rising at delay + k * period."""
+    phase = np.mod(t - delay, period)
+    ramp = 20e-12
+    up = np.clip(phase / ramp, 0, 1)
+    down = np.clip((phase - period / 2) / ramp, 0, 1)
+    return high * (up - down)
+
+
+def demux_waveforms(bits, swap=False):
+    """A slicer at 2 ns deciding bits[k] at its k-th rising edge, and its demux outputs."""
+    t = np.arange(0, 2e-9 * (len(bits) + 3), 5e-12)
+    clock = square(t, 2e-9, 0.25e-9)
+    rclk = square(t, 4e-9, 1.45e-9)
+    q0 = np.zeros_like(t)
+    q1 = np.zeros_like(t)
+    for k, bit in enumerate(bits):
+        taken = 1.45e-9 + 2e-9 * k + 0.05e-9
+        target = q1 if (k % 2) ^ swap else q0
+        target[t >= taken] = 1.8 * bit
+        target[t >= taken + 4e-9] = target[np.searchsorted(t, taken + 4e-9) - 1]
+    return t, clock, rclk, q0, q1
+
+
+def test_crossings_both_directions():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 2.0, 0.0, 3.0, 1.0])
+    assert crossings(t, v, 1.0) == pytest.approx([0.5, 2.0 + 1.0 / 3.0])
+    assert crossings(t, v, 1.0, rising=False) == pytest.approx([1.5, 4.0])
+    assert len(crossings(t, v, 5.0)) == 0
+
+
+def test_demux_decisions_order_and_instants():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    t, clock, rclk, q0, q1 = demux_waveforms(bits)
+    decisions = demux_decisions(t, clock, rclk, q0, q1, 0.9, hold=1e-9, lead=0.3e-9)
+    decisions = decisions[: len(bits)]
+    assert len(decisions) == len(bits)
+    # the clock crosses mid-supply 10 ps into its 20 ps edge
+    assert [d[0] for d in decisions] == pytest.approx([0.26e-9 + 2e-9 * k for k in range(len(bits))], abs=1e-12)
+    assert [d[1] for d in decisions] == bits
+
+
+def test_demux_decisions_catch_swapped_outputs():
+    bits = [1, 0, 0, 1, 1, 1, 0, 1, 0, 0]
+    t, clock, rclk, q0, q1 = demux_waveforms(bits, swap=True)
+    decisions = demux_decisions(t, clock, rclk, q0, q1, 0.9, hold=1e-9, lead=0.3e-9)[: len(bits)]
+    assert [d[1] for d in decisions] != bits
+
+
+def test_demux_decisions_reject_bad_input():
+    bits = [1, 0, 1, 1]
+    t, clock, rclk, q0, q1 = demux_waveforms(bits)
+    with pytest.raises(ValueError):
+        demux_decisions(t, np.zeros_like(t), rclk, q0, q1, 0.9, hold=1e-9, lead=0.3e-9)
+    with pytest.raises(ValueError):
+        demux_decisions(t, clock, rclk[:-5], q0, q1, 0.9, hold=1e-9, lead=0.3e-9)
+    with pytest.raises(ValueError):
+        demux_decisions(t, clock, rclk, q0, q1, 0.9, hold=-1e-9, lead=0.3e-9)

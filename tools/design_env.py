@@ -57,8 +57,9 @@ def write_inputs(name, work):
     parts = []
     for cell in CELLS:
         path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        if not path.is_file():
-            raise FileNotFoundError(f"{path} is missing: run make netlists")
+        schematic = ROOT / "cells" / f"{cell}.sch"
+        if not path.is_file() or path.stat().st_mtime < schematic.stat().st_mtime:
+            raise FileNotFoundError(f"{path} is missing or older than its schematic: run make netlists")
         parts.append(path.read_text())
     netlist.write_text("\n".join(parts))
     return header, netlist, corner

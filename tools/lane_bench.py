@@ -14,7 +14,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import align_delay, compare_bits, energy_per_bit_pj, eye, mean_power, sample  # noqa: E402
+from measure import align_delay, compare_bits, crossings, demux_decisions, energy_per_bit_pj, eye, mean_power  # noqa: E402
 from signals import nrz_pwl, prbs7, pwl_text, read_wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -31,7 +31,7 @@ STEP_PS = 62.5
 SETTLE_UI = 100
 COMPARE_UI = 136
 START_NS = 5.0
-CLOCK_RUN_NS = 40.0
+CLOCK_RUN_NS = 70.0
 FRONT_RUN_UI = 200
 TRAN_STEP_PS = 10.0
 MAX_STEP_PS = 40.0
@@ -171,18 +171,6 @@ def run_ngspice(path, log):
         raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
 
 
-def rising_edges(t, v, level):
-    edges = []
-    for k in range(1, len(t)):
-        if v[k - 1] < level <= v[k]:
-            edges.append(t[k - 1] + (level - v[k - 1]) * (t[k] - t[k - 1]) / (v[k] - v[k - 1]))
-    return edges
-
-
-def falling_edges(t, v, level):
-    return rising_edges(t, [-x for x in v], -level)
-
-
 def lane_body(codes, vdd, bias_scale, pattern, rst_until_ns=5.0):
     body = [f"vdd_{s} vdd_{s} 0 {vdd}" for s in SUPPLIES]
     body += [f"ibias ibias_in 0 {BIAS_UA * bias_scale}u"]
@@ -201,8 +189,8 @@ def clock_run(header, netlist, channel, codes, vdd, bias_scale, work):
     path.write_text(text)
     run_ngspice(path, work / "clock.log")
     t, data = read_wrdata(work / "clock.txt", vectors)
-    d0 = rising_edges(t, data["v(xlane.ckd0)"], vdd / 2)
-    e0 = rising_edges(t, data["v(xlane.cke0)"], vdd / 2)
+    d0 = crossings(t, data["v(xlane.ckd0)"], vdd / 2)
+    e0 = crossings(t, data["v(xlane.cke0)"], vdd / 2)
     late = [e for e in e0 if e > CLOCK_RUN_NS * 1e-9 / 2]
     if len(late) < 4 or len(d0) < 4:
         raise BenchError("the DCO did not run: too few slicer clock edges in the clock run")
@@ -288,17 +276,8 @@ def main():
     # received bits in UI order
     decisions = []
     for name in ("d0", "d1"):
-        clock_edges = rising_edges(t, data[f"v(xlane.ck{name})"], vdd / 2)
-        rclk = data[f"v(xlane.xd{name}.rclk)"]
-        for output, edges in ((f"v({name}q0)", rising_edges(t, rclk, vdd / 2)),
-                              (f"v({name}q1)", falling_edges(t, rclk, vdd / 2))):
-            for edge in edges:
-                taken = [c for c in clock_edges if c < edge - 0.3e-9]
-                if not taken or edge + 1e-9 > t[-1]:
-                    continue
-                level = sample(t, data[output], [edge + 1e-9])[0]
-                decisions.append((taken[-1], 1 if level > vdd / 2 else 0))
-    decisions.sort()
+        decisions += demux_decisions(t, data[f"v(xlane.ck{name})"], data[f"v(xlane.xd{name}.rclk)"],
+                                     data[f"v({name}q0)"], data[f"v({name}q1)"], vdd / 2, hold=1e-9, lead=0.3e-9)
     first_ui = SETTLE_UI
     received = {}
     for instant, bit in decisions:
@@ -317,7 +296,7 @@ def main():
     print(f"bit_lag_ui = {lag - 2}")
 
     # where the d0 clock landed in its bit, against the centre the bench aimed at
-    window_edges = [e for e in rising_edges(t, data["v(xlane.ckd0)"], vdd / 2)
+    window_edges = [e for e in crossings(t, data["v(xlane.ckd0)"], vdd / 2)
                     if t_first + SETTLE_UI * period < e < t_first + (SETTLE_UI + COMPARE_UI) * period]
     if window_edges:
         offsets = [(((e - t_first) / period) % 1.0 - 0.5) * period for e in window_edges]

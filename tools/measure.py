@@ -256,3 +256,37 @@ def energy_per_bit_pj(power_w, bit_rate):
     if power_w < 0:
         raise ValueError("power is negative: check the sign of the supply current")
     return power_w / bit_rate * 1e12
+
+
+def crossings(t, v, level, rising=True):
+    """Times where v crosses level upward (or downward), by linear interpolation."""
+    t, v = _check_waveform(t, v)
+    _check_real(level, "level")
+    above = v >= level if rising else v <= level
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = t[index], t[index + 1], v[index], v[index + 1]
+    return t0 + (level - v0) * (t1 - t0) / (v1 - v0)
+
+
+def demux_decisions(t, clock, rclk, q0, q1, level, hold, lead):
+    """(instant, bit) for each bit that a 1:2 demux put out.
+
+    q0 is read `hold` after each rising rclk edge and q1 after each falling one, and each
+    bit belongs to the last rising slicer clock edge at least `lead` before that rclk edge.
+    """
+    for value, name in ((hold, "hold"), (lead, "lead")):
+        if not _check_real(value, name) > 0:
+            raise ValueError(f"{name} must be positive")
+    for waveform, name in ((rclk, "rclk"), (q0, "q0"), (q1, "q1")):
+        _check_waveform(t, waveform, name)
+    clock_edges = crossings(t, clock, level)
+    if len(clock_edges) == 0:
+        raise ValueError("the slicer clock never rises")
+    decisions = []
+    for output, edges in ((q0, crossings(t, rclk, level)), (q1, crossings(t, rclk, level, rising=False))):
+        for edge in edges:
+            earlier = clock_edges[clock_edges < edge - lead]
+            if len(earlier) == 0 or edge + hold > t[-1]:
+                continue
+            decisions.append((float(earlier[-1]), int(sample(t, output, edge + hold) > level)))
+    return sorted(decisions)

@@ -12,6 +12,7 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import lane_bench  # noqa: E402
 from design_env import ROOT, write_inputs  # noqa: E402
+from measure import crossings  # noqa: E402
 from signals import read_wrdata  # noqa: E402
 
 RUN_NS = 40.0
@@ -25,7 +26,7 @@ def scan_one(header, netlist, codes, corner, code, work):
     vdd = corner["vdd"]
     trial = dict(codes, data_phase=data_code)
     body = lane_bench.lane_body(trial, vdd, corner["params"]["bias_scale"], None)
-    body = [line.replace(f"vmon_en mon_en 0 0", f"vmon_en mon_en 0 {vdd}") for line in body]
+    body = [line.replace("vmon_en mon_en 0 0", f"vmon_en mon_en 0 {vdd}") for line in body]
     body = [line for line in body if not line.startswith("vselm")]
     for position, bit in enumerate(lane_bench.bits_of(code, 4)):
         body.append(f"vselm{3 - position} selm[{3 - position}] 0 {vdd if bit else 0}")
@@ -39,20 +40,20 @@ def scan_one(header, netlist, codes, corner, code, work):
     path.write_text(text)
     lane_bench.run_ngspice(path, folder / "scan.log")
     t, data = read_wrdata(folder / "scan.txt", vectors)
-    tap = lane_bench.rising_edges(t, data["v(xlane.p0)"] - data["v(xlane.p4)"], 0.0)
+    tap = crossings(t, data["v(xlane.p0)"] - data["v(xlane.p4)"], 0.0)
     tap = [edge for edge in tap if edge > RUN_NS * 1e-9 / 2]
     if len(tap) < 3:
         raise lane_bench.BenchError(f"code {code}: the ring did not run")
     period = (tap[-1] - tap[0]) / (len(tap) - 1)
     result = {"code": code, "data_code": data_code, "period": period}
     for name, clock in (("mon", "ckm"), ("d0", "ckd0"), ("d1", "ckd1")):
-        edges = [e for e in lane_bench.rising_edges(t, data[f"v(xlane.{clock})"], vdd / 2) if e > tap[0]]
+        edges = [e for e in crossings(t, data[f"v(xlane.{clock})"], vdd / 2) if e > tap[0]]
         if not edges:
             raise lane_bench.BenchError(f"code {code}: no {clock} edge")
         result[name] = (edges[0] - tap[0]) % period
-        falls = [e for e in lane_bench.falling_edges(t, data[f"v(xlane.{clock})"], vdd / 2) if e > tap[0]]
+        falls = [e for e in crossings(t, data[f"v(xlane.{clock})"], vdd / 2, rising=False) if e > tap[0]]
         demux = {"mon": "xdm", "d0": "xdd0", "d1": "xdd1"}[name]
-        retimed = lane_bench.rising_edges(t, data[f"v(xlane.{demux}.rclk)"], vdd / 2)
+        retimed = crossings(t, data[f"v(xlane.{demux}.rclk)"], vdd / 2)
         retimed = [e for e in retimed if e > tap[0]]
         if len(retimed) < 2 or not falls:
             raise lane_bench.BenchError(f"code {code}: the {name} demux clock did not run")

@@ -48,10 +48,7 @@ def front_eye(header, netlist, corner, codes, channel, work):
 
 def write_codes(bench, corner_name, codes, record_name):
     path = ROOT / "runs" / "codes.toml"
-    table = {}
-    if path.is_file():
-        with open(path, "rb") as handle:
-            table = tomllib.load(handle)
+    table = existing_codes()
     table.setdefault(bench, {})[corner_name] = dict(codes, record=record_name)
     lines = ["# written by tools/sweep_codes.py; trained codes from the logic on the model replace these"]
     for bench_name in sorted(table):
@@ -63,6 +60,37 @@ def write_codes(bench, corner_name, codes, record_name):
             lines.append("trim = {" + ", ".join(f"{k} = {v}" for k, v in entry["trim"].items()) + "}")
             lines.append(f'record = "{entry["record"]}"')
     path.write_text("\n".join(lines) + "\n")
+
+
+def existing_codes():
+    path = ROOT / "runs" / "codes.toml"
+    if not path.is_file():
+        return {}
+    with open(path, "rb") as handle:
+        return tomllib.load(handle)
+
+
+def sweep_oscillator(header, netlist, corner, base, bands, work, record):
+    """Ends of the fine range in each band, then the fine code for 1 ns by interpolation."""
+    trials = [(band, fine) for band in bands for fine in (0, 255)]
+    periods = parallel(lambda trial: clock_period(header, netlist, corner, dict(base, band=trial[0], fine=trial[1]),
+                                                  work / f"band{trial[0]}_fine{trial[1]}"), trials)
+    record.append("# band  fine  ui_ps")
+    for (band, fine), period in zip(trials, periods):
+        record.append(f"{band:5d} {fine:5d} {period * 1e12:9.2f}")
+    spans = {}
+    for (band, fine), period in zip(trials, periods):
+        spans.setdefault(band, {})[fine] = period
+    inside = [band for band, span in spans.items() if span[255] <= NOMINAL_UI <= span[0]]
+    if not inside:
+        raise lane_bench.BenchError("no band holds 1 ns in its fine range")
+    band = min(inside, key=lambda b: abs((spans[b][0] + spans[b][255]) / 2 - NOMINAL_UI))
+    slow, fast = spans[band][0], spans[band][255]
+    fine = round(255 * (1 / NOMINAL_UI - 1 / slow) / (1 / fast - 1 / slow))
+    fine = min(max(fine, 0), 255)
+    check = clock_period(header, netlist, corner, dict(base, band=band, fine=fine), work / f"check{fine}")
+    record.append(f"# band {band}, fine {fine} by interpolation: ui {check * 1e12:.2f} ps")
+    return band, fine
 
 
 def parallel(function, arguments):
@@ -92,25 +120,13 @@ def main():
                       f" {result['height'] * 1e3 * result['width']:12.2f}")
     boost = max(range(4), key=lambda c: max(eyes[c]["height"], 0) * eyes[c]["width"])
 
-    # band and fine: ends of the fine range in each band, then the fine code by interpolation
-    trials = [(band, fine) for band in bands for fine in (0, 255)]
-    periods = parallel(lambda trial: clock_period(header, netlist, corner, dict(base, band=trial[0], fine=trial[1]),
-                                                  work / f"band{trial[0]}_fine{trial[1]}"), trials)
-    record.append("# band  fine  ui_ps")
-    for (band, fine), period in zip(trials, periods):
-        record.append(f"{band:5d} {fine:5d} {period * 1e12:9.2f}")
-    spans = {}
-    for (band, fine), period in zip(trials, periods):
-        spans.setdefault(band, {})[fine] = period
-    inside = [band for band, span in spans.items() if span[255] <= NOMINAL_UI <= span[0]]
-    if not inside:
-        raise lane_bench.BenchError("no band holds 1 ns in its fine range")
-    band = min(inside, key=lambda b: abs((spans[b][0] + spans[b][255]) / 2 - NOMINAL_UI))
-    slow, fast = spans[band][0], spans[band][255]
-    fine = round(255 * (1 / NOMINAL_UI - 1 / slow) / (1 / fast - 1 / slow))
-    fine = min(max(fine, 0), 255)
-    check = clock_period(header, netlist, corner, dict(base, band=band, fine=fine), work / f"check{fine}")
-    record.append(f"# band {band}, fine {fine} by interpolation: ui {check * 1e12:.2f} ps")
+    # the oscillator's codes do not depend on the channel, so lane_short takes the lane's
+    known = existing_codes().get("lane", {}).get(corner_name) if bench != "lane" else None
+    if known:
+        band, fine = known["band"], known["fine"]
+        record.append(f"# band {band}, fine {fine} from the lane's sweep at {corner_name}")
+    else:
+        band, fine = sweep_oscillator(header, netlist, corner, base, bands, work, record)
     codes = dict(base, boost=boost, band=band, fine=fine)
     record.append(f"# chosen: boost {boost}, band {band}, fine {fine}, data phase 0 (the bench puts crossings on"
                   " the edge clocks), trims 0 (the lane has no mismatch)")

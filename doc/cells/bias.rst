@@ -95,4 +95,4 @@ The power exceeds the 0.2 mW budget. Seven outputs and the reference at 20 uA dr
 Source
 ------
 
-Schematic ``cells/bias.sch``, symbol ``cells/bias.sym``. The decks include the xschem netlist as ``netlist/bias.spice``.
+Schematic ``cells/bias.sch``, symbol ``cells/bias.sym``. The decks run through ``tools/cellbench.py``, which supplies the corner's models and the netlists that ``make netlists`` builds from the schematics.

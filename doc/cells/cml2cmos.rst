@@ -27,7 +27,7 @@ Ports
 Figures
 -------
 
-The decks ``bench/cml2cmos_tt.spice``, ``bench/cml2cmos_ss.spice`` and ``bench/cml2cmos_ff.spice`` drive the cell at 500 MHz from a ramp source through 500 ohm per leg (150 ps ramps, single-ended swing 400, 300 and 450 mV below vdd) and load ``out`` with 30 fF (a slicer clock input and its wire). The ss and ff decks move the resistors and capacitors high and low with the devices. Delay is from the input crossing to ``out`` at vdd/2, 30 cycles after the start.
+The deck ``bench/cml2cmos.spice`` drives the cell at 500 MHz from a ramp source through 500 ohm per leg (150 ps ramps, single-ended swing 400, 300 and 450 mV below vdd) and load ``out`` with 30 fF (a slicer clock input and its wire). At ss and ff the runner moves the resistors and capacitors high and low with the devices. Delay is from the input crossing to ``out`` at vdd/2, 30 cycles after the start.
 
 .. list-table::
    :header-rows: 1

@@ -130,4 +130,4 @@ In zero mode ``bench/ctle_zero.spice`` drives 800 mVppd of PRBS7 straight onto t
 Source
 ------
 
-Schematic ``cells/ctle.sch``, symbol ``cells/ctle.sym``. The decks include the xschem netlists as ``netlist/rx_term.spice`` and ``netlist/ctle.spice``.
+Schematic ``cells/ctle.sch``, symbol ``cells/ctle.sym``. The decks run through ``tools/cellbench.py``, which supplies the corner's models and the netlists that ``make netlists`` builds from the schematics.

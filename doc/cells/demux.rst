@@ -33,9 +33,9 @@ Ports
 Figures
 -------
 
-``bench/demux_capture_tt.spice``, ``bench/demux_capture_ss.spice`` and ``bench/demux_capture_ff.spice`` clock the cell at 500 MHz from a ramp source through 100 ohm (120 ps ramps) with ``div`` edges 100 ps after a rising ``clk`` edge. ``d`` is a PRBS7 sequence, one bit a cycle, with 60 ps edges through 100 ohm, changing 100, 200 and 300 ps after the rising ``clk`` edge. ``q0`` and ``q1`` are loaded with 10 fF. The deck compares each output 2 ns after the capturing ``clk`` edge with ``d`` at that edge.
+``bench/demux_capture.spice`` clocks the cell at 500 MHz from a ramp source through 100 ohm (120 ps ramps) with ``div`` edges 100 ps after a rising ``clk`` edge. ``d`` is a PRBS7 sequence, one bit a cycle, with 60 ps edges through 100 ohm, changing 100, 200 and 300 ps after the rising ``clk`` edge. ``q0`` and ``q1`` are loaded with 10 fF. The deck compares each output 2 ns after the capturing ``clk`` edge with ``d`` at that edge.
 
-``bench/demux_window_tt.spice``, ``bench/demux_window_ss.spice`` and ``bench/demux_window_ff.spice`` move one ``div`` edge from 300 ps before to 300 ps after the falling ``clk`` edge and measure ``rclk``. The window is the span of ``div`` edge positions, relative to the falling ``clk`` edge at vdd/2, from the position where the ``rclk`` delay has grown by 10 % to the position from which ``rclk`` waits for the next falling edge. At every position ``rclk`` makes exactly one transition, without a runt.
+``bench/demux_window.spice`` moves one ``div`` edge from 300 ps before to 300 ps after the falling ``clk`` edge and measure ``rclk``. The window is the span of ``div`` edge positions, relative to the falling ``clk`` edge at vdd/2, from the position where the ``rclk`` delay has grown by 10 % to the position from which ``rclk`` waits for the next falling edge. At every position ``rclk`` makes exactly one transition, without a runt.
 
 .. list-table::
    :header-rows: 1

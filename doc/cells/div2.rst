@@ -35,7 +35,7 @@ Ports
 Figures
 -------
 
-The decks ``bench/div2_tt.spice``, ``bench/div2_ss.spice`` and ``bench/div2_ff.spice`` clock a master divider at 500 MHz from a ramp source through 100 ohm (120 ps ramps, as from ``cml2cmos``), and its ``q`` clocks a second divider. ``q`` of the master is loaded with 28 fF (four demux inputs and wire), ``qh`` with 12 fF and the second divider's ``q`` with 20 fF. ``rst`` is high for the first 5 ns. Delay is from ``clk`` at vdd/2 to ``q`` at vdd/2, after 40 ns.
+The deck ``bench/div2.spice`` clocks a master divider at 500 MHz from a ramp source through 100 ohm (120 ps ramps, as from ``cml2cmos``), and its ``q`` clocks a second divider. ``q`` of the master is loaded with 28 fF (four demux inputs and wire), ``qh`` with 12 fF and the second divider's ``q`` with 20 fF. ``rst`` is high for the first 5 ns. Delay is from ``clk`` at vdd/2 to ``q`` at vdd/2, after 40 ns.
 
 .. list-table::
    :header-rows: 1

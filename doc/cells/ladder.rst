@@ -34,7 +34,7 @@ Ports
 Figures
 -------
 
-Levels, common mode and current are from ``bench/ladder_levels_tt.spice`` (and ``_ss``, ``_ff``), by an operating point at each of the 16 codes. Settling is from ``bench/ladder_settle_tt.spice``: the code steps from 0 to 15 with 60 ps edges while a mon_slicer clocked at 500 MHz loads the outputs, and the output is read at each rising clock edge. The settling time is the first edge after the step from which every sample is within 0.5 mV of the last one.
+Levels, common mode and current are from ``bench/ladder_levels.spice`` at each corner, by an operating point at each of the 16 codes. Settling is from ``bench/ladder_settle.spice``: the code steps from 0 to 15 with 60 ps edges while a mon_slicer clocked at 500 MHz loads the outputs, and the output is read at each rising clock edge. The settling time is the first edge after the step from which every sample is within 0.5 mV of the last one.
 
 .. list-table::
    :header-rows: 1
@@ -85,4 +85,4 @@ The settled level at the sampling edge is 168.4 mV against 168.0 mV at DC, becau
 Source
 ------
 
-Schematic ``cells/ladder.sch``, symbol ``cells/ladder.sym``. The decks include the xschem netlist as ``netlist/ladder.spice``.
+Schematic ``cells/ladder.sch``, symbol ``cells/ladder.sym``. The decks run through ``tools/cellbench.py``, which supplies the corner's models and the netlists that ``make netlists`` builds from the schematics.

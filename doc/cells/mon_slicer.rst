@@ -42,7 +42,7 @@ Ports
 Figures
 -------
 
-Thresholds, trim and enable figures are from ``bench/slicer_mon_tt.spice``. The reference comes from the ladder cell, and the threshold is found by bisection on a DC input difference, 15 halvings of a 600 mV window, at the second clock edge. The ladder value is read at that edge. The bias current comes from a pmos mirror stand-in, so that its output can collapse when ``en`` is low. The inputs are driven through 50 ohm per leg at 1.35 V, the clock with 60 ps ramps through 100 ohm, and each output is loaded with 8 fF.
+Thresholds, trim and enable figures are from ``bench/slicer_mon.spice``. The reference comes from the ladder cell, and the threshold is found by bisection on a DC input difference, 15 halvings of a 600 mV window, at the second clock edge. The ladder value is read at that edge. The bias current comes from a pmos mirror stand-in, so that its output can collapse when ``en`` is low. The inputs are driven through 50 ohm per leg at 1.35 V, the clock with 60 ps ramps through 100 ohm, and each output is loaded with 8 fF.
 
 .. list-table::
    :header-rows: 1
@@ -72,7 +72,7 @@ Thresholds, trim and enable figures are from ``bench/slicer_mon_tt.spice``. The 
 
 The threshold per level is 0.7% below the ladder's 24.00 mV step, because the reference pair has slightly less gain than the input pair at the ladder's common mode and the monitor's kickback shifts the sampled ladder value. The trim LSB is 8% below the slicer's 1.47 mV and inside the 1 to 2 mV window.
 
-Decision figures are from ``bench/slicer_mon_decision_tt.spice`` and ``_ss``, set up as the slicer's decision decks with both reference inputs at the input common mode. The decision time runs from the rising edge of ``clk`` at the pin, so it includes the clock gate.
+Decision figures are from ``bench/slicer_mon_decision.spice`` at tt and ss, set up as the slicer's decision decks with both reference inputs at the input common mode. The decision time runs from the rising edge of ``clk`` at the pin, so it includes the clock gate.
 
 .. list-table::
    :header-rows: 1
@@ -99,4 +99,4 @@ Decision figures are from ``bench/slicer_mon_decision_tt.spice`` and ``_ss``, se
 Source
 ------
 
-Schematic ``cells/mon_slicer.sch``, symbol ``cells/mon_slicer.sym``. The decks include the xschem netlists as ``netlist/mon_slicer.spice`` and ``netlist/ladder.spice``.
+Schematic ``cells/mon_slicer.sch``, symbol ``cells/mon_slicer.sym``. The decks run through ``tools/cellbench.py``, which supplies the corner's models and the netlists that ``make netlists`` builds from the schematics.

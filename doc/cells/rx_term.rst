@@ -58,4 +58,4 @@ From ``bench/rx_term_ac.spice``. The pads are driven differentially through 50 o
 Source
 ------
 
-Schematic ``cells/rx_term.sch``, symbol ``cells/rx_term.sym``. The decks include the xschem netlist as ``netlist/rx_term.spice``.
+Schematic ``cells/rx_term.sch``, symbol ``cells/rx_term.sym``. The decks run through ``tools/cellbench.py``, which supplies the corner's models and the netlists that ``make netlists`` builds from the schematics.

@@ -43,7 +43,7 @@ Ports
 Figures
 -------
 
-The trim figures are from ``bench/slicer_offset_tt.spice`` (and ``_ss``, ``_ff``). The threshold is found by bisection on a DC input difference, 14 halvings of a 400 mV window, at codes -64, -32, -1, 0, 1, 32 and 63. The end-to-end LSB is the threshold span from code -64 to code +63 divided by 127. The decision figures are from ``bench/slicer_decision_tt.spice`` (and ``_ss``, ``_ff``), with the sign of the input flipping every cycle. Decision time runs from the clock's rising 50% point to the 50% point of ``outp``, the worst of three edges in either direction. Power includes the 20 uA bias current at vdd. Input capacitance is the small-signal value at 1 GHz with the clock held low or high. Every deck drives the inputs through 50 ohm per leg at a common mode 0.45 V below vdd, drives the clock with 60 ps ramps through 100 ohm, and loads each output with 8 fF for the demux input.
+The trim figures are from ``bench/slicer_offset.spice`` at each corner. The threshold is found by bisection on a DC input difference, 14 halvings of a 400 mV window, at codes -64, -32, -1, 0, 1, 32 and 63. The end-to-end LSB is the threshold span from code -64 to code +63 divided by 127. The decision figures are from ``bench/slicer_decision.spice`` at each corner, with the sign of the input flipping every cycle. Decision time runs from the clock's rising 50% point to the 50% point of ``outp``, the worst of three edges in either direction. Power includes the 20 uA bias current at vdd. Input capacitance is the small-signal value at 1 GHz with the clock held low or high. Every deck drives the inputs through 50 ohm per leg at a common mode 0.45 V below vdd, drives the clock with 60 ps ramps through 100 ohm, and loads each output with 8 fF for the demux input.
 
 .. list-table::
    :header-rows: 1
@@ -99,4 +99,4 @@ Trim search
 Source
 ------
 
-Schematic ``cells/slicer.sch``, symbol ``cells/slicer.sym``. The decks include the xschem netlist as ``netlist/slicer.spice``.
+Schematic ``cells/slicer.sch``, symbol ``cells/slicer.sym``. The decks run through ``tools/cellbench.py``, which supplies the corner's models and the netlists that ``make netlists`` builds from the schematics.

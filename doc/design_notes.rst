@@ -1,0 +1,185 @@
+Design notes
+============
+
+Each entry is a design failure met while building the lane, with its symptom, its cause, the fix and the run that showed it. A run named as scratch was made outside the repository's testbenches and is not repeatable from it.
+
+Channels
+--------
+
+Channel ladder return loss
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first fit of the long channel (16 sections, 35 ps, 50 ohm lc impedance) met 14.2 dB at 500 MHz but had a return loss of only 8 to 10 dB and a 1 GHz to 500 MHz loss ratio of 1.65. The dielectric R-C branches that carry the loss of a compressed ladder add several times the section capacitance below their corners, which pulled the section impedance to about 30 ohm. The section inductance was raised to an lc impedance of 95 ohm at a 30 ps section delay, and the loss split was tilted toward the dielectric. The return loss is now 12.3 dB or better from 100 MHz to 1 GHz and the ratio is 1.84 (``channel/fit.py``, checked by ``tools/channel_bench.py``).
+
+Inverse FFT reference of an unfiltered pulse
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A flat channel's inverse FFT pulse differed from the ideal 60 ps trapezoid by 2.2 % at its corners, because the sweep stops at 40 GHz. The channels themselves remove that band, so the bench error stays at 0.24 %. The test for a flat channel allows 3 % (``tests/test_channel.py``).
+
+Front end
+---------
+
+ESD diode drift in rx_term
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: vcm read 1.18 V with the pads floating and 1.23 to 1.36 V with a 50 ohm load on a pad, and a pad node slowly charged up in a transient. Cause: the plain ``sky130_fd_pr__diode_pd2nw_05v5`` with its tiny internal series resistance gives a spurious microamp current in ngspice when its cathode sits on vdd. Fix: the pad diodes use the kit's ESD variants (``diode_pd2nw_05v5_esd``, ``diode_pw2nd_05v5_esd``), which carry a 1.1 ohm series resistor, and vcm sits at 1.200 V. Shown by ``bench/rx_term_ac.spice`` and a one-diode deck with the diode fed through 10 kohm.
+
+CTLE input gates starved the pair at high boost
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at boost code 3 the gain peaked near 10 dB at 250 MHz and fell to 4.9 dB at 1 GHz, and the gate node read -3 dB at 630 MHz relative to the pads. Cause: the series transmission gate used a 4 um standard pmos and a 2 um standard nmos. At the 1.2 V common mode the nmos is off and the pmos alone is near 1 kohm, which with the pair's gate and Miller capacitance forms a pole below 1 GHz. Fix: lvt devices (pmos 16 um, l 0.35 um, four fingers, nmos 4 um). The gate node is now flat to 1 GHz and code 3 peaks 11.4 dB at 500 MHz. Shown by ``bench/ctle_ac.spice``.
+
+CTLE high-frequency gain too low in the first cut
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: peaking at 500 MHz ran from 1.4 to 8.0 dB over the boost codes. Cause: a 40 um pair at 1 mA per side with 480 ohm loads gave a gm times load of only about 4.5, and the output common mode left no room for a larger load. Fix: 60 um lvt pair at 0.78 mA per side with 600 ohm loads (same 0.46 V drop), degeneration raised to 910 ohm and the boost capacitors made thermometer-coded (0.34, 0.68, 1.48 and 3.5 pF between the sources). Peaking is now 3.0 to 11.4 dB at tt. Shown by ``bench/ctle_ac.spice``.
+
+Eye fold missed the short channel
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``bench/ctle_tran.spice`` copied onto ``channel_short`` printed negative eye heights for every boost code. Cause: the delay search in the fold covered 4 to 8 ns only, and the short channel delays by well under 4 ns. Fix: the search covers 0 to 10 ns. The short channel now reads 708 mV and 0.93 UI at boost code 0, tt.
+
+Slicers and ladder
+------------------
+
+Slicer hysteresis from the SR latch load
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with trim code 0 the slicer gave the same decision for +5 mV and -5 mV inputs, and bisection reported a 19 mV offset at code 0 while codes -1 and +1 read -1.3 and +1.3 mV. Cause: the NAND latch loaded ``sn`` and ``sp`` directly, and the gate capacitance of a NAND input depends on the latch state, so the previous decision biased the next one. The StrongARM adds little gain before regeneration, because its internal nodes discharge in about 100 ps. Fix: an inverter on each StrongARM output and a NOR latch behind them, so ``sn`` and ``sp`` see the same load in every state; the offset at code 0 is now 0.04 mV. Shown by ``bench/slicer_offset.spice``.
+
+Trim gain followed the input common mode
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the trim LSB was 1.95 mV with the input common mode at 1.2 V and 1.25 mV at 1.35 V, and 0.9 mV at ss with a fixed 1.27 V input. Cause: the trim pair shared the tail with the input pair while its gates sat at a different common mode, so the input common mode set the current split between the two pairs. Fix: the trim pair has its own clocked tail; the LSB is now 1.44 to 1.53 mV over 1.2 to 1.35 V and 1.43 to 1.52 mV over the corners. The reference pair of ``mon_slicer`` got its own tail for the same reason (level gain 23.2 to 24.6 mV per 24 mV level over a 1.2 to 1.35 V reference common mode). Shown by ``bench/slicer_offset.spice`` with ``vcm`` changed.
+
+Ladder settling and kickback
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: after a level step the ladder output settled with a 4 ns time constant, and the level at the sampling edge sat 2.9 mV above its DC value. Cause: four minimum transmission gates in series (about 7 kohm each at 1.3 V) and 32 fF at the outputs, so the monitor's kickback charge was not returned within a cycle. Fix: 2 um pmos in each transmission gate and 72 fF MIM capacitors on ``refp`` and ``refn``; the time constant is now 1.6 ns and the shift 0.35 mV. Shown by ``bench/ladder_settle.spice``.
+
+Bisection vectors lost with the transient plot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a bisection loop in a ``.control`` block did not converge. Cause: vectors assigned while a transient plot is current belong to that plot, so destroying the plot also removed the search bounds. Fix: the decision leaves the plot as a ``set`` variable and the bounds stay in the ``const`` plot. Also, ``compose codes values -64 -32`` parses as one expression; negative values need parentheses. Shown by ``bench/slicer_offset.spice``.
+
+Oscillator and phase selector
+-----------------------------
+
+Fine DAC reference too slow to start
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: after ``en`` rose the ring ran at a fraction of its frequency for tens of nanoseconds. Cause: the fine reference (2.5 uA) had to charge about 2.5 pF of unit gates from vdd, because ``en`` low pulled the DAC references off. Fix: the references, the quarter replica and the swing loop stay biased while ``en`` is low; ``en`` only switches the ring tails. Shown by a scratch transient of the dco with six phase_sel loads at tt.
+
+Swing loop settling after en
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the period drifted by 5% for 30 ns after ``en`` rose. Cause: the tail turn-on kicks ``vbn`` up by 50 mV, the replica falls out of triode and the swing loop (10 uA OTA, 800 fF) recovers with a 10 ns time constant. Fix: OTA tail 20 uA and 400 fF on ``vbp``; settled within about 25 ns. Benches measure after 24 ns. Shown by ``bench/dco_freq.spice`` (scratch run).
+
+Replica load steps sized by a linear rule
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: load steps of 28, 35 and 46 ps and a 137 ps jump at every tap boundary. Cause: the replica's delay follows atan of its load, and its own parasitics with the cml2cmos load already make 0.2 of a ring stage load. Fix: a fit of atan(x0 + dC/Cstage) to the first run gave x0 = 0.2 and Cstage = 210 fF; the three switched MIM loads were resized to 23, 26 and 35 um2 per side (total load about 0.2, 0.42, 0.67 and 1.0 of a stage). Steps are now 57 to 66.5 ps at 502 MHz. Shown by the scratch 16-phase run.
+
+LVT pair rejected by the ff model at -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ngspice stopped with "Pclm is not positive" for the replica pair at ff. Cause: the kit's nfet_01v8_lvt bin for 2 um fingers at L 0.15 um has a negative Pclm at -40 C (1 um fingers fail on u0). Fix: ring and replica pairs are W 4 um with one finger. Shown by the ff corner run of the dco.
+
+DCO frequency depends on the selected taps (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with six phase_sel loads the ring runs at 498.7 MHz when the selectors pick taps on stages 2 and 3 and at 521.6 MHz when they pick stages 1 and 2 (tt, same band and fine code). Large capacitors on ``vbn`` and ``vbp`` in the bench did not change it, so bias coupling is not the cause. Not resolved; the frequency loop must absorb it when the monitor steps. Shown by scratch runs of the dco with six selectors.
+
+Clock conversion, dividers and demux
+------------------------------------
+
+cml2cmos: slow first stage and fast droop
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: 680 ps delay at tt and no output edge at ss (``bench/cml2cmos.spice``, first cut). Cause: the self-bias resistor was 40 um of res_high_po_0p35, only about 37 kohm because the sheet is about 320 ohm/sq, so the coupled node drooped quickly, and the first inverters (0.42/1.0 at L = 0.3) swung only 0.4 to 1.1 V. Fix: 7 x 7 um coupling capacitors, 120 um feedback resistors, first and second stages at 0.84/2.0 with minimum length. Delay 300 ps at tt, output at every corner.
+
+div2: reset release without a clock edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with rst gating only the output stage, q rose at the rst release itself (5.39 ns, no clk edge in between) in ``bench/div2.spice``. A release late in the clk-high phase could leave the dynamic state node half way. Cause: y had already evaluated low, so the output pull-up turned on as soon as rst fell. Fix: rst also holds the input stage node x low (series PMOS on its pull-up), so the first toggle waits for a full clk-low phase and the next rising edge (first q edge at 6.83 ns).
+
+div2: late master q edge
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: clk to q 412 ps at tt with a 290 ps q rise time (``bench/div2.spice``), which puts the master q edge about 290 ps after the d0 slicer clock instead of the planned -50 to +150 ps, and closer than 300 ps to the monitor's falling edge at its earliest phase. Cause: a 0.84/2.0 output inverter into about 40 fF and a stacked pull-up on the state node. Fix: 2.0/4.8 output inverter and a single pull-up, the reset kept by the x clamp. Clk to q 268 ps at tt, 341 ps at ss.
+
+benches: ngspice control language traps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: files named after numbers in the run folder and "no such variable" errors in the demux decks. Cause: ``>`` and ``<`` in a ``.control`` line are redirections, and vectors made before ``linearize`` belong to the old plot. Fix: ``gt``/``lt`` in comparisons, and results kept in ``set`` variables before ``linearize``.
+
+benches: unrepeatable mismatch samples
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: two runs of the mismatch deck gave different delays for the same sample, and ``.options seed=7`` gave eight identical samples. Cause: ``set rndseed`` in ``.control`` does not reseed the generator that ``agauss`` uses at ``reset``, and the option reseeds it to the same value at every ``reset``. Fix: ``setseed`` with a value derived from the sample number before each ``reset`` (``bench/cml2cmos_mismatch.spice``).
+
+Cell testbenches
+----------------
+
+Corner parameter hidden by a node of the same name
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``bench/cml2cmos.spice`` at tt printed its delays as a table of 16,000 rows instead of numbers, and the runner found only the ``meas`` lines. Cause: ``.csparam vdd`` puts ``vdd`` in the ``const`` plot, but a node named ``vdd`` is a vector of the same name in the tran plot and wins, so ``let half = vdd/2`` became a waveform. Fix: decks with a ``vdd`` node read the corner supply as ``const.vdd`` in ``.control``. Shown by ``tools/cellbench.py bench/cml2cmos.spice tt``.
+
+Cell benches including a folder that does not exist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: every per-corner deck in ``bench/`` included ``netlist/CELL.spice`` and failed when run from the repository. Cause: the netlists are built into ``build/xschem/``. Fix: decks include ``cells.spice`` and ``corner.spice``, which ``tools/cellbench.py`` writes per corner in ``build/bench/NAME/CORNER/``.
+
+Copied corner decks drifting apart
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``slicer_decision_ff.spice`` and ``slicer_offset_ff.spice`` ran at ``vdd=1.899`` while the project ff corner is 1.89 V. Cause: per-corner copies edited by hand. It moved the ff decision time by 0.8 % and the trim range by 0.25 %; the old ff decks rerun at 1.89 V agree exactly with ``tools/cellbench.py bench/slicer_decision.spice ff`` and ``bench/slicer_offset.spice ff``. Fix: one deck per bench, the supply comes from the corner header.
+
+Eye memory
+----------
+
+``within`` as a signal name
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``read_slang rtl/eye_mem.sv`` stopped with "expected a declaration name" and no netlist. Cause: ``within`` is a SystemVerilog keyword (sequence operator). Fix: the span flag was renamed ``near_peak``. Shown by the yosys run of ``rtl/eye_mem.sv``.
+
+Two variable indices into a packed array
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``iverilog -g2012`` rejected ``pixel_set[phase][level] <= ...`` in a loop and ``pixel_set[2 * unit + odd][step]`` with "Array index expressions must be constant here", while yosys accepted both. Cause: Icarus takes only one non-constant index into a multi-dimensional packed array there. Fix: each phase word is a register in its own generate block, and each port 2 unit selects its column in a generate block, so every access has at most one variable index. Shown by ``tb/run_eye_mem.sh``.
+
+Summary line not last
+~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``tb/run_eye_mem.sh`` exited with 1 although every case passed. Cause: ``$finish`` makes vvp print its own line after ``N passed, M failed``. Fix: the bench ends with ``$finish(0)``, which prints nothing. Shown by ``tb/run_eye_mem.sh``.
+
+Measurement code
+----------------
+
+Delay search too slow with ``numpy.correlate``
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``align_delay`` took 15 s for a 300 UI record at 64 points a UI (2,049 candidate delays against a 17,000-point window), because ``numpy.correlate`` works directly in the time domain. The correlation is now taken through an FFT of at least twice the record length, which gives the same scores to 3e-12 and runs in 30 ms. Shown by ``pytest tests/test_measure.py --durations=8``.
+
+Eye cut in two at the UI boundary
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With samples labelled only by the bit whose UI holds them (phases 0 to 1 UI), a known triangle eye (0.6 height, 0.75 UI width) whose centre sat half a UI late read 0.58 height and 0.36 UI width, and 0.25 UI width when its centre sat 0.125 UI before the bit start. The half outside the UI is compared with the neighbouring bit, and a circular wrap of the phase axis cannot join it, because phase 0 of the next UI belongs to the next bit. The eye is now sampled from -0.5 to 1.5 UI about each bit's start against that bit's own value, and ``best_offset`` keeps the unwrapped phase. Shown by ``test_eye_shifted_centre`` with the phase axis cut back to 0 to 1 UI.
+Lane
+----
+
+Lane bench timed out on its time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the first lane bench at tt stopped at its 30 minute limit inside the PRBS run (``signoff sim signoff/eyemap.toml lane --corner tt``). Cause: the lane holds about 1,600 MOSFETs, and a 10 ps maximum step forced about 100 time points a nanosecond at about 50 ms each. A 45 ns piece of the same deck took 2,316 points with a 20 ps limit and 988 with a 50 ps limit, so the step was set by the limit and not by the error control. Expanding the kit's device subcircuits also takes about 80 s a deck, and grows faster than the device count (6 s for 400 transistors and 68 s for 1,600, from an operating-point deck of plain nfets). Fix: a 40 ps step limit, the transmitter started at 5 ns because the 100 UI of settling also cover the DCO's start, and 136 compared bits. The PRBS run at tt then finished with no errors.
+
+Transmitter timed from a stale oscillator period
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the d0 clock landed 209 ps after the bit centre that the bench aimed at, although the lane ran with no errors (``d0_clock_offset_ps`` of the lane bench at tt). Cause: the clock run measured the period between 20 and 40 ns, while the DCO's swing loop was still settling, and the bench extrapolated that period over 250 ns of PRBS. Fix: the clock run lasts 70 ns and measures the period over its second half.
+
+Netlists older than their schematics
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the lane ran with a DCO whose bands and lvt pairs had since changed. Cause: the sweep and scan scripts read ``build/xschem`` without rebuilding it. Fix: ``tools/design_env.py`` refuses a netlist older than its schematic, and the make targets that sweep depend on ``netlists``.
