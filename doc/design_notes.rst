@@ -183,3 +183,7 @@ Netlists older than their schematics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the lane ran with a DCO whose bands and lvt pairs had since changed. Cause: the sweep and scan scripts read ``build/xschem`` without rebuilding it. Fix: ``tools/design_env.py`` refuses a netlist older than its schematic, and the make targets that sweep depend on ``netlists``.
+Selector steps stretched by cml2cmos
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: in the lane the monitor clock moved 83 to 100 ps a load step and went back 16 to 30 ps at every tap boundary, although the selector alone had given 57 to 66.5 ps steps into a 15 fF estimate (``tools/phase_scan.py tt``, first run). Cause: the replica's swing falls as its load grows, and the AC-coupled inverter of cml2cmos is slower on a smaller, slower swing, so its delay added about 30 ps a step. Fix: the three switched MIM loads were cut from 4.8, 5.1 and 5.9 um squares to 3.9, 4.1 and 4.3 um, sized with cml2cmos, slicer and demux in place. The steps are now 56.9 to 67.1 ps and monotonic over all 16 monitor and 8 data codes (``runs/phases/tt.txt``).

@@ -8,6 +8,7 @@ Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_V
 import json
 import os
 import pathlib
+import resource
 import subprocess
 import sys
 import tomllib
@@ -27,6 +28,10 @@ CHANNELS = {
 SUPPLIES = ["term", "ctle", "slicer", "mon", "demux", "dco", "clk", "div", "bias"]
 
 BIAS_UA = 20.0
+NOMINAL_UI_PS = 1000.0
+# the fine step is at most 0.1%, so a DCO further than two steps from 500 MHz is at a code that
+# frequency acquisition would not end on
+UI_TOLERANCE_PCT = 0.2
 STEP_PS = 62.5
 SETTLE_UI = 100
 COMPARE_UI = 136
@@ -163,12 +168,16 @@ def deck(title, header, netlist, channel, body, stop_ns, vectors, out):
 
 
 def run_ngspice(path, log):
+    """Runs one deck and returns the CPU seconds it took."""
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
     with open(log, "w") as handle:
         result = subprocess.run(["ngspice", "-b", str(path)], stdout=handle, stderr=subprocess.STDOUT, cwd=path.parent)
     text = pathlib.Path(log).read_text(errors="replace")
     bad = [line for line in text.splitlines() if line.lower().startswith(("error", "fatal")) or "doAnalyses" in line]
     if result.returncode != 0 or bad:
         raise BenchError(f"ngspice failed on {path.name} (exit {result.returncode}): {' | '.join(bad[:3])}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
 def lane_body(codes, vdd, bias_scale, pattern, rst_until_ns=5.0):
@@ -249,6 +258,9 @@ def main():
 
     period, e0_edge = clock_run(header, netlist, channel, codes, vdd, bias_scale, work)
     print(f"ui_ps = {period * 1e12:.3f}")
+    if abs(period * 1e12 / NOMINAL_UI_PS - 1) * 100 > UI_TOLERANCE_PCT:
+        raise BenchError(f"the DCO runs at {0.5e-6 / period:.1f} MHz with these codes, more than"
+                         f" {UI_TOLERANCE_PCT}% from 500 MHz, so the lane would not run at 1 GBd")
 
     centre = front_run(header, netlist, channel, codes, vdd, bias_scale, work, period)
     print(f"front_centre_ps = {centre * 1e12:.1f}")
@@ -268,7 +280,7 @@ def main():
                 lane_body(codes, vdd, bias_scale, (period, t_tx0, bits)), stop * 1e9, vectors, "lane.txt")
     path = work / "lane.spice"
     path.write_text(text)
-    run_ngspice(path, work / "lane.log")
+    cpu = run_ngspice(path, work / "lane.log")
     t, data = read_wrdata(work / "lane.txt", vectors)
     meta = {"bench": bench, "corner": corner, "period": period, "t_first": t_first, "bits": bits}
     (work / "lane.json").write_text(json.dumps(meta))
@@ -315,6 +327,8 @@ def main():
         total += energy
         print(f"energy_{supply}_pj = {energy:.3f}")
     print(f"energy_pj_per_bit = {total:.3f}")
+    print(f"lane_ui_simulated = {stop / period:.0f}")
+    print(f"lane_cpu_s_per_ui = {cpu / (stop / period):.2f}")
     return 0
 
 

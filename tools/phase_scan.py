@@ -1,10 +1,11 @@
 #!/usr/bin/env python3
 """Every data and monitor phase code through selector, cml2cmos, slicer and demux.
 
-Usage: phase_scan.py CORNER  (writes runs/phases/CORNER.txt)
+Usage: phase_scan.py CORNER [CODE ...] [--reuse]  (all 16 codes write runs/phases/CORNER.txt)
 """
 
 import concurrent.futures
+import os
 import pathlib
 import sys
 
@@ -17,10 +18,10 @@ from signals import read_wrdata  # noqa: E402
 
 RUN_NS = 40.0
 STEP_TOLERANCE_PS = 20.0
-WORKERS = 4
+WORKERS = int(os.environ.get("WORKERS", "4"))
 
 
-def scan_one(header, netlist, codes, corner, code, work):
+def scan_one(header, netlist, codes, corner, code, work, reuse=False):
     """One run: monitor at code, both data selectors at code % 8 - 4."""
     data_code = code % 8 - 4
     vdd = corner["vdd"]
@@ -37,8 +38,10 @@ def scan_one(header, netlist, codes, corner, code, work):
     text = lane_bench.deck(f"phase scan, code {code}", header, netlist, lane_bench.CHANNELS["lane"], body,
                            RUN_NS, vectors, "scan.txt")
     path = folder / "scan.spice"
-    path.write_text(text)
-    lane_bench.run_ngspice(path, folder / "scan.log")
+    # with --reuse, a finished run of the same deck is read again instead of simulated
+    if not (reuse and path.is_file() and path.read_text() == text and (folder / "scan.txt").is_file()):
+        path.write_text(text)
+        lane_bench.run_ngspice(path, folder / "scan.log")
     t, data = read_wrdata(folder / "scan.txt", vectors)
     tap = crossings(t, data["v(xlane.p0)"] - data["v(xlane.p4)"], 0.0)
     tap = [edge for edge in tap if edge > RUN_NS * 1e-9 / 2]
@@ -66,11 +69,13 @@ def scan_one(header, netlist, codes, corner, code, work):
 
 def main():
     corner_name = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    reuse = "--reuse" in sys.argv
+    codes_run = [int(code) for code in sys.argv[2:] if code != "--reuse"] or list(range(16))
     work = ROOT / "build" / "phase_scan" / corner_name
     header, netlist, corner = write_inputs(corner_name, work)
     codes = lane_bench.load_codes("lane", corner_name)
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(lambda code: scan_one(header, netlist, codes, corner, code, work), range(16)))
+        results = list(pool.map(lambda code: scan_one(header, netlist, codes, corner, code, work, reuse), codes_run))
 
     period = sum(r["period"] for r in results) / len(results)
     lines = [f"# phase scan at {corner_name}, schematic, tools/phase_scan.py; times in ps, period {period * 1e12:.2f}"]
@@ -90,20 +95,26 @@ def main():
         lines.append(f"{r['code']:4d} {phase:8.1f} {step_text} {r['data_code']:4d} {r['d0'] * 1e12:8.1f}"
                      f" {r['d1'] * 1e12:8.1f} {r['mon_capture'] * 1e12:8.1f} {r['d0_capture'] * 1e12:8.1f}"
                      f" {r['d1_capture'] * 1e12:8.1f} {r['mon_rclk_period'] * 1e12:8.1f}")
-    data_phases = sorted({(r["data_code"], r["d0"]) for r in ordered})
-    data_steps = [(b[1] - a[1]) * 1e12 for a, b in zip(data_phases, data_phases[1:])]
-    worst = max(abs(s - 62.5) for s in steps)
+    by_code = {}
+    for r in ordered:
+        by_code.setdefault(r["data_code"], []).append(r["d0"])
+    data_phases = [sum(by_code[c]) / len(by_code[c]) for c in sorted(by_code)]
+    data_steps = [(b - a) * 1e12 for a, b in zip(data_phases, data_phases[1:])]
+    worst = max(abs(s - 62.5) for s in steps + data_steps)
     lines.append(f"monitor_step_min_ps = {min(steps):.1f}")
     lines.append(f"monitor_step_max_ps = {max(steps):.1f}")
     lines.append(f"monitor_monotonic = {int(all(s > 0 for s in steps))}")
     lines.append(f"data_step_min_ps = {min(data_steps):.1f}")
     lines.append(f"data_step_max_ps = {max(data_steps):.1f}")
     lines.append(f"step_error_max_ps = {worst:.1f} (tolerance {STEP_TOLERANCE_PS})")
+    if len(codes_run) < 16:
+        print("\n".join(lines))
+        return 0
     out = ROOT / "runs" / "phases" / f"{corner_name}.txt"
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join(lines) + "\n")
     print("\n".join(lines))
-    return 0 if worst <= STEP_TOLERANCE_PS and all(s > 0 for s in steps) else 1
+    return 0 if worst <= STEP_TOLERANCE_PS and all(s > 0 for s in steps + data_steps) else 1
 
 
 if __name__ == "__main__":

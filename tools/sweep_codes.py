@@ -83,7 +83,11 @@ def sweep_oscillator(header, netlist, corner, base, bands, work, record):
         spans.setdefault(band, {})[fine] = period
     inside = [band for band, span in spans.items() if span[255] <= NOMINAL_UI <= span[0]]
     if not inside:
-        raise lane_bench.BenchError("no band holds 1 ns in its fine range")
+        # no band reaches 1 GBd: keep the code nearest to it, which the lane bench will refuse
+        (band, fine), period = min(zip(trials, periods), key=lambda item: abs(item[1] - NOMINAL_UI))
+        record.append(f"# no band holds 1 ns in its fine range; nearest code band {band}, fine {fine}:"
+                      f" ui {period * 1e12:.2f} ps")
+        return band, fine
     band = min(inside, key=lambda b: abs((spans[b][0] + spans[b][255]) / 2 - NOMINAL_UI))
     slow, fast = spans[band][0], spans[band][255]
     fine = round(255 * (1 / NOMINAL_UI - 1 / slow) / (1 / fast - 1 / slow))

@@ -12,10 +12,13 @@ wanted ring tap.
 The replica has the ring stage's pair, tail and loads and takes ``vbn`` and
 ``vbp`` from the DCO, so its resistance and current track a ring stage at every
 corner and code. Its phase shift follows atan of its load relative to a ring
-stage load, not the load itself. Its total load (own parasitics and the
-cml2cmos input included) is therefore about 0.2, 0.42, 0.67 and 1.0 of a ring
-stage load for the four load steps, so the steps are equal and the last one
-meets the next tap. The multiplexer runs at half the ring's current with
+stage load, not the load itself, so equal load steps would give shrinking phase
+steps and a gap at the next tap. The switched loads (MIM squares of 3.9, 4.1 and
+4.3 um per side, added one after another) were sized in the lane so that the
+steps are equal at the slicer clock, after cml2cmos. The cml2cmos delay grows
+as the replica's swing falls with load, so the loads are smaller than the
+0.42, 0.67 and 1.0 of a ring stage load that the replica output alone would
+need. The multiplexer runs at half the ring's current with
 half-size loads, so the swing is the same.
 
 ``en`` low turns off the multiplexer and replica currents. The outputs then
@@ -40,16 +43,21 @@ vdd, vss  inout  supplies
 Key figures
 -----------
 
-Measured with the DCO and the lane's six selectors, 15 fF on each output
-(cml2cmos estimate). Deck: ``bench/phase_sel_phases.spice``.
+Measured in the transistor lane with every selector, cml2cmos, slicer and
+demux in place, at the slicer clock pins (``tools/phase_scan.py tt``, record
+``runs/phases/tt.txt``, schematic).
 
 ============================== =====================================
 Figure                         tt
 ============================== =====================================
-phase steps, 16 codes          57.1 to 66.5 ps at 502 MHz (ideal 62.3)
-monotonic                      yes
-delay, tap input to output     126 ps (step 0) to 311 ps (step 3)
+monitor phase steps, 16 codes  56.9 to 67.1 ps at 499 MHz (ideal 62.6)
+data phase steps, 8 codes      58.9 to 67.1 ps
+monotonic                      yes, monitor and data
+worst step error               5.6 ps
 ============================== =====================================
+
+``bench/phase_sel_phases.spice`` measures the selector's output alone with
+15 fF on each output. It was not run after the loads were resized.
 
 Schematic
 ---------
