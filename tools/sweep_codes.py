@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Short sweep for the lane's codes at one corner, until trained codes replace them.
 
-Usage: sweep_codes.py lane|lane_short CORNER [BAND ...]
+Usage: sweep_codes.py lane|lane_short CORNER [BAND ...] [--refine]
 Writes the record runs/sweep/BENCH_CORNER.txt and the codes in runs/codes.toml.
 """
 
@@ -94,6 +94,19 @@ def sweep_oscillator(header, netlist, corner, base, bands, work, record):
     fine = min(max(fine, 0), 255)
     check = clock_period(header, netlist, corner, dict(base, band=band, fine=fine), work / f"check{fine}")
     record.append(f"# band {band}, fine {fine} by interpolation: ui {check * 1e12:.2f} ps")
+    return refine_fine(header, netlist, corner, base, band, fine, work, record)
+
+
+def refine_fine(header, netlist, corner, base, band, fine, work, record):
+    """The fine code for 1 ns from the local slope, eight codes either side."""
+    low, high = max(fine - 8, 0), min(fine + 8, 255)
+    slow, fast = parallel(lambda code: clock_period(header, netlist, corner, dict(base, band=band, fine=code),
+                                                    work / f"refine{code}"), (low, high))
+    record.append(f"# band {band}: fine {low} ui {slow * 1e12:.2f} ps, fine {high} ui {fast * 1e12:.2f} ps")
+    fine = round(low + (high - low) * (1 / NOMINAL_UI - 1 / slow) / (1 / fast - 1 / slow))
+    fine = min(max(fine, 0), 255)
+    check = clock_period(header, netlist, corner, dict(base, band=band, fine=fine), work / f"final{fine}")
+    record.append(f"# band {band}, fine {fine} from the local slope: ui {check * 1e12:.2f} ps")
     return band, fine
 
 
@@ -102,35 +115,48 @@ def parallel(function, arguments):
         return list(pool.map(function, arguments))
 
 
-def main():
-    if len(sys.argv) < 3 or sys.argv[1] not in lane_bench.CHANNELS:
-        print("usage: sweep_codes.py lane|lane_short CORNER [BAND ...]", file=sys.stderr)
-        return 2
-    bench, corner_name = sys.argv[1], sys.argv[2]
-    bands = [int(b) for b in sys.argv[3:]] or list(range(16))
-    channel = lane_bench.CHANNELS[bench]
-    work = ROOT / "build" / "sweep" / bench / corner_name
-    header, netlist, corner = write_inputs(corner_name, work)
-    record = [f"# code sweep for {bench} at {corner_name}, schematic, tools/sweep_codes.py"]
-    base = {"boost": 0, "band": bands[0], "fine": 128, "data_phase": 0,
-            "trim": {"d0": 0, "d1": 0, "e0": 0, "e1": 0, "mon": 0}}
-
-    # boost: largest eye at the ctle output, height times width
+def boost_sweep(header, netlist, corner, base, channel, work, record):
+    """Largest eye at the ctle output, height times width."""
     eyes = parallel(lambda code: front_eye(header, netlist, corner, dict(base, boost=code), channel,
                                            work / f"boost{code}"), range(4))
     record.append("# boost  height_mv  width_ui  height*width")
     for code, result in enumerate(eyes):
         record.append(f"{code:5d} {result['height'] * 1e3:10.2f} {result['width']:9.3f}"
                       f" {result['height'] * 1e3 * result['width']:12.2f}")
-    boost = max(range(4), key=lambda c: max(eyes[c]["height"], 0) * eyes[c]["width"])
+    return max(range(4), key=lambda c: max(eyes[c]["height"], 0) * eyes[c]["width"])
 
-    # the oscillator's codes do not depend on the channel, so lane_short takes the lane's
-    known = existing_codes().get("lane", {}).get(corner_name) if bench != "lane" else None
-    if known:
-        band, fine = known["band"], known["fine"]
-        record.append(f"# band {band}, fine {fine} from the lane's sweep at {corner_name}")
+
+def main():
+    arguments = [a for a in sys.argv[1:] if a != "--refine"]
+    if len(arguments) < 2 or arguments[0] not in lane_bench.CHANNELS:
+        print("usage: sweep_codes.py lane|lane_short CORNER [BAND ...] [--refine]", file=sys.stderr)
+        return 2
+    bench, corner_name = arguments[0], arguments[1]
+    bands = [int(b) for b in arguments[2:]] or list(range(16))
+    channel = lane_bench.CHANNELS[bench]
+    work = ROOT / "build" / "sweep" / bench / corner_name
+    header, netlist, corner = write_inputs(corner_name, work)
+    base = {"boost": 0, "band": bands[0], "fine": 128, "data_phase": 0,
+            "trim": {"d0": 0, "d1": 0, "e0": 0, "e1": 0, "mon": 0}}
+
+    if "--refine" in sys.argv:
+        # the fine code again from the recorded sweep, at its local slope
+        current = existing_codes()[bench][corner_name]
+        record = [line for line in (ROOT / current["record"]).read_text().splitlines()
+                  if not line.startswith("# chosen")]
+        boost = current["boost"]
+        band, fine = refine_fine(header, netlist, corner, base, current["band"], current["fine"], work, record)
     else:
-        band, fine = sweep_oscillator(header, netlist, corner, base, bands, work, record)
+        record = [f"# code sweep for {bench} at {corner_name}, schematic, tools/sweep_codes.py"]
+        boost = boost_sweep(header, netlist, corner, base, channel, work, record)
+        # the oscillator's codes do not depend on the channel, so lane_short takes the lane's
+        known = existing_codes().get("lane", {}).get(corner_name) if bench != "lane" else None
+        if known:
+            band, fine = known["band"], known["fine"]
+            record.append(f"# band {band}, fine {fine} from the lane's sweep at {corner_name}")
+        else:
+            band, fine = sweep_oscillator(header, netlist, corner, base, bands, work, record)
+
     codes = dict(base, boost=boost, band=band, fine=fine)
     record.append(f"# chosen: boost {boost}, band {band}, fine {fine}, data phase 0 (the bench puts crossings on"
                   " the edge clocks), trims 0 (the lane has no mismatch)")
