@@ -65,9 +65,11 @@ cellbench: netlists
 	  $(PYTHON) tools/cellbench.py $$deck tt || status=1; \
 	done; exit $$status
 
+LANE_RUN ?= build/signoff/eyemap/spec/lane/tt
+
 plots:
 	$(PYTHON) tools/plot_channel.py
-	$(PYTHON) tools/plot_eye.py build/signoff/eyemap.sim.lane/spec/lane/tt doc/img/eye_lane_tt.png
+	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/img/eye_lane_tt.png
 
 clean:
 	rm -rf $(BUILD)

@@ -19,14 +19,45 @@ ff     ff      1.89 V    -40 C     low          23 uA
 Lane
 ----
 
-LANE_TABLE
+Figures from ``signoff run signoff/eyemap.toml``, benches ``lane`` and ``lane_short``, schematic.
+
+=================================== ================= ================== ===================
+Figure                              tt, long channel  tt, short channel  limit
+=================================== ================= ================== ===================
+DCO half-rate period (UI)           999.87 ps         999.94 ps
+PRBS7 bit errors                    0                 0                  0
+bits compared after 100 UI          140               140                at least 127
+eye height at the CTLE output       552 mV            727 mV             at least 60 mV (ss)
+eye width at the CTLE output        0.909 UI          0.995 UI           at least 0.55 UI (ss)
+d0 clock against the bit centre     -284 ps           +212 ps
+receiver energy, monitor gated      9.75 pJ/bit       9.75 pJ/bit        at most 24 pJ/bit
+=================================== ================= ================== ===================
+
+At ss the DCO's top code runs at 496.2 MHz in the lane, and at ff the swept codes put it at 502.6 MHz. The lane bench refuses a DCO more than 0.2% from 500 MHz, so neither corner has lane figures yet. The d0 clock does not land on the bit centre that the bench aims at, most likely because the DCO's simulated frequency is not converged at the lane's 40 ps step limit (see the design notes). The lane still compares every bit without error with that offset.
+
+.. image:: img/eye_lane_tt.png
 
 The bench transmitter sends PRBS7 at 800 mVppd into 100 ohm with 60 ps edges and 200 fF of pad, timed from the DCO's own period and phase at the corner so that the data crossings fall on the edge slicers' clocks, as a locked bang-bang loop holds them. The lane settles for 100 UI and then compares at least 127 bits at the demux outputs. The codes come from a short sweep (``tools/sweep_codes.py``, records in ``runs/sweep/``), not from the logic, which does not exist yet. A run of a few hundred bits proves no low error rate, and ngspice's devices add no noise in a transient.
 
 Energy by block
 ---------------
 
-ENERGY_TABLE
+From the supply source of each block over the compared bits, tt, long channel (``energy_*_pj`` of the lane bench).
+
+================================================ =============
+Block                                            pJ/bit
+================================================ =============
+rx_term (vcm divider)                            0.063
+ctle                                             2.748
+four slicers with trim                           0.621
+monitor (slicer, ladder), gated                  0.000
+five demuxes                                     0.216
+dco                                              1.849
+six phase selectors and six cml2cmos             3.889
+dividers                                         0.112
+bias                                             0.251
+total                                            9.751
+================================================ =============
 
 The monitor is gated off in these runs. The logic is not built yet, so its power is not included.
 

@@ -174,10 +174,10 @@ Lane bench timed out on its time step
 
 Symptom: the first lane bench at tt stopped at its 30 minute limit inside the PRBS run (``signoff sim signoff/eyemap.toml lane --corner tt``). Cause: the lane holds about 1,600 MOSFETs, and a 10 ps maximum step forced about 100 time points a nanosecond at about 50 ms each. A 45 ns piece of the same deck took 2,316 points with a 20 ps limit and 988 with a 50 ps limit, so the step was set by the limit and not by the error control. Expanding the kit's device subcircuits also takes about 80 s a deck, and grows faster than the device count (6 s for 400 transistors and 68 s for 1,600, from an operating-point deck of plain nfets). Fix: a 40 ps step limit, the transmitter started at 5 ns because the 100 UI of settling also cover the DCO's start, and 136 compared bits. The PRBS run at tt then finished with no errors.
 
-Transmitter timed from a stale oscillator period
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Data clock away from the bit centre (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the d0 clock landed 209 ps after the bit centre that the bench aimed at, although the lane ran with no errors (``d0_clock_offset_ps`` of the lane bench at tt). Cause: the clock run measured the period between 20 and 40 ns, while the DCO's swing loop was still settling, and the bench extrapolated that period over 250 ns of PRBS. Fix: the clock run lasts 70 ns and measures the period over its second half.
+Symptom: the d0 clock landed 209 ps after the bit centre that the bench aimed at, although the lane ran with no errors (``d0_clock_offset_ps`` of the lane bench at tt). The clock run then measured the period between 20 and 40 ns, while the DCO's swing loop was still settling, so it was made 70 ns long with the period taken over its second half. The offset stayed: -284 ps on the long channel and +212 ps on the short one (``signoff run``, benches ``lane`` and ``lane_short`` at tt). Cause: the DCO runs at a slightly different frequency in the PRBS run than in the idle clock run, and the bench extrapolates the idle period over 250 ns. The entry below points at numerical accuracy. Fix: none yet. The lane still compares every bit without error with these offsets, and a real receiver's loop would track the drift.
 
 Netlists older than their schematics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,3 +187,7 @@ Selector steps stretched by cml2cmos
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: in the lane the monitor clock moved 83 to 100 ps a load step and went back 16 to 30 ps at every tap boundary, although the selector alone had given 57 to 66.5 ps steps into a 15 fF estimate (``tools/phase_scan.py tt``, first run). Cause: the replica's swing falls as its load grows, and the AC-coupled inverter of cml2cmos is slower on a smaller, slower swing, so its delay added about 30 ps a step. Fix: the three switched MIM loads were cut from 4.8, 5.1 and 5.9 um squares to 3.9, 4.1 and 4.3 um, sized with cml2cmos, slicer and demux in place. The steps are now 56.9 to 67.1 ps and monotonic over all 16 monitor and 8 data codes (``runs/phases/tt.txt``).
+Oscillator frequency not converged at the lane's time step (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at ff the lane bench's clock run found the DCO at 502.6 MHz (0.5% fast) at band 1, fine 163, where the code sweep had found 499.96 MHz at the same code; at ss the two differed by 0.34% and at tt by 0.007% (``signoff run``, bench ``lane``, against ``runs/sweep/lane_ff.txt`` and ``runs/sweep/lane_ss.txt``). The sweep's oscillator runs first used boost code 0 and the lane code 2, but the refined sweep at code 2 gave the same fine code (``runs/sweep/lane_ff.txt``), so the boost code is not the cause. The two decks then differ only in the header's ``.option seed`` line and the order of the cell subcircuits. Cause, most likely: the DCO's frequency is not converged at the 40 ps step limit, so small numerical differences move it. At tt a 25 ps limit had moved the period by 0.06% and a 50 ps limit by 0.28% against 10 ps. The same effect would explain the d0 clock offset above. Fix: none yet. The sweep now runs its oscillator trials at the lane's own boost code.

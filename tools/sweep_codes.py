@@ -145,10 +145,13 @@ def main():
         record = [line for line in (ROOT / current["record"]).read_text().splitlines()
                   if not line.startswith("# chosen")]
         boost = current["boost"]
+        base = dict(base, boost=boost)
         band, fine = refine_fine(header, netlist, corner, base, current["band"], current["fine"], work, record)
     else:
         record = [f"# code sweep for {bench} at {corner_name}, schematic, tools/sweep_codes.py"]
         boost = boost_sweep(header, netlist, corner, base, channel, work, record)
+        # the oscillator runs at the lane's own codes: the boost code moved the DCO by 0.5% at ff
+        base = dict(base, boost=boost)
         # the oscillator's codes do not depend on the channel, so lane_short takes the lane's
         known = existing_codes().get("lane", {}).get(corner_name) if bench != "lane" else None
         if known:
