@@ -48,7 +48,7 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem and Icaru
 
 ## Cost
 
-The PRBS run of the lane simulates about 257 UI of some 1,600 transistors and took 3.65 CPU seconds a UI at tt (`lane_cpu_s_per_ui` of the lane bench), about 16 CPU minutes. The clock and front-end runs before it add about 5 minutes. Expanding the kit's device subcircuits alone takes about 80 s a deck. `signoff run` runs the four lane benches in parallel, so a whole sign-off takes about 25 minutes on 8 cores.
+The PRBS run of the lane simulates about 257 UI of some 1,600 transistors and took 3.65 CPU seconds a UI at tt (`lane_cpu_s_per_ui` of the lane bench), about 16 CPU minutes. The clock and front-end runs before it add about 5 minutes. Expanding the kit's device subcircuits alone takes about 80 s a deck. `signoff run` runs the four lane benches in parallel. The whole of `.ci/run` on a clean clone took about 19 minutes on 8 cores, 18 of them in the sign-off.
 
 ## Sign-off
 
