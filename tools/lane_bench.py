@@ -32,7 +32,6 @@ NOMINAL_UI_PS = 1000.0
 # the fine step is at most 0.1%, so a DCO further than two steps from 500 MHz is at a code that
 # frequency acquisition would not end on
 UI_TOLERANCE_PCT = 0.2
-STEP_PS = 62.5
 SETTLE_UI = 100
 COMPARE_UI = 136
 START_NS = 5.0
@@ -226,8 +225,8 @@ def front_body(codes, vdd, bias_scale, pattern):
     return body
 
 
-def front_run(header, netlist, channel, codes, vdd, bias_scale, work, period):
-    """Eye centre at the ctle output, as a delay from the transmitter's first bit."""
+def front_eye(header, netlist, channel, codes, vdd, bias_scale, work, period):
+    """Delay from the transmitter's first bit to the ctle eye, and that eye."""
     bits = prbs7(FRONT_RUN_UI)
     t0 = START_NS * 1e-9
     vectors = ["v(vinp)", "v(vinn)"]
@@ -240,7 +239,12 @@ def front_run(header, netlist, channel, codes, vdd, bias_scale, work, period):
     t, data = read_wrdata(work / "front.txt", vectors)
     diff = data["v(vinp)"] - data["v(vinn)"]
     delay = align_delay(t, diff, bits, period, t0)
-    result = eye(t, diff, bits, period, t0 + delay, phases=64, skip=SETTLE_UI // 2)
+    return delay, eye(t, diff, bits, period, t0 + delay, phases=64, skip=SETTLE_UI // 2)
+
+
+def front_run(header, netlist, channel, codes, vdd, bias_scale, work, period):
+    """Eye centre at the ctle output, as a delay from the transmitter's first bit."""
+    delay, result = front_eye(header, netlist, channel, codes, vdd, bias_scale, work, period)
     if result["height"] <= 0:
         raise BenchError(f"the ctle eye is closed in the front-end run ({result['height'] * 1e3:.1f} mV)")
     return delay + result["best_offset"] * period

@@ -14,11 +14,9 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import lane_bench  # noqa: E402
 from design_env import ROOT, write_inputs  # noqa: E402
-from measure import align_delay, eye  # noqa: E402
-from signals import prbs7, read_wrdata  # noqa: E402
 
 WORKERS = 4
-NOMINAL_UI = 1e-9
+NOMINAL_UI = lane_bench.NOMINAL_UI_PS * 1e-12
 
 
 def clock_period(header, netlist, corner, codes, work):
@@ -31,19 +29,9 @@ def clock_period(header, netlist, corner, codes, work):
 def front_eye(header, netlist, corner, codes, channel, work):
     """Eye at the ctle output at the nominal bit rate."""
     work.mkdir(parents=True, exist_ok=True)
-    bits = prbs7(lane_bench.FRONT_RUN_UI)
-    t0 = lane_bench.START_NS * 1e-9
-    vectors = ["v(vinp)", "v(vinn)"]
-    stop_ns = (t0 + (lane_bench.FRONT_RUN_UI + 10) * NOMINAL_UI) * 1e9
-    body = lane_bench.front_body(codes, corner["vdd"], corner["params"]["bias_scale"], (NOMINAL_UI, t0, bits))
-    text = lane_bench.deck("sweep front-end run", header, netlist, channel, body, stop_ns, vectors, "front.txt")
-    path = work / "front.spice"
-    path.write_text(text)
-    lane_bench.run_ngspice(path, work / "front.log")
-    t, data = read_wrdata(work / "front.txt", vectors)
-    diff = data["v(vinp)"] - data["v(vinn)"]
-    delay = align_delay(t, diff, bits, NOMINAL_UI, t0)
-    return eye(t, diff, bits, NOMINAL_UI, t0 + delay, phases=64, skip=lane_bench.SETTLE_UI // 2)
+    _, result = lane_bench.front_eye(header, netlist, channel, codes, corner["vdd"], corner["params"]["bias_scale"],
+                                     work, NOMINAL_UI)
+    return result
 
 
 def write_codes(bench, corner_name, codes, record_name):
