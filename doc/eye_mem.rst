@@ -3,7 +3,7 @@ Eye memory
 
 ``rtl/eye_mem.sv`` holds the digital eye diagram that the trainer uses to pick the sampling phase and the data slicer threshold. It follows the logic-enhanced memory of Schultz and Gulak (A Logic-Enhanced Memory for Digital Data Recovery Circuits, Section III). The memory has 16 phases by 16 levels, and each pixel holds a set bit (an error was seen) and a 4-bit age. Level k stands for the ladder threshold (k - 8) × 24 mV, so level 8 is 0 mV. The monitor checks nothing at level 8, and the pixel there never gets an error.
 
-The module runs on ``clk250``. Every register has the asynchronous active-low reset ``rst_n``, and every output is known during and after reset. There are no memory macros, and the pixels are flip-flops.
+The module runs on ``clk250``. In ``rx_logic`` it sits with the eye scan and the trainer behind the eye clock gate, which is open only while the monitor is on or the trainer is busy (``doc/logic.rst``). Every register has the asynchronous active-low reset ``rst_n``, and every output is known during and after reset. There are no memory macros, and the pixels are flip-flops.
 
 Ports
 -----

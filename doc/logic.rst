@@ -1,0 +1,275 @@
+Logic
+=====
+
+The logic brings the lane up, trains it with the eye memory and checks the received PRBS. It is synthesisable SystemVerilog in ``rtl/``, one module a file under the top ``rx_logic``, with the register addresses, sequencer states and FAIL codes in the package ``rx_pkg``. ``rtl/rx_logic.f`` lists the files in compile order.
+
+Three clocks run it. ``clk_ref`` (125 MHz from the bench) clocks the register block, the sequencer and the frequency acquisition. ``clk250`` (from the master divider) clocks everything that touches slicer data, and ``clk125`` (the word clock) clocks the word side of the deserialiser and the PRBS checker. The recovered clocks exist only while the DCO runs, so a recovered domain holds its reset until its clock starts. ``rst_n`` is asserted asynchronously and released through a two-flop synchroniser in each domain.
+
+Modules
+-------
+
+================ ============== ==========================================================================================
+Module           Clock          Function
+================ ============== ==========================================================================================
+``regs``         clk_ref        register file, commands and read multiplexer
+``sequencer``    clk_ref        bring-up states with time-outs and result checks, analog enables, ``zero`` and ``mon_en``
+``freq_acq``     clk_ref        band and fine search against ``clk_ref``, clock check
+``gray_counter`` clk250         free-running Gray-coded count of ``clk250`` edges for ``freq_acq``
+``trim``         clk250         offset trim of the five slicers, stored offset codes
+``cdr``          clk250         Alexander phase detector, proportional and integral paths to ``fine``, lock detector
+``deser``        clk250, clk125 two 4-bit words into one byte, handed to ``clk125`` through a ring of eight slots
+``prbs_check``   clk125         self-synchronising PRBS7 checker with bit and error counters
+``eye_scan``     clk250, gated  steps the monitor over phase and level, dwells, writes port 1 of the eye memory
+``eye_mem``      clk250, gated  16 by 16 eye memory (``doc/eye_mem.rst``)
+``trainer``      clk250, gated  boost scan, best area, data phase and data trims
+``clock_gate``   clk250         latch and AND gate for the eye logic, mapped onto ``sky130_fd_sc_hd__dlclkp``
+``sync_bit``     any            two-flop synchroniser
+``reset_sync``   any            reset synchroniser, asynchronous assertion
+``cdc_snapshot`` any            multi-bit copy across domains by request and acknowledge
+================ ============== ==========================================================================================
+
+Crossings
+---------
+
+Single control bits cross through ``sync_bit``. Trim and training are started by four-phase request and acknowledge handshakes from the sequencer. The result flag of each (a trim code at a rail, an area below the floor) is held still while the acknowledge is high, so the sequencer samples it without a synchroniser when it sees the synchronised acknowledge.
+
+Multi-bit values cross through ``cdc_snapshot``. The target toggles a request, the source copies its data into a holding register and answers, and the target takes the copy once the answer arrives. No bit of the copy moves while the target samples it. Three snapshots run continuously: the configuration into ``clk250`` (``MAX_AGE``, ``TRIM_RATIO``, ``DWELL``, ``AREA_FLOOR``), the codes and eye results into ``clk_ref``, and the PRBS counters into ``clk_ref``. A register read therefore shows a value a few cycles old, and a new ``MAX_AGE`` reaches the eye memory within about ten ``clk250`` cycles.
+
+The three clocks can be treated as asynchronous to each other in timing analysis. Every path between them ends in a synchroniser, in a snapshot's holding register or in a handshake's bundled flag, except two static paths: the acquisition's fine code into the CDR and the output multiplexers that choose between codes of different domains (``fine``, ``boost``, the data phase and the data trims). Both carry values that are still when they are chosen. The deserialiser's ring is read four slots after it is written, at any phase between ``clk250`` and ``clk125``.
+
+The frequency acquisition counts ``clk250`` edges with a 16-bit counter in ``clk250`` whose Gray-coded copy is synchronised into ``clk_ref``. The fine code used by the CDR is loaded from the acquisition's result without a synchroniser, because that result has been still for the whole trim when the CDR starts.
+
+The eye scan, the eye memory and the trainer sit behind ``clock_gate``. The gate is open while the synchronised ``mon_en`` is high, while the trainer is active or holds its acknowledge, while a scan or a memory read is in progress, and during reset. The sequencer owns ``mon_en`` and drops it only after the training handshake has completed, so the trainer is idle with its acknowledge low when its clock stops, and the next training starts from a clean state. The gate is open during reset because a simulation that starts with ``rst_n`` already low produces no reset edge, and the gated flops would otherwise never see their reset.
+
+Ports
+-----
+
+====================================== === ===== ======= ======================================================
+Port                                   Dir Width Clock   Function
+====================================== === ===== ======= ======================================================
+``clk_ref``                            in  1             125 MHz bench reference
+``clk250``                             in  1             recovered 250 MHz clock
+``clk125``                             in  1             recovered 125 MHz word clock
+``rst_n``                              in  1     async   reset, active low
+``reg_addr``                           in  6     clk_ref register address
+``reg_wdata``                          in  16    clk_ref write data
+``reg_we``                             in  1     clk_ref write enable
+``reg_rdata``                          out 16    clk_ref read data, combinational on ``reg_addr``
+``data_word``                          in  4     clk250  {d1q1, d0q1, d1q0, d0q0}, bit 0 earliest
+``edge_word``                          in  4     clk250  bit k is the crossing after data UI k
+``mon_word``                           in  2     clk250  monitor decisions of UI 0 and UI 2
+``bias_en``, ``dco_en``, ``clk_en``    out 1     clk_ref high from ``START`` on
+``band``                               out 4     clk_ref DCO band
+``fine``                               out 8             acquisition code, then the CDR's code
+``boost``                              out 2             ``INIT_BOOST`` until training, then the trainer's code
+``zero``                               out 1     clk_ref CTLE zero mode, high in TRIM
+``sel_d0``, ``sel_d1``                 out 4     clk250  data phase code + 4, and 4 until training ends
+``sel_mon``                            out 4     clk250  monitor phase, 8 when idle
+``mon_en``                             out 1     clk_ref monitor enable, high in TRIM and TRAIN
+``level``                              out 4     clk250  ladder level, 8 when idle
+``trim_d0``, ``trim_d1``               out 7     clk250  offset code, the trained code in RUN
+``trim_e0``, ``trim_e1``, ``trim_mon`` out 7     clk250  offset code
+``rx_data``                            out 8     clk125  received byte, bit 0 earliest
+``done``                               out 1     clk_ref sequencer in RUN
+``fail``                               out 1     clk_ref sequencer in FAIL
+====================================== === ===== ======= ======================================================
+
+Bring-up
+--------
+
+Bring-up starts when ``CTRL.START`` is written, never by itself after reset, and ``START`` restarts it from any state. The sequencer then walks the states below. Each state ends in FAIL with its own code when its time-out expires, and each result is checked before the next state. ``TRAIN`` in RUN starts a new training with the present trim and acquisition. Time-outs are counted in ``clk_ref`` cycles.
+
+==== ===== ========================================= ================= ================ ==================================================
+Code State Action                                    Time-out (cycles) Code on time-out Check at the end
+==== ===== ========================================= ================= ================ ==================================================
+0    IDLE  analog enables low                        none
+1    BIAS  enables high, 256 cycles of settling      1024 (8 us)       NO_CLOCK         ``clk250`` counts
+2    FREQ  frequency acquisition                     5000 (40 us)      FREQ_TIMEOUT     fine code not 0 or 255 (FINE_RAIL)
+3    TRIM  ``zero`` and ``mon_en`` high, offset trim 16384 (131 us)    TRIM_TIMEOUT     no offset code at a rail (TRIM_RAIL)
+4    LOCK  CDR runs until it reports lock            2500 (20 us)      LOCK_TIMEOUT     integral path off the rails (CDR_RAIL)
+5    TRAIN ``mon_en`` high, training handshake       187500 (1.5 ms)   TRAIN_TIMEOUT    largest area not below ``AREA_FLOOR`` (AREA_FLOOR)
+6    RUN   trained codes applied, ``done`` high      none                               integral path off the rails (CDR_RAIL)
+7    FAIL  ``fail`` high                              none
+==== ===== ========================================= ================= ================ ==================================================
+
+In FAIL the CDR stops, and the outputs return to the acquired fine code, ``INIT_BOOST``, data phase 0 and the offset codes. The training time-out holds four scans and a final one at the default dwell. A ``DWELL`` above about 1200 UI makes training longer than the time-out.
+
+Frequency acquisition
+---------------------
+
+Every step sets the codes, waits 8 ``clk_ref`` cycles, and counts ``clk250`` edges over a window of W ``clk_ref`` cycles. At the reference the count is 2W. The band search is a successive approximation over the four band bits with the fine code at 128 and W = ``BAND_WINDOW``. It keeps a trial band when the count is not above 2W. It then counts at the band found and at the band above, and keeps the one whose count is nearer 2W. Because neighbouring bands overlap by at least a quarter of the fine range, the target then lies inside the kept band's fine range.
+
+The fine search starts at 128 and takes eight steps of 64, 32, 16, 8, 4, 2, 1 and 1 codes. A step goes up when the count is below 2W, down when it is above, and holds on an exact count. The windows are W, W, 2W, 2W, 4W, 4W, 8W and 16W with W = ``FINE_WINDOW``. A short window misjudges only a small frequency error, and in this search that gives a hold and never a step the wrong way, so the longer later counts finish the search. A restoring successive approximation cannot repair an early wrong bit, so it must not be combined with a short first window. The count can be one edge off only when a synchroniser resolves a Gray bit that changes at its sampling edge, and then an early step can go the wrong way when the frequency is already within one count of the reference. The model has no metastability and never shows it. With the default windows the acquisition takes 23.4 us and ends within 1.25 fine steps of the reference in the unit testbench over targets from 32 to 224, steps of 0.04 to 0.1% and ±300 ppm.
+
+Slicer trim
+-----------
+
+The five slicers are trimmed at once, with the CTLE in zero mode and the monitor at level 8. Each code is found by successive approximation over its seven bits in offset binary, starting at the sign bit. Each step waits 8 cycles (64 before the first) and counts 64 decisions of the slicer (32 ``clk250`` cycles of two decisions). When more than 32 decisions are 1, the input is above the threshold and the trial bit is kept, so the code rises. The codes are stored as the offset codes, and a code at -64 or +63 fails the trim. The trim takes 1.45 us.
+
+Clock recovery
+--------------
+
+The Alexander detector compares each data bit, the edge sample after it and the next data bit, four times a cycle, with the crossing after UI 3 completed by the next word's UI 0. A transition whose edge sample equals the new bit means the clocks sample late. The detector's vote is the sign of late minus early. The fine code is the integral path's code plus or minus 3 codes (the proportional step) on each vote, saturated. The integral path moves by 1/64 code a vote. The CDR starts from the acquisition's code. It reports lock after two windows of 256 cycles in a row, each with at least 64 votes and a net vote within ±32.
+
+Eye scan and training
+---------------------
+
+The scan walks the monitor from its idle phase 8 down to phase 0, one code every 64 cycles, visits phases 0 to 15 and, at each phase, levels 0 to 15, and walks back from phase 15 to 8. Each phase code pulls the DCO a little, and a jump of several codes can pull it by more than the CDR's proportional step, so the CDR slips. At every pixel the scan waits 8 cycles and dwells ``DWELL`` UI (128 cycles by default). At a level above 8 an error is a d0 decision of 1 with the monitor at 0 for the same UI, and below 8 a 0 with the monitor at 1. Level 8 is written without a dwell and without an error. Each pixel is written through port 1 with a one-hot level mask, and a scan takes 135 us.
+
+The trainer scans boost codes 0 to 3. Before each scan it sets the boost code, waits 256 cycles, and clears the memory. After each scan it reads ports 2 and 3 and keeps the area. A code replaces the kept one only with a strictly larger area, so the lower code wins an exact tie. It then scans the kept code once more and takes the best phase and the middle level from that scan. The results are
+
+    data phase code = best phase - 8, limited to -4 to +3
+
+    data trim = offset code + floor((``mid_half`` - 16) x ``TRIM_RATIO`` / 512 + 1/2), limited to -64 to +63
+
+where the shift is the middle level's voltage ((``mid_half`` - 16) x 12 mV) in trim LSBs. Every training starts from the stored offset codes, so a second training never adds the shift again. The data phase, the data trims and the trained boost code reach the outputs when the sequencer enters RUN. The data phase selectors move one code every 64 cycles toward the trained code, for the same reason as the monitor, and arrive within 1 us. During training the boost output follows the trainer, and the data phase and data trims stay at 0 and the offset codes. A largest area below ``AREA_FLOOR`` fails the training. Training takes 0.667 ms.
+
+Word path
+---------
+
+The deserialiser joins two ``data_word`` values into one byte in ``clk250``, the earlier word in the low nibble, and writes it into a ring of eight slots. ``clk125`` reads the ring four slots behind the writer. Both clocks come from one divider chain, so the distance stays fixed and needs no flow control. The byte boundary is arbitrary.
+
+The PRBS checker tests every bit against the bits 6 and 7 before it (x^7 + x^6 + 1) and counts bits and errors, saturating at 32 bits. A single wrong bit counts three errors. It reports sync after 16 error-free bytes. Note that an all-zero stream passes the check.
+
+Registers
+---------
+
+Every register is 16 bits wide. ``reg_rdata`` is combinational on ``reg_addr``. A write takes effect on the rising edge of ``clk_ref`` with ``reg_we`` high. Unused bits read as 0, and signed fields are sign-extended to 16 bits.
+
+======= =============== ====== ========= ===================================================================
+Address Name            Access Reset     Contents
+======= =============== ====== ========= ===================================================================
+0x00    ``CTRL``        W      0         commands, each acts once when written as 1: bit 0 ``START`` (bring-up from bias settle, from any state), bit 1 ``TRAIN`` (new training, accepted in ``RUN``), bit 2 ``PRBS_CLEAR`` (clears both PRBS counters)
+0x01    ``MAX_AGE``     RW     0         [3:0] scans a set pixel of the eye memory survives without a new error (0 keeps it)
+0x02    ``TRIM_RATIO``  RW     0x1000    [15:0] 24 mV divided by the data slicers' trim LSB, unsigned with 8 fractional bits (0x1000 is 16.0, a 1.5 mV LSB)
+0x03    ``START_BAND``  RW     8         [3:0] DCO band driven from reset until frequency acquisition starts
+0x04    ``BAND_WINDOW`` RW     64        [9:0] ``clk_ref`` cycles of each count of the band search, 1 to 1023
+0x05    ``FINE_WINDOW`` RW     64        [9:0] base window W of the fine search in ``clk_ref`` cycles (the eight counts are W, W, 2W, 2W, 4W, 4W, 8W and 16W), 1 to 1023
+0x06    ``DWELL``       RW     512       [15:0] dwell of the eye scan per pixel in UI, used in whole ``clk250`` cycles of 4 UI (at least one)
+0x07    ``AREA_FLOOR``  RW     40        [7:0] smallest eye area that training accepts, in pixels
+0x08    ``INIT_BOOST``  RW     2         [1:0] boost code driven until training
+0x09    ``PRBS_HOLD``   RW     0         [0] freezes the register copies of the PRBS counters while 1, so that both halves can be read from one count
+0x10    ``STATUS``      R      0         bit 0 done (``RUN``), bit 1 fail (``FAIL``), bit 2 busy (bring-up or training in progress), bit 3 CDR locked, bit 4 PRBS checker in sync
+0x11    ``STATE``       R      0         [3:0] sequencer state
+0x12    ``FAIL_CODE``   R      0         [3:0] cause of the last FAIL, 0 after ``START``
+0x13    ``BAND``        R      8         [3:0] ``band`` output
+0x14    ``FINE``        R      128       [7:0] ``fine`` output (the CDR's code once it runs)
+0x15    ``FINE_ACQ``    R      128       [7:0] fine code at the end of frequency acquisition
+0x16    ``BOOST``       R      2         [1:0] ``boost`` output
+0x17    ``DATA_PHASE``  R      0         data phase code, -4 to +3 (``sel_d0`` = ``sel_d1`` = code + 4)
+0x18    ``LEVEL``       R      0x0808    [3:0] ``level`` output, [11:8] ``sel_mon`` output
+0x19    ``TRIM_D0``     R      0         ``trim_d0`` output, -64 to +63
+0x1A    ``TRIM_D1``     R      0         ``trim_d1`` output
+0x1B    ``TRIM_E0``     R      0         ``trim_e0`` output
+0x1C    ``TRIM_E1``     R      0         ``trim_e1`` output
+0x1D    ``TRIM_MON``    R      0         ``trim_mon`` output
+0x1E    ``OFFSET_D0``   R      0         offset code of d0 stored by the trim
+0x1F    ``OFFSET_D1``   R      0         offset code of d1 stored by the trim
+0x20    ``AREA_0``      R      0         [7:0] eye area of boost code 0 in the last training
+0x21    ``AREA_1``      R      0         [7:0] eye area of boost code 1
+0x22    ``AREA_2``      R      0         [7:0] eye area of boost code 2
+0x23    ``AREA_3``      R      0         [7:0] eye area of boost code 3
+0x24    ``BEST_PHASE``  R      0         [3:0] best phase of the final scan
+0x25    ``MID_HALF``    R      0         [4:0] middle of the best phase's run in half levels (threshold (``MID_HALF`` - 16) x 12 mV)
+0x26    ``MAX_RUN``     R      0         [3:0] longest run of the final scan
+0x27    ``TRAIN_COUNT`` R      0         [7:0] trainings completed since reset, wrapping
+0x28    ``PRBS_BITS_L`` R      0         bits checked, [15:0]
+0x29    ``PRBS_BITS_H`` R      0         bits checked, [31:16]
+0x2A    ``PRBS_ERRS_L`` R      0         bit errors, [15:0]
+0x2B    ``PRBS_ERRS_H`` R      0         bit errors, [31:16]
+0x2D    ``ELAPSED``     R      0         [15:0] time since the last ``START`` in units of 128 ``clk_ref`` cycles (1.024 us), held in ``RUN`` and ``FAIL``, saturating
+0x3F    ``ID``          R      0x4B45    block identifier
+======= =============== ====== ========= ===================================================================
+
+FAIL codes
+----------
+
+===== ================== ========================================================
+Code  Name               Cause
+===== ================== ========================================================
+0     NONE               no failure
+1     NO_CLOCK           ``clk250`` not counting by the end of BIAS
+2     FREQ_TIMEOUT       frequency acquisition did not finish in time
+3     FINE_RAIL          fine code at 0 or 255 after acquisition
+4     TRIM_TIMEOUT       trim did not finish in time
+5     TRIM_RAIL          a slicer's offset code at -64 or +63
+6     LOCK_TIMEOUT       CDR not locked in time
+7     TRAIN_TIMEOUT      training did not finish in time
+8     AREA_FLOOR         largest eye area below ``AREA_FLOOR``
+9     CDR_RAIL           the CDR's integral path reached fine code 0 or 255
+===== ================== ========================================================
+
+Verification
+------------
+
+Lint and synthesis
+~~~~~~~~~~~~~~~~~~
+
+``verilator --lint-only -Wall --top-module rx_logic -f rtl/rx_logic.f`` reports nothing, with no waiver. ``yosys -p "read_slang $(cat rtl/rx_logic.f); synth -top rx_logic; stat"`` maps the logic to 12193 generic cells with 2709 flip-flops and one latch (the clock gate). Mapped further with ``dfflibmap`` and ``abc`` onto ``sky130_fd_sc_hd`` at tt, it takes 12337 cells and 0.125 mm² of cell area, and the latch becomes a ``sky130_fd_sc_hd__dlxtn_1`` until the flow puts ``sky130_fd_sc_hd__dlclkp`` in place of ``clock_gate``. The eye memory holds 1450 of the flip-flops.
+
+Unit testbenches
+~~~~~~~~~~~~~~~~
+
+``tb/run_logic_units.sh [build folder]`` runs four Icarus testbenches that need no model and prints the summary of each. It exits with 0 only when every testbench ends with ``N passed, 0 failed``. The DCO of ``freq_acq_tb`` has bands that overlap by a quarter of the fine range, and the slicers of ``trim_tb`` are behavioural.
+
+================ ============================================================================================================= ==========
+Testbench        Cases                                                                                                         Result
+================ ============================================================================================================= ==========
+``freq_acq_tb``  fine steps of 0.04, 0.06 and 0.1%, -300, 0 and +300 ppm, targets 32 to 224, end bands, a DCO short of 500 MHz 122 passed
+``trim_tb``      offsets up to ±90 mV with 1 mV rms noise, one slicer beyond the range                                         5 passed
+``cdr_tb``       PRBS7 with 0.02 UI rms jitter, -300, 0 and +300 ppm, start 2 codes off, a swapped detector                    10 passed
+``word_path_tb`` byte order, clean PRBS7, one flipped bit (three errors), counter clear                                        4 passed
+================ ============================================================================================================= ==========
+
+The acquisition must end within two fine steps of the reference within 25 us, the trim within 1.5 LSB within 100 us, and the CDR must lock within 10 us with every edge sample within 0.2 UI of a bit boundary. The swapped detector locks its edge samples onto the eye centre (0.5 UI), so the lock detector alone does not see that fault. A copy of the logic with the detector's sign swapped gave ``failures = 9`` in the logic bench on ``tests/cases/model_tt/model.par``, because the model's check of the edge phase failed in every training case, while the cases that stop at lock passed.
+
+Reset bench
+~~~~~~~~~~~
+
+``python3 tools/reset_bench.py`` compiles ``rx_logic`` with ``tb/reset_tb.sv`` in Icarus. Every input and every flop is unknown at the start. Reset is asserted with the clocks running while the inputs are still unknown, the inputs become known, and reset is released. After 100 ``clk_ref`` cycles the bench counts the unknown bits of every output and of ``reg_rdata`` at all 64 addresses, and prints ``unknown_outputs = N``. It exits with a non-zero code, and prints no figure, when Icarus fails. The result is 0. ``tests/test_reset_bench.py`` checks that a copy with the ``level`` register left unreset gives 8 and that a missing or broken source fails.
+
+Logic bench
+~~~~~~~~~~~
+
+``python3 tools/logic_bench.py [--par FILE] [--work FOLDER]`` builds the real-number model of ``model/`` around ``rx_logic`` with Verilator, under the top ``tb/logic_bench_top.sv``, which records the trainer's areas and results after every training. The parameter set is ``tests/cases/model_tt/model.par`` unless ``--par`` names another. It runs the cases below, prints each, and ends with ``failures = N``, ``cal_fail_caught = N`` and ``N passed, N failed``. A case that cannot run counts as failed. Every finished training is checked against the rules above: the kept boost code has the largest area (the lower code on a tie), the data phase and data trims follow from the best phase, the middle level, the offset codes and ``TRIM_RATIO``, and ``codes.toml`` holds the same codes. Every full run is also held to the budgets (acquisition 25 us, CDR lock 10 us, trim 100 us, 1 ms a training, bring-up 2 ms), to an acquisition within two fine steps of the reference, and to a PRBS check without error over at least 1000 bits after training, which the model reads from the PRBS registers.
+
+=================================== ======================================================================================= ==================================================
+Case                                Setting                                                                                 Expected
+=================================== ======================================================================================= ==================================================
+``long``, ``short``                 one channel                                                                             RUN, rules and budgets
+``long_+300ppm``, ``short_-300ppm`` one channel at a limit of the reference                                                 RUN, rules and budgets
+``band0_*``, ``band15_*``           start band 0 or 15 at -300, 0 and +300 ppm, stopped at lock                             lock, budgets, accuracy
+``target*_*``                       DCO scaled so that band 6 reaches the reference at fine 32 to 224, at -300 and +300 ppm lock, budgets, accuracy
+``retrain_long_short_short``        long channel, switch to short, ``TRAIN`` twice                                          three trainings, each with its own channel's areas
+``max_age_1_to_15``                 ``MAX_AGE`` written to 1, 4, 8 and 15 during training                                   the areas of ``long``
+``eye_symmetric``                   synthetic symmetric eye                                                                 best phase 8, middle 16
+``eye_flat``                        synthetic flat-topped eye                                                               best phase 7 to 9, middle 16
+``eye_saturated``                   eye larger than the ladder                                                              best phase 8, middle 16, run 15
+``offset_beyond_trim``              d1 offset +120 mV                                                                       FAIL TRIM_RAIL
+``dco_below_500mhz``                DCO scaled so that its top code runs at 490 MHz                                         FAIL FINE_RAIL
+``closed_eye``                      no signal on any boost code                                                             FAIL LOCK_TIMEOUT or AREA_FLOOR
+``small_eye``                       every pulse scaled to 2%, on every boost code                                           FAIL AREA_FLOOR
+=================================== ======================================================================================= ==================================================
+
+With no signal at all the CDR sees crossings only when noise moves the data and edge decisions. Without them the closed eye fails in LOCK. With them the detector's votes balance, the lock detector reports lock on noise alone, and the area floor fails the training. The small eye gives the CDR real crossings and fails on the area floor. ``cal_fail_caught`` counts the four failing calibrations that ended in their expected code.
+
+On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 33 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4``, in 2 min 23 s of CPU on one core including the 55 s build. The figures below come from that run, in model time.
+
+=============================== ================== ================
+Step                            Model time         Budget
+=============================== ================== ================
+frequency acquisition           23.45 us           25 us
+CDR lock after acquisition      2.1 to 3.1 us      10 us
+slicer trim                     1.45 us            100 us
+training, 4 codes and a final   0.689 ms           1 ms
+bring-up, reset to RUN          0.719 ms           2 ms
+=============================== ================== ================
+
+The long channel kept boost code 2 (areas 44, 117, 168 and 112) and the short channel boost code 0 (areas 238, 237, 236 and 224). Both trained to data phase 0 and middle level 16, and the PRBS checker counted no error in 15928 and 15912 bits after training. Acquisition ended between -0.4 and +0.8 fine steps from the reference in every case. The closed eye failed on the area floor, because the set's noise gives the CDR crossings. On the short channel the first three codes lie within two pixels of each other, so the kept code there can change with the noise between runs (code 1 in the retraining case).
+
+Before the monitor and the data phase were walked one code at a time, the model lost lock in seven of the nine training cases on the same set: the measured selector pull in this set is 0.37 to 0.54% at the top code, and the 8-code jump of the monitor at the start of a scan moved the DCO by 0.2%, more than the proportional step of 0.13%. The edge samples then drifted more than 0.3 UI from the crossing.
+
+Fault
+~~~~~
+
+``tests/faults/logic_smaller_area.patch`` turns the trainer's area comparison round, so that it keeps the smaller area. On ``tests/cases/model_tt/model.par`` the logic bench then gives ``failures = 9``, and the training rules fail in every one of the nine training cases.

@@ -1,0 +1,189 @@
+Real-number model
+=================
+
+The model in ``model/`` is SystemVerilog with ``real`` signals. It wraps the logic (``rtl/rx_logic.sv``) with the analog blocks of the lane and both channels, and it runs under Verilator 5.046 with ``--binary --timing``. Nothing is evaluated on a time grid. The model wakes at the edges of the ring, the slicer clocks, the dividers and the reference, and it computes the CTLE output only at the instants that a slicer samples it. Every parameter comes from a file that ``tools/characterise.py`` writes from ngspice at the corner, so one build serves every corner and both channels.
+
+Structure
+---------
+
+============================ ====================================================================
+File                         Contents
+============================ ====================================================================
+``model/model_pkg.sv``       parameter storage and the reader of ``model.par``, the CTLE output, the Gaussian generator, PRBS7
+``model/transmitter.sv``     the bench transmitter, PRBS7 (or a clock pattern) at 1 GBd × (1 + ppm)
+``model/dco.sv``             ring oscillator with its frequency table, selector pull and random-walk jitter
+``model/phase_sel.sv``       one phase selector and its ``cml2cmos``, a delay from a measured table
+``model/slicer.sv``          data, edge and monitor slicers with offset, trim, ladder and noise
+``model/demux.sv``           master divider (``clk250``, ``clk125``) and the 1:2 demuxes, giving the 4-UI words
+``model/model_top.sv``       harness: reference clock, reset, register bus, run settings, checks and outputs
+============================ ====================================================================
+
+The reference ``clk_ref`` runs at 125 MHz × (1 + ppm) and the transmitter at 1 GBd × (1 + ppm), both from one source. ``tools/model_run.py`` builds the model against the files listed in ``rtl/rx_logic.f`` and runs its cases.
+
+Equations
+---------
+
+Front end
+~~~~~~~~~
+
+The transmitter, channel, termination and CTLE are one linear system per channel and boost code, described by its pulse response h (key ``pulse_CHANNEL_BOOST``). Symbol k, with value a\ :sub:`k` = +1 or -1, is launched at t\ :sub:`k` = k × UI\ :sub:`tx`. The differential CTLE output is
+
+    v(t) = limit( c + Σ\ :sub:`k` a\ :sub:`k` h(t - t\ :sub:`k`), s )
+
+where c is ``offset_CHANNEL_BOOST``, s is ``swing_CHANNEL_BOOST`` and limit clamps v to ±s. The pulse is stored on a grid of UI/64 (``ui_s``/64) and interpolated linearly between grid points, and h is zero before launch and beyond its last point. The sum runs over every symbol whose pulse has not ended. A change of ``boost`` or of the channel takes effect at once for every symbol in flight. In zero mode (``zero`` high) v is ``zero_residual``.
+
+Slicers
+~~~~~~~
+
+A slicer samples v at the rising edge of its clock and decides 1 when
+
+    v + n > V\ :sub:`os` + g × trim
+
+where n is Gaussian with the rms ``noise_rms``, V\ :sub:`os` is the slicer's entry in ``slicer_offset``, g its entry in ``trim_gain`` and trim the signed 7-bit code from the logic. The monitor adds ``ladder[level]`` to its threshold. The noise is drawn for every decision by the Box-Muller method from ``$urandom``, which is seeded once from ``+seed``. The monitor makes no decision while ``mon_en`` is low.
+
+DCO
+~~~
+
+The ring integrates its own period. Cycle n lasts
+
+    T\ :sub:`n` = 1 / ( f[band, fine] × S × (1 + p) ) + σ\ :sub:`j` × x\ :sub:`n`
+
+where f is ``dco_freq`` at index 256 × band + fine, S is the run's frequency scale, x\ :sub:`n` is a unit Gaussian and σ\ :sub:`j` is the rms jitter of one cycle (``+jitter_ps``, 0.2 ps by default). Because every period draws its own error, the phase performs a random walk. The pull p adds the selectors' loading of the ring taps:
+
+    p = p\ :sub:`d0` × sel\ :sub:`d0`/7 + p\ :sub:`d1` × sel\ :sub:`d1`/7 + p\ :sub:`mon` × sel\ :sub:`mon`/15 + mon_en × p\ :sub:`en`
+
+Each p is an entry of ``dco_pull``, taken as the change at the selector's top code against code 0, with the sign given in the file. A selector's code loads the ring whether or not its slicer is enabled, and the monitor's enable adds p\ :sub:`en`. The edge and divider selectors never change code, and the frequency table already includes their load, so their entries are not used. p\ :sub:`en` is the seventh entry of ``dco_pull`` when the file gives seven, and otherwise the monitor's entry.
+
+Clocks and words
+~~~~~~~~~~~~~~~~
+
+The ring's rising edge is the 0° tap and its falling edge the 180° tap. Each slicer clock follows its tap by a common 600 ps plus its selector's delay: ``phase_data[sel_d0]`` for d0 (0° tap), ``phase_data[sel_d1]`` for d1 (180° tap), ``phase_edge`` for e0 (0°) and e1 (180°), and ``phase_mon[sel_mon]`` for the monitor (0°). The common delay keeps every delay positive and is absorbed by the CDR. The master divider toggles ``clk250`` 150 ps after each rising ring edge, and ``clk125`` toggles at every rising edge of ``clk250``.
+
+The demux tags every decision with the ring cycle that clocked it. Ring cycles 2m and 2m + 1 form one word: d0 samples UIs 0 and 2, d1 UIs 1 and 3, e0 and e1 the crossings after them, and the monitor UIs 0 and 2. The words change at the falling edge of ``clk250`` two ring cycles later, when every slicer of the pair has decided, and the logic takes them at the next rising edge.
+
+Parameters
+----------
+
+Every key is read from ``model.par`` at run time (``+par=PATH``). A missing key, a wrong count, a repeated key, a value that is not a number or a pulse length that differs between keys stops the run. The file format is given with ``tools/characterise.py``, which makes every key from ngspice at the corner through ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST``, with the numerics of the lane.
+
+================================ ==================================================== ==============================================
+Key                              Used as                                              Measured on
+================================ ==================================================== ==============================================
+``ui_s``                         pulse grid (UI/64)                                   the lane's DCO at its nominal code
+``pulse_CHANNEL_BOOST``          h, the front end's pulse response                    transmitter, channel, ``rx_term`` and ``ctle``
+``pulse_delay_CHANNEL``          recorded only, because relative times alone matter   the same run
+``offset_CHANNEL_BOOST``         c, the CTLE's constant output                        the same run
+``swing_CHANNEL_BOOST``          s, the output limit                                  the same run
+``slicer_offset``, ``trim_gain`` V\ :sub:`os` and g of d0, d1, e0, e1 and the monitor ``slicer`` and ``mon_slicer``
+``noise_rms``                    rms of n                                             ``.noise`` of the slicer input
+``ladder``                       monitor threshold of each level                      ``ladder``
+``dco_freq``                     f[band, fine]                                        ``dco``, at the lane's step limit
+``dco_pull``                     p of each selector and of the monitor's enable       ``dco`` with its six selectors
+``phase_data``, ``phase_mon``    selector delays                                      the same stepped run
+``phase_edge``                   e0 against d0 at data code 0                         the same stepped run
+``zero_residual``                v in zero mode                                       ``ctle`` with ``zero`` set and data present
+``vdd``                          recorded only                                        the corner
+================================ ==================================================== ==============================================
+
+Run settings
+------------
+
+=========================== =========== ==================================================================================================
+Plusarg                     Default     Effect
+=========================== =========== ==================================================================================================
+``+par=PATH``               required    parameter file
+``+out=DIR``                ``.``       run folder for the outputs
+``+seed=N``                 1           seed of the noise and jitter
+``+channel=long|short``     long        channel at the start
+``+switch_channel=NAME``    none        channel after ``+switch_ref`` reference cycles
+``+ppm=X``                  0           offset of the reference and the transmitter, ppm
+``+jitter_ps=X``            0.2         rms jitter of one ring cycle, ps
+``+dco_scale=X``            1           scale of every DCO frequency (a DCO that cannot reach 500 MHz)
+``+target_fine=N``          none        scales the DCO so that 500 MHz falls exactly at that fine code of ``+target_band`` (6), with the pull of the reset selector codes
+``+start_band=N``           reset value writes ``START_BAND`` after reset
+``+max_age=N``              reset value writes ``MAX_AGE`` after reset
+``+reg_script=PATH``        none        register writes, one a line: reference cycle after reset, address and data in hex
+``+start=0``                1           leaves out the write of ``CTRL.START``
+``+offset_slicer=NAME``     none        adds ``+offset_mv`` to the offset of d0, d1, e0, e1 or mon
+``+eye=KIND``               none        synthetic eye on every code: ``symmetric``, ``flat`` or ``saturated``
+``+eye_scale=X``            1           scales every pulse
+``+closed``                 off         scales every pulse to 0
+``+pattern=prbs7|clock``    prbs7       transmitted pattern
+``+stop_at=done|lock|none`` done        ends after ``RUN`` plus ``+after_ref`` cycles, after CDR lock, or at the limit
+``+after_ref=N``            2000        reference cycles kept in ``RUN`` for the phase record
+``+limit_ref=N``            400000      time limit in reference cycles
+``+expect_fail``            off         a FAIL ends the run without error, and reaching ``RUN`` is an error
+=========================== =========== ==================================================================================================
+
+The synthetic eyes replace every pulse. The symmetric eye is a triangle of 150 mV peak and 2 UI base, open at 0 mV. The flat-topped eye is a trapezoid of 100 mV with 0.2 UI ramps centred on the bit boundaries, so that a span of equal runs lies about the nominal phase. The saturated eye is the same trapezoid at 400 mV, beyond the ladder on every code.
+
+Checks and outputs
+------------------
+
+The harness releases reset after a falling edge of ``rst_n`` and polls the ``STATE`` register on every reference cycle when no write is due. At each entry to ``RUN`` it clears the PRBS checker's counters (``CTRL.PRBS_CLEAR``), and before the run ends it freezes them (``PRBS_HOLD``) and reads them into the summary. It stops with an error and a non-zero exit on any of the following:
+
+- an unknown output of the logic, or a ``STATE`` value that is no sequencer state
+- ``sel_d0`` or ``sel_d1`` above 7, or the two codes differing
+- ``done`` with ``fail``, with ``mon_en`` or with ``zero``
+- the e0 clock more than 0.3 UI from the median crossing during ``TRAIN`` or ``RUN``, except in the 5 µs after a change of boost code or channel (checked with PRBS7 only, and not in a run that expects a FAIL)
+- a FAIL without ``+expect_fail``, or ``RUN`` with it
+- a bit error counted by the logic's PRBS checker between the entry to ``RUN`` and the end of the run (PRBS7 only)
+- the time limit before the stop condition
+
+Note that Verilator is a two-state simulator, so the check for unknown outputs cannot fire here, and the reset bench in Icarus covers it. A reset net that starts at zero never falls, so the flops behind it would never be reset. The harness therefore drives ``rst_n`` high and then low, and every run starts each register at ones (``+verilator+rand+reset+1``), so that every synchronised reset inside the logic falls as well.
+
+======================= ======================================================================================================
+File                    Contents
+======================= ======================================================================================================
+``model.log``           the run settings, each state change with its model time and codes, the writes, the code after acquisition
+``summary.txt``         ``name = value`` lines: outcome, the time in each state, lock and training time, codes, thresholds, edge phase
+``codes.toml``          the codes that the logic chose (boost, band, fine, data phase, five trims), written at each entry to ``RUN`` and at the end
+``waveform.txt``        noiseless CTLE output for 400 bits of PRBS7 at the trained code, on a UI/64 grid, bit k launched at k UI
+``samples.txt``         noiseless CTLE output at 64 phases of each UI for 4064 bits of PRBS7, one row a bit, with the bit
+``phase.txt``           the sampling phase of every d0 decision from 5 µs after the entry to ``RUN`` (at most 65536), in UI after the bit boundary
+======================= ======================================================================================================
+
+The CDR dithers the fine code about the one that matches the reference, while the lane holds the DCO at a single code. The fine code in ``codes.toml`` is therefore the mean of the ``fine`` output over ``RUN``, rounded, and the summary gives the last value as ``fine_now``.
+
+The phase record starts 5 µs after the entry to ``RUN`` because the end of training steps the monitor's code and the data phase code, and the CDR takes a few µs to follow, so the record describes the loop in steady state. ``tools/model_run.py`` keeps 17 µs of ``RUN`` (``+after_ref=2125``).
+
+The bit boundary of the samples and the phase record is the median zero crossing of the noiseless output, found at start-up for every channel and code and rounded to the UI/64 grid. The summary also gives ``edge_phase_ps``, the mean of the e0 clock against the exact median crossing in ``RUN``, which the lane compares with its own landing. Lock time is the time in ``FREQ`` plus the time in ``LOCK``, and training time the time in ``TRAIN``. Each is measured from the polled ``STATE`` register, so it carries up to two reference cycles (16 ns) of delay.
+
+Margin
+------
+
+``tools/margin.py`` gives the timing margin at a bit error rate of 10\ :sup:`-12` for each data slicer at its trained threshold V\ :sub:`th` (``slicer_offset`` + ``trim_gain`` × trim, with the trim that the logic chose). For each bit k and sampling phase φ, from half a UI before the bit to half a UI after it, the noiseless output v\ :sub:`k`\ (φ) is taken from the samples by linear interpolation on a grid of UI/1024. The rate with amplitude noise alone is
+
+    B\ :sub:`n`\ (φ) = mean over k of Q( a\ :sub:`k` (v\ :sub:`k`\ (φ) - V\ :sub:`th`) / σ\ :sub:`n` )
+
+with σ\ :sub:`n` = ``noise_rms``. The sampling instant is the trained phase φ\ :sub:`0`, the mean of the phase record, plus an offset δ drawn from the record's own spread (CDR dither, ring jitter and pull) convolved with a Gaussian of the assumed random jitter. The bathtub is
+
+    B(φ) = Σ\ :sub:`δ` w(δ) B\ :sub:`n`\ (φ + δ)
+
+The walls are the phases nearest φ\ :sub:`0` on either side where B reaches 10\ :sup:`-12`, interpolated in log B. The margin is twice the smaller of the two distances from φ\ :sub:`0`, in UI, and the worse of d0 and d1. It is 0 when B(φ\ :sub:`0`) already exceeds 10\ :sup:`-12`. The d1 slicer uses the d0 phase record, because both follow the same data phase code half a ring period apart.
+
+=============== ============= =======================================================================================================================================================================================
+Assumption      Value         Reason
+=============== ============= =======================================================================================================================================================================================
+random jitter   3 ps rms      The ring's device noise is not in the model, and a CML ring of this kind is expected to accumulate a few ps rms within the CDR's tracking band. It is added to the recorded CDR wander.
+amplitude noise ``noise_rms`` from ``.noise`` at the corner, input-referred to the slicer, printed as ``noise_assumed_mv``
+=============== ============= =======================================================================================================================================================================================
+
+A rate of 10\ :sup:`-12` is an estimate from Gaussian tails. A training simulates fewer than 10\ :sup:`6` bits and proves no rate below that.
+
+What the model leaves out
+-------------------------
+
+- Nonlinearity of the CTLE below its swing limit, and any dependence of the pulse on the pattern.
+- Noise other than the slicers' own input-referred noise and the ring's per-cycle jitter, for example supply noise and the reference's jitter.
+- Metastability, hysteresis and kickback of the slicers, and the settling of the ladder and of the trim DACs.
+- Any delay of the selectors that depends on the ring's frequency, and the difference between a selector's delay at the two taps it uses.
+- The analog settling of bias, DCO and CTLE after an enable. A block works as soon as it is enabled.
+- The transistor demux's timing windows. A decision always reaches its word.
+
+Cases
+-----
+
+``tools/model_run.py`` runs the bench's cases in the run folder (``python3 tools/model_run.py PAR --work DIR``). It builds once, runs lock from start bands 0, 7 and 15 at -300, 0 and +300 ppm and from band 6 with the target at fine codes 32 to 224 in steps of 32 at ±300 ppm, then a full bring-up and training on each channel. For every lock case it prints the code after acquisition and its distance from the reference in fine steps of that band, with the ring pulled by the selectors at data code 0 and monitor phase 8 (the logic must end within two). It then prints ``lock_time_us`` (the worst case), ``train_time_long_ms``, ``train_time_short_ms``, ``margin_long_ui``, ``margin_short_ui``, ``rj_assumed_ps`` and ``noise_assumed_mv``. It stops with a non-zero exit on a build error, a failed check, an unexpected FAIL or a missing output.
+
+The committed parameter sets are made by ``tools/characterise.py``. The results at each corner are those of the ``model`` bench, and none is recorded in this manual.

@@ -1,0 +1,126 @@
+module trim (
+  input  logic            clk,
+  input  logic            rst_n,
+  input  logic            request,
+  output logic            acknowledge,
+  output logic            rail,
+
+  input  logic [3:0]      data_word,
+  input  logic [3:0]      edge_word,
+  input  logic [1:0]      mon_word,
+
+  output logic [4:0][6:0] code
+);
+
+  // slicer order d0, d1, e0, e1, mon
+  localparam int FIRST_SETTLE_CYCLES = 64;
+  localparam int SETTLE_CYCLES       = 8;
+  localparam int COUNT_CYCLES        = 32;
+
+  typedef enum logic [2:0] {
+    IDLE,
+    SETTLE,
+    COUNT,
+    DECIDE,
+    FINISHED
+  } state_t;
+
+  state_t          state;
+  logic [2:0]      bit_index;
+  logic [6:0]      timer;
+  logic [6:0]      settle_last;
+  logic            begin_trim;
+  logic [4:0][6:0] trial;
+  logic [4:0][1:0] decisions;
+  logic [4:0]      at_rail;
+
+  assign decisions[0] = {data_word[2], data_word[0]};
+  assign decisions[1] = {data_word[3], data_word[1]};
+  assign decisions[2] = {edge_word[2], edge_word[0]};
+  assign decisions[3] = {edge_word[3], edge_word[1]};
+  assign decisions[4] = mon_word;
+
+  assign begin_trim = (state == IDLE) && request;
+
+  // successive approximation in offset binary, the code is its msb flipped
+  for (genvar slicer = 0; slicer < 5; slicer++) begin : g_slicer
+    logic [6:0] ones;
+    logic [6:0] kept;
+    logic [1:0] pair;
+
+    assign pair = decisions[slicer];
+
+    always_ff @(posedge clk or negedge rst_n) begin
+      if (!rst_n) begin
+        ones <= '0;
+        kept <= 7'h40;
+      end else if (begin_trim) begin
+        kept <= '0;
+      end else if (state == SETTLE) begin
+        ones <= '0;
+      end else if (state == COUNT) begin
+        ones <= ones + {6'd0, pair[0]} + {6'd0, pair[1]};
+      end else if (state == DECIDE && ones > 7'd32) begin
+        // more ones than zeros means the threshold sits below the input
+        kept <= trial[slicer];
+      end
+    end
+
+    assign trial[slicer]   = kept | (7'd1 << bit_index);
+    assign code[slicer]    = ((state == SETTLE || state == COUNT) ? trial[slicer] : kept) ^ 7'h40;
+    assign at_rail[slicer] = (kept == 7'h00) || (kept == 7'h7F);
+  end
+
+  assign rail = |at_rail;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      state       <= IDLE;
+      bit_index   <= 3'd6;
+      timer       <= '0;
+      settle_last <= 7'(FIRST_SETTLE_CYCLES - 1);
+      acknowledge <= 1'b0;
+    end else if (!request && state != FINISHED) begin
+      state       <= IDLE;
+      acknowledge <= 1'b0;
+    end else begin
+      timer <= timer + 7'd1;
+      case (state)
+        IDLE: begin
+          state       <= SETTLE;
+          bit_index   <= 3'd6;
+          timer       <= '0;
+          settle_last <= 7'(FIRST_SETTLE_CYCLES - 1);
+        end
+
+        SETTLE: begin
+          if (timer == settle_last) begin
+            state <= COUNT;
+            timer <= '0;
+          end
+        end
+
+        COUNT: begin
+          if (timer == 7'(COUNT_CYCLES - 1)) state <= DECIDE;
+        end
+
+        DECIDE: begin
+          if (bit_index == 3'd0) begin
+            state <= FINISHED;
+          end else begin
+            state       <= SETTLE;
+            bit_index   <= bit_index - 3'd1;
+            timer       <= '0;
+            settle_last <= 7'(SETTLE_CYCLES - 1);
+          end
+        end
+
+        default: begin
+          acknowledge <= request;
+          if (!request && !acknowledge) state <= IDLE;
+        end
+      endcase
+    end
+  end
+
+endmodule
