@@ -1,0 +1,183 @@
+Characterisation for the model
+==============================
+
+``tools/characterise.py`` measures every parameter of the real-number model at one corner in ngspice and writes them to ``model.par``. It takes the corner's models and the cell netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` when the ``model`` bench calls it, or from ``tools/design_env.py`` for a named corner outside sign-off. Every transient uses the lane's time step and step limit (``TRAN_STEP_PS`` and ``MAX_STEP_PS`` of ``tools/lane_bench.py``), so the model sees the blocks with the same numerics as the transistor lane.
+
+The bench calls the function, and a designer uses the command line::
+
+    characterise(header, netlist, corner, vdd, bias_scale, work)   # returns work/model.par
+    python3 tools/characterise.py CORNER OUTDIR                    # writes OUTDIR/model.par
+
+The script writes ten decks of its own and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
+
+Front end
+---------
+
+Each boost code and channel has a deck of its own, made by ``deck()`` and ``front_body()`` of ``tools/lane_bench.py``. It holds the bench transmitter (``bench/tx.spice``), the channel, ``rx_term``, the bias cell and the CTLE loaded by the input pairs of the four slicers and the monitor with their clocks held low, as in the lane's front-end run. Kit subcircuits expand in about 3 s for such a deck, so eight small decks cost little more than one large one, and they spread over two processes. Four copies of the front end in one circuit ran 9 times slower than one copy (134 s against 14.7 s at tt), which rules that arrangement out.
+
+The transmitter holds its first bit (-1) from the operating point on and sends, at 1 GBd:
+
+1. 3 UI of -1 on the long channel, or on the short channel 12 UI of PRBS7 while ``zero`` is high followed by 12 UI of -1 after it falls,
+2. one +1 symbol,
+3. 26 UI of -1,
+4. +1 until the end of the run (14 UI on the long channel, 8 UI on the short one).
+
+The CTLE needs the 12 UI after zero mode because its boost capacitors settle from the zero-mode state in about 9 UI at code 3. The script fails the run if the -1 level moves by more than 0.5% of the pulse's full swing in the 2 UI before the pulse arrives.
+
+The pulse response is half the change of the differential CTLE output caused by the isolated +1 symbol, measured against the -1 level in the half UI before the pulse arrives. It is sampled at 1/64 UI from the bulk delay for 24 UI (1536 values a key). The step that follows arrives a bulk delay after its own launch, so the 26 UI between the two symbols always hold the whole pulse window and 2 UI of tail. The tail beyond 24 UI stays below 0.07 mV at every corner.
+
+An isolated symbol was chosen over a least-squares fit of ``h`` from a PRBS run. A fit of 24 UI of cursors with a constant term needs about 150 UI of PRBS a code, five times the run used here, and it would not fit in the CPU budget. The isolated symbol swings the CTLE from the -1 level to its largest excursion, so the pulse carries the compression of large symbols. The sum of the cursors shows how large that is: at boost code 3 on the short channel it is 13% below the -1 level (312 mV against 361 mV at tt), and the model clips its sum at the measured swing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Rule
+   * - ``pulse_delay_long``, ``pulse_delay_short``
+     - Whole UIs before the earliest of the four pulses first reaches 1% of its own peak. The search starts at 10% of the peak and steps back a UI while 1% is reached within the UI before.
+   * - ``offset_long_k``, ``offset_short_k``
+     - Differential output at the operating point in zero mode, from the short-channel deck. The isolated inputs carry no current, so this equals the output with the transmitter idle, and it is the same behind either channel.
+   * - ``swing_long_k``, ``swing_short_k``
+     - Largest magnitude of the differential output over the run in normal mode. It includes the settled -1 level, the pulse and the overshoot of the step, so it covers both under- and over-equalized pulses.
+   * - ``zero_residual``
+     - Largest magnitude of the differential output while ``zero`` is high and the transmitter sends PRBS7, worst of the four boost codes. The short channel is used because it brings the largest edges to the pads.
+
+The script refuses a pulse that peaks below 10 mV or is larger negative than positive, because either means a dead or inverted front end.
+
+Slicers and ladder
+------------------
+
+One deck holds the four data slicers and the monitor slicer, each driven through 50 ohm per leg from its own DC sources at vdd - 0.45 V, fed by the bias cell (``ib2`` to ``ib6``) and loaded by 8 fF per output. The monitor takes its reference from a ladder cell. Each slicer has its own 500 MHz clock source with 60 ps edges through 100 ohm, because each has its own clock buffer in the lane. With one source shared by all five, the thresholds at trim codes -64 and +63 moved by 6% (data slicers) and 9% (monitor). Every threshold is found by bisection in a ``.control`` loop, 12 halvings of a window of -0.3 to +0.3 V (146 uV), and the five slicers are searched in the same transients. The deck prints each step and decision, and the script replays the steps, so a missing or inconsistent step, or a threshold at the edge of the window, fails the run.
+
+Each transient reads the decision of the second clock edge from the precharged state, as the cell testbenches do. On the first edge the monitor's trim gain reads 12% lower (1.194 against 1.344 mV at tt), because the ladder's outputs have not yet settled against the monitor's kickback. From the second to the fourth edge the thresholds at the trim code ends moved by less than 0.3 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Search
+     - d0, d1, e0, e1 trim code
+     - Monitor trim code
+     - Monitor level
+   * - 0
+     - 0
+     - 0
+     - 8
+   * - 1
+     - -64
+     - -64
+     - 8
+   * - 2
+     - +63
+     - +63
+     - 8
+   * - 3
+     - -32
+     - 0
+     - 0
+   * - 4
+     - +32
+     - 0
+     - 15
+
+``slicer_offset`` is the threshold of search 0. ``trim_gain`` is the least-squares slope of threshold against trim code, over searches 0 to 4 for the data slicers and 0 to 2 for the monitor. The ladder's outputs are read by an operating point at each of the 16 levels. The monitor follows them with a gain near one, taken for each half of the ladder as the threshold of search 3 or 4 less the monitor's offset, over the ladder's own level 0 or 15. ``ladder`` holds each level times the gain of its half, so the model's monitor threshold ``ladder[level] + slicer_offset[mon] + trim_gain[mon] * trim`` meets the measured thresholds at levels 0, 8 and 15.
+
+Slicer noise
+------------
+
+The StrongARM slicer integrates its input on the drains of the input pair for a short time after the clock rises, and the latch then amplifies what was integrated. ngspice has no periodic noise analysis, so the noise is taken from a ``.noise`` run of an equivalent state. The operating point with the clock held high is no such state, because the latch then balances with the drains at 28 mV and the input pair in triode (tt). A second deck holds a copy of the slicer with its internal drains ``xp`` and ``xn`` brought out. The clock is held high, so the tail conducts, and both drains are held 0.3 V below vdd through 0 V sources, which keeps the input pair in saturation as it is while integrating. The difference of the two drain currents is converted to a voltage by two current-controlled sources, and ``.noise`` refers the output noise to one input source. The result covers the input pair, its tail, the trim pair and the trim network. The latch devices are not included, because their noise is divided by the gain of the integration phase.
+
+The input-referred density is integrated from 1 kHz to 1/(2 T), where T is the integration time of an ordinary slicer copy at zero input in the same deck: from the 50% point of the rising clock until the common mode of the latch nodes ``sp`` and ``sn`` has fallen 0.45 V below vdd, where the cross-coupled pmos pair starts to conduct. An integrator that averages its input over T has a noise bandwidth of 1/(2 T). Flicker noise below 1 kHz changes more slowly than one training of 1 to 2 ms and is left to the offset. The noise deck runs under the default SPARSE solver, and the script fails if the log names KLU, which gives wrong ``.noise`` results.
+
+Clock network
+-------------
+
+The clock keys come from ``tools/clock_char.py``. ``dco_table()`` gives the 16 x 256 frequency table at the lane's step limit, and ``dco_freq`` holds it with band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry nearest 500 MHz, and ``ui_s`` is half its period. ``phase_tables()`` then runs the DCO with its six selectors at that code and gives ``phase_data``, ``phase_mon``, ``phase_edge`` and ``dco_pull``. ``dco_pull`` has seven values, the worst pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. The clock job runs its decks one at a time beside the other decks, so no more than two ngspice processes run at once.
+
+The pulse keys are sampled with a 1 ns UI, the transmitter's own period, and the model reads their grid as ``ui_s``/64, which differs by at most the DCO's tuning error.
+
+Parameter file
+--------------
+
+``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq`` or swing, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
+
+Results
+-------
+
+Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.073 mV stands for a threshold between -0.146 and 0 mV. The clock keys other than ``ui_s`` depend on ``tools/clock_char.py`` and on the DCO and selector netlists of the same run, and are not repeated here.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - pulse peak, long channel, codes 0 to 3 (mV)
+     - 207, 252, 339, 458
+     - 241, 302, 398, 507
+     - 173, 200, 264, 372
+   * - swing, long channel, codes 0 to 3 (mV)
+     - 344, 344, 424, 717
+     - 381, 383, 544, 812
+     - 304, 304, 309, 547
+   * - pulse peak, short channel, codes 0 to 3 (mV)
+     - 503, 570, 639, 676
+     - 549, 615, 668, 701
+     - 419, 500, 575, 622
+   * - swing, short channel, codes 0 to 3 (mV)
+     - 656, 779, 918, 991
+     - 708, 836, 943, 1010
+     - 537, 688, 836, 927
+   * - bulk delay, long and short (UI)
+     - 5, 0
+     - 5, 0
+     - 5, 0
+   * - largest tail beyond 24 UI (mV)
+     - 0.017
+     - 0.067
+     - 0.015
+   * - zero_residual (uV)
+     - 20.9
+     - 24.4
+     - 15.5
+   * - slicer_offset, d0 to e1 and monitor (mV)
+     - -0.073, -0.073
+     - -0.073, -0.073
+     - -0.073, 6.519
+   * - trim_gain, d0 to e1 and monitor (mV)
+     - 1.550, 1.344
+     - 1.464, 1.355
+     - 1.412, 1.162
+   * - ladder, levels 0 and 15 (mV)
+     - -193.9, 169.6
+     - -184.1, 161.0
+     - -198.8, 143.4
+   * - monitor gain against the ladder, levels 0 to 7 and 9 to 15
+     - 1.0101, 1.0097
+     - 1.0065, 1.0057
+     - 0.9911, 0.8172
+   * - noise_rms (uV)
+     - 816
+     - 879
+     - 741
+   * - integration time T (ps)
+     - 67.9
+     - 103.4
+     - 46.4
+   * - ui_s (ps), at band and fine code
+     - 999.951 at 6, 64
+     - 1000.084 at 12, 110
+     - 1000.264 at 2, 183
+   * - CPU, own decks and clock network (s)
+     - 238, 265
+     - 189, 216
+     - 244, 810
+
+Added to the -1 level, the sum of the cursors should give the output with no symbol (0 V at every corner here). On the long channel it comes within 7.4 mV of it at every corner and code. On the short channel at code 3 it falls 49 mV short at tt, 57 mV at ss and 25 mV at ff, because the isolated symbol drives the CTLE close to its swing limit.
+
+At ff the monitor slicer has no single threshold. With a DC input at level 8 and trim code 0, 20 consecutive decisions at 500 MHz gave 14 ones at -4 mV, none at 0 mV, 6 ones in bursts between +2 and +6 mV and only ones from +8 mV, and at level 0 the second decision after the operating point contradicted the first for an input 45 mV above the threshold of a continuous run. The monitor figures at ff (offset, trim gain and the upper ladder gain) are the result of a bisection on that behaviour and do not describe a comparator. The data slicers in the same deck, and the monitor at tt and ss, decide consistently.
+
+Tests
+-----
+
+``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the parsing of a slicer log with a dropped step or a garbled line, and the writer and reader of ``model.par`` with garbled and missing input.

@@ -1,0 +1,436 @@
+import importlib.util
+import pathlib
+import shutil
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+_spec = importlib.util.spec_from_file_location("characterise", ROOT / "tools" / "characterise.py")
+char = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(char)
+
+UI = char.UI
+GRID = char.GRID
+
+
+def step_response(tau, width=0.5 * UI):
+    x = np.clip(tau, 0.0, None) / width
+    return 1.0 - (1.0 + x) * np.exp(-x)
+
+
+def symbol_response(tau, gain, delay):
+    """Response to one rectangular symbol of a second-order low-pass with gain `gain`, after `delay`."""
+    return gain * (step_response(tau - delay) - step_response(tau - delay - UI))
+
+
+PEAK = float(symbol_response(np.linspace(0, 3 * UI, 30001), 1.0, 0.0).max())
+
+
+def linear_front(channel, gain, delay, idle=0.0, zero_level=0.0):
+    """Output of a linear front end whose response to each symbol is symbol_response."""
+    bits, _, zero_ui = char.front_schedule(channel)
+    t0 = char.FIRST_BIT_NS * 1e-9
+    t = np.arange(0.0, t0 + (len(bits) + 1) * UI, 10e-12)
+    v = np.full_like(t, idle)
+    if not zero_ui:
+        # the transmitter holds its first bit from the operating point on
+        v += (1 if bits[0] else -1) * gain * (1.0 - step_response(t - t0 - delay))
+    for index, bit in enumerate(bits):
+        if index < zero_ui:
+            continue
+        v += (1 if bit else -1) * symbol_response(t - t0 - index * UI, gain, delay)
+    zero = t < t0 + zero_ui * UI
+    v[zero] = idle + zero_level * np.sin(2 * np.pi * t[zero] / UI)
+    return t, v
+
+
+def run_bisection(threshold, low, high, steps):
+    records = []
+    for step in range(steps):
+        mid = (low + high) / 2
+        one = int(mid > threshold)
+        records.append((step, mid, one))
+        if one:
+            high = mid
+        else:
+            low = mid
+    return records
+
+
+# pulse responses
+
+def test_pulse_of_a_linear_front_end_is_its_symbol_response():
+    delay = 5.3 * UI
+    waveforms = {code: linear_front("lane", 0.1 * (code + 1), delay) for code in char.BOOST_CODES}
+    result = char.front_results(waveforms, "lane")
+    assert result["delay_ui"] == 5
+    grid = 5 * UI + np.arange(char.PULSE_UI * GRID) * UI / GRID
+    for code, entry in result["codes"].items():
+        expected = symbol_response(grid, 0.1 * (code + 1), delay)
+        assert entry["pulse"].size == char.PULSE_UI * GRID
+        assert np.max(np.abs(entry["pulse"] - expected)) < 0.01 * 0.1 * (code + 1)
+        assert entry["peak"] == pytest.approx(0.1 * (code + 1) * PEAK, rel=0.01)
+
+
+def test_no_symbol_level_comes_from_zero_mode():
+    waveforms = {code: linear_front("lane_short", 0.2, 0.3 * UI, idle=0.004 * code) for code in char.BOOST_CODES}
+    result = char.front_results(waveforms, "lane_short")
+    for code, entry in result["codes"].items():
+        assert entry["no_symbol"] == pytest.approx(0.004 * code, abs=1e-9)
+        assert entry["sum_check"] == pytest.approx(0.004 * code, abs=2e-4)
+        assert entry["peak"] == pytest.approx(0.2 * PEAK, rel=0.01)
+    long_waveforms = {code: linear_front("lane", 0.2, 3.3 * UI) for code in char.BOOST_CODES}
+    assert "no_symbol" not in char.front_results(long_waveforms, "lane")["codes"][0]
+
+
+def test_delay_is_the_earliest_code_in_either_order():
+    for delays in ((2.4, 3.6, 3.6, 3.6), (3.6, 3.6, 3.6, 2.4)):
+        waveforms = {code: linear_front("lane", 0.2, delay * UI) for code, delay in zip(char.BOOST_CODES, delays)}
+        assert char.front_results(waveforms, "lane")["delay_ui"] == 2
+
+
+def test_delay_just_after_a_whole_ui():
+    waveforms = {code: linear_front("lane", 0.2, 4.02 * UI) for code in char.BOOST_CODES}
+    assert char.front_results(waveforms, "lane")["delay_ui"] == 4
+
+
+def test_inverted_output_is_refused():
+    waveforms = {code: linear_front("lane", -0.2, 3.3 * UI) for code in char.BOOST_CODES}
+    with pytest.raises(char.CharacteriseError, match="polarity"):
+        char.front_results(waveforms, "lane")
+
+
+def test_dead_front_end_is_refused():
+    waveforms = {code: linear_front("lane", 1e-4, 3.3 * UI) for code in char.BOOST_CODES}
+    with pytest.raises(char.CharacteriseError, match="peaks at"):
+        char.front_results(waveforms, "lane")
+
+
+def test_swing_is_the_largest_magnitude():
+    waveforms = {code: linear_front("lane", 0.2, 3.3 * UI) for code in char.BOOST_CODES}
+    t, v = waveforms[2]
+    v = v.copy()
+    v[-5] = -0.9
+    waveforms[2] = (t, v)
+    result = char.front_results(waveforms, "lane")
+    assert result["codes"][2]["swing"] == pytest.approx(0.9)
+    assert result["codes"][1]["swing"] == pytest.approx(0.2, rel=0.01)
+
+
+def test_zero_mode_residual_and_worst_in_either_order():
+    waveforms = {code: linear_front("lane_short", 0.3, 0.2 * UI, zero_level=1e-5 * (code + 1))
+                 for code in char.BOOST_CODES}
+    result = char.front_results(waveforms, "lane_short")
+    residuals = [result["codes"][code]["zero_residual"] for code in char.BOOST_CODES]
+    assert residuals == pytest.approx([1e-5, 2e-5, 3e-5, 4e-5], rel=0.01)
+    assert char.worst_zero_residual(result) == pytest.approx(4e-5, rel=0.01)
+    reversed_codes = {"codes": {code: result["codes"][3 - code] for code in char.BOOST_CODES}}
+    assert char.worst_zero_residual(reversed_codes) == pytest.approx(4e-5, rel=0.01)
+
+
+def test_zero_mode_stretch_does_not_set_the_swing():
+    waveforms = {code: linear_front("lane_short", 0.3, 0.2 * UI) for code in char.BOOST_CODES}
+    t, v = waveforms[0]
+    v = v.copy()
+    v[np.searchsorted(t, 5e-9)] = 0.95
+    waveforms[0] = (t, v)
+    result = char.front_results(waveforms, "lane_short")
+    assert result["codes"][0]["zero_residual"] == pytest.approx(0.95)
+    assert result["codes"][0]["swing"] == pytest.approx(0.3, rel=0.01)
+
+
+def test_unsettled_level_is_refused():
+    waveforms = {code: linear_front("lane", 0.2, 3.3 * UI) for code in char.BOOST_CODES}
+    t, v = waveforms[1]
+    waveforms[1] = (t, v + 0.01 * np.clip((t - 2e-9) / 10e-9, 0.0, 1.0))
+    with pytest.raises(char.CharacteriseError, match="boost code 1: the -1 level moved"):
+        char.front_results(waveforms, "lane")
+
+
+def test_short_run_is_refused():
+    t, v = linear_front("lane", 0.2, 3.3 * UI)
+    keep = t < 30e-9
+    waveforms = {code: (t[keep], v[keep]) for code in char.BOOST_CODES}
+    with pytest.raises(char.CharacteriseError, match="run ends"):
+        char.front_results(waveforms, "lane")
+
+
+# slicer searches
+
+@pytest.mark.parametrize("threshold", [0.0123, -0.0123, 0.2871, -0.1911])
+def test_bisection_replay_finds_the_threshold(threshold):
+    records = run_bisection(threshold, -0.3, 0.3, 12)
+    found = char.replay_bisection(records, -0.3, 0.3, 12)
+    assert abs(found - threshold) <= 0.6 / 2 ** 12
+
+
+def test_bisection_replay_accepts_records_in_any_order():
+    records = run_bisection(0.05, -0.3, 0.3, 12)
+    assert char.replay_bisection(records[::-1], -0.3, 0.3, 12) == char.replay_bisection(records, -0.3, 0.3, 12)
+
+
+def test_bisection_with_a_missing_step_fails():
+    records = run_bisection(0.05, -0.3, 0.3, 12)
+    del records[5]
+    with pytest.raises(char.CharacteriseError, match="steps"):
+        char.replay_bisection(records, -0.3, 0.3, 12)
+
+
+def test_bisection_with_a_wrong_midpoint_fails():
+    records = run_bisection(0.05, -0.3, 0.3, 12)
+    step, mid, one = records[4]
+    records[4] = (step, mid + 0.01, one)
+    with pytest.raises(char.CharacteriseError, match="tried"):
+        char.replay_bisection(records, -0.3, 0.3, 12)
+
+
+@pytest.mark.parametrize("threshold", [0.5, -0.5])
+def test_threshold_outside_the_window_fails(threshold):
+    records = run_bisection(threshold, -0.3, 0.3, 12)
+    with pytest.raises(char.CharacteriseError, match="outside"):
+        char.replay_bisection(records, -0.3, 0.3, 12)
+
+
+def test_trim_levels_are_twos_complement_lsb_first():
+    assert char.trim_levels(5, 1.8) == [1.8, 0, 1.8, 0, 0, 0, 0]
+    assert char.trim_levels(-1, 1.8) == [1.8] * 7
+    assert char.trim_levels(-64, 1.8) == [0, 0, 0, 0, 0, 0, 1.8]
+    with pytest.raises(char.CharacteriseError):
+        char.trim_levels(64, 1.8)
+
+
+def test_trim_gain_in_either_order():
+    codes = [0, -64, 63, -32, 32]
+    thresholds = [0.001 + 0.0015 * code for code in codes]
+    assert char.trim_gain(codes, thresholds) == pytest.approx(0.0015)
+    assert char.trim_gain(codes[::-1], thresholds[::-1]) == pytest.approx(0.0015)
+
+
+def test_falling_trim_gain_fails():
+    with pytest.raises(char.CharacteriseError, match="falls"):
+        char.trim_gain([0, -64, 63], [0.0, 0.096, -0.0945])
+
+
+def slicer_log(offsets, gains, step_mv=24.0, reference_gain=0.99, drop=None, extra=""):
+    lines = []
+    for case_index, case in enumerate(char.slicer_cases()):
+        for slicer, name in enumerate(char.SLICERS):
+            level = (case["level"] - 8) * step_mv * 1e-3 * reference_gain if name == "mon" else 0.0
+            threshold = offsets[slicer] + gains[slicer] * case["trim"][name] + level
+            for step, mid, one in run_bisection(threshold, -char.WINDOW_V, char.WINDOW_V, char.HALVINGS):
+                if drop == (case_index, slicer, step):
+                    continue
+                lines.append(f"bisect {case_index} {slicer} {step} {mid:.6E} {one}")
+    for level in range(16):
+        lines.append(f"ladder {level} {(level - 8) * step_mv * 1e-3:.6g}")
+    return "\n".join(lines) + "\n" + extra
+
+
+def test_slicer_results_known_answer():
+    offsets = [0.002, -0.003, 0.0005, 0.0, -0.004]
+    gains = [0.0015, 0.0014, 0.0016, 0.0015, 0.00125]
+    result = char.slicer_results(slicer_log(offsets, gains))
+    step = 0.6 / 2 ** char.HALVINGS
+    assert result["slicer_offset"] == pytest.approx(offsets, abs=step)
+    assert result["trim_gain"] == pytest.approx(gains, rel=0.02)
+    assert result["reference_gain"] == pytest.approx([0.99, 0.99], abs=0.002)
+    assert result["ladder"][0] == pytest.approx(-0.192 * 0.99, abs=0.5e-3)
+    assert result["ladder"][8] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_ladder_halves_get_their_own_gain():
+    offsets = [0.0, 0.0, 0.0, 0.0, 0.006]
+    lines = []
+    for case_index, case in enumerate(char.slicer_cases()):
+        for slicer, name in enumerate(char.SLICERS):
+            level = case["level"] - 8
+            gain = 0.99 if level < 0 else 0.82
+            reference = level * 0.024 * gain if name == "mon" else 0.0
+            threshold = offsets[slicer] + 0.0015 * case["trim"][name] + reference
+            for step, mid, one in run_bisection(threshold, -char.WINDOW_V, char.WINDOW_V, char.HALVINGS):
+                lines.append(f"bisect {case_index} {slicer} {step} {mid:.6E} {one}")
+    lines += [f"ladder {level} {(level - 8) * 0.024:.6g}" for level in range(16)]
+    result = char.slicer_results("\n".join(lines) + "\n")
+    assert result["reference_gain"] == pytest.approx([0.99, 0.82], abs=0.003)
+    assert result["ladder"][15] + result["slicer_offset"][4] == pytest.approx(0.168 * 0.82 + 0.006, abs=3e-4)
+    assert result["ladder"][0] + result["slicer_offset"][4] == pytest.approx(-0.192 * 0.99 + 0.006, abs=3e-4)
+
+
+def test_slicer_results_with_a_dropped_step_fail():
+    log = slicer_log([0.0] * 5, [0.0015] * 5, drop=(2, 4, 7))
+    with pytest.raises(char.CharacteriseError, match="mon, case 2"):
+        char.slicer_results(log)
+
+
+def test_garbled_bisection_line_fails():
+    log = slicer_log([0.0] * 5, [0.0015] * 5, extra="bisect 0 1 3 0.0x 1\n")
+    with pytest.raises(char.CharacteriseError, match="garbled"):
+        char.slicer_results(log)
+
+
+def test_missing_ladder_level_fails():
+    log = "\n".join(line for line in slicer_log([0.0] * 5, [0.0015] * 5).splitlines() if line != "ladder 15 0.168")
+    with pytest.raises(char.CharacteriseError, match="ladder"):
+        char.slicer_results(log)
+
+
+def test_noise_results():
+    text = "result integration_time 6.8E-11\nresult noise_rms 0.000816\nresult noise_to_hz 7.35E+09\n"
+    assert char.noise_results(text)["noise_rms"] == pytest.approx(0.000816)
+    with pytest.raises(char.CharacteriseError, match="noise_rms"):
+        char.noise_results(text.replace("result noise_rms 0.000816\n", ""))
+    with pytest.raises(char.CharacteriseError, match="KLU"):
+        char.noise_results("Using KLU as Direct Linear Solver\n" + text)
+
+
+def test_subckt_with_ports():
+    text = (".subckt other a b\nr1 a b 1k\n.ends\n"
+            ".subckt slicer inp inn\n+ clk outp\nxm1 xp inp cs 0 nfet\n.ends\n")
+    probe = char.subckt_with_ports(text, "slicer", "slicer_probe", ["xp", "xn"])
+    assert probe.splitlines()[0] == ".subckt slicer_probe inp inn clk outp xp xn"
+    assert "xm1 xp inp cs 0 nfet" in probe
+    assert "r1" not in probe
+    with pytest.raises(char.CharacteriseError, match="no subcircuit"):
+        char.subckt_with_ports(text, "ctle", "ctle_probe", ["x"])
+
+
+# model.par
+
+def complete_parameters():
+    params = {key: [1e-3] * count for key, count in char.FIXED_COUNTS.items()}
+    params["ladder"] = [(level - 8) * 0.024 for level in range(16)]
+    params["vdd"] = [1.8]
+    params["ui_s"] = [1e-9]
+    for channel in ("long", "short"):
+        for code in char.BOOST_CODES:
+            params[f"pulse_{channel}_{code}"] = np.linspace(0, 0.1 * (code + 1), 24 * GRID)
+    return params
+
+
+def test_par_round_trip(tmp_path):
+    params = complete_parameters()
+    path = char.write_par(tmp_path / "model.par", params, ["tt"])
+    text = path.read_text()
+    assert text.startswith("# tt\nvdd 1 1.8\n")
+    back = char.read_par(path)
+    assert set(back) == set(char.KEYS)
+    for key, values in params.items():
+        assert back[key] == pytest.approx(np.asarray(values, dtype=float), rel=1e-8)
+
+
+def test_par_missing_key_fails(tmp_path):
+    params = complete_parameters()
+    del params["noise_rms"]
+    with pytest.raises(char.CharacteriseError, match="noise_rms"):
+        char.write_par(tmp_path / "model.par", params)
+
+
+def edit_par(tmp_path, old, new):
+    path = char.write_par(tmp_path / "model.par", complete_parameters())
+    text = path.read_text()
+    assert old in text
+    path.write_text(text.replace(old, new, 1))
+    return path
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("vdd 1 1.8", "vdd 2 1.8", "says 2"),
+    ("vdd 1 1.8", "vdd 1 1.8V", "not a number"),
+    ("vdd 1 1.8", "vdd 1 nan", "not finite"),
+    ("vdd 1 1.8\n", "vdd 1 1.8\nvdd 1 1.8\n", "twice"),
+    ("vdd 1 1.8\n", "vdd 1 1.8\nvcm 1 1.2\n", "unknown"),
+    ("vdd 1 1.8\n", "", "missing"),
+    ("noise_rms 1 0.001", "noise_rms 1 -0.001", "not positive"),
+    ("ladder 16 -0.192 -0.168", "ladder 16 -0.168 -0.192", "do not rise"),
+    ("slicer_offset 5 0.001 0.001 0.001 0.001 0.001", "slicer_offset 4 0.001 0.001 0.001 0.001", "expected 5"),
+])
+def test_garbled_par_fails(tmp_path, old, new, message):
+    with pytest.raises(char.CharacteriseError, match=message):
+        char.read_par(edit_par(tmp_path, old, new))
+
+
+def test_unequal_pulse_lengths_fail(tmp_path):
+    params = complete_parameters()
+    params["pulse_short_3"] = np.zeros(23 * GRID)
+    with pytest.raises(char.CharacteriseError, match="first pulse"):
+        char.write_par(tmp_path / "model.par", params)
+
+
+def test_missing_par_file_fails(tmp_path):
+    with pytest.raises(OSError):
+        char.read_par(tmp_path / "model.par")
+
+
+def test_clock_placeholder_raises():
+    with pytest.raises(char.CharacteriseError, match="clock_char"):
+        char.clock_tables_not_built(None, None, "tt", 1.8, 1.0, None)
+
+
+def fake_table():
+    band = np.arange(16)[:, None]
+    fine = np.arange(256)[None, :]
+    return 400e6 + band * 10.37e6 + fine * 0.1013e6
+
+
+def test_nominal_code_is_nearest_500_mhz():
+    # 500.0158 MHz, against 499.9784 MHz at band 8, fine 168
+    assert char.nominal_code(fake_table()) == (9, 66)
+    with pytest.raises(char.CharacteriseError, match="shape"):
+        char.nominal_code(fake_table().T)
+
+
+def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
+    class FakeClock:
+        class ClockError(RuntimeError):
+            pass
+
+        @staticmethod
+        def dco_table(header, netlist, work, vdd, bias_scale, workers):
+            assert workers == 1
+            return fake_table()
+
+        @staticmethod
+        def phase_tables(header, netlist, work, vdd, bias_scale, band, fine):
+            assert (band, fine) == (9, 66)
+            return {"phase_data": np.arange(8) * 62.5e-12, "phase_mon": np.arange(16) * 62.5e-12,
+                    "phase_edge": 500e-12, "dco_pull": np.full(7, 1e-4), "period": 2e-9}
+
+    monkeypatch.setitem(sys.modules, "clock_char", FakeClock)
+    clock = char.clock_tables()(None, None, "tt", 1.8, 1.0, tmp_path)
+    assert clock["ui_s"] == pytest.approx(0.5 / 500.0158e6, rel=1e-7)
+    assert clock["dco_freq"][256 * 3 + 7] == pytest.approx(400e6 + 3 * 10.37e6 + 7 * 0.1013e6)
+    assert clock["dco_pull"].size == 7
+
+
+def test_clock_failure_is_a_characterisation_failure(monkeypatch, tmp_path):
+    class FakeClock:
+        class ClockError(RuntimeError):
+            pass
+
+        @staticmethod
+        def dco_table(*args, **kwargs):
+            raise FakeClock.ClockError("the ring did not start")
+
+        phase_tables = None
+
+    monkeypatch.setitem(sys.modules, "clock_char", FakeClock)
+    with pytest.raises(char.CharacteriseError, match="ring did not start"):
+        char.clock_tables()(None, None, "tt", 1.8, 1.0, tmp_path)
+
+
+def test_missing_netlist_fails(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(char.CharacteriseError, match="does not exist"):
+        char.characterise(header, tmp_path / "cells.spice", "tt", 1.8, 1.0, tmp_path / "work")
+
+
+@pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice not installed")
+def test_failing_deck_fails(tmp_path):
+    deck = tmp_path / "broken.spice"
+    deck.write_text("* broken\nx1 a 0 nosuchcell\n.control\nset num_threads=1\nop\nquit\n.endc\n.end\n")
+    with pytest.raises(char.CharacteriseError, match="ngspice failed"):
+        char.run_deck(deck)

@@ -1,0 +1,785 @@
+#!/usr/bin/env python3
+"""Parameters of the real-number model at one corner, measured in ngspice.
+
+Usage: characterise.py CORNER OUTDIR
+"""
+
+import concurrent.futures
+import json
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+from lane_bench import (BIAS_UA, CHANNELS, MAX_STEP_PS, NOMINAL_UI_PS, TRAN_STEP_PS, BenchError, deck,  # noqa: E402
+                        front_body)
+from signals import prbs7, read_wrdata  # noqa: E402
+
+GRID = 64
+PULSE_UI = 24
+BOOST_CODES = (0, 1, 2, 3)
+SLICERS = ("d0", "d1", "e0", "e1", "mon")
+UI = NOMINAL_UI_PS * 1e-12
+FRONT_VECTORS = ["v(vinp)", "v(vinn)"]
+
+# front-end stimulus in UIs: a run of -1, one +1 symbol, then a step to +1
+FIRST_BIT_NS = 1.0
+# the transmitter holds the first bit from the operating point, but on the short channel the ctle
+# comes out of zero mode and its boost capacitors take about 9 UI to settle at code 3
+LEAD_UI = {"lane": 3, "lane_short": 12}
+SETTLE_CHECK_UI = 2
+SETTLE_LIMIT = 0.005
+STEP_AFTER_UI = PULSE_UI + 3
+STEP_WINDOW_UI = {"lane": 14, "lane_short": 8}
+ZERO_PRBS_UI = 12
+ONSET_FRACTION = 0.01
+COARSE_ONSET_FRACTION = 0.1
+MIN_PULSE_PEAK = 0.01
+
+# slicer threshold searches
+WINDOW_V = 0.3
+HALVINGS = 12
+CLOCK_RISE_NS = 0.1
+# the monitor's trim gain reads 12% low on the first evaluation from the precharged state, while
+# the ladder settles against its kickback, so every search reads the second one
+DECIDE_AT_NS = 3.05
+DECISION_RUN_NS = 3.08
+DATA_TRIM_CASES = (0, -64, 63, -32, 32)
+MON_CASES = ((0, 8), (-64, 8), (63, 8), (0, 0), (0, 15))
+PROBE_DROP_V = 0.3
+LATCH_DROP_V = 0.45
+NOISE_FROM_HZ = 1e3
+
+KEYS = (
+    ["vdd", "ui_s"]
+    + [f"pulse_{channel}_{code}" for channel in ("long", "short") for code in BOOST_CODES]
+    + ["pulse_delay_long", "pulse_delay_short"]
+    + [f"offset_{channel}_{code}" for channel in ("long", "short") for code in BOOST_CODES]
+    + [f"swing_{channel}_{code}" for channel in ("long", "short") for code in BOOST_CODES]
+    + ["slicer_offset", "trim_gain", "noise_rms", "ladder",
+       "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge", "zero_residual"]
+)
+FIXED_COUNTS = {
+    "vdd": 1, "ui_s": 1, "pulse_delay_long": 1, "pulse_delay_short": 1,
+    "slicer_offset": 5, "trim_gain": 5, "noise_rms": 1, "ladder": 16,
+    "dco_freq": 16 * 256, "dco_pull": 7, "phase_data": 8, "phase_mon": 16, "phase_edge": 1, "zero_residual": 1,
+}
+FIXED_COUNTS.update({f"{kind}_{channel}_{code}": 1 for kind in ("offset", "swing")
+                     for channel in ("long", "short") for code in BOOST_CODES})
+CLOCK_KEYS = ("ui_s", "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge")
+
+
+class CharacteriseError(BenchError):
+    pass
+
+
+# model.par
+
+def check_parameters(params):
+    missing = [key for key in KEYS if key not in params]
+    if missing:
+        raise CharacteriseError(f"missing keys: {' '.join(missing)}")
+    unknown = [key for key in params if key not in KEYS]
+    if unknown:
+        raise CharacteriseError(f"unknown keys: {' '.join(unknown)}")
+    checked = {}
+    pulse_length = None
+    for key in KEYS:
+        values = np.atleast_1d(np.asarray(params[key], dtype=float))
+        if values.ndim != 1:
+            raise CharacteriseError(f"{key} is not a flat list")
+        if not np.all(np.isfinite(values)):
+            raise CharacteriseError(f"{key} holds a value that is not finite")
+        if key.startswith("pulse_") and not key.startswith("pulse_delay"):
+            if values.size == 0 or values.size % GRID:
+                raise CharacteriseError(f"{key} has {values.size} values, not a whole number of UIs of {GRID}")
+            if pulse_length is None:
+                pulse_length = values.size
+            elif values.size != pulse_length:
+                raise CharacteriseError(f"{key} has {values.size} values, the first pulse has {pulse_length}")
+        elif values.size != FIXED_COUNTS[key]:
+            raise CharacteriseError(f"{key} has {values.size} values, expected {FIXED_COUNTS[key]}")
+        checked[key] = values
+    for key in ("ui_s", "trim_gain", "noise_rms", "dco_freq") + tuple(key for key in KEYS if key.startswith("swing_")):
+        if np.any(checked[key] <= 0):
+            raise CharacteriseError(f"{key} holds a value that is not positive")
+    if np.any(np.diff(checked["ladder"]) <= 0):
+        raise CharacteriseError("the ladder levels do not rise with the level code")
+    return checked
+
+
+def write_par(path, params, comments=()):
+    checked = check_parameters(params)
+    lines = [f"# {line}" for line in comments]
+    for key in KEYS:
+        values = checked[key]
+        lines.append(f"{key} {values.size} " + " ".join(f"{value:.9g}" for value in values))
+    path = pathlib.Path(path)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_par(path):
+    path = pathlib.Path(path)
+    params = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        text = line.strip()
+        if not text or text.startswith("#"):
+            continue
+        fields = text.split()
+        if len(fields) < 2:
+            raise CharacteriseError(f"{path}:{number}: no count after {fields[0]}")
+        key = fields[0]
+        if key in params:
+            raise CharacteriseError(f"{path}:{number}: {key} appears twice")
+        try:
+            count = int(fields[1])
+            values = [float(field) for field in fields[2:]]
+        except ValueError:
+            raise CharacteriseError(f"{path}:{number}: {key} holds a field that is not a number") from None
+        if count != len(values):
+            raise CharacteriseError(f"{path}:{number}: {key} says {count} values and has {len(values)}")
+        params[key] = values
+    return check_parameters(params)
+
+
+# pulse responses
+
+def front_schedule(channel):
+    """Bits of the front-end run, the index of the +1 symbol, and how many leading bits are sent in zero mode."""
+    zero_ui = ZERO_PRBS_UI if channel == "lane_short" else 0
+    bits = prbs7(zero_ui) + [0] * LEAD_UI[channel] + [1] + [0] * (STEP_AFTER_UI - 1) + [1] * STEP_WINDOW_UI[channel]
+    return bits, zero_ui + LEAD_UI[channel], zero_ui
+
+
+def front_deck(channel, code, header, netlist, vdd, bias_scale):
+    """The lane's front end at one boost code behind the bench transmitter and a channel."""
+    bits, _, zero_ui = front_schedule(channel)
+    codes = {"boost": code, "band": 0, "fine": 0, "data_phase": 0, "trim": {name: 0 for name in SLICERS}}
+    body = front_body(codes, vdd, bias_scale, (UI, FIRST_BIT_NS * 1e-9, bits))
+    if zero_ui:
+        off = FIRST_BIT_NS + zero_ui * UI * 1e9
+        body = [f"vzero zero 0 pwl(0 {vdd} {off:.4f}n {vdd} {off + 0.06:.4f}n 0)" if line.startswith("vzero ")
+                else line for line in body]
+    stop_ns = FIRST_BIT_NS + len(bits) * UI * 1e9
+    title = f"{channel} front end at boost code {code}, one symbol and a step"
+    return deck(title, header, netlist, CHANNELS[channel], body, round(stop_ns, 3), FRONT_VECTORS, "front.txt")
+
+
+def pulse_response(t, v, launch, ui, length_ui, delay_ui=0):
+    """Half the output's change from its level just before launch + delay, on a 1/64 UI grid from there."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    start = launch + delay_ui * ui
+    before = (t >= start - 0.5 * ui) & (t <= start)
+    if before.sum() < 2:
+        raise CharacteriseError("too few samples before the symbol")
+    if start + length_ui * ui > t[-1] + 1e-15:
+        raise CharacteriseError(f"the run ends before {length_ui} UI after the symbol")
+    grid = start + np.arange(length_ui * GRID) * ui / GRID
+    baseline = float(np.mean(v[before]))
+    return (np.interp(grid, t, v) - baseline) / 2, baseline
+
+
+def onset_ui(pulse, fraction):
+    """Whole UIs before the pulse first reaches a fraction of its peak."""
+    pulse = np.asarray(pulse, dtype=float)
+    peak = pulse.max()
+    if peak < MIN_PULSE_PEAK:
+        raise CharacteriseError(f"the pulse peaks at {peak * 1e3:.2f} mV, below {MIN_PULSE_PEAK * 1e3:.0f} mV"
+                                " (dead front end or inverted polarity)")
+    if abs(pulse.min()) > peak:
+        raise CharacteriseError("the pulse is larger negative than positive (inverted polarity)")
+    return int(np.argmax(np.abs(pulse) > fraction * peak)) // GRID
+
+
+def bulk_delay_ui(t, v, launch, ui, window_ui):
+    """Bulk delay in whole UIs: a coarse onset, then the fine one against the level just before it."""
+    coarse, _ = pulse_response(t, v, launch, ui, window_ui)
+    delay = onset_ui(coarse, COARSE_ONSET_FRACTION)
+    while delay > 0:
+        fine, _ = pulse_response(t, v, launch, ui, window_ui, delay - 1)
+        if onset_ui(fine, ONSET_FRACTION) >= 1:
+            break
+        delay -= 1
+    return delay
+
+
+def front_results(waveforms, channel):
+    """Pulses, swings and, in zero mode, the residual of each boost code from its (t, differential output)."""
+    _, pulse_bit, zero_ui = front_schedule(channel)
+    t0 = FIRST_BIT_NS * 1e-9
+    launch = t0 + pulse_bit * UI
+    # the step's response arrives a bulk delay after its launch, as the pulse's does
+    window_ui = STEP_AFTER_UI - 1
+    if PULSE_UI > window_ui:
+        raise CharacteriseError(f"{PULSE_UI} UI of pulse do not fit before the step")
+    delay = min(bulk_delay_ui(t, diff, launch, UI, window_ui) for t, diff in waveforms.values())
+    zero_off = t0 + zero_ui * UI
+    results = {"delay_ui": delay, "codes": {}}
+    for code, (t, diff) in waveforms.items():
+        full, baseline = pulse_response(t, diff, launch, UI, window_ui, delay)
+        pulse = full[:PULSE_UI * GRID]
+        _, earlier = pulse_response(t, diff, launch, UI, 1, delay - SETTLE_CHECK_UI)
+        if abs(earlier - baseline) > SETTLE_LIMIT * 2 * pulse.max():
+            raise CharacteriseError(f"boost code {code}: the -1 level moved by {(baseline - earlier) * 1e3:.2f} mV"
+                                    f" in the {SETTLE_CHECK_UI} UI before the symbol arrived")
+        normal = t >= zero_off + 2 * UI if zero_ui else t >= 0
+        entry = {
+            "pulse": pulse,
+            "peak": float(pulse.max()),
+            "tail": float(np.max(np.abs(full[PULSE_UI * GRID:]))) if full.size > pulse.size else 0.0,
+            "baseline": baseline,
+            "swing": float(np.max(np.abs(diff[normal]))),
+            "sum_check": baseline + float(np.sum(pulse)) / GRID,
+        }
+        if zero_ui:
+            zero = t < zero_off
+            entry["zero_residual"] = float(np.max(np.abs(diff[zero])))
+            # the isolated inputs carry no current, so the operating point in zero mode is the
+            # output with no symbol whatever the transmitter holds
+            entry["no_symbol"] = float(np.mean(diff[t <= t0]))
+        results["codes"][code] = entry
+    return results
+
+
+def worst_zero_residual(short_front):
+    return max(entry["zero_residual"] for entry in short_front["codes"].values())
+
+
+# slicer thresholds, ladder and noise
+
+def subckt_with_ports(netlist_text, name, new_name, ports):
+    """A copy of one subcircuit with internal nodes brought out as extra ports."""
+    lines = netlist_text.splitlines()
+    start = None
+    for index, line in enumerate(lines):
+        fields = line.split()
+        if len(fields) >= 2 and fields[0].lower() == ".subckt" and fields[1] == name:
+            start = index
+            break
+    if start is None:
+        raise CharacteriseError(f"the netlist has no subcircuit {name}")
+    end = start + 1
+    while end < len(lines) and lines[end].startswith("+"):
+        end += 1
+    close = end
+    while close < len(lines) and not lines[close].lower().startswith(".ends"):
+        close += 1
+    if close == len(lines):
+        raise CharacteriseError(f"subcircuit {name} has no .ends")
+    header = " ".join([lines[start]] + [line[1:] for line in lines[start + 1:end]]).split()
+    header[1] = new_name
+    return "\n".join([" ".join(header + list(ports))] + lines[end:close] + [".ends"]) + "\n"
+
+
+def trim_levels(code, vdd):
+    if not -64 <= code <= 63:
+        raise CharacteriseError(f"trim code {code} is outside -64 to 63")
+    unsigned = code & 0x7F
+    return [vdd if (unsigned >> bit) & 1 else 0.0 for bit in range(7)]
+
+
+def slicer_cases():
+    """Trim code of every slicer and the monitor's level, for each threshold search."""
+    cases = []
+    for index, (mon_trim, level) in enumerate(MON_CASES):
+        trims = {name: DATA_TRIM_CASES[index] for name in SLICERS[:4]}
+        trims["mon"] = mon_trim
+        cases.append({"trim": trims, "level": level})
+    return cases
+
+
+def slicer_deck(header, netlist, vdd, bias_scale):
+    vcm = vdd - 0.45
+    lines = [
+        "* slicer thresholds by bisection and ladder levels",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        f"ibias_in ibias_in 0 {BIAS_UA * bias_scale}u",
+        f"vbias_en bias_en 0 {vdd}",
+        "xbias ibias_in ib6 ib5 ib4 ib3 ib2 ib1 ib0 bias_en vdd 0 bias",
+        # the ctle and dco mirror outputs have no cell here
+        "rib0 ib0 0 10k",
+        "rib1 ib1 0 10k",
+    ]
+    # each slicer has its own clock buffer in the lane, and one shared source moved the
+    # thresholds at the trim code ends by 6 to 9%
+    for index in range(len(SLICERS)):
+        lines += [f"vck{index} sck{index} 0 pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)",
+                  f"rck{index} sck{index} clk{index} 100"]
+    for bit in range(4):
+        lines.append(f"vl{bit} lv{bit} 0 {vdd if (8 >> bit) & 1 else 0}")
+    lines.append("xlad refp refn lv3 lv2 lv1 lv0 vdd vdd 0 ladder")
+    for index, name in enumerate(SLICERS):
+        trims = " ".join(f"t{index}_{bit}" for bit in reversed(range(7)))
+        lines += [
+            f"vp{index} sp{index} 0 {vcm}",
+            f"vn{index} sn{index} 0 {vcm}",
+            f"rp{index} sp{index} in{index}p 50",
+            f"rn{index} sn{index} in{index}n 50",
+            *[f"vt{index}{bit} t{index}_{bit} 0 0" for bit in range(7)],
+            f"co{index}p o{index}p 0 8f",
+            f"co{index}n o{index}n 0 8f",
+        ]
+        if name == "mon":
+            lines.append(f"x{index} in{index}p in{index}n refp refn clk{index} vdd o{index}p o{index}n {trims} ib6 vdd 0 mon_slicer")
+        else:
+            lines.append(f"x{index} in{index}p in{index}n clk{index} o{index}p o{index}n {trims} ib{index + 2} vdd 0 slicer")
+
+    half = vdd / 2
+    control = [
+        ".control",
+        "set num_threads=1",
+        "option numdgt=7",
+        # every tran starts from an operating point with metastable latches, which plain newton
+        # iteration rarely finds, so go straight to gmin stepping
+        "option noopiter",
+    ]
+    for case_index, case in enumerate(slicer_cases()):
+        for index, name in enumerate(SLICERS):
+            for bit, level in enumerate(trim_levels(case["trim"][name], vdd)):
+                control.append(f"alter vt{index}{bit} dc = {level}")
+        for bit in range(4):
+            control.append(f"alter vl{bit} dc = {vdd if (case['level'] >> bit) & 1 else 0}")
+        control += [f"let low{index} = {-WINDOW_V}" for index in range(len(SLICERS))]
+        control += [f"let high{index} = {WINDOW_V}" for index in range(len(SLICERS))]
+        control += ["let step = 0", f"while step < {HALVINGS}"]
+        for index in range(len(SLICERS)):
+            control += [
+                f"  let mid{index} = (low{index} + high{index}) / 2",
+                f"  let vin = {vcm} + mid{index} / 2",
+                f"  alter vp{index} dc = $&vin",
+                f"  let vin = {vcm} - mid{index} / 2",
+                f"  alter vn{index} dc = $&vin",
+            ]
+        control.append(f"  tran {TRAN_STEP_PS}p {DECISION_RUN_NS}n 0 {MAX_STEP_PS}p")
+        for index in range(len(SLICERS)):
+            control += [
+                f"  meas tran vout{index} find v(o{index}p) at={DECIDE_AT_NS}n",
+                f"  let decision = vout{index} gt {half}",
+                f"  set one{index} = $&decision",
+            ]
+        # vectors made after tran belong to its plot, so decisions leave it as variables
+        control += ["  setplot const", "  destroy all"]
+        for index in range(len(SLICERS)):
+            control += [
+                f"  echo bisect {case_index} {index} $&step $&mid{index} $one{index}",
+                f"  if $one{index} > 0",
+                f"    let high{index} = mid{index}",
+                "  else",
+                f"    let low{index} = mid{index}",
+                "  end",
+            ]
+        control += ["  let step = step + 1", "end"]
+
+    # ladder levels by operating point, clock low
+    for level in range(16):
+        for bit in range(4):
+            control.append(f"alter vl{bit} dc = {vdd if (level >> bit) & 1 else 0}")
+        control += [
+            "op",
+            "let diff = v(refp) - v(refn)",
+            f"echo ladder {level} $&diff",
+            "setplot const",
+            "destroy all",
+        ]
+
+    control += ["quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def noise_deck(header, netlist, vdd, bias_scale, probe_path):
+    """Integration time of a slicer, then .noise of a copy held in its integrating state."""
+    vcm = vdd - 0.45
+    half = vdd / 2
+    zeros = " ".join("0" for _ in range(7))
+    lines = [
+        "* slicer integration time and input-referred noise",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {probe_path}",
+        f"vdd vdd 0 {vdd}",
+        f"ibias_in ibias_in 0 {BIAS_UA * bias_scale}u",
+        f"vbias_en bias_en 0 {vdd}",
+        "xbias ibias_in ib6 ib5 ib4 ib3 ib2 ib1 ib0 bias_en vdd 0 bias",
+        *[f"rib{index} ib{index} 0 10k" for index in (0, 1, 4, 5, 6)],
+        f"vck sck 0 pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)",
+        "rck sck clk 100",
+        f"vp sp 0 {vcm}",
+        f"vn sn 0 {vcm}",
+        "rp sp inp 50",
+        "rn sn inn 50",
+        f"x0 inp inn clk op on {zeros} ib2 vdd 0 slicer",
+        "cop op 0 8f",
+        "con on 0 8f",
+        # the probe's tail is on and the pair's drains are held part way down, as while it integrates
+        f"vzp zsp 0 {vcm} ac 1",
+        f"vzn zsn 0 {vcm}",
+        "rzp zsp zinp 50",
+        "rzn zsn zinn 50",
+        f"vzck zclk 0 {vdd}",
+        f"xz zinp zinn zclk zop zon {zeros} ib3 vdd 0 zxp zxn slicer_probe",
+        "czop zop 0 8f",
+        "czon zon 0 8f",
+        f"vzhold zhold 0 {vdd - PROBE_DROP_V}",
+        "vzsp zhold zxp 0",
+        "vzsn zhold zxn 0",
+        "hzp zcp 0 vzsp 1k",
+        "hzn zcn 0 vzsn 1k",
+        "rzcp zcp 0 1meg",
+        "rzcn zcn 0 1meg",
+        ".control",
+        "set num_threads=1",
+        "option numdgt=7",
+        f"tran {TRAN_STEP_PS}p {DECISION_RUN_NS}n 0 {MAX_STEP_PS}p",
+        "let latch = (v(x0.sp) + v(x0.sn)) / 2",
+        f"meas tran tclock when v(clk)={half} rise=1",
+        f"meas tran tlatch when latch={vdd - LATCH_DROP_V} fall=1",
+        "let tint = tlatch - tclock",
+        "let fnoise = 1 / (2 * tint)",
+        "echo result integration_time $&tint",
+        "set fnoise = $&fnoise",
+        "setplot const",
+        "destroy all",
+        f"noise v(zcp, zcn) vzp dec 20 {NOISE_FROM_HZ:g} $fnoise",
+        "setplot noise2",
+        "echo result noise_rms $&inoise_total",
+        "echo result noise_to_hz $fnoise",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def replay_bisection(records, low, high, steps):
+    """Threshold from logged (step, mid, decision) records; a decision of 1 puts the threshold below mid."""
+    start_low, start_high = low, high
+    records = sorted(records)
+    if [record[0] for record in records] != list(range(steps)):
+        raise CharacteriseError(f"bisection steps {[record[0] for record in records]}, expected 0 to {steps - 1}")
+    tolerance = 1e-6 * (start_high - start_low)
+    for step, mid, one in records:
+        if abs(mid - (low + high) / 2) > tolerance:
+            raise CharacteriseError(f"step {step} tried {mid:.6g} V, the interval was {low:.6g} to {high:.6g} V")
+        if one not in (0, 1):
+            raise CharacteriseError(f"step {step} has decision {one}")
+        if one:
+            high = mid
+        else:
+            low = mid
+    if low == start_low or high == start_high:
+        raise CharacteriseError(f"the threshold is outside {start_low:.3g} to {start_high:.3g} V")
+    return (low + high) / 2
+
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+def parse_slicer_log(text):
+    """Bisection records, ladder levels and results printed by the slicer deck."""
+    bisections = {}
+    ladder = {}
+    results = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "bisect":
+            if len(fields) != 6 or not all(re.fullmatch(NUMBER, field) for field in fields[1:]):
+                raise CharacteriseError(f"garbled bisection line: {line!r}")
+            case, slicer, step = (int(float(field)) for field in fields[1:4])
+            record = (step, float(fields[4]), int(float(fields[5])))
+            bisections.setdefault((case, slicer), []).append(record)
+        elif fields[0] == "ladder":
+            if len(fields) != 3 or not re.fullmatch(NUMBER, fields[2]):
+                raise CharacteriseError(f"garbled ladder line: {line!r}")
+            ladder[int(fields[1])] = float(fields[2])
+        elif fields[0] == "result":
+            if len(fields) != 3 or not re.fullmatch(NUMBER, fields[2]):
+                raise CharacteriseError(f"garbled result line: {line!r}")
+            results[fields[1]] = float(fields[2])
+    return bisections, ladder, results
+
+
+def noise_results(text):
+    if re.search(r"using klu", text, re.IGNORECASE):
+        raise CharacteriseError("the noise deck ran under KLU, which gives wrong .noise results")
+    _, _, results = parse_slicer_log(text)
+    for name in ("integration_time", "noise_rms", "noise_to_hz"):
+        if name not in results:
+            raise CharacteriseError(f"the noise deck printed no {name}")
+    if not 0 < results["noise_rms"] < 0.02:
+        raise CharacteriseError(f"input-referred noise of {results['noise_rms'] * 1e3:.3g} mV rms")
+    return results
+
+
+def slicer_results(text):
+    bisections, ladder, _ = parse_slicer_log(text)
+    cases = slicer_cases()
+    thresholds = {}
+    for case_index in range(len(cases)):
+        for slicer in range(len(SLICERS)):
+            records = bisections.get((case_index, slicer))
+            if not records:
+                raise CharacteriseError(f"no bisection of slicer {SLICERS[slicer]} in case {case_index}")
+            try:
+                thresholds[case_index, slicer] = replay_bisection(records, -WINDOW_V, WINDOW_V, HALVINGS)
+            except CharacteriseError as error:
+                raise CharacteriseError(f"slicer {SLICERS[slicer]}, case {case_index}: {error}") from None
+    if sorted(ladder) != list(range(16)):
+        raise CharacteriseError(f"ladder levels {sorted(ladder)}, expected 0 to 15")
+
+    offsets, gains = [], []
+    for slicer, name in enumerate(SLICERS):
+        points = [(case["trim"][name], thresholds[index, slicer]) for index, case in enumerate(cases)
+                  if name != "mon" or case["level"] == 8]
+        offsets.append(thresholds[[index for index, case in enumerate(cases)
+                                   if case["trim"][name] == 0 and (name != "mon" or case["level"] == 8)][0], slicer])
+        gains.append(trim_gain(*zip(*points)))
+    levels = np.array([ladder[level] for level in range(16)])
+    mon = SLICERS.index("mon")
+    by_level = {case["level"]: index for index, case in enumerate(cases) if case["trim"]["mon"] == 0}
+    mon_offset = thresholds[by_level[8], mon]
+
+    # each half of the ladder gets its own gain, because at ff the monitor follows the upper
+    # levels less closely than the lower ones
+    gains_by_half = []
+    for end in (0, 15):
+        gain = (thresholds[by_level[end], mon] - mon_offset) / levels[end]
+        if not 0.5 < gain < 1.5:
+            raise CharacteriseError(f"the monitor follows ladder level {end} with a gain of {gain:.3f}")
+        gains_by_half.append(gain)
+    scaled = np.where(np.arange(16) < 8, gains_by_half[0], gains_by_half[1]) * levels
+    return {
+        "slicer_offset": offsets,
+        "trim_gain": gains,
+        "ladder_dc": levels.tolist(),
+        "ladder": scaled.tolist(),
+        "reference_gain": gains_by_half,
+    }
+
+
+def trim_gain(codes, thresholds):
+    """Least-squares threshold change per trim LSB."""
+    codes = np.asarray(codes, dtype=float)
+    thresholds = np.asarray(thresholds, dtype=float)
+    if codes.size < 2 or codes.size != thresholds.size or np.ptp(codes) == 0:
+        raise CharacteriseError("a trim gain needs thresholds at two or more codes")
+    slope = float(np.polyfit(codes, thresholds, 1)[0])
+    if slope <= 0:
+        raise CharacteriseError(f"the threshold falls as the trim code rises ({slope * 1e3:.3f} mV an LSB)")
+    return slope
+
+
+# clock network
+
+def clock_tables_not_built(header, netlist, corner, vdd, bias_scale, work):
+    raise CharacteriseError("tools/clock_char.py has no dco_table and phase_tables, so ui_s, dco_freq,"
+                            " dco_pull, phase_data, phase_mon and phase_edge cannot be measured")
+
+
+def nominal_code(table):
+    """Band and fine code whose frequency is nearest the lane's 500 MHz clock."""
+    table = np.asarray(table, dtype=float)
+    if table.shape != (16, 256):
+        raise CharacteriseError(f"the DCO table has shape {table.shape}, expected 16 x 256")
+    band, fine = np.unravel_index(np.argmin(np.abs(table - 0.5 / UI)), table.shape)
+    return int(band), int(fine)
+
+
+def clock_tables():
+    try:
+        import clock_char
+    except ImportError:
+        return clock_tables_not_built
+    if not (hasattr(clock_char, "dco_table") and hasattr(clock_char, "phase_tables")):
+        return clock_tables_not_built
+
+    def measure(header, netlist, corner, vdd, bias_scale, work):
+        # one worker, because the other deck of the pair is already running
+        try:
+            table = np.asarray(clock_char.dco_table(header, netlist, work / "dco", vdd, bias_scale, workers=1))
+            band, fine = nominal_code(table)
+            phases = clock_char.phase_tables(header, netlist, work / "phases", vdd, bias_scale, band, fine)
+        except clock_char.ClockError as error:
+            raise CharacteriseError(f"clock network: {error}") from None
+        return {
+            "ui_s": 0.5 / table[band, fine],
+            "dco_freq": table.reshape(-1),
+            "dco_pull": phases["dco_pull"],
+            "phase_data": phases["phase_data"],
+            "phase_mon": phases["phase_mon"],
+            "phase_edge": phases["phase_edge"],
+            "nominal_code": (band, fine),
+        }
+
+    return measure
+
+
+# runs
+
+def run_deck(path):
+    """Runs one deck and returns its own CPU seconds."""
+    log = path.with_suffix(".log")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=path.parent)
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    text = log.read_text(errors="replace")
+    bad = [line for line in text.splitlines()
+           if re.search(r"^\s*(error|fatal)|doAnalyses|no such vector|simulation\(s\) aborted|timestep too small",
+                        line, re.IGNORECASE)]
+    if process.returncode != 0 or bad:
+        raise CharacteriseError(f"ngspice failed on {path.name} (exit {process.returncode}): {' | '.join(bad[:3])}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def characterise(header, netlist, corner, vdd, bias_scale, work):
+    header = pathlib.Path(header).resolve()
+    netlist = pathlib.Path(netlist).resolve()
+    work = pathlib.Path(work).resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    for path in (header, netlist):
+        if not path.is_file():
+            raise CharacteriseError(f"{path} does not exist")
+
+    probe = work / "slicer_probe.spice"
+    probe.write_text(subckt_with_ports(netlist.read_text(), "slicer", "slicer_probe", ["xp", "xn"]))
+    decks = {}
+    for channel in CHANNELS:
+        for code in BOOST_CODES:
+            folder = work / f"front_{channel}_{code}"
+            folder.mkdir(exist_ok=True)
+            decks[channel, code] = folder / "front.spice"
+            decks[channel, code].write_text(front_deck(channel, code, header, netlist, vdd, bias_scale))
+    folder = work / "slicers"
+    folder.mkdir(exist_ok=True)
+    decks["slicers"] = folder / "slicers.spice"
+    decks["slicers"].write_text(slicer_deck(header, netlist, vdd, bias_scale))
+    decks["noise"] = folder / "noise.spice"
+    decks["noise"].write_text(noise_deck(header, netlist, vdd, bias_scale, probe))
+
+    # the clock network and the slicer deck take longest, so they start first
+    order = ["slicers"] + [name for name in decks if name != "slicers"]
+    clock_measure = clock_tables()
+    cpu = {}
+    before = os.times()
+    cpu_before = before.children_user + before.children_system
+    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+        clock_future = pool.submit(clock_measure, header, netlist, corner, vdd, bias_scale, work / "clock")
+        futures = {name: pool.submit(run_deck, decks[name]) for name in order}
+        logs = {}
+        try:
+            for name, future in futures.items():
+                logs[name], cpu[name] = future.result()
+        except BaseException:
+            pool.shutdown(cancel_futures=True)
+            raise
+        front = {}
+        for channel in CHANNELS:
+            waveforms = {}
+            for code in BOOST_CODES:
+                t, data = read_wrdata(decks[channel, code].parent / "front.txt", FRONT_VECTORS)
+                waveforms[code] = (t, data["v(vinp)"] - data["v(vinn)"])
+            front[channel] = front_results(waveforms, channel)
+        slicers = slicer_results(logs["slicers"])
+        slicers.update(noise_results(logs["noise"]))
+        names = {name: name if isinstance(name, str) else f"front_{name[0]}_{name[1]}" for name in cpu}
+        measured = {"corner": corner, "cpu_s": {names[name]: value for name, value in cpu.items()},
+                    "front": front, "slicers": slicers}
+        (work / "measured.json").write_text(json.dumps(measured, default=_plain, indent=1))
+        clock = clock_future.result()
+    after = os.times()
+    measured["cpu_s"]["total"] = (after.children_user + after.children_system) - cpu_before
+    measured["cpu_s"]["clock"] = measured["cpu_s"]["total"] - sum(cpu.values())
+    measured["clock"] = {"nominal_code": clock.get("nominal_code"), "ui_s": clock.get("ui_s")}
+    (work / "measured.json").write_text(json.dumps(measured, default=_plain, indent=1))
+
+    params = {"vdd": vdd}
+    for channel, short in (("lane", "long"), ("lane_short", "short")):
+        params[f"pulse_delay_{short}"] = front[channel]["delay_ui"] * UI
+        for code, entry in front[channel]["codes"].items():
+            params[f"pulse_{short}_{code}"] = entry["pulse"]
+            # the output with no symbol is a dc state, the same behind either channel
+            params[f"offset_{short}_{code}"] = front["lane_short"]["codes"][code]["no_symbol"]
+            params[f"swing_{short}_{code}"] = entry["swing"]
+    params["zero_residual"] = worst_zero_residual(front["lane_short"])
+    for key in ("slicer_offset", "trim_gain", "noise_rms", "ladder"):
+        params[key] = slicers[key]
+    for key in CLOCK_KEYS:
+        if key not in clock:
+            raise CharacteriseError(f"the clock tables have no {key}")
+        params[key] = clock[key]
+    comments = [f"model parameters at {corner}, vdd {vdd:g} V, bias_scale {bias_scale:g}",
+                f"from ngspice through {header.name} and {netlist.name}, tools/characterise.py"]
+    return write_par(work / "model.par", params, comments)
+
+
+def figures(measured):
+    """Printed figures of one characterisation, from its measured.json."""
+    rows = []
+    for channel, short in (("lane", "long"), ("lane_short", "short")):
+        front = measured["front"][channel]
+        rows.append((f"pulse_delay_{short}_ui", front["delay_ui"]))
+        for code, entry in sorted(front["codes"].items()):
+            rows.append((f"pulse_peak_{short}_{code}_mv", f"{entry['peak'] * 1e3:.1f}"))
+            rows.append((f"swing_{short}_{code}_mv", f"{entry['swing'] * 1e3:.1f}"))
+    short_codes = measured["front"]["lane_short"]["codes"].values()
+    rows.append(("zero_residual_uv", f"{max(entry['zero_residual'] for entry in short_codes) * 1e6:.1f}"))
+    slicers = measured["slicers"]
+    for name, offset, gain in zip(SLICERS, slicers["slicer_offset"], slicers["trim_gain"]):
+        rows.append((f"slicer_offset_{name}_mv", f"{offset * 1e3:.3f}"))
+        rows.append((f"trim_gain_{name}_mv", f"{gain * 1e3:.4f}"))
+    rows.append(("ladder_gain_low", f"{slicers['reference_gain'][0]:.4f}"))
+    rows.append(("ladder_gain_high", f"{slicers['reference_gain'][1]:.4f}"))
+    rows.append(("noise_rms_uv", f"{slicers['noise_rms'] * 1e6:.1f}"))
+    rows.append(("integration_time_ps", f"{slicers['integration_time'] * 1e12:.1f}"))
+    clock = measured.get("clock", {})
+    if clock.get("ui_s"):
+        rows.append(("ui_ps", f"{clock['ui_s'] * 1e12:.3f}"))
+        rows.append(("nominal_band", clock["nominal_code"][0]))
+        rows.append(("nominal_fine", clock["nominal_code"][1]))
+    for name, value in sorted(measured["cpu_s"].items()):
+        rows.append((f"cpu_s_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}", f"{value:.1f}"))
+    return rows
+
+
+def _plain(value):
+    if isinstance(value, np.ndarray):
+        return value.tolist()
+    if isinstance(value, np.generic):
+        return value.item()
+    raise TypeError(f"{type(value).__name__} is not serialisable")
+
+
+def main():
+    if len(sys.argv) != 3:
+        print("usage: characterise.py CORNER OUTDIR", file=sys.stderr)
+        return 2
+    from design_env import write_inputs
+
+    corner_name, outdir = sys.argv[1], pathlib.Path(sys.argv[2]).resolve()
+    header, netlist, corner = write_inputs(corner_name, outdir / "inputs")
+    vdd = float(corner["vdd"])
+    bias_scale = float(corner.get("params", {}).get("bias_scale", 1.0))
+    path = characterise(header, netlist, corner_name, vdd, bias_scale, outdir)
+    for name, value in figures(json.loads((outdir / "measured.json").read_text())):
+        print(f"{name} = {value}")
+    print(f"model_par = {path}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (CharacteriseError, ValueError, OSError) as error:
+        print(f"characterise: {error}", file=sys.stderr)
+        sys.exit(1)
