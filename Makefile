@@ -7,8 +7,9 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem-home)
 PYTHON ?= python3
 
 PYDEPS := numpy pytest
+PLOTDEPS := matplotlib
 
-.PHONY: deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases plots clean
+.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases plots clean
 
 all: netlists
 
@@ -26,11 +27,14 @@ lane: deps netlists
 lane_short: deps netlists
 	signoff sim signoff/eyemap.toml lane_short --corner tt
 
-channel:
+channel: deps
 	signoff sim signoff/eyemap.toml channel
 
 deps:
 	@$(PYTHON) -c 'import numpy, pytest' 2>/dev/null || $(PYTHON) -m pip install -q $(PYDEPS)
+
+plot-deps: deps
+	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q $(PLOTDEPS)
 
 unit: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
@@ -58,6 +62,14 @@ sweep: deps netlists
 phases: deps netlists
 	$(PYTHON) tools/phase_scan.py $(CORNER)
 
+# the dco's period against the step limit at the code nearest 500 MHz, and every fine code of that band
+DCO_CODE ?=
+dco_numerics: deps netlists
+	$(PYTHON) tools/dco_bench.py numerics $(CORNER) $(DCO_CODE)
+
+dco_sweep: deps netlists
+	$(PYTHON) tools/dco_bench.py sweep $(CORNER)
+
 .PHONY: cellbench
 cellbench: netlists
 	@status=0; for deck in bench/*.spice; do \
@@ -67,8 +79,8 @@ cellbench: netlists
 
 LANE_RUN ?= build/signoff/eyemap/spec/lane/tt
 
-plots:
-	$(PYTHON) tools/plot_channel.py
+plots: plot-deps
+	$(PYTHON) tools/plot_channel.py doc/img/channel_loss.png
 	$(PYTHON) tools/plot_eye.py $(LANE_RUN) doc/img/eye_lane_tt.png
 
 clean:

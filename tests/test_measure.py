@@ -6,8 +6,10 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from measure import align_delay, compare_bits, crossings, demux_decisions, energy_per_bit_pj, eye, mean_power, sample  # noqa: E402
+from measure import (align_delay, compare_bits, crossings, demux_decisions, energy_per_bit_pj, eye,  # noqa: E402
+                     mean_power, median_crossing, phase_error, sample)
 from signals import nrz_pwl, prbs7  # noqa: E402
+from lane_bench import IDLE_NS, BenchError, data_position, launch_time, model_agreement  # noqa: E402
 
 UI = 1e-9
 
@@ -384,3 +386,173 @@ def test_demux_decisions_reject_bad_input():
         demux_decisions(t, clock, rclk[:-5], q0, q1, 0.9, hold=1e-9, lead=0.3e-9)
     with pytest.raises(ValueError):
         demux_decisions(t, clock, rclk, q0, q1, 0.9, hold=-1e-9, lead=0.3e-9)
+
+
+# median_crossing and phase_error
+
+def crossing_waveform(bits, shifts, t_first=0.0, amplitude=0.3):
+    """Straight lines through +/-amplitude at bit centres and through 0 at each change's boundary + shift."""
+    points = [(t_first + 0.5 * UI, amplitude * (2 * bits[0] - 1))]
+    changes = 0
+    for k in range(1, len(bits)):
+        if bits[k] != bits[k - 1]:
+            points.append((t_first + (k + shifts[changes] / UI) * UI, 0.0))
+            changes += 1
+        points.append((t_first + (k + 0.5) * UI, amplitude * (2 * bits[k] - 1)))
+    t, v = zip(*points)
+    return np.array(t), np.array(v), changes
+
+
+def change_count(bits, skip=1):
+    return sum(bits[k] != bits[k - 1] for k in range(skip, len(bits)))
+
+
+def test_median_crossing_known_answer():
+    bits = prbs7(200)
+    count = change_count(bits)
+    shifts = np.linspace(-100e-12, 200e-12, count)
+    t, v, _ = crossing_waveform(bits, shifts, t_first=7.3e-9)
+    offset, found = median_crossing(t, v, bits, UI, 7.3e-9, skip=1)
+    # the first and last changes have only half a window inside the waveform
+    assert found == count - (bits[-1] != bits[-2])
+    assert offset == pytest.approx(np.median(shifts[:found]), abs=1e-15)
+    assert offset > 40e-12
+
+
+@pytest.mark.parametrize("late_first", [True, False])
+def test_median_crossing_both_orders(late_first):
+    bits = prbs7(200)
+    count = change_count(bits)
+    # three fifths of the changes late, in front or behind
+    late = int(0.6 * count)
+    shifts = [150e-12] * late + [-50e-12] * (count - late)
+    if not late_first:
+        shifts.reverse()
+    t, v, _ = crossing_waveform(bits, shifts)
+    offset, _ = median_crossing(t, v, bits, UI, 0.0, skip=1)
+    assert offset == pytest.approx(150e-12, abs=1e-15)
+
+
+def test_median_crossing_follows_a_delay():
+    bits = prbs7(200)
+    t, v = nrz(bits, edge=100e-12)
+    base, _ = median_crossing(t, v, bits, UI, 0.0, skip=10)
+    later, _ = median_crossing(t + 130e-12, v, bits, UI, 0.0, skip=10)
+    assert base == pytest.approx(0.0, abs=1e-15)
+    assert later == pytest.approx(130e-12, abs=1e-15)
+
+
+@pytest.mark.parametrize("change", [
+    {"v": "inverted"},
+    {"bits": [1] * 200},
+    {"bits": [0, 1, 2] * 70},
+    {"v": "nan"},
+    {"t": "reversed"},
+    {"ui": 0.0},
+    {"skip": 0},
+    {"t_first": 500e-12},
+])
+def test_median_crossing_rejects_bad_input(change):
+    bits = prbs7(200)
+    t, v = nrz(bits, edge=100e-12)
+    arguments = {"t": t, "v": v, "bits": bits, "ui": UI, "t_first": 0.0, "skip": 10}
+    arguments.update(change)
+    if change.get("v") == "inverted":
+        arguments["v"] = -v
+    elif change.get("v") == "nan":
+        arguments["v"] = np.where(t > 50e-9, np.nan, v)
+    if change.get("t") == "reversed":
+        arguments["t"] = t[::-1]
+    with pytest.raises(ValueError):
+        median_crossing(**arguments)
+
+
+def test_phase_error_wraps_about_the_reference():
+    edges = 3e-9 + np.array([0.3, 2.3, 4.7, -1.7, 10.0]) * UI
+    errors = phase_error(edges, 3e-9, UI)
+    assert errors == pytest.approx(np.array([0.3, 0.3, -0.3, 0.3, 0.0]) * UI, abs=1e-18)
+    assert phase_error([3e-9 + 0.49 * UI, 3e-9 + 0.51 * UI], 3e-9, UI) == pytest.approx([0.49 * UI, -0.49 * UI])
+
+
+@pytest.mark.parametrize("edges, ui", [([], UI), ([1e-9, np.nan], UI), ([1e-9], 0.0), ([[1e-9]], UI)])
+def test_phase_error_rejects_bad_input(edges, ui):
+    with pytest.raises(ValueError):
+        phase_error(edges, 0.0, ui)
+
+
+# lane timing
+
+def test_launch_time_puts_crossings_on_the_edge_clock():
+    idle = IDLE_NS * 1e-9
+    assert IDLE_NS == int(IDLE_NS)
+    edges = 1.3e-9 + 2e-9 * np.arange(int(IDLE_NS) // 2 + 20)
+    launch = launch_time(edges, 5.7246e-9, UI)
+    assert launch - idle == pytest.approx(0.5754e-9, abs=1e-15)
+    # the first crossing falls a whole number of UIs after the last e0 edge of the idle stretch
+    reference = edges[edges < idle - 0.5e-9][-1]
+    steps = (launch + 5.7246e-9 - reference) / UI
+    assert steps == pytest.approx(round(steps), abs=1e-6)
+
+
+def test_launch_time_needs_an_idle_edge():
+    with pytest.raises(BenchError):
+        launch_time(IDLE_NS * 1e-9 + 2e-9 * np.arange(10), 5e-9, UI)
+
+
+@pytest.mark.parametrize("code, position", [(0, -500e-12), (-4, -750e-12), (3, -312.5e-12), (1, -437.5e-12)])
+def test_data_position_of_an_ideal_selector(code, position):
+    assert data_position(code, UI) == pytest.approx(position, abs=1e-18)
+
+
+def test_data_position_from_measured_phases():
+    phases = {"phase_data": [-2.6e-10, -1.9e-10, -1.2e-10, -0.6e-10, 0.0, 0.7e-10, 1.3e-10, 1.9e-10],
+              "phase_edge": [4.96e-10]}
+    assert data_position(0, UI, phases) == pytest.approx(-4.96e-10, abs=1e-18)
+    assert data_position(-4, UI, phases) == pytest.approx(-7.56e-10, abs=1e-18)
+    assert data_position(2, UI, phases) == pytest.approx(-3.66e-10, abs=1e-18)
+
+
+@pytest.mark.parametrize("code", [-5, 4])
+def test_data_position_rejects_codes_outside_the_selector(code):
+    with pytest.raises(BenchError):
+        data_position(code, UI)
+
+
+def model_file(path, bits, amplitude, shift=0.0, flat_bit=None):
+    t, v = triangle_eye(bits, centre_shift=shift, amplitude=amplitude)
+    if flat_bit is not None:
+        v[flat_bit] = 0.0
+    grid = np.arange(len(bits) * 64) * UI / 64
+    lines = ["# ui_s 1.000000000e-09", "# bits " + "".join(str(bit) for bit in bits), "time v"]
+    lines += [f"{instant:.6e} {value:.6e}" for instant, value in zip(grid, np.interp(grid, t, v))]
+    path.write_text("\n".join(lines) + "\n")
+    return {"waveform": path, "edge_phase_ps": 12.5}
+
+
+@pytest.mark.parametrize("amplitude, shift, height_pct", [(0.3, 0.0, 0.0), (0.15, 0.0, 50.0), (0.6, 0.25, 100.0)])
+def test_model_agreement_known_answer(tmp_path, amplitude, shift, height_pct):
+    lane_bits = prbs7(184)
+    t, v = triangle_eye(lane_bits, amplitude=0.3)
+    training = model_file(tmp_path / "waveform.txt", prbs7(400), amplitude, shift)
+    figures = model_agreement(training, t, v, lane_bits, UI, 0.0)
+    assert float(figures["eye_height_error_pct"]) == pytest.approx(height_pct, abs=0.01)
+    assert float(figures["eye_width_error_pct"]) == pytest.approx(0.0, abs=0.01)
+    assert float(figures["model_eye_height_mv"]) == pytest.approx(2000 * amplitude, abs=0.01)
+    assert figures["model_edge_phase_ps"] == "12.5"
+
+
+@pytest.mark.parametrize("flat_bit, height_pct", [(None, 0.0), (30, 0.0), (157, 50.0), (272, 50.0), (273, 0.0)])
+def test_model_agreement_lines_up_the_prbs_segment(tmp_path, flat_bit, height_pct):
+    lane_bits = prbs7(184)
+    t, v = triangle_eye(lane_bits, amplitude=0.3)
+    # the model's bits start 30 bits into the sequence, so lane bits 40 to 175 are its bits 137 to 272
+    training = model_file(tmp_path / "waveform.txt", prbs7(500)[30:], 0.3, flat_bit=flat_bit)
+    figures = model_agreement(training, t, v, lane_bits, UI, 0.0)
+    assert float(figures["eye_height_error_pct"]) == pytest.approx(height_pct, abs=0.01)
+
+
+def test_model_agreement_rejects_short_waveform(tmp_path):
+    lane_bits = prbs7(184)
+    t, v = triangle_eye(lane_bits)
+    with pytest.raises(BenchError):
+        model_agreement(model_file(tmp_path / "waveform.txt", prbs7(150), 0.3), t, v, lane_bits, UI, 0.0)

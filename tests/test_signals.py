@@ -8,7 +8,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from signals import nrz_pwl, prbs7, pwl_text, read_wrdata  # noqa: E402
+from signals import nrz_pwl, prbs7, prbs7_phase, pwl_text, read_model_waveform, read_par, read_wrdata  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 UI = 1e-9
@@ -64,6 +64,26 @@ def test_prbs7_rejects_bad_length(n):
         prbs7(n)
 
 
+@pytest.mark.parametrize("start", [0, 1, 60, 126])
+def test_prbs7_phase_finds_the_start(start):
+    bits = prbs7(400)
+    assert prbs7_phase(bits[start:start + 200]) == start
+    assert prbs7_phase(bits[start + 127:start + 141]) == start
+
+
+@pytest.mark.parametrize("bits", [prbs7(13), [0, 1] * 20, [1] * 30, prbs7(40)[::-1]])
+def test_prbs7_phase_rejects_other_patterns(bits):
+    with pytest.raises(ValueError):
+        prbs7_phase(bits)
+
+
+def test_prbs7_phase_rejects_one_flipped_bit():
+    bits = prbs7(150)[5:]
+    bits[70] ^= 1
+    with pytest.raises(ValueError):
+        prbs7_phase(bits)
+
+
 # nrz_pwl
 
 def test_nrz_levels_at_bit_centres_and_before_start():
@@ -101,6 +121,30 @@ def test_nrz_is_compact():
     assert len(points) == 3 + 2 * transitions
     times = [point[0] for point in points]
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
+
+
+def test_nrz_idle_start():
+    bits = [1, 1, 0, 1]
+    edge = 60e-12
+    t0 = 35e-9
+    t, v = waveform(nrz_pwl(bits, UI, t0, edge, 1.6, 0.8, idle=1.2))
+    assert t[0] == 0.0
+    assert np.interp([0.0, 20e-9, t0 - edge / 2], t, v).tolist() == [1.2, 1.2, 1.2]
+    assert np.interp([t0, t0 + edge / 2, t0 + UI], t, v) == pytest.approx([1.4, 1.6, 1.6], abs=1e-12)
+    assert np.interp(t0 + 2 * UI, t, v) == pytest.approx(1.2, abs=1e-12)
+    assert len(t) == 4 + 2 * 2
+
+
+def test_nrz_idle_start_at_half_an_edge():
+    t, v = waveform(nrz_pwl([0, 1], UI, 30e-12, 60e-12, 0.4, -0.4, idle=0.0))
+    assert t[0] == 0.0 and v[0] == 0.0
+    assert np.interp(60e-12, t, v) == pytest.approx(-0.4)
+
+
+@pytest.mark.parametrize("t0, idle", [(20e-12, 0.0), (1e-9, float("nan")), (1e-9, "1.2")])
+def test_nrz_rejects_bad_idle(t0, idle):
+    with pytest.raises(ValueError):
+        nrz_pwl([0, 1, 0], UI, t0, 60e-12, 1.0, 0.0, idle=idle)
 
 
 @pytest.mark.parametrize("kwargs", [
@@ -258,3 +302,79 @@ def test_ngspice_round_trip(tmp_path):
     expected = np.where(np.array(bits) == 1, 1.6, 0.8) * 1e6 / (1e6 + 50)
     assert np.interp(centres, t, values["v(out)"]) == pytest.approx(expected, abs=1e-6)
     assert np.interp(centres, t, values["i(vsrc)"]) == pytest.approx(-expected / 1e6, rel=1e-4)
+
+
+# read_par
+
+def test_read_par_known_file(tmp_path):
+    path = tmp_path / "model.par"
+    path.write_text("# tt\nvdd 1 1.8\n\n"
+                    "phase_data 8 -2.5e-10 -1.875e-10 -1.25e-10 -6.25e-11 0 6.25e-11 1.25e-10 1.875e-10\n"
+                    "phase_edge 1 5.02e-10\n")
+    table = read_par(path)
+    assert table["vdd"] == [1.8]
+    assert table["phase_data"][0] == -2.5e-10 and table["phase_data"][7] == 1.875e-10
+    assert len(table["phase_data"]) == 8
+    assert table["phase_edge"] == [5.02e-10]
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "# only a comment\n",
+    "vdd 2 1.8\n",
+    "vdd 1 1.8 1.9\n",
+    "vdd one 1.8\n",
+    "vdd 1 1,8\n",
+    "vdd 1 nan\n",
+    "vdd\n",
+    "vdd 1 1.8\nvdd 1 1.8\n",
+])
+def test_read_par_rejects_garbled_file(tmp_path, text):
+    path = tmp_path / "model.par"
+    path.write_text(text)
+    with pytest.raises(ValueError):
+        read_par(path)
+
+
+def test_read_par_missing_file(tmp_path):
+    with pytest.raises(OSError):
+        read_par(tmp_path / "model.par")
+
+
+# read_model_waveform
+
+MODEL_WAVEFORM = """# ui_s 1.000000000e-09
+# channel long boost 2
+# bits 1101
+time v
+0.000000e+00 0.000000e+00
+1.562500e-11 2.500000e-03
+3.125000e-11 -1.000000e-02
+"""
+
+
+def test_read_model_waveform_known_file(tmp_path):
+    path = tmp_path / "waveform.txt"
+    path.write_text(MODEL_WAVEFORM)
+    t, v, bits, ui = read_model_waveform(path)
+    assert ui == 1e-9
+    assert bits == [1, 1, 0, 1]
+    assert t.tolist() == [0.0, 1.5625e-11, 3.125e-11]
+    assert v.tolist() == [0.0, 2.5e-3, -1e-2]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("# ui_s 1.000000000e-09\n", ""),
+    ("# bits 1101", "# bits 1201"),
+    ("# bits 1101", "# bits"),
+    ("2.500000e-03", "2.500000e-03 1.0"),
+    ("-1.000000e-02", "nan"),
+    ("3.125000e-11", "1.000000e-11"),
+    ("1.562500e-11 2.500000e-03\n3.125000e-11 -1.000000e-02\n", ""),
+])
+def test_read_model_waveform_rejects_garbled_file(tmp_path, old, new):
+    path = tmp_path / "waveform.txt"
+    assert old in MODEL_WAVEFORM
+    path.write_text(MODEL_WAVEFORM.replace(old, new))
+    with pytest.raises(ValueError):
+        read_model_waveform(path)

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
-"""Transistor lane bench: clock run, front-end run, then the whole lane with PRBS7.
+"""Model bench, and the transistor lane benches with their clock and front-end runs.
 
-Usage: lane_bench.py lane|lane_short
+Usage: lane_bench.py lane|lane_short|model
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD.
 """
 
@@ -13,10 +13,13 @@ import subprocess
 import sys
 import tomllib
 
+import numpy as np
+
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import align_delay, compare_bits, crossings, demux_decisions, energy_per_bit_pj, eye, mean_power  # noqa: E402
-from signals import nrz_pwl, prbs7, pwl_text, read_wrdata  # noqa: E402
+from measure import (align_delay, compare_bits, crossings, demux_decisions, energy_per_bit_pj, eye,  # noqa: E402
+                     mean_power, median_crossing, phase_error)
+from signals import nrz_pwl, prbs7, prbs7_phase, pwl_text, read_model_waveform, read_par, read_wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -24,6 +27,7 @@ CHANNELS = {
     "lane": ("channel/long.spice", "channel_long"),
     "lane_short": ("channel/short.spice", "channel_short"),
 }
+MODEL_CHANNELS = {"lane": "long", "lane_short": "short"}
 
 SUPPLIES = ["term", "ctle", "slicer", "mon", "demux", "dco", "clk", "div", "bias"]
 
@@ -32,13 +36,25 @@ NOMINAL_UI_PS = 1000.0
 # the fine step is at most 0.1%, so a DCO further than two steps from 500 MHz is at a code that
 # frequency acquisition would not end on
 UI_TOLERANCE_PCT = 0.2
-SETTLE_UI = 100
+SETTLE_UI = 40
 COMPARE_UI = 136
 START_NS = 5.0
-CLOCK_RUN_NS = 70.0
+# the dco needs up to about 40 ns after reset to start and settle at tt, so the lane's
+# transmitter idles until then
+IDLE_NS = 50.0
+REFERENCE_MARGIN_NS = 0.5
+SETTLED_NS = 8.0
+SETTLED_PCT = 0.05
+CLOCK_RUN_NS = 100.0
 FRONT_RUN_UI = 200
+FRONT_SKIP_UI = 50
 TRAN_STEP_PS = 10.0
 MAX_STEP_PS = 40.0
+DATA_STEP_PS = 62.5
+LANDING_LIMIT_PS = 31.0
+# crossings cluster by the run length before them, so every median is taken over one whole
+# prbs7 period to keep its mix of patterns the same in every run
+PRBS_PERIOD = 127
 
 
 class BenchError(RuntimeError):
@@ -129,13 +145,19 @@ LANE_PORTS = (
 )
 
 
-def transmitter_sources(vdd, pattern):
-    common = 2.0 * vdd / 3.0
+def transmitter_sources(vdd, pattern, idle_start=False):
+    """Driver legs at the common mode, or sending pattern = (ui, t0, bits).
+
+    Before t0 the legs hold the first bit, or with idle_start the common mode.
+    """
+    # the idle level must be the same number in every deck, or the dco phase moves between them
+    common = round(2.0 * vdd / 3.0, 4)
     if pattern is None:
-        return [f"vdrvp drvp 0 {common:.4f}", f"vdrvn drvn 0 {common:.4f}"]
+        return [f"vdrvp drvp 0 {common:.6g}", f"vdrvn drvn 0 {common:.6g}"]
     ui, t0, bits = pattern
-    plus = nrz_pwl(bits, ui, t0, 60e-12, common + 0.4, common - 0.4)
-    minus = nrz_pwl(bits, ui, t0, 60e-12, common - 0.4, common + 0.4)
+    idle = common if idle_start else None
+    plus = nrz_pwl(bits, ui, t0, 60e-12, common + 0.4, common - 0.4, idle=idle)
+    minus = nrz_pwl(bits, ui, t0, 60e-12, common - 0.4, common + 0.4, idle=idle)
     return [f"vdrvp drvp 0 pwl({pwl_text(plus)})", f"vdrvn drvn 0 pwl({pwl_text(minus)})"]
 
 
@@ -184,27 +206,72 @@ def lane_body(codes, vdd, bias_scale, pattern, rst_until_ns=5.0):
     body += [f"ibias ibias_in 0 {BIAS_UA * bias_scale}u"]
     body += [f"vrst rst 0 pwl(0 {vdd} {rst_until_ns}n {vdd} {rst_until_ns + 0.05}n 0)"]
     body += code_sources(codes, vdd)
-    body += transmitter_sources(vdd, pattern)
+    body += transmitter_sources(vdd, pattern, idle_start=True)
     body += [f"xlane {LANE_PORTS} rx_lane"]
     return body
 
 
 def clock_run(header, netlist, channel, codes, vdd, bias_scale, work):
+    """Bit period with data flowing, and the e0 clock's rising edges.
+
+    The deck is the lane deck with the transmitter idle until IDLE_NS, so both take the same time
+    steps, and the dco keeps the same phase, until the first transmitted edge of either.
+    """
     vectors = ["v(xlane.ckd0)", "v(xlane.cke0)"]
-    text = deck("lane clock run, transmitter idle", header, netlist, channel,
-                lane_body(codes, vdd, bias_scale, None), CLOCK_RUN_NS, vectors, "clock.txt")
+    ui = NOMINAL_UI_PS * 1e-12
+    bits = prbs7(int((CLOCK_RUN_NS - IDLE_NS) * 1e-9 / ui) + 2)
+    text = deck("lane clock run", header, netlist, channel,
+                lane_body(codes, vdd, bias_scale, (ui, IDLE_NS * 1e-9, bits)), CLOCK_RUN_NS, vectors, "clock.txt")
     path = work / "clock.spice"
     path.write_text(text)
     run_ngspice(path, work / "clock.log")
     t, data = read_wrdata(work / "clock.txt", vectors)
     d0 = crossings(t, data["v(xlane.ckd0)"], vdd / 2)
     e0 = crossings(t, data["v(xlane.cke0)"], vdd / 2)
-    late = [e for e in e0 if e > CLOCK_RUN_NS * 1e-9 / 2]
+
+    # take the period once data reach the slicers: at this step limit the ring runs about 0.013%
+    # faster then than with the transmitter idle, because the time steps get shorter
+    late = e0[e0 > (IDLE_NS + SETTLED_NS) * 1e-9]
+    early = e0[(e0 > (IDLE_NS - SETTLED_NS) * 1e-9) & (e0 <= IDLE_NS * 1e-9)]
     if len(late) < 4 or len(d0) < 4:
         raise BenchError("the DCO did not run: too few slicer clock edges in the clock run")
-    # the slicer clocks run at half the bit rate
-    period = (late[-1] - late[0]) / (len(late) - 1) / 2
-    return period, late[-1]
+    if len(early) < 3:
+        raise BenchError(f"the DCO was not running in the {SETTLED_NS:g} ns before the transmitter starts "
+                         f"at {IDLE_NS:g} ns")
+    # the slicer clocks run at half the bit rate, and a fit averages the ring's step-to-step wander
+    period = float(np.polyfit(np.arange(len(late)), late, 1)[0]) / 2
+    drift = abs((early[-1] - early[0]) / (len(early) - 1) / 2 / period - 1) * 100
+    if drift > SETTLED_PCT:
+        raise BenchError(f"the DCO period before {IDLE_NS:g} ns differs by {drift:.3f}% from the one after, "
+                         "so it has not settled when the transmitter starts")
+    return period, e0
+
+
+def launch_time(e0_edges, crossing, period):
+    """First transmitted bit's start, so that the data crossings fall on the e0 clock.
+
+    `crossing` is the median data crossing at the ctle output after the transmitter's bit
+    boundary. The phase reference is the last e0 edge before either deck's transmitter moves.
+    """
+    idle = IDLE_NS * 1e-9
+    edges = np.asarray(e0_edges)
+    before = edges[edges < idle - REFERENCE_MARGIN_NS * 1e-9]
+    if before.size == 0:
+        raise BenchError(f"the e0 clock has no edge before {IDLE_NS:g} ns")
+    return idle + (before[-1] - crossing - idle) % period
+
+
+def data_position(code, period, phases=None):
+    """Where the d0 clock lands for a data phase code, against the e0 clock.
+
+    `phases` holds the measured phase_data (8) and phase_edge of model.par; without them the
+    selector is taken as ideal, half a UI before the edge clock and 62.5 ps a code.
+    """
+    if not -4 <= code <= 3:
+        raise BenchError(f"data phase code {code} is outside -4 to +3")
+    if phases is None:
+        return -period / 2 + code * DATA_STEP_PS * 1e-12
+    return phases["phase_data"][code + 4] - phases["phase_edge"][0]
 
 
 def front_body(codes, vdd, bias_scale, pattern):
@@ -225,8 +292,8 @@ def front_body(codes, vdd, bias_scale, pattern):
     return body
 
 
-def front_eye(header, netlist, channel, codes, vdd, bias_scale, work, period):
-    """Delay from the transmitter's first bit to the ctle eye, and that eye."""
+def front_waveform(header, netlist, channel, codes, vdd, bias_scale, work, period):
+    """Differential ctle output of a PRBS7 run without clocks, with its bits and launch time."""
     bits = prbs7(FRONT_RUN_UI)
     t0 = START_NS * 1e-9
     vectors = ["v(vinp)", "v(vinn)"]
@@ -237,108 +304,218 @@ def front_eye(header, netlist, channel, codes, vdd, bias_scale, work, period):
     path.write_text(text)
     run_ngspice(path, work / "front.log")
     t, data = read_wrdata(work / "front.txt", vectors)
-    diff = data["v(vinp)"] - data["v(vinn)"]
+    return t, data["v(vinp)"] - data["v(vinn)"], bits, t0
+
+
+def front_eye(header, netlist, channel, codes, vdd, bias_scale, work, period):
+    """Delay from the transmitter's first bit to the ctle eye, and that eye."""
+    t, diff, bits, t0 = front_waveform(header, netlist, channel, codes, vdd, bias_scale, work, period)
     delay = align_delay(t, diff, bits, period, t0)
-    return delay, eye(t, diff, bits, period, t0 + delay, phases=64, skip=SETTLE_UI // 2)
+    return delay, eye(t, diff, bits, period, t0 + delay, phases=64, skip=FRONT_SKIP_UI)
 
 
 def front_run(header, netlist, channel, codes, vdd, bias_scale, work, period):
-    """Eye centre at the ctle output, as a delay from the transmitter's first bit."""
-    delay, result = front_eye(header, netlist, channel, codes, vdd, bias_scale, work, period)
+    """Median data crossing at the ctle output after the transmitter's bit boundary, and the eye."""
+    t, diff, bits, t0 = front_waveform(header, netlist, channel, codes, vdd, bias_scale, work, period)
+    delay = align_delay(t, diff, bits, period, t0)
+    result = eye(t, diff, bits, period, t0 + delay, phases=64, skip=FRONT_SKIP_UI)
     if result["height"] <= 0:
         raise BenchError(f"the ctle eye is closed in the front-end run ({result['height'] * 1e3:.1f} mV)")
-    return delay + result["best_offset"] * period
+
+    # boundaries half a UI from the widest opening, then the crossings about them
+    grid = delay + (result["best_offset"] - 0.5) * period
+    offset, _ = median_crossing(t, diff, bits[:FRONT_SKIP_UI + PRBS_PERIOD], period, t0 + grid, skip=FRONT_SKIP_UI)
+    return grid + offset, result
 
 
-def main():
-    if len(sys.argv) != 2 or sys.argv[1] not in CHANNELS:
-        print("usage: lane_bench.py lane|lane_short", file=sys.stderr)
-        return 2
-    bench = sys.argv[1]
-    header, netlist, corner, vdd, bias_scale, work = environment()
-    codes = load_codes(bench, corner)
+def characterised(header, netlist, corner, vdd, bias_scale, work):
+    """model.par of this corner, measured by ngspice in work/char."""
+    from characterise import characterise
+
+    return pathlib.Path(characterise(header, netlist, corner, vdd, bias_scale, work / "char"))
+
+
+def lane_codes(bench, header, netlist, corner, vdd, bias_scale, work):
+    """Codes the logic trained on the model at this corner, the selector phases and the training record."""
+    import model_run
+
+    par = characterised(header, netlist, corner, vdd, bias_scale, work)
+    training = model_run.train(par, MODEL_CHANNELS[bench], work / "model")
+    table = read_par(par)
+    phases = {key: table[key] for key in ("phase_data", "phase_edge")}
+    return training["codes"], phases, training
+
+
+def model_agreement(training, t, diff, bits, period, t_first):
+    """Model eye against the transistor eye on the same PRBS7 bits, and the model's edge phase."""
+    model_t, model_v, model_bits, model_ui = read_model_waveform(training["waveform"])
+
+    # the model's segment starts where its bits reach the lane's first compared bit, with no less history
+    first = SETTLE_UI
+    model_first = first + (prbs7_phase(bits) - prbs7_phase(model_bits)) % PRBS_PERIOD
+    if model_first + COMPARE_UI + 2 > len(model_bits):
+        raise BenchError(f"the model's waveform holds {len(model_bits)} bits, too few to compare "
+                         f"from bit {model_first}")
+    model_delay = align_delay(model_t, model_v, model_bits, model_ui, 0.0)
+    model = eye(model_t, model_v, model_bits[:model_first + COMPARE_UI], model_ui, model_delay, skip=model_first)
+    lane = eye(t, diff, bits[:first + COMPARE_UI], period, t_first, skip=first)
+    if lane["height"] <= 0 or lane["width"] <= 0:
+        raise BenchError("the transistor eye is closed, so the model cannot be compared with it")
+    return {
+        "model_eye_height_mv": f"{model['height'] * 1e3:.2f}",
+        "model_eye_width_ui": f"{model['width']:.4f}",
+        "eye_height_error_pct": f"{abs(model['height'] / lane['height'] - 1) * 100:.2f}",
+        "eye_width_error_pct": f"{abs(model['width'] / lane['width'] - 1) * 100:.2f}",
+        "model_edge_phase_ps": f"{training['edge_phase_ps']:.1f}",
+    }
+
+
+def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
+    """Runs the transistor lane and returns its figures in print order."""
+    codes, phases, training = lane_codes(bench, header, netlist, corner, vdd, bias_scale, work)
     channel = CHANNELS[bench]
-    work.mkdir(parents=True, exist_ok=True)
+    figures = {}
 
-    period, e0_edge = clock_run(header, netlist, channel, codes, vdd, bias_scale, work)
-    print(f"ui_ps = {period * 1e12:.3f}")
+    period, e0_clock = clock_run(header, netlist, channel, codes, vdd, bias_scale, work)
+    figures["ui_ps"] = f"{period * 1e12:.3f}"
     if abs(period * 1e12 / NOMINAL_UI_PS - 1) * 100 > UI_TOLERANCE_PCT:
         raise BenchError(f"the DCO runs at {0.5e-6 / period:.1f} MHz with these codes, more than"
                          f" {UI_TOLERANCE_PCT}% from 500 MHz, so the lane would not run at 1 GBd")
 
-    centre = front_run(header, netlist, channel, codes, vdd, bias_scale, work, period)
-    print(f"front_centre_ps = {centre * 1e12:.1f}")
+    crossing, _ = front_run(header, netlist, channel, codes, vdd, bias_scale, work, period)
+    figures["front_crossing_ps"] = f"{crossing * 1e12:.1f}"
 
-    # lock point: data crossings on the edge slicers' clocks, as the bang-bang loop holds them
-    t_tx0 = e0_edge - centre + period / 2
-    t_tx0 -= period * ((t_tx0 - START_NS * 1e-9) // period)
-    t_first = t_tx0 + centre - period / 2
+    # the edge clocks sit on the median crossing, where a bang-bang loop would hold them
+    t_launch = launch_time(e0_clock, crossing, period)
+    t_first = t_launch + crossing
     nbits = SETTLE_UI + COMPARE_UI + 8
     bits = prbs7(nbits)
     stop = t_first + (nbits + 2) * period
-    vectors = ["v(xlane.vinp)", "v(xlane.vinn)"]
+    vectors = ["v(xlane.vinp)", "v(xlane.vinn)", "v(xlane.cke0)"]
     for name in ("d0", "d1"):
         vectors += [f"v(xlane.ck{name})", f"v(xlane.xd{name}.rclk)", f"v({name}q0)", f"v({name}q1)"]
     vectors += [f"i(vdd_{s})" for s in SUPPLIES]
     text = deck(f"{bench}: transistor lane, PRBS7", header, netlist, channel,
-                lane_body(codes, vdd, bias_scale, (period, t_tx0, bits)), stop * 1e9, vectors, "lane.txt")
+                lane_body(codes, vdd, bias_scale, (period, t_launch, bits)), stop * 1e9, vectors, "lane.txt")
     path = work / "lane.spice"
     path.write_text(text)
     cpu = run_ngspice(path, work / "lane.log")
     t, data = read_wrdata(work / "lane.txt", vectors)
-    meta = {"bench": bench, "corner": corner, "period": period, "t_first": t_first, "bits": bits}
+    meta = {"bench": bench, "corner": corner, "period": period, "t_first": t_first, "t_launch": t_launch,
+            "bits": bits}
     (work / "lane.json").write_text(json.dumps(meta))
 
-    # received bits in UI order
+    # received bits in ui order, each by the slicer clock edge that took it
     decisions = []
     for name in ("d0", "d1"):
         decisions += demux_decisions(t, data[f"v(xlane.ck{name})"], data[f"v(xlane.xd{name}.rclk)"],
                                      data[f"v({name}q0)"], data[f"v({name}q1)"], vdd / 2, hold=1e-9, lead=0.3e-9)
-    first_ui = SETTLE_UI
     received = {}
     for instant, bit in decisions:
         index = int((instant - t_first) // period)
-        if index >= first_ui - 2:
+        if index >= SETTLE_UI - 2:
             received[index] = bit
     indices = [k for k in sorted(received) if k + 2 < len(bits)]
     if not indices:
         raise BenchError("no decisions after settling")
     start = indices[0]
+
     # a missing decision counts as an error
     stream = [received.get(k, 1 - bits[k]) for k in range(start, indices[-1] + 1)]
     errors, checked, lag = compare_bits(bits[start + 2:], stream, settle=4, max_lag=4)
-    print(f"bit_errors = {errors}")
-    print(f"bits_checked = {checked}")
-    print(f"bit_lag_ui = {lag - 2}")
+    figures["bit_errors"] = errors
+    figures["bits_checked"] = checked
+    figures["bit_lag_ui"] = lag - 2
 
-    # where the d0 clock landed in its bit, against the centre the bench aimed at
-    window_edges = [e for e in crossings(t, data["v(xlane.ckd0)"], vdd / 2)
-                    if t_first + SETTLE_UI * period < e < t_first + (SETTLE_UI + COMPARE_UI) * period]
-    if window_edges:
-        offsets = [(((e - t_first) / period) % 1.0 - 0.5) * period for e in window_edges]
-        print(f"d0_clock_offset_ps = {sum(offsets) / len(offsets) * 1e12:.1f}")
+    # clock landings against the front run's median crossing
+    window = (t_first + SETTLE_UI * period, t_first + (SETTLE_UI + COMPARE_UI) * period)
+    landings = {}
+    for name in ("d0", "e0"):
+        edges = crossings(t, data[f"v(xlane.ck{name})"], vdd / 2)
+        edges = edges[(edges > window[0]) & (edges < window[1])]
+        if len(edges) < 8:
+            raise BenchError(f"only {len(edges)} {name} clock edges in the compared window")
+        landings[name] = edges
+    target = data_position(codes["data_phase"], period, phases)
+    d0_error = float(np.mean(phase_error(landings["d0"], t_first + target, period)))
+    e0_landing = float(np.mean(phase_error(landings["e0"], t_first, period)))
+    figures["d0_target_ps"] = f"{target * 1e12:.1f}"
+    figures["d0_landing_ps"] = f"{(target + d0_error) * 1e12:.1f}"
+    figures["d0_landing_error_ps"] = f"{abs(d0_error) * 1e12:.1f}"
+    figures["e0_landing_ps"] = f"{e0_landing * 1e12:.1f}"
+    meta.update(d0_landing=target + d0_error, e0_landing=e0_landing)
+    (work / "lane.json").write_text(json.dumps(meta))
 
     diff = data["v(xlane.vinp)"] - data["v(xlane.vinn)"]
-    result = eye(t, diff, bits, period, t_first, phases=64, skip=SETTLE_UI)
-    print(f"ctle_eye_height_mv = {result['height'] * 1e3:.2f}")
-    print(f"ctle_eye_width_ui = {result['width']:.4f}")
+    shift, _ = median_crossing(t, diff, bits[:SETTLE_UI + PRBS_PERIOD], period, t_first, skip=SETTLE_UI)
+    figures["lane_crossing_shift_ps"] = f"{shift * 1e12:.1f}"
+    result = eye(t, diff, bits[:SETTLE_UI + COMPARE_UI], period, t_first, phases=64, skip=SETTLE_UI)
+    figures["ctle_eye_height_mv"] = f"{result['height'] * 1e3:.2f}"
+    figures["ctle_eye_width_ui"] = f"{result['width']:.4f}"
+    if training is not None:
+        figures.update(model_agreement(training, t, diff, bits, period, t_first))
+        lane_edge = e0_landing - shift
+        figures["lane_edge_phase_ps"] = f"{lane_edge * 1e12:.1f}"
+        figures["edge_phase_error_ps"] = f"{abs(training['edge_phase_ps'] - lane_edge * 1e12):.1f}"
 
-    window = (t_first + SETTLE_UI * period, t_first + (SETTLE_UI + COMPARE_UI) * period)
     total = 0.0
     for supply in SUPPLIES:
         power = mean_power(t, -data[f"i(vdd_{supply})"], vdd, *window)
         energy = energy_per_bit_pj(power, 1.0 / period)
         total += energy
-        print(f"energy_{supply}_pj = {energy:.3f}")
-    print(f"energy_pj_per_bit = {total:.3f}")
-    print(f"lane_ui_simulated = {stop / period:.0f}")
-    print(f"lane_cpu_s_per_ui = {cpu / (stop / period):.2f}")
+        figures[f"energy_{supply}_pj"] = f"{energy:.3f}"
+    figures["energy_pj_per_bit"] = f"{total:.3f}"
+    figures["lane_ui_simulated"] = f"{stop / period:.0f}"
+    figures["lane_cpu_s_per_ui"] = f"{cpu / (stop / period):.2f}"
+
+    if abs(d0_error) * 1e12 > LANDING_LIMIT_PS:
+        raise BenchError(f"the d0 clock landed {d0_error * 1e12:+.1f} ps from where data phase code "
+                         f"{codes['data_phase']} puts it ({target * 1e12:.1f} ps from the median crossing), "
+                         f"beyond {LANDING_LIMIT_PS:g} ps, so the lane did not sample at its trained phase")
+    return figures
+
+
+def model_run_figures(header, netlist, corner, vdd, bias_scale, work):
+    """Lock, training on both channels and margins of the model at this corner."""
+    import margin
+    import model_run
+
+    par = characterised(header, netlist, corner, vdd, bias_scale, work)
+    folder = work / "model"
+    binary = model_run.build(folder)
+    lock_time, _ = model_run.lock_cases(par, folder, binary)
+    results = {channel: model_run.train(par, channel, folder, binary) for channel in ("long", "short")}
+    return {
+        "lock_time_us": f"{lock_time:.3f}",
+        "train_time_long_ms": f"{results['long']['train_time_ms']:.4f}",
+        "train_time_short_ms": f"{results['short']['train_time_ms']:.4f}",
+        "margin_long_ui": f"{model_run.trained_margin(results['long']):.4f}",
+        "margin_short_ui": f"{model_run.trained_margin(results['short']):.4f}",
+        "rj_assumed_ps": f"{margin.RJ_ASSUMED_PS:.2f}",
+        "noise_assumed_mv": f"{results['long']['noise_rms_v'] * 1e3:.3f}",
+    }
+
+
+def main():
+    benches = list(CHANNELS) + ["model"]
+    if len(sys.argv) != 2 or sys.argv[1] not in benches:
+        print(f"usage: lane_bench.py {'|'.join(benches)}", file=sys.stderr)
+        return 2
+    bench = sys.argv[1]
+    header, netlist, corner, vdd, bias_scale, work = environment()
+    work.mkdir(parents=True, exist_ok=True)
+    if bench == "model":
+        figures = model_run_figures(header, netlist, corner, vdd, bias_scale, work)
+    else:
+        figures = lane_run(bench, header, netlist, corner, vdd, bias_scale, work)
+    for name, value in figures.items():
+        print(f"{name} = {value}")
     return 0
 
 
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (BenchError, ValueError, OSError) as error:
+    except (RuntimeError, ValueError, OSError) as error:
         print(f"lane bench: {error}", file=sys.stderr)
         sys.exit(1)

@@ -290,3 +290,56 @@ def demux_decisions(t, clock, rclk, q0, q1, level, hold, lead):
                 continue
             decisions.append((float(earlier[-1]), int(sample(t, output, edge + hold) > level)))
     return sorted(decisions)
+
+
+def median_crossing(t, v, bits, ui, t_first, skip=1):
+    """Median data crossing of v through 0 against the bit grid, and how many were found.
+
+    The boundary before bit k is t_first + k*ui, and t_first should put the
+    eye centres near t_first + (k + 0.5)*ui. For every k from `skip` on with
+    bits[k] != bits[k - 1] and both neighbouring centres inside the waveform,
+    the crossing in the direction of the change between those centres is
+    taken (the one nearest the boundary if there are several). A change with
+    no such crossing raises. Returns (median of crossing - boundary in s, count).
+    """
+    t, v = _check_waveform(t, v)
+    bits = _check_bits(bits, "bits")
+    ui = _check_real(ui, "ui")
+    t_first = _check_real(t_first, "t_first")
+    skip = _check_count(skip, "skip", 1)
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+
+    rising = crossings(t, v, 0.0)
+    falling = crossings(t, v, 0.0, rising=False)
+    offsets = []
+    for k in range(skip, len(bits)):
+        if bits[k] == bits[k - 1]:
+            continue
+        boundary = t_first + k * ui
+        start, stop = boundary - ui / 2, boundary + ui / 2
+        if start < t[0] or stop > t[-1]:
+            continue
+        candidates = rising if bits[k] else falling
+        inside = candidates[(candidates > start) & (candidates <= stop)]
+        if inside.size == 0:
+            raise ValueError(f"no crossing between the centres of bits {k - 1} and {k}: "
+                             "the waveform does not follow the bits on this grid")
+        offsets.append(float(inside[np.argmin(np.abs(inside - boundary))] - boundary))
+    if not offsets:
+        raise ValueError("no change of bit value lies inside the waveform")
+    return float(np.median(offsets)), len(offsets)
+
+
+def phase_error(edges, reference, ui):
+    """Each edge time less `reference`, wrapped into [-ui/2, ui/2)."""
+    ui = _check_real(ui, "ui")
+    reference = _check_real(reference, "reference")
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size == 0:
+        raise ValueError("no edges given")
+    if not np.all(np.isfinite(edges)):
+        raise ValueError("an edge time is not finite")
+    return (edges - reference + ui / 2) % ui - ui / 2

@@ -1,5 +1,8 @@
 #!/usr/bin/env python3
-"""Plot the differential insertion loss of both channel models to doc/img/channel_loss.png."""
+"""Differential insertion loss of both channel models.
+
+Usage: plot_channel.py [OUT.png], doc/img/channel_loss.png by default
+"""
 
 import pathlib
 import sys
@@ -30,7 +33,7 @@ def sweep(name, folder):
 
 
 def main():
-    output = bench.ROOT / "doc" / "img" / "channel_loss.png"
+    output = pathlib.Path(sys.argv[1]) if len(sys.argv) > 1 else bench.ROOT / "doc" / "img" / "channel_loss.png"
     fig, axis = plt.subplots(figsize=(6.4, 3.6))
     with tempfile.TemporaryDirectory(prefix="plot_channel_") as folder:
         for name in bench.CHANNELS:

@@ -43,12 +43,27 @@ def prbs7(n, seed=0x7F):
     return bits
 
 
-def nrz_pwl(bits, ui, t0, edge, v_one, v_zero):
+def prbs7_phase(bits):
+    """Index into prbs7(127) of the first of `bits`, which must follow that sequence cyclically."""
+    bits = _check_bits(bits)
+    if len(bits) < 14:
+        raise ValueError("at least 14 bits are needed to place a PRBS7 segment")
+    period = prbs7(127)
+    matches = [start for start in range(127)
+               if all(period[(start + k) % 127] == bit for k, bit in enumerate(bits))]
+    if len(matches) != 1:
+        raise ValueError("the bits are not a segment of the PRBS7 sequence")
+    return matches[0]
+
+
+def nrz_pwl(bits, ui, t0, edge, v_one, v_zero, idle=None):
     """Breakpoints (t, v) of an NRZ waveform with bit k in [t0 + k*ui, t0 + (k+1)*ui].
 
     Each change of value is a linear ramp of full duration `edge` centred on
     the bit boundary. The waveform holds the first bit's value before t0 and
-    the last bit's value after the final breakpoint.
+    the last bit's value after the final breakpoint. With `idle` set it holds
+    that level instead before t0 and ramps to the first bit like any other
+    change, so nothing moves before t0 - edge/2.
     """
     bits = _check_bits(bits)
     ui = _check_real(ui, "ui")
@@ -63,11 +78,22 @@ def nrz_pwl(bits, ui, t0, edge, v_one, v_zero):
     if not 0 < edge < ui:
         raise ValueError("edge must lie between 0 and ui")
 
+    if idle is not None:
+        idle = _check_real(idle, "idle")
+        if t0 < edge / 2:
+            raise ValueError("an idle start needs t0 of at least half an edge")
+
     level = (v_zero, v_one)
     points = []
-    if t0 > 0:
-        points.append((0.0, level[bits[0]]))
-    points.append((t0, level[bits[0]]))
+    if idle is None:
+        if t0 > 0:
+            points.append((0.0, level[bits[0]]))
+        points.append((t0, level[bits[0]]))
+    else:
+        if t0 > edge / 2:
+            points.append((0.0, idle))
+        points.append((t0 - edge / 2, idle))
+        points.append((t0 + edge / 2, level[bits[0]]))
 
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:
@@ -166,3 +192,63 @@ def read_wrdata(path, names):
         raise ValueError(f"{path}: time does not increase at data row {row}")
 
     return t, {name: data[:, index + 1].copy() for index, name in enumerate(names)}
+
+
+def read_par(path):
+    """Read a model parameter file: `key count v1 .. vcount` a line, `#` lines are comments."""
+    path = Path(path)
+    table = {}
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or fields[0].startswith("#"):
+                continue
+            key = fields[0]
+            if key in table:
+                raise ValueError(f"{path}: line {number} repeats {key}")
+            try:
+                count = int(fields[1])
+                values = [float(field) for field in fields[2:]]
+            except (IndexError, ValueError):
+                raise ValueError(f"{path}: line {number} is not `key count values`") from None
+            if count < 1 or len(values) != count:
+                raise ValueError(f"{path}: line {number} gives {key} a count of {count} and {len(values)} values")
+            if not all(math.isfinite(value) for value in values):
+                raise ValueError(f"{path}: line {number} holds a value of {key} that is not finite")
+            table[key] = values
+    if not table:
+        raise ValueError(f"{path}: no parameters")
+    return table
+
+
+def read_model_waveform(path):
+    """Time, ctle output, bits and ui of the model's waveform file.
+
+    The file holds `# ui_s VALUE` and `# bits 0110..` lines, a `time v` header and
+    one `time value` row a grid point.
+    """
+    path = Path(path)
+    ui, bits, rows = None, None, []
+    with path.open() as handle:
+        for number, line in enumerate(handle, start=1):
+            fields = line.split()
+            if not fields or fields == ["time", "v"]:
+                continue
+            try:
+                if fields[0] == "#":
+                    if fields[1:2] == ["ui_s"]:
+                        ui = _check_real(float(fields[2]), "ui_s")
+                    elif fields[1:2] == ["bits"]:
+                        bits = _check_bits(int(bit) for bit in fields[2])
+                    continue
+                if len(fields) != 2:
+                    raise ValueError
+                rows.append((float(fields[0]), float(fields[1])))
+            except (IndexError, ValueError):
+                raise ValueError(f"{path}: line {number} cannot be read") from None
+    if ui is None or ui <= 0 or bits is None or len(rows) < 2:
+        raise ValueError(f"{path} lacks its ui, its bits or its samples")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
+        raise ValueError(f"{path}: a sample is not finite or time does not increase")
+    return data[:, 0], data[:, 1], bits, ui
