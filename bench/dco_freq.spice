@@ -10,7 +10,7 @@ ibias vdd_dco ib {20u*bias_scale}
 ven en 0 pwl 0 0 0.5n 0 0.55n {vdd}
 
 * code = 256 band + fine
-.param code=1445
+.param code=1461
 .param band={floor(code/256)}
 .param fine={code-256*band}
 vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}
@@ -56,7 +56,7 @@ cdvn odvn 0 15f
 set num_threads=1
 let vh = const.vdd
 
-foreach code 0 1280 1445 1535 2688 4095
+foreach code 0 1280 1461 1535 2688 4095
   alterparam code=$code
   reset
   tran 10p 44n

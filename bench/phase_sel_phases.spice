@@ -1,4 +1,4 @@
-phase_sel: sixteen monitor phases with the dco at 500 MHz
+phase_sel: sixteen monitor phases with the dco near 500 MHz (band 5, fine 181 at tt)
 .include corner.spice
 .include cells.spice
 .options klu
@@ -10,7 +10,7 @@ ibias vdd_dco ib {20u*bias_scale}
 ven en 0 pwl 0 0 0.5n 0 0.55n {vdd}
 
 * code = 256 band + fine
-.param code=1639
+.param code=1461
 .param band={floor(code/256)}
 .param fine={code-256*band}
 vb3 b3 0 {vdd*(floor(band/8)-2*floor(band/16))}

@@ -291,12 +291,12 @@ C {lab_pin.sym} 20 1090 0 1 {name=l217 lab=mtail}
 C {lab_pin.sym} -20 1120 0 0 {name=l218 lab=vbn}
 C {lab_pin.sym} 20 1150 0 1 {name=l219 lab=vss}
 C {lab_pin.sym} 20 1120 0 1 {name=l220 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 260 1120 0 0 {name=Mmla L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 260 1120 0 0 {name=Mmla L=0.15 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1150 0 1 {name=l221 lab=mn}
 C {lab_pin.sym} 240 1120 0 0 {name=l222 lab=vbp}
 C {lab_pin.sym} 280 1090 0 1 {name=l223 lab=vdd}
 C {lab_pin.sym} 280 1120 0 1 {name=l224 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 520 1120 0 0 {name=Mmlb L=0.15 W=1.0 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 520 1120 0 0 {name=Mmlb L=0.15 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 540 1150 0 1 {name=l225 lab=mp}
 C {lab_pin.sym} 500 1120 0 0 {name=l226 lab=vbp}
 C {lab_pin.sym} 540 1090 0 1 {name=l227 lab=vdd}
@@ -331,12 +331,12 @@ C {lab_pin.sym} 800 1410 0 1 {name=l247 lab=rtail}
 C {lab_pin.sym} 760 1440 0 0 {name=l248 lab=vbn}
 C {lab_pin.sym} 800 1470 0 1 {name=l249 lab=vss}
 C {lab_pin.sym} 800 1440 0 1 {name=l250 lab=vss}
-C {sky130_fd_pr/pfet_01v8.sym} 1040 1440 0 0 {name=Mrla L=0.15 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1040 1440 0 0 {name=Mrla L=0.15 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1060 1470 0 1 {name=l251 lab=outn}
 C {lab_pin.sym} 1020 1440 0 0 {name=l252 lab=vbp}
 C {lab_pin.sym} 1060 1410 0 1 {name=l253 lab=vdd}
 C {lab_pin.sym} 1060 1440 0 1 {name=l254 lab=vdd}
-C {sky130_fd_pr/pfet_01v8.sym} 1300 1440 0 0 {name=Mrlb L=0.15 W=1.0 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1300 1440 0 0 {name=Mrlb L=0.15 W=1.0 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1470 0 1 {name=l255 lab=outp}
 C {lab_pin.sym} 1280 1440 0 0 {name=l256 lab=vbp}
 C {lab_pin.sym} 1320 1410 0 1 {name=l257 lab=vdd}
@@ -355,7 +355,7 @@ T {2 um lvt: light, equal load on every ring tap} 0 900 0 0 0.2 0.2 {}
 T {w 4, one finger: a ring stage's pair, and the ff lvt bin} 0 1395 0 0 0.2 0.2 {}
 T {tail unit of the ring, biased by the dco's vbn} 780 1395 0 0 0.2 0.2 {}
 T {3.9, 4.1, 4.3 um squares: 62.5 ps steps at the slicer clock, cml2cmos included} 0 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=Cl1p model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=Cl1p model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 0 {name=l265 lab=outp}
 C {lab_pin.sym} 0 1790 0 0 {name=l266 lab=cb1p}
 C {sky130_fd_pr/nfet_01v8.sym} 260 1760 0 0 {name=Ml1p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -363,7 +363,7 @@ C {lab_pin.sym} 280 1730 0 1 {name=l267 lab=cb1p}
 C {lab_pin.sym} 240 1760 0 0 {name=l268 lab=ld1}
 C {lab_pin.sym} 280 1790 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 280 1760 0 1 {name=l270 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=Cl1n model=cap_mim_m3_1 W=3.9 L=3.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=Cl1n model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1730 0 0 {name=l271 lab=outn}
 C {lab_pin.sym} 520 1790 0 0 {name=l272 lab=cb1n}
 C {sky130_fd_pr/nfet_01v8.sym} 780 1760 0 0 {name=Ml1n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -371,7 +371,7 @@ C {lab_pin.sym} 800 1730 0 1 {name=l273 lab=cb1n}
 C {lab_pin.sym} 760 1760 0 0 {name=l274 lab=ld1}
 C {lab_pin.sym} 800 1790 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 800 1760 0 1 {name=l276 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=Cl2p model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=Cl2p model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1730 0 0 {name=l277 lab=outp}
 C {lab_pin.sym} 1040 1790 0 0 {name=l278 lab=cb2p}
 C {sky130_fd_pr/nfet_01v8.sym} 1300 1760 0 0 {name=Ml2p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -379,7 +379,7 @@ C {lab_pin.sym} 1320 1730 0 1 {name=l279 lab=cb2p}
 C {lab_pin.sym} 1280 1760 0 0 {name=l280 lab=sel[1]}
 C {lab_pin.sym} 1320 1790 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 1320 1760 0 1 {name=l282 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1760 0 0 {name=Cl2n model=cap_mim_m3_1 W=4.1 L=4.1 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1760 0 0 {name=Cl2n model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1730 0 0 {name=l283 lab=outn}
 C {lab_pin.sym} 1560 1790 0 0 {name=l284 lab=cb2n}
 C {sky130_fd_pr/nfet_01v8.sym} 1820 1760 0 0 {name=Ml2n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -387,7 +387,7 @@ C {lab_pin.sym} 1840 1730 0 1 {name=l285 lab=cb2n}
 C {lab_pin.sym} 1800 1760 0 0 {name=l286 lab=sel[1]}
 C {lab_pin.sym} 1840 1790 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 1840 1760 0 1 {name=l288 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1760 0 0 {name=Cl3p model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1760 0 0 {name=Cl3p model=cap_mim_m3_1 W=4.9 L=4.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1730 0 0 {name=l289 lab=outp}
 C {lab_pin.sym} 2080 1790 0 0 {name=l290 lab=cb3p}
 C {sky130_fd_pr/nfet_01v8.sym} 2340 1760 0 0 {name=Ml3p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -395,7 +395,7 @@ C {lab_pin.sym} 2360 1730 0 1 {name=l291 lab=cb3p}
 C {lab_pin.sym} 2320 1760 0 0 {name=l292 lab=ld3}
 C {lab_pin.sym} 2360 1790 0 1 {name=l293 lab=vss}
 C {lab_pin.sym} 2360 1760 0 1 {name=l294 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1760 0 0 {name=Cl3n model=cap_mim_m3_1 W=4.3 L=4.3 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1760 0 0 {name=Cl3n model=cap_mim_m3_1 W=4.9 L=4.9 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1730 0 0 {name=l295 lab=outn}
 C {lab_pin.sym} 2600 1790 0 0 {name=l296 lab=cb3n}
 C {sky130_fd_pr/nfet_01v8.sym} 2860 1760 0 0 {name=Ml3n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}

@@ -174,10 +174,10 @@ Lane bench timed out on its time step
 
 Symptom: the first lane bench at tt stopped at its 30 minute limit inside the PRBS run (``signoff sim signoff/eyemap.toml lane --corner tt``). Cause: the lane holds about 1,600 MOSFETs, and a 10 ps maximum step forced about 100 time points a nanosecond at about 50 ms each. A 45 ns piece of the same deck took 2,316 points with a 20 ps limit and 988 with a 50 ps limit, so the step was set by the limit and not by the error control. Expanding the kit's device subcircuits also takes about 80 s a deck, and grows faster than the device count (6 s for 400 transistors and 68 s for 1,600, from an operating-point deck of plain nfets). Fix: a 40 ps step limit, the transmitter started at 5 ns because the 100 UI of settling also cover the DCO's start, and 136 compared bits. The PRBS run at tt then finished with no errors.
 
-Data clock away from the bit centre (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Data clock away from the bit centre
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the d0 clock landed 209 ps after the bit centre that the bench aimed at, although the lane ran with no errors (``d0_clock_offset_ps`` of the lane bench at tt). The clock run then measured the period between 20 and 40 ns, while the DCO's swing loop was still settling, so it was made 70 ns long with the period taken over its second half. The offset stayed: -284 ps on the long channel and +212 ps on the short one (``signoff run``, benches ``lane`` and ``lane_short`` at tt). Cause: the DCO runs at a slightly different frequency in the PRBS run than in the idle clock run, and the bench extrapolates the idle period over 250 ns. The entry below points at numerical accuracy. Fix: none yet. The lane still compares every bit without error with these offsets, and a real receiver's loop would track the drift.
+Symptom: the d0 clock landed 209 ps after the bit centre that the bench aimed at, although the lane ran with no errors (``d0_clock_offset_ps`` of the lane bench at tt). The clock run then measured the period between 20 and 40 ns, while the DCO's swing loop was still settling, so it was made 70 ns long with the period taken over its second half. The offset stayed: -284 ps on the long channel and +212 ps on the short one (``signoff run``, benches ``lane`` and ``lane_short`` at tt). Cause: the DCO runs at a slightly different frequency in the PRBS run than in the idle clock run, and the bench extrapolates the idle period over 250 ns. The entry below points at numerical accuracy. Fix: the transmitter now idles at its common mode until 50 ns, and the clock run is the lane deck with the same idle and the same data afterwards, so both decks take the same time steps up to the first transmitted edge and the e0 edges agree to 0.00 ps there and within 1.4 ps (2.2 ps on the short channel) after it. The d0 landing error is 5.9 ps on the long channel and 1.6 ps on the short one (lane bench at tt, codes from ``runs/codes.toml``, design-time runs).
 
 Netlists older than their schematics
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -187,7 +187,105 @@ Selector steps stretched by cml2cmos
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: in the lane the monitor clock moved 83 to 100 ps a load step and went back 16 to 30 ps at every tap boundary, although the selector alone had given 57 to 66.5 ps steps into a 15 fF estimate (``tools/phase_scan.py tt``, first run). Cause: the replica's swing falls as its load grows, and the AC-coupled inverter of cml2cmos is slower on a smaller, slower swing, so its delay added about 30 ps a step. Fix: the three switched MIM loads were cut from 4.8, 5.1 and 5.9 um squares to 3.9, 4.1 and 4.3 um, sized with cml2cmos, slicer and demux in place. The steps are now 56.9 to 67.1 ps and monotonic over all 16 monitor and 8 data codes (``runs/phases/tt.txt``).
-Oscillator frequency not converged at the lane's time step (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Oscillator frequency not converged at the lane's time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: at ff the lane bench's clock run found the DCO at 502.6 MHz (0.5% fast) at band 1, fine 163, where the code sweep had found 499.96 MHz at the same code; at ss the two differed by 0.34% and at tt by 0.007% (``signoff run``, bench ``lane``, against ``runs/sweep/lane_ff.txt`` and ``runs/sweep/lane_ss.txt``). The sweep's oscillator runs first used boost code 0 and the lane code 2, but the refined sweep at code 2 gave the same fine code (``runs/sweep/lane_ff.txt``), so the boost code is not the cause. The two decks then differ only in the header's ``.option seed`` line and the order of the cell subcircuits. Cause, most likely: the DCO's frequency is not converged at the 40 ps step limit, so small numerical differences move it. At tt a 25 ps limit had moved the period by 0.06% and a 50 ps limit by 0.28% against 10 ps. The same effect would explain the d0 clock offset above. Fix: none yet. The sweep now runs its oscillator trials at the lane's own boost code.
+Symptom: at ff the lane bench's clock run found the DCO at 502.6 MHz (0.5% fast) at band 1, fine 163, where the code sweep had found 499.96 MHz at the same code; at ss the two differed by 0.34% and at tt by 0.007% (``signoff run``, bench ``lane``, against ``runs/sweep/lane_ff.txt`` and ``runs/sweep/lane_ss.txt``). The sweep's oscillator runs first used boost code 0 and the lane code 2, but the refined sweep at code 2 gave the same fine code (``runs/sweep/lane_ff.txt``), so the boost code is not the cause. The two decks then differ only in the header's ``.option seed`` line and the order of the cell subcircuits. Cause, most likely: the DCO's frequency is not converged at the 40 ps step limit, so small numerical differences move it. At tt a 25 ps limit had moved the period by 0.06% and a 50 ps limit by 0.28% against 10 ps. The same effect would explain the d0 clock offset above. The step study (``runs/numerics/``, ``make dco_numerics``) confirmed it: the period moves by 0.12 to 0.15% from 40 ps to 10 ps, and by less than 0.01% from 10 ps to 5 ps at tt, ss and ff. Fix: the lane, its clock run and the characterisation share the 40 ps limit, so codes carry between them, and only the ``dco`` bench's short runs use the converged 10 ps. The ss and ff gap between design-time decks and decks run by signoff is not explained yet and stands in ``signoff/pending``.
+
+Clock network
+-------------
+
+Selector taps pulled the ring
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: monitor codes 0 and 15 moved the DCO by 0.33% and 0.31% at tt, and the model lost lock at every monitor jump from phase 15 back to 0. Cause: the multiplexer pairs hung on the ring nodes, and their load changed when their tails switched. Fix: every ring node drives one lvt source follower inside the dco cell, and ``ph[7:0]`` are the follower outputs. The ring loads went from 4 to 8 units a side to keep the frequency. The largest pull is now 0.0044% at tt, 0.0029% at ss and 0.0076% at ff (``dco`` bench).
+
+Monitor enable disturbed the ring's bias
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: turning the monitor on moved the DCO by 4.36% at ff and 0.32% at ss (first ``dco`` runs). Cause: switching the monitor selector's tails kicked ``vbn`` and ``vbp``, which the ring shares. Fix: the monitor's selector runs on ``clk_en``, and ``mon_en`` gates only the ladder and the monitor slicer. This costs about 0.57 mW while the monitor is off.
+
+Top of the range at ss
+~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the top code reached about 500 MHz at ss. Cause: the swing loop saturated (``vbp`` at 0.17 V, replica at 1.08 V against a 1.24 V target) and the DAC current was at its limit. Fix: loads of 8 units and a band step of 3.25 uA. The range at ss now reaches 560.7 MHz (``dco`` bench).
+
+Characterised DCO faster than the lane
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: training chose band 5, fine 185, which the characterised table put at 499.8 MHz, but the lane's clock run found 498.3 MHz and the bench refused the codes. Cause: the characterisation fed the bench current straight into the DCO, while in the lane it passes through the bias cell, whose mirror output sits at another drain voltage than its input. Fix: ``tools/clock_char.py`` feeds the DCO through the bias cell. The same code then reads 498.5 MHz, 0.05% from the lane (design-time run at tt).
+
+Phase steps at ss and ff (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the three load steps within a tap add to about 211 ps at ss and 168 ps at ff, so the steps at the tap boundaries are 30 to 38 ps at ss and 83 to 89 ps at ff, against 62.5 +- 20 ps (``runs/phases/``). Both corners stay monotonic. Cause, most likely: the cml2cmos delay depends on the replica's swing, and more so at ss. No single set of load sizes fixes both corners. A likely fix is to put the switched loads on the multiplexer outputs so that the replica restores the swing before cml2cmos. Not tried yet.
+
+Characterisation
+----------------
+
+Several front ends in one deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: four copies of the front end in one circuit took 134 s against 14.7 s for one copy at tt. Fix: one deck for each channel and boost code. Shown by ``tools/characterise.py`` runs at tt.
+
+Slicer operating points
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: every transient of the slicer deck started with gmin stepping. Cause: the NOR latches balance at their metastable point in the operating point. Fix: ``option noopiter``. The slicer deck went from 134 s to 103 s at tt.
+
+Shared slicer clock moved the trim gain
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: one clock source through 100 ohm shared by five slicers moved the thresholds at trim +-64 by 6% (data) and 9% (monitor). Fix: one clock source a slicer, as each has its own clock buffer in the lane.
+
+First decision after the operating point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the monitor's trim gain read 1.194 mV an LSB on the first clock edge and 1.344 mV on the second at tt. The second and fourth edges agree within 0.3 mV. Fix: the bisection reads the second edge.
+
+Noise of a latch at its balance point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the clock held high the latch balanced with its drains at 28 mV and the input pair in triode, so ``.noise`` did not describe the integrating slicer. Fix: a copy of the slicer with its drains held 0.3 V below vdd, which keeps the pair in saturation as it is while it integrates. The noise is integrated up to 1/(2T), with T the integration time from the clock's 50% point.
+
+Monitor slicer at ff (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at ff, with a DC input at level 8 and trim 0, twenty decisions at 500 MHz gave bursts of ones between +2 and +6 mV (1 0 0 0 0 0 1 1 ...), and the pattern repeats every 12 to 16 edges. The data slicers in the same deck and the monitor at tt and ss behave normally. Cause: not found; a slow node in the monitor slicer, the ladder or its bias at -40 C is likely. The monitor's offset, trim gain and upper ladder gain at ff come from bisecting this behaviour. Shown by a scratch deck built from the ff slicer deck of ``tools/characterise.py``.
+
+Lane bench
+----------
+
+Lane DCO faster than the idle clock run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the edge clocks drifted by -0.11 ps a UI in the lane run, and the landing error was 12.3 ps (long) and 16.4 ps (short). Cause: with data flowing the time steps get shorter, and the ring ran at 999.82 ps against 999.95 ps in the idle clock run. Fix: the clock run carries data after its idle, and the period is fitted after the data arrive. The drift is now +0.03 ps a UI.
+
+Median crossing between clusters
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the lane's median crossing read 17 ps from the front run's, although the crossing clusters matched within 3 ps. Cause: on the long channel the crossings cluster by the run length before them (about -36, -31, -3, +17 to +21 and +52 ps), and the median jumps between clusters with the pattern mix of the window. Fix: medians over exactly one PRBS7 period (64 transitions). The shift between runs is now 2.5 to 2.8 ps.
+
+Logic and model
+---------------
+
+Acquisition window one cycle long
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``tb/freq_acq_tb.sv`` first passed 13 cases and failed 109, every result 8 to 31 fine steps slow. Cause: the window closed when its timer reached W, which spans W + 1 cycles, so every count read 2 high. Fix: the window closes at W - 1.
+
+No reset edge in Verilator
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the first model run ended in FAIL 5 (trim at a rail) with the monitor's trim at +63, because ``level`` was 0 instead of 8. Cause: Verilator starts every variable at zero, so the synchronised resets never fell, and the eye logic's clock gate was closed during reset. Fix: the gate is open while the ``clk250`` reset is asserted, and the harness drives ``rst_n`` high, then low, and runs with ``+verilator+rand+reset+1``.
+
+Monitor jumps threw the CDR out of lock
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on a parameter set with 0.37 to 0.54% selector pull, 7 of 9 training cases of the logic bench lost lock near 431 us. Cause: the monitor jumped eight codes at the start of each scan and moved the DCO by 0.2%, more than the CDR's proportional step of 0.13%. Fix: the eye scan walks the monitor one code every 64 cycles, and the data selectors are walked the same way after training. The pull itself was then removed in the clock network.
+
+Half-rate word clock in the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the logic's PRBS checker counted 441 errors in 7,936 bits in the model. Cause: the model's ``clk125`` toggled on every other ``clk250`` edge. Fix: it toggles on every edge, and the checker then counts no error in 15,904 bits.
+

@@ -29,7 +29,7 @@ Findings
      - The memory was never cleared between boost codes, so with max_age 0 the closed eye of code 0 masked every later code.
      - high
      - The memory has a ``clear`` input, and the trainer clears it before each scan.
-     - ``tb/eye_mem_tb.sv``, case ``clear``; the trainer's bench does not exist yet
+     - ``tb/eye_mem_tb.sv``, case ``clear``; the logic bench (``tools/logic_bench.py``), cases ``long``, ``short`` and ``retrain_long_short_short``, which check each code's area against its own eye
    * - 4
      - Port 1 aged every set pixel of a word at each dwell, so a pixel aged 15 times within one scan and the middle landed at -84 mV.
      - medium
@@ -54,7 +54,7 @@ Findings
      - A calibration that could not succeed never reached FAIL, and the trim sum wrapped.
      - medium
      - Result checks with their own FAIL codes, a saturating trim sum, and data trim as the stored offset code plus the shift.
-     - the logic bench, which does not exist yet
+     - the logic bench, cases ``offset_beyond_trim`` (FAIL 5), ``dco_below_500mhz`` (FAIL 3), ``closed_eye`` and ``small_eye`` (FAIL 6 or 8), and ``retrain_long_short_short``
    * - 9
      - A signed 6-bit trim could not hold LSB <= 2 mV and range >= +-60 mV under a +-15% bias spread.
      - low
@@ -74,12 +74,12 @@ Findings
      - On the short channel every boost code saturates the ladder, so the choice rests on a few pixels.
      - low
      - Superseded by R4: the lower boost code wins only on exactly equal areas, so the largest area is always kept.
-     - the trainer's bench, which does not exist yet
+     - the logic bench, cases ``short`` and ``retrain_long_short_short``
    * - 13
      - Lock in 40 us closes only with a proportional step of at least two fine LSBs and counting windows that double at each bit.
      - low
-     - Both are in the plan.
-     - the model's lock-time row, which does not exist yet
+     - The proportional step is two fine LSBs. The doubling windows were replaced by equal windows (L6).
+     - the ``model`` bench's ``lock_time_us`` (row ``model_lock_time``); ``tb/freq_acq_tb.sv``
 
 Second reading
 --------------
@@ -112,4 +112,69 @@ Second reading
      - The four-pixel tie rule can keep a boost code whose eye is 0.25 UI wide where 0.375 UI was available.
      - medium
      - The lower boost code wins only when the areas are exactly equal.
-     - the trainer's bench, which does not exist yet
+     - the logic bench, cases ``long`` and ``short`` (area of each code read back); the planted fault ``tests/faults/logic_smaller_area.patch``
+
+Review of the first lane
+------------------------
+
+The first transistor lane was read and run at tt after it closed, and a reading of the revised plan followed. These are the cases found, with the fix in the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - L1
+     - The d0 clock landed 283.5 ps from the bit centre that the bench aimed at, because the transmitter's first edges fell inside the DCO's settling and the clock run and the lane run took different time steps.
+     - high
+     - The transmitter idles at its common mode until 50 ns, and the clock run is the lane deck with the same idle, so both take the same steps up to the first transmitted edge. The lane bench prints ``d0_landing_error_ps`` and fails without figures beyond 31 ps.
+     - the ``lane`` and ``lane_short`` benches (``d0_landing_error_ps``); ``tests/test_measure.py``
+   * - L2
+     - At the 40 ps step limit the DCO's period was 0.18% long at tt, and a swept code read 0.5% apart between decks at ff.
+     - high
+     - The lane, its clock run and the characterisation share the lane's step limit, so codes carry between them. The ``dco`` bench states range and steps at the converged limit of 10 ps.
+     - ``runs/numerics/`` (tt, ss, ff, made by ``make dco_numerics``); the ``dco`` bench
+   * - L3
+     - The selectors loaded the ring taps differently with their codes and the monitor's enable, which pulled the DCO by up to 0.67%.
+     - high
+     - Each tap sees the same load whatever the selectors choose. The eye scan also walks the monitor one code at a time, so a residual pull moves the DCO in steps the CDR follows.
+     - the ``dco`` bench's ``pull_max_pct`` (row ``dco_pull``); ``runs/phases/``; the ``model`` bench's lock and training rows
+   * - L4
+     - The DCO's top code reached 496.2 MHz at ss, and the drawn DCO will be slower.
+     - high
+     - The DCO was widened to reach 550 MHz at ss and 450 MHz at ff on the schematic at the converged limit.
+     - the ``dco`` bench at tt, ss and ff (rows ``dco_range_low``, ``dco_range_high``)
+   * - L5
+     - ``make plots`` needed matplotlib, which nothing installed.
+     - low
+     - ``make plots`` depends on ``plot-deps``, which installs it.
+     - ``make plots`` on a clean clone
+   * - L6
+     - Frequency acquisition with doubling windows decided its MSB on 20 counts and ended 0.25 to 0.31% off.
+     - high
+     - The fine search uses equal windows long enough for the fine step and ends within two fine LSBs.
+     - ``tb/freq_acq_tb.sv`` (targets 32 to 224, steps 0.04 to 0.1%, -300 to +300 ppm); the logic bench's ``target*`` cases; the ``model`` bench's lock cases
+   * - L7
+     - A converged step limit for every oscillating run would cost about 60 CPU minutes a lane bench.
+     - high
+     - Only the ``dco`` bench's short runs use the converged limit. Selector codes are measured in one stepped run of the DCO with its selectors.
+     - ``runs/numerics/``; ``tools/clock_char.py``; CI's CPU minutes in the README
+   * - L8
+     - The bench put the edge clock half a UI from the eye's centre, 52 ps away from the median crossing that a bang-bang loop holds.
+     - medium
+     - The bench puts the edge clocks on the median crossing of the front run, taken over whole PRBS7 periods. The model reports its own edge phase against its median crossing.
+     - ``tests/test_measure.py`` (``median_crossing``); the lane benches' ``edge_phase_error_ps``
+   * - L9
+     - The trainer's clock gate closed on the edge that gated the monitor off, so a second training could start from a stale result.
+     - medium
+     - The sequencer owns the monitor's enable, and the eye logic's gate stays open while the monitor is on or the trainer is busy.
+     - the logic bench, case ``retrain_long_short_short``
+   * - L10
+     - Keeping every multiplexer pair biased costs about 5 mW.
+     - low
+     - The selectors and their ``cml2cmos`` stay within 5 mW at tt.
+     - the ``energy`` row and the datasheet's split

@@ -2,71 +2,148 @@ dco
 ===
 
 The DCO is a ring of four differential CML stages with one crossed connection, so
-each stage gives 45 degrees at the oscillation frequency. Stage ``k`` drives
-``ph[k]`` (the tap at k x 45 degrees) and ``ph[k+4]`` (its complement). Every
-stage is an nfet_01v8_lvt pair on a switched NMOS tail with triode PMOS loads
-and a MIM load on each output.
+each stage gives 45 degrees at the oscillation frequency. Stage ``k`` drives the
+ring nodes ``r[k]`` and ``r[k+4]``. Every stage is an nfet_01v8_lvt pair on a
+switched NMOS tail with triode PMOS loads (8 x 1/0.15 um per side) and a
+9 x 9 um MIM capacitor on each node.
+
+Each ring node drives one nfet_01v8_lvt source follower (4/0.15 um), and the
+follower outputs are the ports ``ph[7:0]``. The phase selectors hang on the
+followers, so every ring node carries the same load whatever the selectors
+choose. A follower's tail is one tail unit on ``vbn``, so its current tracks the
+ring's. The taps at ``ph`` sit 0.5 to 0.9 V below the ring's CML levels, and the
+selector's multiplexer pairs keep enough headroom there at ss.
 
 The tail current sets the frequency. A replica loop holds the low level of the
-outputs at 3/11 of vdd (0.49 V at tt) below vdd at every current: a quarter-size
-replica of one half stage, a res_high_po divider, two source followers and a
-PMOS-input OTA drive the load gates (``vbp``). The stage delay is then close to
-C x swing / I, and the frequency is close to linear in the tail current.
+ring nodes at 3/11 of vdd below vdd at every current: a quarter-size replica of one
+half stage, a res_high_po divider, two source followers and a PMOS-input OTA drive
+the load gates (``vbp``). The stage delay is then close to C x swing / I, and the
+frequency is close to linear in the tail current. The loads are wide enough that the
+loop still regulates at the top code at ss (``vbp`` about 0.47 V there).
 
-The tail current is a mirror (x4) of the DAC current into one tail unit
-(``vbn``). The DAC adds a base of 22.5 uA, ``band[3:0]`` in binary steps of
-2.5 uA, and ``fine[7:0]`` in steps of about 26 nA (4 binary LSBs and 15
-thermometer segments of 16 units, decoded in the cell). One band step is about
-6% of the frequency and the fine range about 17%, so adjacent bands overlap by
-more than half of the fine range. Bands switch current only: the ring loads are
-fixed, so the phase_sel replica stages (which see ``vbn`` and ``vbp`` but not
-the band) keep matching a ring stage.
+The tail current is a mirror (x4) of the DAC current into one tail unit (``vbn``).
+The DAC adds a base of 22.5 uA, ``band[3:0]`` in binary steps of 3.25 uA, and
+``fine[7:0]`` in steps of about 26 nA (4 binary LSBs and 15 thermometer segments
+of 16 units, decoded in the cell), all scaled by the bias current. One band step is
+about 7% of the frequency near 500 MHz and the fine range about 15%, so adjacent
+bands overlap by about half of the fine range. Bands switch current only: the ring
+loads are fixed, so the phase_sel replica stages (which see ``vbn`` and ``vbp`` but
+not the band) keep matching a ring stage.
 
-``en`` switches the ring tails. While it is low, the outputs rest at vdd and a
-small device pulls ``ph[4]`` down, so the ring always starts from the same
-unbalanced state when ``en`` rises. The DAC references, the replica and the
-swing loop stay biased while ``en`` is low (about 0.3 mA), so the ring starts at
-its final frequency within about 25 ns.
+``en`` switches the ring tails. While it is low, the ring nodes rest at vdd and a
+small device pulls ``r[4]`` down, so the ring always starts from the same
+unbalanced state when ``en`` rises. The DAC references, the replica, the swing loop
+and the followers stay biased while ``en`` is low, so the ring starts at once. Its
+bias loop then settles for some tens of nanoseconds. In the ``dco`` bench's pull
+runs the settings with the lane's codes, held from 44 to 200 ns after ``en`` rises,
+stay within 0.004% (tt), 0.007% (ss) and 0.005% (ff) of each other.
 
 Ports
 -----
 
-======== ====== ======================================================
-Port     Dir    Function
-======== ====== ======================================================
-ph[7:0]  out    CML taps, ph[k] at k x 45 degrees
-band[3:0] in    coarse current, binary
-fine[7:0] in    fine current DAC, 4 MSBs thermometer-decoded inside
-en       in     high runs the ring
-ibias    in     20 uA x bias_scale sunk to vss by the cell
-vbn      out    tail bias for the phase_sel cells (gates only)
-vbp      out    load bias for the phase_sel cells (gates only)
-vdd, vss inout  supplies
-======== ====== ======================================================
+========= ====== ======================================================
+Port      Dir    Function
+========= ====== ======================================================
+ph[7:0]   out    follower outputs of the ring, ph[k] at k x 45 degrees
+band[3:0] in     coarse current, binary
+fine[7:0] in     fine current DAC, 4 MSBs thermometer-decoded inside
+en        in     high runs the ring
+ibias     in     20 uA x bias_scale sunk to vss by the cell
+vbn       out    tail bias for the phase_sel cells (gates only)
+vbp       out    load bias for the phase_sel cells (gates only)
+vdd, vss  inout  supplies
+========= ====== ======================================================
+
+Time-step limit
+---------------
+
+The simulated period of the ring depends on the transient step limit. The study
+below was run with the DCO, the lane's six selectors, cml2cmos and 30 fF slicer
+clock loads, with the monitor gated, at the code nearest 500 MHz of each corner
+(``python3 tools/dco_bench.py numerics CORNER BAND FINE``, records
+``runs/numerics/tt.txt``, ``ss.txt`` and ``ff.txt``, schematic). The converged
+limit is the largest one whose halving moves the period by less than 0.01%.
+
+============================== ========== ========== ==========
+Limit                          tt         ss         ff
+============================== ========== ========== ==========
+code (band, fine)              5, 181     12, 118    2, 167
+40 ps                          2004.20 ps 1994.60 ps 2020.53 ps
+20 ps                          2001.89 ps 1992.72 ps 2018.61 ps
+10 ps                          2001.28 ps 1992.22 ps 2017.84 ps
+5 ps                           2001.14 ps 1992.09 ps 2017.65 ps
+2.5 ps                         2001.10 ps 1992.06 ps 2017.60 ps
+converged limit                10 ps      10 ps      10 ps
+period at 40 ps against 10 ps  +0.146%    +0.120%    +0.134%
+============================== ========== ========== ==========
+
+The tt and ss rows were run with the monitor's selector off, as it was wired then,
+and the ff row with every selector running. Each run is 40 ns long, and the period
+is fitted over its last 8 ns.
+
+The lane, its clock run and the characterisation keep the lane's limit
+(``MAX_STEP_PS`` in ``tools/lane_bench.py``), so band and fine codes carry between
+them exactly. The ``dco`` bench states range, steps and pull at the converged
+limit of 10 ps. A code found at 40 ps therefore runs slower by the difference above
+when it is simulated at the converged limit.
 
 Key figures
-------------
+-----------
 
-Measured with six phase_sel loads in the lane's wiring (monitor gated) and
-15 fF on each selector output, 4 periods after 24 ns. Deck: ``bench/dco_freq.spice``
-(the ss and ff rows come from the same circuit at those corners).
+From the ``dco`` bench (``signoff sim signoff/eyemap.toml dco --corner CORNER``,
+``tools/dco_bench.py``, schematic, 10 ps limit). The bench sweeps the DAC's
+supply current with ``.dc`` (the band ends and the 256 fine codes of the band that
+holds 500 MHz, with the ring held off), runs nine transients of the DCO alone at
+codes spread evenly in current, and maps current to frequency piecewise-linearly
+through them. One stepped run of the whole clock network at the code nearest
+500 MHz gives the pull and scales the table to the loaded ring (the selectors'
+bias lines slow it by about 0.06%).
 
-=============================================== ==================
-Figure                                          Value
-=============================================== ==================
-frequency, band 0 fine 0 (tt)                   313 MHz
-frequency, band 5 fine 128 (tt)                 479 MHz
-frequency, band 6 fine 97 (tt)                  497 MHz
-dco supply, band 6 fine 97 (tt)                 1.04 mA, 1.87 mW
-first tap edge after en rises (tt)              1.3 ns
-500 MHz at tt                                   band 6, fine 103
-frequency, band 11 fine 128 (ss)                465 MHz
-500 MHz at ss (from the slope)                  band 12, fine 180
-frequency, band 2 fine 108 (ff)                 519 MHz
-500 MHz at ff (from the slope)                  band 2, fine 65
-fine step near 500 MHz (tt)                     0.06%
-tap swing, single-ended (tt, ss, ff)            0.35, 0.37, 0.33 V
-=============================================== ==================
+================================== ========= ========= =========
+Figure                             tt        ss        ff
+================================== ========= ========= =========
+lowest frequency (band 0, fine 0)  285.1 MHz 230.9 MHz 334.0 MHz
+highest frequency (15, 255)        776.9 MHz 560.7 MHz 1031 MHz
+range margin from 500 MHz          43.0%     12.1%     33.2%
+band and fine nearest 500 MHz      5, 181    12, 118   2, 167
+fine step in that band             0.044 to  0.025 to  0.072 to
+                                   0.054%    0.031%    0.096%
+fine steps that do not rise        0         0         0
+smallest band overlap (of fine     0.50      0.51      0.49
+range)
+pull, largest selector             0.0044%   0.0029%   0.0076%
+dco supply                         2.77 mW   3.38 mW   2.56 mW
+six selectors and cml2cmos         4.52 mW   4.61 mW   4.64 mW
+CPU time of the bench              13 min    13 min    15 min
+================================== ========= ========= =========
+
+The runs are ``build/work/clock_tt``, ``clock_ss`` and ``clock_ff`` (``--out``). At ss the fine step is below the 0.04% the plan asks
+for, because the fine LSB is a fixed share of the bias current while the current
+that gives 500 MHz is 2.3 times higher at ss than at ff.
+
+The pull is the spread of the DCO's frequency over each selector's lane code and
+end codes (data selectors 0 and 7, monitor 0 and 15, edge and divider selectors
+0 and 15). The monitor's enable does not reach the clock network, because every
+selector runs on ``clk_en`` (see ``phase_sel.rst``). Each setting is held for 12 ns and measured over its last 7 ns, and the
+frequency is compared with a fit through the settings with the lane's codes,
+which are repeated after every three moves so that the remaining drift of the bias
+loop cancels. The spread of the repeated lane settings alone is about 0.01% and
+sets the floor of the figure.
+
+The frequency of one code does not yet carry between decks at ss and ff. At
+band 2, fine 167 and a 10 ps limit, the ff bench's pull run settles at 501.65 MHz
+and the ff study above at 495.6 MHz, and at ss the two differ by 0.45%, although
+the decks differ only in how the selector codes are driven (steps against constant
+sources) and in their length. At tt they agree within 0.01%. Both runs settle to a
+steady period by 30 ns, so this is no drift. The same deck, header and netlist run
+again outside the bench give the study's value. The lane at tt (trained band 5,
+fine 185) ran at 498.3 MHz in its clock run against 499.7 MHz in the 40 ps table of
+``tools/clock_char.py``, and the lane bench refused it. The cause is open.
+
+``make dco_sweep CORNER=tt`` runs a transient of every fine code of the band that
+holds 500 MHz (DCO alone, 10 ps) and writes ``runs/sweep/dco_fine_tt.txt``.
+It was not run for this revision, so the fine steps above rest on the ``.dc``
+method alone.
 
 Schematic
 ---------

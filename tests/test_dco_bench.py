@@ -1,0 +1,259 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+
+import clock_char  # noqa: E402
+from clock_char import (ClockError, anchor_codes, clock_phase, current_grid, drift_corrected_pull,  # noqa: E402
+                        frequency_map, phase_figures, ring_period, wrap)
+from dco_bench import band_for, band_overlap, converged_limit, fine_figures, selector_pulls  # noqa: E402
+
+
+def sine(period, stop=40e-9, points=40001, delay=0.0):
+    t = np.linspace(0.0, stop, points)
+    return t, np.sin(2 * np.pi * (t - delay) / period)
+
+
+def square(period, delay, stop=40e-9, points=40001, high=1.8):
+    t = np.linspace(0.0, stop, points)
+    return t, high * (((t - delay) / period) % 1.0 < 0.5)
+
+
+# ring period
+
+def test_ring_period_of_a_known_sine():
+    t, v = sine(2e-9)
+    assert ring_period(t, v, 10e-9, 40e-9) == pytest.approx(2e-9, rel=1e-5)
+
+
+def test_ring_period_tells_half_and_double_periods_apart():
+    t, v = sine(1e-9)
+    assert ring_period(t, v, 10e-9, 40e-9) == pytest.approx(1e-9, rel=1e-5)
+
+
+def test_ring_period_fails_without_edges():
+    t = np.linspace(0.0, 40e-9, 1001)
+    with pytest.raises(ClockError):
+        ring_period(t, np.full_like(t, 0.3), 10e-9, 40e-9)
+
+
+def test_ring_period_rejects_a_garbled_waveform():
+    t, v = sine(2e-9)
+    v[100] = np.nan
+    with pytest.raises(ValueError):
+        ring_period(t, v, 10e-9, 40e-9)
+
+
+# pull
+
+def test_pull_removes_a_linear_drift_and_keeps_the_sign():
+    drift = 500e6 * (1 + 1e-5 * np.arange(5))
+    frequencies = drift.copy()
+    frequencies[1] *= 1 + 2e-4
+    frequencies[3] *= 1 - 1e-4
+    pulls = drift_corrected_pull(frequencies, [True, False, True, False, True])
+    assert pulls[1] == pytest.approx(2e-4, abs=1e-9)
+    assert pulls[3] == pytest.approx(-1e-4, abs=1e-9)
+    assert pulls[0] == pytest.approx(0.0, abs=1e-12)
+
+
+def test_pull_needs_two_references():
+    with pytest.raises(ValueError):
+        drift_corrected_pull([1.0, 2.0, 3.0], [True, False, False])
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_selector_pull_is_the_spread_in_either_order(order):
+    segments = [{}, {"d0": 0}, {"d0": 7}, {"mon": 0}, {"mon": 15}, {"d1": 0}, {"d1": 7},
+                {"e0": 15}, {"e1": 15}, {"div": 15}, {}]
+    pulls = [0.0, 1e-4 * order, -3e-4 * order, 2e-5, -2e-5, 0.0, 0.0, 0.0, 0.0, 5e-6, 0.0]
+    result = selector_pulls(segments, pulls)
+    assert result["d0"] == pytest.approx(4e-4)
+    assert result["mon"] == pytest.approx(4e-5)
+    assert result["div"] == pytest.approx(5e-6)
+
+
+def test_selector_pull_fails_when_a_selector_never_moves():
+    with pytest.raises(ValueError):
+        selector_pulls([{}, {"d0": 0}, {}], [0.0, 1e-4, 0.0])
+
+
+# fine steps and bands
+
+def test_fine_figures_of_known_steps():
+    frequencies = 500e6 * np.cumprod([1.0, 1.0006, 1.0008, 1.0004])
+    step_max, step_min, reversals = fine_figures(frequencies)
+    assert step_max == pytest.approx(0.08, rel=1e-6)
+    assert step_min == pytest.approx(0.04, rel=1e-6)
+    assert reversals == 0
+
+
+@pytest.mark.parametrize("frequencies", [[1.0, 1.001, 1.0005, 1.002], [1.0, 0.9995, 1.001, 1.002]])
+def test_fine_figures_count_a_reversal_wherever_it_is(frequencies):
+    assert fine_figures(np.array(frequencies) * 500e6)[2] == 1
+
+
+def test_fine_figures_reject_garbled_input():
+    with pytest.raises(ValueError):
+        fine_figures([500e6, np.nan, 501e6])
+    with pytest.raises(ValueError):
+        fine_figures([500e6])
+
+
+def test_band_for_takes_the_band_with_500_mhz_nearest_its_middle_in_either_order():
+    low = np.array([450.0, 490.0]) * 1e6
+    high = np.array([505.0, 545.0]) * 1e6
+    assert band_for(low, high, 500e6) == 1
+    assert band_for(low[::-1], high[::-1], 500e6) == 0
+    assert band_for(low, high, 600e6) is None
+
+
+def test_band_overlap_is_the_smallest_share():
+    low = np.array([400.0, 480.0, 540.0])
+    high = np.array([500.0, 580.0, 640.0])
+    assert band_overlap(low, high) == pytest.approx(0.2)
+    assert band_overlap([400.0, 420.0, 530.0], high) == pytest.approx(0.3125)
+
+
+def test_converged_limit_is_the_first_halving_within_the_tolerance():
+    periods = [2000.0, 1996.0, 1994.5, 1994.4, 1994.39]
+    assert converged_limit([40, 20, 10, 5, 2.5], periods) == 10
+    assert converged_limit([40, 20, 10], [2000.0, 1990.0, 1980.0]) is None
+    with pytest.raises(ValueError):
+        converged_limit([40, 10], [2000.0, 1999.0])
+
+
+# current to frequency
+
+def test_frequency_map_is_exact_on_a_straight_line():
+    mapping = frequency_map([1e-3, 2e-3, 3e-3], [300e6, 500e6, 700e6])
+    assert mapping(1.5e-3) == pytest.approx(400e6)
+    assert mapping(2.75e-3) == pytest.approx(650e6)
+
+
+def test_frequency_map_sorts_its_anchors():
+    mapping = frequency_map([3e-3, 1e-3, 2e-3], [700e6, 300e6, 500e6])
+    assert mapping(2.5e-3) == pytest.approx(600e6)
+
+
+def test_frequency_map_refuses_a_falling_anchor():
+    with pytest.raises(ValueError):
+        frequency_map([1e-3, 2e-3, 3e-3], [300e6, 500e6, 480e6])
+
+
+def test_current_grid_scales_the_fine_sweep_into_each_band():
+    low = np.arange(16) * 10.0
+    high = low + 20.0
+    fine = np.linspace(100.0, 140.0, 256)
+    grid = current_grid(low, high, fine, 5)
+    assert grid.shape == (16, 256)
+    assert grid[5, 128] == fine[128]
+    assert grid[2, 0] == pytest.approx(20.0)
+    assert grid[2, 255] == pytest.approx(40.0)
+    with pytest.raises(ValueError):
+        current_grid(low[:15], high, fine, 5)
+
+
+def test_anchor_codes_hold_both_ends():
+    low = 20e-6 + np.arange(16) * 2.5e-6
+    high = low + 6.6e-6
+    codes = anchor_codes(low, high, 9)
+    assert codes[0] == (0, 0)
+    assert codes[-1] == (15, 255)
+    assert len(codes) == 9
+
+
+def test_dac_currents_fail_on_a_missing_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(clock_char, "run_deck", lambda text, folder, name: 0.0)
+    with pytest.raises(ClockError):
+        clock_char.dac_currents(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0, [(None, 0)], "dc")
+
+
+def test_dac_currents_fail_on_a_short_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(clock_char, "run_deck", lambda text, folder, name: 0.0)
+    (tmp_path / "dc0.txt").write_text("v-sweep i(vdd_dco)\n0.5 -1e-3\n1.5 -1.1e-3\n")
+    with pytest.raises(ClockError):
+        clock_char.dac_currents(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0, [(None, 0)], "dc")
+
+
+# phases
+
+def test_clock_phase_of_a_known_delay():
+    t, tap = sine(2e-9)
+    _, clock = square(2e-9, 300e-12)
+    delay, period = clock_phase(t, tap, clock, 0.9, 20e-9, 40e-9)
+    assert delay == pytest.approx(300e-12, abs=2e-12)
+    assert period == pytest.approx(2e-9, rel=1e-5)
+
+
+def test_clock_phase_near_a_whole_period_does_not_average_to_half():
+    t, tap = sine(2e-9)
+    _, clock = square(2e-9, 1995e-12)
+    delay, _ = clock_phase(t, tap, clock, 0.9, 20e-9, 40e-9)
+    assert wrap(delay, 2e-9) == pytest.approx(-5e-12, abs=2e-12)
+
+
+def test_clock_phase_fails_without_clock_edges():
+    t, tap = sine(2e-9)
+    with pytest.raises(ClockError):
+        clock_phase(t, tap, np.zeros_like(t), 0.9, 20e-9, 40e-9)
+
+
+def test_phase_figures_put_each_code_in_its_place():
+    period = 2e-9
+    segments = [{}] + [{"mon": k, "d0": k % 8} for k in range(16)] + [{}]
+    d0_at = {k: (400 + (k - 4) * 62.5) * 1e-12 for k in range(8)}
+    phases = [{"d0": d0_at[4], "mon": 0.0, "e0": d0_at[4] + 500e-12}]
+    for k in range(16):
+        phases.append({"d0": d0_at[k % 8], "mon": d0_at[4] + (k - 8) * 62.5e-12 % period, "e0": 0.0})
+    phases.append(dict(phases[0]))
+    data, monitor, edge = phase_figures(segments, phases, [period] * len(segments))
+    assert data[0] == pytest.approx(-250e-12)
+    assert data[7] == pytest.approx(187.5e-12)
+    assert monitor[0] == pytest.approx(-500e-12)
+    assert monitor[15] == pytest.approx(437.5e-12)
+    assert edge == pytest.approx(500e-12)
+
+
+def test_clock_body_refuses_an_unknown_control_or_code():
+    with pytest.raises(ClockError):
+        clock_char.clock_body(6, 122, {"d2": 0}, 1.8, 1.0)
+    with pytest.raises(ClockError):
+        clock_char.clock_body(6, 122, {"d0": 8}, 1.8, 1.0)
+
+
+def test_clock_body_steps_a_selector_with_real_edges():
+    body = clock_char.clock_body(6, 122, {"mon": [(0.0, 8), (30e-9, 15)], "d0": [(0.0, 4), (40e-9, 3)]}, 1.8, 1.0)
+    bit0 = next(line for line in body if line.startswith("vsel_mon0 "))
+    assert "30.0000n 0.0" in bit0 and "30.0500n 1.8" in bit0
+    bit2 = next(line for line in body if line.startswith("vsel_d02 "))
+    assert "40.0000n 1.8" in bit2 and "40.0500n 0.0" in bit2
+
+
+def test_phase_figures_fail_when_a_code_is_missing():
+    segments = [{}, {"mon": 0, "d0": 0}, {}]
+    phases = [{"d0": 0.0, "mon": 0.0, "e0": 0.0}] * 3
+    with pytest.raises(ValueError):
+        phase_figures(segments, phases, [2e-9] * 3)
+
+
+def test_phase_scan_steps_of_a_known_ladder():
+    from phase_scan import step_figures
+
+    phases = [-500.0, -440.0, -370.0, -310.0]
+    assert step_figures(phases) == (60.0, 70.0, True)
+    low, high, rising = step_figures(phases[::-1])
+    assert (low, high, rising) == (-70.0, -60.0, False)
+
+
+def test_phase_scan_steps_catch_one_step_back_and_garbled_input():
+    from phase_scan import step_figures
+
+    assert step_figures([0.0, 62.5, 60.0, 125.0])[2] is False
+    with pytest.raises(ValueError):
+        step_figures([0.0])
+    with pytest.raises(ValueError):
+        step_figures([0.0, np.nan, 125.0])

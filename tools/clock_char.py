@@ -1,0 +1,483 @@
+#!/usr/bin/env python3
+"""DCO frequency table and phase tables for the model, from the clock network alone.
+
+Usage: clock_char.py CORNER
+"""
+
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import lane_bench  # noqa: E402
+from measure import crossings  # noqa: E402
+from signals import read_wrdata  # noqa: E402
+
+BIAS_UA = lane_bench.BIAS_UA
+SLICER_CLOCK_LOAD_F = 30e-15
+EDGE_PS = 50.0
+SETTLE_NS = 26.0
+
+# phase_sel instances of the lane: taps rotated so that tap 0 is the wanted one
+SELECTORS = {
+    "d0": "p6 p5 p4 p3 p2 p1 p0 p7",
+    "d1": "p2 p1 p0 p7 p6 p5 p4 p3",
+    "e0": "p1 p0 p7 p6 p5 p4 p3 p2",
+    "e1": "p5 p4 p3 p2 p1 p0 p7 p6",
+    "mon": "p5 p4 p3 p2 p1 p0 p7 p6",
+    "div": "p6 p5 p4 p3 p2 p1 p0 p7",
+}
+SELECTOR_TOP = {"d0": 7, "d1": 7, "e0": 15, "e1": 15, "mon": 15, "div": 15}
+CONTROLS = list(SELECTOR_TOP)
+# the lane's codes, the monitor at its middle phase
+LANE_CODES = {"d0": 4, "d1": 4, "e0": 0, "e1": 0, "mon": 8, "div": 0}
+
+
+class ClockError(RuntimeError):
+    pass
+
+
+def level_text(schedule, vdd):
+    """A DC level, or a PWL through (time_s, level 0/1) steps with real edges."""
+    if isinstance(schedule, (int, bool)):
+        return f"{vdd if schedule else 0}"
+    points = []
+    previous = None
+    for instant, level in schedule:
+        value = vdd if level else 0.0
+        if previous is None:
+            points.append(f"0 {value}")
+        elif value != previous:
+            points.append(f"{instant * 1e9:.4f}n {previous}")
+            points.append(f"{instant * 1e9 + EDGE_PS * 1e-3:.4f}n {value}")
+        previous = value
+    return f"pwl({' '.join(points)})"
+
+
+def bit_schedule(schedule, bit):
+    if isinstance(schedule, int):
+        return (schedule >> bit) & 1
+    return [(instant, (code >> bit) & 1) for instant, code in schedule]
+
+
+def bias_lines(vdd, bias_scale):
+    """The bench current reaches the DCO through the bias cell, as in the lane.
+
+    An ideal current straight into the DCO ran it 0.3% faster than the lane at tt, because the
+    mirror's output sits at another drain voltage than its input.
+    """
+    return [
+        f"vdd_bias vdd_bias 0 {vdd}",
+        f"vbias_en bias_en 0 {vdd}",
+        f"ibias ibias_in 0 {BIAS_UA * bias_scale}u",
+        "xbias ibias_in ib6 ib5 ib4 ib3 ib2 ib ib0 bias_en vdd_bias 0 bias",
+    ]
+
+
+def clock_body(band, fine, controls, vdd, bias_scale):
+    """Sources and instances of the DCO with the lane's six selectors and cml2cmos.
+
+    controls maps a selector name to a code or to a list of (time_s, code). As in the lane, every
+    selector runs on clk_en, and mon_en reaches no device here.
+    """
+    codes = dict(LANE_CODES, **controls)
+    unknown = set(codes) - set(CONTROLS)
+    if unknown:
+        raise ClockError(f"no control named {', '.join(sorted(unknown))}")
+    body = [
+        f"vdd_dco vdd_dco 0 {vdd}",
+        f"vdd_clk vdd_clk 0 {vdd}",
+        *bias_lines(vdd, bias_scale),
+        f"vdco_en dco_en 0 pwl(0 0 0.5n 0 0.55n {vdd})",
+        f"vclk_en clk_en 0 {vdd}",
+    ]
+    for name, value, width in (("band", band, 4), ("fine", fine, 8)):
+        for position, bit in enumerate(lane_bench.bits_of(value, width)):
+            index = width - 1 - position
+            body.append(f"v{name}{index} {name}[{index}] 0 {vdd if bit else 0}")
+    for name, schedule in codes.items():
+        steps = [schedule] if isinstance(schedule, int) else [code for _, code in schedule]
+        if any(not 0 <= code <= SELECTOR_TOP[name] for code in steps):
+            raise ClockError(f"selector {name} code outside 0 to {SELECTOR_TOP[name]}")
+        for bit in range(4):
+            body.append(f"vsel_{name}{bit} sel_{name}[{bit}] 0 {level_text(bit_schedule(schedule, bit), vdd)}")
+    body.append("xdco p7 p6 p5 p4 p3 p2 p1 p0 band[3] band[2] band[1] band[0] "
+                + " ".join(f"fine[{k}]" for k in reversed(range(8))) + " dco_en ib vbn vbp vdd_dco 0 dco")
+    for name, taps in SELECTORS.items():
+        pins = " ".join(f"sel_{name}[{k}]" for k in reversed(range(4)))
+        body.append(f"xp{name} {taps} {pins} clk_en c{name}p c{name}n vbn vbp vdd_clk 0 phase_sel")
+        body.append(f"xc{name} c{name}p c{name}n ck{name} vdd_clk 0 cml2cmos")
+        body.append(f"cl{name} ck{name} 0 {SLICER_CLOCK_LOAD_F * 1e15:g}f")
+    return body
+
+
+def clock_deck(title, header, netlist, body, stop_ns, vectors, out, max_step_ps, extra=()):
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        *body,
+        *extra,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        f"tran {min(lane_bench.TRAN_STEP_PS, max_step_ps)}p {stop_ns}n 0 {max_step_ps}p",
+        f"linearize {' '.join(vectors)}",
+        f"wrdata {out} {' '.join(vectors)}",
+        "quit",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def run_deck(text, folder, name):
+    """Runs one deck in folder and returns the CPU seconds that ngspice took."""
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{name}.spice"
+    path.write_text(text)
+    log = folder / f"{name}.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path.name], stdout=handle, stderr=subprocess.STDOUT, cwd=folder)
+        # wait4 gives this child's own usage, which stays right when several runs share the process
+        _, status, usage = os.wait4(process.pid, 0)
+        process.returncode = os.waitstatus_to_exitcode(status)
+    output = log.read_text(errors="replace")
+    bad = [line for line in output.splitlines() if line.lower().startswith(("error", "fatal")) or "doAnalyses" in line]
+    if process.returncode != 0 or bad:
+        raise ClockError(f"ngspice failed on {path.name} (exit {process.returncode}): {' | '.join(bad[:3])}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def ring_period(t, tap, start, stop):
+    """Period of tap between start and stop, a least-squares fit over its rising and falling zero crossings."""
+    slopes = []
+    for rising in (True, False):
+        edges = crossings(t, tap, 0.0, rising=rising)
+        edges = edges[(edges >= start) & (edges <= stop)]
+        if len(edges) < 2:
+            raise ClockError(f"the ring gave {len(edges)} edges between {start * 1e9:.1f} and {stop * 1e9:.1f} ns")
+        slopes.append(np.polyfit(np.arange(len(edges)), edges, 1)[0])
+    return float(np.mean(slopes))
+
+
+def read_run(folder, name, vectors):
+    path = pathlib.Path(folder) / f"{name}.txt"
+    if not path.is_file():
+        raise ClockError(f"{path} was not written")
+    return read_wrdata(path, vectors)
+
+
+def dc_deck(title, header, netlist, vdd, bias_scale, sweeps, out_prefix):
+    """The DCO alone with the ring held off; each sweep is (band, fine) with the swept field as None,
+    or a single code, and writes the supply current over its codes."""
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        f"vdd_dco vdd_dco 0 {vdd}",
+        *bias_lines(vdd, bias_scale),
+        "vdco_en dco_en 0 0",
+        "vband band_code 0 0.5",
+        "vfine fine_code 0 0.5",
+    ]
+    # a static code for the sweep, decoded from two swept levels at half-integer values
+    for name, source, width in (("band", "band_code", 4), ("fine", "fine_code", 8)):
+        for k in range(width):
+            lines.append(f"b{name}{k} {name}[{k}] 0 v = {vdd}*(floor(v({source})/{2 ** k})"
+                         f" - 2*floor(v({source})/{2 ** (k + 1)}))")
+    lines.append("xdco p7 p6 p5 p4 p3 p2 p1 p0 band[3] band[2] band[1] band[0] "
+                 + " ".join(f"fine[{k}]" for k in reversed(range(8))) + " dco_en ib vbn vbp vdd_dco 0 dco")
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    for index, (band, fine) in enumerate(sweeps):
+        if band is None:
+            lines += [f"alter vfine dc={fine + 0.5}", "dc vband 0.5 15.5 1"]
+        elif fine is None:
+            lines += [f"alter vband dc={band + 0.5}", "dc vfine 0.5 255.5 1"]
+        else:
+            lines += [f"alter vband dc={band + 0.5}", f"alter vfine dc={fine + 0.5}", "op"]
+        lines.append(f"wrdata {out_prefix}{index}.txt i(vdd_dco)")
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def dac_currents(header, netlist, work, vdd, bias_scale, sweeps, name):
+    """Supply current of the DCO with the ring off, which is an offset plus a multiple of the DAC current."""
+    text = dc_deck("dco current dac, dc sweep", header, netlist, vdd, bias_scale, sweeps, name)
+    run_deck(text, work, name)
+    results = []
+    for index, (band, fine) in enumerate(sweeps):
+        path = pathlib.Path(work) / f"{name}{index}.txt"
+        if not path.is_file():
+            raise ClockError(f"{path} was not written")
+        table = np.loadtxt(path, skiprows=1, ndmin=2)
+        expected = 16 if band is None else 256 if fine is None else 1
+        if table.shape[0] != expected:
+            raise ClockError(f"{path} has {table.shape[0]} rows, expected {expected}")
+        results.append(-table[:, -1])
+    return results
+
+
+def current_grid(band_low, band_high, fine_sweep, fine_band):
+    """16 x 256 supply currents, the fine sweep of one band scaled into every other band."""
+    band_low, band_high, fine_sweep = (np.asarray(a, dtype=float) for a in (band_low, band_high, fine_sweep))
+    if band_low.shape != (16,) or band_high.shape != (16,) or fine_sweep.shape != (256,):
+        raise ValueError("need 16 band currents at each end and 256 fine currents")
+    shape = (fine_sweep - fine_sweep[0]) / (fine_sweep[-1] - fine_sweep[0])
+    grid = band_low[:, None] + (band_high - band_low)[:, None] * shape[None, :]
+    grid[fine_band] = fine_sweep
+    return grid
+
+
+def anchor_codes(band_low, band_high, count):
+    """Codes spread evenly in DAC current from the slowest to the fastest, ends included."""
+    band_low, band_high = np.asarray(band_low, dtype=float), np.asarray(band_high, dtype=float)
+    fine = np.arange(256) / 255.0
+    estimate = band_low[:, None] + (band_high - band_low)[:, None] * fine[None, :]
+    codes = []
+    for target in np.linspace(estimate[0, 0], estimate[15, 255], count):
+        band, code = np.unravel_index(np.argmin(np.abs(estimate - target)), estimate.shape)
+        if (int(band), int(code)) not in codes:
+            codes.append((int(band), int(code)))
+    return codes
+
+
+def frequency_map(anchor_currents, anchor_frequencies):
+    """Frequency as a piecewise-linear function of the supply current through the anchors."""
+    currents = np.asarray(anchor_currents, dtype=float)
+    frequencies = np.asarray(anchor_frequencies, dtype=float)
+    if currents.shape != frequencies.shape or currents.size < 2:
+        raise ValueError("need at least two anchors with one frequency each")
+    order = np.argsort(currents)
+    currents, frequencies = currents[order], frequencies[order]
+    if np.any(np.diff(currents) <= 0):
+        raise ValueError("two anchors have the same DAC current")
+    if np.any(np.diff(frequencies) <= 0):
+        raise ValueError("the frequency does not rise with the DAC current between anchors")
+    slopes = np.diff(frequencies) / np.diff(currents)
+
+    def mapping(current):
+        current = np.asarray(current, dtype=float)
+        index = np.clip(np.searchsorted(currents, current) - 1, 0, len(slopes) - 1)
+        return frequencies[index] + slopes[index] * (current - currents[index])
+
+    return mapping
+
+
+def dco_alone_body(band, fine, vdd, bias_scale):
+    return [line for line in clock_body(band, fine, {}, vdd, bias_scale)
+            if not line.startswith(("xp", "xc", "cl", "vsel_"))]
+
+
+def dco_frequency(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps, stop_ns=48.0, window_ns=16.0):
+    """Frequency of the DCO alone at one code, over the last window of the run."""
+    name = f"tran_b{band}_f{fine}"
+    vectors = ["v(p0)", "v(p4)"]
+    text = clock_deck(f"dco alone, band {band} fine {fine}", header, netlist,
+                      dco_alone_body(band, fine, vdd, bias_scale), stop_ns, vectors, f"{name}.txt", max_step_ps)
+    cpu = run_deck(text, work, name)
+    t, data = read_run(work, name, vectors)
+    try:
+        period = ring_period(t, data["v(p0)"] - data["v(p4)"], (stop_ns - window_ns) * 1e-9, stop_ns * 1e-9)
+    except ClockError as error:
+        raise ClockError(f"band {band} fine {fine}: {error}") from None
+    return 1.0 / period, cpu
+
+
+def segment_schedule(segments, start_s, length_s):
+    """Per selector, the code schedule of a stepped run whose segment k starts at start + k x length."""
+    schedules = {}
+    for name in CONTROLS:
+        steps = [(0.0, LANE_CODES[name])]
+        for index, codes in enumerate(segments):
+            steps.append((start_s + index * length_s, codes.get(name, LANE_CODES[name])))
+        schedules[name] = steps
+    return schedules
+
+
+def stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments, segment_ns, max_step_ps, name,
+                clocks=(), settle_ns=SETTLE_NS):
+    """DCO, six selectors and cml2cmos with the selector codes stepped once a segment after the settling.
+
+    Returns the waveforms and each segment's (start, stop) in seconds.
+    """
+    start = settle_ns * 1e-9
+    length = segment_ns * 1e-9
+    schedules = segment_schedule(segments, start, length)
+    body = clock_body(band, fine, schedules, vdd, bias_scale)
+    vectors = ["v(p0)", "v(p4)", "i(vdd_dco)", "i(vdd_clk)"] + [f"v(ck{clock})" for clock in clocks]
+    stop_ns = settle_ns + len(segments) * segment_ns
+    text = clock_deck(f"clock network, {len(segments)} selector settings", header, netlist, body, stop_ns,
+                      vectors, f"{name}.txt", max_step_ps)
+    cpu = run_deck(text, work, name)
+    t, data = read_run(work, name, vectors)
+    windows = [(start + k * length, start + (k + 1) * length) for k in range(len(segments))]
+    return t, data, windows, cpu
+
+
+def segment_frequencies(t, tap, windows, skip_s):
+    return np.array([1.0 / ring_period(t, tap, begin + skip_s, end) for begin, end in windows])
+
+
+def drift_corrected_pull(frequencies, reference_flags):
+    """Relative change of each segment's frequency against the reference segments' drift, a line through
+    two or three of them and a parabola through more."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    flags = np.asarray(reference_flags, dtype=bool)
+    if flags.shape != frequencies.shape or flags.sum() < 2:
+        raise ValueError("need at least two reference segments")
+    index = np.arange(len(frequencies))
+    fit = np.polyfit(index[flags], frequencies[flags], 1 if flags.sum() < 4 else 2)
+    return frequencies / np.polyval(fit, index) - 1.0
+
+
+LANE_STEP_PS = lane_bench.MAX_STEP_PS
+ANCHORS = 9
+PHASE_SEGMENT_NS = 10.0
+# a step to another tap rings for about 6 ns at ss before the selector and cml2cmos settle
+PHASE_SKIP_NS = 7.0
+
+
+def dco_table(header, netlist, work, vdd, bias_scale, max_step_ps=LANE_STEP_PS, workers=3):
+    """16 x 256 frequencies (Hz) at the lane's step limit: DAC currents from .dc, slopes from anchors."""
+    import concurrent.futures
+
+    work = pathlib.Path(work)
+    band_low, band_high = dac_currents(header, netlist, work, vdd, bias_scale, [(None, 0), (None, 255)], "dc_bands")
+    anchors = anchor_codes(band_low, band_high, ANCHORS)
+    bands = sorted({band for band, _ in anchors} | {7})
+    sweeps = dict(zip(bands, dac_currents(header, netlist, work, vdd, bias_scale, [(b, None) for b in bands], "dc_fine")))
+    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
+        runs = list(pool.map(lambda code: dco_frequency(header, netlist, work, vdd, bias_scale, code[0], code[1],
+                                                        max_step_ps), anchors))
+    mapping = frequency_map([sweeps[b][f] for b, f in anchors], [run[0] for run in runs])
+    frequency = mapping(current_grid(band_low, band_high, sweeps[7], 7))
+
+    # one run with the selectors in place scales the table to the loaded ring
+    middle = anchors[len(anchors) // 2]
+    t, data, windows, _ = stepped_run(header, netlist, work, vdd, bias_scale, middle[0], middle[1], [{}, {}],
+                                      7.0, max_step_ps, "loaded")
+    loaded = segment_frequencies(t, data["v(p0)"] - data["v(p4)"], windows[1:], 1e-9)[0]
+    return frequency * loaded / frequency[middle]
+
+
+def phase_segments():
+    segments = [{}]
+    segments += [{"mon": code, "d0": code % 8} for code in range(16)]
+    segments.append({})
+    segments += [{"d1": 0}, {"d1": 7}, {"e0": 15}, {"e1": 15}, {"div": 15}]
+    segments.append({})
+    return segments
+
+
+def clock_phase(t, tap, clock, level, begin, end):
+    """Mean delay of the clock's rising edges after the ring's rising tap crossing, within one period."""
+    taps = crossings(t, tap, 0.0)
+    edges = crossings(t, clock, level)
+    edges = edges[(edges >= begin) & (edges <= end)]
+    taps_inside = taps[(taps >= begin - 3e-9) & (taps <= end)]
+    if len(edges) == 0 or len(taps_inside) < 2:
+        raise ClockError(f"no clock edge or ring edge between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+    period = float(np.mean(np.diff(taps_inside)))
+    delays = []
+    for edge in edges:
+        earlier = taps[taps <= edge]
+        if len(earlier):
+            delays.append((edge - earlier[-1]) % period)
+    if not delays:
+        raise ClockError("no ring edge before a clock edge")
+    # average on the circle, so that delays near 0 and near a period do not cancel
+    angle = np.angle(np.mean(np.exp(2j * np.pi * np.array(delays) / period)))
+    return float(angle / (2 * np.pi) * period % period), period
+
+
+def wrap(delay, period):
+    """A delay moved into -period/2 to +period/2."""
+    return (delay + period / 2) % period - period / 2
+
+
+def phase_figures(segments, phases, periods):
+    """Tables of the model from per-segment clock delays (d0, mon, e0) after the ring tap."""
+    references = [k for k, s in enumerate(segments) if not s]
+    if not references:
+        raise ValueError("no segment with the lane's codes")
+    period = float(np.mean(periods))
+    d0_reference = float(np.mean([phases[k]["d0"] for k in references]))
+    data = [None] * 8
+    monitor = [None] * 16
+    for k, segment in enumerate(segments):
+        if "mon" in segment:
+            monitor[segment["mon"]] = wrap(phases[k]["mon"] - phases[k]["d0"]
+                                           + wrap(phases[k]["d0"] - d0_reference, period), period)
+        if "d0" in segment:
+            data[segment["d0"]] = wrap(phases[k]["d0"] - d0_reference, period)
+    if any(value is None for value in data + monitor):
+        raise ValueError("a data or monitor code was not stepped")
+    data[LANE_CODES["d0"]] = 0.0
+    edge = float(np.mean([(phases[k]["e0"] - phases[k]["d0"]) % period for k in references]))
+    return np.array(data), np.array(monitor), edge
+
+
+def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps=LANE_STEP_PS):
+    """phase_data (8), phase_mon (16), phase_edge and dco_pull (d0, d1, e0, e1, mon, div, monitor enable)
+    from one stepped run; the d0 and monitor codes move together, so each of the two carries both pulls."""
+    segments = phase_segments()
+    t, data, windows, cpu = stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments,
+                                        PHASE_SEGMENT_NS, max_step_ps, "phases", clocks=("d0", "mon", "e0"))
+    tap = data["v(p0)"] - data["v(p4)"]
+    phases, periods = [], []
+    for begin, end in windows:
+        entry = {}
+        for name in ("d0", "mon", "e0"):
+            entry[name], period = clock_phase(t, tap, data[f"v(ck{name})"], vdd / 2, begin + PHASE_SKIP_NS * 1e-9, end)
+        phases.append(entry)
+        periods.append(period)
+    phase_data, phase_mon, phase_edge = phase_figures(segments, phases, periods)
+    frequencies = 1.0 / np.array(periods)
+    pulls = drift_corrected_pull(frequencies, [not s for s in segments])
+    dco_pull = []
+    for name in ("d0", "d1", "e0", "e1", "mon", "div"):
+        moved = [abs(p) for s, p in zip(segments, pulls) if name in s]
+        dco_pull.append(max(moved))
+    # the monitor's enable reaches no device of the clock network, because its selector runs on clk_en
+    dco_pull.append(0.0)
+    return {"phase_data": phase_data, "phase_mon": phase_mon, "phase_edge": phase_edge,
+            "dco_pull": np.array(dco_pull), "period": float(np.mean(periods)), "cpu": cpu}
+
+
+def main():
+    import design_env
+
+    if len(sys.argv) != 2:
+        print("usage: clock_char.py CORNER", file=sys.stderr)
+        return 2
+    corner_name = sys.argv[1]
+    work = design_env.ROOT / "build" / "clock_char" / corner_name
+    header, netlist, corner = design_env.write_inputs(corner_name, work)
+    vdd, bias_scale = corner["vdd"], corner["params"]["bias_scale"]
+    table = dco_table(header, netlist, work, vdd, bias_scale)
+    band, fine = np.unravel_index(np.argmin(np.abs(table - 500e6)), table.shape)
+    print(f"dco_freq band 0 fine 0 {table[0, 0] / 1e6:.3f} MHz, band 15 fine 255 {table[15, 255] / 1e6:.3f} MHz")
+    print(f"nearest 500 MHz: band {band} fine {fine}, {table[band, fine] / 1e6:.3f} MHz")
+    tables = phase_tables(header, netlist, work, vdd, bias_scale, int(band), int(fine))
+    print("phase_data_ps " + " ".join(f"{v * 1e12:.1f}" for v in tables["phase_data"]))
+    print("phase_mon_ps " + " ".join(f"{v * 1e12:.1f}" for v in tables["phase_mon"]))
+    print(f"phase_edge_ps {tables['phase_edge'] * 1e12:.1f}")
+    print("dco_pull " + " ".join(f"{v:.2e}" for v in tables["dco_pull"]))
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (ClockError, lane_bench.BenchError, ValueError, OSError) as error:
+        print(f"clock_char: {error}", file=sys.stderr)
+        sys.exit(1)

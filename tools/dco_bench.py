@@ -1,0 +1,283 @@
+#!/usr/bin/env python3
+"""DCO range, fine steps and selector pull at the converged time-step limit.
+
+Usage: dco_bench.py                         (through signoff)
+       dco_bench.py numerics CORNER BAND FINE  (writes runs/numerics/CORNER.txt)
+       dco_bench.py sweep CORNER               (writes runs/sweep/dco_fine_CORNER.txt)
+"""
+
+import concurrent.futures
+import os
+import pathlib
+import resource
+import sys
+
+import numpy as np
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+
+import clock_char  # noqa: E402
+import lane_bench  # noqa: E402
+
+# halving it moves the period by less than 0.01% at tt, ss and ff (runs/numerics/)
+CONVERGED_STEP_PS = 10.0
+TARGET_HZ = 500e6
+ANCHORS = 9
+WORKERS = int(os.environ.get("WORKERS", "3"))
+PULL_SEGMENT_NS = 12.0
+# a code step kicks the ring through the shared bias lines for about 5 ns, and the pull is the settled change
+PULL_SKIP_NS = 5.0
+# the bias loop is still settling at 36 ns at ss and ff, and the drift fit takes what is left
+PULL_SETTLE_NS = 44.0
+
+
+def pull_segments(group=3):
+    """Each selector at its end codes, with the lane's codes before and after every group."""
+    moves = []
+    for name in ("d0", "d1", "mon", "e0", "e1", "div"):
+        for code in sorted({0, clock_char.SELECTOR_TOP[name]} - {clock_char.LANE_CODES[name]}):
+            moves.append({name: code})
+    segments = [{}]
+    for start in range(0, len(moves), group):
+        segments += moves[start:start + group] + [{}]
+    return segments
+
+
+def selector_pulls(segments, pulls):
+    """Per selector, the spread of the relative frequency over its lane code and end codes."""
+    if len(segments) != len(pulls):
+        raise ValueError("one pull per segment is needed")
+    reference = [p for s, p in zip(segments, pulls) if not s]
+    result = {}
+    for name in clock_char.CONTROLS:
+        values = list(reference) + [p for s, p in zip(segments, pulls) if name in s]
+        if len(values) == len(reference):
+            raise ValueError(f"no segment moves selector {name}")
+        result[name] = max(values) - min(values)
+    return result
+
+
+def band_for(frequency_low, frequency_high, target):
+    """The band whose fine range holds target nearest its middle, or None."""
+    holding = [b for b in range(len(frequency_low)) if frequency_low[b] <= target <= frequency_high[b]]
+    if not holding:
+        return None
+    return min(holding, key=lambda b: abs((frequency_low[b] + frequency_high[b]) / 2 - target))
+
+
+def fine_figures(frequencies):
+    """Largest and smallest fine step in % and the count of steps that do not raise the frequency."""
+    frequencies = np.asarray(frequencies, dtype=float)
+    if frequencies.ndim != 1 or frequencies.size < 2 or not np.all(np.isfinite(frequencies)):
+        raise ValueError("need a list of finite frequencies")
+    steps = np.diff(frequencies) / frequencies[:-1] * 100.0
+    return float(steps.max()), float(steps.min()), int(np.sum(steps <= 0))
+
+
+def band_overlap(frequency_low, frequency_high):
+    """Smallest overlap of adjacent bands as a share of the lower band's fine range."""
+    low, high = np.asarray(frequency_low, dtype=float), np.asarray(frequency_high, dtype=float)
+    return float(np.min((high[:-1] - low[1:]) / (high[:-1] - low[:-1])))
+
+
+def main():
+    header, netlist, corner, vdd, bias_scale, work = lane_bench.environment()
+    work.mkdir(parents=True, exist_ok=True)
+    step = CONVERGED_STEP_PS
+
+    # dac currents at the band ends
+    band_low, band_high = clock_char.dac_currents(header, netlist, work, vdd, bias_scale,
+                                                  [(None, 0), (None, 255)], "dc_bands")
+
+    # transients at anchor codes spread over the current range
+    anchors = clock_char.anchor_codes(band_low, band_high, ANCHORS)
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        runs = list(pool.map(lambda code: clock_char.dco_frequency(header, netlist, work, vdd, bias_scale,
+                                                                     code[0], code[1], step), anchors))
+    alone = [run[0] for run in runs]
+
+    # the anchors' own currents and the fine sweep of the band that holds 500 MHz
+    estimate = clock_char.current_grid(band_low, band_high, np.linspace(band_low[0], band_high[0], 256), 0)
+    rough = clock_char.frequency_map([estimate[b, f] for b, f in anchors], alone)
+    band = band_for(rough(band_low), rough(band_high), TARGET_HZ)
+    if band is None:
+        raise clock_char.ClockError(f"no band holds 500 MHz: the range is {float(rough(band_low[0])) / 1e6:.1f} to"
+                                   f" {float(rough(band_high[-1])) / 1e6:.1f} MHz")
+    currents = clock_char.dac_currents(header, netlist, work, vdd, bias_scale, [(band, None)] + anchors, "dc_fine")
+    sweep = currents[0]
+    mapping = clock_char.frequency_map([float(value[0]) for value in currents[1:]], alone)
+    frequency = mapping(clock_char.current_grid(band_low, band_high, sweep, band))
+    held = band_for(frequency[:, 0], frequency[:, 255], TARGET_HZ)
+    if held is None:
+        raise clock_char.ClockError("no band holds 500 MHz with the exact currents")
+    if held != band:
+        band = held
+        sweep = clock_char.dac_currents(header, netlist, work, vdd, bias_scale, [(band, None)], "dc_held")[0]
+        frequency = mapping(clock_char.current_grid(band_low, band_high, sweep, band))
+    fine = int(np.argmin(np.abs(frequency[band] - TARGET_HZ)))
+
+    # selector pull in one stepped run of the whole clock network at that code
+    segments = pull_segments()
+    t, data, windows, _ = clock_char.stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments,
+                                                 PULL_SEGMENT_NS, step, "pull", settle_ns=PULL_SETTLE_NS)
+    tap = data["v(p0)"] - data["v(p4)"]
+    loaded = clock_char.segment_frequencies(t, tap, windows, PULL_SKIP_NS * 1e-9)
+    flags = [not segment for segment in segments]
+    pulls = clock_char.drift_corrected_pull(loaded, flags)
+    per_selector = selector_pulls(segments, pulls)
+
+    # the selectors' load moves the DCO a little: scale the DCO-alone table by the loaded run
+    ratio = float(np.mean(loaded[flags])) / float(frequency[band, fine])
+    frequency = frequency * ratio
+    step_max, step_min, reversals = fine_figures(frequency[band])
+    f_min, f_max = float(frequency.min()), float(frequency.max())
+    begin, end = windows[0]
+    mask = (t >= begin + PULL_SKIP_NS * 1e-9) & (t <= end)
+    powers = {supply: -float(np.mean(data[f"i(vdd_{supply})"][mask])) * vdd for supply in ("dco", "clk")}
+
+    print(f"band_500 = {band}")
+    print(f"fine_500 = {fine}")
+    print(f"f_500_mhz = {frequency[band, fine] / 1e6:.3f}")
+    print(f"f_min_mhz = {f_min / 1e6:.2f}")
+    print(f"f_max_mhz = {f_max / 1e6:.2f}")
+    print(f"range_margin_pct = {min(TARGET_HZ - f_min, f_max - TARGET_HZ) / TARGET_HZ * 100:.2f}")
+    print(f"fine_step_max_pct = {step_max:.4f}")
+    print(f"fine_step_min_pct = {step_min:.4f}")
+    print(f"fine_reversals = {reversals}")
+    print(f"band_overlap_min = {band_overlap(frequency[:, 0], frequency[:, 255]):.3f}")
+    for name, value in per_selector.items():
+        print(f"pull_{name}_pct = {value * 100:.4f}")
+    print(f"pull_max_pct = {max(per_selector.values()) * 100:.4f}")
+    print(f"loaded_ratio = {ratio:.6f}")
+    print(f"power_dco_mw = {powers['dco'] * 1e3:.3f}")
+    print(f"power_clock_mw = {powers['clk'] * 1e3:.3f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    return 0
+
+
+STUDY_STEPS_PS = (40.0, 20.0, 10.0, 5.0, 2.5)
+STUDY_STOP_NS = 40.0
+STUDY_WINDOW_NS = 8.0
+
+
+def converged_limit(steps, periods, tolerance_pct=0.01):
+    """The largest limit whose halving moves the period by less than the tolerance, or None."""
+    pairs = sorted(zip(steps, periods), reverse=True)
+    for (step, period), (half, period_half) in zip(pairs, pairs[1:]):
+        if abs(half - step / 2) > 1e-9:
+            raise ValueError("the limits must halve from one to the next")
+        if abs(period / period_half - 1) * 100 < tolerance_pct:
+            return step
+    return None
+
+
+def numerics(corner_name, band, fine):
+    from design_env import ROOT, write_inputs
+
+    work = ROOT / "build" / "dco_numerics" / corner_name
+    header, netlist, corner = write_inputs(corner_name, work)
+    vdd, bias_scale = corner["vdd"], corner["params"]["bias_scale"]
+    body = clock_char.clock_body(band, fine, {}, vdd, bias_scale)
+    vectors = ["v(p0)", "v(p4)"]
+
+    def one(step):
+        name = f"step_{step:g}ps"
+        text = clock_char.clock_deck(f"dco with the lane's selectors, limit {step:g} ps", header, netlist, body,
+                                     STUDY_STOP_NS, vectors, f"{name}.txt", step)
+        cpu = clock_char.run_deck(text, work, name)
+        t, data = clock_char.read_run(work, name, vectors)
+        period = clock_char.ring_period(t, data["v(p0)"] - data["v(p4)"],
+                                        (STUDY_STOP_NS - STUDY_WINDOW_NS) * 1e-9, STUDY_STOP_NS * 1e-9)
+        return period, cpu
+
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        results = list(pool.map(one, STUDY_STEPS_PS))
+    periods = [period for period, _ in results]
+    chosen = converged_limit(STUDY_STEPS_PS, periods)
+    lines = [
+        f"# dco period against the transient step limit at {corner_name}, schematic",
+        f"# made by: python3 tools/dco_bench.py numerics {corner_name} {band} {fine}",
+        f"# band {band}, fine {fine}; the dco with the lane's six selectors, cml2cmos and 30 fF slicer clock loads,"
+        f" monitor at code 8; tran {lane_bench.TRAN_STEP_PS:g}p (or the limit if smaller), {STUDY_STOP_NS:g} ns,"
+        f" period fitted over the last {STUDY_WINDOW_NS:g} ns",
+        "# limit_ps  period_ps  f_mhz  change_from_previous_pct  cpu_s",
+    ]
+    previous = None
+    for step, (period, cpu) in zip(STUDY_STEPS_PS, results):
+        change = "-" if previous is None else f"{(period / previous - 1) * 100:+.4f}"
+        lines.append(f"{step:6g} {period * 1e12:10.3f} {1e-6 / period:9.3f} {change:>9} {cpu:7.0f}")
+        previous = period
+    if chosen is None:
+        lines.append("converged_limit_ps = none (no halving moved the period by less than 0.01%)")
+    else:
+        reference = periods[STUDY_STEPS_PS.index(chosen)]
+        lane = periods[STUDY_STEPS_PS.index(lane_bench.MAX_STEP_PS)]
+        lines.append(f"converged_limit_ps = {chosen:g}")
+        lines.append(f"lane_limit_ps = {lane_bench.MAX_STEP_PS:g}")
+        lines.append(f"lane_minus_converged_period_pct = {(lane / reference - 1) * 100:.4f}")
+    out = ROOT / "runs" / "numerics" / f"{corner_name}.txt"
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
+    return 0 if chosen is not None else 1
+
+
+def sweep(corner_name):
+    """Every fine code of the band that holds 500 MHz, one transient each at the converged limit."""
+    from design_env import ROOT, write_inputs
+
+    work = ROOT / "build" / "dco_sweep" / corner_name
+    header, netlist, corner = write_inputs(corner_name, work)
+    vdd, bias_scale = corner["vdd"], corner["params"]["bias_scale"]
+    band_low, band_high = clock_char.dac_currents(header, netlist, work, vdd, bias_scale,
+                                                  [(None, 0), (None, 255)], "dc_bands")
+    ends = [(b, f) for b in range(16) for f in (0, 255)]
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        end_runs = list(pool.map(lambda code: clock_char.dco_frequency(header, netlist, work, vdd, bias_scale,
+                                                                         code[0], code[1], CONVERGED_STEP_PS), ends))
+    low = [end_runs[2 * b][0] for b in range(16)]
+    high = [end_runs[2 * b + 1][0] for b in range(16)]
+    band = band_for(low, high, TARGET_HZ)
+    if band is None:
+        raise clock_char.ClockError("no band holds 500 MHz")
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        runs = list(pool.map(lambda fine: clock_char.dco_frequency(header, netlist, work, vdd, bias_scale, band, fine,
+                                                                     CONVERGED_STEP_PS), range(256)))
+    frequencies = [run[0] for run in runs]
+    step_max, step_min, reversals = fine_figures(frequencies)
+    lines = [
+        f"# fine sweep of band {band} at {corner_name}, schematic, the dco alone, one transient a code",
+        f"# made by: python3 tools/dco_bench.py sweep {corner_name} (make dco_sweep CORNER={corner_name});"
+        f" limit {CONVERGED_STEP_PS:g} ps, 48 ns, period over the last 16 ns",
+        "# fine  f_mhz  step_pct",
+    ]
+    for fine, value in enumerate(frequencies):
+        step = "-" if fine == 0 else f"{(value / frequencies[fine - 1] - 1) * 100:.4f}"
+        lines.append(f"{fine:4d} {value / 1e6:10.4f} {step:>8}")
+    lines += [f"fine_step_max_pct = {step_max:.4f}", f"fine_step_min_pct = {step_min:.4f}",
+              f"fine_reversals = {reversals}", f"cpu_s = {sum(run[1] for run in runs + end_runs):.0f}"]
+    out = ROOT / "runs" / "sweep" / f"dco_fine_{corner_name}.txt"
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines[-4:]))
+    return 0
+
+
+def command():
+    arguments = sys.argv[1:]
+    if not arguments:
+        return main()
+    if arguments[0] == "numerics" and len(arguments) == 4:
+        return numerics(arguments[1], int(arguments[2]), int(arguments[3]))
+    if arguments[0] == "sweep" and len(arguments) == 2:
+        return sweep(arguments[1])
+    print(__doc__, file=sys.stderr)
+    return 2
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(command())
+    except (clock_char.ClockError, lane_bench.BenchError, ValueError, OSError) as error:
+        print(f"dco bench: {error}", file=sys.stderr)
+        sys.exit(1)
