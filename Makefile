@@ -41,6 +41,7 @@ unit: deps
 
 rtl-test:
 	bash tb/run_eye_mem.sh $(BUILD)/tb
+	bash tb/run_logic_units.sh $(BUILD)/tb
 
 signoff: deps netlists
 	signoff run signoff/eyemap.toml

@@ -45,6 +45,21 @@ def test_nonzero_exit_fails(tmp_path):
         model_run.run(binary, par, tmp_path / "case", expect=("locked",))
 
 
+def test_logic_fail_carries_its_code(tmp_path):
+    summary = SUMMARY + "state = fail\nfail_code = 8\n"
+    binary, par = fake_model(tmp_path, outcome="unexpected FAIL, code 8", status=1, summary=summary)
+    with pytest.raises(model_run.TrainingFailed) as caught:
+        model_run.run(binary, par, tmp_path / "case", expect=("done",))
+    assert caught.value.code == 8
+
+
+def test_crash_is_no_training_failure(tmp_path):
+    binary, par = fake_model(tmp_path, outcome="assertion", status=1)
+    with pytest.raises(model_run.ModelError) as caught:
+        model_run.run(binary, par, tmp_path / "case", expect=("done",))
+    assert not isinstance(caught.value, model_run.TrainingFailed)
+
+
 def test_unexpected_outcome_fails(tmp_path):
     binary, par = fake_model(tmp_path, outcome="time limit")
     with pytest.raises(model_run.ModelError, match="time limit"):

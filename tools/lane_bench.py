@@ -124,8 +124,11 @@ def code_sources(codes, vdd, mon_en=0):
         for position, bit in enumerate(bits):
             index = width - 1 - position
             lines.append(f"v{name}{index} {name}[{index}] 0 {vdd if bit else 0}")
-    for name, level in (("zero", 0), ("dco_en", 1), ("mon_en", mon_en), ("bias_en", 1), ("clk_en", 1)):
+    for name, level in (("zero", 0), ("mon_en", mon_en), ("bias_en", 1), ("clk_en", 1)):
         lines.append(f"v{name} {name} 0 {vdd if level else 0}")
+    # the ring starts from a step of its enable, as in the clock characterisation; a ring enabled at
+    # the operating point sits at its balance point and starts late from numerical noise (80 ns at ss)
+    lines.append(f"vdco_en dco_en 0 pwl(0 0 0.5n 0 0.55n {vdd})")
     return lines
 
 
@@ -484,16 +487,25 @@ def model_run_figures(header, netlist, corner, vdd, bias_scale, work):
     folder = work / "model"
     binary = model_run.build(folder)
     lock_time, _ = model_run.lock_cases(par, folder, binary)
-    results = {channel: model_run.train(par, channel, folder, binary) for channel in ("long", "short")}
-    return {
-        "lock_time_us": f"{lock_time:.3f}",
-        "train_time_long_ms": f"{results['long']['train_time_ms']:.4f}",
-        "train_time_short_ms": f"{results['short']['train_time_ms']:.4f}",
-        "margin_long_ui": f"{model_run.trained_margin(results['long']):.4f}",
-        "margin_short_ui": f"{model_run.trained_margin(results['short']):.4f}",
-        "rj_assumed_ps": f"{margin.RJ_ASSUMED_PS:.2f}",
-        "noise_assumed_mv": f"{results['long']['noise_rms_v'] * 1e3:.3f}",
-    }
+    figures = {"lock_time_us": f"{lock_time:.3f}"}
+    noise = None
+    for channel in ("long", "short"):
+        # a receiver that the logic refuses to train has no margin, so the bench prints zero and the
+        # FAIL code, and leaves the training time out
+        try:
+            result = model_run.train(par, channel, folder, binary)
+        except model_run.TrainingFailed as failure:
+            print(f"lane bench: training on the {channel} channel failed: {failure}", file=sys.stderr)
+            figures[f"train_fail_code_{channel}"] = f"{failure.code}"
+            figures[f"margin_{channel}_ui"] = "0"
+            continue
+        figures[f"train_time_{channel}_ms"] = f"{result['train_time_ms']:.4f}"
+        figures[f"margin_{channel}_ui"] = f"{model_run.trained_margin(result):.4f}"
+        noise = result["noise_rms_v"]
+    figures["rj_assumed_ps"] = f"{margin.RJ_ASSUMED_PS:.2f}"
+    if noise is not None:
+        figures["noise_assumed_mv"] = f"{noise * 1e3:.3f}"
+    return figures
 
 
 def main():

@@ -42,6 +42,14 @@ class ModelError(RuntimeError):
     pass
 
 
+class TrainingFailed(ModelError):
+    """The logic ended a run in FAIL; code is its FAIL code."""
+
+    def __init__(self, message, code):
+        super().__init__(message)
+        self.code = code
+
+
 def rtl_sources(rtl=None):
     """The logic's files in the order of rtl/rx_logic.f, or rx_pkg first and then the rest of rtl/."""
     folder = ROOT / "rtl"
@@ -141,7 +149,10 @@ def run(binary, par, work, expect=("done",), **plusargs):
     summary = read_summary(work / "summary.txt")
     outcome = summary.get("outcome", "")
     if result.returncode != 0:
-        raise ModelError(f"model run in {work} failed (exit {result.returncode}): {outcome or 'no outcome'}")
+        message = f"model run in {work} failed (exit {result.returncode}): {outcome or 'no outcome'}"
+        if summary.get("state") == "fail" and "fail" not in expect:
+            raise TrainingFailed(message, int(number(summary, "fail_code")))
+        raise ModelError(message)
     if not any(outcome.startswith(word) for word in expect):
         raise ModelError(f"model run in {work} ended with {outcome!r}, expected {' or '.join(expect)}")
     return summary

@@ -14,37 +14,36 @@ Kunzite-eyemap is a 1 GBd NRZ receiver slice in SKY130 at 1.8 V, built at transi
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads) in ngspice. None comes from a layout or from the real-number model, which do not exist yet. The lane figures are from `signoff run signoff/eyemap.toml`, bench `lane` or `lane_short`, with codes from a short sweep (`runs/codes.toml`, records in `runs/sweep/`).
+The lane runs on transistors with the codes that the logic found on the real-number model at the same corner: `signoff run signoff/eyemap.toml` characterises the blocks in ngspice (`tools/characterise.py`), trains the logic around the model under Verilator, and then runs the whole transistor lane with the trained codes (benches `lane` and `lane_short`). The bench `model` gives the model's lock time, training times and margins, the bench `dco` the oscillator's range, fine step and pull on the schematic at the converged time step, and the benches `logic` and `reset` check the logic. Transistor figures come from the schematic (xschem netlists with junction areas and estimated wire loads); nothing comes from a layout yet.
 
-| Figure | Limit | tt, long channel | tt, short channel | ss | ff |
+| Figure | Limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| PRBS7 bit errors | 0 | 0 | 0 | not run (the DCO reaches 496.2 MHz) | not run (DCO at 502.6 MHz) |
-| bits compared after 100 UI | at least 127 | 140 | 140 | | |
-| CTLE output eye height | at least 60 mV at ss | 552 mV | 727 mV | not run | |
-| CTLE output eye width | at least 0.55 UI at ss | 0.909 UI | 0.995 UI | not run | |
-| receiver energy, monitor gated | at most 24 pJ/bit | 9.75 pJ/bit | 9.75 pJ/bit | | |
-| channel loss at 500 MHz | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB | 2.20 dB | | |
-| channel pulse against inverse FFT | at most 5% | 0.007% | 0.237% | | |
+| model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 27.6 µs | | model |
+| model training, long and short channel | at most 5 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | | model |
+| model margin at 1e-12, long channel | at least 0.25 UI | 0.826 UI | 0.855 UI | | model |
+| model margin at 1e-12, short channel | at least 0.4 UI | 0.907 UI | 0.926 UI | | model |
+| DCO range (schematic, 10 ps step) | holds 500 MHz | 285 to 777 MHz | 231 to 561 MHz | 334 to 1031 MHz | schematic |
+| DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.044 to 0.054% | 0.025 to 0.031% | 0.072 to 0.096% | schematic |
+| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0044% | 0.0029% | 0.0076% | schematic |
+| logic bench around the model | 0 failed checks | 0 (33 cases) | | | model |
+| unknown outputs after reset | 0 | 0 | | | Icarus |
+| channel loss at 500 MHz | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
 
-The ss and ff lane runs are open items: at ss the DCO's top code runs at 496.2 MHz, and at ff the swept codes put it 0.5% fast in the lane bench's own clock run (a numerical accuracy problem, see `doc/design_notes.rst`), so the lane bench refuses both rather than run off 1 GBd. The model rows, the logic, the flow, the DCO layout and the faults are not built yet.
+The model figures at tt and ss are from `signoff sim signoff/eyemap.toml model --corner C`; the DCO figures from the `dco` bench's runs at each corner. The lane's figures on trained codes at every corner, the energy and the model's agreement with the transistors are in `doc/datasheet.rst` with the runs that made them. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
-![eye at the CTLE output, tt, long channel](doc/img/eye_lane_tt.png)
-
-A lane run compares some 140 bits after 100 UI of settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient. The error-rate margins belong to the model, which is not built yet.
-
-The datasheet (`doc/datasheet.rst`) has the energy of each block, the channels, the clock phases and the cells at each corner. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares some 140 bits after settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
 
 ## Commands
 
-The main job runs the transistor lane at the typical corner on the long channel and prints its errors, eye and energy:
+The main job characterises the blocks at the typical corner, trains the logic on the model, and runs the transistor lane on the long channel with the trained codes, printing its errors, eye, energy, landing error and the model's agreement:
 
     make lane
 
-The test command builds the netlists, runs the unit tests and the eye-memory testbench, then the whole sign-off, and prints the open items:
+The test command builds the netlists, runs the unit tests and the logic's testbenches in Icarus, then the whole sign-off, and prints the open items:
 
     make test
 
-Both need the tools of this machine's image on `PATH` (ngspice, xschem and Icarus Verilog) with the SKY130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make` installs the two Python packages it needs (numpy and pytest) when they are missing. `.ci/run` installs everything and calls `make test`.
+Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus Verilog and Verilator) with the SKY130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make` installs the two Python packages it needs (numpy and pytest) when they are missing. `.ci/run` installs everything and calls `make test`.
 
 ## Cost
 
@@ -62,8 +61,9 @@ The PRBS run of the lane simulates about 257 UI of some 1,600 transistors and to
 | `spice/` | the lane, joining the leaf cells |
 | `channel/` | the long and short channel ladders and their fitting script |
 | `bench/` | ngspice testbenches of the cells and the bench transmitter |
-| `tools/` | the lane and channel benches, the code sweep, the phase scan, measurement code |
-| `rtl/`, `tb/` | the eye memory and its self-checking testbench |
+| `tools/` | the lane, model, dco, logic, reset and channel benches, the characterisation, the margin script, the code sweep, the phase scan, measurement code |
+| `rtl/`, `tb/` | the receiver's logic (top `rx_logic`) and its Icarus testbenches |
+| `model/` | the real-number SystemVerilog model around the logic, for Verilator |
 | `tests/` | unit tests of the measurement code, and test cases |
-| `runs/` | recorded sweeps and scans |
+| `runs/` | recorded sweeps, scans and the time-step study |
 | `doc/` | datasheet, cell pages, design review and design notes |
