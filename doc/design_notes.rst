@@ -289,3 +289,26 @@ Half-rate word clock in the model
 
 Symptom: the logic's PRBS checker counted 441 errors in 7,936 bits in the model. Cause: the model's ``clk125`` toggled on every other ``clk250`` edge. Fix: it toggles on every edge, and the checker then counts no error in 15,904 bits.
 
+
+Ring started from its balance point
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at ss the lane bench's clock run found no DCO edge before 83 ns, and the bench stopped because the ring was not running before the transmitter's first edge at 50 ns (``signoff sim signoff/eyemap.toml lane --corner ss``). Cause: the lane held ``dco_en`` high from the operating point, which puts the ring at its balance point, so it started only from numerical noise, late and at a time that depends on the corner. Fix: ``dco_en`` steps up at 0.5 ns, as in the clock characterisation, so the ring starts from a defined kick.
+
+Faults in the front end
+-----------------------
+
+Lost switched capacitors hidden by the trainer
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a CTLE with its three switched boost capacitors lost still gave a long-channel margin of 0.341 UI in the model, above the 0.25 UI row. Cause: the trainer falls back to boost code 0, whose fixed capacitor still equalises enough. Such a slip is not a fault for the margin row. Shown by a model run on a parameter set with every code given code 0's pulse.
+
+Area floor ahead of the margin row
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a CTLE without any boost capacitance between its sources made the logic end the long-channel training in FAIL 8 (area below the floor) at tt, ss and ff, and the model bench stopped without a margin. Cause: the trainer's area floor of 40 pixels trips before the margin falls below 0.25 UI. With the floor written to 0 the same case trains on boost 3 and gives 0.075 UI. Fix: the model bench prints a refused training as a margin of 0 UI with its FAIL code, because a receiver that does not train has no margin. Shown by ``tools/model_run.py`` on ``tools/characterise.py`` output of a patched copy (``tests/faults/ctle_boost_plates.patch``).
+
+Limiting CTLE passed by the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a CTLE pair with its degeneration shorted (no boost and a clipped output) still gave 0.859 UI and 0.904 UI in the model. Cause: the model adds pulses taken from an isolated symbol, which hides the equalisation that a stage in limiting loses. This is a stated limit of the model (``doc/model.rst``), and only the transistor lane sees such a slip.

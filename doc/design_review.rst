@@ -141,7 +141,7 @@ The first transistor lane was read and run at tt after it closed, and a reading 
    * - L3
      - The selectors loaded the ring taps differently with their codes and the monitor's enable, which pulled the DCO by up to 0.67%.
      - high
-     - Each tap sees the same load whatever the selectors choose. The eye scan also walks the monitor one code at a time, so a residual pull moves the DCO in steps the CDR follows.
+     - Every ring node drives one lvt source follower inside the dco cell, and the selectors hang on the followers, so the ring sees the same load whatever they choose. The monitor's selector runs on ``clk_en``, because switching its tails kicked the ring's bias. The eye scan also walks the monitor one code at a time, so a residual pull moves the DCO in steps that the CDR follows.
      - the ``dco`` bench's ``pull_max_pct`` (row ``dco_pull``); ``runs/phases/``; the ``model`` bench's lock and training rows
    * - L4
      - The DCO's top code reached 496.2 MHz at ss, and the drawn DCO will be slower.
@@ -176,5 +176,5 @@ The first transistor lane was read and run at tt after it closed, and a reading 
    * - L10
      - Keeping every multiplexer pair biased costs about 5 mW.
      - low
-     - The selectors and their ``cml2cmos`` stay within 5 mW at tt.
+     - The tap followers replace the biased pairs. The six selectors and their ``cml2cmos`` take 4.52 mW at tt, within 5 mW (``dco`` bench).
      - the ``energy`` row and the datasheet's split

@@ -18,18 +18,24 @@ The lane runs on transistors with the codes that the logic found on the real-num
 
 | Figure | Limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
+| PRBS7 bit errors on trained codes, long channel | 0 | 0 in 140 bits | 0 in 140 bits | see pending | schematic |
+| PRBS7 bit errors on trained codes, short channel | 0 | 0 in 140 bits | | | schematic |
+| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 549 mV, 0.909 UI | 450 mV, 0.932 UI | | schematic |
+| model against transistor eye, height and width | at most 20% | 0.56%, 0.32% | 0.13%, 0.17% | | model, schematic |
+| d0 landing against the trained data code | at most 31 ps | 0.5 ps | 0.2 ps | | schematic |
+| receiver energy, monitor gated | at most 24 pJ/bit | 11.14 pJ/bit | | | schematic |
 | model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 27.6 µs | | model |
 | model training, long and short channel | at most 5 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | | model |
 | model margin at 1e-12, long channel | at least 0.25 UI | 0.826 UI | 0.855 UI | | model |
 | model margin at 1e-12, short channel | at least 0.4 UI | 0.907 UI | 0.926 UI | | model |
-| DCO range (schematic, 10 ps step) | holds 500 MHz | 285 to 777 MHz | 231 to 561 MHz | 334 to 1031 MHz | schematic |
-| DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.044 to 0.054% | 0.025 to 0.031% | 0.072 to 0.096% | schematic |
-| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0044% | 0.0029% | 0.0076% | schematic |
+| DCO range (10 ps step) | holds 500 MHz | 284 to 774 MHz | 230 to 560 MHz | 332 to 1028 MHz | schematic |
+| DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.042 to 0.051% | 0.025 to 0.031% | 0.073 to 0.096% | schematic |
+| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0046% | 0.0029% | 0.0076% | schematic |
 | logic bench around the model | 0 failed checks | 0 (33 cases) | | | model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
-| channel loss at 500 MHz | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
+| channel loss at 500 MHz, long and short | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
 
-The model figures at tt and ss are from `signoff sim signoff/eyemap.toml model --corner C`; the DCO figures from the `dco` bench's runs at each corner. The lane's figures on trained codes at every corner, the energy and the model's agreement with the transistors are in `doc/datasheet.rst` with the runs that made them. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+Every figure in the table is from `signoff run signoff/eyemap.toml` on a clean clone (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
 The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares some 140 bits after settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
 
@@ -47,7 +53,9 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 ## Cost
 
-The PRBS run of the lane simulates about 257 UI of some 1,600 transistors and took 3.65 CPU seconds a UI at tt (`lane_cpu_s_per_ui` of the lane bench), about 16 CPU minutes. The clock and front-end runs before it add about 5 minutes. Expanding the kit's device subcircuits alone takes about 80 s a deck. `signoff run` runs the four lane benches in parallel. The whole of `.ci/run` on a clean clone took about 19 minutes on 8 cores, 18 of them in the sign-off.
+Every lane and model bench first characterises its corner (`tools/characterise.py`, about 8 CPU minutes at tt and ss and 17 at ff, most of it the DCO table and the phase run), builds and runs the model (about 1 CPU minute), and the lane benches then run the transistor lane: a clock run, a front-end run, and a PRBS run of about 242 UI at 3.4 CPU seconds a UI at tt (`lane_cpu_s_per_ui`), some 14 CPU minutes. The ff lane is about four times slower, and its clock run alone took 14 CPU minutes. The `dco` bench takes 15 to 19 CPU minutes a corner, the logic bench about 2.5 and the reset bench a few seconds. The model fault reruns the model bench at three corners.
+
+On a clean clone with 8 cores the lane benches at tt and ss finished 43 minutes after the sign-off started, with every bench of the configuration running at once. The whole of `.ci/run` is estimated at about 250 CPU minutes, above the target of about 200, and `signoff/pending` lists it (`cpu_ci`). The ff lane does not finish within its bench's 60 minutes in CI and stands in `signoff/pending`.
 
 ## Sign-off
 
