@@ -51,17 +51,17 @@ Model
 
 The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml``, bench ``model``.
 
-================================================ ============ ============ ==================
-Figure                                           tt           ss           limit
-================================================ ============ ============ ==================
-lock from bands 0, 7, 15 and band-6 targets      27.6 us      27.6 us      at most 40 us
-training, long channel                           0.689 ms     0.689 ms     at most 5 ms
-training, short channel                          0.689 ms     0.689 ms     at most 5 ms
-margin at 1e-12, long channel                    0.826 UI     0.855 UI     at least 0.25 UI
-margin at 1e-12, short channel                   0.907 UI     0.926 UI     at least 0.4 UI
-random jitter assumed                            3 ps rms     3 ps rms
-input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV
-================================================ ============ ============ ==================
+================================================ ============ ============ ============ ==================
+Figure                                           tt           ss           ff           limit
+================================================ ============ ============ ============ ==================
+lock from bands 0, 7, 15 and band-6 targets      27.6 us      27.6 us      27.6 us      at most 40 us
+training, long channel                           0.689 ms     0.689 ms     0.689 ms     at most 5 ms
+training, short channel                          0.689 ms     0.689 ms     0.689 ms     at most 5 ms
+margin at 1e-12, long channel                    0.826 UI     0.855 UI     0.832 UI     at least 0.25 UI
+margin at 1e-12, short channel                   0.907 UI     0.926 UI     0.872 UI     at least 0.4 UI
+random jitter assumed                            3 ps rms     3 ps rms     3 ps rms
+input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV     0.740 mV
+================================================ ============ ============ ============ ==================
 
 The margins are estimates from the model's noiseless samples, its CDR phase record, the noise and the random jitter above (``tools/margin.py``). The training time is the same on both channels, because the length of a scan is set by its dwell and pixel count. In model time at tt, bring-up takes 23.45 us of frequency acquisition, 2.1 to 3.1 us of CDR lock and 1.45 us of trim (logic bench, ``doc/logic.rst``).
 
@@ -90,17 +90,17 @@ Model
 
 The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff sim signoff/eyemap.toml model --corner C``.
 
-================================================ ============ ============ ==================
-Figure                                           tt           ss           limit
-================================================ ============ ============ ==================
-lock from bands 0, 7, 15 and band-6 targets      27.6 us      27.6 us      at most 40 us
-training, long channel                           0.689 ms     0.689 ms     at most 5 ms
-training, short channel                          0.689 ms     0.689 ms     at most 5 ms
-margin at 1e-12, long channel                    0.826 UI     0.855 UI     at least 0.25 UI
-margin at 1e-12, short channel                   0.907 UI     0.926 UI     at least 0.4 UI
-random jitter assumed                            3 ps rms     3 ps rms
-input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV
-================================================ ============ ============ ==================
+================================================ ============ ============ ============ ==================
+Figure                                           tt           ss           ff           limit
+================================================ ============ ============ ============ ==================
+lock from bands 0, 7, 15 and band-6 targets      27.6 us      27.6 us      27.6 us      at most 40 us
+training, long channel                           0.689 ms     0.689 ms     0.689 ms     at most 5 ms
+training, short channel                          0.689 ms     0.689 ms     0.689 ms     at most 5 ms
+margin at 1e-12, long channel                    0.826 UI     0.855 UI     0.832 UI     at least 0.25 UI
+margin at 1e-12, short channel                   0.907 UI     0.926 UI     0.872 UI     at least 0.4 UI
+random jitter assumed                            3 ps rms     3 ps rms     3 ps rms
+input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV     0.740 mV
+================================================ ============ ============ ============ ==================
 
 The margins are estimates from the model's noiseless samples, its CDR phase record, the noise and the random jitter above (``tools/margin.py``). The training time is the same on both channels, because the length of a scan is set by its dwell and pixel count. In model time at tt, bring-up takes 23.45 us of frequency acquisition, 2.1 to 3.1 us of CDR lock and 1.45 us of trim (logic bench, ``doc/logic.rst``).
 

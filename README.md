@@ -21,13 +21,13 @@ The lane runs on transistors with the codes that the logic found on the real-num
 | PRBS7 bit errors on trained codes, long channel | 0 | 0 in 140 bits | 0 in 140 bits | see pending | schematic |
 | PRBS7 bit errors on trained codes, short channel | 0 | 0 in 140 bits | | | schematic |
 | eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 549 mV, 0.909 UI | 450 mV, 0.932 UI | | schematic |
-| model against transistor eye, height and width | at most 20% | 0.56%, 0.32% | 0.13%, 0.17% | | model, schematic |
+| model against transistor eye, height and width | at most 20% | 0.56%, 0.32% | 0.13%, 0.17% | see pending | model, schematic |
 | d0 landing against the trained data code | at most 31 ps | 0.5 ps | 0.2 ps | | schematic |
 | receiver energy, monitor gated | at most 24 pJ/bit | 11.14 pJ/bit | | | schematic |
-| model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 27.6 µs | | model |
-| model training, long and short channel | at most 5 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | | model |
-| model margin at 1e-12, long channel | at least 0.25 UI | 0.826 UI | 0.855 UI | | model |
-| model margin at 1e-12, short channel | at least 0.4 UI | 0.907 UI | 0.926 UI | | model |
+| model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 27.6 µs | 27.6 µs | model |
+| model training, long and short channel | at most 5 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | model |
+| model margin at 1e-12, long channel | at least 0.25 UI | 0.826 UI | 0.855 UI | 0.832 UI | model |
+| model margin at 1e-12, short channel | at least 0.4 UI | 0.907 UI | 0.926 UI | 0.872 UI | model |
 | DCO range (10 ps step) | holds 500 MHz | 284 to 774 MHz | 230 to 560 MHz | 332 to 1028 MHz | schematic |
 | DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.042 to 0.051% | 0.025 to 0.031% | 0.073 to 0.096% | schematic |
 | DCO pull over selector codes and monitor enable | at most 0.02% | 0.0046% | 0.0029% | 0.0076% | schematic |
@@ -35,7 +35,7 @@ The lane runs on transistors with the codes that the logic found on the real-num
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 | channel loss at 500 MHz, long and short | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
 
-Every figure in the table is from `signoff run signoff/eyemap.toml` on a clean clone (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+Every figure in the table is from `signoff run signoff/eyemap.toml` on a clean clone (`.ci/run`). An empty cell is a corner that the row does not name, and "see pending" a corner that `signoff/pending` lists. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
 The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares some 140 bits after settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
 
