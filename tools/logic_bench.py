@@ -57,34 +57,10 @@ class BenchError(RuntimeError):
 
 def build(work):
     """Verilate the model with the logic under the bench's own top, which records each training."""
-    if shutil.which("verilator") is None:
-        raise BenchError("verilator is not on PATH")
-    sources = model_run.rtl_sources()
-    package = [path for path in sources if path.name == "rx_pkg.sv"]
-    others = [path for path in sources if path.name != "rx_pkg.sv"]
-    model = [ROOT / "model" / name for name in model_run.MODEL_FILES]
-    for path in sources + model + [WRAPPER]:
-        if not path.is_file():
-            raise BenchError(f"{path} is missing")
-
-    folder = work / "build"
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    command = [
-        "verilator", "--binary", "--timing", "--no-sched-zero-delay", "--timescale", "1ps/1fs",
-        "-j", "1", "-CFLAGS", "-O2", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-        "--top-module", "logic_bench_top", "-o", BINARY, "--Mdir", str(folder / "obj_dir"),
-        *[str(path) for path in package + [model[0]] + others + model[1:] + [WRAPPER]],
-    ]
-    log = folder / "build.log"
-    with open(log, "w") as handle:
-        result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    binary = folder / "obj_dir" / BINARY
-    if result.returncode != 0 or not binary.is_file():
-        errors = [line for line in log.read_text(errors="replace").splitlines() if "%Error" in line]
-        raise BenchError(f"verilator failed (exit {result.returncode}): {' | '.join(errors[:3]) or log}")
-    return binary
+    try:
+        return model_run.build(work, top="logic_bench_top", extra=[WRAPPER], binary_name=BINARY, optimise="-O2")
+    except model_run.ModelError as error:
+        raise BenchError(str(error)) from error
 
 
 def read_trainings(path):

@@ -68,8 +68,8 @@ def rtl_sources(rtl=None):
     return sources
 
 
-def build(work, rtl=None):
-    """Verilate the model and the logic in work/build; returns the executable."""
+def build(work, rtl=None, top="model_top", extra=(), binary_name=BINARY, optimise="-O1"):
+    """Verilate the model and the logic, under `top` with `extra` sources after them; returns the executable."""
     work = pathlib.Path(work).resolve()
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on PATH")
@@ -77,7 +77,8 @@ def build(work, rtl=None):
     package = [path for path in sources if path.name == "rx_pkg.sv"]
     others = [path for path in sources if path.name != "rx_pkg.sv"]
     model = [ROOT / "model" / name for name in MODEL_FILES]
-    for path in sources + model:
+    extra = [pathlib.Path(path) for path in extra]
+    for path in sources + model + extra:
         if not path.is_file():
             raise ModelError(f"{path} is missing")
 
@@ -87,14 +88,14 @@ def build(work, rtl=None):
     folder.mkdir(parents=True)
     command = [
         "verilator", "--binary", "--timing", "--no-sched-zero-delay", "--timescale", "1ps/1fs", "--x-initial", "unique",
-        "-j", "2", "-CFLAGS", "-O1", "-Wno-fatal", "-Wno-lint", "-Wno-style",
-        "--top-module", "model_top", "-o", BINARY, "--Mdir", str(folder / "obj_dir"),
-        *[str(path) for path in package + [model[0]] + others + model[1:]],
+        "-j", "1", "-CFLAGS", optimise, "-Wno-fatal", "-Wno-lint", "-Wno-style",
+        "--top-module", top, "-o", binary_name, "--Mdir", str(folder / "obj_dir"),
+        *[str(path) for path in package + [model[0]] + others + model[1:] + extra],
     ]
     log = folder / "build.log"
     with open(log, "w") as handle:
         result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-    binary = folder / "obj_dir" / BINARY
+    binary = folder / "obj_dir" / binary_name
     if result.returncode != 0 or not binary.is_file():
         errors = [line for line in log.read_text(errors="replace").splitlines() if "%Error" in line]
         raise ModelError(f"verilator failed (exit {result.returncode}): {' | '.join(errors[:3]) or log}")
