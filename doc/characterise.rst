@@ -8,12 +8,12 @@ The bench calls the function, and a designer uses the command line::
     characterise(header, netlist, corner, vdd, bias_scale, work)   # returns work/model.par
     python3 tools/characterise.py CORNER OUTDIR                    # writes OUTDIR/model.par
 
-The script writes ten decks of its own and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
+The script writes four decks of its own and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
 
 Front end
 ---------
 
-Each boost code and channel has a deck of its own, made by ``deck()`` and ``front_body()`` of ``tools/lane_bench.py``. It holds the bench transmitter (``bench/tx.spice``), the channel, ``rx_term``, the bias cell and the CTLE loaded by the input pairs of the four slicers and the monitor with their clocks held low, as in the lane's front-end run. Kit subcircuits expand in about 3 s for such a deck, so eight small decks cost little more than one large one, and they spread over two processes. Four copies of the front end in one circuit ran 9 times slower than one copy (134 s against 14.7 s at tt), which rules that arrangement out.
+Each channel has a deck of its own, made by ``deck()`` and ``front_body()`` of ``tools/lane_bench.py``. It holds the bench transmitter (``bench/tx.spice``), the channel, ``rx_term``, the bias cell and the CTLE loaded by the input pairs of the four slicers and the monitor with their clocks held low, as in the lane's front-end run. The four boost codes run one after another in the same ngspice process, each from its own operating point, because the kit's subcircuits take about 3 s to expand for such a deck. Four copies of the front end in one circuit ran 9 times slower than one copy (134 s against 14.7 s at tt), which rules that arrangement out.
 
 The transmitter holds its first bit (-1) from the operating point on and sends, at 1 GBd:
 
@@ -91,7 +91,15 @@ The input-referred density is integrated from 1 kHz to 1/(2 T), where T is the i
 Clock network
 -------------
 
-The clock keys come from ``tools/clock_char.py``. ``dco_table()`` gives the 16 x 256 frequency table at the lane's step limit, and ``dco_freq`` holds it with band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry nearest 500 MHz, and ``ui_s`` is half its period. ``phase_tables()`` then runs the DCO with its six selectors at that code and gives ``phase_data``, ``phase_mon``, ``phase_edge`` and ``dco_pull``. ``dco_pull`` has seven values, the worst pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. The clock job runs its decks one at a time beside the other decks, so no more than two ngspice processes run at once.
+The clock keys come from ``tools/clock_char.py``, which runs three decks one at a time beside the other decks, so no more than two ngspice processes run at once.
+
+``dco_table()`` gives the 16 x 256 frequency table of the DCO alone at the lane's step limit. A ``.dc`` deck holds the DCO with its ring held off, fed through the bias cell as in the lane, and saves its supply current over the band codes at fine codes 0 and 255 and over every fine code of band 7. That current is an offset plus a multiple of the DAC current. The swept level is decoded to the code in Gray order, so one control bit moves from one point to the next. A second deck runs the DCO alone at nine anchor codes, spread evenly in DAC current from band 0, fine 0 to band 15, fine 255, one transient after another in the same ngspice process. Each transient gives the frequency from the ring's zero crossings between 32 and 48 ns and, from its operating point before ``dco_en`` rises, the supply current with the ring off. The frequency of every code is a piecewise-linear function of its current through the anchors. Band 7 uses its own sweep, and every other band uses the sweep of band 7 scaled between its own end currents.
+
+``phase_tables()`` runs the DCO with its six selectors, their cml2cmos and 30 fF clock loads at the code of that table nearest 500 MHz. After 26 ns of settling, the selector codes step every 10 ns through 24 segments: every monitor code together with a d0 code, the other selectors at their end codes, and the lane's codes at the start, after the sixteenth code and at the end. Each segment is read over its last 3 ns. The run gives ``phase_data``, ``phase_mon``, ``phase_edge`` and ``dco_pull``. ``dco_pull`` has seven values, the worst pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable.
+
+The reference segments also give the frequency of the loaded ring at that code. ``dco_freq`` is the DCO-alone table scaled by the ratio of that frequency to the table's own, and holds band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry of the scaled table nearest 500 MHz, and ``ui_s`` is half its period. The ratio is taken at the phase run's code because it depends on the code. At ff the loaded ring ran 0.04% above the DCO alone at band 8, fine 84 (719 MHz) and 0.22% above it at band 3, fine 61 (501 MHz), both on the schematic. The nominal code can then lie a few fine steps from the phase run's code, or in a neighbouring band at nearly the same frequency (band 13, fine 2 against band 11, fine 233 at ss). A few fine steps move the phase tables by about 0.1% of their values, less than their repeatability.
+
+The phase of one clock code wanders by a few picoseconds over the stepped run. In a phase run of the schematic at ff (band 2, fine 189) the d0 clock at its lane code read between 361.4 and 365.8 ps after the ring tap in the ten segments that hold it, and d0 codes 0 to 3 read 1.5 to 2.9 ps apart in the two segments that hold each of them.
 
 The pulse keys are sampled with a 1 ns UI, the transmitter's own period, and the model reads their grid as ``ui_s``/64, which differs by at most the DCO's tuning error.
 
@@ -103,7 +111,7 @@ Parameter file
 Results
 -------
 
-Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.073 mV stands for a threshold between -0.146 and 0 mV. The clock keys other than ``ui_s`` depend on ``tools/clock_char.py`` and on the DCO and selector netlists of the same run, and are not repeated here.
+Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.073 mV stands for a threshold between -0.146 and 0 mV. The clock keys other than ``ui_s`` depend on ``tools/clock_char.py`` and on the DCO and selector netlists of the same run, and are not repeated here. The ``model`` bench runs the same decks under sign-off's ngspice settings (``ngbehavior=hsa``). At tt its pulses differed from the command line's by up to 12 mV, while its DCO table, slicer and noise keys agreed.
 
 .. list-table::
    :header-rows: 1
@@ -165,19 +173,52 @@ Figures are from the schematic netlists (``make netlists``) with ``python3 tools
      - 103.4
      - 46.4
    * - ui_s (ps), at band and fine code
-     - 999.951 at 6, 64
-     - 1000.084 at 12, 110
-     - 1000.264 at 2, 183
+     - 999.925 at 6, 71
+     - 1000.022 at 13, 2
+     - 1000.204 at 3, 58
    * - CPU, own decks and clock network (s)
-     - 238, 265
-     - 189, 216
-     - 244, 810
+     - 181, 264
+     - 152, 193
+     - 211, 641
 
 Added to the -1 level, the sum of the cursors should give the output with no symbol (0 V at every corner here). On the long channel it comes within 7.4 mV of it at every corner and code. On the short channel at code 3 it falls 49 mV short at tt, 57 mV at ss and 25 mV at ff, because the isolated symbol drives the CTLE close to its swing limit.
 
 At ff the monitor slicer has no single threshold. With a DC input at level 8 and trim code 0, 20 consecutive decisions at 500 MHz gave 14 ones at -4 mV, none at 0 mV, 6 ones in bursts between +2 and +6 mV and only ones from +8 mV, and at level 0 the second decision after the operating point contradicted the first for an input 45 mV above the threshold of a continuous run. The monitor figures at ff (offset, trim gain and the upper ladder gain) are the result of a bisection on that behaviour and do not describe a comparator. The data slicers in the same deck, and the monitor at tt and ss, decide consistently.
 
+Run time
+--------
+
+``measured.json`` records the CPU seconds of every deck, and ``cpu_s_total`` of the command line is their sum. The table gives them from runs of ``python3 tools/characterise.py`` on the schematic netlists, made with other jobs loading the machine, so they are comparable with each other only.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Decks (CPU s)
+     - tt
+     - ss
+     - ff
+   * - front end, both channels
+     - 73
+     - 68
+     - 76
+   * - slicers and noise
+     - 108
+     - 84
+     - 134
+   * - clock network
+     - 264
+     - 193
+     - 641
+   * - total
+     - 445
+     - 345
+     - 852
+
+In the clock network the ``.dc`` deck took about 10 s at tt and 27 s at ff, the anchors about 50 s, and the phase run the rest. The phase run takes most of the time at ff, because the clock network costs about four times as much per simulated nanosecond there as at tt. The figures that follow are from scratch decks of the schematic built from ``clock_body()`` at band 7, fine 128. In 30 ns of the DCO with its six selectors and cml2cmos at the 40 ps limit, ngspice took 1379 time points (268 of them rejected) and 16196 iterations at ff, against 771 points (none rejected) and 3536 iterations at tt. The rejections come from the truncation error at the output edges of cml2cmos. A larger ``itl4`` left them unchanged, the same network without its cml2cmos took 768 points at ff, and one cml2cmos with its output and dummy inverters removed rejected 3 points in 30 ns instead of 55. The lane and its clock run hold the same six cml2cmos.
+
+The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fails its Newton iteration within the ``itl2`` limit and falls back to gmin stepping, even where the code has not changed (65 of the 256 fine codes of band 7 in binary order and 48 in Gray order, in scratch sweeps of the schematic). The fine sweep then takes about 23 s at ff against 4 s at tt. A larger ``itl2``, ``gmin`` or ``rshunt`` did not help, and ``reltol`` of 1e-6 with ``abstol`` of 1e-15 gave the same currents as the defaults within 1e-12 A, so those options were dropped.
+
 Tests
 -----
 
-``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the parsing of a slicer log with a dropped step or a garbled line, and the writer and reader of ``model.par`` with garbled and missing input.
+``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the parsing of a slicer log with a dropped step or a garbled line, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the anchor run's codes, frequencies, currents and missing records, the segments of the phase run, ring periods, phases and pulls of known waveforms.

@@ -388,20 +388,24 @@ def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
             pass
 
         @staticmethod
-        def dco_table(header, netlist, work, vdd, bias_scale, workers):
-            assert workers == 1
+        def dco_table(header, netlist, work, vdd, bias_scale):
             return fake_table()
 
         @staticmethod
         def phase_tables(header, netlist, work, vdd, bias_scale, band, fine):
             assert (band, fine) == (9, 66)
             return {"phase_data": np.arange(8) * 62.5e-12, "phase_mon": np.arange(16) * 62.5e-12,
-                    "phase_edge": 500e-12, "dco_pull": np.full(7, 1e-4), "period": 2e-9}
+                    "phase_edge": 500e-12, "dco_pull": np.full(7, 1e-4), "period": 2e-9,
+                    "loaded_frequency": 500.0158e6 * 1.002}
 
     monkeypatch.setitem(sys.modules, "clock_char", FakeClock)
     clock = char.clock_tables()(None, None, "tt", 1.8, 1.0, tmp_path)
-    assert clock["ui_s"] == pytest.approx(0.5 / 500.0158e6, rel=1e-7)
-    assert clock["dco_freq"][256 * 3 + 7] == pytest.approx(400e6 + 3 * 10.37e6 + 7 * 0.1013e6)
+    # the loaded ring runs 0.2% fast at the phase run's code, so the nominal code moves down by 1.0 MHz
+    assert clock["phase_code"] == (9, 66)
+    assert clock["loaded_ratio"] == pytest.approx(1.002)
+    assert clock["nominal_code"] == (9, 56)
+    assert clock["ui_s"] == pytest.approx(0.5 / ((400e6 + 9 * 10.37e6 + 56 * 0.1013e6) * 1.002), rel=1e-7)
+    assert clock["dco_freq"][256 * 3 + 7] == pytest.approx((400e6 + 3 * 10.37e6 + 7 * 0.1013e6) * 1.002)
     assert clock["dco_pull"].size == 7
 
 
@@ -419,6 +423,18 @@ def test_clock_failure_is_a_characterisation_failure(monkeypatch, tmp_path):
     monkeypatch.setitem(sys.modules, "clock_char", FakeClock)
     with pytest.raises(char.CharacteriseError, match="ring did not start"):
         char.clock_tables()(None, None, "tt", 1.8, 1.0, tmp_path)
+
+
+def test_front_deck_runs_every_boost_code_in_turn():
+    deck = char.front_deck("lane", "h.spice", "n.spice", 1.8, 1.0)
+    runs = deck.split("\ntran ")
+    assert len(runs) == len(char.BOOST_CODES) + 1
+    for code, run in zip(char.BOOST_CODES, runs[:-1]):
+        assert f"alter vboost1 dc={1.8 if code & 2 else 0}" in run
+        assert f"alter vboost0 dc={1.8 if code & 1 else 0}" in run
+    for code, run in zip(char.BOOST_CODES, runs[1:]):
+        assert f"wrdata front_{code}.txt v(vinp) v(vinn)" in run
+    assert deck.count(".control") == 1 and deck.rstrip().endswith(".end")
 
 
 def test_missing_netlist_fails(tmp_path):

@@ -179,6 +179,103 @@ def test_dac_currents_fail_on_a_short_record(tmp_path, monkeypatch):
         clock_char.dac_currents(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0, [(None, 0)], "dc")
 
 
+def test_gray_order_moves_one_bit_at_a_time_and_inverts():
+    codes = [clock_char.gray(k) for k in range(256)]
+    assert sorted(codes) == list(range(256))
+    assert all(bin(a ^ b).count("1") == 1 for a, b in zip(codes, codes[1:]))
+    assert all(clock_char.gray_position(code) == k for k, code in enumerate(codes))
+
+
+def decoded_codes(deck, name, width, level):
+    """Code that the deck's behavioural sources put on a bus for one swept level."""
+    code = 0
+    for k in range(width):
+        line = next(line for line in deck.splitlines() if line.startswith(f"b{name}{k} "))
+        expression = line.split("v = ", 1)[1].replace(f"v({name}_code)", repr(level))
+        value = eval(expression, {"floor": np.floor, "abs": abs})
+        assert value in (0.0, 1.8)
+        code |= (value > 0.9) << k
+    return code
+
+
+def test_dc_deck_decodes_the_swept_level_in_gray_order():
+    deck = clock_char.dc_deck("t", "h", "n", 1.8, 1.0, [(7, None)], "dc")
+    for position in (0, 1, 2, 127, 128, 200, 255):
+        assert decoded_codes(deck, "fine", 8, position + 0.5) == clock_char.gray(position)
+    assert decoded_codes(deck, "band", 4, 5.5) == clock_char.gray(5)
+    assert f"alter vband dc={clock_char.gray_position(7) + 0.5}" in deck
+    assert ".options" not in deck
+
+
+def test_dac_currents_put_a_gray_ordered_record_back_in_code_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(clock_char, "run_deck", lambda text, folder, name: 0.0)
+    currents = 1e-3 + np.arange(16) * 1e-6
+    rows = [f"{position + 0.5} {-currents[clock_char.gray(position)]:.9e}" for position in range(16)]
+    (tmp_path / "dc0.txt").write_text("v-sweep i(vdd_dco)\n" + "\n".join(rows) + "\n")
+    result = clock_char.dac_currents(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0, [(None, 0)], "dc")[0]
+    assert result == pytest.approx(currents, rel=1e-9)
+
+
+def write_anchor(path, period, current, start=0.0):
+    t = np.linspace(start, 48e-9, 4801)
+    tap = np.sin(2 * np.pi * t / period)
+    supply = np.where(t == start, -current, -current - 2e-3)
+    rows = "\n".join(f"{a:.6e} {b:.6e} {-b:.6e} {c:.9e}" for a, b, c in zip(t, tap, supply))
+    path.write_text("time v(p0) v(p4) i(vdd_dco)\n" + rows + "\n")
+
+
+def test_anchor_run_reads_each_code_in_order(tmp_path, monkeypatch):
+    monkeypatch.setattr(clock_char, "run_deck", lambda text, folder, name: 12.0)
+    write_anchor(tmp_path / "anchors_0.txt", 3e-9, 1.1e-3)
+    write_anchor(tmp_path / "anchors_1.txt", 1e-9, 1.7e-3)
+    frequencies, currents, cpu = clock_char.anchor_run(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0,
+                                                       [(0, 0), (15, 255)], 10.0)
+    assert frequencies == pytest.approx([1 / 3e-9, 1e9], rel=1e-4)
+    assert currents == pytest.approx([1.1e-3, 1.7e-3], rel=1e-8)
+    assert cpu == 12.0
+
+
+def test_anchor_run_fails_on_a_missing_or_late_record(tmp_path, monkeypatch):
+    monkeypatch.setattr(clock_char, "run_deck", lambda text, folder, name: 0.0)
+    write_anchor(tmp_path / "anchors_0.txt", 2e-9, 1e-3)
+    with pytest.raises(ClockError):
+        clock_char.anchor_run(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0, [(0, 0), (15, 255)], 10.0)
+    write_anchor(tmp_path / "anchors_0.txt", 2e-9, 1e-3, start=1e-12)
+    with pytest.raises(ClockError):
+        clock_char.anchor_run(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0, [(0, 0)], 10.0)
+
+
+def test_anchor_deck_sets_every_code_bit_before_its_run():
+    deck = clock_char.anchor_deck("t", "h", "n", 1.8, 1.0, [(0, 0), (9, 130)], 40.0, 48.0, "a")
+    second = deck.split("wrdata a_0.txt")[1].split("tran ")[0]
+    for name, index, level in (("band", 3, 1.8), ("band", 0, 1.8), ("band", 1, 0), ("fine", 7, 1.8),
+                               ("fine", 1, 1.8), ("fine", 0, 0)):
+        assert f"alter v{name}{index} dc={level}" in second
+    assert deck.count("tran 10.0p 48.0n 0 40.0p") == 2
+
+
+def test_range_feed_is_made_of_kit_parts_and_replaces_the_bias_cell():
+    from dco_bench import range_feed
+
+    feed = range_feed(1.8, 1.15)
+    assert any(line.startswith("iref ") and "23u" in line for line in feed)
+    passives = [line for line in feed if line[0] in "rcx"]
+    assert len(passives) == 10 and all("sky130_fd_pr__" in line for line in passives)
+    body = clock_char.dco_alone_body(6, 122, 1.8, 1.0, feed)
+    assert not any(" bias" in line for line in body if line.startswith("x"))
+    assert sum(line.startswith("xload") for line in body) == 8
+
+
+def test_phase_segments_move_every_selector_between_three_references():
+    segments = clock_char.phase_segments()
+    references = [k for k, segment in enumerate(segments) if not segment]
+    assert references[0] == 0 and references[-1] == len(segments) - 1 and len(references) == 3
+    assert sorted(segment["mon"] for segment in segments if "mon" in segment) == list(range(16))
+    assert {segment["d0"] for segment in segments if "d0" in segment} == set(range(8))
+    for name in clock_char.CONTROLS:
+        assert any(name in segment for segment in segments)
+
+
 # phases
 
 def test_clock_phase_of_a_known_delay():
@@ -257,3 +354,33 @@ def test_phase_scan_steps_catch_one_step_back_and_garbled_input():
         step_figures([0.0])
     with pytest.raises(ValueError):
         step_figures([0.0, np.nan, 125.0])
+
+
+@pytest.mark.parametrize("f_max, margin", [(1000e6, "40.00"), (520e6, "4.00")])
+def test_range_prints_the_distance_to_the_nearer_end(monkeypatch, tmp_path, capsys, f_max, margin):
+    import dco_bench
+
+    monkeypatch.setattr(dco_bench.lane_bench, "environment",
+                        lambda: (tmp_path / "h", tmp_path / "n", "tt", 1.8, 1.0, tmp_path))
+
+    def anchors(header, netlist, work, vdd, bias_scale, codes, step, stop_ns, window_ns, feed):
+        assert list(codes) == [(0, 0), (15, 255)] and step == 10.0
+        assert any(line.startswith("xrsrc ") for line in feed)
+        return np.array([300e6, f_max]), np.array([1e-3, 2e-3]), 0.0
+
+    monkeypatch.setattr(dco_bench.clock_char, "anchor_run", anchors)
+    assert dco_bench.dco_range() == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["f_min_mhz"] == "300.00"
+    assert printed["range_margin_pct"] == margin
+
+
+def test_range_refuses_a_range_upside_down(monkeypatch, tmp_path):
+    import dco_bench
+
+    monkeypatch.setattr(dco_bench.lane_bench, "environment",
+                        lambda: (tmp_path / "h", tmp_path / "n", "tt", 1.8, 1.0, tmp_path))
+    monkeypatch.setattr(dco_bench.clock_char, "anchor_run",
+                        lambda *args, **kwargs: (np.array([600e6, 400e6]), np.array([1e-3, 2e-3]), 0.0))
+    with pytest.raises(ClockError):
+        dco_bench.dco_range()

@@ -16,8 +16,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from lane_bench import (BIAS_UA, CHANNELS, MAX_STEP_PS, NOMINAL_UI_PS, TRAN_STEP_PS, BenchError, deck,  # noqa: E402
-                        front_body)
+from lane_bench import (BIAS_UA, CHANNELS, MAX_STEP_PS, NOMINAL_UI_PS, TRAN_STEP_PS, BenchError,  # noqa: E402
+                        bits_of, deck, front_body)
 from signals import prbs7, read_wrdata  # noqa: E402
 
 GRID = 64
@@ -157,18 +157,32 @@ def front_schedule(channel):
     return bits, zero_ui + LEAD_UI[channel], zero_ui
 
 
-def front_deck(channel, code, header, netlist, vdd, bias_scale):
-    """The lane's front end at one boost code behind the bench transmitter and a channel."""
+def front_deck(channel, header, netlist, vdd, bias_scale):
+    """The lane's front end behind the bench transmitter and a channel, one transient a boost code."""
     bits, _, zero_ui = front_schedule(channel)
-    codes = {"boost": code, "band": 0, "fine": 0, "data_phase": 0, "trim": {name: 0 for name in SLICERS}}
+    codes = {"boost": BOOST_CODES[0], "band": 0, "fine": 0, "data_phase": 0, "trim": {name: 0 for name in SLICERS}}
     body = front_body(codes, vdd, bias_scale, (UI, FIRST_BIT_NS * 1e-9, bits))
     if zero_ui:
         off = FIRST_BIT_NS + zero_ui * UI * 1e9
         body = [f"vzero zero 0 pwl(0 {vdd} {off:.4f}n {vdd} {off + 0.06:.4f}n 0)" if line.startswith("vzero ")
                 else line for line in body]
     stop_ns = FIRST_BIT_NS + len(bits) * UI * 1e9
-    title = f"{channel} front end at boost code {code}, one symbol and a step"
-    return deck(title, header, netlist, CHANNELS[channel], body, round(stop_ns, 3), FRONT_VECTORS, "front.txt")
+    title = f"{channel} front end at boost codes {BOOST_CODES[0]} to {BOOST_CODES[-1]}, one symbol and a step"
+    text = deck(title, header, netlist, CHANNELS[channel], body, round(stop_ns, 3), FRONT_VECTORS, "front.txt")
+
+    # the codes run one after another in the same ngspice process, so the kit expands once
+    lines = text.splitlines()
+    tran = [line for line in lines if line.startswith("tran ")]
+    if len(tran) != 1 or lines.count(".control") != 1:
+        raise CharacteriseError("the lane's deck has no single transient to repeat")
+    control = lines[lines.index(".control"):lines.index(tran[0])]
+    for code in BOOST_CODES:
+        for position, bit in enumerate(bits_of(code, 2)):
+            control.append(f"alter vboost{1 - position} dc={vdd if bit else 0}")
+        control += [tran[0], f"linearize {' '.join(FRONT_VECTORS)}",
+                    f"wrdata front_{code}.txt {' '.join(FRONT_VECTORS)}", "destroy all"]
+    control += ["quit", ".endc", ".end"]
+    return "\n".join(lines[:lines.index(".control")] + control) + "\n"
 
 
 def pulse_response(t, v, launch, ui, length_ui, delay_ui=0):
@@ -604,13 +618,17 @@ def clock_tables():
         return clock_tables_not_built
 
     def measure(header, netlist, corner, vdd, bias_scale, work):
-        # one worker, because the other deck of the pair is already running
+        # the phase run at the DCO-alone table's nominal code also gives the loaded ring's frequency
+        # there, which scales the table; the loaded ring ran 0.04% fast at 720 MHz and 0.2% at 500 MHz (ff)
         try:
-            table = np.asarray(clock_char.dco_table(header, netlist, work / "dco", vdd, bias_scale, workers=1))
-            band, fine = nominal_code(table)
-            phases = clock_char.phase_tables(header, netlist, work / "phases", vdd, bias_scale, band, fine)
+            alone = np.asarray(clock_char.dco_table(header, netlist, work / "dco", vdd, bias_scale))
+            measured_at = nominal_code(alone)
+            phases = clock_char.phase_tables(header, netlist, work / "phases", vdd, bias_scale, *measured_at)
         except clock_char.ClockError as error:
             raise CharacteriseError(f"clock network: {error}") from None
+        ratio = phases["loaded_frequency"] / alone[measured_at]
+        table = alone * ratio
+        band, fine = nominal_code(table)
         return {
             "ui_s": 0.5 / table[band, fine],
             "dco_freq": table.reshape(-1),
@@ -619,6 +637,8 @@ def clock_tables():
             "phase_mon": phases["phase_mon"],
             "phase_edge": phases["phase_edge"],
             "nominal_code": (band, fine),
+            "phase_code": measured_at,
+            "loaded_ratio": ratio,
         }
 
     return measure
@@ -655,11 +675,10 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     probe.write_text(subckt_with_ports(netlist.read_text(), "slicer", "slicer_probe", ["xp", "xn"]))
     decks = {}
     for channel in CHANNELS:
-        for code in BOOST_CODES:
-            folder = work / f"front_{channel}_{code}"
-            folder.mkdir(exist_ok=True)
-            decks[channel, code] = folder / "front.spice"
-            decks[channel, code].write_text(front_deck(channel, code, header, netlist, vdd, bias_scale))
+        folder = work / f"front_{channel}"
+        folder.mkdir(exist_ok=True)
+        decks[channel] = folder / "front.spice"
+        decks[channel].write_text(front_deck(channel, header, netlist, vdd, bias_scale))
     folder = work / "slicers"
     folder.mkdir(exist_ok=True)
     decks["slicers"] = folder / "slicers.spice"
@@ -687,12 +706,12 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
         for channel in CHANNELS:
             waveforms = {}
             for code in BOOST_CODES:
-                t, data = read_wrdata(decks[channel, code].parent / "front.txt", FRONT_VECTORS)
+                t, data = read_wrdata(decks[channel].parent / f"front_{code}.txt", FRONT_VECTORS)
                 waveforms[code] = (t, data["v(vinp)"] - data["v(vinn)"])
             front[channel] = front_results(waveforms, channel)
         slicers = slicer_results(logs["slicers"])
         slicers.update(noise_results(logs["noise"]))
-        names = {name: name if isinstance(name, str) else f"front_{name[0]}_{name[1]}" for name in cpu}
+        names = {name: f"front_{name}" if name in CHANNELS else name for name in cpu}
         measured = {"corner": corner, "cpu_s": {names[name]: value for name, value in cpu.items()},
                     "front": front, "slicers": slicers}
         (work / "measured.json").write_text(json.dumps(measured, default=_plain, indent=1))
@@ -700,7 +719,7 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     after = os.times()
     measured["cpu_s"]["total"] = (after.children_user + after.children_system) - cpu_before
     measured["cpu_s"]["clock"] = measured["cpu_s"]["total"] - sum(cpu.values())
-    measured["clock"] = {"nominal_code": clock.get("nominal_code"), "ui_s": clock.get("ui_s")}
+    measured["clock"] = {key: clock.get(key) for key in ("nominal_code", "ui_s", "phase_code", "loaded_ratio")}
     (work / "measured.json").write_text(json.dumps(measured, default=_plain, indent=1))
 
     params = {"vdd": vdd}
@@ -747,6 +766,10 @@ def figures(measured):
         rows.append(("ui_ps", f"{clock['ui_s'] * 1e12:.3f}"))
         rows.append(("nominal_band", clock["nominal_code"][0]))
         rows.append(("nominal_fine", clock["nominal_code"][1]))
+        if clock.get("phase_code"):
+            rows.append(("phase_band", clock["phase_code"][0]))
+            rows.append(("phase_fine", clock["phase_code"][1]))
+            rows.append(("loaded_ratio", f"{clock['loaded_ratio']:.6f}"))
     for name, value in sorted(measured["cpu_s"].items()):
         rows.append((f"cpu_s_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}", f"{value:.1f}"))
     return rows

@@ -175,43 +175,61 @@ def read_run(folder, name, vectors):
     return read_wrdata(path, vectors)
 
 
-def dc_deck(title, header, netlist, vdd, bias_scale, sweeps, out_prefix):
+def gray(code):
+    return code ^ (code >> 1)
+
+
+def gray_position(code):
+    """Place of a code in the Gray-ordered sweep, so that gray(gray_position(c)) == c."""
+    position = 0
+    while code:
+        position ^= code
+        code >>= 1
+    return position
+
+
+def level_bit(source, k):
+    return f"(floor(v({source})/{2 ** k}) - 2*floor(v({source})/{2 ** (k + 1)}))"
+
+
+def dc_deck(title, header, netlist, vdd, bias_scale, sweeps, out_prefix, feed=None):
     """The DCO alone with the ring held off; each sweep is (band, fine) with the swept field as None,
     or a single code, and writes the supply current over its codes."""
     lines = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
-        ".options reltol=1e-6 abstol=1e-15 vntol=1e-9",
         f"vdd_dco vdd_dco 0 {vdd}",
-        *bias_lines(vdd, bias_scale),
+        *(bias_lines(vdd, bias_scale) if feed is None else feed),
         "vdco_en dco_en 0 0",
         "vband band_code 0 0.5",
         "vfine fine_code 0 0.5",
     ]
-    # a static code for the sweep, decoded from two swept levels at half-integer values
+    # the swept level counts in Gray code, so one bit moves from one point to the next; at ff this
+    # cut the points whose newton iteration fell back to gmin stepping by a quarter
     for name, source, width in (("band", "band_code", 4), ("fine", "fine_code", 8)):
         for k in range(width):
-            lines.append(f"b{name}{k} {name}[{k}] 0 v = {vdd}*(floor(v({source})/{2 ** k})"
-                         f" - 2*floor(v({source})/{2 ** (k + 1)}))")
+            lines.append(f"b{name}{k} {name}[{k}] 0 v = {vdd}*abs({level_bit(source, k)}"
+                         f" - {level_bit(source, k + 1)})")
     lines.append("xdco p7 p6 p5 p4 p3 p2 p1 p0 band[3] band[2] band[1] band[0] "
                  + " ".join(f"fine[{k}]" for k in reversed(range(8))) + " dco_en ib vbn vbp vdd_dco 0 dco")
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
     for index, (band, fine) in enumerate(sweeps):
         if band is None:
-            lines += [f"alter vfine dc={fine + 0.5}", "dc vband 0.5 15.5 1"]
+            lines += [f"alter vfine dc={gray_position(fine) + 0.5}", "dc vband 0.5 15.5 1"]
         elif fine is None:
-            lines += [f"alter vband dc={band + 0.5}", "dc vfine 0.5 255.5 1"]
+            lines += [f"alter vband dc={gray_position(band) + 0.5}", "dc vfine 0.5 255.5 1"]
         else:
-            lines += [f"alter vband dc={band + 0.5}", f"alter vfine dc={fine + 0.5}", "op"]
+            lines += [f"alter vband dc={gray_position(band) + 0.5}", f"alter vfine dc={gray_position(fine) + 0.5}",
+                      "op"]
         lines.append(f"wrdata {out_prefix}{index}.txt i(vdd_dco)")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dac_currents(header, netlist, work, vdd, bias_scale, sweeps, name):
+def dac_currents(header, netlist, work, vdd, bias_scale, sweeps, name, feed=None):
     """Supply current of the DCO with the ring off, which is an offset plus a multiple of the DAC current."""
-    text = dc_deck("dco current dac, dc sweep", header, netlist, vdd, bias_scale, sweeps, name)
+    text = dc_deck("dco current dac, dc sweep", header, netlist, vdd, bias_scale, sweeps, name, feed)
     run_deck(text, work, name)
     results = []
     for index, (band, fine) in enumerate(sweeps):
@@ -222,7 +240,10 @@ def dac_currents(header, netlist, work, vdd, bias_scale, sweeps, name):
         expected = 16 if band is None else 256 if fine is None else 1
         if table.shape[0] != expected:
             raise ClockError(f"{path} has {table.shape[0]} rows, expected {expected}")
-        results.append(-table[:, -1])
+        current = -table[:, -1]
+        if expected > 1:
+            current = current[[gray_position(code) for code in range(expected)]]
+        results.append(current)
     return results
 
 
@@ -272,9 +293,14 @@ def frequency_map(anchor_currents, anchor_frequencies):
     return mapping
 
 
-def dco_alone_body(band, fine, vdd, bias_scale):
-    return [line for line in clock_body(band, fine, {}, vdd, bias_scale)
+def dco_alone_body(band, fine, vdd, bias_scale, feed=None):
+    """The DCO without selectors, fed through the bias cell or through feed, lines that drive node ib."""
+    body = [line for line in clock_body(band, fine, {}, vdd, bias_scale)
             if not line.startswith(("xp", "xc", "cl", "vsel_"))]
+    if feed is not None:
+        bias = bias_lines(vdd, bias_scale)
+        body = [line for line in body if line not in bias] + list(feed)
+    return body
 
 
 def dco_frequency(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps, stop_ns=48.0, window_ns=16.0):
@@ -290,6 +316,56 @@ def dco_frequency(header, netlist, work, vdd, bias_scale, band, fine, max_step_p
     except ClockError as error:
         raise ClockError(f"band {band} fine {fine}: {error}") from None
     return 1.0 / period, cpu
+
+
+def anchor_deck(title, header, netlist, vdd, bias_scale, codes, max_step_ps, stop_ns, name, feed=None):
+    """The DCO alone, one transient a code in a single ngspice run, so the kit expands once."""
+    band, fine = codes[0]
+    lines = [
+        f"* {title}",
+        f".include {header}",
+        f".include {netlist}",
+        *dco_alone_body(band, fine, vdd, bias_scale, feed),
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=9",
+    ]
+    vectors = "v(p0) v(p4) i(vdd_dco)"
+    for index, (band, fine) in enumerate(codes):
+        for field, value, width in (("band", band, 4), ("fine", fine, 8)):
+            for position, bit in enumerate(lane_bench.bits_of(value, width)):
+                lines.append(f"alter v{field}{width - 1 - position} dc={vdd if bit else 0}")
+        lines += [
+            f"tran {min(lane_bench.TRAN_STEP_PS, max_step_ps)}p {stop_ns}n 0 {max_step_ps}p",
+            f"linearize {vectors}",
+            f"wrdata {name}_{index}.txt {vectors}",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def anchor_run(header, netlist, work, vdd, bias_scale, codes, max_step_ps, name="anchors", stop_ns=48.0,
+               window_ns=16.0, feed=None):
+    """Frequency over the last window and supply current with the ring off (the operating point before
+    dco_en rises) of the DCO alone at each code, and the CPU seconds of the run."""
+    text = anchor_deck(f"dco alone at {len(codes)} codes", header, netlist, vdd, bias_scale, codes, max_step_ps,
+                       stop_ns, name, feed)
+    cpu = run_deck(text, work, name)
+    frequencies, currents = [], []
+    for index, (band, fine) in enumerate(codes):
+        t, data = read_run(work, f"{name}_{index}", ["v(p0)", "v(p4)", "i(vdd_dco)"])
+        if t[0] != 0.0:
+            raise ClockError(f"band {band} fine {fine}: the run does not start with its operating point")
+        try:
+            period = ring_period(t, data["v(p0)"] - data["v(p4)"], (stop_ns - window_ns) * 1e-9, stop_ns * 1e-9)
+        except ClockError as error:
+            raise ClockError(f"band {band} fine {fine}: {error}") from None
+        frequencies.append(1.0 / period)
+        currents.append(-float(data["i(vdd_dco)"][0]))
+    return np.array(frequencies), np.array(currents), cpu
 
 
 def segment_schedule(segments, start_s, length_s):
@@ -341,32 +417,27 @@ def drift_corrected_pull(frequencies, reference_flags):
 
 LANE_STEP_PS = lane_bench.MAX_STEP_PS
 ANCHORS = 9
+FINE_BAND = 7
 PHASE_SEGMENT_NS = 10.0
 # a step to another tap rings for about 6 ns at ss before the selector and cml2cmos settle
 PHASE_SKIP_NS = 7.0
 
 
-def dco_table(header, netlist, work, vdd, bias_scale, max_step_ps=LANE_STEP_PS, workers=3):
-    """16 x 256 frequencies (Hz) at the lane's step limit: DAC currents from .dc, slopes from anchors."""
-    import concurrent.futures
-
+def dco_table(header, netlist, work, vdd, bias_scale, max_step_ps=LANE_STEP_PS):
+    """16 x 256 frequencies (Hz) of the DCO alone at the lane's step limit: DAC currents from .dc, slopes
+    from anchors."""
     work = pathlib.Path(work)
-    band_low, band_high = dac_currents(header, netlist, work, vdd, bias_scale, [(None, 0), (None, 255)], "dc_bands")
+    band_low, band_high, sweep = dac_currents(header, netlist, work, vdd, bias_scale,
+                                              [(None, 0), (None, 255), (FINE_BAND, None)], "dc")
     anchors = anchor_codes(band_low, band_high, ANCHORS)
-    bands = sorted({band for band, _ in anchors} | {7})
-    sweeps = dict(zip(bands, dac_currents(header, netlist, work, vdd, bias_scale, [(b, None) for b in bands], "dc_fine")))
-    with concurrent.futures.ThreadPoolExecutor(workers) as pool:
-        runs = list(pool.map(lambda code: dco_frequency(header, netlist, work, vdd, bias_scale, code[0], code[1],
-                                                        max_step_ps), anchors))
-    mapping = frequency_map([sweeps[b][f] for b, f in anchors], [run[0] for run in runs])
-    frequency = mapping(current_grid(band_low, band_high, sweeps[7], 7))
+    frequencies, currents, _ = anchor_run(header, netlist, work, vdd, bias_scale, anchors, max_step_ps)
+    mapping = frequency_map(currents, frequencies)
+    return mapping(current_grid(band_low, band_high, sweep, FINE_BAND))
 
-    # one run with the selectors in place scales the table to the loaded ring
-    middle = anchors[len(anchors) // 2]
-    t, data, windows, _ = stepped_run(header, netlist, work, vdd, bias_scale, middle[0], middle[1], [{}, {}],
-                                      7.0, max_step_ps, "loaded")
-    loaded = segment_frequencies(t, data["v(p0)"] - data["v(p4)"], windows[1:], 1e-9)[0]
-    return frequency * loaded / frequency[middle]
+
+def nearest(table, target=500e6):
+    band, fine = np.unravel_index(np.argmin(np.abs(np.asarray(table) - target)), np.shape(table))
+    return int(band), int(fine)
 
 
 def phase_segments():
@@ -428,7 +499,8 @@ def phase_figures(segments, phases, periods):
 
 def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps=LANE_STEP_PS):
     """phase_data (8), phase_mon (16), phase_edge and dco_pull (d0, d1, e0, e1, mon, div, monitor enable)
-    from one stepped run; the d0 and monitor codes move together, so each of the two carries both pulls."""
+    from one stepped run; the d0 and monitor codes move together, so each of the two carries both pulls.
+    The reference segments also give the loaded ring's frequency at this code."""
     segments = phase_segments()
     t, data, windows, cpu = stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments,
                                         PHASE_SEGMENT_NS, max_step_ps, "phases", clocks=("d0", "mon", "e0"))
@@ -449,8 +521,10 @@ def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps
         dco_pull.append(max(moved))
     # the monitor's enable reaches no device of the clock network, because its selector runs on clk_en
     dco_pull.append(0.0)
+    references = [not segment for segment in segments]
     return {"phase_data": phase_data, "phase_mon": phase_mon, "phase_edge": phase_edge,
-            "dco_pull": np.array(dco_pull), "period": float(np.mean(periods)), "cpu": cpu}
+            "dco_pull": np.array(dco_pull), "period": float(np.mean(periods)),
+            "loaded_frequency": float(np.mean(frequencies[references])), "cpu": cpu}
 
 
 def main():
@@ -463,11 +537,14 @@ def main():
     work = design_env.ROOT / "build" / "clock_char" / corner_name
     header, netlist, corner = design_env.write_inputs(corner_name, work)
     vdd, bias_scale = corner["vdd"], corner["params"]["bias_scale"]
-    table = dco_table(header, netlist, work, vdd, bias_scale)
-    band, fine = np.unravel_index(np.argmin(np.abs(table - 500e6)), table.shape)
+    alone = dco_table(header, netlist, work, vdd, bias_scale)
+    band, fine = nearest(alone)
+    tables = phase_tables(header, netlist, work, vdd, bias_scale, band, fine)
+    table = alone * tables["loaded_frequency"] / alone[band, fine]
+    print(f"measured at band {band} fine {fine}, loaded over alone {table[band, fine] / alone[band, fine]:.6f}")
+    band, fine = nearest(table)
     print(f"dco_freq band 0 fine 0 {table[0, 0] / 1e6:.3f} MHz, band 15 fine 255 {table[15, 255] / 1e6:.3f} MHz")
     print(f"nearest 500 MHz: band {band} fine {fine}, {table[band, fine] / 1e6:.3f} MHz")
-    tables = phase_tables(header, netlist, work, vdd, bias_scale, int(band), int(fine))
     print("phase_data_ps " + " ".join(f"{v * 1e12:.1f}" for v in tables["phase_data"]))
     print("phase_mon_ps " + " ".join(f"{v * 1e12:.1f}" for v in tables["phase_mon"]))
     print(f"phase_edge_ps {tables['phase_edge'] * 1e12:.1f}")

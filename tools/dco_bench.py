@@ -2,6 +2,7 @@
 """DCO range, fine steps and selector pull at the converged time-step limit.
 
 Usage: dco_bench.py                         (through signoff)
+       dco_bench.py range                      (through signoff, on the dco cell alone)
        dco_bench.py numerics CORNER BAND FINE  (writes runs/numerics/CORNER.txt)
        dco_bench.py sweep CORNER               (writes runs/sweep/dco_fine_CORNER.txt)
 """
@@ -85,35 +86,20 @@ def main():
     work.mkdir(parents=True, exist_ok=True)
     step = CONVERGED_STEP_PS
 
-    # dac currents at the band ends
+    # dac currents at the band ends, then the DCO alone at anchor codes spread over the current range
     band_low, band_high = clock_char.dac_currents(header, netlist, work, vdd, bias_scale,
                                                   [(None, 0), (None, 255)], "dc_bands")
-
-    # transients at anchor codes spread over the current range
     anchors = clock_char.anchor_codes(band_low, band_high, ANCHORS)
-    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        runs = list(pool.map(lambda code: clock_char.dco_frequency(header, netlist, work, vdd, bias_scale,
-                                                                     code[0], code[1], step), anchors))
-    alone = [run[0] for run in runs]
+    alone, currents, _ = clock_char.anchor_run(header, netlist, work, vdd, bias_scale, anchors, step)
+    mapping = clock_char.frequency_map(currents, alone)
 
-    # the anchors' own currents and the fine sweep of the band that holds 500 MHz
-    estimate = clock_char.current_grid(band_low, band_high, np.linspace(band_low[0], band_high[0], 256), 0)
-    rough = clock_char.frequency_map([estimate[b, f] for b, f in anchors], alone)
-    band = band_for(rough(band_low), rough(band_high), TARGET_HZ)
+    # the fine sweep of the band that holds 500 MHz
+    band = band_for(mapping(band_low), mapping(band_high), TARGET_HZ)
     if band is None:
-        raise clock_char.ClockError(f"no band holds 500 MHz: the range is {float(rough(band_low[0])) / 1e6:.1f} to"
-                                   f" {float(rough(band_high[-1])) / 1e6:.1f} MHz")
-    currents = clock_char.dac_currents(header, netlist, work, vdd, bias_scale, [(band, None)] + anchors, "dc_fine")
-    sweep = currents[0]
-    mapping = clock_char.frequency_map([float(value[0]) for value in currents[1:]], alone)
+        raise clock_char.ClockError(f"no band holds 500 MHz: the range is {float(mapping(band_low[0])) / 1e6:.1f} to"
+                                   f" {float(mapping(band_high[-1])) / 1e6:.1f} MHz")
+    sweep = clock_char.dac_currents(header, netlist, work, vdd, bias_scale, [(band, None)], "dc_fine")[0]
     frequency = mapping(clock_char.current_grid(band_low, band_high, sweep, band))
-    held = band_for(frequency[:, 0], frequency[:, 255], TARGET_HZ)
-    if held is None:
-        raise clock_char.ClockError("no band holds 500 MHz with the exact currents")
-    if held != band:
-        band = held
-        sweep = clock_char.dac_currents(header, netlist, work, vdd, bias_scale, [(band, None)], "dc_held")[0]
-        frequency = mapping(clock_char.current_grid(band_low, band_high, sweep, band))
     fine = int(np.argmin(np.abs(frequency[band] - TARGET_HZ)))
 
     # selector pull in one stepped run of the whole clock network at that code
@@ -263,10 +249,59 @@ def sweep(corner_name):
     return 0
 
 
+# only the two end codes are run, and an anchor on the extracted netlist costs about 2 CPU s a ns, so it
+# stops at 42 ns; over 32 to 42 ns every anchor read within 0.02% of its 32 to 48 ns period
+RANGE_CODES = ((0, 0), (15, 255))
+RANGE_STOP_NS = 42.0
+RANGE_WINDOW_NS = 10.0
+# kit parts of the range deck: about 11 kohm in series with a 55 fF source, and about 14 fF a tap for
+# the inputs of six selectors, each an nfet_01v8_lvt of W 2 um and L 0.15 um at about 2 fF
+SOURCE_RESISTOR_L_UM = 10.0
+SOURCE_CAP_UM = 5.0
+TAP_LOAD_UM = 2.5
+
+
+def range_feed(vdd, bias_scale):
+    """Bench current into the DCO's ibias through a kit resistor, and the selectors' input load on each tap."""
+    lines = [
+        f"vdd_ref vdd_ref 0 {vdd}",
+        f"iref vdd_ref isrc {lane_bench.BIAS_UA * bias_scale:g}u",
+        f"xcsrc isrc 0 sky130_fd_pr__cap_mim_m3_1 W={SOURCE_CAP_UM:g} L={SOURCE_CAP_UM:g} MF=1 m=1",
+        f"xrsrc isrc ib 0 sky130_fd_pr__res_high_po_0p35 L={SOURCE_RESISTOR_L_UM:g} mult=1 m=1",
+    ]
+    lines += [f"xload{k} p{k} 0 sky130_fd_pr__cap_mim_m3_1 W={TAP_LOAD_UM:g} L={TAP_LOAD_UM:g} MF=1 m=1"
+              for k in range(8)]
+    return lines
+
+
+def dco_range():
+    """Range of the DCO cell alone, for a netlist that holds only the dco subcircuit.
+
+    The fine steps are left out: a .dc sweep of one band took about 200 CPU s on the extracted netlist.
+    """
+    header, netlist, corner, vdd, bias_scale, work = lane_bench.environment()
+    work.mkdir(parents=True, exist_ok=True)
+    frequencies, _, _ = clock_char.anchor_run(header, netlist, work, vdd, bias_scale, RANGE_CODES,
+                                              CONVERGED_STEP_PS, stop_ns=RANGE_STOP_NS,
+                                              window_ns=RANGE_WINDOW_NS, feed=range_feed(vdd, bias_scale))
+    f_min, f_max = float(frequencies[0]), float(frequencies[-1])
+    if f_min >= f_max:
+        raise clock_char.ClockError(f"the lowest code ran at {f_min / 1e6:.1f} MHz and the highest at"
+                                    f" {f_max / 1e6:.1f} MHz")
+    print(f"f_min_mhz = {f_min / 1e6:.2f}")
+    print(f"f_max_mhz = {f_max / 1e6:.2f}")
+    print(f"range_margin_pct = {min(TARGET_HZ - f_min, f_max - TARGET_HZ) / TARGET_HZ * 100:.2f}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    return 0
+
+
 def command():
     arguments = sys.argv[1:]
     if not arguments:
         return main()
+    if arguments == ["range"]:
+        return dco_range()
     if arguments[0] == "numerics" and len(arguments) == 4:
         return numerics(arguments[1], int(arguments[2]), int(arguments[3]))
     if arguments[0] == "sweep" and len(arguments) == 2:
