@@ -118,6 +118,11 @@ benches: unrepeatable mismatch samples
 
 Symptom: two runs of the mismatch deck gave different delays for the same sample, and ``.options seed=7`` gave eight identical samples. Cause: ``set rndseed`` in ``.control`` does not reseed the generator that ``agauss`` uses at ``reset``, and the option reseeds it to the same value at every ``reset``. Fix: ``setseed`` with a value derived from the sample number before each ``reset`` (``bench/cml2cmos_mismatch.spice``).
 
+Demux window measured on the rising edge alone
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the demux timing run took a falling ``div`` edge as late as 40 ps after the falling clock edge on the same cycle, where ``bench/demux_window.spice`` gave no window. Cause: the bench moved only a rising ``div`` edge, and its dense grid stopped at +20 ps. The falling edge's window sits 40 to 70 ps later. Fix: the bench sweeps both edges from -64 to +96 ps, and ``tools/demux_timing.py`` judges each retiming edge against the window of its own direction. Shown by ``tools/demux_timing.py ss``.
+
 Cell testbenches
 ----------------
 
@@ -252,6 +257,26 @@ Monitor slicer at ff (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: at ff, with a DC input at level 8 and trim 0, twenty decisions at 500 MHz gave bursts of ones between +2 and +6 mV (1 0 0 0 0 0 1 1 ...), and the pattern repeats every 12 to 16 edges. The data slicers in the same deck and the monitor at tt and ss behave normally. Cause: not found; a slow node in the monitor slicer, the ladder or its bias at -40 C is likely. The monitor's offset, trim gain and upper ladder gain at ff come from bisecting this behaviour. Shown by a scratch deck built from the ff slicer deck of ``tools/characterise.py``.
+
+Slow operating points in the DCO sweep at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a ``.dc`` sweep of one band's 256 fine codes took 121 to 272 CPU s at ff against about 4 s at tt, and characterisation took 1,370 CPU s at ff. Cause: at -40 C Newton cycled at about a quarter of the sweep points, even between two points at the same code, and each such point fell back to a full operating point with gmin stepping (22,224 iterations for one band against 4,444 at tt). The kit's start-up setting ``ngbehavior=hsa`` made it worse (224 of 256 points fell back). Only at ff does the kit warn of negative Eta0 and Pdibl in the minimum-length bins that 133 DCO devices use. Fix: one ``.dc`` run holds the band ends and one band's fine sweep, in Gray order and at the default tolerances. Characterisation at ff now takes 852 CPU s. Shown by ``tools/characterise.py ff`` before and after, on a loaded machine.
+
+Clock network slow at ff (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: 30 ns of the DCO with its six selectors and ``cml2cmos`` took 99 s at ff against 22 s at tt, with 268 rejected time points against none. The lane's clock run at ff took 14 CPU minutes against 3.5 at tt. Cause: truncation-error control at the output and dummy inverter edges of ``cml2cmos`` at ff. Without those inverters the same deck rejected 1 point, and a larger Newton limit (``itl4``) changed nothing. Not fixed yet, and it keeps the ff lane beyond its bench's 60 minutes. Shown by scratch decks of the clock network at tt and ff.
+
+DCO table scaled at the wrong code at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at ff the clock network ran at 501.07 MHz at band 2, fine 189, where the characterised table said 500.08 MHz. Cause: the table of the DCO alone was scaled by the loaded ring's frequency at the middle anchor (719 MHz), and the selectors' load does not scale the frequency by the same ratio at every code. Fix: the ratio is taken from the phase run's reference segments at the table's nominal code. At ff the table moved by 0.18% near 500 MHz, and by at most 0.012% at tt. Shown by ``tools/characterise.py ff`` against the ``dco`` bench's ``loaded_ratio`` at ff.
+
+Design-time decks without the kit's start-up settings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the same deck gave the DCO's frequency 0.45% apart at ss and 1.2% apart at ff between a design-time run (``tools/design_env.py`` header) and a run under sign-off, and pulses up to 12 mV apart at tt. Cause: sign-off starts ngspice with the kit's ``ngbehavior=hsa``, and the design-time decks started without it. Fix: ``tools/design_env.py`` writes the kit's start-up settings for every design-time run. Shown by the CPU study of characterisation with and without the setting.
 
 Lane bench
 ----------

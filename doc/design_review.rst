@@ -44,7 +44,7 @@ Findings
      - One 250 MHz clock for all five demuxes left windows of only +-27 and +-54 ps over corners.
      - medium
      - Each demux retimes the master divider output with its own slicer clock (falling edge). The master divider is clocked through a fixed phase selector at the 315 degree tap, and the d1 demux takes the divider output half a 500 MHz cycle later (R2).
-     - ``tools/phase_scan.py`` at tt, every data and monitor code; the lane at tt
+     - ``tools/demux_timing.py`` at tt, ss and ff, every data and monitor code (``runs/phases/demux_*.txt``); the lane at tt and ss
    * - 7
      - Switched loads on a buffer scaled with its drive, so phases repeated or left holes at the slow and fast corners.
      - medium
@@ -102,7 +102,7 @@ Second reading
      - One divider edge cannot be retimed safely by all five slicer clocks, because the CMOS divider's delay does not track the ring.
      - medium
      - The master divider is clocked through its own phase selector at a fixed tap, so its edge falls between the slicer clocks' falling edges, and the d1 demux takes the copy retimed half a cycle later (``div2`` output ``qh``).
-     - ``tools/phase_scan.py`` at tt; the monitor demux at both end codes and every corner is not simulated yet
+     - ``tools/demux_timing.py`` at tt, ss and ff, the monitor demux at both end codes included (``runs/phases/demux_*.txt``)
    * - R3
      - The extracted DCO is never simulated, so its rows can pass on the schematic.
      - medium

@@ -14,6 +14,21 @@ def corner_table():
     return {corner["name"]: corner for corner in limits["corner"]}
 
 
+def kit_startup(work):
+    """Start ngspice with the kit's own settings, as sign-off does, so design-time decks agree with its runs."""
+    if "SPICE_USERINIT_DIR" in os.environ:
+        return
+    spinit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.tech" / "ngspice" / "spinit"
+    if not spinit.is_file():
+        raise FileNotFoundError(f"{spinit} is missing")
+    lines = ["set num_threads=1"] + [line for line in spinit.read_text().splitlines()
+                                      if line.strip().startswith("set ")]
+    folder = pathlib.Path(work) / "spiceinit"
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
+    os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
+
+
 def write_inputs(name, work):
     corners = corner_table()
     if name not in corners:
@@ -51,6 +66,7 @@ def write_inputs(name, work):
         lines.append(f".param {key}={value}")
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
+    kit_startup(work)
     header = work / "header.spice"
     header.write_text("\n".join(lines) + "\n")
     netlist = work / "cells.spice"
