@@ -9,7 +9,7 @@ PYTHON ?= python3
 PYDEPS := numpy pytest
 PLOTDEPS := matplotlib
 
-.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases plots clean
+.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing plots clean layout
 
 all: netlists
 
@@ -43,8 +43,9 @@ rtl-test:
 	bash tb/run_eye_mem.sh $(BUILD)/tb
 	bash tb/run_logic_units.sh $(BUILD)/tb
 
-signoff: deps netlists
+signoff: deps netlists layout
 	signoff run signoff/eyemap.toml
+	signoff run signoff/dco.toml
 
 pending:
 	@echo "open items (signoff/pending):"
@@ -63,6 +64,10 @@ sweep: deps netlists
 phases: deps netlists
 	$(PYTHON) tools/phase_scan.py $(CORNER)
 
+# setup and hold of every demux at every data and monitor code, recorded in runs/phases/demux_CORNER.txt
+demux_timing: deps netlists
+	$(PYTHON) tools/demux_timing.py $(CORNER)
+
 # the dco's period against the step limit at the code nearest 500 MHz, and every fine code of that band
 DCO_CODE ?=
 dco_numerics: deps netlists
@@ -77,6 +82,19 @@ cellbench: netlists
 	  [ "$$deck" = bench/tx.spice ] && continue; \
 	  $(PYTHON) tools/cellbench.py $$deck tt || status=1; \
 	done; exit $$status
+
+# the drawn dco; its lvs netlist drops the cw_* estimates that the layout replaces
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: $(BUILD)/layout/dco.mag $(BUILD)/layout/dco.spice
+
+$(BUILD)/layout/dco.mag: layout/dco.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco.tcl >$(BUILD)/layout/magic.log 2>&1
+	@grep -q '^rlabel metal2 .* vss$$' $@ || { echo "layout of dco has no vss port"; exit 1; }
+
+$(BUILD)/layout/dco.spice: $(BUILD)/xschem/dco.spice $(BUILD)/layout/dco.mag
+	sed '/^cw_/d' $< >$@
 
 LANE_RUN ?= build/signoff/eyemap/spec/lane/tt
 

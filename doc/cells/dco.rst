@@ -149,3 +149,120 @@ Schematic
 ---------
 
 ``cells/dco.sch`` is the source.
+
+Layout
+------
+
+``layout/dco.tcl`` draws the cell in Magic from the PDK's device generators and
+wires it by coordinates written in the script. ``make layout`` writes
+``build/layout/dco.mag`` with its device cells beside it, and
+``build/layout/dco.spice``, the schematic netlist without the ``cw_*`` estimates,
+which is what LVS compares against. Neither file is committed.
+
+.. image:: ../img/dco_layout.png
+   :alt: the drawn DCO, capacitors at the top and the decoder rows at the bottom
+
+The picture comes from ``$PYTHON_EXE tools/plot_layout.py build/extracted/dco.gds
+doc/img/dco_layout.png 600``, after ``signoff extract signoff/dco.toml dco``.
+
+Every device is drawn as the generator stacks its ``m`` single-finger devices
+(nf = 1). Its gates share one poly line that is contacted below the column, and
+its source and drain straps run up on metal1. The columns stand in rows, and
+between two rows lies a channel of metal2 tracks. The lower tracks of a channel
+take the sources and drains of the row below it, and the upper tracks the gates of
+the row above. A net that meets more than one channel is joined by a metal3 riser
+near the middle of its terminals. Every row has a tap strip above and below it,
+every pfet row lies in an n-well tied to vdd, and vss is the only net that taps
+the substrate.
+
+================ ================================================================
+Row              Contents
+================ ================================================================
+top              MIM capacitors of the ring nodes, ``vbn`` and ``vbp``
+load             ring loads (each m = 8 as two columns of 4), replica load, OTA pair
+ring             the four stages with their start-up pull-downs and tap followers
+tail             ring tails and follower tails
+bias             input mirrors, res_high_po divider, replica stage, source
+                 followers, OTA mirror and the ``vbn`` diode
+source           ``vpd`` and ``vpf`` diodes (Mfd, m = 96, as six columns of 16),
+                 base, band, fine and segment sources, OTA tail
+switch           DAC switches, each under the source it steers
+logic_p, logic_n segment decoder, band, fine and enable inverters
+================ ================================================================
+
+The ring stages stand in the order 0, 3, 1, 2 at a 25 um pitch, each under its
+two 9 x 9 um capacitors, so no ring node runs further than two stages. The
+capacitor top plates are brought down on metal4 to a via3 1.4 um below the
+bottom plate.
+
+The figures below are from ``signoff run signoff/dco.toml --only drc,lvs,pex``
+and from ``signoff extract signoff/dco.toml dco`` (extracted layout,
+capacitance only).
+
+====================================== ===================================
+Check or figure                        Result
+====================================== ===================================
+DRC, Magic full rules and KLayout deck no errors
+LVS                                    match, 258 devices and 129 nets
+                                       after parallel devices are merged
+area (``dco.area_um2``)                20,175 um2 (129.3 x 156.0 um)
+extracted wiring (``dco.wiring_fF``)   2,035 fF
+====================================== ===================================
+
+The extracted capacitance of a net is the sum of every wiring capacitor on it in
+``build/extracted/dco.spice``, to the supplies and to other nets.
+
+=============================== ============ ================
+Nets                            ``cw_*``     Extracted
+=============================== ============ ================
+ring nodes r[0] to r[7]         15 fF        25.2 to 30.7 fF
+taps ph[0] to ph[7]             20 fF        5.0 to 6.2 fF
+stage sources src0 to src3      2 fF         5.3 to 5.4 fF
+``vbn``                         20 fF        86.6 fF
+``vbp``                         20 fF        76.7 fF
+``vrep``                        3 fF         12.9 fF
+=============================== ============ ================
+
+About 8.7 fF of each ring node's figure is not wiring. Magic adds 7.8 fF between
+the plates and 0.9 fF from the top plate to the substrate for every 9 x 9 um
+cap_mim_m3_1, beside the device itself, and a lone capacitor from the generator
+extracts the same. The nodes r[0], r[2], r[4] and r[6] run across two stages and
+average 28.5 fF, against 26.3 fF for the others. The tap figures hold only the
+wiring inside the cell, and the wiring to the selectors is outside it. ``vbn``
+and ``vbp`` reach every DAC and replica row, and their MIM capacitors (about 200
+and 400 fF) still dominate them.
+
+The table below compares the end codes of the DCO alone, fed through the bias cell
+with no tap loads, at a 10 ps limit (``dco_frequency`` of ``tools/clock_char.py``,
+design-time runs under ``build/work/layout``).
+
+=============================== ================= =================
+Netlist                         ss, band 15,      ff, band 0,
+                                fine 255          fine 0
+=============================== ================= =================
+schematic with ``cw_*``         559.9 MHz         331.5 MHz
+schematic without ``cw_*``      600.1 MHz         361.9 MHz
+extracted layout                537.9 MHz         293.8 MHz
+=============================== ================= =================
+
+Magic's netlist gives the transistors no ``nrd`` and ``nrs``, while the schematic
+gives each of them 0.29/W squares of source and drain. This alone moves ``vbn`` by
+6 mV at ff and the lowest code of the schematic without ``cw_*`` from 361.9 to
+340.9 MHz, as a run of that netlist with both removed showed. The extracted
+wiring accounts for the rest.
+
+The range of the extracted DCO is judged by the ``dco_extracted_range`` row of
+``signoff/dco.toml``, through ``python3 tools/dco_bench.py range`` on the dco cell
+alone. The figures below are from ``signoff run signoff/dco.toml -j 1`` (extracted
+layout, 10 ps limit, run folder ``build/work/layout/full``).
+
+================================== ========= ========= =========
+Figure                             tt        ss        ff
+================================== ========= ========= =========
+lowest frequency (band 0, fine 0)  260.7 MHz 216.6 MHz 294.9 MHz
+highest frequency (15, 255)        725.0 MHz 538.5 MHz 937.2 MHz
+range margin from 500 MHz          45.0%     7.7%      41.0%
+================================== ========= ========= =========
+
+The fault ``tests/faults/dco_load_half_width.patch`` draws the loads of r[0] to
+r[3] at half width, which DRC passes and LVS refuses.

@@ -96,6 +96,33 @@ Decision figures are from ``bench/slicer_mon_decision.spice`` at tt and ss, set 
      - 2.16, 4.49
      - 2.15, 4.38
 
+Decisions at ff
+---------------
+
+At ff with trim code 0, the ladder at level 8 and a DC input of +2 to +6 mV, a deck with a 40 ps time-step limit gave bursts of ones that repeated every 12 to 16 edges, and the bisected offset read +6.5 mV. This is a property of the simulation, not of the cell. ``bench/mon_slicer_ff.spice`` puts the monitor and a data slicer on the same +2 mV input (50 ohm per leg, bias cell, ladder at level 8) and counts the ones of 24 decisions at three step limits:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step limit
+     - ones of the data slicer
+     - ones of the monitor
+   * - 40 ps
+     - 24
+     - 11
+   * - 20 ps
+     - 24
+     - 24
+   * - 10 ps
+     - 24
+     - 24
+
+The run is ``python3 tools/cellbench.py bench/mon_slicer_ff.spice ff`` (schematic, ff, no mismatch, 57 s).
+
+At 20 and 10 ps every decision of both slicers is a one. Runs of the same circuit at -2 mV and 0 mV with a 20 ps limit put both thresholds between -2 and 0 mV. Only the 40 ps run shows the bursts, and clocking the data slicer of that deck through two inverters removed the monitor's bursts as well, because the step placement changed. The monitor is the sensitive one because its tail and precharge switch on the clock gate's output 75 ps after the pin, away from the breakpoints of the bench's clock source, and it regenerates more slowly than the data slicer (144 ps against 77 ps from the clock's 50% point to ``sn`` falling at ff). The ladder node is slow as well: the common mode of ``refp`` and ``refn`` creeps up by about 10 mV over the first 20 edges as the reference pair's kickback settles. It moves both references together and gave no more than 30 uV of difference between them.
+
+No change was made to the cell. Every deck that judges the monitor's threshold at ff must use a step limit of 20 ps or less. ``bench/slicer_trim.spice`` does, and at ff its monitor residual without mismatch went from 13.25 mV at 40 ps to 0.25 mV at 20 ps for about the same CPU time (``runs/attempts/slicer_residual_offset/1.txt``).
+
 Source
 ------
 

@@ -94,7 +94,55 @@ At tt the end-to-end LSB is 1.55, 1.47 and 1.45 mV for input common modes of 1.2
 Trim search
 -----------
 
-``bench/slicer_trim.spice`` trims the four slicers and the monitor slicer (reference at ladder level 8) in one transient per step. For each slicer a 7-step binary search finds the smallest code whose threshold is above 0 V, with the input difference at 0 V, and a 10-step bisection over +-40 mV then finds the threshold left at that code. Every run takes one evaluation from the precharged state. The deck prints the worst magnitude as ``residual_offset_mv``. Because the chosen code leaves the threshold just above 0 V, the residual is at most one LSB; at tt without mismatch it is 1.60 mV.
+``bench/slicer_trim.spice`` is the ``slicer_trim`` bench of ``signoff/eyemap.toml``, and the row ``slicer_residual_offset`` holds its figure ``residual_offset_mv`` to at most 10 mV over 20 mismatch samples. The deck is the receiver's front end as the trim sees it. The bench transmitter idles at its common mode behind 50 ohm per leg, ``rx_term`` and the CTLE (boost code 0) follow, and the bias cell feeds the CTLE and all five slicers from the bench current. The four slicers and the monitor (reference from the ``ladder`` cell at level 8) hang on the CTLE outputs, each with its own clock source (60 ps edges through 100 ohm, all on the same edge) and its own demux input load. That load is the demux's two capture gates and the inverters behind them, one gate pair on, built from the kit's devices of ``cells/demux.sch``. The whole demux cell doubled the CPU time of a run.
+
+The trim runs with ``zero`` set, so the slicers see the CTLE's own offset, output common mode and output impedance. It follows ``rtl/trim.sv``: a successive approximation in offset binary from bit 6 down to bit 0, where a trial bit is kept when the slicer decides one. The logic counts 64 decisions a step and keeps the bit on more than 32 ones. ngspice's devices are silent, so the deck takes one decision a step, the one of the second clock edge after the operating point, which lets the ladder and the CTLE output carry the first edge's kickback. The code is the trial value with its top bit inverted, as in the logic.
+
+The residual is then found in data mode. ``zero`` is cleared and the CTLE's DC gain from the transmitter to its output is measured from two operating points at +-10 mV. A bisection of 6 halvings over +-16 mV at the slicer input (0.5 mV bins) moves the transmitter's differential level, divided by that gain. The pads are shared, so each distinct trial level gets its own clock cycle after a first cycle for the kickback, and the level steps 0.5 ns after the previous decision. The residual is the threshold left at the trimmed code, referred to the slicer input, against the CTLE output with zero input on the pads. It therefore includes any change of the CTLE's offset between zero mode and data mode. A search that ends at either edge reports 16 mV. The deck prints each slicer's code and residual (slicer 0 to 4 are d0, d1, e0, e1 and the monitor), the CTLE's zero-mode output offset ``ctle_zero_mv`` and gain ``ctle_gain``, which differ between samples, and the worst magnitude as ``residual_offset_mv``.
+
+The time-step limit is 20 ps. At 40 ps the monitor's decisions at ff depend on where the steps fall (``doc/cells/mon_slicer.rst``).
+
+The results below are from ``signoff sim signoff/eyemap.toml slicer_trim`` with the bench entry added, run on the schematic with 20 mismatch samples (seeds 1 to 20) at each corner, with a 20 ps step limit. ``signoff run`` draws its 20 samples at tt only, because the row names no corners, so ss and ff are design runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - residual_offset_mv, worst of 20 samples
+     - 1.75
+     - 1.75
+     - 1.75
+   * - residual_offset_mv, range over the samples
+     - 0.75 to 1.75
+     - 0.75 to 1.75
+     - 0.75 to 1.75
+   * - residual_offset_mv without mismatch
+     - 0.25
+     - 0.25
+     - 0.25
+   * - CTLE zero-mode output offset, range (mV)
+     - -10.4 to +11.1
+     - -10.0 to +10.6
+     - -10.7 to +11.4
+   * - trim codes d0, d1, e0, e1
+     - -27 to +28
+     - -28 to +29
+     - -27 to +28
+   * - trim code of the monitor
+     - -38 to +30
+     - -41 to +37
+     - -43 to +57
+   * - CTLE gain, transmitter to CTLE output
+     - 0.470 to 0.484
+     - 0.506 to 0.522
+     - 0.427 to 0.440
+
+Every residual lies between -1.75 and +0.25 mV, within about one LSB below zero, because the logic keeps the largest code whose threshold is still below the input. The monitor's trim code reached +57 of +63 in one ff sample, so its trim range has less margin than the data slicers'. A run costs 45 to 60 CPU seconds (measured with ``time`` on single runs, tt and ff), about 10 s of it reading the netlist, so the 20 samples of the row take about 17 CPU minutes.
+
+``tests/faults/slicer_trim_bit_weight.patch`` draws the unit source of trim bit 5 with 16 units instead of 32. On a patched copy the bench read 16 mV (the window edge) in 19 of the 20 samples at tt, so the row fails. ``tests/test_slicer_trim.py`` runs the deck on behavioural stand-ins of the cells with known offsets, trim LSB and CTLE offsets, and checks the codes, the residuals and their sign, the worst of five in both orders, the window edge, a missing cell, and that the demux input load still has the devices of ``cells/demux.sch``.
 
 Source
 ------
