@@ -1,7 +1,7 @@
 Characterisation for the model
 ==============================
 
-``tools/characterise.py`` measures every parameter of the real-number model at one corner in ngspice and writes them to ``model.par``. It takes the corner's models and the cell netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` when the ``model`` bench calls it, or from ``tools/design_env.py`` for a named corner outside sign-off. Every transient uses the lane's time step and step limit (``TRAN_STEP_PS`` and ``MAX_STEP_PS`` of ``tools/lane_bench.py``), so the model sees the blocks with the same numerics as the transistor lane.
+``tools/characterise.py`` measures every parameter of the real-number model at one corner in ngspice and writes them to ``model.par``. It takes the corner's models and the cell netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` when the ``model`` bench calls it, or from ``tools/design_env.py`` for a named corner outside sign-off. Every transient uses the lane's time step and step limit (``TRAN_STEP_PS`` and ``MAX_STEP_PS`` of ``tools/lane_bench.py``), so the model sees the blocks with the same numerics as the transistor lane. The slicer deck, which holds no oscillator, is the exception: it runs at a 20 ps limit, because at 40 ps the monitor slicer at ff gave bursts of wrong decisions that followed where the time steps fell (``bench/mon_slicer_ff.spice``).
 
 The bench calls the function, and a designer uses the command line::
 

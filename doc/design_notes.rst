@@ -253,10 +253,10 @@ Noise of a latch at its balance point
 
 Symptom: with the clock held high the latch balanced with its drains at 28 mV and the input pair in triode, so ``.noise`` did not describe the integrating slicer. Fix: a copy of the slicer with its drains held 0.3 V below vdd, which keeps the pair in saturation as it is while it integrates. The noise is integrated up to 1/(2T), with T the integration time from the clock's 50% point.
 
-Monitor slicer at ff (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Monitor slicer at ff follows the time steps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: at ff, with a DC input at level 8 and trim 0, twenty decisions at 500 MHz gave bursts of ones between +2 and +6 mV (1 0 0 0 0 0 1 1 ...), and the pattern repeats every 12 to 16 edges. The data slicers in the same deck and the monitor at tt and ss behave normally. Cause: not found; a slow node in the monitor slicer, the ladder or its bias at -40 C is likely. The monitor's offset, trim gain and upper ladder gain at ff come from bisecting this behaviour. Shown by a scratch deck built from the ff slicer deck of ``tools/characterise.py``.
+Symptom: at ff, with a DC input at level 8 and trim 0, twenty decisions at 500 MHz gave bursts of ones between +2 and +6 mV (1 0 0 0 0 0 1 1 ...), and the pattern repeated every 12 to 16 edges. The data slicers in the same deck and the monitor at tt and ss behaved normally. Cause: the 40 ps step limit. With the monitor and a data slicer on the same +2 mV input, the monitor gave 11 ones in 24 decisions at 40 ps and 24 at 20 ps and 10 ps, and two extra inverters in the data slicer's clock path moved the steps and made the bursts disappear. The monitor is the sensitive one because its clock gate moves its edges 75 ps away from the source's breakpoints and it regenerates more slowly (144 ps against 77 ps). Fix: the slicer decks of ``tools/characterise.py`` and ``bench/slicer_trim.spice`` run at a 20 ps limit. At ff the monitor's offset is now -0.07 mV and its trim gain 1.38 mV, as at the other corners. Shown by ``bench/mon_slicer_ff.spice`` at ff.
 
 Slow operating points in the DCO sweep at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -48,6 +48,9 @@ CLOCK_RISE_NS = 0.1
 # the monitor's trim gain reads 12% low on the first evaluation from the precharged state, while
 # the ladder settles against its kickback, so every search reads the second one
 DECIDE_AT_NS = 3.05
+# the slicer deck holds no oscillator, so its limit need not be the lane's; at 40 ps the monitor
+# at ff gave bursts of wrong decisions that follow where the steps fall
+SLICER_STEP_PS = 20
 DECISION_RUN_NS = 3.08
 DATA_TRIM_CASES = (0, -64, 63, -32, 32)
 MON_CASES = ((0, 8), (-64, 8), (63, 8), (0, 0), (0, 15))
@@ -373,7 +376,7 @@ def slicer_deck(header, netlist, vdd, bias_scale):
                 f"  let vin = {vcm} - mid{index} / 2",
                 f"  alter vn{index} dc = $&vin",
             ]
-        control.append(f"  tran {TRAN_STEP_PS}p {DECISION_RUN_NS}n 0 {MAX_STEP_PS}p")
+        control.append(f"  tran {min(TRAN_STEP_PS, SLICER_STEP_PS)}p {DECISION_RUN_NS}n 0 {SLICER_STEP_PS}p")
         for index in range(len(SLICERS)):
             control += [
                 f"  meas tran vout{index} find v(o{index}p) at={DECIDE_AT_NS}n",
