@@ -9,7 +9,7 @@ PYTHON ?= python3
 PYDEPS := numpy pytest
 PLOTDEPS := matplotlib
 
-.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing plots clean layout
+.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing crossed plots clean layout
 
 all: netlists
 
@@ -63,6 +63,10 @@ sweep: deps netlists
 
 phases: deps netlists
 	$(PYTHON) tools/phase_scan.py $(CORNER)
+
+# model and dco benches at the crossed corners, once and outside CI; records in runs/crossed/
+crossed: deps netlists
+	$(PYTHON) tools/crossed_corners.py
 
 # setup and hold of every demux at every data and monitor code, recorded in runs/phases/demux_CORNER.txt
 demux_timing: deps netlists

@@ -3,7 +3,7 @@ Kunzite-eyemap datasheet
 
 Kunzite-eyemap is a 1 GBd NRZ receiver slice in SKY130 at 1.8 V. It takes a differential pad pair through a 100 ohm termination and a one-stage CTLE with four boost codes to half-rate StrongARM slicers, and demultiplexes their decisions to 250 MHz. A four-stage CML ring DCO at 500 MHz gives eight phases, each slicer clock passes through its own phase selector of 62.5 ps steps, and a monitor slicer with a 16-level ladder feeds the digital eye memory.
 
-Every figure on this page names the run that made it and says whether it comes from the schematic (xschem netlists with junction areas and estimated wire loads, in ngspice) or from the real-number model. Nothing comes from a layout yet.
+Every figure on this page names the run that made it and says whether it comes from the schematic (xschem netlists with junction areas and estimated wire loads, in ngspice) or from the real-number model. The DCO is also drawn, and its own section gives the figures of its extracted layout. The lane and model benches still simulate the DCO's schematic.
 
 Operating conditions
 --------------------
@@ -85,43 +85,64 @@ dco power, selectors and cml2cmos power          2.73, 4.52 mW 3.35, 4.61 mW 2.5
 
 At the lane's 40 ps step limit the period is 0.146% (tt), 0.120% (ss) and 0.134% (ff) longer than at 10 ps. The lane, its clock run and the characterisation share the 40 ps limit, so trained codes carry between them.
 
-Model
------
+Slicer trim over mismatch
+-------------------------
 
-The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff sim signoff/eyemap.toml model --corner C``.
+The ``slicer_trim`` bench trims the five slicers behind the CTLE in zero mode with the successive approximation of ``rtl/trim.sv`` (one decision a step, since ngspice's devices are silent), then finds each slicer's residual input-referred offset at its trimmed code by bisection in 0.5 mV bins. The idle transmitter drives ``rx_term`` through 50 ohm a leg, every slicer has its own clock through 100 ohm and a load made of the demux's input devices, and the monitor compares against the ladder at level 8. Schematic, 20 mismatch samples with fixed seeds, 20 ps step limit.
 
-================================================ ============ ============ ============ ==================
-Figure                                           tt           ss           ff           limit
-================================================ ============ ============ ============ ==================
-lock from bands 0, 7, 15 and band-6 targets      27.6 us      27.6 us      27.6 us      at most 40 us
-training, long channel                           0.689 ms     0.689 ms     0.689 ms     at most 5 ms
-training, short channel                          0.689 ms     0.689 ms     0.689 ms     at most 5 ms
-margin at 1e-12, long channel                    0.826 UI     0.855 UI     0.832 UI     at least 0.25 UI
-margin at 1e-12, short channel                   0.907 UI     0.926 UI     0.872 UI     at least 0.4 UI
-random jitter assumed                            3 ps rms     3 ps rms     3 ps rms
-input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV     0.740 mV
-================================================ ============ ============ ============ ==================
+======================================= ============ ============ ============ ============
+Figure                                  tt           ss           ff           limit
+======================================= ============ ============ ============ ============
+worst residual offset of the five       1.75 mV      1.75 mV      1.75 mV      at most 10 mV
+range of the worst over the samples     0.75-1.75    0.75-1.75    0.75-1.75
+CTLE offset in zero mode (tt samples)   -10.4 to +11.1 mV
+======================================= ============ ============ ============ ============
 
-The margins are estimates from the model's noiseless samples, its CDR phase record, the noise and the random jitter above (``tools/margin.py``). The training time is the same on both channels, because the length of a scan is set by its dwell and pixel count. In model time at tt, bring-up takes 23.45 us of frequency acquisition, 2.1 to 3.1 us of CDR lock and 1.45 us of trim (logic bench, ``doc/logic.rst``).
+The tt column is from ``signoff sim signoff/eyemap.toml slicer_trim --corner tt``, which ``signoff run`` repeats at every landing. The ss and ff columns are design runs of the same deck with signoff's corner headers. The data and edge slicers trimmed to codes between -28 and +29, and the monitor to between -43 and +57 of its +-63, so the monitor's trim range has the least room.
 
-Oscillator
+DCO layout
 ----------
 
-From ``signoff sim signoff/eyemap.toml dco --corner C``, schematic, at the converged time step of 10 ps (``runs/numerics/``).
+The DCO is drawn in Magic by ``layout/dco.tcl`` from the PDK's device generators and judged by ``signoff run signoff/dco.toml``, which reported zero DRC errors (Magic and KLayout decks), an LVS match and SIGNOFF PASS. The layout measures 129.3 x 156.0 um (20,175 um2), and Magic extracts 2,035 fF of wiring capacitance. The range row runs ``tools/dco_bench.py range`` on the extracted netlist, the DCO alone with its bench current fed through a kit poly resistor and each phase output loaded with a kit MIM capacitor of about 14 fF.
 
-================================================ ============ ============ ============ ===============
-Figure                                           tt           ss           ff           limit
-================================================ ============ ============ ============ ===============
-lowest frequency                                 285.1 MHz    230.9 MHz    334.0 MHz    at most 500 MHz
-highest frequency                                776.9 MHz    560.7 MHz    1031 MHz     at least 500 MHz
-code nearest 500 MHz (band, fine)                5, 181       12, 118      2, 167
-fine step in that band (%)                       0.044-0.054  0.025-0.031  0.072-0.096  at most 0.1
-fine steps that do not raise the frequency       0            0            0            0
-smallest band overlap, share of the fine range   0.50         0.51         0.49
-largest pull over selector codes and enable (%)  0.0044       0.0029       0.0076       at most 0.02
-================================================ ============ ============ ============ ===============
+================================ ============ ============ ============ ===================
+Figure (extracted layout)        tt           ss           ff           limit
+================================ ============ ============ ============ ===================
+lowest frequency                 260.7 MHz    216.6 MHz    294.9 MHz
+highest frequency                725.0 MHz    538.5 MHz    937.2 MHz
+distance from 500 MHz to an end  45.0 %       7.7 %        41.0 %       at least 0.03 %
+================================ ============ ============ ============ ===================
 
-These runs fed the DCO from an ideal bench current. The bench now feeds it through the bias cell, as the lane does, and ``signoff run`` gives its figures at each landing. At the lane's 40 ps step limit the period is 0.146% (tt), 0.120% (ss) and 0.134% (ff) longer than at 10 ps. The lane, its clock run and the characterisation share the 40 ps limit, so trained codes carry between them. The DCO draws 2.77 mW at tt and the six selectors with their cml2cmos 4.52 mW.
+The extracted wiring against the estimates that the schematic carries:
+
+================================ ================ ===================
+Nets                             ``cw_*`` estimate Extracted
+================================ ================ ===================
+ring nodes r[0] to r[7]          15 fF            25.2 to 30.7 fF
+taps ph[0] to ph[7]              20 fF            5.0 to 6.2 fF
+tail sources src0 to src3        2 fF             5.3 to 5.4 fF
+vbn, vbp                         20 fF            86.6, 76.7 fF
+replica node vrep                3 fF             12.9 fF
+================================ ================ ===================
+
+About 8.7 fF of each ring node's figure is the extraction of its 9 x 9 um MIM load capacitor's plates, so the wiring itself is 17 to 22 fF against the 15 fF estimate. At ss the extracted DCO alone reaches 537.9 MHz at its top code against 559.9 MHz for the schematic with its estimates. The lane and model benches still simulate the schematic (``dco_extracted_in_lane`` in ``signoff/pending``).
+
+.. image:: img/dco_layout.png
+
+Demux timing
+------------
+
+Every demux's retiming keeps its setup and hold at every data code (-4 to +3) and monitor code (0 to 15), in one stepped run a corner of the DCO, six selectors, five slicers, five demuxes and both dividers at the lane's step limit (``tools/demux_timing.py CORNER``, ``runs/phases/demux_*.txt``, schematic).
+
+====== =============== ============== ========================
+Corner Worst setup     Worst hold     Slicer output settled
+====== =============== ============== ========================
+tt     461 ps          399 ps         278 to 405 ps
+ss     412 ps          413 ps         375 to 547 ps
+ff     524 ps          369 ps         213 to 320 ps
+====== =============== ============== ========================
+
+Monitor code 0 sets the worst setup at every corner. The monitor slicer settles later than the data slicers (377 to 536 ps at tt).
 
 Energy by block
 ---------------

@@ -337,3 +337,146 @@ Limiting CTLE passed by the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: a CTLE pair with its degeneration shorted (no boost and a clipped output) still gave 0.859 UI and 0.904 UI in the model. Cause: the model adds pulses taken from an isolated symbol, which hides the equalisation that a stage in limiting loses. This is a stated limit of the model (``doc/model.rst``), and only the transistor lane sees such a slip.
+
+Crossed corners
+---------------
+
+The locked corners pair the slow process with the hot end and the fast process with the cold end. The model and dco benches were also run once, outside CI, at four crossings that the specification's supply and temperature ranges allow, with the locked corners unchanged. ``tools/crossed_corners.py`` (``make crossed``) adds the crossings to a copy of the configuration in ``build/crossed/`` and writes a record for each bench and crossing to ``runs/crossed/``. A record holds the command, every figure printed, the verdict of ``signoff sim`` on each locked row, the characterisation's own figures and the CPU time. The runs used the schematic and tools at commit a092a77, with one ngspice process at a time, before the characterisation changes that followed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Supply
+     - Temperature
+     - res and cap
+     - bias_scale
+   * - ``ss_cold``
+     - ss
+     - 1.71 V
+     - -40 C
+     - high
+     - 0.85
+   * - ``ff_hot_low``
+     - ff
+     - 1.71 V
+     - 105 C
+     - low
+     - 1.15
+   * - ``ss_passive_low``
+     - ss
+     - 1.71 V
+     - 105 C
+     - low
+     - 1.15
+   * - ``ff_passive_high``
+     - ff
+     - 1.89 V
+     - -40 C
+     - high
+     - 0.85
+
+The model figures are estimates of the model on parameters characterised in ngspice at the crossing, with 3 ps rms of random jitter assumed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Lock
+     - Training, long and short
+     - Margin, long
+     - Margin, short
+     - Noise
+     - Locked rows
+     - CPU
+   * - ``ss_cold``
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - stopped in the clock characterisation
+     - 925 s
+   * - ``ff_hot_low``
+     - 27.57 us
+     - 0.689 ms, 0.689 ms
+     - 0.857 UI
+     - 0.894 UI
+     - 0.885 mV rms
+     - all met
+     - 936 s
+   * - ``ss_passive_low``
+     - 26.56 us
+     - 0.689 ms, 0.689 ms
+     - 0.855 UI
+     - 0.894 UI
+     - 0.886 mV rms
+     - all met
+     - 800 s
+   * - ``ff_passive_high``
+     - 27.58 us
+     - 0.689 ms, 0.689 ms
+     - 0.772 UI
+     - 0.914 UI
+     - 0.732 mV rms
+     - all met
+     - 2376 s
+
+The dco bench figures are from the schematic at the converged 10 ps step limit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Range
+     - Fine step
+     - Reversals
+     - Pull
+     - Locked rows
+     - CPU
+   * - ``ss_cold``
+     - 222.9 to 614.7 MHz
+     - 0.026 to 0.031%
+     - 0
+     - 0.0024%
+     - all met
+     - 739 s
+   * - ``ff_hot_low``
+     - 379.9 to 840.2 MHz
+     - 0.023 to 0.091%
+     - 0
+     - 0.0150%
+     - all met
+     - 769 s
+   * - ``ss_passive_low``
+     - 354.8 to 742.4 MHz
+     - 0.045 to 0.059%
+     - 0
+     - 0.0030%
+     - all met
+     - 685 s
+   * - ``ff_passive_high``
+     - no figure
+     - no figure
+     - no figure
+     - no figure
+     - not run to the end
+     - none
+
+The pull at ff_hot_low is twice that of the locked ff corner and the closest to its row of every corner run. At ss_cold the fine step stays below the 0.04% of the plan, as at ss.
+
+cml2cmos latched at ss and -40 C (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: at ss_cold the model bench stopped in the characterisation with "clock network: no clock edge or ring edge between 33.0 and 36.0 ns", and gave no figure. The ring ran, with 133 rising crossings at the taps in the 266 ns of the phase run, but the d0 and monitor clocks stayed at 0 V and the e0 clock at 1.71 V throughout. The dco bench met every row at the same crossing, because it reads only the ring taps. Cause: the phase_sel outputs swing from 1.49 to 1.63 V on each leg. Behind the coupling capacitor, the first self-biased inverter of cml2cmos sits at its 0.79 V trip point with a gain of only about 2.5, so its output ``bp`` swings from 0.62 to 0.96 V. That is too little for the second stage to flip the cross-coupled keeper, so ``cp`` stays between 0 and 0.15 V and ``cn`` between 1.38 and 1.71 V. The same deck at 105 C (the locked ss corner) has a gain of about 6.5 there and swings ``bp`` from 0.39 to 1.39 V, and every clock toggles. Fix: none yet. The first stage needs more gain at -40 C, or the keeper must stay weaker than the second stage at ss. Until it is mended, no clock reaches the slicers, the demuxes or the dividers at this crossing. Shown by ``runs/crossed/ss_cold_model.txt`` and a scratch 36 ns cut of its phase deck (band 10, fine 116) that probes the d0 and e0 converters.
+
+Monitor slicer at ff and -40 C with high passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_passive_high the characterisation bisected the monitor slicer's offset to +4.61 mV, against -0.07 mV for the data slicers in the same deck, and its upper and lower ladder gains to 0.836 and 1.085, against 1.006 for both at ss_passive_low. This is the behaviour described under "Monitor slicer at ff follows the time steps", and the run was made before the slicer deck moved to its 20 ps limit. Training still met every model row. Shown by ``runs/crossed/ff_passive_high_model.txt``.
+
+Slow clock runs at ff and -40 C with high passives
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The characterisation at ff_passive_high spent 2,060 CPU s on the clock tables, against 609 s at ff_hot_low. Almost every point of the DAC's ``.dc`` sweeps needed dynamic gmin stepping (2,080 times in nine sweeps of 256 points, against 385 at ff_hot_low), and each stepped clock run took about 3.6 times the CPU of the same run at ff_hot_low. The cause of the slower transients is not found in the logs. The dco bench's pull run is such a stepped run at a 10 ps limit, so the dco bench at ff_passive_high is estimated at about 30 CPU minutes. It was not run to the end and has no record.

@@ -221,7 +221,7 @@ Testbench        Cases                                                          
 ``word_path_tb`` byte order, clean PRBS7, one flipped bit (three errors), counter clear                                        4 passed
 ================ ============================================================================================================= ==========
 
-The acquisition must end within two fine steps of the reference within 25 us, the trim within 1.5 LSB within 100 us, and the CDR must lock within 10 us with every edge sample within 0.2 UI of a bit boundary. The swapped detector locks its edge samples onto the eye centre (0.5 UI), so the lock detector alone does not see that fault. A copy of the logic with the detector's sign swapped gave ``failures = 9`` in the logic bench on ``tests/cases/model_tt/model.par``, because the model's check of the edge phase failed in every training case, while the cases that stop at lock passed.
+The acquisition must end within two fine steps of the reference within 25 us, the trim within 1.5 LSB within 100 us, and the CDR must lock within 10 us with every edge sample within 0.2 UI of a bit boundary. The swapped detector locks its edge samples onto the eye centre (0.5 UI), so the lock detector alone does not see that fault. A copy of the logic with the detector's sign swapped gave ``failures = 9`` in the logic bench on the earlier parameter set, because the model's check of the edge phase failed in every training case, while the cases that stop at lock passed.
 
 Reset bench
 ~~~~~~~~~~~
@@ -253,23 +253,23 @@ Case                                Setting                                     
 
 With no signal at all the CDR sees crossings only when noise moves the data and edge decisions. Without them the closed eye fails in LOCK. With them the detector's votes balance, the lock detector reports lock on noise alone, and the area floor fails the training. The small eye gives the CDR real crossings and fails on the area floor. ``cal_fail_caught`` counts the four failing calibrations that ended in their expected code.
 
-On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 33 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4``, in 2 min 23 s of CPU on one core including the 55 s build. The figures below come from that run, in model time.
+On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 33 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4`` (``signoff sim signoff/eyemap.toml logic``). The figures below come from that run, in model time. The slicer trim time is from the earlier parameter set, whose run printed it.
 
 =============================== ================== ================
 Step                            Model time         Budget
 =============================== ================== ================
 frequency acquisition           23.45 us           25 us
-CDR lock after acquisition      2.1 to 3.1 us      10 us
+CDR lock after acquisition      2.1 to 4.1 us      10 us
 slicer trim                     1.45 us            100 us
 training, 4 codes and a final   0.689 ms           1 ms
 bring-up, reset to RUN          0.719 ms           2 ms
 =============================== ================== ================
 
-The long channel kept boost code 2 (areas 44, 117, 168 and 112) and the short channel boost code 0 (areas 238, 237, 236 and 224). Both trained to data phase 0 and middle level 16, and the PRBS checker counted no error in 15928 and 15912 bits after training. Acquisition ended between -0.4 and +0.8 fine steps from the reference in every case. The closed eye failed on the area floor, because the set's noise gives the CDR crossings. On the short channel the first three codes lie within two pixels of each other, so the kept code there can change with the noise between runs (code 1 in the retraining case).
+The long channel kept boost code 2 (areas 45, 117, 165 and 111) and the short channel boost code 0 (areas 226, 226, 226 and 215). Both trained to data phase 0 and middle level 16, and the PRBS checker counted no error in 15936 and 15912 bits after training. Acquisition ended between -0.63 and +0.68 fine steps from the reference in every case. The closed eye failed on the area floor, because the set's noise gives the CDR crossings. On the short channel the first three codes give equal areas, so the lowest code wins by the trainer's rule.
 
-Before the monitor and the data phase were walked one code at a time, the model lost lock in seven of the nine training cases on the same set: the measured selector pull in this set is 0.37 to 0.54% at the top code, and the 8-code jump of the monitor at the start of a scan moved the DCO by 0.2%, more than the proportional step of 0.13%. The edge samples then drifted more than 0.3 UI from the crossing.
+An earlier parameter set, made before the tap followers, had a selector pull of 0.37 to 0.54% at the top code. On it, before the monitor and the data phase were walked one code at a time, the model lost lock in seven of the nine training cases: the 8-code jump of the monitor at the start of a scan moved the DCO by 0.2%, more than the proportional step of 0.13%, and the edge samples drifted more than 0.3 UI from the crossing.
 
 Fault
 ~~~~~
 
-``tests/faults/logic_smaller_area.patch`` turns the trainer's area comparison round, so that it keeps the smaller area. On ``tests/cases/model_tt/model.par`` the logic bench then gives ``failures = 9``, and the training rules fail in every one of the nine training cases.
+``tests/faults/logic_smaller_area.patch`` turns the trainer's area comparison round, so that it keeps the smaller area. On the earlier parameter set the logic bench then gave ``failures = 9``, and the training rules fail in every one of the nine training cases.

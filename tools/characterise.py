@@ -695,7 +695,7 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     cpu = {}
     before = os.times()
     cpu_before = before.children_user + before.children_system
-    with concurrent.futures.ThreadPoolExecutor(max_workers=2) as pool:
+    with concurrent.futures.ThreadPoolExecutor(max_workers=int(os.environ.get("WORKERS", "2"))) as pool:
         clock_future = pool.submit(clock_measure, header, netlist, corner, vdd, bias_scale, work / "clock")
         futures = {name: pool.submit(run_deck, decks[name]) for name in order}
         logs = {}

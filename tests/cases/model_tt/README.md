@@ -1,6 +1,6 @@
 # model_tt
 
-`model.par` holds the parameters of the real-number model at the typical corner (tt, 1.8 V, 27 °C, `bias_scale` 1), measured in ngspice on the schematic netlists. It was written by `tools/characterise.py` before the clock network got its tap followers, so its selector pull (`dco_pull`, 0.37 to 0.54%) is that of the earlier network, which makes it a harder case for the logic than the present one. It is kept as a stress case for the logic bench until it is made again with the commands below:
+`model.par` holds the parameters of the real-number model at the typical corner (tt, 1.8 V, 27 °C, `bias_scale` 1), measured in ngspice on the schematic netlists, with the clock network of tap followers and the slicer deck at its 20 ps limit. It was written by the commands below:
 
     make netlists
     python3 tools/characterise.py tt OUTDIR
