@@ -14,7 +14,7 @@ Kunzite-eyemap is a 1 GBd NRZ receiver slice in SKY130 at 1.8 V, built at transi
 
 ## Results
 
-The lane runs on transistors with the codes that the logic found on the real-number model at the same corner: `signoff run signoff/eyemap.toml` characterises the blocks in ngspice (`tools/characterise.py`), trains the logic around the model under Verilator, and then runs the whole transistor lane with the trained codes (benches `lane` and `lane_short`). The bench `model` gives the model's lock time, training times and margins, the bench `dco` the oscillator's range, fine step and pull on the schematic at the converged time step, and the benches `logic` and `reset` check the logic. Transistor figures come from the schematic (xschem netlists with junction areas and estimated wire loads); nothing comes from a layout yet.
+The lane runs on transistors with the codes that the logic found on the real-number model at the same corner: `signoff run signoff/eyemap.toml` characterises the blocks in ngspice (`tools/characterise.py`), trains the logic around the model under Verilator, and then runs the whole transistor lane with the trained codes (benches `lane` and `lane_short`). The bench `model` gives the model's lock time, training times and margins, the bench `dco` the oscillator's range, fine step and pull on the schematic at the converged time step, the bench `slicer_trim` trims the five slicers over 20 mismatch samples, and the benches `logic` and `reset` check the logic. Transistor figures in `signoff/eyemap.toml` come from the schematic (xschem netlists with junction areas and estimated wire loads). The DCO is also drawn in Magic (`layout/dco.tcl`), and `signoff run signoff/dco.toml` checks its DRC and LVS and runs its range on the extracted netlist.
 
 | Figure | Limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
@@ -31,6 +31,9 @@ The lane runs on transistors with the codes that the logic found on the real-num
 | DCO range (10 ps step) | holds 500 MHz | 284 to 774 MHz | 230 to 560 MHz | 332 to 1028 MHz | schematic |
 | DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.042 to 0.051% | 0.025 to 0.031% | 0.073 to 0.096% | schematic |
 | DCO pull over selector codes and monitor enable | at most 0.02% | 0.0046% | 0.0029% | 0.0076% | schematic |
+| residual slicer offset after trim, worst of 20 mismatch samples | at most 10 mV | 1.75 mV | | | schematic |
+| DCO range on the extracted layout, distance from 500 MHz to its nearer end | at least 0.03% | 45.0% | 7.7% | 41.0% | extracted layout |
+| DCO layout: DRC errors, LVS | 0, match | 0, match | | | layout |
 | logic bench around the model | 0 failed checks | 0 (33 cases) | | | model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 | channel loss at 500 MHz, long and short | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
@@ -67,11 +70,12 @@ On a clean clone with 8 cores the lane benches at tt and ss finished 43 minutes 
 |---|---|
 | `cells/` | leaf cells, xschem schematics and symbols |
 | `spice/` | the lane, joining the leaf cells |
+| `layout/` | the DCO's layout script for Magic |
 | `channel/` | the long and short channel ladders and their fitting script |
 | `bench/` | ngspice testbenches of the cells and the bench transmitter |
 | `tools/` | the lane, model, dco, logic, reset and channel benches, the characterisation, the margin script, the code sweep, the phase scan, measurement code |
 | `rtl/`, `tb/` | the receiver's logic (top `rx_logic`) and its Icarus testbenches |
 | `model/` | the real-number SystemVerilog model around the logic, for Verilator |
 | `tests/` | unit tests of the measurement code, and test cases |
-| `runs/` | recorded sweeps, scans and the time-step study |
+| `runs/` | recorded sweeps, scans, the time-step study, the demux timing, the crossed corners and the attempts at missed limits |
 | `doc/` | datasheet, cell pages, design review and design notes |
