@@ -24,17 +24,17 @@ The lane benches characterise the blocks at the corner (``tools/characterise.py`
 =================================== ================== ================== ================== ===================
 Figure                              tt, long           ss, long           tt, short          limit
 =================================== ================== ================== ================== ===================
-trained boost, band, fine           2, 6, 71           1, 12, 129         0, 6, 71
-trained data phase, trims           0, all 0           0, e1 -1, rest 0   0, all 0
-DCO half-rate period (UI)           999.80 ps          1001.12 ps         999.75 ps
+trained boost, band, fine           2, 5, 192          1, 12, 128         0, 5, 192
+trained data phase, trims           0, d1 -1, rest 0   0, mon -1, rest 0  0, d1 -1, rest 0
+DCO half-rate period (UI)           1000.15 ps         1001.39 ps         1000.09 ps
 PRBS7 bit errors                    0                  0                  0                  0
 bits compared after 40 UI           140                140                140                at least 127
-eye height at the CTLE output       549.4 mV           450.0 mV           711.1 mV           at least 60 mV (ss)
+eye height at the CTLE output       549.6 mV           449.7 mV           711.1 mV           at least 60 mV (ss)
 eye width at the CTLE output        0.909 UI           0.932 UI           0.997 UI           at least 0.55 UI (ss)
 model eye height, width             552.5 mV, 0.912 UI 450.6 mV, 0.934 UI 710.5 mV, 0.998 UI
-model against transistor eye (%)    0.56, 0.32         0.13, 0.17         0.09, 0.04         at most 20
-d0 landing against the data code    0.5 ps             0.2 ps             1.6 ps             at most 31 ps
-model edge phase, lane edge phase   +3.4, -2.9 ps      +4.7, -3.1 ps      -0.3, -2.8 ps
+model against transistor eye (%)    0.53, 0.32         0.21, 0.16         0.09, 0.04         at most 20
+d0 landing against the data code    1.7 ps             1.5 ps             3.3 ps             at most 31 ps
+model edge phase, lane edge phase   +2.7, -1.3 ps      +4.6, -1.8 ps      -0.7, -0.6 ps
 receiver energy, monitor gated      11.14 pJ/bit       11.14 pJ/bit       11.12 pJ/bit       at most 24 pJ/bit (tt)
 =================================== ================== ================== ================== ===================
 
@@ -57,8 +57,8 @@ Figure                                           tt           ss           ff   
 lock from bands 0, 7, 15 and band-6 targets      27.6 us      27.6 us      27.6 us      at most 40 us
 training, long channel                           0.689 ms     0.689 ms     0.689 ms     at most 5 ms
 training, short channel                          0.689 ms     0.689 ms     0.689 ms     at most 5 ms
-margin at 1e-12, long channel                    0.826 UI     0.855 UI     0.832 UI     at least 0.25 UI
-margin at 1e-12, short channel                   0.907 UI     0.926 UI     0.872 UI     at least 0.4 UI
+margin at 1e-12, long channel                    0.818 UI     0.856 UI     0.809 UI     at least 0.25 UI
+margin at 1e-12, short channel                   0.900 UI     0.928 UI     0.865 UI     at least 0.4 UI
 random jitter assumed                            3 ps rms     3 ps rms     3 ps rms
 input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV     0.740 mV
 ================================================ ============ ============ ============ ==================
@@ -83,7 +83,7 @@ largest pull over selector codes and enable (%)  0.0046       0.0029       0.007
 dco power, selectors and cml2cmos power          2.73, 4.52 mW 3.35, 4.61 mW 2.52, 4.64 mW
 ================================================ ============ ============ ============ ===============
 
-At the lane's 40 ps step limit the period is 0.146% (tt), 0.120% (ss) and 0.134% (ff) longer than at 10 ps. The lane, its clock run and the characterisation share the 40 ps limit, so trained codes carry between them.
+At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps. The lane, its clock run and the characterisation share the 40 ps limit, so trained codes carry between them.
 
 Slicer trim over mismatch
 -------------------------
@@ -98,7 +98,7 @@ range of the worst over the samples     0.75-1.75    0.75-1.75    0.75-1.75
 CTLE offset in zero mode (tt samples)   -10.4 to +11.1 mV
 ======================================= ============ ============ ============ ============
 
-The tt column is from ``signoff sim signoff/eyemap.toml slicer_trim --corner tt``, which ``signoff run`` repeats at every landing. The ss and ff columns are design runs of the same deck with signoff's corner headers. The data and edge slicers trimmed to codes between -28 and +29, and the monitor to between -43 and +57 of its +-63, so the monitor's trim range has the least room.
+The tt column is from ``signoff run signoff/eyemap.toml`` on a clean clone. The ss and ff columns are design runs of the same deck with signoff's corner headers. The data and edge slicers trimmed to codes between -28 and +29, and the monitor to between -43 and +57 of its +-63, so the monitor's trim range has the least room.
 
 DCO layout
 ----------

@@ -20,14 +20,14 @@ The lane runs on transistors with the codes that the logic found on the real-num
 |---|---|---|---|---|---|
 | PRBS7 bit errors on trained codes, long channel | 0 | 0 in 140 bits | 0 in 140 bits | see pending | schematic |
 | PRBS7 bit errors on trained codes, short channel | 0 | 0 in 140 bits | | | schematic |
-| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 549 mV, 0.909 UI | 450 mV, 0.932 UI | | schematic |
-| model against transistor eye, height and width | at most 20% | 0.56%, 0.32% | 0.13%, 0.17% | see pending | model, schematic |
-| d0 landing against the trained data code | at most 31 ps | 0.5 ps | 0.2 ps | | schematic |
+| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 550 mV, 0.909 UI | 450 mV, 0.932 UI | | schematic |
+| model against transistor eye, height and width | at most 20% | 0.53%, 0.32% | 0.21%, 0.16% | see pending | model, schematic |
+| d0 landing against the trained data code | at most 31 ps | 1.7 ps | 1.5 ps | | schematic |
 | receiver energy, monitor gated | at most 24 pJ/bit | 11.14 pJ/bit | | | schematic |
 | model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 27.6 µs | 27.6 µs | model |
 | model training, long and short channel | at most 5 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | model |
-| model margin at 1e-12, long channel | at least 0.25 UI | 0.826 UI | 0.855 UI | 0.832 UI | model |
-| model margin at 1e-12, short channel | at least 0.4 UI | 0.907 UI | 0.926 UI | 0.872 UI | model |
+| model margin at 1e-12, long channel | at least 0.25 UI | 0.818 UI | 0.856 UI | 0.809 UI | model |
+| model margin at 1e-12, short channel | at least 0.4 UI | 0.900 UI | 0.928 UI | 0.865 UI | model |
 | DCO range (10 ps step) | holds 500 MHz | 284 to 774 MHz | 230 to 560 MHz | 332 to 1028 MHz | schematic |
 | DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.042 to 0.051% | 0.025 to 0.031% | 0.073 to 0.096% | schematic |
 | DCO pull over selector codes and monitor enable | at most 0.02% | 0.0046% | 0.0029% | 0.0076% | schematic |
@@ -56,9 +56,9 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 ## Cost
 
-Every lane and model bench first characterises its corner (`tools/characterise.py`, about 8 CPU minutes at tt and ss and 17 at ff, most of it the DCO table and the phase run), builds and runs the model (about 1 CPU minute), and the lane benches then run the transistor lane: a clock run, a front-end run, and a PRBS run of about 242 UI at 3.4 CPU seconds a UI at tt (`lane_cpu_s_per_ui`), some 14 CPU minutes. The ff lane is about four times slower, and its clock run alone took 14 CPU minutes. The `dco` bench takes 15 to 19 CPU minutes a corner, the logic bench about 2.5 and the reset bench a few seconds. The model fault reruns the model bench at three corners.
+Every lane and model bench first characterises its corner (`tools/characterise.py`, 450 to 600 CPU seconds at tt and ss and 990 to 1,150 at ff, most of it the phase run of the clock network and the slicer deck), builds and runs the model (about 1 CPU minute), and the lane benches then run the transistor lane: a clock run, a front-end run, and a PRBS run of about 242 UI at 2.7 to 3.0 CPU seconds a UI at tt and ss (`lane_cpu_s_per_ui`). The clock network at ff costs about four times as much per simulated nanosecond as at tt, because of the output edges of `cml2cmos`, so the ff lane does not finish within its bench's 60 minutes and stands in `signoff/pending`. The `dco` bench takes 10 to 12 CPU minutes a corner, the `slicer_trim` bench 45 to 60 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) takes about 10 CPU minutes.
 
-On a clean clone with 8 cores the lane benches at tt and ss finished 43 minutes after the sign-off started, with every bench of the configuration running at once. The whole of `.ci/run` is estimated at about 250 CPU minutes, above the target of about 200, and `signoff/pending` lists it (`cpu_ci`). The ff lane does not finish within its bench's 60 minutes in CI and stands in `signoff/pending`.
+On a clean clone with 8 cores and an empty `HOME`, `.ci/run` took 82 minutes of wall time and 286 CPU minutes (`/usr/bin/time`, user and system time of every child), above the target of about 200 CPU minutes, and `signoff/pending` lists it (`cpu_ci`). The ff lane's 60 minutes set the wall time of the sign-off's main stage.
 
 ## Sign-off
 
