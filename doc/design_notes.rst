@@ -42,6 +42,11 @@ Symptom: ``bench/ctle_tran.spice`` copied onto ``channel_short`` printed negativ
 Slicers and ladder
 ------------------
 
+Slicer mismatch bench too slow
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the first version of ``bench/slicer_trim.spice`` took 100 to 190 CPU s a sample. Cause: five whole demux cells (about 20 s only to read some 900 devices, and about 1 s per simulated ns) and a fresh transient for each slicer at every halving. Fix: each slicer is loaded by the demux's input devices alone, at the cell's sizes, the five searches share their trial slots and clock edges, and a sample now takes 45 to 60 CPU s. Shown by ``signoff sim signoff/eyemap.toml slicer_trim --corner tt``.
+
 Slicer hysteresis from the SR latch load
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -89,6 +94,21 @@ DCO frequency depends on the selected taps (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: with six phase_sel loads the ring runs at 498.7 MHz when the selectors pick taps on stages 2 and 3 and at 521.6 MHz when they pick stages 1 and 2 (tt, same band and fine code). Large capacitors on ``vbn`` and ``vbp`` in the bench did not change it, so bias coupling is not the cause. Not resolved; the frequency loop must absorb it when the monitor steps. Shown by scratch runs of the dco with six selectors.
+
+Ideal wire estimates in the LVS netlist
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the first LVS of the drawn DCO stopped because the schematic held ideal elements that cannot be drawn. Cause: the ``cw_*`` wire estimates of ``cells/dco.sch`` are plain capacitors. Fix: ``make layout`` writes ``build/layout/dco.spice`` from the cell's netlist without the ``cw_*`` lines, and ``signoff/dco.toml`` compares the layout with it. Shown by ``signoff run signoff/dco.toml --only drc,lvs``.
+
+First DRC of the drawn DCO
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the first DRC of ``layout/dco.tcl`` failed on n-well spacing, latch-up, MIM spacing and metal2 notches. Cause: the generators' wells stuck out of the row well, the 24 um source row had p-diffusion more than 15 um from an n-tap, the MIM capacitors stood 1.14 um apart with their top-plate via 0.6 um from the plate, and close via pads on one metal2 track left notches. Fix: the row well starts 1.8 um below the row, tap strips run above and below every row, the MIM pitch is 12.5 um with the via 1.4 um below the bottom plate, and close pads on a track are joined. The second run was clean. Shown by ``signoff run signoff/dco.toml``.
+
+Heavy ring nodes in the first floorplan
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the ring nodes extracted at 29 to 43 fF against the 15 fF estimate. Cause: the wire from stage 3 back to stage 0 ran 75 um, and the tap followers had a row of their own. Fix: the stages are placed in the order 0, 3, 1, 2, the followers sit in the ring row and the switches under their sources. The ring nodes now extract at 25 to 31 fF (about 8.7 fF of it the MIM load's own plates), and the area fell from 22,804 to 20,175 um2. Shown by the extraction in ``signoff run signoff/dco.toml``.
 
 Clock conversion, dividers and demux
 ------------------------------------
