@@ -2,8 +2,8 @@ cml2cmos: delay, duty cycle and supply current at 500 MHz
 
 .include corner.spice
 .include cells.spice
-* dco tap swing below vdd: 300, 400 and 450 mV at ss, tt and ff
-.param swing={bias_scale < 0.9 ? 0.3 : bias_scale > 1.1 ? 0.45 : 0.4}
+* phase_sel output swing below vdd at load step 0: 140, 440 and 530 mV at ss, tt and ff
+.param swing={bias_scale < 0.9 ? 0.14 : bias_scale > 1.1 ? 0.53 : 0.44}
 .param vcm={vdd-swing/2}
 .options method=gear
 

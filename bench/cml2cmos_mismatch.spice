@@ -4,8 +4,8 @@ cml2cmos with device mismatch: delay and duty cycle of eight samples
 .include cells.spice
 * kit mismatch on, after the corner header that turns it off
 .param MC_MM_SWITCH=1
-* dco tap swing below vdd: 300, 400 and 450 mV at ss, tt and ff
-.param swing={bias_scale < 0.9 ? 0.3 : bias_scale > 1.1 ? 0.45 : 0.4}
+* phase_sel output swing below vdd at load step 0: 140, 440 and 530 mV at ss, tt and ff
+.param swing={bias_scale < 0.9 ? 0.14 : bias_scale > 1.1 ? 0.53 : 0.44}
 .param vcm={vdd-swing/2}
 .options method=gear
 

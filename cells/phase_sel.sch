@@ -354,51 +354,51 @@ T {switched loads} 0 1680 0 0 0.2 0.2 {}
 T {2 um lvt: light, equal load on every ring tap} 0 900 0 0 0.2 0.2 {}
 T {w 4, one finger: a ring stage's pair, and the ff lvt bin} 0 1395 0 0 0.2 0.2 {}
 T {tail unit of the ring, biased by the dco's vbn} 780 1395 0 0 0.2 0.2 {}
-T {3.9, 4.1, 4.3 um squares: 62.5 ps steps at the slicer clock, cml2cmos included} 0 1700 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=Cl1p model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
+T {5.4, 5.85, 6.95 um squares on 0.45, 0.53, 0.75 um switches: their resistance weakens the loads at ss} 0 1700 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1760 0 0 {name=Cl1p model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 1730 0 0 {name=l265 lab=outp}
 C {lab_pin.sym} 0 1790 0 0 {name=l266 lab=cb1p}
-C {sky130_fd_pr/nfet_01v8.sym} 260 1760 0 0 {name=Ml1p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 260 1760 0 0 {name=Ml1p L=0.15 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 280 1730 0 1 {name=l267 lab=cb1p}
 C {lab_pin.sym} 240 1760 0 0 {name=l268 lab=ld1}
 C {lab_pin.sym} 280 1790 0 1 {name=l269 lab=vss}
 C {lab_pin.sym} 280 1760 0 1 {name=l270 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=Cl1n model=cap_mim_m3_1 W=4.4 L=4.4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1760 0 0 {name=Cl1n model=cap_mim_m3_1 W=5.4 L=5.4 MF=1 spiceprefix=X}
 C {lab_pin.sym} 520 1730 0 0 {name=l271 lab=outn}
 C {lab_pin.sym} 520 1790 0 0 {name=l272 lab=cb1n}
-C {sky130_fd_pr/nfet_01v8.sym} 780 1760 0 0 {name=Ml1n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 780 1760 0 0 {name=Ml1n L=0.15 W=0.45 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 800 1730 0 1 {name=l273 lab=cb1n}
 C {lab_pin.sym} 760 1760 0 0 {name=l274 lab=ld1}
 C {lab_pin.sym} 800 1790 0 1 {name=l275 lab=vss}
 C {lab_pin.sym} 800 1760 0 1 {name=l276 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=Cl2p model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 1760 0 0 {name=Cl2p model=cap_mim_m3_1 W=5.85 L=5.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1040 1730 0 0 {name=l277 lab=outp}
 C {lab_pin.sym} 1040 1790 0 0 {name=l278 lab=cb2p}
-C {sky130_fd_pr/nfet_01v8.sym} 1300 1760 0 0 {name=Ml2p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1300 1760 0 0 {name=Ml2p L=0.15 W=0.53 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1320 1730 0 1 {name=l279 lab=cb2p}
 C {lab_pin.sym} 1280 1760 0 0 {name=l280 lab=sel[1]}
 C {lab_pin.sym} 1320 1790 0 1 {name=l281 lab=vss}
 C {lab_pin.sym} 1320 1760 0 1 {name=l282 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1760 0 0 {name=Cl2n model=cap_mim_m3_1 W=4.65 L=4.65 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1560 1760 0 0 {name=Cl2n model=cap_mim_m3_1 W=5.85 L=5.85 MF=1 spiceprefix=X}
 C {lab_pin.sym} 1560 1730 0 0 {name=l283 lab=outn}
 C {lab_pin.sym} 1560 1790 0 0 {name=l284 lab=cb2n}
-C {sky130_fd_pr/nfet_01v8.sym} 1820 1760 0 0 {name=Ml2n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1820 1760 0 0 {name=Ml2n L=0.15 W=0.53 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1840 1730 0 1 {name=l285 lab=cb2n}
 C {lab_pin.sym} 1800 1760 0 0 {name=l286 lab=sel[1]}
 C {lab_pin.sym} 1840 1790 0 1 {name=l287 lab=vss}
 C {lab_pin.sym} 1840 1760 0 1 {name=l288 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1760 0 0 {name=Cl3p model=cap_mim_m3_1 W=4.9 L=4.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2080 1760 0 0 {name=Cl3p model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2080 1730 0 0 {name=l289 lab=outp}
 C {lab_pin.sym} 2080 1790 0 0 {name=l290 lab=cb3p}
-C {sky130_fd_pr/nfet_01v8.sym} 2340 1760 0 0 {name=Ml3p L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2340 1760 0 0 {name=Ml3p L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2360 1730 0 1 {name=l291 lab=cb3p}
 C {lab_pin.sym} 2320 1760 0 0 {name=l292 lab=ld3}
 C {lab_pin.sym} 2360 1790 0 1 {name=l293 lab=vss}
 C {lab_pin.sym} 2360 1760 0 1 {name=l294 lab=vss}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1760 0 0 {name=Cl3n model=cap_mim_m3_1 W=4.9 L=4.9 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2600 1760 0 0 {name=Cl3n model=cap_mim_m3_1 W=6.95 L=6.95 MF=1 spiceprefix=X}
 C {lab_pin.sym} 2600 1730 0 0 {name=l295 lab=outn}
 C {lab_pin.sym} 2600 1790 0 0 {name=l296 lab=cb3n}
-C {sky130_fd_pr/nfet_01v8.sym} 2860 1760 0 0 {name=Ml3n L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 2860 1760 0 0 {name=Ml3n L=0.15 W=0.75 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2880 1730 0 1 {name=l297 lab=cb3n}
 C {lab_pin.sym} 2840 1760 0 0 {name=l298 lab=ld3}
 C {lab_pin.sym} 2880 1790 0 1 {name=l299 lab=vss}

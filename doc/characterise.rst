@@ -3,10 +3,11 @@ Characterisation for the model
 
 ``tools/characterise.py`` measures every parameter of the real-number model at one corner in ngspice and writes them to ``model.par``. It takes the corner's models and the cell netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` when the ``model`` bench calls it, or from ``tools/design_env.py`` for a named corner outside sign-off. Every transient uses the lane's time step and step limit (``TRAN_STEP_PS`` and ``MAX_STEP_PS`` of ``tools/lane_bench.py``), so the model sees the blocks with the same numerics as the transistor lane. The slicer deck, which holds no oscillator, is the exception: it runs at a 20 ps limit, because at 40 ps the monitor slicer at ff gave bursts of wrong decisions that followed where the time steps fell (``bench/mon_slicer_ff.spice``).
 
-The bench calls the function, and a designer uses the command line::
+The benches call ``characterise_kept()``, and a designer uses the command line, which reads and keeps results in the same way::
 
-    characterise(header, netlist, corner, vdd, bias_scale, work)   # returns work/model.par
-    python3 tools/characterise.py CORNER OUTDIR                    # writes OUTDIR/model.par
+    characterise(header, netlist, corner, vdd, bias_scale, work)        # returns work/model.par
+    characterise_kept(header, netlist, corner, vdd, bias_scale, work)   # the same, read from a kept result if any
+    python3 tools/characterise.py CORNER OUTDIR                         # writes OUTDIR/model.par
 
 The script writes four decks of its own and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
 
@@ -93,6 +94,8 @@ Clock network
 
 The clock keys come from ``tools/clock_char.py``, which runs three decks one at a time beside the other decks, so no more than two ngspice processes run at once.
 
+The transient decks of the clock network (anchors and stepped runs) and the slicer deck run under KLU and save only the vectors they write or measure. In the DCO bench's pull run at tt (60 ns of the clock network at the 10 ps limit) this cut the analysis time from 131 to 87 CPU s with the same 6020 time points and 19083 iterations, and the ring waveform moved by at most 10 nV. The ``.dc`` deck stays on SPARSE, because under KLU its band and fine currents moved by up to 1.2e-4 of their value, which changed two anchor codes and the fine steps of the DCO bench by a third. The noise deck also stays on SPARSE. In two runs of the ``model`` bench at tt on the schematic (``signoff sim``), one before and one after the change, the slicer deck took 114 CPU s against 181 s and the clock network 273 s against 299 s. The ``model.par`` keys moved by at most 1.2e-5 of their value, except ``dco_pull`` (8e-5) and the ladder's level 8, which is 0 V, and the bench's ``margin_long_ui`` read 0.8178 against 0.8177.
+
 ``dco_table()`` gives the 16 x 256 frequency table of the DCO alone at the lane's step limit. A ``.dc`` deck holds the DCO with its ring held off, fed through the bias cell as in the lane, and saves its supply current over the band codes at fine codes 0 and 255 and over every fine code of band 7. That current is an offset plus a multiple of the DAC current. The swept level is decoded to the code in Gray order, so one control bit moves from one point to the next. A second deck runs the DCO alone at nine anchor codes, spread evenly in DAC current from band 0, fine 0 to band 15, fine 255, one transient after another in the same ngspice process. Each transient gives the frequency from the ring's zero crossings between 32 and 48 ns and, from its operating point before ``dco_en`` rises, the supply current with the ring off. The frequency of every code is a piecewise-linear function of its current through the anchors. Band 7 uses its own sweep, and every other band uses the sweep of band 7 scaled between its own end currents.
 
 ``phase_tables()`` runs the DCO with its six selectors, their cml2cmos and 30 fF clock loads at the code of that table nearest 500 MHz. After 26 ns of settling, the selector codes step every 10 ns through 24 segments: every monitor code together with a d0 code, the other selectors at their end codes, and the lane's codes at the start, after the sixteenth code and at the end. Each segment is read over its last 3 ns. The run gives ``phase_data``, ``phase_mon``, ``phase_edge`` and ``dco_pull``. ``dco_pull`` has seven values, the worst pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable.
@@ -107,6 +110,23 @@ Parameter file
 --------------
 
 ``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq`` or swing, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
+
+Kept results
+------------
+
+The characterisation is deterministic, so the lane, lane_short and model benches at one corner need it only once. ``characterise_kept()`` computes a key and keeps each finished result in ``build/cache/characterise/KEY/`` of the project, found from the script's own path, so a fault's copy of the project keeps its results in its own ``build/``. A bench whose key already has a result copies ``model.par`` and ``measured.json`` into its ``char`` folder and prints ``# characterise: read the kept result KEY from FOLDER``, and a bench that measures prints ``# characterise: measured and kept as KEY``. The figures and CPU seconds in a kept ``measured.json`` are those of the run that measured it.
+
+The key is a sha256 over:
+
+- the corner name, ``vdd`` and ``bias_scale`` (as Python writes the floats),
+- the text of the header and of every file it includes outside ``$PDK_ROOT``, at any depth,
+- the netlist text without its comment lines, because sign-off heads each bench's copy of the cells with the bench's name, and the files it includes outside the kit,
+- ``spice/rx_lane.spice``, ``bench/tx.spice`` and both channel models, which the front-end decks include,
+- the source of ``tools/characterise.py`` and of every module of ``tools/`` that it imports at any depth, including imports inside functions (``clock_char``, ``lane_bench``, ``signals``, ``measure``, ``design_env``, and through ``lane_bench`` also ``model_run`` and ``margin``).
+
+The kit's own files, the ngspice build and its ``spinit`` are not covered. The header names the kit files and holds the corner's parameters, temperature and seed, so a change of corner settings gives another key. After an update of the kit or of ngspice, ``build/cache`` must be removed by hand.
+
+Only one bench measures a key at a time. It holds an exclusive ``flock`` on ``KEY/lock`` from the check for a result to the end of its own run, so a bench that starts alongside waits and then reads the result. A finished run copies ``model.par`` and ``measured.json`` in place first and writes ``result.json`` with their sha256 last. A folder without ``result.json``, with a file that does not match its digest, with another key's record or with a ``model.par`` that fails ``read_par()`` is measured again. A failed characterisation removes what it had kept, and the next bench measures again.
 
 Results
 -------
@@ -220,5 +240,7 @@ The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fa
 
 Tests
 -----
+
+``tests/test_characterise_cache.py`` checks the key and the kept results with a stand-in for the ngspice runs: equal inputs give an equal key, and a changed netlist value or device order, header or header include, imported module, front-end deck, corner, ``vdd`` or ``bias_scale`` each give another, while the netlist's comment lines, the kit's files and modules that are not imported do not. It also checks that a second run reads the kept result, that a failed run keeps nothing, that a missing, cut or garbled file or another key's record is measured again, and that two runs started together measure once.
 
 ``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the parsing of a slicer log with a dropped step or a garbled line, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the anchor run's codes, frequencies, currents and missing records, the segments of the phase run, ring periods, phases and pulls of known waveforms.

@@ -137,12 +137,12 @@ Every demux's retiming keeps its setup and hold at every data code (-4 to +3) an
 ====== =============== ============== ========================
 Corner Worst setup     Worst hold     Slicer output settled
 ====== =============== ============== ========================
-tt     461 ps          399 ps         278 to 405 ps
-ss     412 ps          413 ps         375 to 547 ps
-ff     524 ps          369 ps         213 to 320 ps
+tt     472 ps          384 ps         280 to 410 ps
+ss     410 ps          416 ps         377 to 549 ps
+ff     530 ps          353 ps         215 to 305 ps
 ====== =============== ============== ========================
 
-Monitor code 0 sets the worst setup at every corner. The monitor slicer settles later than the data slicers (377 to 536 ps at tt).
+Monitor code 0 sets the worst setup at every corner. The monitor slicer settles later than the data slicers (378 to 537 ps at tt).
 
 Energy by block
 ---------------
@@ -190,12 +190,12 @@ The 16 monitor and 8 data phases are measured at the slicer clock pins in one st
 ====== ================== ================== ======================
 Corner Monitor steps (ps) Data steps (ps)    Within 62.5 +- 20 ps
 ====== ================== ================== ======================
-tt     59.1 to 66.4       59.1 to 69.3       yes
-ss     30.3 to 73.4       37.8 to 73.5       no
-ff     50.4 to 86.0       50.6 to 89.0       no
+tt     54.5 to 74.4       53.6 to 75.3       yes
+ss     51.6 to 74.6       57.5 to 74.4       yes
+ff     54.6 to 71.2       57.0 to 72.1       yes
 ====== ================== ================== ======================
 
-At ss and ff the steps at the tap boundaries fall outside the window (``phase_steps_corners`` in ``signoff/pending``). The edge clock sits 500.7 ps after the d0 clock at tt.
+The worst step error is 12.8 ps (tt), 12.1 ps (ss) and 9.6 ps (ff). The edge clock sits 498.8 ps after the d0 clock at tt.
 
 Cells
 -----
@@ -215,7 +215,7 @@ slicer              trim LSB, end to end                   1.469 mV     1.433 mV
 slicer              trim range                             -93.9/+92.7  -91.6/+90.3  -96.8/+95.5
 slicer              decision time, 5 mV input              441 ps       584 ps       338 ps
 ladder              level step (level 8 at 0 mV)           24.00 mV     22.87 mV     25.07 mV
-cml2cmos            delay, duty cycle                      303 ps, 49.9 % 433 ps, 50.9 % 221 ps, 49.6 %
+cml2cmos            delay, duty cycle                      389 ps, 50.0 % 560 ps, 51.0 % 279 ps, 49.5 %
 div2                clock to q                             268 ps       341 ps       213 ps
 demux               PRBS capture errors                    0            0            0
 =================== ====================================== ============ ============ ============

@@ -118,6 +118,16 @@ cml2cmos: slow first stage and fast droop
 
 Symptom: 680 ps delay at tt and no output edge at ss (``bench/cml2cmos.spice``, first cut). Cause: the self-bias resistor was 40 um of res_high_po_0p35, only about 37 kohm because the sheet is about 320 ohm/sq, so the coupled node drooped quickly, and the first inverters (0.42/1.0 at L = 0.3) swung only 0.4 to 1.1 V. Fix: 7 x 7 um coupling capacitors, 120 um feedback resistors, first and second stages at 0.84/2.0 with minimum length. Delay 300 ps at tt, output at every corner.
 
+cml2cmos: delay that follows the tap swing
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the AC-coupled inverters took 329, 303 and 291 ps at tt for 0.3, 0.4 and 0.45 V of input swing, so every switched load of phase_sel also moved the converter, and the load sizes had to absorb it. Cause: the first inverter is slower on a smaller, slower swing. Fix: the limiting pair in front sets the swing that the inverters see. The delay is now 393.5, 389.9 and 388.4 ps at tt, 524, 519 and 518 ps at ss and 287, 285 and 285 ps at ff for the same three swings. Below 0.3 V it still grows (439 ps at tt and 609 ps at ss for 75 mV), because the pair no longer steers its whole tail. Shown by ``bench/cml2cmos_swing.spice`` at tt, ss and ff.
+
+cml2cmos: mirror conversion spread the duty cycle
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a DC-coupled converter with lvt PMOS diode loads and two current mirrors into a rail-to-rail node met every corner and was flat against swing, but ``bench/cml2cmos_mismatch.spice`` at tt gave a duty cycle of 42.2 to 56.3% and delays of 478 to 677 ps over its eight samples. Cause: each output edge was slewed by a different mirror copy of about 35 uA, so the mirrors' current mismatch became a timing difference of tens of ps. A feedback resistor across the next inverter did not help. Fix: the limiting pair drives the AC-coupled, self-biased inverters of the earlier cell, which block its offset and have no mirror. The mismatch deck now gives 49.3 to 50.9% and 382 to 407 ps at tt, 49.8 to 52.4% at ss and 49.1 to 50.0% at ff.
+
 div2: reset release without a clock edge
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -240,10 +250,10 @@ Characterised DCO faster than the lane
 
 Symptom: training chose band 5, fine 185, which the characterised table put at 499.8 MHz, but the lane's clock run found 498.3 MHz and the bench refused the codes. Cause: the characterisation fed the bench current straight into the DCO, while in the lane it passes through the bias cell, whose mirror output sits at another drain voltage than its input. Fix: ``tools/clock_char.py`` feeds the DCO through the bias cell. The same code then reads 498.5 MHz, 0.05% from the lane (design-time run at tt).
 
-Phase steps at ss and ff (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Phase steps at ss and ff
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the three load steps within a tap add to about 211 ps at ss and 168 ps at ff, so the steps at the tap boundaries are 30 to 38 ps at ss and 83 to 89 ps at ff, against 62.5 +- 20 ps (``runs/phases/``). Both corners stay monotonic. Cause, most likely: the cml2cmos delay depends on the replica's swing, and more so at ss. No single set of load sizes fixes both corners. A likely fix is to put the switched loads on the multiplexer outputs so that the replica restores the swing before cml2cmos. Not tried yet.
+Symptom: with the first selector loads the three load steps in a tap added to about 211 ps at ss and 168 ps at ff, so the tap boundaries were 30 to 38 ps at ss and 83 to 89 ps at ff. With the limiting cml2cmos the steps became 51.1 to 81.2 ps at tt, 50.3 to 66.8 ps at ss and 47.1 to 91.9 ps at ff. Cause: the three loads added to 162 ps at ff but 196 ps at ss, because the replica's delay flattens with load at ff and hardly at ss. More capacitance moves both corners by about the same amount, so with capacitance alone the tap boundaries balance near 19 ps of error (``runs/attempts/phase_steps_corners/6.txt``). Fix: narrow load switches. Their on resistance is higher at ss (105 C, 1.71 V) than at ff, so the loads are weaker where the replica is more sensitive. Each switch is sized with its capacitor, and the third load is the largest. With 5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches the steps are 53.6 to 75.3 ps at tt, 51.6 to 74.6 ps at ss and 54.6 to 72.1 ps at ff, monotonic over every monitor and data code, and the largest DCO pull is 0.0107% at ff. Shown by ``runs/phases/`` and the ``dco`` bench at each corner, schematic; the nine sets tried are in ``runs/attempts/phase_steps_corners/``.
 
 Characterisation
 ----------------
@@ -283,10 +293,10 @@ Slow operating points in the DCO sweep at ff
 
 Symptom: a ``.dc`` sweep of one band's 256 fine codes took 121 to 272 CPU s at ff against about 4 s at tt, and characterisation took 1,370 CPU s at ff. Cause: at -40 C Newton cycled at about a quarter of the sweep points, even between two points at the same code, and each such point fell back to a full operating point with gmin stepping (22,224 iterations for one band against 4,444 at tt). The kit's start-up setting ``ngbehavior=hsa`` made it worse (224 of 256 points fell back). Only at ff does the kit warn of negative Eta0 and Pdibl in the minimum-length bins that 133 DCO devices use. Fix: one ``.dc`` run holds the band ends and one band's fine sweep, in Gray order and at the default tolerances. Characterisation at ff now takes 852 CPU s. Shown by ``tools/characterise.py ff`` before and after, on a loaded machine.
 
-Clock network slow at ff (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Clock network slow at ff
+~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: 30 ns of the DCO with its six selectors and ``cml2cmos`` took 99 s at ff against 22 s at tt, with 268 rejected time points against none. The lane's clock run at ff took 14 CPU minutes against 3.5 at tt. Cause: truncation-error control at the output and dummy inverter edges of ``cml2cmos`` at ff. Without those inverters the same deck rejected 1 point, and a larger Newton limit (``itl4``) changed nothing. Not fixed yet, and it keeps the ff lane beyond its bench's 60 minutes. Shown by scratch decks of the clock network at tt and ff.
+Symptom: 30 ns of the DCO with its six selectors and ``cml2cmos`` took 99.2 s of analysis at ff against 23.2 s at tt (scratch decks of the clock network at a 40 ps limit). At ff the deck rejected 185 time points and needed 12,695 transient iterations, against none and 3,499 at tt, and the ff lane did not finish within its bench's 60 minutes. Cause: truncation-error control and Newton iterations at the output and dummy inverter edges of ``cml2cmos`` (1.5/3.6 each, with the dummy's drain switching a node of its own). Fix: the dummy on ``cp`` keeps its gate load with its drains on the rails, and the output inverter is 1.26/3.0 (160 ps rise into 30 fF at tt). The same decks now take 25.7 s at tt and 29.8 s at ff, with 138 rejected points and 3,995 iterations at ff. The lane bench at ff ran its decks to the end in 40 minutes of wall time (clock run 7.3 minutes, PRBS run 1,185 s), shown by ``signoff sim signoff/eyemap.toml lane --corner ff`` on the schematic.
 
 DCO table scaled at the wrong code at ff
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -310,6 +320,16 @@ Median crossing between clusters
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the lane's median crossing read 17 ps from the front run's, although the crossing clusters matched within 3 ps. Cause: on the long channel the crossings cluster by the run length before them (about -36, -31, -3, +17 to +21 and +52 ps), and the median jumps between clusters with the pattern mix of the window. Fix: medians over exactly one PRBS7 period (64 transitions). The shift between runs is now 2.5 to 2.8 ps.
+
+Gated monitor supply below zero at ff
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the ff lane ran its clock, front and PRBS decks to the end and then stopped with "power is negative: check the sign of the supply current", so no row of the bench got a value. Cause: with the monitor gated, its supply carries only the edge currents that switching neighbours couple into it (-0.06 to +0.08 mA) and leakage. Over the compared window its mean power was -0.34 nW at -40 C, and +0.30 nW over a window from 50 ns, so its sign follows the window. ``energy_per_bit_pj`` refused any negative mean. Fix: the lane bench accepts a mean power down to -1 uW (0.001 pJ a bit) and keeps it with its sign, while a larger negative mean still stops the bench as a sign error. Offline, the bits of the same run read 0 errors in 140. Shown by ``signoff sim signoff/eyemap.toml lane --corner ff`` on the schematic.
+
+Phase scan at codes far from 500 MHz
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``tools/phase_scan.py ss`` and ``ff`` without codes gave tap boundaries of 29 to 37 ps at ss and 97 to 100 ps at ff, with even steps inside each tap. Cause: the lane codes that ``runs/codes.toml`` still holds (band 15, fine 255 at ss, band 1, fine 163 at ff) date from an earlier DCO and run the present one at 1,790 and 2,228 ps, so its taps sit 224 and 278 ps apart. Fix: the scans pass codes near 500 MHz (5 181 at tt, 12 118 at ss, 2 167 at ff), which give 2,011.0, 2,008.5 and 2,004.8 ps.
 
 Logic and model
 ---------------
@@ -486,10 +506,10 @@ The dco bench figures are from the schematic at the converged 10 ps step limit.
 
 The pull at ff_hot_low is twice that of the locked ff corner and the closest to its row of every corner run. At ss_cold the fine step stays below the 0.04% of the plan, as at ss.
 
-cml2cmos latched at ss and -40 C (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+cml2cmos latched at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: at ss_cold the model bench stopped in the characterisation with "clock network: no clock edge or ring edge between 33.0 and 36.0 ns", and gave no figure. The ring ran, with 133 rising crossings at the taps in the 266 ns of the phase run, but the d0 and monitor clocks stayed at 0 V and the e0 clock at 1.71 V throughout. The dco bench met every row at the same crossing, because it reads only the ring taps. Cause: the phase_sel outputs swing from 1.49 to 1.63 V on each leg. Behind the coupling capacitor, the first self-biased inverter of cml2cmos sits at its 0.79 V trip point with a gain of only about 2.5, so its output ``bp`` swings from 0.62 to 0.96 V. That is too little for the second stage to flip the cross-coupled keeper, so ``cp`` stays between 0 and 0.15 V and ``cn`` between 1.38 and 1.71 V. The same deck at 105 C (the locked ss corner) has a gain of about 6.5 there and swings ``bp`` from 0.39 to 1.39 V, and every clock toggles. Fix: none yet. The first stage needs more gain at -40 C, or the keeper must stay weaker than the second stage at ss. Until it is mended, no clock reaches the slicers, the demuxes or the dividers at this crossing. Shown by ``runs/crossed/ss_cold_model.txt`` and a scratch 36 ns cut of its phase deck (band 10, fine 116) that probes the d0 and e0 converters.
+Symptom: at ss_cold the model bench stopped in the characterisation with "clock network: no clock edge or ring edge between 33.0 and 36.0 ns", and gave no figure. The ring ran, but the d0 and monitor clocks stayed at 0 V and the e0 clock at 1.71 V. Cause: the phase_sel outputs swing only 140 mV on each leg there. Behind the coupling capacitor the first self-biased inverter of cml2cmos had a gain of about 2.5 at -40 C, so ``bp`` swung from 0.62 to 0.96 V, too little for the second stage to flip the cross-coupled keeper. Longer first stages (L = 0.3) raised the gain, but not enough, and raised the delay from 303 to 460 to 610 ps. Fix: an NMOS pair (4/0.15) on a res_high_po tail, with res_high_po loads, takes the phase_sel output DC coupled and gives the AC-coupled inverters a swing of about 0.45 V at tt whatever the input swing. The cell now toggles at ss, 1.71 V and -40 C down to 75 mV a leg (1,051 ps delay, 50.9% duty cycle), and the model bench at that crossing met every row (lock 27.6 us, margins 0.783 and 0.928 UI). Shown by ``bench/cml2cmos_swing.spice`` with the ss header at -40 C and by ``signoff sim signoff/eyemap.toml model --corner ss --at temp=-40`` on the schematic.
 
 Monitor slicer at ff and -40 C with high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -48,8 +48,8 @@ Findings
    * - 7
      - Switched loads on a buffer scaled with its drive, so phases repeated or left holes at the slow and fast corners.
      - medium
-     - The selector is a CML tap multiplexer and a replica ring stage biased from the DCO's current DAC, with switched loads sized for equal phase steps (R1).
-     - ``tools/phase_scan.py`` at tt: 16 monitor and 8 data phases, monotonic, steps near 62.5 ps
+     - The selector is a CML tap multiplexer and a replica ring stage biased from the DCO's current DAC, with switched loads sized for equal phase steps (R1). Narrow load switches weaken the loads at ss, and a limiting pair in ``cml2cmos`` keeps its delay off the replica's swing.
+     - ``tools/phase_scan.py`` at tt, ss and ff: 16 monitor and 8 data phases, monotonic, steps 51.6 to 75.3 ps
    * - 8
      - A calibration that could not succeed never reached FAIL, and the trim sum wrapped.
      - medium

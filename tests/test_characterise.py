@@ -1,5 +1,6 @@
 import importlib.util
 import pathlib
+import re
 import shutil
 import sys
 
@@ -450,3 +451,20 @@ def test_failing_deck_fails(tmp_path):
     deck.write_text("* broken\nx1 a 0 nosuchcell\n.control\nset num_threads=1\nop\nquit\n.endc\n.end\n")
     with pytest.raises(char.CharacteriseError, match="ngspice failed"):
         char.run_deck(deck)
+
+
+def test_slicer_deck_runs_klu_and_saves_every_vector_it_reads():
+    deck = char.slicer_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8, 1.0)
+    head, control = deck.split(".control")
+    assert head.splitlines()[-1] == ".option klu"
+    saves = [line for line in control.splitlines() if line.startswith("save ")]
+    assert len(saves) == 1
+    saved = set(saves[0].split()[1:])
+    read = set(re.findall(r"v\([a-z0-9_]+\)", control.replace(saves[0], "")))
+    assert read and read <= saved
+
+
+def test_noise_deck_stays_on_the_default_solver():
+    deck = char.noise_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8, 1.0, pathlib.Path("p"))
+    assert "klu" not in deck.lower()
+    assert "save " not in deck

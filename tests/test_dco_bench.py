@@ -384,3 +384,31 @@ def test_range_refuses_a_range_upside_down(monkeypatch, tmp_path):
                         lambda *args, **kwargs: (np.array([600e6, 400e6]), np.array([1e-3, 2e-3]), 0.0))
     with pytest.raises(ClockError):
         dco_bench.dco_range()
+
+
+# solver and saved vectors
+
+def control_lines(deck):
+    return deck.split(".control")[1].splitlines()
+
+
+def test_transient_decks_run_klu_and_save_what_they_write():
+    body = clock_char.clock_body(7, 128, {}, 1.8, 1.0)
+    vectors = ["v(p0)", "v(p4)", "i(vdd_dco)", "v(ckd0)"]
+    deck = clock_char.clock_deck("t", "h", "n", body, 30.0, vectors, "out.txt", 10.0)
+    assert deck.split(".control")[0].splitlines()[-1] == ".option klu"
+    saves = [line for line in control_lines(deck) if line.startswith("save ")]
+    assert saves == ["save " + " ".join(vectors)]
+    assert control_lines(deck).index(saves[0]) < [line.startswith("tran ") for line in control_lines(deck)].index(True)
+
+    anchors = clock_char.anchor_deck("t", "h", "n", 1.8, 1.0, [(0, 0), (9, 130)], 10.0, 48.0, "a")
+    assert ".option klu" in anchors.split(".control")[0]
+    lines = control_lines(anchors)
+    assert "save v(p0) v(p4) i(vdd_dco)" in lines
+    assert lines.index("save v(p0) v(p4) i(vdd_dco)") < [line.startswith("tran ") for line in lines].index(True)
+
+
+def test_dc_deck_stays_on_the_default_solver():
+    deck = clock_char.dc_deck("t", "h", "n", 1.8, 1.0, [(None, 0), (7, None)], "dc")
+    assert "klu" not in deck.lower()
+    assert "save i(vdd_dco)" in control_lines(deck)

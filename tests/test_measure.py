@@ -319,10 +319,20 @@ def test_energy_per_bit():
     assert energy_per_bit_pj(3.6e-3, 2e9) == pytest.approx(1.8)
 
 
-@pytest.mark.parametrize("power, rate", [(-1e-3, 1e9), (1e-3, 0.0), (float("nan"), 1e9), (1e-3, float("inf"))])
-def test_energy_per_bit_rejects_bad_input(power, rate):
+def test_energy_per_bit_keeps_a_small_negative_within_the_floor():
+    assert energy_per_bit_pj(-0.4e-6, 1e9, floor_w=1e-6) == pytest.approx(-0.4e-3)
     with pytest.raises(ValueError):
-        energy_per_bit_pj(power, rate)
+        energy_per_bit_pj(-2e-6, 1e9, floor_w=1e-6)
+    with pytest.raises(ValueError):
+        energy_per_bit_pj(-0.4e-6, 1e9)
+
+
+@pytest.mark.parametrize("power, rate, floor", [(-1e-3, 1e9, 0.0), (1e-3, 0.0, 0.0), (float("nan"), 1e9, 0.0),
+                                                (1e-3, float("inf"), 0.0), (1e-3, 1e9, -1e-6),
+                                                (1e-3, 1e9, float("nan"))])
+def test_energy_per_bit_rejects_bad_input(power, rate, floor):
+    with pytest.raises(ValueError):
+        energy_per_bit_pj(power, rate, floor_w=floor)
 
 
 # crossings and demux decisions

@@ -37,6 +37,11 @@ CONTROLS = list(SELECTOR_TOP)
 LANE_CODES = {"d0": 4, "d1": 4, "e0": 0, "e1": 0, "mon": 8, "div": 0}
 
 
+# KLU and a save list cut the pull run's CPU by a third and moved its waveforms by at most 10 nV. Only
+# the transient decks use KLU, because it breaks .noise and moves the .dc sweeps.
+SOLVER = ".option klu"
+
+
 class ClockError(RuntimeError):
     pass
 
@@ -122,11 +127,13 @@ def clock_deck(title, header, netlist, body, stop_ns, vectors, out, max_step_ps,
         f".include {netlist}",
         *body,
         *extra,
+        SOLVER,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",
+        f"save {' '.join(vectors)}",
         f"tran {min(lane_bench.TRAN_STEP_PS, max_step_ps)}p {stop_ns}n 0 {max_step_ps}p",
         f"linearize {' '.join(vectors)}",
         f"wrdata {out} {' '.join(vectors)}",
@@ -213,7 +220,10 @@ def dc_deck(title, header, netlist, vdd, bias_scale, sweeps, out_prefix, feed=No
                          f" - {level_bit(source, k + 1)})")
     lines.append("xdco p7 p6 p5 p4 p3 p2 p1 p0 band[3] band[2] band[1] band[0] "
                  + " ".join(f"fine[{k}]" for k in reversed(range(8))) + " dco_en ib vbn vbp vdd_dco 0 dco")
-    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9"]
+    # the sweeps stay on the default solver, because under KLU their currents moved by up to 1e-4 of their
+    # value, which moved the fine steps by a third and two anchor codes
+    lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
+              "save i(vdd_dco)"]
     for index, (band, fine) in enumerate(sweeps):
         if band is None:
             lines += [f"alter vfine dc={gray_position(fine) + 0.5}", "dc vband 0.5 15.5 1"]
@@ -326,6 +336,7 @@ def anchor_deck(title, header, netlist, vdd, bias_scale, codes, max_step_ps, sto
         f".include {header}",
         f".include {netlist}",
         *dco_alone_body(band, fine, vdd, bias_scale, feed),
+        SOLVER,
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -333,6 +344,7 @@ def anchor_deck(title, header, netlist, vdd, bias_scale, codes, max_step_ps, sto
         "option numdgt=9",
     ]
     vectors = "v(p0) v(p4) i(vdd_dco)"
+    lines.append(f"save {vectors}")
     for index, (band, fine) in enumerate(codes):
         for field, value, width in (("band", band, 4), ("fine", fine, 8)):
             for position, bit in enumerate(lane_bench.bits_of(value, width)):

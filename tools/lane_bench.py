@@ -52,6 +52,8 @@ TRAN_STEP_PS = 10.0
 MAX_STEP_PS = 40.0
 DATA_STEP_PS = 62.5
 LANDING_LIMIT_PS = 31.0
+# the gated monitor supply averages a few nW of either sign at ff
+GATED_FLOOR_W = 1e-6
 # crossings cluster by the run length before them, so every median is taken over one whole
 # prbs7 period to keep its mix of patterns the same in every run
 PRBS_PERIOD = 127
@@ -332,10 +334,15 @@ def front_run(header, netlist, channel, codes, vdd, bias_scale, work, period):
 
 
 def characterised(header, netlist, corner, vdd, bias_scale, work):
-    """model.par of this corner, measured by ngspice in work/char."""
-    from characterise import characterise
+    """model.par of this corner in work/char, measured by ngspice or read from the kept result of the same inputs."""
+    from characterise import CACHE, characterise_kept
 
-    return pathlib.Path(characterise(header, netlist, corner, vdd, bias_scale, work / "char"))
+    par, key, kept = characterise_kept(header, netlist, corner, vdd, bias_scale, work / "char")
+    if kept:
+        print(f"# characterise: read the kept result {key} from {CACHE / key}", flush=True)
+    else:
+        print(f"# characterise: measured and kept as {key}", flush=True)
+    return par
 
 
 def lane_codes(bench, header, netlist, corner, vdd, bias_scale, work):
@@ -464,7 +471,7 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
     total = 0.0
     for supply in SUPPLIES:
         power = mean_power(t, -data[f"i(vdd_{supply})"], vdd, *window)
-        energy = energy_per_bit_pj(power, 1.0 / period)
+        energy = energy_per_bit_pj(power, 1.0 / period, floor_w=GATED_FLOOR_W)
         total += energy
         figures[f"energy_{supply}_pj"] = f"{energy:.3f}"
     figures["energy_pj_per_bit"] = f"{total:.3f}"

@@ -247,13 +247,20 @@ def mean_power(t, i, v, t_start, t_stop):
     return energy / (t_stop - t_start)
 
 
-def energy_per_bit_pj(power_w, bit_rate):
-    """Energy per bit in pJ from a mean power in W and a bit rate in bit/s."""
+def energy_per_bit_pj(power_w, bit_rate, floor_w=0.0):
+    """Energy per bit in pJ from a mean power in W and a bit rate in bit/s.
+
+    A gated supply averages a few nW of either sign, from the charge that switching neighbours couple into it,
+    so a mean power down to -floor_w is kept with its sign; anything more negative is a sign error.
+    """
     power_w = _check_real(power_w, "power_w")
     bit_rate = _check_real(bit_rate, "bit_rate")
+    floor_w = _check_real(floor_w, "floor_w")
     if bit_rate <= 0:
         raise ValueError("bit_rate must be positive")
-    if power_w < 0:
+    if floor_w < 0:
+        raise ValueError("floor_w must not be negative")
+    if power_w < -floor_w:
         raise ValueError("power is negative: check the sign of the supply current")
     return power_w / bit_rate * 1e12
 

@@ -22,10 +22,11 @@ and takes ``vbn`` and ``vbp`` from the DCO, so its resistance and current track 
 ring stage at every corner and code. Its phase shift follows atan of its load
 relative to a ring stage load, not the load itself, so equal load steps would give
 shrinking phase steps and a gap at the next tap. The switched loads (MIM squares of
-3.9, 4.1 and 4.3 um per side, added one after another) were sized so that the steps
-are equal at the slicer clock, after cml2cmos. The cml2cmos delay grows as the
-replica's swing falls with load, so the loads are smaller than the 0.42, 0.67 and
-1.0 of a ring stage load that the replica output alone would need. The multiplexer
+5.4, 5.85 and 6.95 um per side, added one after another) sit behind nfet switches of
+0.45, 0.53 and 0.75 um width. A narrow switch has more on resistance at ss than at
+ff, so it weakens its load where the replica's delay follows load the most, and
+the steps stay near 62.5 ps at the slicer clock, after cml2cmos, at every corner.
+The multiplexer
 runs at half the ring's current with half-size loads (4 x 1/0.15 um), so the swing
 is the same.
 
@@ -70,23 +71,21 @@ phase against the d0 clock at data code 0. The same run gives the model's
 Figure                           tt           ss           ff
 ================================ ============ ============ ============
 DCO code (band, fine)            5, 181       12, 118      2, 167
-monitor steps, 16 codes          59.1 to 66.4 30.3 to 73.4 50.4 to 86.0
-data steps, 8 codes              59.1 to 69.3 37.8 to 73.5 50.6 to 89.0
+monitor steps, 16 codes          54.5 to 74.4 51.6 to 74.6 54.6 to 71.2
+data steps, 8 codes              53.6 to 75.3 57.5 to 74.4 57.0 to 72.1
 monotonic, monitor and data      yes          yes          yes
-worst step error (limit 20 ps)   6.8 ps       32.2 ps      26.5 ps
-e0 clock after d0 at data code 0 497.4 ps     495.9 ps     501.4 ps
+worst step error (limit 20 ps)   12.8 ps      12.1 ps      9.6 ps
+e0 clock after d0 at data code 0 498.8 ps     497.7 ps     495.7 ps
 ================================ ============ ============ ============
 
-The steps within a tap (from a load step) grow from tt to ss and shrink from tt to
-ff, and the step across a tap boundary takes up the difference: at ss the three
-load steps add up to about 211 ps and the boundary steps are 30 to 38 ps, at ff
-about 168 ps and 83 to 89 ps. The load steps slow the replica's edges, and
-cml2cmos turns a slower, smaller edge into more delay at ss than at ff. No single
-set of load sizes holds 62.5 +/- 20 ps at both ss and ff (the best balance leaves
-about 21 ps at each), so ss and ff fail the step rule. The loads (4.4, 4.65 and
-4.9 um) are sized for tt. A fix must make the delay of a load step independent of
-the corner, for example by putting the switched loads on the multiplexer outputs,
-so that the replica restores the swing before cml2cmos.
+The largest steps are the tap boundaries at tt and ff and the third load step at ss.
+With capacitors alone, on 2 um switches, the best balance left about 19 ps of error
+at ss and ff, because the three loads add to 162 ps at ff but 196 ps at ss. The
+nine sets tried are in ``runs/attempts/phase_steps_corners/``.
+
+The scan's own ``dco_pull_pct`` line, at its 40 ps step limit, reads up to 0.094%
+at ss, against 0.002 to 0.011% from the ``dco`` bench at the converged 10 ps
+limit. It is not read against the pull row.
 
 A step to another tap makes the selector and cml2cmos ring for about 6 ns at ss,
 so the scan holds each code for 10 ns and takes only the last edge. With shorter
