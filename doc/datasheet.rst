@@ -3,7 +3,7 @@ Kunzite-eyemap datasheet
 
 Kunzite-eyemap is a 1 GBd NRZ receiver slice in SKY130 at 1.8 V. It takes a differential pad pair through a 100 ohm termination and a one-stage CTLE with four boost codes to half-rate StrongARM slicers, and demultiplexes their decisions to 250 MHz. A four-stage CML ring DCO at 500 MHz gives eight phases, each slicer clock passes through its own phase selector of 62.5 ps steps, and a monitor slicer with a 16-level ladder feeds the digital eye memory.
 
-Every figure on this page names the run that made it and says whether it comes from the schematic (xschem netlists with junction areas and estimated wire loads, in ngspice) or from the real-number model. The DCO is also drawn, and its own section gives the figures of its extracted layout. The lane and model benches still simulate the DCO's schematic.
+Every figure on this page names the run that made it and says whether it comes from the schematic (xschem netlists with junction areas and estimated wire loads, in ngspice) or from the real-number model. The DCO is also drawn, and its own section gives the figures of its extracted layout. The lane and model benches still simulate the DCO's schematic (``dco_extracted_in_lane`` in ``signoff/pending``).
 
 Operating conditions
 --------------------
@@ -21,24 +21,24 @@ Lane
 
 The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone, benches ``lane`` and ``lane_short``, schematic.
 
-=================================== ================== ================== ================== ===================
-Figure                              tt, long           ss, long           tt, short          limit
-=================================== ================== ================== ================== ===================
-trained boost, band, fine           2, 5, 192          1, 12, 128         0, 5, 192
-trained data phase, trims           0, d1 -1, rest 0   0, mon -1, rest 0  0, d1 -1, rest 0
-DCO half-rate period (UI)           1000.15 ps         1001.39 ps         1000.09 ps
-PRBS7 bit errors                    0                  0                  0                  0
-bits compared after 40 UI           140                140                140                at least 127
-eye height at the CTLE output       549.6 mV           449.7 mV           711.1 mV           at least 60 mV (ss)
-eye width at the CTLE output        0.909 UI           0.932 UI           0.997 UI           at least 0.55 UI (ss)
-model eye height, width             552.5 mV, 0.912 UI 450.6 mV, 0.934 UI 710.5 mV, 0.998 UI
-model against transistor eye (%)    0.53, 0.32         0.21, 0.16         0.09, 0.04         at most 20
-d0 landing against the data code    1.7 ps             1.5 ps             3.3 ps             at most 31 ps
-model edge phase, lane edge phase   +2.7, -1.3 ps      +4.6, -1.8 ps      -0.7, -0.6 ps
-receiver energy, monitor gated      11.14 pJ/bit       11.14 pJ/bit       11.12 pJ/bit       at most 24 pJ/bit (tt)
-=================================== ================== ================== ================== ===================
+=================================== ================== ================== ================== ================== ===================
+Figure                              tt, long           ss, long           ff, long           tt, short          limit
+=================================== ================== ================== ================== ================== ===================
+trained boost, band, fine           2, 5, 193          1, 12, 128         2, 2, 170          0, 5, 192
+trained data phase, trims           0, d0 e1 -1        0, mon -1          0, e0 -1           0, d0 e1 -1
+DCO half-rate period (UI)           999.68 ps          1001.38 ps         1000.19 ps         1000.11 ps
+PRBS7 bit errors                    0                  0                  0                  0                  0
+bits compared after 40 UI           140                140                140                140                at least 127
+eye height at the CTLE output       547.7 mV           450.4 mV           453.4 mV           711.3 mV           at least 60 mV (ss)
+eye width at the CTLE output        0.909 UI           0.932 UI           0.963 UI           0.998 UI           at least 0.55 UI (ss)
+model eye height, width             552.5 mV, 0.912 UI 450.6 mV, 0.934 UI 451.5 mV, 0.964 UI 710.5 mV, 0.998 UI
+model against transistor eye (%)    0.87, 0.30         0.06, 0.16         0.42, 0.07         0.11, 0.04         at most 20
+d0 landing against the data code    1.9 ps             2.7 ps             10.9 ps            1.9 ps             at most 31 ps
+model edge phase, lane edge phase   +2.9, -1.8 ps      +4.6, -0.8 ps      -0.4, -11.4 ps     -0.7, -2.0 ps
+receiver energy, monitor gated      11.41 pJ/bit       11.25 pJ/bit       12.22 pJ/bit       11.39 pJ/bit       at most 24 pJ/bit (tt)
+=================================== ================== ================== ================== ================== ===================
 
-Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder). The ff lane is run by the same command, and ``signoff/pending`` says where it stands.
+Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder).
 
 .. image:: img/eye_lane_tt.png
 
@@ -57,8 +57,8 @@ Figure                                           tt           ss           ff   
 lock from bands 0, 7, 15 and band-6 targets      27.6 us      27.6 us      27.6 us      at most 40 us
 training, long channel                           0.689 ms     0.689 ms     0.689 ms     at most 5 ms
 training, short channel                          0.689 ms     0.689 ms     0.689 ms     at most 5 ms
-margin at 1e-12, long channel                    0.818 UI     0.856 UI     0.809 UI     at least 0.25 UI
-margin at 1e-12, short channel                   0.900 UI     0.928 UI     0.865 UI     at least 0.4 UI
+margin at 1e-12, long channel                    0.820 UI     0.852 UI     0.813 UI     at least 0.25 UI
+margin at 1e-12, short channel                   0.902 UI     0.925 UI     0.859 UI     at least 0.4 UI
 random jitter assumed                            3 ps rms     3 ps rms     3 ps rms
 input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV     0.740 mV
 ================================================ ============ ============ ============ ==================
@@ -79,9 +79,11 @@ code nearest 500 MHz (band, fine)                6, 66        12, 127      2, 17
 fine step in that band (%)                       0.042-0.051  0.025-0.031  0.073-0.096  at most 0.1
 fine steps that do not raise the frequency       0            0            0            0
 smallest band overlap, share of the fine range   0.50         0.51         0.49
-largest pull over selector codes and enable (%)  0.0046       0.0029       0.0076       at most 0.02
-dco power, selectors and cml2cmos power          2.73, 4.52 mW 3.35, 4.61 mW 2.52, 4.64 mW
+largest pull over selector codes and enable (%)  0.0067       0.0032       0.0107       at most 0.02
+dco power, selectors and cml2cmos power          2.73, 4.79 mW 3.35, 4.73 mW 2.52, 5.08 mW
 ================================================ ============ ============ ============ ===============
+
+The six selectors and their cml2cmos draw 5.08 mW at ff, above the plan's 5.0 mW budget for them, which the tt figure meets.
 
 At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps. The lane, its clock run and the characterisation share the 40 ps limit, so trained codes carry between them.
 
@@ -154,14 +156,14 @@ Block                                            pJ/bit
 ================================================ =============
 rx_term (vcm divider)                            0.063
 ctle                                             2.748
-four slicers with trim                           0.634
+four slicers with trim                           0.633
 monitor (slicer, ladder), gated                  0.000
 five demuxes                                     0.260
 dco with its tap followers                       2.739
-six phase selectors and six cml2cmos             4.331
+six phase selectors and six cml2cmos             4.603
 dividers                                         0.112
 bias                                             0.251
-total                                            11.138
+total                                            11.410
 ================================================ =============
 
 The monitor's selector stays on while the monitor is gated (``monitor_selector_gate`` in ``signoff/pending``), and its share is in the selectors' line. The logic's power comes from the flow, which is not built yet, so it is not included.

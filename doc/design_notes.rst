@@ -105,6 +105,11 @@ First DRC of the drawn DCO
 
 Symptom: the first DRC of ``layout/dco.tcl`` failed on n-well spacing, latch-up, MIM spacing and metal2 notches. Cause: the generators' wells stuck out of the row well, the 24 um source row had p-diffusion more than 15 um from an n-tap, the MIM capacitors stood 1.14 um apart with their top-plate via 0.6 um from the plate, and close via pads on one metal2 track left notches. Fix: the row well starts 1.8 um below the row, tap strips run above and below every row, the MIM pitch is 12.5 um with the via 1.4 um below the bottom plate, and close pads on a track are joined. The second run was clean. Shown by ``signoff run signoff/dco.toml``.
 
+Extracted DCO three times slower (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the ``cw_*`` estimates taken out of ``cells/dco.sch`` and the layout key in ``signoff/eyemap.toml``, the ``dco`` bench met every row on the extracted DCO (pull 0.0072%, 0.0022% and 0.0102% at tt, ss and ff) but took 1,906 to 2,637 CPU s a corner against 513 to 625 on the schematic, and the tt lane took 51 minutes of wall time against 20, which would put ``.ci/run`` past its two hours. Cause: Magic extracts every finger and every multiple of a device as a device of its own, so the flat netlist holds 680 transistors where the schematic has 241. Grouped by terminals, model, width and length they fall into exactly 241 parallel groups (one of 96, fifteen of 16, twelve of 8). Fix: not made yet. A merge of each parallel group into one device with ``m`` set to its count keeps the extracted capacitance and the devices' total junction areas, and can serve as the configuration's own extracted netlist. Shown by ``signoff sim signoff/eyemap.toml dco --corner tt`` on the extracted DCO and a count of ``build/extracted/dco.spice``.
+
 Heavy ring nodes in the first floorplan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -381,7 +386,7 @@ Symptom: a CTLE pair with its degeneration shorted (no boost and a clipped outpu
 Crossed corners
 ---------------
 
-The locked corners pair the slow process with the hot end and the fast process with the cold end. The model and dco benches were also run once, outside CI, at four crossings that the specification's supply and temperature ranges allow, with the locked corners unchanged. ``tools/crossed_corners.py`` (``make crossed``) adds the crossings to a copy of the configuration in ``build/crossed/`` and writes a record for each bench and crossing to ``runs/crossed/``. A record holds the command, every figure printed, the verdict of ``signoff sim`` on each locked row, the characterisation's own figures and the CPU time. The runs used the schematic and tools at commit a092a77, with one ngspice process at a time, before the characterisation changes that followed.
+The locked corners pair the slow process with the hot end and the fast process with the cold end. The model and dco benches were also run once, outside CI, at four crossings that the specification's supply and temperature ranges allow, with the locked corners unchanged. ``tools/crossed_corners.py`` (``make crossed``) adds the crossings to a copy of the configuration in ``build/crossed/`` and writes a record for each bench and crossing to ``runs/crossed/``. A record holds the command, every figure printed, the verdict of ``signoff sim`` on each locked row, the characterisation's own figures and the CPU time. The runs used the schematic and tools at commit a092a77, with one ngspice process at a time, except the model bench at ``ss_cold`` and ``ff_hot_low`` and the dco bench at ``ff_passive_high``, which were run at commit f9e6ee1 with the limiting ``cml2cmos`` and the narrow ``phase_sel`` load switches (the records name the commit with ``-dirty``, because the other records of the same call were already written).
 
 .. list-table::
    :header-rows: 1
@@ -431,21 +436,21 @@ The model figures are estimates of the model on parameters characterised in ngsp
      - Locked rows
      - CPU
    * - ``ss_cold``
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - stopped in the clock characterisation
-     - 925 s
+     - 27.58 us
+     - 0.689 ms, 0.689 ms
+     - 0.386 UI
+     - 0.520 UI
+     - 0.701 mV rms
+     - all met
+     - 585 s
    * - ``ff_hot_low``
      - 27.57 us
      - 0.689 ms, 0.689 ms
-     - 0.857 UI
-     - 0.894 UI
+     - 0.846 UI
+     - 0.887 UI
      - 0.885 mV rms
      - all met
-     - 936 s
+     - 597 s
    * - ``ss_passive_low``
      - 26.56 us
      - 0.689 ms, 0.689 ms
@@ -497,19 +502,24 @@ The dco bench figures are from the schematic at the converged 10 ps step limit.
      - all met
      - 685 s
    * - ``ff_passive_high``
-     - no figure
-     - no figure
-     - no figure
-     - no figure
-     - not run to the end
-     - none
+     - 185.4 to 644.8 MHz
+     - 0.037 to 0.044%
+     - 0
+     - 0.0130%
+     - all met
+     - 734 s
 
 The pull at ff_hot_low is twice that of the locked ff corner and the closest to its row of every corner run. At ss_cold the fine step stays below the 0.04% of the plan, as at ss.
+
+Phase steps at ss and -40 C (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ``ss_cold`` the characterised data phases step by 112, 130 and 213 ps within a tap and then go back by 205 ps at the tap boundary, and the monitor phases likewise (``phase_data`` and ``phase_mon`` of the model bench's ``model.par`` at that crossing). Every model row is still met, but the margins fall to 0.386 and 0.520 UI, against 0.782 and 0.930 UI with the earlier 4.4, 4.65 and 4.9 um loads on 2 um switches, whose three load steps already added to about 264 ps there. The replica's delay follows its load about twice as steeply at -40 C as at 105 C on the slow process, and the larger loads that bring the locked corners within 62.5 +- 20 ps make the steps worse at this crossing. Not mended yet. A load that scales with the replica's own time constant (a switched copy of the ring stage's load devices rather than MIM squares) is the likely fix.
 
 cml2cmos latched at ss and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: at ss_cold the model bench stopped in the characterisation with "clock network: no clock edge or ring edge between 33.0 and 36.0 ns", and gave no figure. The ring ran, but the d0 and monitor clocks stayed at 0 V and the e0 clock at 1.71 V. Cause: the phase_sel outputs swing only 140 mV on each leg there. Behind the coupling capacitor the first self-biased inverter of cml2cmos had a gain of about 2.5 at -40 C, so ``bp`` swung from 0.62 to 0.96 V, too little for the second stage to flip the cross-coupled keeper. Longer first stages (L = 0.3) raised the gain, but not enough, and raised the delay from 303 to 460 to 610 ps. Fix: an NMOS pair (4/0.15) on a res_high_po tail, with res_high_po loads, takes the phase_sel output DC coupled and gives the AC-coupled inverters a swing of about 0.45 V at tt whatever the input swing. The cell now toggles at ss, 1.71 V and -40 C down to 75 mV a leg (1,051 ps delay, 50.9% duty cycle), and the model bench at that crossing met every row (lock 27.6 us, margins 0.783 and 0.928 UI). Shown by ``bench/cml2cmos_swing.spice`` with the ss header at -40 C and by ``signoff sim signoff/eyemap.toml model --corner ss --at temp=-40`` on the schematic.
+Symptom: at ss_cold the model bench stopped in the characterisation with "clock network: no clock edge or ring edge between 33.0 and 36.0 ns", and gave no figure. The ring ran, but the d0 and monitor clocks stayed at 0 V and the e0 clock at 1.71 V. Cause: the phase_sel outputs swing only 140 mV on each leg there. Behind the coupling capacitor the first self-biased inverter of cml2cmos had a gain of about 2.5 at -40 C, so ``bp`` swung from 0.62 to 0.96 V, too little for the second stage to flip the cross-coupled keeper. Longer first stages (L = 0.3) raised the gain, but not enough, and raised the delay from 303 to 460 to 610 ps. Fix: an NMOS pair (4/0.15) on a res_high_po tail, with res_high_po loads, takes the phase_sel output DC coupled and gives the AC-coupled inverters a swing of about 0.45 V at tt whatever the input swing. The cell now toggles at ss, 1.71 V and -40 C down to 75 mV a leg (1,051 ps delay, 50.9% duty cycle), and the model bench at that crossing met every row with the earlier phase_sel loads (lock 27.6 us, margins 0.783 and 0.928 UI; see "Phase steps at ss and -40 C" for the present loads). Shown by ``bench/cml2cmos_swing.spice`` with the ss header at -40 C and by ``signoff sim signoff/eyemap.toml model --corner ss --at temp=-40`` on the schematic.
 
 Monitor slicer at ff and -40 C with high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -519,4 +529,4 @@ At ff_passive_high the characterisation bisected the monitor slicer's offset to 
 Slow clock runs at ff and -40 C with high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The characterisation at ff_passive_high spent 2,060 CPU s on the clock tables, against 609 s at ff_hot_low. Almost every point of the DAC's ``.dc`` sweeps needed dynamic gmin stepping (2,080 times in nine sweeps of 256 points, against 385 at ff_hot_low), and each stepped clock run took about 3.6 times the CPU of the same run at ff_hot_low. The cause of the slower transients is not found in the logs. The dco bench's pull run is such a stepped run at a 10 ps limit, so the dco bench at ff_passive_high is estimated at about 30 CPU minutes. It was not run to the end and has no record.
+The characterisation at ff_passive_high spent 2,060 CPU s on the clock tables, against 609 s at ff_hot_low. Almost every point of the DAC's ``.dc`` sweeps needed dynamic gmin stepping (2,080 times in nine sweeps of 256 points, against 385 at ff_hot_low), and each stepped clock run took about 3.6 times the CPU of the same run at ff_hot_low. The cause of the slower transients is not found in the logs. The dco bench's pull run is such a stepped run at a 10 ps limit. With the limiting ``cml2cmos``, whose edges no longer slow the clock network at ff, the dco bench at ff_passive_high took 734 CPU s and met every row (``runs/crossed/ff_passive_high_dco.txt``).

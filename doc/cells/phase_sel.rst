@@ -97,9 +97,9 @@ demuxes capture. That is covered by the lane runs.
 Power
 -----
 
-The six selectors and their cml2cmos draw 4.52 mW at tt from ``vdd_clk`` (the
-``dco`` bench at band 5, fine 181, every selector running), 4.61 mW at ss and
-4.64 mW at ff. The DCO with its tap followers draws 2.77 mW at tt.
+The six selectors and their cml2cmos draw 4.79 mW at tt from ``vdd_clk`` (the
+``dco`` bench, every selector running, clean-clone sign-off run), 4.73 mW at ss and
+5.08 mW at ff. The DCO with its tap followers draws 2.73 mW at tt.
 
 Schematic
 ---------

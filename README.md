@@ -18,19 +18,19 @@ The lane runs on transistors with the codes that the logic found on the real-num
 
 | Figure | Limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| PRBS7 bit errors on trained codes, long channel | 0 | 0 in 140 bits | 0 in 140 bits | see pending | schematic |
+| PRBS7 bit errors on trained codes, long channel | 0 | 0 in 140 bits | 0 in 140 bits | 0 in 140 bits | schematic |
 | PRBS7 bit errors on trained codes, short channel | 0 | 0 in 140 bits | | | schematic |
-| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 550 mV, 0.909 UI | 450 mV, 0.932 UI | | schematic |
-| model against transistor eye, height and width | at most 20% | 0.53%, 0.32% | 0.21%, 0.16% | see pending | model, schematic |
-| d0 landing against the trained data code | at most 31 ps | 1.7 ps | 1.5 ps | | schematic |
-| receiver energy, monitor gated | at most 24 pJ/bit | 11.14 pJ/bit | | | schematic |
+| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 548 mV, 0.909 UI | 450 mV, 0.932 UI | 453 mV, 0.963 UI | schematic |
+| model against transistor eye, height and width | at most 20% | 0.87%, 0.30% | 0.06%, 0.16% | 0.42%, 0.07% | model, schematic |
+| d0 landing against the trained data code | at most 31 ps | 1.9 ps | 2.7 ps | 10.9 ps | schematic |
+| receiver energy, monitor gated | at most 24 pJ/bit | 11.41 pJ/bit | | | schematic |
 | model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 27.6 µs | 27.6 µs | model |
 | model training, long and short channel | at most 5 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | model |
-| model margin at 1e-12, long channel | at least 0.25 UI | 0.818 UI | 0.856 UI | 0.809 UI | model |
-| model margin at 1e-12, short channel | at least 0.4 UI | 0.900 UI | 0.928 UI | 0.865 UI | model |
+| model margin at 1e-12, long channel | at least 0.25 UI | 0.820 UI | 0.852 UI | 0.813 UI | model |
+| model margin at 1e-12, short channel | at least 0.4 UI | 0.902 UI | 0.925 UI | 0.859 UI | model |
 | DCO range (10 ps step) | holds 500 MHz | 284 to 774 MHz | 230 to 560 MHz | 332 to 1028 MHz | schematic |
 | DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.042 to 0.051% | 0.025 to 0.031% | 0.073 to 0.096% | schematic |
-| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0046% | 0.0029% | 0.0076% | schematic |
+| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0067% | 0.0032% | 0.0107% | schematic |
 | residual slicer offset after trim, worst of 20 mismatch samples | at most 10 mV | 1.75 mV | | | schematic |
 | DCO range on the extracted layout, distance from 500 MHz to its nearer end | at least 0.03% | 45.0% | 7.7% | 41.0% | extracted layout |
 | DCO layout: DRC errors, LVS | 0, match | 0, match | | | layout |
@@ -38,7 +38,7 @@ The lane runs on transistors with the codes that the logic found on the real-num
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 | channel loss at 500 MHz, long and short | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
 
-Every figure in the table is from `signoff run signoff/eyemap.toml` on a clean clone (`.ci/run`). An empty cell is a corner that the row does not name, and "see pending" a corner that `signoff/pending` lists. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+Every figure in the table is from `signoff run signoff/eyemap.toml` on a clean clone (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
 The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares some 140 bits after settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
 
@@ -56,9 +56,9 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 ## Cost
 
-Every lane and model bench first characterises its corner (`tools/characterise.py`, 450 to 600 CPU seconds at tt and ss and 990 to 1,150 at ff, most of it the phase run of the clock network and the slicer deck), builds and runs the model (about 1 CPU minute), and the lane benches then run the transistor lane: a clock run, a front-end run, and a PRBS run of about 242 UI at 2.7 to 3.0 CPU seconds a UI at tt and ss (`lane_cpu_s_per_ui`). The clock network at ff costs about four times as much per simulated nanosecond as at tt, because of the output edges of `cml2cmos`, so the ff lane does not finish within its bench's 60 minutes and stands in `signoff/pending`. The `dco` bench takes 10 to 12 CPU minutes a corner, the `slicer_trim` bench 45 to 60 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) takes about 10 CPU minutes.
+Every lane, lane_short and model bench starts from the characterisation of its corner. The first bench at a corner measures it with `tools/characterise.py` (538, 558 and 707 CPU seconds at ss, tt and ff in the last clean run, most of it the clock network's runs and the slicer deck) and keeps the result in `build/cache/characterise/KEY/`. The key is a sha256 over the corner, vdd and bias_scale, the header and netlist text, the decks they include and the characterisation's own Python modules, so a later bench with the same inputs reads the result and says so in its log, and a bench that starts alongside waits on the key's lock. A clean run therefore characterises tt, ss and ff once each, and the `ctle_boost_plates` fault, whose CTLE netlist differs, its own three corners. The key does not cover the kit or ngspice, so `build/cache` must be removed after an update of either. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a clock run, a front-end run, and a PRBS run of 242 UI at 3.3 CPU seconds a UI at tt and ss and 4.8 at ff (`lane_cpu_s_per_ui`). The `dco` bench takes 555 to 711 CPU seconds a corner, most of it the pull run at the 10 ps limit, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) takes about 10 CPU minutes.
 
-On a clean clone with 8 cores and an empty `HOME`, `.ci/run` took 82 minutes of wall time and 286 CPU minutes (`/usr/bin/time`, user and system time of every child), above the target of about 200 CPU minutes, and `signoff/pending` lists it (`cpu_ci`). The ff lane's 60 minutes set the wall time of the sign-off's main stage.
+On a clean clone of f9e6ee1 with 8 cores and an empty `HOME`, `.ci/run` took 63 minutes of wall time and 263 CPU minutes (`/usr/bin/time`, user and system time of every child), above the target of about 200 CPU minutes, and `signoff/pending` lists it (`cpu_ci`). The sign-off's main stage took 41 minutes, set by the ff lane, and its faults 17 minutes.
 
 ## Sign-off
 
