@@ -3,10 +3,9 @@ Characterisation for the model
 
 ``tools/characterise.py`` measures every parameter of the real-number model at one corner in ngspice and writes them to ``model.par``. It takes the corner's models and the cell netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` when the ``model`` bench calls it, or from ``tools/design_env.py`` for a named corner outside sign-off. Every transient uses the lane's time step and step limit (``TRAN_STEP_PS`` and ``MAX_STEP_PS`` of ``tools/lane_bench.py``), so the model sees the blocks with the same numerics as the transistor lane. The slicer deck, which holds no oscillator, is the exception: it runs at a 20 ps limit, because at 40 ps the monitor slicer at ff gave bursts of wrong decisions that followed where the time steps fell (``bench/mon_slicer_ff.spice``).
 
-The benches call ``characterise_kept()``, and a designer uses the command line, which reads and keeps results in the same way::
+The model, lane and lane_short benches each call ``characterise()`` in their own run folder, and nothing is kept between benches. A designer uses the command line::
 
     characterise(header, netlist, corner, vdd, bias_scale, work)        # returns work/model.par
-    characterise_kept(header, netlist, corner, vdd, bias_scale, work)   # the same, read from a kept result if any
     python3 tools/characterise.py CORNER OUTDIR                         # writes OUTDIR/model.par
 
 The script writes four decks of its own and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
@@ -110,23 +109,6 @@ Parameter file
 --------------
 
 ``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq`` or swing, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
-
-Kept results
-------------
-
-The characterisation is deterministic, so the lane, lane_short and model benches at one corner need it only once. ``characterise_kept()`` computes a key and keeps each finished result in ``build/cache/characterise/KEY/`` of the project, found from the script's own path, so a fault's copy of the project keeps its results in its own ``build/``. A bench whose key already has a result copies ``model.par`` and ``measured.json`` into its ``char`` folder and prints ``# characterise: read the kept result KEY from FOLDER``, and a bench that measures prints ``# characterise: measured and kept as KEY``. The figures and CPU seconds in a kept ``measured.json`` are those of the run that measured it.
-
-The key is a sha256 over:
-
-- the corner name, ``vdd`` and ``bias_scale`` (as Python writes the floats),
-- the text of the header and of every file it includes outside ``$PDK_ROOT``, at any depth,
-- the netlist text without its comment lines, because sign-off heads each bench's copy of the cells with the bench's name, and the files it includes outside the kit,
-- ``spice/rx_lane.spice``, ``bench/tx.spice`` and both channel models, which the front-end decks include,
-- the source of ``tools/characterise.py`` and of every module of ``tools/`` that it imports at any depth, including imports inside functions (``clock_char``, ``lane_bench``, ``signals``, ``measure``, ``design_env``, and through ``lane_bench`` also ``model_run`` and ``margin``).
-
-The kit's own files, the ngspice build and its ``spinit`` are not covered. The header names the kit files and holds the corner's parameters, temperature and seed, so a change of corner settings gives another key. After an update of the kit or of ngspice, ``build/cache`` must be removed by hand.
-
-Only one bench measures a key at a time. It holds an exclusive ``flock`` on ``KEY/lock`` from the check for a result to the end of its own run, so a bench that starts alongside waits and then reads the result. A finished run copies ``model.par`` and ``measured.json`` in place first and writes ``result.json`` with their sha256 last. A folder without ``result.json``, with a file that does not match its digest, with another key's record or with a ``model.par`` that fails ``read_par()`` is measured again. A failed characterisation removes what it had kept, and the next bench measures again.
 
 Results
 -------
@@ -240,7 +222,5 @@ The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fa
 
 Tests
 -----
-
-``tests/test_characterise_cache.py`` checks the key and the kept results with a stand-in for the ngspice runs: equal inputs give an equal key, and a changed netlist value or device order, header or header include, imported module, front-end deck, corner, ``vdd`` or ``bias_scale`` each give another, while the netlist's comment lines, the kit's files and modules that are not imported do not. It also checks that a second run reads the kept result, that a failed run keeps nothing, that a missing, cut or garbled file or another key's record is measured again, and that two runs started together measure once.
 
 ``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the parsing of a slicer log with a dropped step or a garbled line, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the anchor run's codes, frequencies, currents and missing records, the segments of the phase run, ring periods, phases and pulls of known waveforms.

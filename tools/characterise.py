@@ -4,15 +4,11 @@
 Usage: characterise.py CORNER OUTDIR
 """
 
-import ast
 import concurrent.futures
-import fcntl
-import hashlib
 import json
 import os
 import pathlib
 import re
-import shutil
 import subprocess
 import sys
 
@@ -20,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from lane_bench import (BIAS_UA, CHANNELS, MAX_STEP_PS, NOMINAL_UI_PS, ROOT, TRAN_STEP_PS,  # noqa: E402
+from lane_bench import (BIAS_UA, CHANNELS, MAX_STEP_PS, NOMINAL_UI_PS, TRAN_STEP_PS,  # noqa: E402
                         BenchError, bits_of, deck, front_body)
 from signals import prbs7, read_wrdata  # noqa: E402
 
@@ -752,176 +748,6 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     return write_par(work / "model.par", params, comments)
 
 
-# kept results
-
-CACHE = ROOT / "build" / "cache" / "characterise"
-# bump when the layout of a kept result changes
-CACHE_FORMAT = 1
-KEPT_FILES = ("model.par", "measured.json")
-# the files that lane_bench.deck includes beside the header and the netlist
-DECK_FILES = ["spice/rx_lane.spice", "bench/tx.spice"] + [channel for channel, _ in CHANNELS.values()]
-INCLUDE = re.compile(r"^\s*\.(?:include|inc|lib)\s+['\"]?([^\s'\"]+)", re.IGNORECASE)
-
-
-def kit_root():
-    return pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")).resolve()
-
-
-def included_files(path, found=None):
-    """Files that a SPICE file includes, at any depth, leaving out the kit's."""
-    path = pathlib.Path(path).resolve()
-    found = [] if found is None else found
-    for line in path.read_text(errors="replace").splitlines():
-        match = INCLUDE.match(line)
-        if not match:
-            continue
-        target = pathlib.Path(os.path.expandvars(match.group(1)))
-        target = (path.parent / target).resolve()
-        if target.is_relative_to(kit_root()) or target in found:
-            continue
-        if not target.is_file():
-            raise CharacteriseError(f"{path} includes {target}, which does not exist")
-        found.append(target)
-        included_files(target, found)
-    return found
-
-
-def imported_modules(tools):
-    """Source files of tools/ that characterise.py imports, at any depth and wherever the import stands."""
-    tools = pathlib.Path(tools)
-    found = {}
-    pending = ["characterise"]
-    while pending:
-        name = pending.pop()
-        if name in found:
-            continue
-        path = tools / f"{name}.py"
-        found[name] = path
-        tree = ast.parse(path.read_text(), filename=str(path))
-        for node in ast.walk(tree):
-            if isinstance(node, ast.Import):
-                names = [alias.name for alias in node.names]
-            elif isinstance(node, ast.ImportFrom) and node.level == 0 and node.module:
-                names = [node.module]
-            else:
-                continue
-            pending += [module.split(".")[0] for module in names if (tools / f"{module.split('.')[0]}.py").is_file()]
-    return dict(sorted(found.items()))
-
-
-def netlist_text(path):
-    # comment lines are left out: signoff heads each bench's copy of the cells with its own name
-    lines = pathlib.Path(path).read_text().splitlines()
-    return "\n".join(line for line in lines if not line.lstrip().startswith("*"))
-
-
-def cache_key(header, netlist, corner, vdd, bias_scale, root=ROOT):
-    """sha256 over everything that decides a characterisation."""
-    root = pathlib.Path(root).resolve()
-    digest = hashlib.sha256()
-
-    def add(label, text):
-        data = text.encode() if isinstance(text, str) else text
-        digest.update(f"{label}\0{len(data)}\0".encode())
-        digest.update(data)
-
-    def name_of(path):
-        return str(path.relative_to(root)) if path.is_relative_to(root) else str(path)
-
-    add("format", str(CACHE_FORMAT))
-    add("corner", corner)
-    add("vdd", repr(float(vdd)))
-    add("bias_scale", repr(float(bias_scale)))
-    header = pathlib.Path(header).resolve()
-    netlist = pathlib.Path(netlist).resolve()
-    add("header", header.read_bytes())
-    for path in included_files(header):
-        add(f"include {name_of(path)}", path.read_bytes())
-    add("netlist", netlist_text(netlist))
-    for path in included_files(netlist):
-        add(f"include {name_of(path)}", path.read_bytes())
-    for name in DECK_FILES:
-        path = root / name
-        add(f"deck {name}", path.read_bytes())
-        for included in included_files(path):
-            add(f"include {name_of(included)}", included.read_bytes())
-    for name, path in imported_modules(root / "tools").items():
-        add(f"module {name}", path.read_bytes())
-    return digest.hexdigest()
-
-
-def file_digest(path):
-    return hashlib.sha256(pathlib.Path(path).read_bytes()).hexdigest()
-
-
-def kept_result(folder):
-    """The kept files of a finished characterisation, or None when any is missing, altered or unreadable."""
-    folder = pathlib.Path(folder)
-    try:
-        record = json.loads((folder / "result.json").read_text())
-        if record.get("key") != folder.name or record.get("format") != CACHE_FORMAT:
-            return None
-        for name in KEPT_FILES:
-            if record["files"][name] != file_digest(folder / name):
-                return None
-        read_par(folder / "model.par")
-        json.loads((folder / "measured.json").read_text())
-    except (OSError, ValueError, KeyError, TypeError, CharacteriseError):
-        return None
-    return {name: folder / name for name in KEPT_FILES}
-
-
-def keep_result(folder, work):
-    """Copies a finished characterisation into its key's folder; result.json goes last, so it marks a whole one."""
-    folder = pathlib.Path(folder)
-    record = {"key": folder.name, "format": CACHE_FORMAT, "files": {}}
-    for name in KEPT_FILES:
-        partial = folder / f"{name}.partial"
-        shutil.copyfile(pathlib.Path(work) / name, partial)
-        record["files"][name] = file_digest(partial)
-        os.replace(partial, folder / name)
-    partial = folder / "result.json.partial"
-    partial.write_text(json.dumps(record, indent=1) + "\n")
-    os.replace(partial, folder / "result.json")
-
-
-def drop_result(folder):
-    for name in ("result.json",) + KEPT_FILES:
-        for path in (folder / name, folder / f"{name}.partial"):
-            path.unlink(missing_ok=True)
-
-
-def characterise_kept(header, netlist, corner, vdd, bias_scale, work, cache=CACHE, measure=None, root=ROOT):
-    """work/model.par, read from the kept result of the same key or measured and then kept.
-
-    Returns the path, the key and whether a kept result was read. The key's lock is held while
-    measuring, so a bench that starts alongside waits and then reads the result.
-    """
-    measure = measure or characterise
-    work = pathlib.Path(work).resolve()
-    key = cache_key(header, netlist, corner, vdd, bias_scale, root)
-    folder = pathlib.Path(cache) / key
-    folder.mkdir(parents=True, exist_ok=True)
-    with open(folder / "lock", "a") as lock:
-        fcntl.flock(lock, fcntl.LOCK_EX)
-        kept = kept_result(folder)
-        if kept:
-            work.mkdir(parents=True, exist_ok=True)
-            for name, path in kept.items():
-                shutil.copyfile(path, work / name)
-            return work / "model.par", key, True
-        drop_result(folder)
-        try:
-            path = pathlib.Path(measure(header, netlist, corner, vdd, bias_scale, work))
-            if path != work / "model.par":
-                raise CharacteriseError(f"the characterisation wrote {path}, not {work / 'model.par'}")
-            keep_result(folder, work)
-        except BaseException:
-            drop_result(folder)
-            raise
-    return path, key, False
-
-
 def figures(measured):
     """Printed figures of one characterisation, from its measured.json."""
     rows = []
@@ -973,8 +799,7 @@ def main():
     header, netlist, corner = write_inputs(corner_name, outdir / "inputs")
     vdd = float(corner["vdd"])
     bias_scale = float(corner.get("params", {}).get("bias_scale", 1.0))
-    path, key, kept = characterise_kept(header, netlist, corner_name, vdd, bias_scale, outdir)
-    print(f"# {'read the kept result' if kept else 'measured and kept as'} {key}")
+    path = characterise(header, netlist, corner_name, vdd, bias_scale, outdir)
     for name, value in figures(json.loads((outdir / "measured.json").read_text())):
         print(f"{name} = {value}")
     print(f"model_par = {path}")

@@ -334,15 +334,10 @@ def front_run(header, netlist, channel, codes, vdd, bias_scale, work, period):
 
 
 def characterised(header, netlist, corner, vdd, bias_scale, work):
-    """model.par of this corner in work/char, measured by ngspice or read from the kept result of the same inputs."""
-    from characterise import CACHE, characterise_kept
+    """model.par of this corner, measured by ngspice in work/char."""
+    from characterise import characterise
 
-    par, key, kept = characterise_kept(header, netlist, corner, vdd, bias_scale, work / "char")
-    if kept:
-        print(f"# characterise: read the kept result {key} from {CACHE / key}", flush=True)
-    else:
-        print(f"# characterise: measured and kept as {key}", flush=True)
-    return par
+    return characterise(header, netlist, corner, vdd, bias_scale, work / "char")
 
 
 def lane_codes(bench, header, netlist, corner, vdd, bias_scale, work):

@@ -56,7 +56,7 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 ## Cost
 
-Every lane, lane_short and model bench starts from the characterisation of its corner. The first bench at a corner measures it with `tools/characterise.py` (538, 558 and 707 CPU seconds at ss, tt and ff in the last clean run, most of it the clock network's runs and the slicer deck) and keeps the result in `build/cache/characterise/KEY/`. The key is a sha256 over the corner, vdd and bias_scale, the header and netlist text, the decks they include and the characterisation's own Python modules, so a later bench with the same inputs reads the result and says so in its log, and a bench that starts alongside waits on the key's lock. A clean run therefore characterises tt, ss and ff once each, and the `ctle_boost_plates` fault, whose CTLE netlist differs, its own three corners. The key does not cover the kit or ngspice, so `build/cache` must be removed after an update of either. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a clock run, a front-end run, and a PRBS run of 242 UI at 3.3 CPU seconds a UI at tt and ss and 4.8 at ff (`lane_cpu_s_per_ui`). The `dco` bench takes 555 to 711 CPU seconds a corner, most of it the pull run at the 10 ps limit, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) takes about 10 CPU minutes.
+Every lane, lane_short and model bench starts from the characterisation of its corner, measured with `tools/characterise.py` in its own run folder. Benches share no results and keep nothing between them. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a clock run, a front-end run, and a PRBS run of 242 UI at 3.3 CPU seconds a UI at tt and ss and 4.8 at ff (`lane_cpu_s_per_ui`). The `dco` bench takes 555 to 711 CPU seconds a corner, most of it the pull run at the 10 ps limit, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) takes about 10 CPU minutes.
 
 On a clean clone of f9e6ee1 with 8 cores and an empty `HOME`, `.ci/run` took 63 minutes of wall time and 263 CPU minutes (`/usr/bin/time`, user and system time of every child), above the target of about 200 CPU minutes, and `signoff/pending` lists it (`cpu_ci`). The sign-off's main stage took 41 minutes, set by the ff lane, and its faults 17 minutes.
 
