@@ -45,6 +45,16 @@ xdm smp ckm diva mq0 mq1 vdd_demux vss demux
 xdco p7 p6 p5 p4 p3 p2 p1 p0 band[3] band[2] band[1] band[0]
 + fine[7] fine[6] fine[5] fine[4] fine[3] fine[2] fine[1] fine[0] dco_en ib1 vbn vbp vdd_dco vss dco
 
+* tap routes from the drawn dco to the six selectors, about 14 fF of metal a tap
+cw_tap0 p0 vss 14f
+cw_tap1 p1 vss 14f
+cw_tap2 p2 vss 14f
+cw_tap3 p3 vss 14f
+cw_tap4 p4 vss 14f
+cw_tap5 p5 vss 14f
+cw_tap6 p6 vss 14f
+cw_tap7 p7 vss 14f
+
 * phase selectors; the monitor's runs on clk_en, because switching its currents moves the dco by up to 3%
 xpd0 p6 p5 p4 p3 p2 p1 p0 p7 seld0[3] seld0[2] seld0[1] seld0[0] clk_en cd0p cd0n vbn vbp vdd_clk vss phase_sel
 xpd1 p2 p1 p0 p7 p6 p5 p4 p3 seld1[3] seld1[2] seld1[1] seld1[0] clk_en cd1p cd1n vbn vbp vdd_clk vss phase_sel
