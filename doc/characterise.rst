@@ -1,14 +1,16 @@
 Characterisation for the model
 ==============================
 
-``tools/characterise.py`` measures every parameter of the real-number model at one corner in ngspice and writes them to ``model.par``. It takes the corner's models and the cell netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` when the ``model`` bench calls it, or from ``tools/design_env.py`` for a named corner outside sign-off. Every transient uses the lane's time step and step limit (``TRAN_STEP_PS`` and ``MAX_STEP_PS`` of ``tools/lane_bench.py``), so the model sees the blocks with the same numerics as the transistor lane. The slicer deck, which holds no oscillator, is the exception: it runs at a 20 ps limit, because at 40 ps the monitor slicer at ff gave bursts of wrong decisions that followed where the time steps fell (``bench/mon_slicer_ff.spice``).
+``tools/characterise.py`` measures every parameter of the real-number model at one corner in ngspice and writes them to ``model.par``. It takes the corner's models and the cell netlists from ``$SIGNOFF_HEADER`` and ``$SIGNOFF_NETLIST`` when the ``model`` bench calls it, or from ``tools/design_env.py`` for a named corner outside sign-off. Every transient uses the lane's time step and step limit (``TRAN_STEP_PS`` and ``MAX_STEP_PS`` of ``tools/lane_bench.py``), so the model sees the blocks with the same numerics as the transistor lane. The slicer deck, which holds no oscillator, is the exception: it runs at a 20 ps limit, because at 40 ps the monitor slicer at ff gave bursts of wrong decisions that followed where the time steps fell (``bench/mon_slicer_ff.spice``). The loaded slicer deck was checked again at 40 ps (``runs/numerics/slicer_step.txt``): the data slicers' thresholds at the trim code ends moved by 1.5 mV at ss and 5 mV at tt, and the monitor's offset and trim gain at ff moved to +1.0 mV and by 14%, so the deck stays at 20 ps at every corner.
+
+Each block is loaded by the cells of its next stage as the lane connects them, never by an ideal capacitor. Each slicer output drives its demux, whose ``div`` input comes from a div2, and each ``cml2cmos`` output drives the slicer and demux clock pins (or the master divider) that it drives in ``spice/rx_lane.spice``. Inputs are driven through 50 ohm a leg, clocks through 100 ohm.
 
 The model, lane and lane_short benches each call ``characterise()`` in their own run folder, and nothing is kept between benches. A designer uses the command line::
 
     characterise(header, netlist, corner, vdd, bias_scale, work)        # returns work/model.par
     python3 tools/characterise.py CORNER OUTDIR                         # writes OUTDIR/model.par
 
-The script writes four decks of its own and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
+The script writes five decks of its own (two front ends, the slicers, the slicer noise and the ladder) and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. ``python3 tools/characterise.py --summary OUTDIR`` prints the phase tables, the pull and the CPU seconds of a finished run. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
 
 Front end
 ---------
@@ -47,7 +49,11 @@ The script refuses a pulse that peaks below 10 mV or is larger negative than pos
 Slicers and ladder
 ------------------
 
-One deck holds the four data slicers and the monitor slicer, each driven through 50 ohm per leg from its own DC sources at vdd - 0.45 V, fed by the bias cell (``ib2`` to ``ib6``) and loaded by 8 fF per output. The monitor takes its reference from a ladder cell. Each slicer has its own 500 MHz clock source with 60 ps edges through 100 ohm, because each has its own clock buffer in the lane. With one source shared by all five, the thresholds at trim codes -64 and +63 moved by 6% (data slicers) and 9% (monitor). Every threshold is found by bisection in a ``.control`` loop, 12 halvings of a window of -0.3 to +0.3 V (146 uV), and the five slicers are searched in the same transients. The deck prints each step and decision, and the script replays the steps, so a missing or inconsistent step, or a threshold at the edge of the window, fails the run.
+The four data slicers are one cell on equal outputs of the bias cell's mirror, each with its own clock and demux, so they decide alike. A deck that searched all four gave the same thresholds to the bin at tt, ss and ff, at 20 and 40 ps (``runs/numerics/slicer_step.txt``). The slicer deck therefore holds d0 and the monitor slicer, and ``slicer_offset`` and ``trim_gain`` of d1, e0 and e1 are those of d0. Searching all four took three times the CPU (78 against 26 s at tt).
+
+Both slicers are driven through 50 ohm per leg from their own DC sources at vdd - 0.45 V and fed by the bias cell (``ib2`` for d0, ``ib6`` for the monitor, as in the lane). Each ``outp`` drives a demux clocked by its slicer's clock, as in the lane, where ``outn`` drives nothing. The demuxes take ``div`` from one div2, clocked by a source of its own through 100 ohm and held in reset until 1 ns. The monitor takes its reference from a ladder cell. Each slicer has its own 500 MHz clock source with 60 ps edges through 100 ohm, because each has its own clock buffer in the lane. With one source shared by all five slicers, the thresholds at trim codes -64 and +63 moved by 6% (data slicers) and 9% (monitor).
+
+Every threshold is found by bisection in a ``.control`` loop, 8 halvings of a 120 mV window centred on the threshold expected from a trim LSB of 1.4 mV and the ladder's nominal levels (0.47 mV bins). The two slicers are searched in the same transients. The deck prints each step and decision, and the script replays the steps, so a missing or inconsistent step, or a threshold at the edge of its window, fails the run. The windows hold every threshold seen at tt, ss and ff with 40 mV to spare.
 
 Each transient reads the decision of the second clock edge from the precharged state, as the cell testbenches do. On the first edge the monitor's trim gain reads 12% lower (1.194 against 1.344 mV at tt), because the ladder's outputs have not yet settled against the monitor's kickback. From the second to the fourth edge the thresholds at the trim code ends moved by less than 0.3 mV.
 
@@ -55,7 +61,7 @@ Each transient reads the decision of the second clock edge from the precharged s
    :header-rows: 1
 
    * - Search
-     - d0, d1, e0, e1 trim code
+     - d0 trim code
      - Monitor trim code
      - Monitor level
    * - 0
@@ -64,27 +70,23 @@ Each transient reads the decision of the second clock edge from the precharged s
      - 8
    * - 1
      - -64
-     - -64
+     - +63
      - 8
    * - 2
      - +63
-     - +63
-     - 8
+     - 0
+     - 0
    * - 3
-     - -32
-     - 0
-     - 0
-   * - 4
      - +32
      - 0
      - 15
 
-``slicer_offset`` is the threshold of search 0. ``trim_gain`` is the least-squares slope of threshold against trim code, over searches 0 to 4 for the data slicers and 0 to 2 for the monitor. The ladder's outputs are read by an operating point at each of the 16 levels. The monitor follows them with a gain near one, taken for each half of the ladder as the threshold of search 3 or 4 less the monitor's offset, over the ladder's own level 0 or 15. ``ladder`` holds each level times the gain of its half, so the model's monitor threshold ``ladder[level] + slicer_offset[mon] + trim_gain[mon] * trim`` meets the measured thresholds at levels 0, 8 and 15.
+``slicer_offset`` is the threshold of search 0. ``trim_gain`` is the least-squares slope of threshold against trim code, over the four searches for d0 and searches 0 and 1 for the monitor. The ladder's outputs are read by an operating point at each of the 16 levels in a deck of the ladder alone, because the monitor's reference pair draws no current at DC. The monitor follows them with a gain near one, taken for each half of the ladder as the threshold of search 2 or 3 less the monitor's offset, over the ladder's own level 0 or 15. ``ladder`` holds each level times the gain of its half, so the model's monitor threshold ``ladder[level] + slicer_offset[mon] + trim_gain[mon] * trim`` meets the measured thresholds at levels 0, 8 and 15.
 
 Slicer noise
 ------------
 
-The StrongARM slicer integrates its input on the drains of the input pair for a short time after the clock rises, and the latch then amplifies what was integrated. ngspice has no periodic noise analysis, so the noise is taken from a ``.noise`` run of an equivalent state. The operating point with the clock held high is no such state, because the latch then balances with the drains at 28 mV and the input pair in triode (tt). A second deck holds a copy of the slicer with its internal drains ``xp`` and ``xn`` brought out. The clock is held high, so the tail conducts, and both drains are held 0.3 V below vdd through 0 V sources, which keeps the input pair in saturation as it is while integrating. The difference of the two drain currents is converted to a voltage by two current-controlled sources, and ``.noise`` refers the output noise to one input source. The result covers the input pair, its tail, the trim pair and the trim network. The latch devices are not included, because their noise is divided by the gain of the integration phase.
+The StrongARM slicer integrates its input on the drains of the input pair for a short time after the clock rises, and the latch then amplifies what was integrated. ngspice has no periodic noise analysis, so the noise is taken from a ``.noise`` run of an equivalent state. The operating point with the clock held high is no such state, because the latch then balances with the drains at 28 mV and the input pair in triode (tt). A second deck holds a copy of the slicer with its internal drains ``xp`` and ``xn`` brought out. The ordinary slicer and the copy each drive a demux from ``outp``, as in the slicer deck. The clock is held high, so the tail conducts, and both drains are held 0.3 V below vdd through 0 V sources, which keeps the input pair in saturation as it is while integrating. The difference of the two drain currents is converted to a voltage by two current-controlled sources, and ``.noise`` refers the output noise to one input source. The result covers the input pair, its tail, the trim pair and the trim network. The latch devices are not included, because their noise is divided by the gain of the integration phase.
 
 The input-referred density is integrated from 1 kHz to 1/(2 T), where T is the integration time of an ordinary slicer copy at zero input in the same deck: from the 50% point of the rising clock until the common mode of the latch nodes ``sp`` and ``sn`` has fallen 0.45 V below vdd, where the cross-coupled pmos pair starts to conduct. An integrator that averages its input over T has a noise bandwidth of 1/(2 T). Flicker noise below 1 kHz changes more slowly than one training of 1 to 2 ms and is left to the offset. The noise deck runs under the default SPARSE solver, and the script fails if the log names KLU, which gives wrong ``.noise`` results.
 
@@ -93,15 +95,37 @@ Clock network
 
 The clock keys come from ``tools/clock_char.py``, which runs three decks one at a time beside the other decks, so no more than two ngspice processes run at once.
 
-The transient decks of the clock network (anchors and stepped runs) and the slicer deck run under KLU and save only the vectors they write or measure. In the DCO bench's pull run at tt (60 ns of the clock network at the 10 ps limit) this cut the analysis time from 131 to 87 CPU s with the same 6020 time points and 19083 iterations, and the ring waveform moved by at most 10 nV. The ``.dc`` deck stays on SPARSE, because under KLU its band and fine currents moved by up to 1.2e-4 of their value, which changed two anchor codes and the fine steps of the DCO bench by a third. The noise deck also stays on SPARSE. In two runs of the ``model`` bench at tt on the schematic (``signoff sim``), one before and one after the change, the slicer deck took 114 CPU s against 181 s and the clock network 273 s against 299 s. The ``model.par`` keys moved by at most 1.2e-5 of their value, except ``dco_pull`` (8e-5) and the ladder's level 8, which is 0 V, and the bench's ``margin_long_ui`` read 0.8178 against 0.8177.
+The transient decks of the clock network (anchors and the phase run) and the slicer deck run under KLU and save only the vectors they write or measure. In the DCO bench's pull run at tt (60 ns of the clock network at the 10 ps limit) this cut the analysis time from 131 to 87 CPU s with the same 6020 time points and 19083 iterations, and the ring waveform moved by at most 10 nV. The ``.dc`` deck stays on SPARSE, because under KLU its band and fine currents moved by up to 1.2e-4 of their value, which changed two anchor codes and the fine steps of the DCO bench by a third. The noise deck also stays on SPARSE.
 
-``dco_table()`` gives the 16 x 256 frequency table of the DCO alone at the lane's step limit. A ``.dc`` deck holds the DCO with its ring held off, fed through the bias cell as in the lane, and saves its supply current over the band codes at fine codes 0 and 255 and over every fine code of band 7. That current is an offset plus a multiple of the DAC current. The swept level is decoded to the code in Gray order, so one control bit moves from one point to the next. A second deck runs the DCO alone at nine anchor codes, spread evenly in DAC current from band 0, fine 0 to band 15, fine 255, one transient after another in the same ngspice process. Each transient gives the frequency from the ring's zero crossings between 32 and 48 ns and, from its operating point before ``dco_en`` rises, the supply current with the ring off. The frequency of every code is a piecewise-linear function of its current through the anchors. Band 7 uses its own sweep, and every other band uses the sweep of band 7 scaled between its own end currents.
+``dco_table()`` gives the 16 x 256 frequency table of the DCO alone at the lane's step limit. A ``.dc`` deck holds the DCO with its ring held off, fed through the bias cell as in the lane, and saves its supply current over the band codes at fine codes 0 and 255 and over 32 fine codes of band 7. That current is an offset plus a multiple of the DAC current. The fine DAC is four binary bits under 15 thermometer segments of 16 codes, so the 32 codes are the 16 of the first segment, the first code of every other segment and code 255. Every segment's span then takes the shape of the first segment's. Against a sweep of all 256 codes this came within 0.012, 0.022 and 0.009 LSB at tt, ss and ff, and within 2.2% of each fine step (schematic). The band sweeps count in Gray code, and the fine codes run in Gray order within the first segment, so one control bit moves from one point to the next wherever the DAC allows.
 
-``phase_tables()`` runs the DCO with its six selectors, their cml2cmos and 30 fF clock loads at the code of that table nearest 500 MHz. After 26 ns of settling, the selector codes step every 10 ns through 24 segments: every monitor code together with a d0 code, the other selectors at their end codes, and the lane's codes at the start, after the sixteenth code and at the end. Each segment is read over its last 3 ns. The run gives ``phase_data``, ``phase_mon``, ``phase_edge`` and ``dco_pull``. ``dco_pull`` has seven values, the worst pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable.
+A second deck runs the DCO alone at nine anchor codes, spread evenly in DAC current from band 0, fine 0 to band 15, fine 255, one transient after another in the same ngspice process. Each transient gives the frequency from the ring's zero crossings between 32 and 48 ns and, from its operating point before ``dco_en`` rises, the supply current with the ring off. The frequency of every code is a piecewise-linear function of its current through the anchors. Band 7 uses its own sweep, and every other band uses the sweep of band 7 scaled between its own end currents. Five anchors instead of nine moved the table by up to 1.5% and its fine steps by 4 to 7% near 500 MHz, so the nine stay.
 
-The reference segments also give the frequency of the loaded ring at that code. ``dco_freq`` is the DCO-alone table scaled by the ratio of that frequency to the table's own, and holds band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry of the scaled table nearest 500 MHz, and ``ui_s`` is half its period. The ratio is taken at the phase run's code because it depends on the code. At ff the loaded ring ran 0.04% above the DCO alone at band 8, fine 84 (719 MHz) and 0.22% above it at band 3, fine 61 (501 MHz), both on the schematic. The nominal code can then lie a few fine steps from the phase run's code, or in a neighbouring band at nearly the same frequency (band 13, fine 2 against band 11, fine 233 at ss). A few fine steps move the phase tables by about 0.1% of their values, less than their repeatability.
+``phase_tables()`` runs the DCO at the code of that table nearest 500 MHz with its tap route estimates (``cw_tap0`` to ``cw_tap7``, 14 fF each, as in ``spice/rx_lane.spice``), its six selectors and their cml2cmos, each cml2cmos driving the lane's receivers. ``ckd0``, ``ckd1``, ``cke0`` and ``cke1`` each drive a slicer and its demux, ``ckmon`` drives the monitor slicer and its demux, and ``ckdiv`` drives the master divider, whose output clocks the demuxes and the second divider. The slicers take their bias from the bias cell's mirror outputs and a 100 mV input difference through 50 ohm a leg, every trim code is 0, and the monitor reads its reference from the ladder at level 8. These receivers cost about twice the CPU of the rest of the network per simulated nanosecond (1.0 against 0.3 s a nanosecond at tt, 1.65 against 0.46 at ff).
 
-The phase of one clock code wanders by a few picoseconds over the stepped run. In a phase run of the schematic at ff (band 2, fine 189) the d0 clock at its lane code read between 361.4 and 365.8 ps after the ring tap in the ten segments that hold it, and d0 codes 0 to 3 read 1.5 to 2.9 ps apart in the two segments that hold each of them.
+The selectors are one cell with their taps rotated. Code ``c`` of a selector whose tap 0 is ring tap ``r`` passes the tap and load step ``4 r + c``, in 32nds of the ring period, so mon and e1 (``r`` = 6) and d0 and the divider's selector (``r`` = 7) pass the same taps, and monitor code ``c + 4`` passes what data code ``c`` does. d1 and e0 take the inverted taps and are not used for the tables. The run steps through seven settings:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Setting
+     - Length, read over (ns)
+     - Codes
+   * - 0 to 3 (k)
+     - 20 for k = 0 (from the start), 5 for the others; last 4 and 2.5
+     - mon k, e1 8 + k, d0 k, divider 8 + k, the others at the lane's codes
+   * - 4
+     - 10, last 5
+     - d0 7, d1 7, mon 15 (pull)
+   * - 5
+     - 12, last 5
+     - the lane's codes
+
+Settings 1 to 3 move each selector by one load step within its tap, which settles to about 1 ps within 3 ns, and the first setting covers the ring's start. Each reading is the mean delay of the clock's rising edges at vdd/2 after the ring's rising tap crossing. Every reading is the delay of its tap and load step plus its selector's own offset (its load and its cml2cmos), with d0's offset zero, and a least-squares fit over all readings finds both. The monitor is tied to d0 by their common step in the last setting, e1 by its steps 24 and 32, and the divider's selector by step 28. ``phase_data`` is the fitted delay of each data code against data code 0 (selector code 4), ``phase_mon`` that of each monitor code plus the monitor's offset against the same, and ``phase_edge`` the e0 clock against d0 in the last setting. The fit's rms residual (``fit_residual`` in ``measured.json``) was 1.8, 2.3 and 1.7 ps at tt, ss and ff, which is how far the settling and the selectors' shared bias move one reading against the others.
+
+``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and the monitor's enable reaches no device of the clock network, because its selector runs on ``clk_en``: those four values are 0. At ss the ring's frequency still settles by about 0.02% between the two settings, and the pull there (0.027%) is mostly that drift. The ``dco`` bench measures the pull on settled runs at the converged step limit.
+
+The last setting also gives the frequency of the loaded ring at that code. ``dco_freq`` is the DCO-alone table scaled by the ratio of that frequency to the table's own, and holds band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry of the scaled table nearest 500 MHz, and ``ui_s`` is half its period. The ratio is taken at the phase run's code because it depends on the code. With the tap route estimates and the receivers the loaded ring ran 0.1 to 0.2% below the DCO alone at tt (band 6, fine 70). The nominal code can then lie a few fine steps from the phase run's code, or in a neighbouring band at nearly the same frequency. A few fine steps move the phase tables by about 0.1% of their values, less than their repeatability.
 
 The pulse keys are sampled with a 1 ns UI, the transmitter's own period, and the model reads their grid as ``ui_s``/64, which differs by at most the DCO's tuning error.
 

@@ -218,10 +218,10 @@ def test_falling_trim_gain_fails():
 def slicer_log(offsets, gains, step_mv=24.0, reference_gain=0.99, drop=None, extra=""):
     lines = []
     for case_index, case in enumerate(char.slicer_cases()):
-        for slicer, name in enumerate(char.SLICERS):
+        for slicer, name in enumerate(char.DECK_SLICERS):
             level = (case["level"] - 8) * step_mv * 1e-3 * reference_gain if name == "mon" else 0.0
             threshold = offsets[slicer] + gains[slicer] * case["trim"][name] + level
-            for step, mid, one in run_bisection(threshold, -char.WINDOW_V, char.WINDOW_V, char.HALVINGS):
+            for step, mid, one in run_bisection(threshold, *char.search_window(case, name), char.HALVINGS):
                 if drop == (case_index, slicer, step):
                     continue
                 lines.append(f"bisect {case_index} {slicer} {step} {mid:.6E} {one}")
@@ -231,27 +231,28 @@ def slicer_log(offsets, gains, step_mv=24.0, reference_gain=0.99, drop=None, ext
 
 
 def test_slicer_results_known_answer():
-    offsets = [0.002, -0.003, 0.0005, 0.0, -0.004]
-    gains = [0.0015, 0.0014, 0.0016, 0.0015, 0.00125]
+    offsets = [0.002, -0.004]
+    gains = [0.0015, 0.00125]
     result = char.slicer_results(slicer_log(offsets, gains))
-    step = 0.6 / 2 ** char.HALVINGS
-    assert result["slicer_offset"] == pytest.approx(offsets, abs=step)
-    assert result["trim_gain"] == pytest.approx(gains, rel=0.02)
+    step = 2 * char.SEARCH_HALF_WIDTH_V / 2 ** char.HALVINGS
+    # d1, e0 and e1 take d0's figures
+    assert result["slicer_offset"] == pytest.approx([0.002] * 4 + [-0.004], abs=step)
+    assert result["trim_gain"] == pytest.approx([0.0015] * 4 + [0.00125], rel=0.02)
     assert result["reference_gain"] == pytest.approx([0.99, 0.99], abs=0.002)
     assert result["ladder"][0] == pytest.approx(-0.192 * 0.99, abs=0.5e-3)
     assert result["ladder"][8] == pytest.approx(0.0, abs=1e-9)
 
 
 def test_ladder_halves_get_their_own_gain():
-    offsets = [0.0, 0.0, 0.0, 0.0, 0.006]
+    offsets = [0.0, 0.006]
     lines = []
     for case_index, case in enumerate(char.slicer_cases()):
-        for slicer, name in enumerate(char.SLICERS):
+        for slicer, name in enumerate(char.DECK_SLICERS):
             level = case["level"] - 8
             gain = 0.99 if level < 0 else 0.82
             reference = level * 0.024 * gain if name == "mon" else 0.0
             threshold = offsets[slicer] + 0.0015 * case["trim"][name] + reference
-            for step, mid, one in run_bisection(threshold, -char.WINDOW_V, char.WINDOW_V, char.HALVINGS):
+            for step, mid, one in run_bisection(threshold, *char.search_window(case, name), char.HALVINGS):
                 lines.append(f"bisect {case_index} {slicer} {step} {mid:.6E} {one}")
     lines += [f"ladder {level} {(level - 8) * 0.024:.6g}" for level in range(16)]
     result = char.slicer_results("\n".join(lines) + "\n")
@@ -261,19 +262,19 @@ def test_ladder_halves_get_their_own_gain():
 
 
 def test_slicer_results_with_a_dropped_step_fail():
-    log = slicer_log([0.0] * 5, [0.0015] * 5, drop=(2, 4, 7))
-    with pytest.raises(char.CharacteriseError, match="mon, case 2"):
+    log = slicer_log([0.0] * 2, [0.0015] * 2, drop=(2, 1, 7))
+    with pytest.raises(char.CharacteriseError, match="mon, case 2: bisection steps"):
         char.slicer_results(log)
 
 
 def test_garbled_bisection_line_fails():
-    log = slicer_log([0.0] * 5, [0.0015] * 5, extra="bisect 0 1 3 0.0x 1\n")
+    log = slicer_log([0.0] * 2, [0.0015] * 2, extra="bisect 0 1 3 0.0x 1\n")
     with pytest.raises(char.CharacteriseError, match="garbled"):
         char.slicer_results(log)
 
 
 def test_missing_ladder_level_fails():
-    log = "\n".join(line for line in slicer_log([0.0] * 5, [0.0015] * 5).splitlines() if line != "ladder 15 0.168")
+    log = "\n".join(line for line in slicer_log([0.0] * 2, [0.0015] * 2).splitlines() if line != "ladder 15 0.168")
     with pytest.raises(char.CharacteriseError, match="ladder"):
         char.slicer_results(log)
 
@@ -389,7 +390,8 @@ def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
             pass
 
         @staticmethod
-        def dco_table(header, netlist, work, vdd, bias_scale):
+        def dco_table(header, netlist, work, vdd, bias_scale, cpu):
+            cpu.update(dc=3.0, anchors=12.0)
             return fake_table()
 
         @staticmethod
@@ -397,7 +399,7 @@ def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
             assert (band, fine) == (9, 66)
             return {"phase_data": np.arange(8) * 62.5e-12, "phase_mon": np.arange(16) * 62.5e-12,
                     "phase_edge": 500e-12, "dco_pull": np.full(7, 1e-4), "period": 2e-9,
-                    "loaded_frequency": 500.0158e6 * 1.002}
+                    "loaded_frequency": 500.0158e6 * 1.002, "cpu": 40.0}
 
     monkeypatch.setitem(sys.modules, "clock_char", FakeClock)
     clock = char.clock_tables()(None, None, "tt", 1.8, 1.0, tmp_path)
@@ -408,6 +410,7 @@ def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
     assert clock["ui_s"] == pytest.approx(0.5 / ((400e6 + 9 * 10.37e6 + 56 * 0.1013e6) * 1.002), rel=1e-7)
     assert clock["dco_freq"][256 * 3 + 7] == pytest.approx((400e6 + 3 * 10.37e6 + 7 * 0.1013e6) * 1.002)
     assert clock["dco_pull"].size == 7
+    assert clock["cpu"] == {"dc": 3.0, "anchors": 12.0, "phases": 40.0}
 
 
 def test_clock_failure_is_a_characterisation_failure(monkeypatch, tmp_path):
@@ -468,3 +471,47 @@ def test_noise_deck_stays_on_the_default_solver():
     deck = char.noise_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8, 1.0, pathlib.Path("p"))
     assert "klu" not in deck.lower()
     assert "save " not in deck
+
+
+def instances(deck, cell):
+    return [line.split() for line in deck.splitlines() if line.startswith("x") and line.split()[-1] == cell]
+
+
+def test_slicer_deck_loads_every_slicer_output_with_a_demux_on_a_real_divider():
+    deck = char.slicer_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8, 1.0)
+    assert not re.search(r"^c\S* o\d[pn] ", deck, re.MULTILINE)
+    demuxes = {fields[1]: fields for fields in instances(deck, "demux")}
+    assert sorted(demuxes) == [f"o{index}p" for index in range(len(char.DECK_SLICERS))]
+    for index in range(len(char.DECK_SLICERS)):
+        assert demuxes[f"o{index}p"][2] == f"clk{index}"
+    divider = instances(deck, "div2")
+    assert len(divider) == 1 and all(fields[3] == divider[0][3] for fields in demuxes.values())
+    assert f"rckdiv sckdiv {divider[0][1]} 100" in deck
+
+
+def test_noise_deck_loads_its_slicers_with_demuxes():
+    deck = char.noise_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8, 1.0, pathlib.Path("p"))
+    assert not re.search(r"^c\S* z?o[pn] ", deck, re.MULTILINE)
+    assert sorted(fields[1] for fields in instances(deck, "demux")) == ["op", "zop"]
+
+
+def test_ladder_deck_reads_every_level_in_turn():
+    deck = char.ladder_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8)
+    echoes = re.findall(r"echo ladder (\d+) ", deck)
+    assert echoes == [str(level) for level in range(16)]
+    control = deck.split(".control")[1].splitlines()
+    level_9 = control.index("echo ladder 9 $&diff")
+    assert control[level_9 - 6:level_9 - 2] == ["alter vl0 dc = 1.8", "alter vl1 dc = 0", "alter vl2 dc = 0",
+                                                "alter vl3 dc = 1.8"]
+
+
+@pytest.mark.parametrize("gain, ladder_gain", [(1.16e-3, 0.82), (1.58e-3, 1.07)])
+def test_search_windows_hold_the_corners_thresholds(gain, ladder_gain):
+    levels = {0: -0.2, 8: 0.0, 15: 0.175}
+    for case in char.slicer_cases():
+        for name in char.DECK_SLICERS:
+            low, high = char.search_window(case, name)
+            threshold = gain * case["trim"][name]
+            if name == "mon":
+                threshold += levels[case["level"]] * (1.0 if case["level"] < 8 else ladder_gain)
+            assert low < threshold < high

@@ -266,14 +266,40 @@ def test_range_feed_is_made_of_kit_parts_and_replaces_the_bias_cell():
     assert sum(line.startswith("xload") for line in body) == 8
 
 
-def test_phase_segments_move_every_selector_between_three_references():
-    segments = clock_char.phase_segments()
-    references = [k for k, segment in enumerate(segments) if not segment]
-    assert references[0] == 0 and references[-1] == len(segments) - 1 and len(references) == 3
-    assert sorted(segment["mon"] for segment in segments if "mon" in segment) == list(range(16))
-    assert {segment["d0"] for segment in segments if "d0" in segment} == set(range(8))
-    for name in clock_char.CONTROLS:
-        assert any(name in segment for segment in segments)
+def test_rotated_selectors_share_taps():
+    position = clock_char.position
+    assert position("d0", 4) == position("mon", 8) == 32
+    assert position("e1", 3) == position("mon", 3)
+    assert position("div", 5) == position("d0", 5)
+    # d1 and e0 take the inverted taps, half a period away
+    assert position("d1", 4) == position("d0", 4) - 16
+    assert position("e0", 0) == position("mon", 0) - 16
+
+
+def test_phase_plan_reads_every_code_then_pulls_and_ends_on_the_lane_codes():
+    plan = clock_char.phase_plan()
+    settings = [codes for codes, _, _ in plan]
+    references = [k for k, codes in enumerate(settings) if not codes]
+    pulled = [k for k, codes in enumerate(settings) if codes == clock_char.PULL_CODES]
+    assert references == [len(plan) - 1] and pulled == [len(plan) - 2]
+    assert set(clock_char.PULL_CODES) == {"d0", "d1", "mon"}
+    read = set()
+    for codes in settings:
+        chosen = dict(clock_char.LANE_CODES, **codes)
+        read |= {clock_char.position(name, chosen[name]) for name in clock_char.TABLE_SELECTORS}
+    assert {clock_char.position("mon", code) for code in range(16)} <= read
+    assert all(length >= window for _, length, window in plan)
+
+
+def test_plan_schedule_starts_with_the_first_setting():
+    plan = [({"mon": 3}, 20.0, 4.0), ({}, 8.0, 5.0)]
+    schedules, windows = clock_char.plan_schedule(plan)
+    assert schedules["mon"] == [(0.0, 3), (20e-9, 8)]
+    assert schedules["d0"] == [(0.0, 4), (20e-9, 4)]
+    assert windows[0] == pytest.approx((16e-9, 20e-9))
+    assert windows[1] == pytest.approx((23e-9, 28e-9))
+    with pytest.raises(ValueError):
+        clock_char.plan_schedule([({}, 2.0, 3.0)])
 
 
 # phases
@@ -299,20 +325,46 @@ def test_clock_phase_fails_without_clock_edges():
         clock_phase(t, tap, np.zeros_like(t), 0.9, 20e-9, 40e-9)
 
 
+def known_delays(period=2e-9):
+    """Delay of each tap and load step, with steps that are not all equal, and each selector's offset."""
+    delay = {spot: 400e-12 + (spot - 32) * period / 32 + 3e-12 * ((spot * 7) % 5) for spot in range(20, 48)}
+    offset = {"d0": 0.0, "mon": 7e-12, "e1": -5e-12, "div": 21e-12}
+    return delay, offset
+
+
+def synthetic_phases(settings, period=2e-9, drop=None):
+    delay, offset = known_delays(period)
+    phases = []
+    for codes in settings:
+        chosen = dict(clock_char.LANE_CODES, **codes)
+        entry = {name: (delay[clock_char.position(name, chosen[name])] + offset[name]) % period
+                 for name in clock_char.TABLE_SELECTORS if name != drop}
+        entry["e0"] = (entry["d0"] + 497e-12) % period if not codes else 0.0
+        phases.append(entry)
+    return phases
+
+
 def test_phase_figures_put_each_code_in_its_place():
     period = 2e-9
-    segments = [{}] + [{"mon": k, "d0": k % 8} for k in range(16)] + [{}]
-    d0_at = {k: (400 + (k - 4) * 62.5) * 1e-12 for k in range(8)}
-    phases = [{"d0": d0_at[4], "mon": 0.0, "e0": d0_at[4] + 500e-12}]
-    for k in range(16):
-        phases.append({"d0": d0_at[k % 8], "mon": d0_at[4] + (k - 8) * 62.5e-12 % period, "e0": 0.0})
-    phases.append(dict(phases[0]))
-    data, monitor, edge = phase_figures(segments, phases, [period] * len(segments))
-    assert data[0] == pytest.approx(-250e-12)
-    assert data[7] == pytest.approx(187.5e-12)
-    assert monitor[0] == pytest.approx(-500e-12)
-    assert monitor[15] == pytest.approx(437.5e-12)
-    assert edge == pytest.approx(500e-12)
+    settings = [codes for codes, _, _ in clock_char.phase_plan()]
+    data, monitor, edge, residual = phase_figures(settings, synthetic_phases(settings, period), period)
+    delay, offset = known_delays(period)
+    assert data[4] == 0.0
+    for code in range(8):
+        assert data[code] == pytest.approx(delay[28 + code] - delay[32], abs=1e-15)
+    for code in range(16):
+        assert monitor[code] == pytest.approx(delay[24 + code] + offset["mon"] - delay[32], abs=1e-15)
+    assert monitor[0] == pytest.approx(-500e-12 + 7e-12 + 3e-12 * (24 * 7 % 5) - 3e-12 * (32 * 7 % 5), abs=1e-15)
+    assert edge == pytest.approx(497e-12)
+    assert residual < 1e-15
+
+
+def test_phase_figures_fail_when_a_selector_is_not_tied_to_d0():
+    settings = [{"mon": 0, "e1": 8}, {}]
+    period = 2e-9
+    phases = synthetic_phases(settings, period)
+    with pytest.raises(ValueError):
+        phase_figures(settings, phases, period)
 
 
 def test_clock_body_refuses_an_unknown_control_or_code():
@@ -331,10 +383,77 @@ def test_clock_body_steps_a_selector_with_real_edges():
 
 
 def test_phase_figures_fail_when_a_code_is_missing():
-    segments = [{}, {"mon": 0, "d0": 0}, {}]
-    phases = [{"d0": 0.0, "mon": 0.0, "e0": 0.0}] * 3
+    settings = [codes for codes, _, _ in clock_char.phase_plan()]
+    settings[2] = dict(settings[1])
+    with pytest.raises(ValueError, match="reads"):
+        phase_figures(settings, synthetic_phases(settings), 2e-9)
+
+
+def test_phase_figures_fail_without_a_reference():
+    settings = [codes for codes, _, _ in clock_char.phase_plan() if codes]
+    with pytest.raises(ValueError, match="lane"):
+        phase_figures(settings, synthetic_phases(settings), 2e-9)
+
+
+def test_clock_body_with_receivers_loads_every_clock_as_the_lane():
+    plain = clock_char.clock_body(6, 122, {}, 1.8, 1.0)
+    loaded = clock_char.clock_body(6, 122, {}, 1.8, 1.0, receivers=True)
+    assert sum(line.startswith("cl") for line in plain) == 6
+    assert not any(line.startswith("cl") for line in loaded)
+    for body in (plain, loaded):
+        assert sorted(line.split()[1] for line in body if line.startswith("cw_tap")) == [f"p{k}" for k in range(8)]
+        assert all(line.endswith(" 14f") for line in body if line.startswith("cw_tap"))
+    pins = {}
+    for line in loaded:
+        fields = line.split()
+        if fields[0].startswith(("xs", "xd")) and fields[-1] in ("slicer", "mon_slicer", "demux", "div2"):
+            clock = fields[5] if fields[-1] == "mon_slicer" else fields[3] if fields[-1] == "slicer" else \
+                fields[2] if fields[-1] == "demux" else fields[1]
+            pins.setdefault(clock, []).append(fields[-1])
+    assert sorted(pins["ckd0"]) == ["demux", "slicer"]
+    assert sorted(pins["ckmon"]) == ["demux", "mon_slicer"]
+    assert pins["ckdiv"] == ["div2"]
+    assert sorted(pins["diva"]) == ["div2"]
+    assert not any(line.startswith("v") and " ckd0 " in f" {line} " for line in loaded)
+
+
+def test_dco_alone_keeps_no_tap_route():
+    body = clock_char.dco_alone_body(6, 122, 1.8, 1.0)
+    assert not any(line.startswith(("cw_tap", "xp", "xc", "cl")) for line in body)
+
+
+def test_fine_curve_of_a_known_dac():
+    binary = [1.0, 2.1, 3.9, 8.2]
+
+    def span(segment):
+        return 16.3 + 0.4 * segment
+
+    def current(code):
+        base = sum(span(segment) for segment in range(code >> 4))
+        return 1e-4 + 1e-8 * (base + sum(binary[k] for k in range(4) if (code >> k) & 1))
+
+    curve = clock_char.fine_curve([current(code) for code in clock_char.SPARSE_FINE_CODES])
+    assert curve[:16] == pytest.approx([current(code) for code in range(16)], rel=1e-12)
+    # each segment takes the first segment's shape over its own span
+    shape = [(current(code) - current(0)) / (current(16) - current(0)) for code in range(16)]
+    assert curve[37] == pytest.approx(current(32) + (current(48) - current(32)) * shape[5], rel=1e-12)
+    assert curve[255] == pytest.approx(current(255), rel=1e-12)
+    assert curve[247] == pytest.approx(current(240) + (current(255) - current(240)) * shape[7] / shape[15], rel=1e-12)
+    assert np.all(np.diff(curve) > 0)
     with pytest.raises(ValueError):
-        phase_figures(segments, phases, [2e-9] * 3)
+        clock_char.fine_curve([current(code) for code in clock_char.SPARSE_FINE_CODES][:-1])
+
+
+def test_sparse_dc_deck_sets_each_listed_code():
+    deck = clock_char.dc_deck("t", "h", "n", 1.8, 1.0, [(None, 255), (7, "sparse")], "dc")
+    lines = {line.split()[0]: line for line in deck.splitlines() if line.startswith("bfine")}
+    for index, code in enumerate(clock_char.SPARSE_FINE_CODES):
+        for k in range(8):
+            assert f"{index + 0.5}, {1.8 if (code >> k) & 1 else 0}" in lines[f"bfine{k}"]
+    assert f"alter vfine dc={clock_char.SPARSE_FINE_CODES.index(255) + 0.5}" in deck
+    assert f"dc vfine 0.5 {len(clock_char.SPARSE_FINE_CODES) - 0.5} 1" in deck
+    with pytest.raises(ClockError):
+        clock_char.dc_deck("t", "h", "n", 1.8, 1.0, [(None, 100), (7, "sparse")], "dc")
 
 
 def test_phase_scan_steps_of_a_known_ladder():

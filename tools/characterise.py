@@ -24,6 +24,10 @@ GRID = 64
 PULSE_UI = 24
 BOOST_CODES = (0, 1, 2, 3)
 SLICERS = ("d0", "d1", "e0", "e1", "mon")
+# the four data slicers are one cell on equal bias mirror outputs, clocks and demuxes in the lane, and
+# gave equal thresholds to the bin wherever all four were searched, so the deck searches d0 for them
+DECK_SLICERS = ("d0", "mon")
+SAME_AS = {"d0": "d0", "d1": "d0", "e0": "d0", "e1": "d0", "mon": "mon"}
 UI = NOMINAL_UI_PS * 1e-12
 FRONT_VECTORS = ["v(vinp)", "v(vinn)"]
 
@@ -41,9 +45,11 @@ ONSET_FRACTION = 0.01
 COARSE_ONSET_FRACTION = 0.1
 MIN_PULSE_PEAK = 0.01
 
-# slicer threshold searches
-WINDOW_V = 0.3
-HALVINGS = 12
+# slicer threshold searches: each slicer's window is centred on its expected threshold
+SEARCH_HALF_WIDTH_V = 0.06
+HALVINGS = 8
+EXPECTED_TRIM_GAIN_V = 1.4e-3
+EXPECTED_LADDER_V = {0: -0.19, 8: 0.0, 15: 0.155}
 CLOCK_RISE_NS = 0.1
 # the monitor's trim gain reads 12% low on the first evaluation from the precharged state, while
 # the ladder settles against its kickback, so every search reads the second one
@@ -52,8 +58,8 @@ DECIDE_AT_NS = 3.05
 # at ff gave bursts of wrong decisions that follow where the steps fall
 SLICER_STEP_PS = 20
 DECISION_RUN_NS = 3.08
-DATA_TRIM_CASES = (0, -64, 63, -32, 32)
-MON_CASES = ((0, 8), (-64, 8), (63, 8), (0, 0), (0, 15))
+# (data slicers' trim, monitor's trim, monitor's level) of each search
+SLICER_CASES = ((0, 0, 8), (-64, 63, 8), (63, 0, 0), (32, 0, 15))
 PROBE_DROP_V = 0.3
 LATCH_DROP_V = 0.45
 NOISE_FROM_HZ = 1e3
@@ -305,15 +311,36 @@ def trim_levels(code, vdd):
 def slicer_cases():
     """Trim code of every slicer and the monitor's level, for each threshold search."""
     cases = []
-    for index, (mon_trim, level) in enumerate(MON_CASES):
-        trims = {name: DATA_TRIM_CASES[index] for name in SLICERS[:4]}
-        trims["mon"] = mon_trim
-        cases.append({"trim": trims, "level": level})
+    for data_trim, mon_trim, level in SLICER_CASES:
+        cases.append({"trim": {"d0": data_trim, "mon": mon_trim}, "level": level})
     return cases
 
 
-def slicer_deck(header, netlist, vdd, bias_scale):
+def search_window(case, name):
+    """Bisection window (low, high) of one slicer in one search, about its expected threshold."""
+    centre = EXPECTED_TRIM_GAIN_V * case["trim"][name]
+    if name == "mon":
+        centre += EXPECTED_LADDER_V[case["level"]]
+    return centre - SEARCH_HALF_WIDTH_V, centre + SEARCH_HALF_WIDTH_V
+
+
+def demux_loads(vdd, pairs, clock_source):
+    """A demux on each of the given (output, clock) nodes, all retimed by one div2 on its own clock."""
+    lines = [
+        f"vckdiv sckdiv 0 {clock_source}",
+        "rckdiv sckdiv ckdiv 100",
+        # the divider starts from reset, between the first two clock edges
+        f"vrst rst 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)",
+        "xdiv ckdiv rst div divb divh vdd 0 div2",
+    ]
+    for output, clock in pairs:
+        lines.append(f"xq{output} {output} {clock} div {output}_q0 {output}_q1 vdd 0 demux")
+    return lines
+
+
+def slicer_deck(header, netlist, vdd, bias_scale, step_ps=SLICER_STEP_PS):
     vcm = vdd - 0.45
+    clock_source = f"pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)"
     lines = [
         "* slicer thresholds by bisection and ladder levels",
         f".include {header}",
@@ -322,19 +349,18 @@ def slicer_deck(header, netlist, vdd, bias_scale):
         f"ibias_in ibias_in 0 {BIAS_UA * bias_scale}u",
         f"vbias_en bias_en 0 {vdd}",
         "xbias ibias_in ib6 ib5 ib4 ib3 ib2 ib1 ib0 bias_en vdd 0 bias",
-        # the ctle and dco mirror outputs have no cell here
-        "rib0 ib0 0 10k",
-        "rib1 ib1 0 10k",
+        # the ctle, dco and d1 to e1 mirror outputs have no cell here
+        *[f"rib{index} ib{index} 0 10k" for index in range(6) if index != 2],
     ]
     # each slicer has its own clock buffer in the lane, and one shared source moved the
     # thresholds at the trim code ends by 6 to 9%
-    for index in range(len(SLICERS)):
-        lines += [f"vck{index} sck{index} 0 pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)",
+    for index in range(len(DECK_SLICERS)):
+        lines += [f"vck{index} sck{index} 0 {clock_source}",
                   f"rck{index} sck{index} clk{index} 100"]
     for bit in range(4):
         lines.append(f"vl{bit} lv{bit} 0 {vdd if (8 >> bit) & 1 else 0}")
     lines.append("xlad refp refn lv3 lv2 lv1 lv0 vdd vdd 0 ladder")
-    for index, name in enumerate(SLICERS):
+    for index, name in enumerate(DECK_SLICERS):
         trims = " ".join(f"t{index}_{bit}" for bit in reversed(range(7)))
         lines += [
             f"vp{index} sp{index} 0 {vcm}",
@@ -342,13 +368,13 @@ def slicer_deck(header, netlist, vdd, bias_scale):
             f"rp{index} sp{index} in{index}p 50",
             f"rn{index} sn{index} in{index}n 50",
             *[f"vt{index}{bit} t{index}_{bit} 0 0" for bit in range(7)],
-            f"co{index}p o{index}p 0 8f",
-            f"co{index}n o{index}n 0 8f",
         ]
         if name == "mon":
             lines.append(f"x{index} in{index}p in{index}n refp refn clk{index} vdd o{index}p o{index}n {trims} ib6 vdd 0 mon_slicer")
         else:
-            lines.append(f"x{index} in{index}p in{index}n clk{index} o{index}p o{index}n {trims} ib{index + 2} vdd 0 slicer")
+            lines.append(f"x{index} in{index}p in{index}n clk{index} o{index}p o{index}n {trims} ib2 vdd 0 slicer")
+    # outp drives its demux as in the lane, where outn drives nothing
+    lines += demux_loads(vdd, [(f"o{index}p", f"clk{index}") for index in range(len(DECK_SLICERS))], clock_source)
 
     half = vdd / 2
     control = [
@@ -360,18 +386,19 @@ def slicer_deck(header, netlist, vdd, bias_scale):
         # every tran starts from an operating point with metastable latches, which plain newton
         # iteration rarely finds, so go straight to gmin stepping
         "option noopiter",
-        "save " + " ".join(f"v(o{index}p)" for index in range(len(SLICERS))) + " v(refp) v(refn)",
+        "save " + " ".join(f"v(o{index}p)" for index in range(len(DECK_SLICERS))),
     ]
     for case_index, case in enumerate(slicer_cases()):
-        for index, name in enumerate(SLICERS):
+        for index, name in enumerate(DECK_SLICERS):
             for bit, level in enumerate(trim_levels(case["trim"][name], vdd)):
                 control.append(f"alter vt{index}{bit} dc = {level}")
         for bit in range(4):
             control.append(f"alter vl{bit} dc = {vdd if (case['level'] >> bit) & 1 else 0}")
-        control += [f"let low{index} = {-WINDOW_V}" for index in range(len(SLICERS))]
-        control += [f"let high{index} = {WINDOW_V}" for index in range(len(SLICERS))]
+        for index, name in enumerate(DECK_SLICERS):
+            low, high = search_window(case, name)
+            control += [f"let low{index} = {low:.6g}", f"let high{index} = {high:.6g}"]
         control += ["let step = 0", f"while step < {HALVINGS}"]
-        for index in range(len(SLICERS)):
+        for index in range(len(DECK_SLICERS)):
             control += [
                 f"  let mid{index} = (low{index} + high{index}) / 2",
                 f"  let vin = {vcm} + mid{index} / 2",
@@ -379,8 +406,8 @@ def slicer_deck(header, netlist, vdd, bias_scale):
                 f"  let vin = {vcm} - mid{index} / 2",
                 f"  alter vn{index} dc = $&vin",
             ]
-        control.append(f"  tran {min(TRAN_STEP_PS, SLICER_STEP_PS)}p {DECISION_RUN_NS}n 0 {SLICER_STEP_PS}p")
-        for index in range(len(SLICERS)):
+        control.append(f"  tran {min(TRAN_STEP_PS, step_ps)}p {DECISION_RUN_NS}n 0 {step_ps}p")
+        for index in range(len(DECK_SLICERS)):
             control += [
                 f"  meas tran vout{index} find v(o{index}p) at={DECIDE_AT_NS}n",
                 f"  let decision = vout{index} gt {half}",
@@ -388,7 +415,7 @@ def slicer_deck(header, netlist, vdd, bias_scale):
             ]
         # vectors made after tran belong to its plot, so decisions leave it as variables
         control += ["  setplot const", "  destroy all"]
-        for index in range(len(SLICERS)):
+        for index in range(len(DECK_SLICERS)):
             control += [
                 f"  echo bisect {case_index} {index} $&step $&mid{index} $one{index}",
                 f"  if $one{index} > 0",
@@ -398,18 +425,6 @@ def slicer_deck(header, netlist, vdd, bias_scale):
                 "  end",
             ]
         control += ["  let step = step + 1", "end"]
-
-    # ladder levels by operating point, clock low
-    for level in range(16):
-        for bit in range(4):
-            control.append(f"alter vl{bit} dc = {vdd if (level >> bit) & 1 else 0}")
-        control += [
-            "op",
-            "let diff = v(refp) - v(refn)",
-            f"echo ladder {level} $&diff",
-            "setplot const",
-            "destroy all",
-        ]
 
     control += ["quit", ".endc", ".end"]
     return "\n".join(lines + control) + "\n"
@@ -437,8 +452,6 @@ def noise_deck(header, netlist, vdd, bias_scale, probe_path):
         "rp sp inp 50",
         "rn sn inn 50",
         f"x0 inp inn clk op on {zeros} ib2 vdd 0 slicer",
-        "cop op 0 8f",
-        "con on 0 8f",
         # the probe's tail is on and the pair's drains are held part way down, as while it integrates
         f"vzp zsp 0 {vcm} ac 1",
         f"vzn zsn 0 {vcm}",
@@ -446,8 +459,7 @@ def noise_deck(header, netlist, vdd, bias_scale, probe_path):
         "rzn zsn zinn 50",
         f"vzck zclk 0 {vdd}",
         f"xz zinp zinn zclk zop zon {zeros} ib3 vdd 0 zxp zxn slicer_probe",
-        "czop zop 0 8f",
-        "czon zon 0 8f",
+        *demux_loads(vdd, [("op", "clk"), ("zop", "zclk")], f"pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)"),
         f"vzhold zhold 0 {vdd - PROBE_DROP_V}",
         "vzsp zhold zxp 0",
         "vzsn zhold zxn 0",
@@ -479,13 +491,35 @@ def noise_deck(header, netlist, vdd, bias_scale, probe_path):
     return "\n".join(lines) + "\n"
 
 
+def ladder_deck(header, netlist, vdd):
+    """The ladder's 16 levels by operating point; the monitor's reference pair draws no current at dc,
+    so the ladder alone gives the levels it holds in the lane."""
+    lines = [
+        "* ladder levels",
+        f".include {header}",
+        f".include {netlist}",
+        f"vdd vdd 0 {vdd}",
+        *[f"vl{bit} lv{bit} 0 0" for bit in range(4)],
+        "xlad refp refn lv3 lv2 lv1 lv0 vdd vdd 0 ladder",
+        ".control",
+        "set num_threads=1",
+        "option numdgt=7",
+    ]
+    for level in range(16):
+        lines += [f"alter vl{bit} dc = {vdd if (level >> bit) & 1 else 0}" for bit in range(4)]
+        lines += ["op", "let diff = v(refp) - v(refn)", f"echo ladder {level} $&diff", "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 def replay_bisection(records, low, high, steps):
     """Threshold from logged (step, mid, decision) records; a decision of 1 puts the threshold below mid."""
     start_low, start_high = low, high
     records = sorted(records)
     if [record[0] for record in records] != list(range(steps)):
         raise CharacteriseError(f"bisection steps {[record[0] for record in records]}, expected 0 to {steps - 1}")
-    tolerance = 1e-6 * (start_high - start_low)
+    # the deck prints each midpoint to six or seven significant digits
+    tolerance = 2e-6
     for step, mid, one in records:
         if abs(mid - (low + high) / 2) > tolerance:
             raise CharacteriseError(f"step {step} tried {mid:.6g} V, the interval was {low:.6g} to {high:.6g} V")
@@ -546,26 +580,29 @@ def slicer_results(text):
     cases = slicer_cases()
     thresholds = {}
     for case_index in range(len(cases)):
-        for slicer in range(len(SLICERS)):
+        for slicer, name in enumerate(DECK_SLICERS):
             records = bisections.get((case_index, slicer))
             if not records:
-                raise CharacteriseError(f"no bisection of slicer {SLICERS[slicer]} in case {case_index}")
+                raise CharacteriseError(f"no bisection of slicer {name} in case {case_index}")
             try:
-                thresholds[case_index, slicer] = replay_bisection(records, -WINDOW_V, WINDOW_V, HALVINGS)
+                low, high = search_window(cases[case_index], name)
+                thresholds[case_index, slicer] = replay_bisection(records, low, high, HALVINGS)
             except CharacteriseError as error:
-                raise CharacteriseError(f"slicer {SLICERS[slicer]}, case {case_index}: {error}") from None
+                raise CharacteriseError(f"slicer {name}, case {case_index}: {error}") from None
     if sorted(ladder) != list(range(16)):
         raise CharacteriseError(f"ladder levels {sorted(ladder)}, expected 0 to 15")
 
-    offsets, gains = [], []
-    for slicer, name in enumerate(SLICERS):
+    offset, gain = {}, {}
+    for slicer, name in enumerate(DECK_SLICERS):
         points = [(case["trim"][name], thresholds[index, slicer]) for index, case in enumerate(cases)
                   if name != "mon" or case["level"] == 8]
-        offsets.append(thresholds[[index for index, case in enumerate(cases)
-                                   if case["trim"][name] == 0 and (name != "mon" or case["level"] == 8)][0], slicer])
-        gains.append(trim_gain(*zip(*points)))
+        offset[name] = thresholds[[index for index, case in enumerate(cases)
+                                   if case["trim"][name] == 0 and (name != "mon" or case["level"] == 8)][0], slicer]
+        gain[name] = trim_gain(*zip(*points))
+    offsets = [offset[SAME_AS[name]] for name in SLICERS]
+    gains = [gain[SAME_AS[name]] for name in SLICERS]
     levels = np.array([ladder[level] for level in range(16)])
-    mon = SLICERS.index("mon")
+    mon = DECK_SLICERS.index("mon")
     by_level = {case["level"]: index for index, case in enumerate(cases) if case["trim"]["mon"] == 0}
     mon_offset = thresholds[by_level[8], mon]
 
@@ -626,12 +663,14 @@ def clock_tables():
     def measure(header, netlist, corner, vdd, bias_scale, work):
         # the phase run at the DCO-alone table's nominal code also gives the loaded ring's frequency
         # there, which scales the table; the loaded ring ran 0.04% fast at 720 MHz and 0.2% at 500 MHz (ff)
+        cpu = {}
         try:
-            alone = np.asarray(clock_char.dco_table(header, netlist, work / "dco", vdd, bias_scale))
+            alone = np.asarray(clock_char.dco_table(header, netlist, work / "dco", vdd, bias_scale, cpu=cpu))
             measured_at = nominal_code(alone)
             phases = clock_char.phase_tables(header, netlist, work / "phases", vdd, bias_scale, *measured_at)
         except clock_char.ClockError as error:
             raise CharacteriseError(f"clock network: {error}") from None
+        cpu["phases"] = phases.get("cpu", 0.0)
         ratio = phases["loaded_frequency"] / alone[measured_at]
         table = alone * ratio
         band, fine = nominal_code(table)
@@ -645,6 +684,8 @@ def clock_tables():
             "nominal_code": (band, fine),
             "phase_code": measured_at,
             "loaded_ratio": ratio,
+            "fit_residual": phases.get("fit_residual"),
+            "cpu": cpu,
         }
 
     return measure
@@ -691,6 +732,8 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     decks["slicers"].write_text(slicer_deck(header, netlist, vdd, bias_scale))
     decks["noise"] = folder / "noise.spice"
     decks["noise"].write_text(noise_deck(header, netlist, vdd, bias_scale, probe))
+    decks["ladder"] = folder / "ladder.spice"
+    decks["ladder"].write_text(ladder_deck(header, netlist, vdd))
 
     # the clock network and the slicer deck take longest, so they start first
     order = ["slicers"] + [name for name in decks if name != "slicers"]
@@ -715,7 +758,7 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
                 t, data = read_wrdata(decks[channel].parent / f"front_{code}.txt", FRONT_VECTORS)
                 waveforms[code] = (t, data["v(vinp)"] - data["v(vinn)"])
             front[channel] = front_results(waveforms, channel)
-        slicers = slicer_results(logs["slicers"])
+        slicers = slicer_results(logs["slicers"] + "\n" + logs["ladder"])
         slicers.update(noise_results(logs["noise"]))
         names = {name: f"front_{name}" if name in CHANNELS else name for name in cpu}
         measured = {"corner": corner, "cpu_s": {names[name]: value for name, value in cpu.items()},
@@ -725,7 +768,10 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     after = os.times()
     measured["cpu_s"]["total"] = (after.children_user + after.children_system) - cpu_before
     measured["cpu_s"]["clock"] = measured["cpu_s"]["total"] - sum(cpu.values())
-    measured["clock"] = {key: clock.get(key) for key in ("nominal_code", "ui_s", "phase_code", "loaded_ratio")}
+    for name, value in clock.get("cpu", {}).items():
+        measured["cpu_s"][f"clock_{name}"] = value
+    measured["clock"] = {key: clock.get(key) for key in ("nominal_code", "ui_s", "phase_code", "loaded_ratio",
+                                                         "fit_residual")}
     (work / "measured.json").write_text(json.dumps(measured, default=_plain, indent=1))
 
     params = {"vdd": vdd}
@@ -789,9 +835,33 @@ def _plain(value):
     raise TypeError(f"{type(value).__name__} is not serialisable")
 
 
+def clock_summary(outdir):
+    """Phase tables, pull and CPU seconds of one characterisation, from its model.par and measured.json."""
+    outdir = pathlib.Path(outdir)
+    params = read_par(outdir / "model.par")
+    measured = json.loads((outdir / "measured.json").read_text())
+    clock = measured.get("clock", {})
+    lines = [f"ui_ps = {params['ui_s'][0] * 1e12:.3f}"]
+    if clock.get("phase_code"):
+        lines.append(f"phase_run_code = band {clock['phase_code'][0]}, fine {clock['phase_code'][1]}")
+    lines += [
+        "phase_data_ps = " + " ".join(f"{value * 1e12:.1f}" for value in params["phase_data"]),
+        "phase_mon_ps = " + " ".join(f"{value * 1e12:.1f}" for value in params["phase_mon"]),
+        f"phase_edge_ps = {params['phase_edge'][0] * 1e12:.1f}",
+        "dco_pull_pct (d0 d1 e0 e1 mon div mon_en) = " + " ".join(f"{value * 100:.4f}" for value in params["dco_pull"]),
+    ]
+    if clock.get("fit_residual") is not None:
+        lines.append(f"phase_fit_residual_ps = {clock['fit_residual'] * 1e12:.2f}")
+    lines += [f"cpu_s_{name} = {value:.1f}" for name, value in sorted(measured["cpu_s"].items())]
+    return lines
+
+
 def main():
+    if len(sys.argv) == 3 and sys.argv[1] == "--summary":
+        print("\n".join(clock_summary(sys.argv[2])))
+        return 0
     if len(sys.argv) != 3:
-        print("usage: characterise.py CORNER OUTDIR", file=sys.stderr)
+        print("usage: characterise.py CORNER OUTDIR, or characterise.py --summary OUTDIR", file=sys.stderr)
         return 2
     from design_env import write_inputs
 

@@ -19,6 +19,8 @@ from signals import read_wrdata  # noqa: E402
 
 BIAS_UA = lane_bench.BIAS_UA
 SLICER_CLOCK_LOAD_F = 30e-15
+TAP_ROUTE_F = 14e-15
+RECEIVER_INPUT_V = 0.1
 EDGE_PS = 50.0
 SETTLE_NS = 26.0
 
@@ -83,11 +85,43 @@ def bias_lines(vdd, bias_scale):
     ]
 
 
-def clock_body(band, fine, controls, vdd, bias_scale):
+def receiver_lines(vdd):
+    """The slicers, monitor, demuxes and dividers that the six cml2cmos drive in the lane, as the lane
+    connects them, with the slicers' inputs through 50 ohm a leg and every trim code at 0."""
+    vcm = vdd - 0.45
+    zeros = " ".join(["0"] * 7)
+    lines = [f"vdd_{name} vdd_{name} 0 {vdd}" for name in ("slicer", "mon", "demux", "div")]
+    lines += [
+        f"vrst rst 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)",
+        f"vmon_en mon_en 0 {vdd}",
+        # a clear input difference keeps every latch away from its metastable point
+        f"vinp sinp 0 {vcm + RECEIVER_INPUT_V / 2}",
+        f"vinn sinn 0 {vcm - RECEIVER_INPUT_V / 2}",
+        "rinp sinp vinp 50",
+        "rinn sinn vinn 50",
+        "xladder refp refn vdd_mon 0 0 0 mon_en vdd_mon 0 ladder",
+        f"xsd0 vinp vinn ckd0 sd0p sd0n {zeros} ib2 vdd_slicer 0 slicer",
+        f"xsd1 vinp vinn ckd1 sd1p sd1n {zeros} ib3 vdd_slicer 0 slicer",
+        f"xse0 vinp vinn cke0 se0p se0n {zeros} ib4 vdd_slicer 0 slicer",
+        f"xse1 vinp vinn cke1 se1p se1n {zeros} ib5 vdd_slicer 0 slicer",
+        f"xsmon vinp vinn refp refn ckmon mon_en smp smn {zeros} ib6 vdd_mon 0 mon_slicer",
+        "xdd0 sd0p ckd0 diva d0q0 d0q1 vdd_demux 0 demux",
+        "xdd1 sd1p ckd1 divb d1q0 d1q1 vdd_demux 0 demux",
+        "xde0 se0p cke0 diva e0q0 e0q1 vdd_demux 0 demux",
+        "xde1 se1p cke1 diva e1q0 e1q1 vdd_demux 0 demux",
+        "xdm smp ckmon diva mq0 mq1 vdd_demux 0 demux",
+        "xdiv1 ckdiv rst diva divab divb vdd_div 0 div2",
+        "xdiv2 diva rst clk125 clk125b clk125h vdd_div 0 div2",
+    ]
+    return lines
+
+
+def clock_body(band, fine, controls, vdd, bias_scale, receivers=False):
     """Sources and instances of the DCO with the lane's six selectors and cml2cmos.
 
     controls maps a selector name to a code or to a list of (time_s, code). As in the lane, every
-    selector runs on clk_en, and mon_en reaches no device here.
+    selector runs on clk_en, and mon_en reaches no device here. With receivers, each cml2cmos drives
+    the lane's slicer, demux or divider clock pins instead of SLICER_CLOCK_LOAD_F.
     """
     codes = dict(LANE_CODES, **controls)
     unknown = set(codes) - set(CONTROLS)
@@ -112,11 +146,16 @@ def clock_body(band, fine, controls, vdd, bias_scale):
             body.append(f"vsel_{name}{bit} sel_{name}[{bit}] 0 {level_text(bit_schedule(schedule, bit), vdd)}")
     body.append("xdco p7 p6 p5 p4 p3 p2 p1 p0 band[3] band[2] band[1] band[0] "
                 + " ".join(f"fine[{k}]" for k in reversed(range(8))) + " dco_en ib vbn vbp vdd_dco 0 dco")
+    # tap routes from the dco to the six selectors, as in spice/rx_lane.spice
+    body += [f"cw_tap{k} p{k} 0 {TAP_ROUTE_F * 1e15:g}f" for k in range(8)]
     for name, taps in SELECTORS.items():
         pins = " ".join(f"sel_{name}[{k}]" for k in reversed(range(4)))
         body.append(f"xp{name} {taps} {pins} clk_en c{name}p c{name}n vbn vbp vdd_clk 0 phase_sel")
         body.append(f"xc{name} c{name}p c{name}n ck{name} vdd_clk 0 cml2cmos")
-        body.append(f"cl{name} ck{name} 0 {SLICER_CLOCK_LOAD_F * 1e15:g}f")
+        if not receivers:
+            body.append(f"cl{name} ck{name} 0 {SLICER_CLOCK_LOAD_F * 1e15:g}f")
+    if receivers:
+        body += receiver_lines(vdd)
     return body
 
 
@@ -199,9 +238,35 @@ def level_bit(source, k):
     return f"(floor(v({source})/{2 ** k}) - 2*floor(v({source})/{2 ** (k + 1)}))"
 
 
+# the fine DAC is 4 binary bits under 15 thermometer segments of 16 codes: a sweep over the binary codes
+# of the first segment and every segment's first code gives all 256 codes within 0.03 LSB
+SPARSE_FINE_CODES = [gray(code) for code in range(16)] + list(range(16, 256, 16)) + [255]
+
+
+def fine_curve(currents):
+    """256 supply currents from those at SPARSE_FINE_CODES: each segment's span shaped as the first one."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.shape != (len(SPARSE_FINE_CODES),):
+        raise ValueError(f"need {len(SPARSE_FINE_CODES)} currents, one for each sparse fine code")
+    at = dict(zip(SPARSE_FINE_CODES, currents))
+    span = at[16] - at[0]
+    if span == 0:
+        raise ValueError("the first fine segment has no current step")
+    shape = np.array([(at[code] - at[0]) / span for code in range(16)])
+    curve = np.empty(256)
+    for segment in range(16):
+        low = at[16 * segment]
+        if segment < 15:
+            curve[16 * segment:16 * segment + 16] = low + (at[16 * segment + 16] - low) * shape
+        else:
+            curve[240:] = low + (at[255] - low) * shape / shape[15]
+    return curve
+
+
 def dc_deck(title, header, netlist, vdd, bias_scale, sweeps, out_prefix, feed=None):
-    """The DCO alone with the ring held off; each sweep is (band, fine) with the swept field as None,
-    or a single code, and writes the supply current over its codes."""
+    """The DCO alone with the ring held off; each sweep is (band, fine) with the swept field as None, or
+    a single code, or fine as "sparse" (SPARSE_FINE_CODES), and writes the supply current over its codes."""
+    sparse = any(fine == "sparse" for _, fine in sweeps)
     lines = [
         f"* {title}",
         f".include {header}",
@@ -214,44 +279,66 @@ def dc_deck(title, header, netlist, vdd, bias_scale, sweeps, out_prefix, feed=No
     ]
     # the swept level counts in Gray code, so one bit moves from one point to the next; at ff this
     # cut the points whose newton iteration fell back to gmin stepping by a quarter
-    for name, source, width in (("band", "band_code", 4), ("fine", "fine_code", 8)):
-        for k in range(width):
-            lines.append(f"b{name}{k} {name}[{k}] 0 v = {vdd}*abs({level_bit(source, k)}"
-                         f" - {level_bit(source, k + 1)})")
+    for k in range(4):
+        lines.append(f"bband{k} band[{k}] 0 v = {vdd}*abs({level_bit('band_code', k)}"
+                     f" - {level_bit('band_code', k + 1)})")
+    for k in range(8):
+        if sparse:
+            table = ", ".join(f"{index + 0.5}, {vdd if (code >> k) & 1 else 0}"
+                              for index, code in enumerate(SPARSE_FINE_CODES))
+            lines.append(f"bfine{k} fine[{k}] 0 v = pwl(v(fine_code), {table})")
+        else:
+            lines.append(f"bfine{k} fine[{k}] 0 v = {vdd}*abs({level_bit('fine_code', k)}"
+                         f" - {level_bit('fine_code', k + 1)})")
     lines.append("xdco p7 p6 p5 p4 p3 p2 p1 p0 band[3] band[2] band[1] band[0] "
                  + " ".join(f"fine[{k}]" for k in reversed(range(8))) + " dco_en ib vbn vbp vdd_dco 0 dco")
+
+    def fine_level(code):
+        if not sparse:
+            return gray_position(code) + 0.5
+        if code not in SPARSE_FINE_CODES:
+            raise ClockError(f"fine code {code} is not among the sparse sweep's codes")
+        return SPARSE_FINE_CODES.index(code) + 0.5
+
     # the sweeps stay on the default solver, because under KLU their currents moved by up to 1e-4 of their
     # value, which moved the fine steps by a third and two anchor codes
     lines += [".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames", "option numdgt=9",
               "save i(vdd_dco)"]
     for index, (band, fine) in enumerate(sweeps):
         if band is None:
-            lines += [f"alter vfine dc={gray_position(fine) + 0.5}", "dc vband 0.5 15.5 1"]
-        elif fine is None:
-            lines += [f"alter vband dc={gray_position(band) + 0.5}", "dc vfine 0.5 255.5 1"]
+            lines += [f"alter vfine dc={fine_level(fine)}", "dc vband 0.5 15.5 1"]
+        elif fine is None or fine == "sparse":
+            points = len(SPARSE_FINE_CODES) if sparse else 256
+            lines += [f"alter vband dc={gray_position(band) + 0.5}", f"dc vfine 0.5 {points - 0.5} 1"]
         else:
-            lines += [f"alter vband dc={gray_position(band) + 0.5}", f"alter vfine dc={gray_position(fine) + 0.5}",
-                      "op"]
+            lines += [f"alter vband dc={gray_position(band) + 0.5}", f"alter vfine dc={fine_level(fine)}", "op"]
         lines.append(f"wrdata {out_prefix}{index}.txt i(vdd_dco)")
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def dac_currents(header, netlist, work, vdd, bias_scale, sweeps, name, feed=None):
-    """Supply current of the DCO with the ring off, which is an offset plus a multiple of the DAC current."""
+def dac_currents(header, netlist, work, vdd, bias_scale, sweeps, name, feed=None, cpu=None):
+    """Supply current of the DCO with the ring off, which is an offset plus a multiple of the DAC current.
+    A sparse fine sweep comes back as all 256 codes."""
+    if any(fine is None for _, fine in sweeps) and any(fine == "sparse" for _, fine in sweeps):
+        raise ClockError("one dc deck cannot sweep every fine code and the sparse ones")
     text = dc_deck("dco current dac, dc sweep", header, netlist, vdd, bias_scale, sweeps, name, feed)
-    run_deck(text, work, name)
+    seconds = run_deck(text, work, name)
+    if cpu is not None:
+        cpu[name] = seconds
     results = []
     for index, (band, fine) in enumerate(sweeps):
         path = pathlib.Path(work) / f"{name}{index}.txt"
         if not path.is_file():
             raise ClockError(f"{path} was not written")
         table = np.loadtxt(path, skiprows=1, ndmin=2)
-        expected = 16 if band is None else 256 if fine is None else 1
+        expected = 16 if band is None else 256 if fine is None else len(SPARSE_FINE_CODES) if fine == "sparse" else 1
         if table.shape[0] != expected:
             raise ClockError(f"{path} has {table.shape[0]} rows, expected {expected}")
         current = -table[:, -1]
-        if expected > 1:
+        if fine == "sparse" and band is not None:
+            current = fine_curve(current)
+        elif expected > 1:
             current = current[[gray_position(code) for code in range(expected)]]
         results.append(current)
     return results
@@ -306,7 +393,7 @@ def frequency_map(anchor_currents, anchor_frequencies):
 def dco_alone_body(band, fine, vdd, bias_scale, feed=None):
     """The DCO without selectors, fed through the bias cell or through feed, lines that drive node ib."""
     body = [line for line in clock_body(band, fine, {}, vdd, bias_scale)
-            if not line.startswith(("xp", "xc", "cl", "vsel_"))]
+            if not line.startswith(("xp", "xc", "cl", "cw_tap", "vsel_"))]
     if feed is not None:
         bias = bias_lines(vdd, bias_scale)
         body = [line for line in body if line not in bias] + list(feed)
@@ -392,7 +479,7 @@ def segment_schedule(segments, start_s, length_s):
 
 
 def stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments, segment_ns, max_step_ps, name,
-                clocks=(), settle_ns=SETTLE_NS):
+                clocks=(), settle_ns=SETTLE_NS, receivers=False):
     """DCO, six selectors and cml2cmos with the selector codes stepped once a segment after the settling.
 
     Returns the waveforms and each segment's (start, stop) in seconds.
@@ -400,7 +487,7 @@ def stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments, se
     start = settle_ns * 1e-9
     length = segment_ns * 1e-9
     schedules = segment_schedule(segments, start, length)
-    body = clock_body(band, fine, schedules, vdd, bias_scale)
+    body = clock_body(band, fine, schedules, vdd, bias_scale, receivers)
     vectors = ["v(p0)", "v(p4)", "i(vdd_dco)", "i(vdd_clk)"] + [f"v(ck{clock})" for clock in clocks]
     stop_ns = settle_ns + len(segments) * segment_ns
     text = clock_deck(f"clock network, {len(segments)} selector settings", header, netlist, body, stop_ns,
@@ -430,19 +517,31 @@ def drift_corrected_pull(frequencies, reference_flags):
 LANE_STEP_PS = lane_bench.MAX_STEP_PS
 ANCHORS = 9
 FINE_BAND = 7
-PHASE_SEGMENT_NS = 10.0
-# a step to another tap rings for about 6 ns at ss before the selector and cml2cmos settle
-PHASE_SKIP_NS = 7.0
+# settings of the phase run: (codes, length, read over its last ns); the first holds from the start
+# and takes the settling, and a code step within one tap settles to about 1 ps in 3 ns
+PHASE_FIRST_NS = 20.0
+PHASE_STEP_NS = 5.0
+PHASE_PULL_NS = 10.0
+PHASE_REFERENCE_NS = 12.0
+PHASE_CODE_WINDOW_NS = 2.5
+PHASE_FIRST_WINDOW_NS = 4.0
+PHASE_REFERENCE_WINDOW_NS = 5.0
+# selectors whose taps are not inverted against d0, so that a code of one and a code of another
+# pass the same tap and load
+TABLE_SELECTORS = ("d0", "mon", "e1", "div")
+# the lane ties e0, e1 and the divider's selector to code 0, so only d0, d1 and the monitor move
+PULL_CODES = {"d0": 7, "d1": 7, "mon": 15}
 
 
-def dco_table(header, netlist, work, vdd, bias_scale, max_step_ps=LANE_STEP_PS):
+def dco_table(header, netlist, work, vdd, bias_scale, max_step_ps=LANE_STEP_PS, cpu=None):
     """16 x 256 frequencies (Hz) of the DCO alone at the lane's step limit: DAC currents from .dc, slopes
-    from anchors."""
+    from anchors. cpu, a dict, gets the CPU seconds of each deck."""
     work = pathlib.Path(work)
+    cpu = {} if cpu is None else cpu
     band_low, band_high, sweep = dac_currents(header, netlist, work, vdd, bias_scale,
-                                              [(None, 0), (None, 255), (FINE_BAND, None)], "dc")
+                                              [(None, 0), (None, 255), (FINE_BAND, "sparse")], "dc", cpu=cpu)
     anchors = anchor_codes(band_low, band_high, ANCHORS)
-    frequencies, currents, _ = anchor_run(header, netlist, work, vdd, bias_scale, anchors, max_step_ps)
+    frequencies, currents, cpu["anchors"] = anchor_run(header, netlist, work, vdd, bias_scale, anchors, max_step_ps)
     mapping = frequency_map(currents, frequencies)
     return mapping(current_grid(band_low, band_high, sweep, FINE_BAND))
 
@@ -452,13 +551,62 @@ def nearest(table, target=500e6):
     return int(band), int(fine)
 
 
-def phase_segments():
-    segments = [{}]
-    segments += [{"mon": code, "d0": code % 8} for code in range(16)]
-    segments.append({})
-    segments += [{"d1": 0}, {"d1": 7}, {"e0": 15}, {"e1": 15}, {"div": 15}]
-    segments.append({})
-    return segments
+def rotation(name):
+    """Ring tap on a selector's tap 0, the last pin of its rotation."""
+    return int(SELECTORS[name].split()[-1][1:])
+
+
+def position(name, code):
+    """Tap and load step that a selector code passes, in 32nds of the ring period."""
+    return 4 * rotation(name) + code
+
+
+def phase_plan():
+    """(codes, length_ns, window_ns) of each setting of the phase run.
+
+    Four settings step mon and e1, d0 and div through their codes one load step at a time, so that
+    each setting reads four codes; d0, d1 and the monitor at their top codes and the lane's codes
+    follow.
+    """
+    plan = []
+    for step in range(4):
+        codes = {"mon": step, "d0": step, "e1": 8 + step, "div": 8 + step}
+        if step == 0:
+            plan.append((codes, PHASE_FIRST_NS, PHASE_FIRST_WINDOW_NS))
+        else:
+            plan.append((codes, PHASE_STEP_NS, PHASE_CODE_WINDOW_NS))
+    plan += [(dict(PULL_CODES), PHASE_PULL_NS, PHASE_REFERENCE_WINDOW_NS),
+             ({}, PHASE_REFERENCE_NS, PHASE_REFERENCE_WINDOW_NS)]
+    return plan
+
+
+def plan_schedule(plan):
+    """Per selector, the code schedule of a plan, and each setting's reading window in seconds."""
+    schedules = {name: [] for name in CONTROLS}
+    windows = []
+    start = 0.0
+    for codes, length_ns, window_ns in plan:
+        if window_ns > length_ns:
+            raise ValueError("a setting is shorter than its reading window")
+        for name in CONTROLS:
+            schedules[name].append((start, codes.get(name, LANE_CODES[name])))
+        end = start + length_ns * 1e-9
+        windows.append((end - window_ns * 1e-9, end))
+        start = end
+    return schedules, windows
+
+
+def plan_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps, name, clocks=()):
+    """The clock network with the lane's receivers, stepped through a plan."""
+    schedules, windows = plan_schedule(plan)
+    body = clock_body(band, fine, schedules, vdd, bias_scale, receivers=True)
+    vectors = ["v(p0)", "v(p4)"] + [f"v(ck{clock})" for clock in clocks]
+    stop_ns = windows[-1][1] * 1e9
+    text = clock_deck(f"clock network with its receivers, {len(plan)} selector settings", header, netlist, body,
+                      round(stop_ns, 4), vectors, f"{name}.txt", max_step_ps)
+    cpu = run_deck(text, work, name)
+    t, data = read_run(work, name, vectors)
+    return t, data, windows, cpu
 
 
 def clock_phase(t, tap, clock, level, begin, end):
@@ -487,56 +635,79 @@ def wrap(delay, period):
     return (delay + period / 2) % period - period / 2
 
 
-def phase_figures(segments, phases, periods):
-    """Tables of the model from per-segment clock delays (d0, mon, e0) after the ring tap."""
-    references = [k for k, s in enumerate(segments) if not s]
+def phase_figures(settings, phases, period):
+    """phase_data (8), phase_mon (16), phase_edge and the fit's rms residual from the clock delays after the
+    ring tap (d0, mon, e1, div, e0) of each setting.
+
+    Each delay is the delay of its tap and load step plus its selector's own offset (its load and its
+    cml2cmos), with d0's offset zero, found together by least squares.
+    """
+    references = [k for k, codes in enumerate(settings) if not codes]
     if not references:
-        raise ValueError("no segment with the lane's codes")
-    period = float(np.mean(periods))
-    d0_reference = float(np.mean([phases[k]["d0"] for k in references]))
-    data = [None] * 8
-    monitor = [None] * 16
-    for k, segment in enumerate(segments):
-        if "mon" in segment:
-            monitor[segment["mon"]] = wrap(phases[k]["mon"] - phases[k]["d0"]
-                                           + wrap(phases[k]["d0"] - d0_reference, period), period)
-        if "d0" in segment:
-            data[segment["d0"]] = wrap(phases[k]["d0"] - d0_reference, period)
-    if any(value is None for value in data + monitor):
-        raise ValueError("a data or monitor code was not stepped")
-    data[LANE_CODES["d0"]] = 0.0
+        raise ValueError("no setting with the lane's codes")
+    lane = position("d0", LANE_CODES["d0"])
+    base = phases[references[0]]["d0"]
+    others = [name for name in TABLE_SELECTORS if name != "d0"]
+    rows, values = [], []
+    for codes, delays in zip(settings, phases):
+        chosen = dict(LANE_CODES, **codes)
+        for name in TABLE_SELECTORS:
+            spot = position(name, chosen[name])
+            expected = base + (spot - lane) * period / 32
+            rows.append((spot, name))
+            values.append(expected + wrap(delays[name] - expected, period))
+    spots = sorted({spot for spot, _ in rows})
+    matrix = np.zeros((len(rows), len(spots) + len(others)))
+    for index, (spot, name) in enumerate(rows):
+        matrix[index, spots.index(spot)] = 1.0
+        if name != "d0":
+            matrix[index, len(spots) + others.index(name)] = 1.0
+    if np.linalg.matrix_rank(matrix) < matrix.shape[1]:
+        raise ValueError("the settings do not tie every selector's delays to d0")
+    solution = np.linalg.lstsq(matrix, np.array(values), rcond=None)[0]
+    delay = dict(zip(spots, solution[:len(spots)]))
+    offset = dict(zip(others, solution[len(spots):]))
+    needed = [position("d0", code) for code in range(8)] + [position("mon", code) for code in range(16)]
+    missing = sorted(set(needed) - set(delay))
+    if missing:
+        raise ValueError(f"no setting reads tap and load step {missing}")
+    data = np.array([wrap(delay[position("d0", code)] - delay[lane], period) for code in range(8)])
+    monitor = np.array([wrap(delay[position("mon", code)] + offset["mon"] - delay[lane], period)
+                        for code in range(16)])
     edge = float(np.mean([(phases[k]["e0"] - phases[k]["d0"]) % period for k in references]))
-    return np.array(data), np.array(monitor), edge
+    residual = float(np.sqrt(np.mean((matrix @ solution - np.array(values)) ** 2)))
+    return data, monitor, edge, residual
 
 
 def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps=LANE_STEP_PS):
     """phase_data (8), phase_mon (16), phase_edge and dco_pull (d0, d1, e0, e1, mon, div, monitor enable)
-    from one stepped run; the d0 and monitor codes move together, so each of the two carries both pulls.
-    The reference segments also give the loaded ring's frequency at this code."""
-    segments = phase_segments()
-    t, data, windows, cpu = stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments,
-                                        PHASE_SEGMENT_NS, max_step_ps, "phases", clocks=("d0", "mon", "e0"))
+    from one stepped run of the clock network with the lane's receivers. d0, d1 and the monitor sit at their
+    top codes in one setting before the lane's codes, and their pull is that setting's. The reference
+    settings also give the loaded ring's frequency at this code."""
+    plan = phase_plan()
+    settings = [codes for codes, _, _ in plan]
+    clocks = ("d0", "mon", "e1", "div", "e0")
+    t, data, windows, cpu = plan_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps,
+                                     "phases", clocks=clocks)
     tap = data["v(p0)"] - data["v(p4)"]
-    phases, periods = [], []
+    phases = []
     for begin, end in windows:
-        entry = {}
-        for name in ("d0", "mon", "e0"):
-            entry[name], period = clock_phase(t, tap, data[f"v(ck{name})"], vdd / 2, begin + PHASE_SKIP_NS * 1e-9, end)
-        phases.append(entry)
-        periods.append(period)
-    phase_data, phase_mon, phase_edge = phase_figures(segments, phases, periods)
-    frequencies = 1.0 / np.array(periods)
-    pulls = drift_corrected_pull(frequencies, [not s for s in segments])
-    dco_pull = []
-    for name in ("d0", "d1", "e0", "e1", "mon", "div"):
-        moved = [abs(p) for s, p in zip(segments, pulls) if name in s]
-        dco_pull.append(max(moved))
+        phases.append({name: clock_phase(t, tap, data[f"v(ck{name})"], vdd / 2, begin, end)[0] for name in clocks})
+    references = [k for k, codes in enumerate(settings) if not codes]
+    pulled = [k for k, codes in enumerate(settings) if codes == PULL_CODES]
+    if not references or len(pulled) != 1:
+        raise ClockError("the phase run needs a reference setting and one pull setting")
+    frequencies = {k: 1.0 / ring_period(t, tap, *windows[k]) for k in references + pulled}
+    loaded = float(np.mean([frequencies[k] for k in references]))
+    period = 1.0 / loaded
+    phase_data, phase_mon, phase_edge, residual = phase_figures(settings, phases, period)
+    pull = abs(frequencies[pulled[0]] / loaded - 1.0)
     # the monitor's enable reaches no device of the clock network, because its selector runs on clk_en
-    dco_pull.append(0.0)
-    references = [not segment for segment in segments]
+    dco_pull = np.array([pull if name in PULL_CODES else 0.0 for name in ("d0", "d1", "e0", "e1", "mon", "div")]
+                        + [0.0])
     return {"phase_data": phase_data, "phase_mon": phase_mon, "phase_edge": phase_edge,
-            "dco_pull": np.array(dco_pull), "period": float(np.mean(periods)),
-            "loaded_frequency": float(np.mean(frequencies[references])), "cpu": cpu}
+            "dco_pull": dco_pull, "period": period, "fit_residual": residual,
+            "loaded_frequency": loaded, "cpu": cpu}
 
 
 def main():

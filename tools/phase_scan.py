@@ -46,8 +46,9 @@ def main():
     data = tables["phase_data"] * 1e12
     lines = [
         f"# phase scan at {corner_name}, schematic, made by: python3 tools/phase_scan.py {corner_name} {band} {fine}",
-        f"# one run of the dco with its six selectors, cml2cmos and 30 fF loads, codes stepped every"
-        f" {clock_char.PHASE_SEGMENT_NS:g} ns, limit {clock_char.LANE_STEP_PS:g} ps; dco period {period * 1e12:.2f} ps",
+        f"# one run of the dco with its six selectors, cml2cmos and the lane's slicers, demuxes and dividers,"
+        f" codes stepped as in clock_char.phase_plan(), limit {clock_char.LANE_STEP_PS:g} ps;"
+        f" dco period {period * 1e12:.2f} ps",
         "# phases at the cml2cmos outputs in ps; the monitor against d0 at data code 0, data against data code 0",
         "# code  monitor  step  data_code  data  step",
     ]
