@@ -99,7 +99,7 @@ The transient decks of the clock network (anchors and the phase run) and the sli
 
 ``dco_table()`` gives the 16 x 256 frequency table of the DCO alone at the lane's step limit. A ``.dc`` deck holds the DCO with its ring held off, fed through the bias cell as in the lane, and saves its supply current over the band codes at fine codes 0 and 255 and over 32 fine codes of band 7. That current is an offset plus a multiple of the DAC current. The fine DAC is four binary bits under 15 thermometer segments of 16 codes, so the 32 codes are the 16 of the first segment, the first code of every other segment and code 255. Every segment's span then takes the shape of the first segment's. Against a sweep of all 256 codes this came within 0.012, 0.022 and 0.009 LSB at tt, ss and ff, and within 2.2% of each fine step (schematic). The band sweeps count in Gray code, and the fine codes run in Gray order within the first segment, so one control bit moves from one point to the next wherever the DAC allows.
 
-A second deck runs the DCO alone at nine anchor codes, spread evenly in DAC current from band 0, fine 0 to band 15, fine 255, one transient after another in the same ngspice process. Each transient gives the frequency from the ring's zero crossings between 32 and 48 ns and, from its operating point before ``dco_en`` rises, the supply current with the ring off. The frequency of every code is a piecewise-linear function of its current through the anchors. Band 7 uses its own sweep, and every other band uses the sweep of band 7 scaled between its own end currents. Five anchors instead of nine moved the table by up to 1.5% and its fine steps by 4 to 7% near 500 MHz, so the nine stay.
+A second deck runs the DCO alone at nine anchor codes, spread evenly in DAC current from band 0, fine 0 to band 15, fine 255, one transient after another in the same ngspice process. Each transient gives the frequency from the ring's zero crossings between 28 and 40 ns and, from its operating point before ``dco_en`` rises, the supply current with the ring off. After 24 ns the ring alone moves by less than 0.02% at tt and ff, while at ss its top codes still move by a few tenths of a percent, which the scaling below takes out near 500 MHz. The frequency of every code is a piecewise-linear function of its current through the anchors. Band 7 uses its own sweep, and every other band uses the sweep of band 7 scaled between its own end currents. Five anchors instead of nine moved the table by up to 1.5% and its fine steps by 4 to 7% near 500 MHz, so the nine stay.
 
 ``phase_tables()`` runs the DCO at the code of that table nearest 500 MHz with its tap route estimates (``cw_tap0`` to ``cw_tap7``, 14 fF each, as in ``spice/rx_lane.spice``), its six selectors and their cml2cmos, each cml2cmos driving the lane's receivers. ``ckd0``, ``ckd1``, ``cke0`` and ``cke1`` each drive a slicer and its demux, ``ckmon`` drives the monitor slicer and its demux, and ``ckdiv`` drives the master divider, whose output clocks the demuxes and the second divider. The slicers take their bias from the bias cell's mirror outputs and a 100 mV input difference through 50 ohm a leg, every trim code is 0, and the monitor reads its reference from the ladder at level 8. These receivers cost about twice the CPU of the rest of the network per simulated nanosecond (1.0 against 0.3 s a nanosecond at tt, 1.65 against 0.46 at ff).
 
@@ -112,18 +112,18 @@ The selectors are one cell with their taps rotated. Code ``c`` of a selector who
      - Length, read over (ns)
      - Codes
    * - 0 to 3 (k)
-     - 20 for k = 0 (from the start), 5 for the others; last 4 and 2.5
+     - 18 for k = 0 (from the start), 5 for the others; last 4 and 2.5
      - mon k, e1 8 + k, d0 k, divider 8 + k, the others at the lane's codes
    * - 4
-     - 10, last 5
-     - d0 7, d1 7, mon 15 (pull)
+     - 8, last 4.5
+     - d0 7, d1 7, mon 15 (pull only)
    * - 5
-     - 12, last 5
+     - 10, last 4.5
      - the lane's codes
 
-Settings 1 to 3 move each selector by one load step within its tap, which settles to about 1 ps within 3 ns, and the first setting covers the ring's start. Each reading is the mean delay of the clock's rising edges at vdd/2 after the ring's rising tap crossing. Every reading is the delay of its tap and load step plus its selector's own offset (its load and its cml2cmos), with d0's offset zero, and a least-squares fit over all readings finds both. The monitor is tied to d0 by their common step in the last setting, e1 by its steps 24 and 32, and the divider's selector by step 28. ``phase_data`` is the fitted delay of each data code against data code 0 (selector code 4), ``phase_mon`` that of each monitor code plus the monitor's offset against the same, and ``phase_edge`` the e0 clock against d0 in the last setting. The fit's rms residual (``fit_residual`` in ``measured.json``) was 1.8, 2.3 and 1.7 ps at tt, ss and ff, which is how far the settling and the selectors' shared bias move one reading against the others.
+Settings 1 to 3 move each selector by one load step within its tap, which settles to about 1 ps within 3 ns, and the first setting covers the ring's start. A step of several taps on several selectors at once moves the clocks by up to 30 ps and the ring by 0.1 to 0.2% for several nanoseconds, so setting 4 serves the pull only. Each reading is the mean delay of the clock's rising edges at vdd/2 after the ring's rising tap crossing. Every reading is the delay of its tap and load step plus its selector's own offset (its load and its cml2cmos), with d0's offset zero, and a least-squares fit over all readings finds both. The monitor is tied to d0 by their common step in the last setting, e1 by steps 24 and 32, and the divider's selector by step 28. ``phase_data`` is the fitted delay of each data code against data code 0 (selector code 4), ``phase_mon`` that of each monitor code plus the monitor's offset against the same, and ``phase_edge`` the e0 clock against d0 in the last setting. The fit's rms residual (``fit_residual`` in ``measured.json``) was 1.8, 2.3 and 1.7 ps at tt, ss and ff, which is how far the settling and the selectors' shared bias move one reading against the others.
 
-``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and the monitor's enable reaches no device of the clock network, because its selector runs on ``clk_en``: those four values are 0. At ss the ring's frequency still settles by about 0.02% between the two settings, and the pull there (0.027%) is mostly that drift. The ``dco`` bench measures the pull on settled runs at the converged step limit.
+``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and the monitor's enable reaches no device of the clock network, because its selector runs on ``clk_en``: those four values are 0. At ss the ring's frequency still settles by about 0.02% between the two settings, and the pull there (0.027%) is mostly that drift. The ``dco`` bench measures the pull on settled runs at the converged step limit.
 
 The last setting also gives the frequency of the loaded ring at that code. ``dco_freq`` is the DCO-alone table scaled by the ratio of that frequency to the table's own, and holds band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry of the scaled table nearest 500 MHz, and ``ui_s`` is half its period. The ratio is taken at the phase run's code because it depends on the code. With the tap route estimates and the receivers the loaded ring ran 0.1 to 0.2% below the DCO alone at tt (band 6, fine 70). The nominal code can then lie a few fine steps from the phase run's code, or in a neighbouring band at nearly the same frequency. A few fine steps move the phase tables by about 0.1% of their values, less than their repeatability.
 

@@ -530,3 +530,21 @@ Slow clock runs at ff and -40 C with high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The characterisation at ff_passive_high spent 2,060 CPU s on the clock tables, against 609 s at ff_hot_low. Almost every point of the DAC's ``.dc`` sweeps needed dynamic gmin stepping (2,080 times in nine sweeps of 256 points, against 385 at ff_hot_low), and each stepped clock run took about 3.6 times the CPU of the same run at ff_hot_low. The cause of the slower transients is not found in the logs. The dco bench's pull run is such a stepped run at a 10 ps limit. With the limiting ``cml2cmos``, whose edges no longer slow the clock network at ff, the dco bench at ff_passive_high took 734 CPU s and met every row (``runs/crossed/ff_passive_high_dco.txt``).
+
+Characterisation with the lane's loads
+--------------------------------------
+
+Receivers cost more than the clock network
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with each cml2cmos output driving the lane's slicer and demux clock pins (the master divider for ``ckdiv``) in place of 30 fF, 60 ns of the clock network took 65 CPU s at tt and 104 s at ff, against 22 and 28 s, with the same number of time points. The old 266 ns phase run would have taken about 270 s at tt. Cause: the five slicers, five demuxes and two dividers more than double the devices and raise the Newton iterations a time point from 4 to 5.6 at tt and to 8.8 at ff. A larger slicer input difference (400 mV against 100 mV) left the iterations unchanged. Fix: the phase run reads four codes a setting on the selectors that share taps (mon and e1, d0 and the divider's selector) and steps by one load step within a tap, so it lasts 51 ns. Shown by scratch decks built from ``clock_body(..., receivers=True)`` at band 6, fine 70 (tt) and band 3, fine 58 (ff), and by ``python3 tools/characterise.py CORNER OUTDIR`` on the schematic.
+
+Steps of several taps disturb the ring for several nanoseconds
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a phase run that moved all six selectors to their top codes at once read a pull of 0.085% at tt, against 0.0067% in the ``dco`` bench, and the d0 clock at its lane code 3 to 5 ps apart in the two reference settings around that step. Cause: a step of several taps on several selectors at once moves the ring's period by 0.1 to 0.2% and the clocks by up to 30 ps through the shared bias lines, and both were still settling 10 ns later. Fix: only d0, d1 and the monitor move for the pull, since the lane ties e0, e1 and the divider's selector to code 0, and the tables leave the pull setting out. Shown by the ring and clock edges in ``OUTDIR/clock/phases/phases.txt`` of ``python3 tools/characterise.py tt OUTDIR`` on the schematic.
+
+Pull at ss holds the ring's settling
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ss the ring's frequency still falls by about 0.02% between 40 and 50 ns after ``dco_en`` rises, so the characterisation's pull there (0.027% with one reference setting after the pull setting) is mostly that drift, against 0.0012% from a run with a reference setting on each side. A second reference setting costs 10 ns of the receivers' run (about 10 CPU s at tt and 17 s at ff), so the model takes the larger figure. The ``dco`` bench measures the pull on settled runs. Not mended. Shown by ``python3 tools/characterise.py ss OUTDIR`` on the schematic, before and after the second reference setting was removed.

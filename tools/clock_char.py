@@ -516,16 +516,20 @@ def drift_corrected_pull(frequencies, reference_flags):
 
 LANE_STEP_PS = lane_bench.MAX_STEP_PS
 ANCHORS = 9
+# after 24 ns the ring alone moves by less than 0.02% at tt and ff; at ss its top codes still move by
+# a few tenths of a percent, which the phase run's scaling takes out near 500 MHz
+ANCHOR_STOP_NS = 40.0
+ANCHOR_WINDOW_NS = 12.0
 FINE_BAND = 7
 # settings of the phase run: (codes, length, read over its last ns); the first holds from the start
 # and takes the settling, and a code step within one tap settles to about 1 ps in 3 ns
-PHASE_FIRST_NS = 20.0
+PHASE_FIRST_NS = 18.0
 PHASE_STEP_NS = 5.0
-PHASE_PULL_NS = 10.0
-PHASE_REFERENCE_NS = 12.0
+PHASE_PULL_NS = 8.0
+PHASE_REFERENCE_NS = 10.0
 PHASE_CODE_WINDOW_NS = 2.5
 PHASE_FIRST_WINDOW_NS = 4.0
-PHASE_REFERENCE_WINDOW_NS = 5.0
+PHASE_REFERENCE_WINDOW_NS = 4.5
 # selectors whose taps are not inverted against d0, so that a code of one and a code of another
 # pass the same tap and load
 TABLE_SELECTORS = ("d0", "mon", "e1", "div")
@@ -541,7 +545,8 @@ def dco_table(header, netlist, work, vdd, bias_scale, max_step_ps=LANE_STEP_PS, 
     band_low, band_high, sweep = dac_currents(header, netlist, work, vdd, bias_scale,
                                               [(None, 0), (None, 255), (FINE_BAND, "sparse")], "dc", cpu=cpu)
     anchors = anchor_codes(band_low, band_high, ANCHORS)
-    frequencies, currents, cpu["anchors"] = anchor_run(header, netlist, work, vdd, bias_scale, anchors, max_step_ps)
+    frequencies, currents, cpu["anchors"] = anchor_run(header, netlist, work, vdd, bias_scale, anchors, max_step_ps,
+                                                       stop_ns=ANCHOR_STOP_NS, window_ns=ANCHOR_WINDOW_NS)
     mapping = frequency_map(currents, frequencies)
     return mapping(current_grid(band_low, band_high, sweep, FINE_BAND))
 
@@ -700,7 +705,10 @@ def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps
     frequencies = {k: 1.0 / ring_period(t, tap, *windows[k]) for k in references + pulled}
     loaded = float(np.mean([frequencies[k] for k in references]))
     period = 1.0 / loaded
-    phase_data, phase_mon, phase_edge, residual = phase_figures(settings, phases, period)
+    # the pull setting follows steps of several taps and is left out of the tables
+    kept = [k for k in range(len(settings)) if k not in pulled]
+    phase_data, phase_mon, phase_edge, residual = phase_figures([settings[k] for k in kept],
+                                                                [phases[k] for k in kept], period)
     pull = abs(frequencies[pulled[0]] / loaded - 1.0)
     # the monitor's enable reaches no device of the clock network, because its selector runs on clk_en
     dco_pull = np.array([pull if name in PULL_CODES else 0.0 for name in ("d0", "d1", "e0", "e1", "mon", "div")]
