@@ -53,7 +53,7 @@ The four data slicers are one cell on equal outputs of the bias cell's mirror, e
 
 Both slicers are driven through 50 ohm per leg from their own DC sources at vdd - 0.45 V and fed by the bias cell (``ib2`` for d0, ``ib6`` for the monitor, as in the lane). Each ``outp`` drives a demux clocked by its slicer's clock, as in the lane, where ``outn`` drives nothing. The demuxes take ``div`` from one div2, clocked by a source of its own through 100 ohm and held in reset until 1 ns. The monitor takes its reference from a ladder cell. Each slicer has its own 500 MHz clock source with 60 ps edges through 100 ohm, because each has its own clock buffer in the lane. With one source shared by all five slicers, the thresholds at trim codes -64 and +63 moved by 6% (data slicers) and 9% (monitor).
 
-Every threshold is found by bisection in a ``.control`` loop, 8 halvings of a 120 mV window centred on the threshold expected from a trim LSB of 1.4 mV and the ladder's nominal levels (0.47 mV bins). The two slicers are searched in the same transients. The deck prints each step and decision, and the script replays the steps, so a missing or inconsistent step, or a threshold at the edge of its window, fails the run. The windows hold every threshold seen at tt, ss and ff with 40 mV to spare.
+Every threshold is found by bisection in a ``.control`` loop, 8 halvings of a 120 mV window centred on the threshold expected from a trim LSB of 1.4 mV and the ladder's nominal levels (0.47 mV bins). The two slicers are searched in the same transients. The deck prints each step and decision, and the script replays the steps, so a missing or inconsistent step, or a threshold at the edge of its window, fails the run. The windows hold every threshold seen at tt, ss and ff with at least 39 mV to spare.
 
 Each transient reads the decision of the second clock edge from the precharged state, as the cell testbenches do. On the first edge the monitor's trim gain reads 12% lower (1.194 against 1.344 mV at tt), because the ladder's outputs have not yet settled against the monitor's kickback. From the second to the fourth edge the thresholds at the trim code ends moved by less than 0.3 mV.
 
@@ -123,9 +123,9 @@ The selectors are one cell with their taps rotated. Code ``c`` of a selector who
 
 Settings 1 to 3 move each selector by one load step within its tap, which settles to about 1 ps within 3 ns, and the first setting covers the ring's start. A step of several taps on several selectors at once moves the clocks by up to 30 ps and the ring by 0.1 to 0.2% for several nanoseconds, so setting 4 serves the pull only. Each reading is the mean delay of the clock's rising edges at vdd/2 after the ring's rising tap crossing. Every reading is the delay of its tap and load step plus its selector's own offset (its load and its cml2cmos), with d0's offset zero, and a least-squares fit over all readings finds both. The monitor is tied to d0 by their common step in the last setting, e1 by steps 24 and 32, and the divider's selector by step 28. ``phase_data`` is the fitted delay of each data code against data code 0 (selector code 4), ``phase_mon`` that of each monitor code plus the monitor's offset against the same, and ``phase_edge`` the e0 clock against d0 in the last setting. The fit's rms residual (``fit_residual`` in ``measured.json``) was 1.8, 2.3 and 1.7 ps at tt, ss and ff, which is how far the settling and the selectors' shared bias move one reading against the others.
 
-``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and the monitor's enable reaches no device of the clock network, because its selector runs on ``clk_en``: those four values are 0. At ss the ring's frequency still settles by about 0.02% between the two settings, and the pull there (0.027%) is mostly that drift. The ``dco`` bench measures the pull on settled runs at the converged step limit.
+``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and the monitor's enable reaches no device of the clock network, because its selector runs on ``clk_en``: those four values are 0. At ss the ring is still settling from its start, and its frequency falls by about 0.05% between the two settings (36 to 51 ns after ``dco_en`` rises), so the pull there (0.049%, with or without the receivers) is that drift, as it was in the earlier run of 24 segments (0.094%). The ``dco`` bench measures the pull on settled runs at the converged step limit.
 
-The last setting also gives the frequency of the loaded ring at that code. ``dco_freq`` is the DCO-alone table scaled by the ratio of that frequency to the table's own, and holds band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry of the scaled table nearest 500 MHz, and ``ui_s`` is half its period. The ratio is taken at the phase run's code because it depends on the code. With the tap route estimates and the receivers the loaded ring ran 0.1 to 0.2% below the DCO alone at tt (band 6, fine 70). The nominal code can then lie a few fine steps from the phase run's code, or in a neighbouring band at nearly the same frequency. A few fine steps move the phase tables by about 0.1% of their values, less than their repeatability.
+The last setting also gives the frequency of the loaded ring at that code. ``dco_freq`` is the DCO-alone table scaled by the ratio of that frequency to the table's own, and holds band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry of the scaled table nearest 500 MHz, and ``ui_s`` is half its period. The ratio is taken at the phase run's code because it depends on the code. With the tap route estimates and the receivers the loaded ring ran 0.140% below the DCO alone at tt (band 6, fine 70), 0.124% below at ss and 0.067% above at ff, against 0.049% below, 0.003% above and 0.195% above with 30 fF loads and no tap routes. The nominal code can then lie a few fine steps from the phase run's code, or in a neighbouring band at nearly the same frequency. A few fine steps move the phase tables by about 0.1% of their values, less than their repeatability.
 
 The pulse keys are sampled with a 1 ns UI, the transmitter's own period, and the model reads their grid as ``ui_s``/64, which differs by at most the DCO's tuning error.
 
@@ -137,7 +137,7 @@ Parameter file
 Results
 -------
 
-Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.073 mV stands for a threshold between -0.146 and 0 mV. The clock keys other than ``ui_s`` depend on ``tools/clock_char.py`` and on the DCO and selector netlists of the same run, and are not repeated here. The ``model`` bench runs the same decks under sign-off's ngspice settings (``ngbehavior=hsa``). At tt its pulses differed from the command line's by up to 12 mV, while its DCO table, slicer and noise keys agreed.
+Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.234 mV stands for a threshold between -0.469 and 0 mV. The phase tables and the pull of these runs, with those before the clock network took the lane's loads, are in ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt``. The ``model`` bench runs the same decks under sign-off's ngspice settings (``ngbehavior=hsa``). At tt its pulses differed from the command line's by up to 12 mV, while its DCO table, slicer and noise keys agreed.
 
 .. list-table::
    :header-rows: 1
@@ -147,21 +147,21 @@ Figures are from the schematic netlists (``make netlists``) with ``python3 tools
      - ss
      - ff
    * - pulse peak, long channel, codes 0 to 3 (mV)
-     - 207, 252, 339, 458
-     - 241, 302, 398, 507
-     - 173, 200, 264, 372
+     - 209, 253, 340, 458
+     - 240, 300, 396, 503
+     - 180, 209, 276, 389
    * - swing, long channel, codes 0 to 3 (mV)
-     - 344, 344, 424, 717
-     - 381, 383, 544, 812
-     - 304, 304, 309, 547
+     - 346, 346, 426, 717
+     - 380, 381, 541, 809
+     - 316, 316, 322, 570
    * - pulse peak, short channel, codes 0 to 3 (mV)
-     - 503, 570, 639, 676
-     - 549, 615, 668, 701
-     - 419, 500, 575, 622
+     - 502, 570, 640, 677
+     - 545, 612, 667, 701
+     - 436, 513, 587, 631
    * - swing, short channel, codes 0 to 3 (mV)
-     - 656, 779, 918, 991
-     - 708, 836, 943, 1010
-     - 537, 688, 836, 927
+     - 652, 777, 917, 991
+     - 703, 833, 941, 1010
+     - 560, 700, 847, 933
    * - bulk delay, long and short (UI)
      - 5, 0
      - 5, 0
@@ -171,50 +171,50 @@ Figures are from the schematic netlists (``make netlists``) with ``python3 tools
      - 0.067
      - 0.015
    * - zero_residual (uV)
-     - 20.9
-     - 24.4
-     - 15.5
+     - 20.1
+     - 41.6
+     - 15.7
    * - slicer_offset, d0 to e1 and monitor (mV)
-     - -0.073, -0.073
-     - -0.073, -0.073
-     - -0.073, 6.519
+     - -0.234, -0.234
+     - -0.234, -0.234
+     - -0.234, -0.234
    * - trim_gain, d0 to e1 and monitor (mV)
-     - 1.550, 1.344
-     - 1.464, 1.355
-     - 1.412, 1.162
+     - 1.470, 1.363
+     - 1.431, 1.333
+     - 1.513, 1.407
    * - ladder, levels 0 and 15 (mV)
-     - -193.9, 169.6
-     - -184.1, 161.0
-     - -198.8, 143.4
+     - -190.5, 167.2
+     - -183.9, 161.1
+     - -200.8, 175.2
    * - monitor gain against the ladder, levels 0 to 7 and 9 to 15
-     - 1.0101, 1.0097
-     - 1.0065, 1.0057
-     - 0.9911, 0.8172
+     - 0.9920, 0.9952
+     - 1.0052, 1.0063
+     - 1.0012, 0.9982
    * - noise_rms (uV)
      - 816
      - 879
-     - 741
+     - 740
    * - integration time T (ps)
-     - 67.9
-     - 103.4
+     - 67.8
+     - 103.3
      - 46.4
    * - ui_s (ps), at band and fine code
-     - 999.925 at 6, 71
-     - 1000.022 at 13, 2
-     - 1000.204 at 3, 58
-   * - CPU, own decks and clock network (s)
-     - 181, 264
-     - 152, 193
-     - 211, 641
+     - 999.938 at 6, 73
+     - 999.948 at 11, 252
+     - 999.949 at 2, 172
+   * - loaded ring against the DCO alone at the phase run's code
+     - -0.140%
+     - -0.124%
+     - +0.067%
 
 Added to the -1 level, the sum of the cursors should give the output with no symbol (0 V at every corner here). On the long channel it comes within 7.4 mV of it at every corner and code. On the short channel at code 3 it falls 49 mV short at tt, 57 mV at ss and 25 mV at ff, because the isolated symbol drives the CTLE close to its swing limit.
 
-At ff the monitor slicer has no single threshold. With a DC input at level 8 and trim code 0, 20 consecutive decisions at 500 MHz gave 14 ones at -4 mV, none at 0 mV, 6 ones in bursts between +2 and +6 mV and only ones from +8 mV, and at level 0 the second decision after the operating point contradicted the first for an input 45 mV above the threshold of a continuous run. The monitor figures at ff (offset, trim gain and the upper ladder gain) are the result of a bisection on that behaviour and do not describe a comparator. The data slicers in the same deck, and the monitor at tt and ss, decide consistently.
+At the lane's 40 ps limit the monitor slicer at ff has no single threshold. With a DC input at level 8 and trim code 0, 20 consecutive decisions at 500 MHz gave 14 ones at -4 mV, none at 0 mV, 6 ones in bursts between +2 and +6 mV and only ones from +8 mV, and at level 0 the second decision after the operating point contradicted the first for an input 45 mV above the threshold of a continuous run. A bisection at 40 ps gives monitor figures at ff (offset, trim gain and the upper ladder gain) that describe that behaviour and not a comparator, which is why the slicer deck runs at 20 ps. The data slicers in the same deck, and the monitor at tt and ss, decide consistently.
 
 Run time
 --------
 
-``measured.json`` records the CPU seconds of every deck, and ``cpu_s_total`` of the command line is their sum. The table gives them from runs of ``python3 tools/characterise.py`` on the schematic netlists, made with other jobs loading the machine, so they are comparable with each other only.
+``measured.json`` records the CPU seconds of every deck (``cpu_s``), with the clock network's ``.dc`` deck, anchors and phase run apart, and ``total`` is the CPU of every ngspice child. The table gives them from one run of the ``model`` bench at each corner (``signoff sim signoff/eyemap.toml model --corner CORNER``) on the schematic. Every run shared the machine with other jobs, which moves the CPU seconds of the same deck by up to a half from run to run (the front ends, whose decks are unchanged, took 34 to 71 s). ``runs/cpu/characterise.txt`` holds these runs, the command line's, and those of the characterisation before the loads, which took 197, 190 and 325 s on the command line and 270 s in the model bench at tt.
 
 .. list-table::
    :header-rows: 1
@@ -224,27 +224,29 @@ Run time
      - ss
      - ff
    * - front end, both channels
-     - 73
-     - 68
-     - 76
-   * - slicers and noise
-     - 108
-     - 84
-     - 134
-   * - clock network
-     - 264
-     - 193
-     - 641
+     - 49
+     - 50
+     - 71
+   * - slicers, noise and ladder
+     - 36
+     - 36
+     - 45
+   * - clock network: ``.dc``, anchors, phase run
+     - 3.5, 15.1, 62.5
+     - 5.5, 17.8, 60.1
+     - 9.9, 15.6, 115.2
    * - total
-     - 445
-     - 345
-     - 852
+     - 166
+     - 169
+     - 256
 
-In the clock network the ``.dc`` deck took about 10 s at tt and 27 s at ff, the anchors about 50 s, and the phase run the rest. The phase run takes most of the time at ff, because the clock network costs about four times as much per simulated nanosecond there as at tt. The figures that follow are from scratch decks of the schematic built from ``clock_body()`` at band 7, fine 128. In 30 ns of the DCO with its six selectors and cml2cmos at the 40 ps limit, ngspice took 1379 time points (268 of them rejected) and 16196 iterations at ff, against 771 points (none rejected) and 3536 iterations at tt. The rejections come from the truncation error at the output edges of cml2cmos. A larger ``itl4`` left them unchanged, the same network without its cml2cmos took 768 points at ff, and one cml2cmos with its output and dummy inverters removed rejected 3 points in 30 ns instead of 55. The lane and its clock run hold the same six cml2cmos.
+The phase run takes most of the time, because the receivers cost about twice the rest of the clock network per simulated nanosecond, and about 1.7 times as much at ff as at tt. Without them the same run took 19, 19 and 29 CPU s. Within the 180 CPU s a corner of the plan, and the 1.3 to 1.5 times that the extracted DCO will add to the anchors and the phase run, the characterisation fits at tt and ss only on a machine with little other load, and not at ff. The slicer deck with all four data slicers took three times the CPU of d0 and the monitor alone (78 against 26 s at tt).
 
-The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fails its Newton iteration within the ``itl2`` limit and falls back to gmin stepping, even where the code has not changed (65 of the 256 fine codes of band 7 in binary order and 48 in Gray order, in scratch sweeps of the schematic). The fine sweep then takes about 23 s at ff against 4 s at tt. A larger ``itl2``, ``gmin`` or ``rshunt`` did not help, and ``reltol`` of 1e-6 with ``abstol`` of 1e-15 gave the same currents as the defaults within 1e-12 A, so those options were dropped.
+The figures that follow are from scratch decks of the schematic built from ``clock_body()`` at band 7, fine 128, without the receivers. In 30 ns of the DCO with its six selectors and cml2cmos at the 40 ps limit, ngspice took 1379 time points (268 of them rejected) and 16196 iterations at ff, against 771 points (none rejected) and 3536 iterations at tt. The rejections come from the truncation error at the output edges of cml2cmos. A larger ``itl4`` left them unchanged, the same network without its cml2cmos took 768 points at ff, and one cml2cmos with its output and dummy inverters removed rejected 3 points in 30 ns instead of 55. The lane and its clock run hold the same six cml2cmos.
+
+The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fails its Newton iteration within the ``itl2`` limit and falls back to gmin stepping, even where the code has not changed (65 of the 256 fine codes of band 7 in binary order and 48 in Gray order, in scratch sweeps of the schematic). A full fine sweep then took about 23 s at ff against 4 s at tt. A larger ``itl2``, ``gmin`` or ``rshunt`` did not help, and ``reltol`` of 1e-6 with ``abstol`` of 1e-15 gave the same currents as the defaults within 1e-12 A, so those options were dropped.
 
 Tests
 -----
 
-``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the parsing of a slicer log with a dropped step or a garbled line, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the anchor run's codes, frequencies, currents and missing records, the segments of the phase run, ring periods, phases and pulls of known waveforms.
+``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner, the parsing of a slicer log with a dropped step or a garbled line and d0's figures given to d1, e0 and e1, the demux and divider on every slicer output of the slicer and noise decks, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.

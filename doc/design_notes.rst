@@ -545,6 +545,6 @@ Steps of several taps disturb the ring for several nanoseconds
 Symptom: a phase run that moved all six selectors to their top codes at once read a pull of 0.085% at tt, against 0.0067% in the ``dco`` bench, and the d0 clock at its lane code 3 to 5 ps apart in the two reference settings around that step. Cause: a step of several taps on several selectors at once moves the ring's period by 0.1 to 0.2% and the clocks by up to 30 ps through the shared bias lines, and both were still settling 10 ns later. Fix: only d0, d1 and the monitor move for the pull, since the lane ties e0, e1 and the divider's selector to code 0, and the tables leave the pull setting out. Shown by the ring and clock edges in ``OUTDIR/clock/phases/phases.txt`` of ``python3 tools/characterise.py tt OUTDIR`` on the schematic.
 
 Pull at ss holds the ring's settling
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ss the ring's frequency still falls by about 0.02% between 40 and 50 ns after ``dco_en`` rises, so the characterisation's pull there (0.027% with one reference setting after the pull setting) is mostly that drift, against 0.0012% from a run with a reference setting on each side. A second reference setting costs 10 ns of the receivers' run (about 10 CPU s at tt and 17 s at ff), so the model takes the larger figure. The ``dco`` bench measures the pull on settled runs. Not mended. Shown by ``python3 tools/characterise.py ss OUTDIR`` on the schematic, before and after the second reference setting was removed.
+At ss the ring's frequency still falls by about 0.05% between 36 and 51 ns after ``dco_en`` rises, so the characterisation's pull there (0.049% with one reference setting after the pull setting, with or without the receivers) is that drift, against 0.0012% from a run with a reference setting on each side. A second reference setting costs 10 ns of the receivers' run (about 10 CPU s at tt and 17 s at ff), so the model takes the larger figure, as it took 0.094% from the earlier run of 24 segments. The ``dco`` bench measures the pull on settled runs. Not mended. Shown by ``runs/phases/loads_ss.txt``.
