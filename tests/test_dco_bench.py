@@ -531,3 +531,42 @@ def test_dc_deck_stays_on_the_default_solver():
     deck = clock_char.dc_deck("t", "h", "n", 1.8, 1.0, [(None, 0), (7, None)], "dc")
     assert "klu" not in deck.lower()
     assert "save i(vdd_dco)" in control_lines(deck)
+
+
+def test_phase_tables_of_a_known_run(monkeypatch, tmp_path):
+    period = 2e-9
+    pull = 2e-4
+    plan = clock_char.phase_plan()
+    schedules, windows = clock_char.plan_schedule(plan)
+    t = np.arange(0.0, windows[-1][1] + 1e-12, 2e-12)
+    setting = np.clip(np.searchsorted(np.array([end for _, end in windows]), t, side="left"), 0, len(plan) - 1)
+    pulled = [k for k, (codes, _, _) in enumerate(plan) if codes == clock_char.PULL_CODES][0]
+    frequency = np.where(setting == pulled, (1 + pull) / period, 1 / period)
+    cycles = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(t))])
+    delay, offset = known_delays(period)
+
+    def fake_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps, name, clocks=()):
+        data = {"v(p0)": np.sin(2 * np.pi * cycles), "v(p4)": -np.sin(2 * np.pi * cycles)}
+        for clock in clocks:
+            shift = np.zeros_like(t)
+            for k, (codes, _, _) in enumerate(plan):
+                chosen = dict(clock_char.LANE_CODES, **codes)
+                if clock == "e0":
+                    value = delay[32] + 497e-12
+                else:
+                    value = delay[clock_char.position(clock, chosen[clock])] + offset[clock]
+                # the pull setting reads 30 ps late, which must not reach the tables
+                shift[setting == k] = value + (30e-12 if k == pulled else 0.0)
+            data[f"v(ck{clock})"] = 0.9 + 0.9 * np.tanh(20 * np.sin(2 * np.pi * (cycles - shift / period)))
+        return t, data, windows, 55.0
+
+    monkeypatch.setattr(clock_char, "plan_run", fake_run)
+    tables = clock_char.phase_tables(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0, 6, 70)
+    assert tables["dco_pull"] == pytest.approx([pull, pull, 0, 0, pull, 0, 0], abs=2e-6)
+    assert tables["loaded_frequency"] == pytest.approx(1 / period, rel=1e-6)
+    for code in range(8):
+        assert tables["phase_data"][code] == pytest.approx(delay[28 + code] - delay[32], abs=0.5e-12)
+    for code in range(16):
+        assert tables["phase_mon"][code] == pytest.approx(delay[24 + code] + offset["mon"] - delay[32], abs=0.5e-12)
+    assert tables["phase_edge"] == pytest.approx(497e-12, abs=0.5e-12)
+    assert tables["cpu"] == 55.0
