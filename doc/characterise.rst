@@ -207,6 +207,8 @@ Figures are from the schematic netlists (``make netlists``) with ``python3 tools
      - -0.124%
      - +0.067%
 
+The lane's loads, against the same phase run with 30 fF on each cml2cmos output and no tap route estimates, moved the monitor's phases by -16 to -35 ps against d0, the data phases by -5 to +3 ps and the edge phase by at most 2 ps (``runs/phases/loads_*.txt``). The monitor's cml2cmos drives the monitor slicer's clock gate and a demux, a smaller load than d0's slicer and demux, so its clock comes earlier than d0's on the same tap.
+
 Added to the -1 level, the sum of the cursors should give the output with no symbol (0 V at every corner here). On the long channel it comes within 7.4 mV of it at every corner and code. On the short channel at code 3 it falls 49 mV short at tt, 57 mV at ss and 25 mV at ff, because the isolated symbol drives the CTLE close to its swing limit.
 
 At the lane's 40 ps limit the monitor slicer at ff has no single threshold. With a DC input at level 8 and trim code 0, 20 consecutive decisions at 500 MHz gave 14 ones at -4 mV, none at 0 mV, 6 ones in bursts between +2 and +6 mV and only ones from +8 mV, and at level 0 the second decision after the operating point contradicted the first for an input 45 mV above the threshold of a continuous run. A bisection at 40 ps gives monitor figures at ff (offset, trim gain and the upper ladder gain) that describe that behaviour and not a comparator, which is why the slicer deck runs at 20 ps. The data slicers in the same deck, and the monitor at tt and ss, decide consistently.
