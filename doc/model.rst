@@ -52,7 +52,7 @@ where f is ``dco_freq`` at index 256 × band + fine, S is the run's frequency sc
 
     p = p\ :sub:`d0` × sel\ :sub:`d0`/7 + p\ :sub:`d1` × sel\ :sub:`d1`/7 + p\ :sub:`mon` × sel\ :sub:`mon`/15 + mon_en × p\ :sub:`en`
 
-Each p is an entry of ``dco_pull``, taken as the change at the selector's top code against code 0, with the sign given in the file. A selector's code loads the ring whether or not its slicer is enabled, and the monitor's enable adds p\ :sub:`en`. The edge and divider selectors never change code, and the frequency table already includes their load, so their entries are not used. p\ :sub:`en` is the seventh entry of ``dco_pull`` when the file gives seven, and otherwise the monitor's entry.
+Each p is an entry of ``dco_pull``. The characterisation gives it as the magnitude of the ring's frequency change when the selector moves from the lane's code to its top code, and the model applies it as a rise in frequency that grows linearly from code 0, which is a bound on the pull rather than its sign. A selector's code loads the ring whether or not its slicer is enabled, and the monitor's enable adds p\ :sub:`en`. The edge and divider selectors never change code, and the frequency table already includes their load, so their entries are not used. p\ :sub:`en` is the seventh entry of ``dco_pull`` when the file gives seven, and otherwise the monitor's entry.
 
 Clocks and words
 ~~~~~~~~~~~~~~~~
