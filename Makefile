@@ -9,7 +9,7 @@ PYTHON ?= python3
 PYDEPS := numpy pytest
 PLOTDEPS := matplotlib
 
-.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing crossed plots clean layout
+.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing crossed plots clean layout extracted
 
 all: netlists
 
@@ -43,7 +43,7 @@ rtl-test:
 	bash tb/run_eye_mem.sh $(BUILD)/tb
 	bash tb/run_logic_units.sh $(BUILD)/tb
 
-signoff: deps netlists layout
+signoff: deps netlists layout extracted
 	signoff run signoff/eyemap.toml
 	signoff run signoff/dco.toml
 
@@ -87,18 +87,22 @@ cellbench: netlists
 	  $(PYTHON) tools/cellbench.py $$deck tt || status=1; \
 	done; exit $$status
 
-# the drawn dco; its lvs netlist drops the cw_* estimates that the layout replaces
+# the drawn dco
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/dco.mag $(BUILD)/layout/dco.spice
+layout: $(BUILD)/layout/dco.mag
 
 $(BUILD)/layout/dco.mag: layout/dco.tcl
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco.tcl >$(BUILD)/layout/magic.log 2>&1
 	@grep -q '^rlabel metal2 .* vss$$' $@ || { echo "layout of dco has no vss port"; exit 1; }
 
-$(BUILD)/layout/dco.spice: $(BUILD)/xschem/dco.spice $(BUILD)/layout/dco.mag
-	sed '/^cw_/d' $< >$@
+# magic's flat extraction, then each parallel group as one device with m, which the benches simulate
+extracted: $(BUILD)/merged/dco.spice
+
+$(BUILD)/merged/dco.spice: $(BUILD)/layout/dco.mag $(BUILD)/xschem/dco.spice tools/merge_parallel.py
+	signoff extract -D merged= --out $(BUILD)/layout/extract --to $(BUILD)/extracted signoff/dco.toml dco
+	$(PYTHON) tools/merge_parallel.py $(BUILD)/extracted/dco.spice $@
 
 LANE_RUN ?= build/signoff/eyemap/spec/lane/tt
 

@@ -81,17 +81,25 @@ def band_overlap(frequency_low, frequency_high):
     return float(np.min((high[:-1] - low[1:]) / (high[:-1] - low[:-1])))
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
 def main():
     header, netlist, corner, vdd, bias_scale, work = lane_bench.environment()
     work.mkdir(parents=True, exist_ok=True)
     step = CONVERGED_STEP_PS
+    marks = [("start", children_cpu())]
 
     # dac currents at the band ends, then the DCO alone at anchor codes spread over the current range
     band_low, band_high = clock_char.dac_currents(header, netlist, work, vdd, bias_scale,
                                                   [(None, 0), (None, 255)], "dc_bands")
+    marks.append(("bands", children_cpu()))
     anchors = clock_char.anchor_codes(band_low, band_high, ANCHORS)
     alone, currents, _ = clock_char.anchor_run(header, netlist, work, vdd, bias_scale, anchors, step)
     mapping = clock_char.frequency_map(currents, alone)
+    marks.append(("anchors", children_cpu()))
 
     # the fine sweep of the band that holds 500 MHz
     band = band_for(mapping(band_low), mapping(band_high), TARGET_HZ)
@@ -101,11 +109,13 @@ def main():
     sweep = clock_char.dac_currents(header, netlist, work, vdd, bias_scale, [(band, None)], "dc_fine")[0]
     frequency = mapping(clock_char.current_grid(band_low, band_high, sweep, band))
     fine = int(np.argmin(np.abs(frequency[band] - TARGET_HZ)))
+    marks.append(("fine", children_cpu()))
 
     # selector pull in one stepped run of the whole clock network at that code
     segments = pull_segments()
     t, data, windows, _ = clock_char.stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments,
                                                  PULL_SEGMENT_NS, step, "pull", settle_ns=PULL_SETTLE_NS)
+    marks.append(("pull", children_cpu()))
     tap = data["v(p0)"] - data["v(p4)"]
     loaded = clock_char.segment_frequencies(t, tap, windows, PULL_SKIP_NS * 1e-9)
     flags = [not segment for segment in segments]
@@ -137,8 +147,9 @@ def main():
     print(f"loaded_ratio = {ratio:.6f}")
     print(f"power_dco_mw = {powers['dco'] * 1e3:.3f}")
     print(f"power_clock_mw = {powers['clk'] * 1e3:.3f}")
-    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.0f}")
+    for (_, before), (part, after) in zip(marks, marks[1:]):
+        print(f"cpu_{part}_s = {after - before:.0f}")
+    print(f"cpu_s = {children_cpu():.0f}")
     return 0
 
 

@@ -6,6 +6,8 @@ import tomllib
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["rx_term", "ctle", "slicer", "mon_slicer", "ladder", "demux", "dco", "phase_sel", "cml2cmos", "div2", "bias"]
+# drawn cells, simulated on their merged extraction as in signoff/eyemap.toml
+DRAWN = ["dco"]
 
 
 def corner_table():
@@ -27,6 +29,15 @@ def kit_startup(work):
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text("\n".join(lines) + "\n")
     os.environ["SPICE_USERINIT_DIR"] = str(folder.resolve())
+
+
+def cell_netlist(cell):
+    """The netlist that sign-off simulates for a cell, what it is made from, and the make target that makes it."""
+    schematic = ROOT / "cells" / f"{cell}.sch"
+    if cell in DRAWN:
+        return (ROOT / "build" / "merged" / f"{cell}.spice", [schematic, ROOT / "layout" / f"{cell}.tcl"],
+                "extracted")
+    return ROOT / "build" / "xschem" / f"{cell}.spice", [schematic], "netlists"
 
 
 def write_inputs(name, work):
@@ -72,10 +83,9 @@ def write_inputs(name, work):
     netlist = work / "cells.spice"
     parts = []
     for cell in CELLS:
-        path = ROOT / "build" / "xschem" / f"{cell}.spice"
-        schematic = ROOT / "cells" / f"{cell}.sch"
-        if not path.is_file() or path.stat().st_mtime < schematic.stat().st_mtime:
-            raise FileNotFoundError(f"{path} is missing or older than its schematic: run make netlists")
+        path, sources, target = cell_netlist(cell)
+        if not path.is_file() or any(path.stat().st_mtime < source.stat().st_mtime for source in sources):
+            raise FileNotFoundError(f"{path} is missing or older than its sources: run make {target}")
         parts.append(path.read_text())
     netlist.write_text("\n".join(parts))
     return header, netlist, corner
