@@ -21,10 +21,10 @@ $(BUILD)/xschem/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/xschem $< >$(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-lane: deps netlists
+lane: deps netlists extracted
 	signoff sim signoff/eyemap.toml lane --corner tt
 
-lane_short: deps netlists
+lane_short: deps netlists extracted
 	signoff sim signoff/eyemap.toml lane_short --corner tt
 
 channel: deps
@@ -57,31 +57,31 @@ CORNER ?= tt
 BANDS ?=
 
 # short code sweeps and the phase scan; their records go to runs/
-sweep: deps netlists
+sweep: deps netlists extracted
 	$(PYTHON) tools/sweep_codes.py lane $(CORNER) $(BANDS)
 	$(PYTHON) tools/sweep_codes.py lane_short $(CORNER) $(BANDS)
 
-phases: deps netlists
+phases: deps netlists extracted
 	$(PYTHON) tools/phase_scan.py $(CORNER)
 
 # model and dco benches at the crossed corners, once and outside CI; records in runs/crossed/
-crossed: deps netlists
+crossed: deps netlists extracted
 	$(PYTHON) tools/crossed_corners.py
 
 # setup and hold of every demux at every data and monitor code, recorded in runs/phases/demux_CORNER.txt
-demux_timing: deps netlists
+demux_timing: deps netlists extracted
 	$(PYTHON) tools/demux_timing.py $(CORNER)
 
 # the dco's period against the step limit at the code nearest 500 MHz, and every fine code of that band
 DCO_CODE ?=
-dco_numerics: deps netlists
+dco_numerics: deps netlists extracted
 	$(PYTHON) tools/dco_bench.py numerics $(CORNER) $(DCO_CODE)
 
-dco_sweep: deps netlists
+dco_sweep: deps netlists extracted
 	$(PYTHON) tools/dco_bench.py sweep $(CORNER)
 
 .PHONY: cellbench
-cellbench: netlists
+cellbench: netlists extracted
 	@status=0; for deck in bench/*.spice; do \
 	  [ "$$deck" = bench/tx.spice ] && continue; \
 	  $(PYTHON) tools/cellbench.py $$deck tt || status=1; \

@@ -105,7 +105,11 @@ The tt column is from ``signoff run signoff/eyemap.toml`` on a clean clone. The 
 DCO layout
 ----------
 
-The DCO is drawn in Magic by ``layout/dco.tcl`` from the PDK's device generators and judged by ``signoff run signoff/dco.toml``, which reported zero DRC errors (Magic and KLayout decks), an LVS match and SIGNOFF PASS. The layout measures 129.3 x 156.0 um (20,175 um2), and Magic extracts 2,035 fF of wiring capacitance. The range row runs ``tools/dco_bench.py range`` on the extracted netlist, the DCO alone with its bench current fed through a kit poly resistor and each phase output loaded with a kit MIM capacitor of about 14 fF.
+The DCO is drawn in Magic by ``layout/dco.tcl`` from the PDK's device generators, and every bench that lists it (``dco``, ``model``, ``lane``, ``lane_short`` and the characterisation inside them) simulates the drawn cell. ``cells/dco.sch`` carries no wire estimates, and LVS compares the layout with its netlist.
+
+``make extracted`` takes Magic's flat extraction from ``signoff extract`` and merges each group of parallel devices into one device with ``m`` (``tools/merge_parallel.py``). Devices are parallel when they have the same model, width, length, gate and bulk, with drain and source taken in either order. The junction areas and perimeters of a group are averaged, so that their totals stay, because the kit's device subcircuits take them per device and ``m`` repeats the device. Magic's 680 devices (one for each finger) become 241, and all of its 1,212 capacitors (2,035 fF) are kept. Both ``signoff/eyemap.toml`` and ``signoff/dco.toml`` name the merged netlist ``build/merged/dco.spice`` with their ``extracted`` key.
+
+LVS and PEX of ``signoff/dco.toml`` found 241 devices and 26 ports matching the schematic and 2,035 fF of wiring, and the layout measures 129.3 x 156.0 um (20,175 um2, ``signoff run signoff/dco.toml``). The configuration's own row runs ``tools/dco_bench.py range`` on the merged netlist, the DCO alone with its bench current fed through a kit poly resistor and each phase output loaded with a kit MIM capacitor of about 14 fF.
 
 ================================ ============ ============ ============ ===================
 Figure (extracted layout)        tt           ss           ff           limit
@@ -115,19 +119,19 @@ highest frequency                725.0 MHz    538.5 MHz    937.2 MHz
 distance from 500 MHz to an end  45.0 %       7.7 %        41.0 %       at least 0.03 %
 ================================ ============ ============ ============ ===================
 
-The extracted wiring against the estimates that the schematic carries:
+The extracted capacitance of each net against the ``cw_*`` estimate that it replaced in ``cells/dco.sch``. A figure is the net's whole capacitance in ``build/merged/dco.spice`` (``make extracted``), to ground and to every other net.
 
-================================ ================ ===================
-Nets                             ``cw_*`` estimate Extracted
-================================ ================ ===================
-ring nodes r[0] to r[7]          15 fF            25.2 to 30.7 fF
-taps ph[0] to ph[7]              20 fF            5.0 to 6.2 fF
-tail sources src0 to src3        2 fF             5.3 to 5.4 fF
-vbn, vbp                         20 fF            86.6, 76.7 fF
-replica node vrep                3 fF             12.9 fF
-================================ ================ ===================
+======================= ======== ====== ====== ====== ====== ====== ====== ====== ======
+Net (fF)                Estimate k = 0  1      2      3      4      5      6      7
+======================= ======== ====== ====== ====== ====== ====== ====== ====== ======
+ring node r[k]          15       27.2   26.4   29.7   27.6   30.7   26.0   26.5   25.2
+tap ph[k]               20       5.9    6.2    5.0    6.0    5.6    5.7    5.7    5.8
+tail source src[k]      2        5.4    5.4    5.3    5.4
+vbn, vbp                20       86.6   76.7
+replica node vrep       3        12.9
+======================= ======== ====== ====== ====== ====== ====== ====== ====== ======
 
-About 8.7 fF of each ring node's figure is the extraction of its 9 x 9 um MIM load capacitor's plates, so the wiring itself is 17 to 22 fF against the 15 fF estimate. At ss the extracted DCO alone reaches 537.9 MHz at its top code against 559.9 MHz for the schematic with its estimates. The lane and model benches still simulate the schematic (``dco_extracted_in_lane`` in ``signoff/pending``).
+About 8.7 fF of each ring node's figure is the extraction of its 9 x 9 um MIM load capacitor's plates, so the wiring itself is 17 to 22 fF against the 15 fF estimate. The taps extract at about a quarter of their estimate, because the estimate also held the route to the six selectors, which the lane now carries outside the cell (``cw_tap*`` in ``spice/rx_lane.spice``, 14 fF a tap). The bias lines carry four times their estimate, and both have their own MIM decoupling capacitors besides.
 
 .. image:: img/dco_layout.png
 

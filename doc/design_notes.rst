@@ -98,17 +98,17 @@ Symptom: with six phase_sel loads the ring runs at 498.7 MHz when the selectors 
 Ideal wire estimates in the LVS netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the first LVS of the drawn DCO stopped because the schematic held ideal elements that cannot be drawn. Cause: the ``cw_*`` wire estimates of ``cells/dco.sch`` are plain capacitors. Fix: ``make layout`` writes ``build/layout/dco.spice`` from the cell's netlist without the ``cw_*`` lines, and ``signoff/dco.toml`` compares the layout with it. Shown by ``signoff run signoff/dco.toml --only drc,lvs``.
+Symptom: the first LVS of the drawn DCO stopped because the schematic held ideal elements that cannot be drawn. Cause: the ``cw_*`` wire estimates of ``cells/dco.sch`` are plain capacitors. Fix: ``make layout`` writes ``build/layout/dco.spice`` from the cell's netlist without the ``cw_*`` lines, and ``signoff/dco.toml`` compares the layout with it. The estimates have since been removed from ``cells/dco.sch``, and LVS compares the layout with the schematic's own netlist. Shown by ``signoff run signoff/dco.toml --only drc,lvs``.
 
 First DRC of the drawn DCO
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the first DRC of ``layout/dco.tcl`` failed on n-well spacing, latch-up, MIM spacing and metal2 notches. Cause: the generators' wells stuck out of the row well, the 24 um source row had p-diffusion more than 15 um from an n-tap, the MIM capacitors stood 1.14 um apart with their top-plate via 0.6 um from the plate, and close via pads on one metal2 track left notches. Fix: the row well starts 1.8 um below the row, tap strips run above and below every row, the MIM pitch is 12.5 um with the via 1.4 um below the bottom plate, and close pads on a track are joined. The second run was clean. Shown by ``signoff run signoff/dco.toml``.
 
-Extracted DCO three times slower (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Extracted DCO three times slower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with the ``cw_*`` estimates taken out of ``cells/dco.sch`` and the layout key in ``signoff/eyemap.toml``, the ``dco`` bench met every row on the extracted DCO (pull 0.0072%, 0.0022% and 0.0102% at tt, ss and ff) but took 1,906 to 2,637 CPU s a corner against 513 to 625 on the schematic, and the tt lane took 51 minutes of wall time against 20, which would put ``.ci/run`` past its two hours. Cause: Magic extracts every finger and every multiple of a device as a device of its own, so the flat netlist holds 680 transistors where the schematic has 241. Grouped by terminals, model, width and length they fall into exactly 241 parallel groups (one of 96, fifteen of 16, twelve of 8). Fix: not made yet. A merge of each parallel group into one device with ``m`` set to its count keeps the extracted capacitance and the devices' total junction areas, and can serve as the configuration's own extracted netlist. Shown by ``signoff sim signoff/eyemap.toml dco --corner tt`` on the extracted DCO and a count of ``build/extracted/dco.spice``.
+Symptom: with the ``cw_*`` estimates taken out of ``cells/dco.sch`` and the layout key in ``signoff/eyemap.toml``, the ``dco`` bench met every row on the extracted DCO (pull 0.0072%, 0.0022% and 0.0102% at tt, ss and ff) but took 1,906 to 2,637 CPU s a corner against 513 to 625 on the schematic, and the tt lane took 51 minutes of wall time against 20, which would put ``.ci/run`` past its two hours. Cause: Magic extracts every finger and every multiple of a device as a device of its own, so the flat netlist holds 680 transistors where the schematic has 241. Grouped by terminals, model, width and length they fall into exactly 241 parallel groups (one of 96, fifteen of 16, twelve of 8). Fix: ``make extracted`` merges each parallel group into one device with ``m`` set to its count, keeping every extracted capacitor and the devices' total junction areas, and both configurations simulate that netlist (see "Drawn DCO in the benches"). Shown by ``signoff sim signoff/eyemap.toml dco --corner tt`` on the extracted DCO and a count of ``build/extracted/dco.spice``.
 
 Heavy ring nodes in the first floorplan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -530,3 +530,32 @@ Slow clock runs at ff and -40 C with high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The characterisation at ff_passive_high spent 2,060 CPU s on the clock tables, against 609 s at ff_hot_low. Almost every point of the DAC's ``.dc`` sweeps needed dynamic gmin stepping (2,080 times in nine sweeps of 256 points, against 385 at ff_hot_low), and each stepped clock run took about 3.6 times the CPU of the same run at ff_hot_low. The cause of the slower transients is not found in the logs. The dco bench's pull run is such a stepped run at a 10 ps limit. With the limiting ``cml2cmos``, whose edges no longer slow the clock network at ff, the dco bench at ff_passive_high took 734 CPU s and met every row (``runs/crossed/ff_passive_high_dco.txt``).
+
+
+Drawn DCO in the benches
+------------------------
+
+Extraction stopped by its own output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: once ``signoff/dco.toml`` named the merged netlist, ``signoff extract signoff/dco.toml dco`` stopped with "there is no file build/merged/dco.spice", the very file that its output is merged into. Cause: signoff reads every key of the configuration before it extracts, the ``extracted`` key included. Fix: the key takes its path from the ``merged`` entry of ``[vars]``, and ``make extracted`` empties that entry (``-D merged=``), so the extraction writes Magic's own netlist. Shown by ``make extracted``.
+
+Layout fault stopped in its build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``signoff run signoff/dco.toml --only faults`` reported "the fault's build failed, which is no catch" for ``dco_load_half_width`` when the fault's build included ``make extracted``. Cause: ``signoff extract`` refuses a layout that does not match its schematic, so no merged netlist can be made from the faulted layout. Fix: the fault's build remakes the netlists and the layout only, the copy keeps the merged netlist of the clean build, and LVS finds XM0lb to XM3lb at W 4 um against 8 um in the faulted layout. Shown by ``signoff run signoff/dco.toml --only faults`` (1 of 1 caught).
+
+Pull figure set by the drift fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on the drawn DCO at tt every selector's pull came out as the same 0.0072% (``signoff sim signoff/eyemap.toml dco --corner tt``). Cause: the swing loop's tail moves the ring by about 0.05% between 40 and 100 ns, and the parabola through the four reference segments leaves up to 0.0036% on them, which enters every selector's spread. The selectors' own segments moved by 0.0022% or less. Fix: none, because the figure bounds the pull from above and stays well inside its 0.02% row.
+
+Shorter pull segments failed at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the pull run's settle cut from 44 to 30 ns and its segments from 12 to 10 ns, the pull at ss rose from 0.0024% to 0.0583% (``signoff sim signoff/eyemap.toml dco --corner ss``). Segments of 8 ns with 4 ns skipped gave 0.011% of scatter at tt. Cause: at ss the ring's start-up still falls by 0.2% between 30 and 40 ns, which the parabola through the references cannot follow, and 4 ns after a code step the shared bias lines have not recovered. Fix: the settle, segments and skip stay at 44, 12 and 5 ns, and the pull run takes a coarser step limit instead (next note).
+
+Pull run at the lane's step limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the ``dco`` bench took 326, 223 and 292 CPU s at tt, ss and ff on the drawn DCO, 201, 119 and 154 s of it the pull run at the 10 ps limit, and 360 s at ff when the machine was loaded. Cause: the stepped run of the DCO with six selectors and cml2cmos costs about 1 CPU s a nanosecond at 10 ps, and it needs 200 ns. Fix: the pull run alone takes the lane's 40 ps limit. The pull is a change of the settled frequency, and its step-limit error cancels: every segment's pull is within 0.0023% of the 10 ps run and the largest pull within 0.0006% (``runs/numerics/pull_*.txt``). A 20 ps limit stopped at a code step with "Timestep too small" at tt and ss, with KLU and without. The selectors' load on the ring is taken between the pull run and the DCO alone at the same code, both at 40 ps, and it scales the DCO-alone table at 10 ps, so the range and fine steps stay at the converged limit. Shown by ``python3 tools/dco_bench.py pull_numerics CORNER BAND FINE`` and ``runs/cpu/dco_*.txt``.

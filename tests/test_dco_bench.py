@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import clock_char  # noqa: E402
 from clock_char import (ClockError, anchor_codes, clock_phase, current_grid, drift_corrected_pull,  # noqa: E402
                         frequency_map, phase_figures, ring_period, wrap)
-from dco_bench import band_for, band_overlap, converged_limit, fine_figures, selector_pulls  # noqa: E402
+from dco_bench import (band_for, band_overlap, converged_limit, fine_figures, selector_pulls,  # noqa: E402
+                       table_scale)
 
 
 def sine(period, stop=40e-9, points=40001, delay=0.0):
@@ -412,3 +413,17 @@ def test_dc_deck_stays_on_the_default_solver():
     deck = clock_char.dc_deck("t", "h", "n", 1.8, 1.0, [(None, 0), (7, None)], "dc")
     assert "klu" not in deck.lower()
     assert "save i(vdd_dco)" in control_lines(deck)
+
+
+def test_table_scale_takes_the_load_at_the_coarse_limit_and_the_level_at_the_converged_one():
+    ratio, load = table_scale(500e6, 502e6, 498e6, 498.5e6)
+    assert load == pytest.approx(498.5 / 498)
+    assert ratio == pytest.approx(502 / 500 * 498.5 / 498)
+    swapped, _ = table_scale(500e6, 498e6, 502e6, 498.5e6)
+    assert swapped != pytest.approx(ratio, rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [(0.0, 5e8, 5e8, 5e8), (5e8, -5e8, 5e8, 5e8), (5e8, 5e8, float("nan"), 5e8)])
+def test_table_scale_refuses_a_missing_frequency(values):
+    with pytest.raises(ValueError):
+        table_scale(*values)

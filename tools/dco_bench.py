@@ -4,6 +4,7 @@
 Usage: dco_bench.py                         (through signoff)
        dco_bench.py range                      (through signoff, on the dco cell alone)
        dco_bench.py numerics CORNER BAND FINE  (writes runs/numerics/CORNER.txt)
+       dco_bench.py pull_numerics CORNER BAND FINE  (writes runs/numerics/pull_CORNER.txt)
        dco_bench.py sweep CORNER               (writes runs/sweep/dco_fine_CORNER.txt)
 """
 
@@ -25,6 +26,12 @@ CONVERGED_STEP_PS = 10.0
 TARGET_HZ = 500e6
 ANCHORS = 9
 WORKERS = int(os.environ.get("WORKERS", "3"))
+# over 30 to 40 ns every anchor read within 0.05% of its 32 to 48 ns period at tt, ss and ff
+ANCHOR_STOP_NS = 40.0
+ANCHOR_WINDOW_NS = 10.0
+# the pull is a change of the settled frequency, and at the lane's 40 ps limit it stays within 0.001% of the
+# 10 ps figure (runs/numerics/pull_*.txt), so the pull run alone takes the coarser limit
+PULL_STEP_PS = 40.0
 PULL_SEGMENT_NS = 12.0
 # a code step kicks the ring through the shared bias lines for about 5 ns, and the pull is the settled change
 PULL_SKIP_NS = 5.0
@@ -56,6 +63,19 @@ def selector_pulls(segments, pulls):
             raise ValueError(f"no segment moves selector {name}")
         result[name] = max(values) - min(values)
     return result
+
+
+def table_scale(table, alone, alone_coarse, loaded_coarse):
+    """Factor that takes the DCO-alone table to the loaded ring at one code, and the load's own share.
+
+    The share is taken between two runs at the pull run's coarser limit, and it then scales the DCO alone at
+    the converged limit, so that the coarser limit's longer period never reaches the table.
+    """
+    values = np.array([table, alone, alone_coarse, loaded_coarse], dtype=float)
+    if not np.all(np.isfinite(values)) or np.any(values <= 0):
+        raise ValueError("need four positive frequencies")
+    load = loaded_coarse / alone_coarse
+    return alone * load / table, load
 
 
 def band_for(frequency_low, frequency_high, target):
@@ -97,7 +117,8 @@ def main():
                                                   [(None, 0), (None, 255)], "dc_bands")
     marks.append(("bands", children_cpu()))
     anchors = clock_char.anchor_codes(band_low, band_high, ANCHORS)
-    alone, currents, _ = clock_char.anchor_run(header, netlist, work, vdd, bias_scale, anchors, step)
+    alone, currents, _ = clock_char.anchor_run(header, netlist, work, vdd, bias_scale, anchors, step,
+                                               stop_ns=ANCHOR_STOP_NS, window_ns=ANCHOR_WINDOW_NS)
     mapping = clock_char.frequency_map(currents, alone)
     marks.append(("anchors", children_cpu()))
 
@@ -112,18 +133,22 @@ def main():
     marks.append(("fine", children_cpu()))
 
     # selector pull in one stepped run of the whole clock network at that code
-    segments = pull_segments()
-    t, data, windows, _ = clock_char.stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments,
-                                                 PULL_SEGMENT_NS, step, "pull", settle_ns=PULL_SETTLE_NS)
+    segments, loaded, pulls, (t, data, windows) = pull_run(header, netlist, work, vdd, bias_scale, band, fine,
+                                                           PULL_STEP_PS, "pull")
     marks.append(("pull", children_cpu()))
-    tap = data["v(p0)"] - data["v(p4)"]
-    loaded = clock_char.segment_frequencies(t, tap, windows, PULL_SKIP_NS * 1e-9)
-    flags = [not segment for segment in segments]
-    pulls = clock_char.drift_corrected_pull(loaded, flags)
     per_selector = selector_pulls(segments, pulls)
 
-    # the selectors' load moves the DCO a little: scale the DCO-alone table by the loaded run
-    ratio = float(np.mean(loaded[flags])) / float(frequency[band, fine])
+    # the selectors' load moves the DCO a little: the DCO alone at that code at both limits gives the load's
+    # share apart from the pull run's limit, and the table is scaled to the loaded frequency at 10 ps
+    alone_code = {}
+    for limit in (step, PULL_STEP_PS):
+        alone_code[limit] = clock_char.anchor_run(header, netlist, work, vdd, bias_scale, [(band, fine)], limit,
+                                                  f"alone_{limit:g}ps", stop_ns=ANCHOR_STOP_NS,
+                                                  window_ns=ANCHOR_WINDOW_NS)[0][0]
+    marks.append(("load", children_cpu()))
+    flags = [not segment for segment in segments]
+    ratio, load = table_scale(float(frequency[band, fine]), alone_code[step], alone_code[PULL_STEP_PS],
+                              float(np.mean(loaded[flags])))
     frequency = frequency * ratio
     step_max, step_min, reversals = fine_figures(frequency[band])
     f_min, f_max = float(frequency.min()), float(frequency.max())
@@ -145,11 +170,69 @@ def main():
         print(f"pull_{name}_pct = {value * 100:.4f}")
     print(f"pull_max_pct = {max(per_selector.values()) * 100:.4f}")
     print(f"loaded_ratio = {ratio:.6f}")
+    print(f"load_ratio = {load:.6f}")
     print(f"power_dco_mw = {powers['dco'] * 1e3:.3f}")
     print(f"power_clock_mw = {powers['clk'] * 1e3:.3f}")
     for (_, before), (part, after) in zip(marks, marks[1:]):
         print(f"cpu_{part}_s = {after - before:.0f}")
     print(f"cpu_s = {children_cpu():.0f}")
+    return 0
+
+
+def pull_run(header, netlist, work, vdd, bias_scale, band, fine, limit, name):
+    """Segments, loaded frequencies and drift-corrected pulls of the stepped run, and its waveforms."""
+    segments = pull_segments()
+    t, data, windows, _ = clock_char.stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments,
+                                                 PULL_SEGMENT_NS, limit, name, settle_ns=PULL_SETTLE_NS)
+    loaded = clock_char.segment_frequencies(t, data["v(p0)"] - data["v(p4)"], windows, PULL_SKIP_NS * 1e-9)
+    pulls = clock_char.drift_corrected_pull(loaded, [not segment for segment in segments])
+    return segments, loaded, pulls, (t, data, windows)
+
+
+PULL_STUDY_STEPS_PS = (10.0, 20.0, 40.0)
+
+
+def pull_numerics(corner_name, band, fine):
+    """The bench's pull run at the converged limit and at coarser ones, written to runs/numerics/pull_CORNER.txt."""
+    from design_env import ROOT, write_inputs
+
+    work = ROOT / "build" / "dco_pull_numerics" / corner_name
+    header, netlist, corner = write_inputs(corner_name, work)
+    vdd, bias_scale = corner["vdd"], corner["params"]["bias_scale"]
+
+    def one(limit):
+        before = children_cpu()
+        try:
+            segments, _, pulls, _ = pull_run(header, netlist, work, vdd, bias_scale, band, fine, limit,
+                                             f"pull_{limit:g}ps")
+        except clock_char.ClockError as error:
+            return None, str(error), children_cpu() - before
+        return pulls, selector_pulls(segments, pulls), children_cpu() - before
+
+    # one run at a time, so that each run's cpu is its own
+    results = [one(limit) for limit in PULL_STUDY_STEPS_PS]
+    reference = results[0][0]
+    if reference is None:
+        raise clock_char.ClockError(f"the run at the converged limit failed: {results[0][1]}")
+    names = list(clock_char.CONTROLS)
+    lines = [
+        f"# selector pull against the transient step limit at {corner_name}, extracted layout",
+        f"# made by: python3 tools/dco_bench.py pull_numerics {corner_name} {band} {fine}",
+        f"# band {band}, fine {fine}; the dco bench's stepped run of the dco with the lane's six selectors and"
+        f" cml2cmos, settle {PULL_SETTLE_NS:g} ns, {len(pull_segments())} segments of {PULL_SEGMENT_NS:g} ns,"
+        f" the first {PULL_SKIP_NS:g} ns of each skipped",
+        "# limit_ps  pull_pct: " + " ".join(names) + "  max  largest_segment_change_from_10ps_pct  cpu_s",
+    ]
+    for limit, (pulls, outcome, cpu) in zip(PULL_STUDY_STEPS_PS, results):
+        if pulls is None:
+            lines.append(f"{limit:6g} failed: {outcome}  {cpu:.0f}")
+            continue
+        change = float(np.max(np.abs(pulls - reference))) * 100
+        lines.append(f"{limit:6g} " + " ".join(f"{outcome[name] * 100:.4f}" for name in names)
+                     + f"  {max(outcome.values()) * 100:.4f}  {change:.4f}  {cpu:.0f}")
+    out = ROOT / "runs" / "numerics" / f"pull_{corner_name}.txt"
+    out.write_text("\n".join(lines) + "\n")
+    print("\n".join(lines))
     return 0
 
 
@@ -315,6 +398,8 @@ def command():
         return dco_range()
     if arguments[0] == "numerics" and len(arguments) == 4:
         return numerics(arguments[1], int(arguments[2]), int(arguments[3]))
+    if arguments[0] == "pull_numerics" and len(arguments) == 4:
+        return pull_numerics(arguments[1], int(arguments[2]), int(arguments[3]))
     if arguments[0] == "sweep" and len(arguments) == 2:
         return sweep(arguments[1])
     print(__doc__, file=sys.stderr)
