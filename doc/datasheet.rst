@@ -109,13 +109,13 @@ The DCO is drawn in Magic by ``layout/dco.tcl`` from the PDK's device generators
 
 ``make extracted`` takes Magic's flat extraction from ``signoff extract`` and merges each group of parallel devices into one device with ``m`` (``tools/merge_parallel.py``). Devices are parallel when they have the same model, width, length, gate and bulk, with drain and source taken in either order. The junction areas and perimeters of a group are averaged, so that their totals stay, because the kit's device subcircuits take them per device and ``m`` repeats the device. Magic's 680 devices (one for each finger) become 241, and all of its 1,212 capacitors (2,035 fF) are kept. Both ``signoff/eyemap.toml`` and ``signoff/dco.toml`` name the merged netlist ``build/merged/dco.spice`` with their ``extracted`` key.
 
-LVS and PEX of ``signoff/dco.toml`` found 241 devices and 26 ports matching the schematic and 2,035 fF of wiring, and the layout measures 129.3 x 156.0 um (20,175 um2, ``signoff run signoff/dco.toml``). The configuration's own row runs ``tools/dco_bench.py range`` on the merged netlist, the DCO alone with its bench current fed through a kit poly resistor and each phase output loaded with a kit MIM capacitor of about 14 fF.
+``signoff run -j 1 signoff/dco.toml`` reported zero DRC errors (Magic and KLayout decks), 241 devices and 26 ports matching the schematic, 2,035 fF of wiring, the layout fault caught by LVS and SIGNOFF PASS, in 68 CPU s. The layout measures 129.3 x 156.0 um (20,175 um2). The configuration's own row runs ``tools/dco_bench.py range`` on the merged netlist, the DCO alone with its bench current fed through a kit poly resistor and each phase output loaded with a kit MIM capacitor of about 14 fF.
 
 ================================ ============ ============ ============ ===================
 Figure (extracted layout)        tt           ss           ff           limit
 ================================ ============ ============ ============ ===================
 lowest frequency                 260.7 MHz    216.6 MHz    294.9 MHz
-highest frequency                725.0 MHz    538.5 MHz    937.2 MHz
+highest frequency                724.9 MHz    538.6 MHz    937.1 MHz
 distance from 500 MHz to an end  45.0 %       7.7 %        41.0 %       at least 0.03 %
 ================================ ============ ============ ============ ===================
 

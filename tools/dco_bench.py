@@ -29,8 +29,8 @@ WORKERS = int(os.environ.get("WORKERS", "3"))
 # over 30 to 40 ns every anchor read within 0.05% of its 32 to 48 ns period at tt, ss and ff
 ANCHOR_STOP_NS = 40.0
 ANCHOR_WINDOW_NS = 10.0
-# the pull is a change of the settled frequency, and at the lane's 40 ps limit it stays within 0.001% of the
-# 10 ps figure (runs/numerics/pull_*.txt), so the pull run alone takes the coarser limit
+# the pull is a change of the settled frequency, and at the lane's 40 ps limit every segment's pull stays
+# within 0.0032% of the 10 ps run at tt, ss and ff (runs/numerics/pull_*.txt), so the pull run alone takes it
 PULL_STEP_PS = 40.0
 PULL_SEGMENT_NS = 12.0
 # a code step kicks the ring through the shared bias lines for about 5 ns, and the pull is the settled change
@@ -343,8 +343,8 @@ def sweep(corner_name):
     return 0
 
 
-# only the two end codes are run, and an anchor on the extracted netlist costs about 2 CPU s a ns, so it
-# stops at 42 ns; over 32 to 42 ns every anchor read within 0.02% of its 32 to 48 ns period
+# only the two end codes are run, and each stops at 42 ns; over 32 to 42 ns every anchor read within 0.02%
+# of its 32 to 48 ns period
 RANGE_CODES = ((0, 0), (15, 255))
 RANGE_STOP_NS = 42.0
 RANGE_WINDOW_NS = 10.0
@@ -371,7 +371,7 @@ def range_feed(vdd, bias_scale):
 def dco_range():
     """Range of the DCO cell alone, for a netlist that holds only the dco subcircuit.
 
-    The fine steps are left out: a .dc sweep of one band took about 200 CPU s on the extracted netlist.
+    The fine steps come from the eyemap configuration's dco bench, which runs the drawn DCO in the clock network.
     """
     header, netlist, corner, vdd, bias_scale, work = lane_bench.environment()
     work.mkdir(parents=True, exist_ok=True)
