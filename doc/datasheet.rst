@@ -119,6 +119,8 @@ highest frequency                724.9 MHz    538.6 MHz    937.1 MHz
 distance from 500 MHz to an end  45.0 %       7.7 %        41.0 %       at least 0.03 %
 ================================ ============ ============ ============ ===================
 
+On Magic's flat netlist the same row had given the same lowest frequencies and 725.0, 538.5 and 937.2 MHz at the top code (``signoff run signoff/dco.toml`` before the merge), so the merge moves the range by 0.02% at most.
+
 The extracted capacitance of each net against the ``cw_*`` estimate that it replaced in ``cells/dco.sch``. A figure is the net's whole capacitance in ``build/merged/dco.spice`` (``make extracted``), to ground and to every other net.
 
 ======================= ======== ====== ====== ====== ====== ====== ====== ====== ======
