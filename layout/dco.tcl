@@ -267,6 +267,18 @@ foreach c $caps {
 
 # risers on metal3, one for each net that meets more than one subchannel
 set used {}
+
+# en keeps its riser off the fine reference's columns: over them its step at start-up coupled 1.2 fF into
+# vpf, which the 2.5 uA reference diode took some 30 ns to restore
+set quiet {}
+foreach dev $rowdevs(source) {
+    lassign $dev kind name model w l m x
+    if {[regexp {^M(fd|fine|seg)[0-9]+$} $name]} {
+        lappend quiet [expr {$x - $l / 2.0 - 0.29}] [expr {$x + $l / 2.0 + 0.29}]
+    }
+}
+set quietlo [expr {[tcl::mathfunc::min {*}$quiet] - 0.75}]
+set quiethi [expr {[tcl::mathfunc::max {*}$quiet] + 0.75}]
 foreach c $caps {
     lassign $c name size top bottom cx
     lappend used [list [expr {$cx - 3.0}] $capsub 1000]
@@ -282,6 +294,7 @@ foreach net [lsort [array names netsubs]] {
     for {set step 0} {$step < 400} {incr step} {
         set x [expr {$start + (($step % 2) ? 1 : -1) * (($step + 1) / 2) * 0.75}]
         if {$x < 0.5} continue
+        if {$net eq "en" && $x > $quietlo && $x < $quiethi} continue
         set clash 0
         foreach u $used {
             lassign $u ux ulo uhi
