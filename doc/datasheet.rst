@@ -107,7 +107,7 @@ DCO layout
 
 The DCO is drawn in Magic by ``layout/dco.tcl`` from the PDK's device generators, and every bench that lists it (``dco``, ``model``, ``lane``, ``lane_short`` and the characterisation inside them) simulates the drawn cell. ``cells/dco.sch`` carries no wire estimates, and LVS compares the layout with its netlist.
 
-``make extracted`` takes Magic's flat extraction from ``signoff extract`` and merges each group of parallel devices into one device with ``m`` (``tools/merge_parallel.py``). Devices are parallel when they have the same model, width, length, gate and bulk, with drain and source taken in either order. The junction areas and perimeters of a group are averaged, so that their totals stay, because the kit's device subcircuits take them per device and ``m`` repeats the device. Magic's 680 devices (one for each finger) become 241, and all of its 1,212 capacitors (2,035 fF) are kept. Both ``signoff/eyemap.toml`` and ``signoff/dco.toml`` name the merged netlist ``build/merged/dco.spice`` with their ``extracted`` key.
+``make extracted`` takes Magic's flat extraction from ``signoff extract`` and merges each group of parallel devices into one device with ``m`` (``tools/merge_parallel.py``). Devices are parallel when they have the same model, width, length, gate and bulk, with drain and source taken in either order. The junction areas and perimeters of a group are averaged, so that their totals stay, because the kit's device subcircuits take them per device and ``m`` repeats the device. Magic's 680 devices (one for each finger) become 241, and all of its 1,217 capacitors (2,027 fF) are kept. Both ``signoff/eyemap.toml`` and ``signoff/dco.toml`` name the merged netlist ``build/merged/dco.spice`` with their ``extracted`` key.
 
 ``signoff run -j 1 signoff/dco.toml`` reported zero DRC errors (Magic and KLayout decks), 241 devices and 26 ports matching the schematic, 2,035 fF of wiring, the layout fault caught by LVS and SIGNOFF PASS, in 68 CPU s. The layout measures 129.3 x 156.0 um (20,175 um2). The configuration's own row runs ``tools/dco_bench.py range`` on the merged netlist, the DCO alone with its bench current fed through a kit poly resistor and each phase output loaded with a kit MIM capacitor of about 14 fF.
 
@@ -126,8 +126,8 @@ The extracted capacitance of each net against the ``cw_*`` estimate that it repl
 ======================= ======== ====== ====== ====== ====== ====== ====== ====== ======
 Net (fF)                Estimate k = 0  1      2      3      4      5      6      7
 ======================= ======== ====== ====== ====== ====== ====== ====== ====== ======
-ring node r[k]          15       27.2   26.4   29.7   27.6   30.7   26.0   26.5   25.2
-tap ph[k]               20       5.9    6.2    5.0    6.0    5.6    5.7    5.7    5.8
+ring node r[k]          15       27.8   26.4   29.7   27.5   30.7   26.0   26.5   25.2
+tap ph[k]               20       6.2    6.2    5.0    6.0    5.6    5.7    5.7    5.8
 tail source src[k]      2        5.4    5.4    5.3    5.4
 vbn, vbp                20       86.6   76.7
 replica node vrep       3        12.9

@@ -560,7 +560,7 @@ Pull run at the lane's step limit
 
 Symptom: the ``dco`` bench took 326, 223 and 292 CPU s at tt, ss and ff on the drawn DCO, 201, 119 and 154 s of it the pull run at the 10 ps limit, and 360 s at ff when the machine was loaded. Cause: the stepped run of the DCO with six selectors and cml2cmos costs about 1 CPU s a nanosecond at 10 ps, and it needs 200 ns. Fix: the pull run alone takes the lane's 40 ps limit. The pull is a change of the settled frequency, and its step-limit error cancels: every segment's pull is within 0.0032% of the 10 ps run at tt, ss and ff, and the largest pull within 0.0006% (``runs/numerics/pull_*.txt``). A 20 ps limit stopped at the code step at 80 ns with "Timestep too small" at every corner, and at tt also without KLU. The selectors' load on the ring is taken between the pull run and the DCO alone at the same code, both at 40 ps, and it scales the DCO-alone table at 10 ps, so the range and fine steps stay at the converged limit. Shown by ``python3 tools/dco_bench.py pull_numerics CORNER BAND FINE`` and ``runs/cpu/dco_*.txt``.
 
-Drawn DCO still settling when the lane's transmitter starts (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Drawn DCO still settling when the lane's transmitter started
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the lane bench at tt on the drawn DCO stopped before its PRBS run with "the DCO period before 50 ns differs by 0.056% from the one after, so it has not settled when the transmitter starts" (``signoff sim signoff/eyemap.toml lane --corner tt``, limit 0.05%). Cause: after ``en`` rises, the fine DAC's reference node ``vpf`` on the extracted layout falls by 0.4 mV with a time constant of about 30 ns, and the ring's period follows it. At band 7, fine 114 with the lane's six selectors at tt, the period over 30 to 40 ns was 0.046% from its value at 100 to 120 ns, and still 0.009% over 80 to 90 ns. The same deck on the schematic, with its ``cw_*`` estimates or without them, settled within 0.004% by 30 ns, and Magic's flat netlist and the merged one gave the same track to 0.001%. The coupling from the DAC's unit drains (``seg_d*``, about 1.4 fF each in the extraction) into ``vpf``, which the 50 mV kick of ``vbn`` at tail turn-on drives, is the likely path. Fix: not made. Shown by scratch transients of that deck at a 40 ps limit on the three netlists.
+Symptom: the lane bench at tt on the drawn DCO stopped before its PRBS run with "the DCO period before 50 ns differs by 0.056% from the one after, so it has not settled when the transmitter starts" (``signoff sim signoff/eyemap.toml lane --corner tt``, limit 0.05%). At band 7, fine 114 with the lane's six selectors, the period over 30 to 40 ns was 0.046% from its value at 100 to 120 ns, and still 0.009% over 80 to 90 ns. The same deck on the schematic, with its ``cw_*`` estimates or without them, settled within 0.004% by 30 ns, and Magic's flat netlist gave the same track as the merged one. Cause: the riser of ``en`` ran on metal3 over two of the fine reference's diode columns and put 1.2 fF between ``en`` and ``vpf``. The step of ``en`` at start-up lifted ``vpf`` by about 0.5 mV, and its 2.5 uA diode took some 30 ns to restore it. With only that capacitor taken out of the netlist the ring settled within 0.002% by 40 ns, and with the bias lines' couplings into ``vpf`` taken out instead it did not change. Fix: ``layout/dco.tcl`` keeps the riser of ``en`` off the columns of the fine reference and its units. The coupling is now 0.05 fF, the ring settles within 0.001% by 40 ns, DRC and LVS pass, and the layout measures 129.3 x 154.8 um. Shown by scratch transients of that deck at a 40 ps limit and ``signoff run signoff/dco.toml --only drc,lvs,pex``.
