@@ -109,17 +109,17 @@ The DCO is drawn in Magic by ``layout/dco.tcl`` from the PDK's device generators
 
 ``make extracted`` takes Magic's flat extraction from ``signoff extract`` and merges each group of parallel devices into one device with ``m`` (``tools/merge_parallel.py``). Devices are parallel when they have the same model, width, length, gate and bulk, with drain and source taken in either order. The junction areas and perimeters of a group are averaged, so that their totals stay, because the kit's device subcircuits take them per device and ``m`` repeats the device. Magic's 680 devices (one for each finger) become 241, and all of its 1,217 capacitors (2,027 fF) are kept. Both ``signoff/eyemap.toml`` and ``signoff/dco.toml`` name the merged netlist ``build/merged/dco.spice`` with their ``extracted`` key.
 
-``signoff run -j 1 signoff/dco.toml`` reported zero DRC errors (Magic and KLayout decks), 241 devices and 26 ports matching the schematic, 2,035 fF of wiring, the layout fault caught by LVS and SIGNOFF PASS, in 68 CPU s. The layout measures 129.3 x 156.0 um (20,175 um2). The configuration's own row runs ``tools/dco_bench.py range`` on the merged netlist, the DCO alone with its bench current fed through a kit poly resistor and each phase output loaded with a kit MIM capacitor of about 14 fF.
+``signoff run -j 1 signoff/dco.toml`` reported zero DRC errors (Magic and KLayout decks), 241 devices and 26 ports matching the schematic, 2,027 fF of wiring, the layout fault caught by LVS and SIGNOFF PASS, in 63 CPU s. The layout measures 129.3 x 154.8 um (20,020 um2). The configuration's own row runs ``tools/dco_bench.py range`` on the merged netlist, the DCO alone with its bench current fed through a kit poly resistor and each phase output loaded with a kit MIM capacitor of about 14 fF.
 
 ================================ ============ ============ ============ ===================
 Figure (extracted layout)        tt           ss           ff           limit
 ================================ ============ ============ ============ ===================
 lowest frequency                 260.7 MHz    216.6 MHz    294.9 MHz
-highest frequency                724.9 MHz    538.6 MHz    937.1 MHz
-distance from 500 MHz to an end  45.0 %       7.7 %        41.0 %       at least 0.03 %
+highest frequency                725.5 MHz    539.1 MHz    937.7 MHz
+distance from 500 MHz to an end  45.1 %       7.8 %        41.0 %       at least 0.03 %
 ================================ ============ ============ ============ ===================
 
-On Magic's flat netlist the same row had given the same lowest frequencies and 725.0, 538.5 and 937.2 MHz at the top code (``signoff run signoff/dco.toml`` before the merge), so the merge moves the range by 0.02% at most.
+Before the riser of ``en`` moved (``doc/design_notes.rst``), the same row on Magic's flat netlist gave the same lowest frequencies and 725.0, 538.5 and 937.2 MHz at the top code, against 724.9, 538.6 and 937.1 MHz on the merged netlist of that layout, so the merge moves the range by 0.02% at most.
 
 The extracted capacitance of each net against the ``cw_*`` estimate that it replaced in ``cells/dco.sch``. A figure is the net's whole capacitance in ``build/merged/dco.spice`` (``make extracted``), to ground and to every other net.
 

@@ -548,7 +548,7 @@ Symptom: ``signoff run signoff/dco.toml --only faults`` reported "the fault's bu
 Pull figure set by the drift fit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: on the drawn DCO at tt every selector's pull came out as the same 0.0072% (``signoff sim signoff/eyemap.toml dco --corner tt``). Cause: the swing loop's tail moves the ring by about 0.05% between 40 and 100 ns, and the parabola through the four reference segments leaves up to 0.0036% on them, which enters every selector's spread. The selectors' own segments moved by 0.0022% or less. Fix: none, because the figure bounds the pull from above and stays well inside its 0.02% row.
+Symptom: on the drawn DCO at tt every selector's pull came out as the same 0.0072% (``signoff sim signoff/eyemap.toml dco --corner tt``). Cause: the ring was still settling by about 0.05% between 40 and 100 ns, and the parabola through the four reference segments left up to 0.0036% on them, which entered every selector's spread. The selectors' own segments moved by 0.0022% or less. Fix: the slow settling was the coupling of ``en`` into ``vpf`` ("Drawn DCO still settling when the lane's transmitter started"), and with ``en``'s riser moved the selectors' pulls at tt are 0.0015 to 0.0053%.
 
 Shorter pull segments failed at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
