@@ -558,7 +558,7 @@ Symptom: with the pull run's settle cut from 44 to 30 ns and its segments from 1
 Pull run at the lane's step limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the ``dco`` bench took 326, 223 and 292 CPU s at tt, ss and ff on the drawn DCO, 201, 119 and 154 s of it the pull run at the 10 ps limit, and 360 s at ff when the machine was loaded. Cause: the stepped run of the DCO with six selectors and cml2cmos costs about 1 CPU s a nanosecond at 10 ps, and it needs 200 ns. Fix: the pull run alone takes the lane's 40 ps limit. The pull is a change of the settled frequency, and its step-limit error cancels: every segment's pull is within 0.0032% of the 10 ps run at tt, ss and ff, and the largest pull within 0.0006% (``runs/numerics/pull_*.txt``). A 20 ps limit stopped at the code step at 80 ns with "Timestep too small" at every corner, and at tt also without KLU. The selectors' load on the ring is taken between the pull run and the DCO alone at the same code, both at 40 ps, and it scales the DCO-alone table at 10 ps, so the range and fine steps stay at the converged limit. Shown by ``python3 tools/dco_bench.py pull_numerics CORNER BAND FINE`` and ``runs/cpu/dco_*.txt``.
+Symptom: the ``dco`` bench took 326, 223 and 292 CPU s at tt, ss and ff on the drawn DCO, 201, 119 and 154 s of it the pull run at the 10 ps limit, and 360 s at ff when the machine was loaded. Cause: the stepped run of the DCO with six selectors and cml2cmos costs about 1 CPU s a nanosecond at 10 ps, and it needs 200 ns. Fix: the pull run alone takes the lane's 40 ps limit. The pull is a change of the settled frequency, and its step-limit error cancels: every segment's pull is within 0.003% of the 10 ps run at tt, ss and ff, and the largest pull within 0.0016% (0.0053, 0.0057 and 0.0069% at 40 ps against 0.0056, 0.0041 and 0.0071% at 10 ps) (``runs/numerics/pull_*.txt``). A 20 ps limit stopped at the code step at 80 ns with "Timestep too small" at every corner, and at tt also without KLU. The selectors' load on the ring is taken between the pull run and the DCO alone at the same code, both at 40 ps, and it scales the DCO-alone table at 10 ps, so the range and fine steps stay at the converged limit. Shown by ``python3 tools/dco_bench.py pull_numerics CORNER BAND FINE`` and ``runs/cpu/dco_*.txt``.
 
 Drawn DCO still settling when the lane's transmitter started
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

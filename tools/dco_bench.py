@@ -30,7 +30,7 @@ WORKERS = int(os.environ.get("WORKERS", "3"))
 ANCHOR_STOP_NS = 40.0
 ANCHOR_WINDOW_NS = 10.0
 # the pull is a change of the settled frequency, and at the lane's 40 ps limit every segment's pull stays
-# within 0.0032% of the 10 ps run at tt, ss and ff (runs/numerics/pull_*.txt), so the pull run alone takes it
+# within 0.003% of the 10 ps run at tt, ss and ff (runs/numerics/pull_*.txt), so the pull run alone takes it
 PULL_STEP_PS = 40.0
 PULL_SEGMENT_NS = 12.0
 # a code step kicks the ring through the shared bias lines for about 5 ns, and the pull is the settled change
