@@ -9,7 +9,7 @@ PYTHON ?= python3
 PYDEPS := numpy pytest
 PLOTDEPS := matplotlib
 
-.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing crossed plots clean layout
+.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing crossed plots clean layout extracted
 
 all: netlists
 
@@ -21,10 +21,10 @@ $(BUILD)/xschem/%.spice: cells/%.sch cells/%.sym
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o $(BUILD)/xschem $< >$(BUILD)/xschem/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
 
-lane: deps netlists
+lane: deps netlists extracted
 	signoff sim signoff/eyemap.toml lane --corner tt
 
-lane_short: deps netlists
+lane_short: deps netlists extracted
 	signoff sim signoff/eyemap.toml lane_short --corner tt
 
 channel: deps
@@ -43,7 +43,7 @@ rtl-test:
 	bash tb/run_eye_mem.sh $(BUILD)/tb
 	bash tb/run_logic_units.sh $(BUILD)/tb
 
-signoff: deps netlists layout
+signoff: deps netlists layout extracted
 	signoff run signoff/eyemap.toml
 	signoff run signoff/dco.toml
 
@@ -57,48 +57,52 @@ CORNER ?= tt
 BANDS ?=
 
 # short code sweeps and the phase scan; their records go to runs/
-sweep: deps netlists
+sweep: deps netlists extracted
 	$(PYTHON) tools/sweep_codes.py lane $(CORNER) $(BANDS)
 	$(PYTHON) tools/sweep_codes.py lane_short $(CORNER) $(BANDS)
 
-phases: deps netlists
+phases: deps netlists extracted
 	$(PYTHON) tools/phase_scan.py $(CORNER)
 
 # model and dco benches at the crossed corners, once and outside CI; records in runs/crossed/
-crossed: deps netlists
+crossed: deps netlists extracted
 	$(PYTHON) tools/crossed_corners.py
 
 # setup and hold of every demux at every data and monitor code, recorded in runs/phases/demux_CORNER.txt
-demux_timing: deps netlists
+demux_timing: deps netlists extracted
 	$(PYTHON) tools/demux_timing.py $(CORNER)
 
 # the dco's period against the step limit at the code nearest 500 MHz, and every fine code of that band
 DCO_CODE ?=
-dco_numerics: deps netlists
+dco_numerics: deps netlists extracted
 	$(PYTHON) tools/dco_bench.py numerics $(CORNER) $(DCO_CODE)
 
-dco_sweep: deps netlists
+dco_sweep: deps netlists extracted
 	$(PYTHON) tools/dco_bench.py sweep $(CORNER)
 
 .PHONY: cellbench
-cellbench: netlists
+cellbench: netlists extracted
 	@status=0; for deck in bench/*.spice; do \
 	  [ "$$deck" = bench/tx.spice ] && continue; \
 	  $(PYTHON) tools/cellbench.py $$deck tt || status=1; \
 	done; exit $$status
 
-# the drawn dco; its lvs netlist drops the cw_* estimates that the layout replaces
+# the drawn dco
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: $(BUILD)/layout/dco.mag $(BUILD)/layout/dco.spice
+layout: $(BUILD)/layout/dco.mag
 
 $(BUILD)/layout/dco.mag: layout/dco.tcl
 	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dco.tcl >$(BUILD)/layout/magic.log 2>&1
 	@grep -q '^rlabel metal2 .* vss$$' $@ || { echo "layout of dco has no vss port"; exit 1; }
 
-$(BUILD)/layout/dco.spice: $(BUILD)/xschem/dco.spice $(BUILD)/layout/dco.mag
-	sed '/^cw_/d' $< >$@
+# magic's flat extraction, then each parallel group as one device with m, which the benches simulate
+extracted: $(BUILD)/merged/dco.spice
+
+$(BUILD)/merged/dco.spice: $(BUILD)/layout/dco.mag $(BUILD)/xschem/dco.spice tools/merge_parallel.py
+	signoff extract -D merged= --out $(BUILD)/layout/extract --to $(BUILD)/extracted signoff/dco.toml dco
+	$(PYTHON) tools/merge_parallel.py $(BUILD)/extracted/dco.spice $@
 
 LANE_RUN ?= build/signoff/eyemap/spec/lane/tt
 

@@ -98,17 +98,17 @@ Symptom: with six phase_sel loads the ring runs at 498.7 MHz when the selectors 
 Ideal wire estimates in the LVS netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the first LVS of the drawn DCO stopped because the schematic held ideal elements that cannot be drawn. Cause: the ``cw_*`` wire estimates of ``cells/dco.sch`` are plain capacitors. Fix: ``make layout`` writes ``build/layout/dco.spice`` from the cell's netlist without the ``cw_*`` lines, and ``signoff/dco.toml`` compares the layout with it. Shown by ``signoff run signoff/dco.toml --only drc,lvs``.
+Symptom: the first LVS of the drawn DCO stopped because the schematic held ideal elements that cannot be drawn. Cause: the ``cw_*`` wire estimates of ``cells/dco.sch`` are plain capacitors. Fix: ``make layout`` writes ``build/layout/dco.spice`` from the cell's netlist without the ``cw_*`` lines, and ``signoff/dco.toml`` compares the layout with it. The estimates have since been removed from ``cells/dco.sch``, and LVS compares the layout with the schematic's own netlist. Shown by ``signoff run signoff/dco.toml --only drc,lvs``.
 
 First DRC of the drawn DCO
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the first DRC of ``layout/dco.tcl`` failed on n-well spacing, latch-up, MIM spacing and metal2 notches. Cause: the generators' wells stuck out of the row well, the 24 um source row had p-diffusion more than 15 um from an n-tap, the MIM capacitors stood 1.14 um apart with their top-plate via 0.6 um from the plate, and close via pads on one metal2 track left notches. Fix: the row well starts 1.8 um below the row, tap strips run above and below every row, the MIM pitch is 12.5 um with the via 1.4 um below the bottom plate, and close pads on a track are joined. The second run was clean. Shown by ``signoff run signoff/dco.toml``.
 
-Extracted DCO three times slower (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Extracted DCO three times slower
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with the ``cw_*`` estimates taken out of ``cells/dco.sch`` and the layout key in ``signoff/eyemap.toml``, the ``dco`` bench met every row on the extracted DCO (pull 0.0072%, 0.0022% and 0.0102% at tt, ss and ff) but took 1,906 to 2,637 CPU s a corner against 513 to 625 on the schematic, and the tt lane took 51 minutes of wall time against 20, which would put ``.ci/run`` past its two hours. Cause: Magic extracts every finger and every multiple of a device as a device of its own, so the flat netlist holds 680 transistors where the schematic has 241. Grouped by terminals, model, width and length they fall into exactly 241 parallel groups (one of 96, fifteen of 16, twelve of 8). Fix: not made yet. A merge of each parallel group into one device with ``m`` set to its count keeps the extracted capacitance and the devices' total junction areas, and can serve as the configuration's own extracted netlist. Shown by ``signoff sim signoff/eyemap.toml dco --corner tt`` on the extracted DCO and a count of ``build/extracted/dco.spice``.
+Symptom: with the ``cw_*`` estimates taken out of ``cells/dco.sch`` and the layout key in ``signoff/eyemap.toml``, the ``dco`` bench met every row on the extracted DCO (pull 0.0072%, 0.0022% and 0.0102% at tt, ss and ff) but took 1,906 to 2,637 CPU s a corner against 513 to 625 on the schematic, and the tt lane took 51 minutes of wall time against 20, which would put ``.ci/run`` past its two hours. Cause: Magic extracts every finger and every multiple of a device as a device of its own, so the flat netlist holds 680 transistors where the schematic has 241. Grouped by terminals, model, width and length they fall into exactly 241 parallel groups (one of 96, fifteen of 16, twelve of 8). Fix: ``make extracted`` merges each parallel group into one device with ``m`` set to its count, keeping every extracted capacitor and the devices' total junction areas, and both configurations simulate that netlist (see "Drawn DCO in the benches"). Shown by ``signoff sim signoff/eyemap.toml dco --corner tt`` on the extracted DCO and a count of ``build/extracted/dco.spice``.
 
 Heavy ring nodes in the first floorplan
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -548,3 +548,36 @@ Pull at ss holds the ring's settling
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At ss the ring's frequency still falls by about 0.05% between 36 and 51 ns after ``dco_en`` rises, so the characterisation's pull there (0.049% with one reference setting after the pull setting, with or without the receivers) is that drift, against 0.0012% from a run with a reference setting on each side. A second reference setting costs 10 ns of the receivers' run (about 10 CPU s at tt and 17 s at ff), so the model takes the larger figure, as it took 0.094% from the earlier run of 24 segments. The ``dco`` bench measures the pull on settled runs. Not mended. Shown by ``runs/phases/loads_ss.txt``.
+
+Drawn DCO in the benches
+------------------------
+
+Extraction stopped by its own output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: once ``signoff/dco.toml`` named the merged netlist, ``signoff extract signoff/dco.toml dco`` stopped with "there is no file build/merged/dco.spice", the very file that its output is merged into. Cause: signoff reads every key of the configuration before it extracts, the ``extracted`` key included. Fix: the key takes its path from the ``merged`` entry of ``[vars]``, and ``make extracted`` empties that entry (``-D merged=``), so the extraction writes Magic's own netlist. Shown by ``make extracted``.
+
+Layout fault stopped in its build
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``signoff run signoff/dco.toml --only faults`` reported "the fault's build failed, which is no catch" for ``dco_load_half_width`` when the fault's build included ``make extracted``. Cause: ``signoff extract`` refuses a layout that does not match its schematic, so no merged netlist can be made from the faulted layout. Fix: the fault's build remakes the netlists and the layout only, the copy keeps the merged netlist of the clean build, and LVS finds XM0lb to XM3lb at W 4 um against 8 um in the faulted layout. Shown by ``signoff run signoff/dco.toml --only faults`` (1 of 1 caught).
+
+Pull figure set by the drift fit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on the drawn DCO at tt every selector's pull came out as the same 0.0072% (``signoff sim signoff/eyemap.toml dco --corner tt``). Cause: the ring was still settling by about 0.05% between 40 and 100 ns, and the parabola through the four reference segments left up to 0.0036% on them, which entered every selector's spread. The selectors' own segments moved by 0.0022% or less. Fix: the slow settling was the coupling of ``en`` into ``vpf`` ("Drawn DCO still settling when the lane's transmitter started"), and with ``en``'s riser moved the selectors' pulls at tt are 0.0015 to 0.0053%.
+
+Shorter pull segments failed at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the pull run's settle cut from 44 to 30 ns and its segments from 12 to 10 ns, the pull at ss rose from 0.0024% to 0.0583% (``signoff sim signoff/eyemap.toml dco --corner ss``). Segments of 8 ns with 4 ns skipped gave 0.011% of scatter at tt. Cause: at ss the ring's start-up still falls by 0.2% between 30 and 40 ns, which the parabola through the references cannot follow, and 4 ns after a code step the shared bias lines have not recovered. Fix: the settle, segments and skip stay at 44, 12 and 5 ns, and the pull run takes a coarser step limit instead (next note).
+
+Pull run at the lane's step limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the ``dco`` bench took 326, 223 and 292 CPU s at tt, ss and ff on the drawn DCO, 201, 119 and 154 s of it the pull run at the 10 ps limit, and 360 s at ff when the machine was loaded. Cause: the stepped run of the DCO with six selectors and cml2cmos costs about 1 CPU s a nanosecond at 10 ps, and it needs 200 ns. Fix: the pull run alone takes the lane's 40 ps limit. The pull is a change of the settled frequency, and its step-limit error cancels: every segment's pull is within 0.003% of the 10 ps run at tt, ss and ff, and the largest pull within 0.0016% (0.0053, 0.0057 and 0.0069% at 40 ps against 0.0056, 0.0041 and 0.0071% at 10 ps) (``runs/numerics/pull_*.txt``). A 20 ps limit stopped at the code step at 80 ns with "Timestep too small" at every corner, and at tt also without KLU. The selectors' load on the ring is taken between the pull run and the DCO alone at the same code, both at 40 ps, and it scales the DCO-alone table at 10 ps, so the range and fine steps stay at the converged limit. Shown by ``python3 tools/dco_bench.py pull_numerics CORNER BAND FINE`` and ``runs/cpu/dco_*.txt``.
+
+Drawn DCO still settling when the lane's transmitter started
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the lane bench at tt on the drawn DCO stopped before its PRBS run with "the DCO period before 50 ns differs by 0.056% from the one after, so it has not settled when the transmitter starts" (``signoff sim signoff/eyemap.toml lane --corner tt``, limit 0.05%). At band 7, fine 114 with the lane's six selectors, the period over 30 to 40 ns was 0.046% from its value at 100 to 120 ns, and still 0.009% over 80 to 90 ns. The same deck on the schematic, with its ``cw_*`` estimates or without them, settled within 0.004% by 30 ns, and Magic's flat netlist gave the same track as the merged one. Cause: the riser of ``en`` ran on metal3 over two of the fine reference's diode columns and put 1.2 fF between ``en`` and ``vpf``. The step of ``en`` at start-up lifted ``vpf`` by about 0.5 mV, and its 2.5 uA diode took some 30 ns to restore it. With only that capacitor taken out of the netlist the ring settled within 0.002% by 40 ns, and with the bias lines' couplings into ``vpf`` taken out instead it did not change. Fix: ``layout/dco.tcl`` keeps the riser of ``en`` off the columns of the fine reference and its units. The coupling is now 0.05 fF, the ring settles within 0.001% by 40 ns, DRC and LVS pass, and the layout measures 129.3 x 154.8 um. Shown by scratch transients of that deck at a 40 ps limit and ``signoff run signoff/dco.toml --only drc,lvs,pex``.

@@ -9,7 +9,8 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import clock_char  # noqa: E402
 from clock_char import (ClockError, anchor_codes, clock_phase, current_grid, drift_corrected_pull,  # noqa: E402
                         frequency_map, phase_figures, ring_period, wrap)
-from dco_bench import band_for, band_overlap, converged_limit, fine_figures, selector_pulls  # noqa: E402
+from dco_bench import (band_for, band_overlap, converged_limit, fine_figures, selector_pulls,  # noqa: E402
+                       table_scale)
 
 
 def sine(period, stop=40e-9, points=40001, delay=0.0):
@@ -570,3 +571,16 @@ def test_phase_tables_of_a_known_run(monkeypatch, tmp_path):
         assert tables["phase_mon"][code] == pytest.approx(delay[24 + code] + offset["mon"] - delay[32], abs=0.5e-12)
     assert tables["phase_edge"] == pytest.approx(497e-12, abs=0.5e-12)
     assert tables["cpu"] == 55.0
+
+def test_table_scale_takes_the_load_at_the_coarse_limit_and_the_level_at_the_converged_one():
+    ratio, load = table_scale(500e6, 502e6, 498e6, 498.5e6)
+    assert load == pytest.approx(498.5 / 498)
+    assert ratio == pytest.approx(502 / 500 * 498.5 / 498)
+    swapped, _ = table_scale(500e6, 498e6, 502e6, 498.5e6)
+    assert swapped != pytest.approx(ratio, rel=1e-4)
+
+
+@pytest.mark.parametrize("values", [(0.0, 5e8, 5e8, 5e8), (5e8, -5e8, 5e8, 5e8), (5e8, 5e8, float("nan"), 5e8)])
+def test_table_scale_refuses_a_missing_frequency(values):
+    with pytest.raises(ValueError):
+        table_scale(*values)
