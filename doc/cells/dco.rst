@@ -155,9 +155,12 @@ Layout
 
 ``layout/dco.tcl`` draws the cell in Magic from the PDK's device generators and
 wires it by coordinates written in the script. ``make layout`` writes
-``build/layout/dco.mag`` with its device cells beside it, and
-``build/layout/dco.spice``, the schematic netlist without the ``cw_*`` estimates,
-which is what LVS compares against. Neither file is committed.
+``build/layout/dco.mag`` with its device cells beside it. The schematic carries
+no wire estimates, so LVS compares the layout with its netlist as it is.
+``make extracted`` runs Magic's extraction and merges each group of parallel
+devices into one device with ``m`` (``tools/merge_parallel.py``), keeping every
+capacitance and the junction areas, into ``build/merged/dco.spice``. Every bench
+that lists the DCO simulates that netlist. No file of the build is committed.
 
 .. image:: ../img/dco_layout.png
    :alt: the drawn DCO, capacitors at the top and the decoder rows at the bottom
