@@ -178,3 +178,33 @@ The first transistor lane was read and run at tt after it closed, and a reading 
      - low
      - The tap followers replace the biased pairs. The six selectors and their ``cml2cmos`` take 4.52 mW at tt, within 5 mW (``dco`` bench).
      - the ``energy`` row and the datasheet's split
+
+Review of the trained lane at every corner
+------------------------------------------
+
+The landed lane was read at every corner, with its benches, logic and model, and a clean clone's ``.ci/run`` was run. The cases below are those fixed so far. The others (T1, T2, T5 to T8, T10 and T11) stand in ``signoff/pending`` until their parts are built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Covered by
+   * - T3
+     - The model, lane and lane_short benches of a corner read one characterisation kept under ``build/cache`` by a hash of their inputs, which left out the kit and ngspice, so in a clean run the model bench ran no ngspice deck at any corner.
+     - high
+     - Nothing is kept between benches. Each of them runs ``tools/characterise.py`` in its own run folder, which takes about 3 CPU minutes a corner (``runs/cpu/characterise.txt``). The lane has no separate clock run: its bench transmitter is a PRBS7 generator clocked by the lane's own e0 clock (``bench/tx_prbs.spice``).
+     - the model, lane and lane_short benches of ``.ci/run``, each with its own ``char`` folder; ``.ci/run``'s CPU minutes in the README
+   * - T4
+     - The lane ran the DCO schematic with its ``cw_*`` wire estimates, not the drawn DCO, because Magic's flat netlist of 680 transistors tripled the benches' cost.
+     - high
+     - ``make extracted`` merges each of the 241 parallel groups of Magic's extraction into one device with ``m`` (``tools/merge_parallel.py``), keeping all 1,217 capacitors and the junction areas. ``cells/dco.sch`` has no ``cw_*`` loads, and both configurations name the merged netlist with their ``extracted`` key, so the dco, model, lane and lane_short benches and the characterisation simulate the drawn DCO. The lane adds its own estimate of the tap routes to the selectors (``cw_tap0`` to ``cw_tap7``, 14 fF each).
+     - the dco rows, ``dco_pull`` and every lane, model and agreement row at tt, ss and ff in ``.ci/run``; the datasheet's extracted wiring against the estimates
+   * - T9
+     - The characterisation loaded every ``cml2cmos`` with an ideal 30 fF where the lane's slicer and demux clock pins hang, and each slicer output with an ideal 8 fF.
+     - medium
+     - The phase run drives the lane's own slicer, demux and divider clock pins from each ``cml2cmos``, with the tap route estimates, and the slicer deck loads each slicer output with its demux on a real divider. The loads moved the monitor table 16 to 35 ps earlier against d0 at tt and the data table by -5 to +3 ps.
+     - ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt`` (tables and pull before and after)
