@@ -44,7 +44,13 @@ Each bench reads its codes from its own model run (``model/train_long/codes.toml
 
 The plot is from ``signoff sim signoff/eyemap.toml lane --corner tt`` (549 mV, 0.909 UI, a run before the ring's enable step was added to the bench).
 
-The bench transmitter sends PRBS7 at 800 mVppd into 100 ohm with 60 ps edges and 200 fF of pad. It idles at its common mode until the DCO has settled (50 ns) and is then timed from the DCO's own period and phase at the corner. The clock run is the lane deck with the same idle, so both decks take the same time steps up to the first transmitted edge. The edge clocks are put on the median data crossing of the transistor front run, taken over one whole PRBS7 period, as a locked bang-bang loop holds them, and the d0 clock's landing is measured against that crossing. The lane settles for 40 UI and then compares the bits at the demux outputs. A run of a few hundred bits proves no low error rate, and ngspice's devices add no noise in a transient.
+The bench transmitter sends PRBS7 at 800 mVppd into 100 ohm with 60 ps edges and 200 fF of pad. Its legs are driven through their 50 ohm sources by a PRBS7 generator of XSPICE gates and bridges (``bench/tx_prbs.spice``), which takes its timing from the lane's own e0 clock in the same deck. Each rising e0 edge starts one bit, and a copy of that edge delayed by one bit period starts the next. The legs idle at the common mode (2/3 vdd) until 50 ns, when the DCO, bias and CTLE have settled, so no separate clock run is needed.
+
+The delay from the e0 edge to the bit boundary comes from the median data crossing at the CTLE output in the transistor front run, taken over one whole PRBS7 period, so the data crossings fall on the e0 clock as a locked bang-bang loop holds them. The front run holds no DCO and runs at the bit period of the characterised table at the trained codes (``dco_freq`` in ``model.par``, printed as ``ui_table_ps``). The lane deck reads the sent bits back from the legs, fits the bit grid and the DCO's period in that deck to their transitions (``ui_ps``), and measures the d0 clock's landing against the front run's crossing on that grid. The bench fails without figures when the landing is more than 31 ps from where the trained data phase code puts it.
+
+The generator's clock bridge switches at the first time point past vdd/2, so a steep copy of the clock on 1 fF keeps ngspice's steps short at each crossing. The spread of the transitions about the fitted grid is printed as ``tx_jitter_pp_ps``. Because every bit follows the ring, a slow drift of the free-running DCO moves the data with it. The lane prints the change of the e0 landing over the compared bits from a straight-line fit (``e0_landing_walk_ps``) and the change of the DCO's period from the idle stretch before 50 ns to the run with data (``idle_period_change_pct``, at most 0.05%).
+
+The lane settles for 40 UI and then compares the bits at the demux outputs, and a missing decision counts as an error. A run of a few hundred bits proves no low error rate, and ngspice's devices add no noise in a transient.
 
 Model
 -----

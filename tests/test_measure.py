@@ -6,10 +6,11 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from measure import (align_delay, compare_bits, crossings, demux_decisions, energy_per_bit_pj, eye,  # noqa: E402
-                     mean_power, median_crossing, phase_error, sample)
+from measure import (align_delay, bit_grid, compare_bits, crossings, demux_decisions, departure,  # noqa: E402
+                     energy_per_bit_pj, eye, mean_power, median_crossing, phase_error, sample, walk)
 from signals import nrz_pwl, prbs7  # noqa: E402
-from lane_bench import IDLE_NS, BenchError, data_position, launch_time, model_agreement  # noqa: E402
+from lane_bench import (BenchError, data_position, launch_delay, model_agreement, table_period,  # noqa: E402
+                        transmitted_grid)
 
 UI = 1e-9
 
@@ -492,21 +493,89 @@ def test_phase_error_rejects_bad_input(edges, ui):
 
 # lane timing
 
-def test_launch_time_puts_crossings_on_the_edge_clock():
-    idle = IDLE_NS * 1e-9
-    assert IDLE_NS == int(IDLE_NS)
-    edges = 1.3e-9 + 2e-9 * np.arange(int(IDLE_NS) // 2 + 20)
-    launch = launch_time(edges, 5.7246e-9, UI)
-    assert launch - idle == pytest.approx(0.5754e-9, abs=1e-15)
-    # the first crossing falls a whole number of UIs after the last e0 edge of the idle stretch
-    reference = edges[edges < idle - 0.5e-9][-1]
-    steps = (launch + 5.7246e-9 - reference) / UI
+@pytest.mark.parametrize("crossing, launch", [(5.7246e-9, 0.2754e-9), (0.3e-9, 0.7e-9), (-0.2e-9, 0.2e-9),
+                                              (2.98e-9, 1.02e-9), (3.0e-9, 1.0e-9)])
+def test_launch_delay_puts_crossings_on_the_edge_clock(crossing, launch):
+    assert launch_delay(crossing, UI) == pytest.approx(launch, abs=1e-15)
+    # the crossing falls a whole number of UIs after the e0 edge
+    steps = (launch_delay(crossing, UI) + crossing) / UI
     assert steps == pytest.approx(round(steps), abs=1e-6)
 
 
-def test_launch_time_needs_an_idle_edge():
+def test_launch_delay_rejects_a_bad_period():
     with pytest.raises(BenchError):
-        launch_time(IDLE_NS * 1e-9 + 2e-9 * np.arange(10), 5e-9, UI)
+        launch_delay(1e-9, 0.0)
+
+
+def frequency_table(band, fine, frequency):
+    table = np.full(16 * 256, 400e6)
+    table[band * 256 + fine] = frequency
+    return {"dco_freq": list(table)}
+
+
+def test_table_period_reads_the_trained_code():
+    assert table_period(frequency_table(5, 185, 499.8e6), {"band": 5, "fine": 185}) == pytest.approx(
+        1.0004002e-9, rel=1e-7)
+    assert table_period(frequency_table(5, 186, 499.8e6), {"band": 5, "fine": 185}) == pytest.approx(1.25e-9)
+
+
+@pytest.mark.parametrize("table, codes", [
+    (frequency_table(0, 0, 5e8), {"band": 16, "fine": 0}),
+    (frequency_table(0, 0, 5e8), {"band": 0, "fine": 256}),
+    ({"dco_freq": [5e8] * 256}, {"band": 0, "fine": 0}),
+    (frequency_table(0, 0, 0.0), {"band": 0, "fine": 0}),
+])
+def test_table_period_rejects_bad_tables_and_codes(table, codes):
+    with pytest.raises(BenchError):
+        table_period(table, codes)
+
+
+def generator_legs(bits, origin, period, idle_until=None, common=1.2, jitter=None):
+    """Legs as the bench generator drives them: 60 ps ramps that start 30 ps before each boundary."""
+    idle_until = origin - 30e-12 if idle_until is None else idle_until
+    t, plus = [0.0], [common]
+    level = common
+    for k, bit in enumerate(bits):
+        boundary = origin + k * period + (0.0 if jitter is None else jitter[k])
+        new = common + (0.4 if bit else -0.4)
+        if new != level:
+            ramp = 60e-12 * abs(new - level) / 0.8
+            begin = boundary - 30e-12 if k else idle_until
+            t += [begin, begin + ramp]
+            plus += [level, new]
+            level = new
+    t.append(origin + (len(bits) + 3) * period)
+    plus.append(level)
+    t, plus = np.array(t), np.array(plus)
+    return t, plus, 2 * common - plus
+
+
+def test_transmitted_grid_finds_the_sent_grid():
+    bits = prbs7(184)
+    period = 1.0003e-9
+    t, plus, minus = generator_legs(bits, 51.234e-9, period)
+    origin, fitted, edges, residuals = transmitted_grid(t, plus, minus, 0.9995e-9, bits)
+    assert origin == pytest.approx(51.234e-9, abs=1e-15)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert len(edges) == sum(bits[k] != bits[k - 1] for k in range(1, len(bits)))
+    assert np.max(np.abs(residuals)) < 1e-15
+
+
+@pytest.mark.parametrize("change", ["wrong bit", "short", "one bit late", "flat"])
+def test_transmitted_grid_rejects_what_was_not_meant(change):
+    bits = prbs7(184)
+    sent = list(bits)
+    if change == "wrong bit":
+        sent[100] = 1 - sent[100]
+    elif change == "short":
+        sent = sent[:150]
+    elif change == "one bit late":
+        sent = [sent[0]] + sent[:-1]
+    t, plus, minus = generator_legs(sent, 51.234e-9, UI)
+    if change == "flat":
+        plus = minus = np.full(t.shape, 1.2)
+    with pytest.raises(BenchError):
+        transmitted_grid(t, plus, minus, UI, bits)
 
 
 @pytest.mark.parametrize("code, position", [(0, -500e-12), (-4, -750e-12), (3, -312.5e-12), (1, -437.5e-12)])
@@ -566,3 +635,80 @@ def test_model_agreement_rejects_short_waveform(tmp_path):
     t, v = triangle_eye(lane_bits)
     with pytest.raises(BenchError):
         model_agreement(model_file(tmp_path / "waveform.txt", prbs7(150), 0.3), t, v, lane_bits, UI, 0.0)
+
+
+# transmitted grid and walk
+
+def test_departure_interpolates_the_first_move():
+    t = np.array([0.0, 1e-9, 2e-9, 3e-9, 4e-9])
+    v = np.array([1.2, 1.2, 1.2, 1.6, 1.6])
+    assert departure(t, v, 1.2, 0.1) == pytest.approx(2.25e-9, abs=1e-18)
+    assert departure(t, 2.4 - v, 1.2, 0.1) == pytest.approx(2.25e-9, abs=1e-18)
+    assert departure(t, v, 1.2, 0.3) == pytest.approx(2.75e-9, abs=1e-18)
+
+
+@pytest.mark.parametrize("v, tolerance", [([1.2] * 5, 0.1), ([1.5, 1.2, 1.2, 1.2, 1.2], 0.1),
+                                          ([1.2, 1.2, 1.2, 1.6, np.nan], 0.1), ([1.2, 1.2, 1.2, 1.6, 1.6], 0.0)])
+def test_departure_rejects_bad_input(v, tolerance):
+    with pytest.raises(ValueError):
+        departure(np.arange(5) * 1e-9, np.array(v), 1.2, tolerance)
+
+
+@pytest.mark.parametrize("period", [0.9990e-9, 1.0010e-9])
+def test_bit_grid_fits_boundaries_with_gaps(period):
+    index = np.array([0, 1, 3, 4, 7, 12, 13, 20, 51, 52, 120, 180, 240])
+    edges = 50e-9 + index * period
+    origin, fitted, residuals = bit_grid(edges, UI, 50.03e-9)
+    assert origin == pytest.approx(50e-9, abs=1e-16)
+    assert fitted == pytest.approx(period, rel=1e-9)
+    assert np.max(np.abs(residuals)) < 1e-16
+
+
+def test_bit_grid_residuals_keep_their_sign():
+    index = np.arange(0, 40, 3)
+    jitter = np.where(index % 2, 4e-12, -4e-12)
+    origin, fitted, residuals = bit_grid(50e-9 + index * UI + jitter, UI, 50e-9)
+    assert residuals[index % 2 == 1] == pytest.approx(np.full(np.count_nonzero(index % 2), 4e-12), abs=1e-12)
+    assert residuals[index % 2 == 0] == pytest.approx(np.full(np.count_nonzero(index % 2 == 0), -4e-12), abs=1e-12)
+
+
+@pytest.mark.parametrize("edges", [
+    [50e-9],
+    [50e-9, 51e-9, 51.4e-9, 53e-9],
+    [50e-9, 51e-9, 52e-9, 53.45e-9, 54e-9],
+    [50e-9, 51e-9, np.nan],
+    [50e-9, 52e-9, 51e-9],
+    [48e-9, 49e-9, 50e-9],
+])
+def test_bit_grid_rejects_edges_off_the_grid(edges):
+    with pytest.raises(ValueError):
+        bit_grid(edges, UI, 50e-9)
+
+
+@pytest.mark.parametrize("slope", [0.05, -0.05])
+def test_walk_of_a_steady_drift(slope):
+    times = 60e-9 + 2e-9 * np.arange(68)
+    # a wander symmetric about the window's middle, so the fit's slope is exact
+    wander = np.where(np.isin(np.arange(68) % 4, (0, 3)), 1e-12, -1e-12)
+    values = 3e-12 + slope * (times - times[0]) * 1e-3 + wander
+    change = walk(times, values, times[0], times[-1])
+    assert change == pytest.approx(slope * (times[-1] - times[0]) * 1e-3, abs=1e-18)
+    assert walk(times, values, times[0], times[0] + 200e-9) == pytest.approx(slope * 200e-12, abs=1e-18)
+
+
+def test_walk_uses_only_the_window():
+    times = np.arange(40) * 1e-9
+    values = np.where(times < 20e-9, 0.0, (times - 20e-9) * 1e-3)
+    assert walk(times, values, 20e-9, 39e-9) == pytest.approx(19e-12, abs=1e-18)
+    assert walk(times, values, 0.0, 19e-9) == pytest.approx(0.0, abs=1e-18)
+
+
+@pytest.mark.parametrize("times, values, start, stop", [
+    (np.arange(3) * 1e-9, np.zeros(3), 0.0, 2e-9),
+    (np.arange(10) * 1e-9, np.zeros(9), 0.0, 9e-9),
+    (np.arange(10) * 1e-9, np.where(np.arange(10) == 4, np.nan, 0.0), 0.0, 9e-9),
+    (np.arange(10) * 1e-9, np.zeros(10), 9e-9, 0.0),
+])
+def test_walk_rejects_bad_input(times, values, start, stop):
+    with pytest.raises(ValueError):
+        walk(times, values, start, stop)

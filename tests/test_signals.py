@@ -123,30 +123,6 @@ def test_nrz_is_compact():
     assert all(later > earlier for earlier, later in zip(times, times[1:]))
 
 
-def test_nrz_idle_start():
-    bits = [1, 1, 0, 1]
-    edge = 60e-12
-    t0 = 35e-9
-    t, v = waveform(nrz_pwl(bits, UI, t0, edge, 1.6, 0.8, idle=1.2))
-    assert t[0] == 0.0
-    assert np.interp([0.0, 20e-9, t0 - edge / 2], t, v).tolist() == [1.2, 1.2, 1.2]
-    assert np.interp([t0, t0 + edge / 2, t0 + UI], t, v) == pytest.approx([1.4, 1.6, 1.6], abs=1e-12)
-    assert np.interp(t0 + 2 * UI, t, v) == pytest.approx(1.2, abs=1e-12)
-    assert len(t) == 4 + 2 * 2
-
-
-def test_nrz_idle_start_at_half_an_edge():
-    t, v = waveform(nrz_pwl([0, 1], UI, 30e-12, 60e-12, 0.4, -0.4, idle=0.0))
-    assert t[0] == 0.0 and v[0] == 0.0
-    assert np.interp(60e-12, t, v) == pytest.approx(-0.4)
-
-
-@pytest.mark.parametrize("t0, idle", [(20e-12, 0.0), (1e-9, float("nan")), (1e-9, "1.2")])
-def test_nrz_rejects_bad_idle(t0, idle):
-    with pytest.raises(ValueError):
-        nrz_pwl([0, 1, 0], UI, t0, 60e-12, 1.0, 0.0, idle=idle)
-
-
 @pytest.mark.parametrize("kwargs", [
     {"bits": []},
     {"bits": [0, 2, 1]},

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Model bench, and the transistor lane benches with their clock and front-end runs.
+"""Model bench, and the transistor lane benches with their front-end runs.
 
 Usage: lane_bench.py lane|lane_short|model
 Reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR, SIGNOFF_CORNER and SIGNOFF_VDD.
@@ -17,8 +17,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import (align_delay, compare_bits, crossings, demux_decisions, energy_per_bit_pj, eye,  # noqa: E402
-                     mean_power, median_crossing, phase_error)
+from measure import (align_delay, bit_grid, compare_bits, crossings, demux_decisions, departure,  # noqa: E402
+                     energy_per_bit_pj, eye, mean_power, median_crossing, phase_error, sample, walk)
 from signals import nrz_pwl, prbs7, prbs7_phase, pwl_text, read_model_waveform, read_par, read_wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -42,16 +42,18 @@ START_NS = 5.0
 # the dco needs up to about 40 ns after reset to start and settle at tt, so the lane's
 # transmitter idles until then
 IDLE_NS = 50.0
-REFERENCE_MARGIN_NS = 0.5
 SETTLED_NS = 8.0
 SETTLED_PCT = 0.05
-CLOCK_RUN_NS = 100.0
 FRONT_RUN_UI = 200
 FRONT_SKIP_UI = 50
 TRAN_STEP_PS = 10.0
 MAX_STEP_PS = 40.0
 DATA_STEP_PS = 62.5
 LANDING_LIMIT_PS = 31.0
+# the generator's bridges, gates and half its 60 ps edge come to 36 ps (bench/tx_prbs.spice)
+LAUNCH_MIN_PS = 40.0
+# the legs idle at the common mode, so the first ramp leaves it by more than this at once
+LEG_TOLERANCE_V = 0.01
 # the gated monitor supply averages a few nW of either sign at ff
 GATED_FLOOR_W = 1e-6
 # crossings cluster by the run length before them, so every median is taken over one whole
@@ -150,20 +152,27 @@ LANE_PORTS = (
 )
 
 
-def transmitter_sources(vdd, pattern, idle_start=False):
-    """Driver legs at the common mode, or sending pattern = (ui, t0, bits).
-
-    Before t0 the legs hold the first bit, or with idle_start the common mode.
-    """
-    # the idle level must be the same number in every deck, or the dco phase moves between them
+def transmitter_sources(vdd, pattern):
+    """PWL driver legs at the common mode, or sending pattern = (ui, t0, bits) with the first bit held before t0."""
     common = round(2.0 * vdd / 3.0, 4)
     if pattern is None:
         return [f"vdrvp drvp 0 {common:.6g}", f"vdrvn drvn 0 {common:.6g}"]
     ui, t0, bits = pattern
-    idle = common if idle_start else None
-    plus = nrz_pwl(bits, ui, t0, 60e-12, common + 0.4, common - 0.4, idle=idle)
-    minus = nrz_pwl(bits, ui, t0, 60e-12, common - 0.4, common + 0.4, idle=idle)
+    plus = nrz_pwl(bits, ui, t0, 60e-12, common + 0.4, common - 0.4)
+    minus = nrz_pwl(bits, ui, t0, 60e-12, common - 0.4, common + 0.4)
     return [f"vdrvp drvp 0 pwl({pwl_text(plus)})", f"vdrvn drvn 0 pwl({pwl_text(minus)})"]
+
+
+def generator_sources(vdd, ui, launch):
+    """PRBS7 legs clocked by the lane's own e0 clock, idle at the common mode until IDLE_NS."""
+    common = round(2.0 * vdd / 3.0, 4)
+    start = IDLE_NS * 1e-9
+    return [
+        f".include {ROOT / 'bench' / 'tx_prbs.spice'}",
+        f"vtx_start tx_start 0 pwl(0 0 {start:.6g} 0 {start + 50e-12:.6g} {vdd})",
+        f"xgen xlane.cke0 tx_start drvp drvn tx_prbs vdd={vdd} common={common:.6g} "
+        f"launch={launch * 1e12:.3f}p ui={ui * 1e12:.3f}p",
+    ]
 
 
 def deck(title, header, netlist, channel, body, stop_ns, vectors, out):
@@ -206,64 +215,38 @@ def run_ngspice(path, log):
     return (after.ru_utime + after.ru_stime) - (before.ru_utime + before.ru_stime)
 
 
-def lane_body(codes, vdd, bias_scale, pattern, rst_until_ns=5.0):
+def lane_body(codes, vdd, bias_scale, ui, launch, rst_until_ns=5.0):
     body = [f"vdd_{s} vdd_{s} 0 {vdd}" for s in SUPPLIES]
     body += [f"ibias ibias_in 0 {BIAS_UA * bias_scale}u"]
     body += [f"vrst rst 0 pwl(0 {vdd} {rst_until_ns}n {vdd} {rst_until_ns + 0.05}n 0)"]
     body += code_sources(codes, vdd)
-    body += transmitter_sources(vdd, pattern, idle_start=True)
+    body += generator_sources(vdd, ui, launch)
     body += [f"xlane {LANE_PORTS} rx_lane"]
     return body
 
 
-def clock_run(header, netlist, channel, codes, vdd, bias_scale, work):
-    """Bit period with data flowing, and the e0 clock's rising edges.
+def table_period(table, codes):
+    """Bit period of the characterised DCO at the trained band and fine code."""
+    frequencies = table["dco_freq"]
+    if len(frequencies) != 16 * 256:
+        raise BenchError(f"dco_freq holds {len(frequencies)} entries, expected {16 * 256}")
+    if not (0 <= codes["band"] <= 15 and 0 <= codes["fine"] <= 255):
+        raise BenchError(f"band {codes['band']} or fine {codes['fine']} is outside the DCO's codes")
+    frequency = frequencies[codes["band"] * 256 + codes["fine"]]
+    if not frequency > 0:
+        raise BenchError(f"dco_freq at band {codes['band']} fine {codes['fine']} is {frequency}")
+    return 0.5 / frequency
 
-    The deck is the lane deck with the transmitter idle until IDLE_NS, so both take the same time
-    steps, and the dco keeps the same phase, until the first transmitted edge of either.
+
+def launch_delay(crossing, period):
+    """Delay from an e0 clock edge to the transmitted bit boundary, so that the data crossings fall on the e0 clock.
+
+    `crossing` is the median data crossing at the ctle output after the transmitter's bit boundary.
     """
-    vectors = ["v(xlane.ckd0)", "v(xlane.cke0)"]
-    ui = NOMINAL_UI_PS * 1e-12
-    bits = prbs7(int((CLOCK_RUN_NS - IDLE_NS) * 1e-9 / ui) + 2)
-    text = deck("lane clock run", header, netlist, channel,
-                lane_body(codes, vdd, bias_scale, (ui, IDLE_NS * 1e-9, bits)), CLOCK_RUN_NS, vectors, "clock.txt")
-    path = work / "clock.spice"
-    path.write_text(text)
-    run_ngspice(path, work / "clock.log")
-    t, data = read_wrdata(work / "clock.txt", vectors)
-    d0 = crossings(t, data["v(xlane.ckd0)"], vdd / 2)
-    e0 = crossings(t, data["v(xlane.cke0)"], vdd / 2)
-
-    # take the period once data reach the slicers: at this step limit the ring runs about 0.013%
-    # faster then than with the transmitter idle, because the time steps get shorter
-    late = e0[e0 > (IDLE_NS + SETTLED_NS) * 1e-9]
-    early = e0[(e0 > (IDLE_NS - SETTLED_NS) * 1e-9) & (e0 <= IDLE_NS * 1e-9)]
-    if len(late) < 4 or len(d0) < 4:
-        raise BenchError("the DCO did not run: too few slicer clock edges in the clock run")
-    if len(early) < 3:
-        raise BenchError(f"the DCO was not running in the {SETTLED_NS:g} ns before the transmitter starts "
-                         f"at {IDLE_NS:g} ns")
-    # the slicer clocks run at half the bit rate, and a fit averages the ring's step-to-step wander
-    period = float(np.polyfit(np.arange(len(late)), late, 1)[0]) / 2
-    drift = abs((early[-1] - early[0]) / (len(early) - 1) / 2 / period - 1) * 100
-    if drift > SETTLED_PCT:
-        raise BenchError(f"the DCO period before {IDLE_NS:g} ns differs by {drift:.3f}% from the one after, "
-                         "so it has not settled when the transmitter starts")
-    return period, e0
-
-
-def launch_time(e0_edges, crossing, period):
-    """First transmitted bit's start, so that the data crossings fall on the e0 clock.
-
-    `crossing` is the median data crossing at the ctle output after the transmitter's bit
-    boundary. The phase reference is the last e0 edge before either deck's transmitter moves.
-    """
-    idle = IDLE_NS * 1e-9
-    edges = np.asarray(e0_edges)
-    before = edges[edges < idle - REFERENCE_MARGIN_NS * 1e-9]
-    if before.size == 0:
-        raise BenchError(f"the e0 clock has no edge before {IDLE_NS:g} ns")
-    return idle + (before[-1] - crossing - idle) % period
+    if not period > 0:
+        raise BenchError("the bit period must be positive")
+    delay = -crossing % period
+    return delay + period if delay < LAUNCH_MIN_PS * 1e-12 else delay
 
 
 def data_position(code, period, phases=None):
@@ -341,14 +324,13 @@ def characterised(header, netlist, corner, vdd, bias_scale, work):
 
 
 def lane_codes(bench, header, netlist, corner, vdd, bias_scale, work):
-    """Codes the logic trained on the model at this corner, the selector phases and the training record."""
+    """Codes the logic trained on the model at this corner, the characterised tables and the training record."""
     import model_run
 
     par = characterised(header, netlist, corner, vdd, bias_scale, work)
     training = model_run.train(par, MODEL_CHANNELS[bench], work / "model")
     table = read_par(par)
-    phases = {key: table[key] for key in ("phase_data", "phase_edge")}
-    return training["codes"], phases, training
+    return training["codes"], {key: table[key] for key in ("phase_data", "phase_edge", "dco_freq")}, training
 
 
 def model_agreement(training, t, diff, bits, period, t_first):
@@ -375,40 +357,88 @@ def model_agreement(training, t, diff, bits, period, t_first):
     }
 
 
+def check_rate(period, source):
+    if abs(period * 1e12 / NOMINAL_UI_PS - 1) * 100 > UI_TOLERANCE_PCT:
+        raise BenchError(f"the DCO runs at {0.5e-6 / period:.1f} MHz with these codes in {source}, more than"
+                         f" {UI_TOLERANCE_PCT}% from 500 MHz, so the lane would not run at 1 GBd")
+
+
+def transmitted_grid(t, plus, minus, ui, bits):
+    """Boundary of the first transmitted bit, the bit period and each transition's residual.
+
+    The generator's legs are read back, and every bit must be the one that was meant.
+    """
+    diff = plus - minus
+    try:
+        start = departure(t, diff, 0.0, LEG_TOLERANCE_V)
+        edges = np.sort(np.concatenate((crossings(t, diff, 0.0), crossings(t, diff, 0.0, rising=False))))
+        origin, period, residuals = bit_grid(edges[edges > start], ui, start)
+    except ValueError as error:
+        raise BenchError(f"the transmitter's legs do not follow a bit grid: {error}") from None
+    count = int((t[-1] - origin) / period) - 1
+    if count < len(bits):
+        raise BenchError(f"the transmitter sent {count} bits before the run ended, {len(bits)} are needed")
+    levels = sample(t, diff, origin + (np.arange(len(bits)) + 0.5) * period) > 0
+    wrong = np.nonzero(levels != np.asarray(bits, dtype=bool))[0]
+    if wrong.size:
+        raise BenchError(f"the transmitter sent a wrong bit at bit {wrong[0]} of its PRBS7")
+    return origin, period, edges[edges > start], residuals
+
+
 def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
     """Runs the transistor lane and returns its figures in print order."""
-    codes, phases, training = lane_codes(bench, header, netlist, corner, vdd, bias_scale, work)
+    codes, tables, training = lane_codes(bench, header, netlist, corner, vdd, bias_scale, work)
     channel = CHANNELS[bench]
     figures = {}
 
-    period, e0_clock = clock_run(header, netlist, channel, codes, vdd, bias_scale, work)
-    figures["ui_ps"] = f"{period * 1e12:.3f}"
-    if abs(period * 1e12 / NOMINAL_UI_PS - 1) * 100 > UI_TOLERANCE_PCT:
-        raise BenchError(f"the DCO runs at {0.5e-6 / period:.1f} MHz with these codes, more than"
-                         f" {UI_TOLERANCE_PCT}% from 500 MHz, so the lane would not run at 1 GBd")
-
-    crossing, _ = front_run(header, netlist, channel, codes, vdd, bias_scale, work, period)
+    # the front run needs a period before the lane deck runs, so it takes the characterised table's
+    ui = table_period(tables, codes)
+    figures["ui_table_ps"] = f"{ui * 1e12:.3f}"
+    check_rate(ui, "the characterised table")
+    crossing, _ = front_run(header, netlist, channel, codes, vdd, bias_scale, work, ui)
     figures["front_crossing_ps"] = f"{crossing * 1e12:.1f}"
 
-    # the edge clocks sit on the median crossing, where a bang-bang loop would hold them
-    t_launch = launch_time(e0_clock, crossing, period)
-    t_first = t_launch + crossing
+    # the generator starts each bit a fixed time after an e0 clock edge, so the data crossings land
+    # on that clock, where a bang-bang loop would hold the edge clocks
+    launch = launch_delay(crossing, ui)
+    figures["launch_ps"] = f"{launch * 1e12:.1f}"
     nbits = SETTLE_UI + COMPARE_UI + 8
     bits = prbs7(nbits)
-    stop = t_first + (nbits + 2) * period
-    vectors = ["v(xlane.vinp)", "v(xlane.vinn)", "v(xlane.cke0)"]
+    stop = IDLE_NS * 1e-9 + launch + crossing + (nbits + 6) * ui
+    vectors = ["v(drvp)", "v(drvn)", "v(xlane.vinp)", "v(xlane.vinn)", "v(xlane.cke0)"]
     for name in ("d0", "d1"):
         vectors += [f"v(xlane.ck{name})", f"v(xlane.xd{name}.rclk)", f"v({name}q0)", f"v({name}q1)"]
     vectors += [f"i(vdd_{s})" for s in SUPPLIES]
     text = deck(f"{bench}: transistor lane, PRBS7", header, netlist, channel,
-                lane_body(codes, vdd, bias_scale, (period, t_launch, bits)), stop * 1e9, vectors, "lane.txt")
+                lane_body(codes, vdd, bias_scale, ui, launch), stop * 1e9, vectors, "lane.txt")
     path = work / "lane.spice"
     path.write_text(text)
     cpu = run_ngspice(path, work / "lane.log")
     t, data = read_wrdata(work / "lane.txt", vectors)
-    meta = {"bench": bench, "corner": corner, "period": period, "t_first": t_first, "t_launch": t_launch,
+
+    # the bit grid as sent, and the dco's period in this deck
+    origin, period, transitions, residuals = transmitted_grid(t, data["v(drvp)"], data["v(drvn)"], ui, bits)
+    check_rate(period, "the lane")
+    t_first = origin + crossing
+    window = (t_first + SETTLE_UI * period, t_first + (SETTLE_UI + COMPARE_UI) * period)
+    compared = (transitions > window[0] - crossing) & (transitions < window[1] - crossing)
+    figures["ui_ps"] = f"{period * 1e12:.3f}"
+    figures["tx_jitter_pp_ps"] = f"{np.ptp(residuals[compared]) * 1e12:.1f}"
+    meta = {"bench": bench, "corner": corner, "period": period, "t_first": t_first, "launch": launch,
             "bits": bits}
     (work / "lane.json").write_text(json.dumps(meta))
+
+    # the ring must have settled before the first bit: its idle period against the one with data
+    e0_clock = crossings(t, data["v(xlane.cke0)"], vdd / 2)
+    idle = e0_clock[(e0_clock > (IDLE_NS - SETTLED_NS) * 1e-9) & (e0_clock <= IDLE_NS * 1e-9)]
+    if len(idle) < 3:
+        raise BenchError(f"the DCO was not running in the {SETTLED_NS:g} ns before the transmitter starts "
+                         f"at {IDLE_NS:g} ns")
+    drift = abs((idle[-1] - idle[0]) / (len(idle) - 1) / 2 / period - 1) * 100
+    figures["idle_period_change_pct"] = f"{drift:.4f}"
+    if drift > SETTLED_PCT:
+        raise BenchError(f"the DCO period before {IDLE_NS:g} ns differs by {drift:.3f}% from the one with data, "
+                         "so it has not settled when the transmitter starts")
 
     # received bits in ui order, each by the slicer clock edge that took it
     decisions = []
@@ -432,8 +462,7 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
     figures["bits_checked"] = checked
     figures["bit_lag_ui"] = lag - 2
 
-    # clock landings against the front run's median crossing
-    window = (t_first + SETTLE_UI * period, t_first + (SETTLE_UI + COMPARE_UI) * period)
+    # clock landings against the front run's median crossing on the transmitted grid
     landings = {}
     for name in ("d0", "e0"):
         edges = crossings(t, data[f"v(xlane.ck{name})"], vdd / 2)
@@ -441,13 +470,15 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
         if len(edges) < 8:
             raise BenchError(f"only {len(edges)} {name} clock edges in the compared window")
         landings[name] = edges
-    target = data_position(codes["data_phase"], period, phases)
+    target = data_position(codes["data_phase"], period, tables)
     d0_error = float(np.mean(phase_error(landings["d0"], t_first + target, period)))
-    e0_landing = float(np.mean(phase_error(landings["e0"], t_first, period)))
+    e0_errors = phase_error(landings["e0"], t_first, period)
+    e0_landing = float(np.mean(e0_errors))
     figures["d0_target_ps"] = f"{target * 1e12:.1f}"
     figures["d0_landing_ps"] = f"{(target + d0_error) * 1e12:.1f}"
     figures["d0_landing_error_ps"] = f"{abs(d0_error) * 1e12:.1f}"
     figures["e0_landing_ps"] = f"{e0_landing * 1e12:.1f}"
+    figures["e0_landing_walk_ps"] = f"{walk(landings['e0'], e0_errors, *window) * 1e12:.1f}"
     meta.update(d0_landing=target + d0_error, e0_landing=e0_landing)
     (work / "lane.json").write_text(json.dumps(meta))
 

@@ -350,3 +350,77 @@ def phase_error(edges, reference, ui):
     if not np.all(np.isfinite(edges)):
         raise ValueError("an edge time is not finite")
     return (edges - reference + ui / 2) % ui - ui / 2
+
+
+def departure(t, v, level, tolerance):
+    """First time v leaves level by more than tolerance, interpolated between samples."""
+    t, v = _check_waveform(t, v)
+    level = _check_real(level, "level")
+    tolerance = _check_real(tolerance, "tolerance")
+    if tolerance <= 0:
+        raise ValueError("tolerance must be positive")
+    away = np.abs(v - level) > tolerance
+    if away[0]:
+        raise ValueError(f"v starts {v[0] - level:+.6g} from the level, outside the tolerance")
+    if not np.any(away):
+        raise ValueError("v never leaves the level")
+    index = int(np.argmax(away))
+    before, after = abs(v[index - 1] - level), abs(v[index] - level)
+    return float(t[index - 1] + (tolerance - before) / (after - before) * (t[index] - t[index - 1]))
+
+
+def bit_grid(edges, ui, t_start, tolerance=0.25):
+    """Straight line through transmitted transitions: (boundary 0, bit period, residuals).
+
+    Each edge belongs to the bit boundary nearest to it on a grid from t_start with a step of
+    ui, refined by a first fit, so ui needs to be close only to within a few tenths of a UI over
+    the run. An edge further than tolerance (in UI) from its boundary, or two edges on one
+    boundary, raises. Residuals are each edge less its fitted boundary, in edge order.
+    """
+    ui = _check_real(ui, "ui")
+    t_start = _check_real(t_start, "t_start")
+    tolerance = _check_real(tolerance, "tolerance")
+    if ui <= 0:
+        raise ValueError("ui must be positive")
+    if not 0 < tolerance < 0.5:
+        raise ValueError("tolerance must lie between 0 and 0.5 UI")
+    edges = np.asarray(edges, dtype=float)
+    if edges.ndim != 1 or edges.size < 2:
+        raise ValueError("at least two edges are needed")
+    if not np.all(np.isfinite(edges)) or np.any(np.diff(edges) <= 0):
+        raise ValueError("edge times must be finite and increasing")
+    if edges[0] < t_start - tolerance * ui:
+        raise ValueError("an edge lies before the start of the grid")
+
+    origin, period = t_start, ui
+    for _ in range(2):
+        index = np.round((edges - origin) / period)
+        if len(np.unique(index)) != len(index):
+            raise ValueError("two edges fall on one bit boundary")
+        if np.unique(index).size < 2:
+            raise ValueError("the edges span less than one bit")
+        period, origin = (float(value) for value in np.polyfit(index, edges, 1))
+    residuals = edges - (origin + index * period)
+    worst = float(np.max(np.abs(residuals)))
+    if worst > tolerance * period:
+        raise ValueError(f"an edge lies {worst / period:.3f} UI from its bit boundary")
+    return origin, period, residuals
+
+
+def walk(times, values, start, stop):
+    """Change of values from start to stop, from a straight line fitted against time."""
+    start = _check_real(start, "start")
+    stop = _check_real(stop, "stop")
+    if not start < stop:
+        raise ValueError("the window is empty")
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.ndim != 1 or times.shape != values.shape:
+        raise ValueError("times and values must be 1-D and of one length")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise ValueError("a time or value is not finite")
+    inside = (times >= start) & (times <= stop)
+    if np.count_nonzero(inside) < 4:
+        raise ValueError(f"{np.count_nonzero(inside)} points in the window, at least 4 are needed")
+    slope = np.polyfit(times[inside], values[inside], 1)[0]
+    return float(slope * (stop - start))

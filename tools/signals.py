@@ -56,14 +56,12 @@ def prbs7_phase(bits):
     return matches[0]
 
 
-def nrz_pwl(bits, ui, t0, edge, v_one, v_zero, idle=None):
+def nrz_pwl(bits, ui, t0, edge, v_one, v_zero):
     """Breakpoints (t, v) of an NRZ waveform with bit k in [t0 + k*ui, t0 + (k+1)*ui].
 
     Each change of value is a linear ramp of full duration `edge` centred on
     the bit boundary. The waveform holds the first bit's value before t0 and
-    the last bit's value after the final breakpoint. With `idle` set it holds
-    that level instead before t0 and ramps to the first bit like any other
-    change, so nothing moves before t0 - edge/2.
+    the last bit's value after the final breakpoint.
     """
     bits = _check_bits(bits)
     ui = _check_real(ui, "ui")
@@ -78,22 +76,11 @@ def nrz_pwl(bits, ui, t0, edge, v_one, v_zero, idle=None):
     if not 0 < edge < ui:
         raise ValueError("edge must lie between 0 and ui")
 
-    if idle is not None:
-        idle = _check_real(idle, "idle")
-        if t0 < edge / 2:
-            raise ValueError("an idle start needs t0 of at least half an edge")
-
     level = (v_zero, v_one)
     points = []
-    if idle is None:
-        if t0 > 0:
-            points.append((0.0, level[bits[0]]))
-        points.append((t0, level[bits[0]]))
-    else:
-        if t0 > edge / 2:
-            points.append((0.0, idle))
-        points.append((t0 - edge / 2, idle))
-        points.append((t0 + edge / 2, level[bits[0]]))
+    if t0 > 0:
+        points.append((0.0, level[bits[0]]))
+    points.append((t0, level[bits[0]]))
 
     for k in range(1, len(bits)):
         if bits[k] != bits[k - 1]:

@@ -12,6 +12,7 @@ import tomllib
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import clock_char  # noqa: E402
 import lane_bench  # noqa: E402
 from design_env import ROOT, write_inputs  # noqa: E402
 
@@ -20,10 +21,11 @@ NOMINAL_UI = lane_bench.NOMINAL_UI_PS * 1e-12
 
 
 def clock_period(header, netlist, corner, codes, work):
+    """Bit period of the DCO alone at the lane's step limit, from the characterisation's clock deck."""
     work.mkdir(parents=True, exist_ok=True)
-    period, _ = lane_bench.clock_run(header, netlist, lane_bench.CHANNELS["lane"], codes, corner["vdd"],
-                                     corner["params"]["bias_scale"], work)
-    return period
+    frequency, _ = clock_char.dco_frequency(header, netlist, work, corner["vdd"], corner["params"]["bias_scale"],
+                                            codes["band"], codes["fine"], lane_bench.MAX_STEP_PS)
+    return 0.5 / frequency
 
 
 def front_eye(header, netlist, corner, codes, channel, work):
