@@ -91,7 +91,7 @@ dco power, selectors and cml2cmos power          2.73, 4.79 mW 3.35, 4.73 mW 2.5
 
 The six selectors and their cml2cmos draw 5.08 mW at ff, above the plan's 5.0 mW budget for them, which the tt figure meets.
 
-At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps. The lane, its clock run and the characterisation share the 40 ps limit, so trained codes carry between them.
+At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps. The lane and the characterisation share the 40 ps limit, so trained codes carry between them.
 
 Slicer trim over mismatch
 -------------------------

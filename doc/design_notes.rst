@@ -530,3 +530,16 @@ Slow clock runs at ff and -40 C with high passives
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 The characterisation at ff_passive_high spent 2,060 CPU s on the clock tables, against 609 s at ff_hot_low. Almost every point of the DAC's ``.dc`` sweeps needed dynamic gmin stepping (2,080 times in nine sweeps of 256 points, against 385 at ff_hot_low), and each stepped clock run took about 3.6 times the CPU of the same run at ff_hot_low. The cause of the slower transients is not found in the logs. The dco bench's pull run is such a stepped run at a 10 ps limit. With the limiting ``cml2cmos``, whose edges no longer slow the clock network at ff, the dco bench at ff_passive_high took 734 CPU s and met every row (``runs/crossed/ff_passive_high_dco.txt``).
+
+Lane transmitter clocked by the lane
+------------------------------------
+
+Generator launch late by up to a time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the PRBS7 generator of ``bench/tx_prbs.spice`` clocked by the lane's e0 clock, the e0 clock landed 16.8 ps before the data crossing, the transmitted transitions spread by 26.0 ps about their fitted grid, and the d0 landing error was 16.0 ps against 0.3 ps with the former clock run (design-time lane runs at tt on the ``model.par`` and the training of one ``signoff sim signoff/eyemap.toml lane --corner tt`` run). Cause: ``adc_bridge`` switches at the first time point past its threshold, and near the e0 edge the lane's steps came close to the 40 ps limit, so each bit started 0.6 to 28 ps late (14.8 ps on average). Fix: the bridge senses a copy of the clock through a tanh of 0.1 V on 100 fF, whose truncation error makes ngspice shorten its steps at each crossing. Nine launches in ten are then within 1.4 ps and the worst is 11.7 ps, the e0 landing is -3.5 ps and the d0 landing error 1.4 ps. In ``signoff sim signoff/eyemap.toml lane --corner tt`` with the fix the transitions spread by 4.5 ps, the e0 landing was -3.5 ps and the d0 landing error 1.6 ps. A 10 mV tanh, or 1 fF, was often stepped over (12 to 38 ps late in a 500 MHz sine test), and 50 mV left a few launches 16 to 25 ps late. The shorter steps raised the PRBS run from 12,749 to 15,907 time points in 246 UI, and from 2.6 to 3.4 CPU s a UI in those runs.
+
+DCO period in the lane deck against the clock run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the same trained codes (tt, band 5, fine 193) the former clock run fitted a bit period of 1000.6 ps, the lane deck with the generator 999.53 to 999.55 ps, and the characterised table gives 999.90 ps. The ring's period at the 40 ps limit follows the time steps that the rest of the deck forces, and the generator's bridges add breakpoints at every transition. The generator follows the ring, so the data keep their place on the e0 clock whatever the period, and the lane checks only that it stays within 0.2% of 1 GHz and that its idle period before 50 ns is within 0.05% of the one with data (0.017% here).

@@ -52,7 +52,7 @@ DATA_STEP_PS = 62.5
 LANDING_LIMIT_PS = 31.0
 # the generator's bridges, gates and half its 60 ps edge come to 36 ps (bench/tx_prbs.spice)
 LAUNCH_MIN_PS = 40.0
-# the legs idle at the common mode, so the first ramp leaves it by more than this at once
+# a leg further than this from the common mode has started its first bit
 LEG_TOLERANCE_V = 0.01
 # the gated monitor supply averages a few nW of either sign at ff
 GATED_FLOOR_W = 1e-6
