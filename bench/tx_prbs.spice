@@ -1,9 +1,6 @@
 * bench prbs7 generator clocked by a receiver clock
-* clk is a rail-to-rail clock at half the bit rate; each of its rising edges at vdd/2 starts one bit
-* and a copy delayed by ui starts the next. launch is the time from that edge to the bit boundary,
-* the middle of the drvp/drvn ramp. The legs sit at the common mode until the first bit boundary
-* after start rises, and then send prbs7(n) from its seed. Every xspice delay is set, because the
-* models default to 1 ns.
+* launch runs from a rising clk edge at vdd/2 to the middle of the legs' ramp. Every xspice delay
+* is set, because the models default to 1 ns.
 
 .subckt tx_prbs clk start drvp drvn vdd=1.8 common=1.2 launch=100p ui=1n
 * the clock's bridge switches at the first time point past vdd/2, which at a 40 ps step limit made
@@ -14,7 +11,7 @@ bsharp sharp 0 v = vdd/2*(1 + tanh((v(clk) - vdd/2)/0.1))
 csharp sharp 0 100f
 aclk [sharp start 0] [dclk den dzero] tx_sense
 
-* one tick a bit
+* two ticks a clock cycle, the second one ui after the edge
 alate dclk dclk_late tx_width
 anot dclk_late dclk_lateb tx_not
 aeven [dclk dclk_lateb] even tx_and
