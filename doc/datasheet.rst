@@ -40,6 +40,25 @@ receiver energy, monitor gated      11.41 pJ/bit       11.25 pJ/bit       12.22 
 
 Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder).
 
+The table above is from the earlier bench, which timed a PWL transmitter from a separate clock run. With the transmitter clocked by the lane's e0 clock, ``signoff sim signoff/eyemap.toml lane`` and ``lane_short`` gave the following on the schematic (each run beside another lane bench on the same machine):
+
+=================================== ================== ================== ================== ==================
+Figure                              tt, long           ss, long           ff, long           tt, short
+=================================== ================== ================== ================== ==================
+bit period, characterised table     999.901 ps         1001.129 ps        1000.168 ps        1000.358 ps
+bit period in the lane deck         999.523 ps         1001.489 ps        999.758 ps         999.935 ps
+DCO period change, idle to data     0.0174%            0.0015%            0.0014%            0.0124%
+PRBS7 bit errors, bits compared     0, 140             0, 140             0, 140             0, 140
+transmitted transitions, spread     4.5 ps             13.3 ps            3.7 ps             3.6 ps
+e0 landing, walk over the bits      -3.5 ps, 0.3 ps    0.7 ps, -0.9 ps    -3.3 ps, 0.3 ps    -1.6 ps, 0.2 ps
+d0 landing against the data code    1.6 ps             0.8 ps             5.6 ps             0.0 ps
+eye at the CTLE output              552.9 mV, 0.907 UI 451.4 mV, 0.929 UI 454.3 mV, 0.964 UI 711.3 mV, 0.995 UI
+model against transistor eye (%)    0.08, 0.51         0.18, 0.49         0.61, 0.06         0.12, 0.28
+receiver energy, monitor gated      11.41 pJ/bit       11.25 pJ/bit       12.21 pJ/bit       11.39 pJ/bit
+PRBS run, CPU a UI                  4.85 s             3.29 s             5.46 s             5.01 s
+whole bench, CPU                    25.3 min           17.1 min           27.4 min           25.5 min
+=================================== ================== ================== ================== ==================
+
 .. image:: img/eye_lane_tt.png
 
 The plot is from ``signoff sim signoff/eyemap.toml lane --corner tt`` (549 mV, 0.909 UI, a run before the ring's enable step was added to the bench).
@@ -48,7 +67,7 @@ The bench transmitter sends PRBS7 at 800 mVppd into 100 ohm with 60 ps edges and
 
 The delay from the e0 edge to the bit boundary comes from the median data crossing at the CTLE output in the transistor front run, taken over one whole PRBS7 period, so the data crossings fall on the e0 clock as a locked bang-bang loop holds them. The front run holds no DCO and runs at the bit period of the characterised table at the trained codes (``dco_freq`` in ``model.par``, printed as ``ui_table_ps``). The lane deck reads the sent bits back from the legs, fits the bit grid and the DCO's period in that deck to their transitions (``ui_ps``), and measures the d0 clock's landing against the front run's crossing on that grid. The bench fails without figures when the landing is more than 31 ps from where the trained data phase code puts it.
 
-The generator's clock bridge switches at the first time point past vdd/2, so a steep copy of the clock on 1 fF keeps ngspice's steps short at each crossing. The spread of the transitions about the fitted grid is printed as ``tx_jitter_pp_ps``. Because every bit follows the ring, a slow drift of the free-running DCO moves the data with it. The lane prints the change of the e0 landing over the compared bits from a straight-line fit (``e0_landing_walk_ps``) and the change of the DCO's period from the idle stretch before 50 ns to the run with data (``idle_period_change_pct``, at most 0.05%).
+The generator's clock bridge switches at the first time point past vdd/2, so it senses a copy of the clock through a tanh of 0.1 V on 100 fF, which makes ngspice shorten its steps at each crossing. The spread of the transitions about the fitted grid is printed as ``tx_jitter_pp_ps``. Because every bit follows the ring, a slow drift of the free-running DCO moves the data with it. The lane prints the change of the e0 landing over the compared bits from a straight-line fit (``e0_landing_walk_ps``) and the change of the DCO's period from the idle stretch before 50 ns to the run with data (``idle_period_change_pct``, at most 0.05%).
 
 The lane settles for 40 UI and then compares the bits at the demux outputs, and a missing decision counts as an error. A run of a few hundred bits proves no low error rate, and ngspice's devices add no noise in a transient.
 
