@@ -40,7 +40,7 @@ receiver energy, monitor gated      11.41 pJ/bit       11.25 pJ/bit       12.22 
 
 Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder).
 
-The table above is from the earlier bench, which timed a PWL transmitter from a separate clock run. With the transmitter clocked by the lane's e0 clock, ``signoff sim signoff/eyemap.toml lane`` and ``lane_short`` gave the following on the schematic (each run beside another lane bench on the same machine):
+The table above is from the earlier bench, which timed a PWL transmitter from a separate clock run. With the transmitter clocked by the lane's e0 clock, ``signoff sim signoff/eyemap.toml lane`` and ``lane_short`` gave the following on the schematic (each run beside another lane bench on the same machine). A second tt run gave the same figures in 4.57 CPU s a UI and 23.8 CPU minutes.
 
 =================================== ================== ================== ================== ==================
 Figure                              tt, long           ss, long           ff, long           tt, short

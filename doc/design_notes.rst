@@ -547,4 +547,4 @@ At the same trained codes (tt, band 5, fine 193) the former clock run fitted a b
 Lane CPU at ff above its target (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the ff lane bench took 27.4 CPU minutes against a target of 25, of which the PRBS run took 1,343 s (5.46 CPU s a UI, 18,919 time points in 246 UI). The tt bench took 25.3 CPU minutes against 21, and ss 17.1 (``signoff sim signoff/eyemap.toml lane`` at each corner, each beside another lane bench). Cause: the generator's clock sensing adds about a quarter to the PRBS run's time points, and the cost of a time point rose from 51 to 53 ms in the quieter design-time runs to 60 to 71 ms in these runs, as other runs shared the machine. The removed clock run had cost about 280 CPU s at tt and 440 s at ff. Not fixed yet: the sensing could act on the rising clock edges alone, and the run's idle stretch and its spare bits at the end could be shortened.
+Symptom: the ff lane bench took 27.4 CPU minutes against a target of 25, of which the PRBS run took 1,343 s (5.46 CPU s a UI, 18,919 time points in 246 UI). The tt bench took 25.3 and, in a second run with the same figures, 23.8 CPU minutes against 21, and ss 17.1 (``signoff sim signoff/eyemap.toml lane`` at each corner, each beside another lane bench). Cause: the generator's clock sensing adds about a quarter to the PRBS run's time points, and the cost of a time point rose from 51 to 53 ms in the quieter design-time runs to 60 to 71 ms in these runs, as other runs shared the machine. The removed clock run had cost about 280 CPU s at tt and 440 s at ff. Not fixed yet: the sensing could act on the rising clock edges alone, and the run's idle stretch and its spare bits at the end could be shortened.
