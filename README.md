@@ -56,7 +56,7 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 ## Cost
 
-Every lane, lane_short and model bench starts from the characterisation of its corner, measured with `tools/characterise.py` in its own run folder. Benches share no results and keep nothing between them. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a front-end run at the characterised DCO period, and one PRBS run of 241 to 246 UI whose transmitter is clocked by the lane's own e0 clock, so no separate clock run is needed. In `signoff sim signoff/eyemap.toml lane`, each run beside another lane bench, the PRBS run took 4.85, 3.29 and 5.46 CPU seconds a UI at tt, ss and ff (`lane_cpu_s_per_ui`), and the whole bench 25.3, 17.1 and 27.4 CPU minutes, characterisation and training included. A second tt run with the same figures took 4.57 CPU seconds a UI and 23.8 CPU minutes, above the lane's target of 21 (`signoff/pending` does not list it yet). The `dco` bench takes 555 to 711 CPU seconds a corner, most of it the pull run at the 10 ps limit, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) takes about 10 CPU minutes.
+Every lane, lane_short and model bench starts from the characterisation of its corner, measured with `tools/characterise.py` in its own run folder. Benches share no results and keep nothing between them. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a front-end run at the characterised DCO period, and one PRBS run of 241 to 246 UI whose transmitter is clocked by the lane's own e0 clock, so no separate clock run is needed. In `signoff sim signoff/eyemap.toml lane`, each run beside another lane bench, the PRBS run took 4.85, 3.29 and 5.46 CPU seconds a UI at tt, ss and ff (`lane_cpu_s_per_ui`), and the whole bench 25.3, 17.1 and 27.4 CPU minutes, characterisation and training included. A second tt run with the same figures took 4.57 CPU seconds a UI and 23.8 CPU minutes, above the lane's target of 21. The `dco` bench takes 555 to 711 CPU seconds a corner, most of it the pull run at the 10 ps limit, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) takes about 10 CPU minutes.
 
 On a clean clone of f9e6ee1 with 8 cores and an empty `HOME`, `.ci/run` took 63 minutes of wall time and 263 CPU minutes (`/usr/bin/time`, user and system time of every child), above the target of about 200 CPU minutes, and `signoff/pending` lists it (`cpu_ci`). The sign-off's main stage took 41 minutes, set by the ff lane, and its faults 17 minutes.
 
