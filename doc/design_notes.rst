@@ -581,3 +581,21 @@ Drawn DCO still settling when the lane's transmitter started
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the lane bench at tt on the drawn DCO stopped before its PRBS run with "the DCO period before 50 ns differs by 0.056% from the one after, so it has not settled when the transmitter starts" (``signoff sim signoff/eyemap.toml lane --corner tt``, limit 0.05%). At band 7, fine 114 with the lane's six selectors, the period over 30 to 40 ns was 0.046% from its value at 100 to 120 ns, and still 0.009% over 80 to 90 ns. The same deck on the schematic, with its ``cw_*`` estimates or without them, settled within 0.004% by 30 ns, and Magic's flat netlist gave the same track as the merged one. Cause: the riser of ``en`` ran on metal3 over two of the fine reference's diode columns and put 1.2 fF between ``en`` and ``vpf``. The step of ``en`` at start-up lifted ``vpf`` by about 0.5 mV, and its 2.5 uA diode took some 30 ns to restore it. With only that capacitor taken out of the netlist the ring settled within 0.002% by 40 ns, and with the bias lines' couplings into ``vpf`` taken out instead it did not change. Fix: ``layout/dco.tcl`` keeps the riser of ``en`` off the columns of the fine reference and its units. The coupling is now 0.05 fF, the ring settles within 0.001% by 40 ns, DRC and LVS pass, and the layout measures 129.3 x 154.8 um. Shown by scratch transients of that deck at a 40 ps limit and ``signoff run signoff/dco.toml --only drc,lvs,pex``.
+
+Lane transmitter clocked by the lane
+------------------------------------
+
+Generator launch late by up to a time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the PRBS7 generator of ``bench/tx_prbs.spice`` clocked by the lane's e0 clock, the e0 clock landed 16.8 ps before the data crossing, the transmitted transitions spread by 26.0 ps about their fitted grid, and the d0 landing error was 16.0 ps against 0.3 ps with the former clock run (design-time lane runs at tt on the ``model.par`` and the training of one ``signoff sim signoff/eyemap.toml lane --corner tt`` run). Cause: ``adc_bridge`` switches at the first time point past its threshold, and near the e0 edge the lane's steps came close to the 40 ps limit, so each bit started 0.6 to 28 ps late (14.8 ps on average). Fix: the bridge senses a copy of the clock through a tanh of 0.1 V on 100 fF, whose truncation error makes ngspice shorten its steps at each crossing. Nine launches in ten are then within 1.4 ps and the worst is 11.7 ps, the e0 landing is -3.5 ps and the d0 landing error 1.4 ps. In ``signoff sim signoff/eyemap.toml lane --corner tt`` with the fix the transitions spread by 4.5 ps, the e0 landing was -3.5 ps and the d0 landing error 1.6 ps. A 10 mV tanh, or 1 fF, was often stepped over (12 to 38 ps late in a 500 MHz sine test), and 50 mV left a few launches 16 to 25 ps late. The shorter steps raised the PRBS run from 12,749 to 15,907 time points in 246 UI, and from 2.6 to 3.4 CPU s a UI in those runs.
+
+DCO period in the lane deck against the clock run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At the same trained codes (tt, band 5, fine 193) the former clock run fitted a bit period of 1000.6 ps, the lane deck with the generator 999.53 to 999.55 ps, and the characterised table gives 999.90 ps. The ring's period at the 40 ps limit follows the time steps that the rest of the deck forces, and the generator's bridges add breakpoints at every transition. The generator follows the ring, so the data keep their place on the e0 clock whatever the period, and the lane checks only that it stays within 0.2% of 1 GHz and that its idle period before 50 ns is within 0.05% of the one with data (0.017% here).
+
+Lane CPU at ff above its target (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the ff lane bench took 27.4 CPU minutes against a target of 25, of which the PRBS run took 1,343 s (5.46 CPU s a UI, 18,919 time points in 246 UI). The tt bench took 25.3 and, in a second run with the same figures, 23.8 CPU minutes against 21, and ss 17.1 (``signoff sim signoff/eyemap.toml lane`` at each corner, each beside another lane bench). Cause: the generator's clock sensing adds about a quarter to the PRBS run's time points, and the cost of a time point rose from 51 to 53 ms in the quieter design-time runs to 60 to 71 ms in these runs, as other runs shared the machine. The removed clock run had cost about 280 CPU s at tt and 440 s at ff. Not fixed yet: the sensing could act on the rising clock edges alone, and the run's idle stretch and its spare bits at the end could be shortened.
