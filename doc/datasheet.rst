@@ -3,7 +3,7 @@ Kunzite-eyemap datasheet
 
 Kunzite-eyemap is a 1 GBd NRZ receiver slice in SKY130 at 1.8 V. It takes a differential pad pair through a 100 ohm termination and a one-stage CTLE with four boost codes to half-rate StrongARM slicers, and demultiplexes their decisions to 250 MHz. A four-stage CML ring DCO at 500 MHz gives eight phases, each slicer clock passes through its own phase selector of 62.5 ps steps, and a monitor slicer with a 16-level ladder feeds the digital eye memory.
 
-Every figure on this page names the run that made it and says whether it comes from the schematic (xschem netlists with junction areas and estimated wire loads, in ngspice) or from the real-number model. The DCO is also drawn, and its own section gives the figures of its extracted layout. The lane and model benches still simulate the DCO's schematic (``dco_extracted_in_lane`` in ``signoff/pending``).
+Every figure on this page names the run that made it and says whether it comes from the schematic (xschem netlists with junction areas and estimated wire loads, in ngspice), the extracted layout or the real-number model. The DCO is drawn, and every bench that lists it simulates its extracted layout, so the lane's transistor figures come from the schematics of the other blocks with the extracted DCO.
 
 Operating conditions
 --------------------
@@ -19,45 +19,31 @@ ff     ff      1.89 V    -40 C     low          23 uA
 Lane
 ----
 
-The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone, benches ``lane`` and ``lane_short``, schematic.
+The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, benches ``lane`` and ``lane_short``, schematic with the extracted DCO.
 
 =================================== ================== ================== ================== ================== ===================
 Figure                              tt, long           ss, long           ff, long           tt, short          limit
 =================================== ================== ================== ================== ================== ===================
-trained boost, band, fine           2, 5, 193          1, 12, 128         2, 2, 170          0, 5, 192
-trained data phase, trims           0, d0 e1 -1        0, mon -1          0, e0 -1           0, d0 e1 -1
-DCO half-rate period (UI)           999.68 ps          1001.38 ps         1000.19 ps         1000.11 ps
+trained boost, band, fine           2, 7, 117          1, 13, 191         2, 4, 83           0, 7, 117
+trained data phase, trims           0, all 0           0, all 0           0, all 0           0, all 0
+bit period, characterised table     1000.167 ps        1001.289 ps        1000.198 ps        1000.167 ps
+bit period in the lane deck         999.009 ps         1000.613 ps        998.864 ps         998.945 ps
+DCO period change, idle to data     0.0289%            0.0280%            0.0051%            0.0087%            at most 0.05%
 PRBS7 bit errors                    0                  0                  0                  0                  0
 bits compared after 40 UI           140                140                140                140                at least 127
-eye height at the CTLE output       547.7 mV           450.4 mV           453.4 mV           711.3 mV           at least 60 mV (ss)
-eye width at the CTLE output        0.909 UI           0.932 UI           0.963 UI           0.998 UI           at least 0.55 UI (ss)
+eye height at the CTLE output       554.2 mV           451.3 mV           454.0 mV           711.4 mV           at least 60 mV (ss)
+eye width at the CTLE output        0.908 UI           0.931 UI           0.963 UI           0.991 UI           at least 0.55 UI (ss)
 model eye height, width             552.5 mV, 0.912 UI 450.6 mV, 0.934 UI 451.5 mV, 0.964 UI 710.5 mV, 0.998 UI
-model against transistor eye (%)    0.87, 0.30         0.06, 0.16         0.42, 0.07         0.11, 0.04         at most 20
-d0 landing against the data code    1.9 ps             2.7 ps             10.9 ps            1.9 ps             at most 31 ps
-model edge phase, lane edge phase   +2.9, -1.8 ps      +4.6, -0.8 ps      -0.4, -11.4 ps     -0.7, -2.0 ps
-receiver energy, monitor gated      11.41 pJ/bit       11.25 pJ/bit       12.22 pJ/bit       11.39 pJ/bit       at most 24 pJ/bit (tt)
+model against transistor eye (%)    0.31, 0.42         0.15, 0.27         0.55, 0.08         0.13, 0.72         at most 20
+transmitted transitions, spread     5.4 ps             6.5 ps             5.1 ps             8.2 ps
+e0 landing, walk over the bits      -8.4 ps, 0.3 ps    -6.3 ps, -1.2 ps   -9.3 ps, 0.4 ps    -2.6 ps, 0.8 ps
+d0 landing against the data code    7.1 ps             6.4 ps             10.3 ps            1.4 ps             at most 31 ps
+model edge phase, lane edge phase   +3.1, -10.6 ps     +4.3, -8.5 ps      -0.2, -11.1 ps     +0.2, -2.3 ps
+receiver energy, monitor gated      11.69 pJ/bit       11.48 pJ/bit       12.55 pJ/bit       11.67 pJ/bit       at most 24 pJ/bit (tt)
+PRBS run, CPU a UI                  5.16 s             4.07 s             6.03 s             5.26 s
 =================================== ================== ================== ================== ================== ===================
 
-Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder).
-
-The table above is from the earlier bench, which timed a PWL transmitter from a separate clock run. With the transmitter clocked by the lane's e0 clock, ``signoff sim signoff/eyemap.toml lane`` and ``lane_short`` gave the following on the schematic (each run beside another lane bench on the same machine). A second tt run gave the same figures in 4.57 CPU s a UI and 23.8 CPU minutes.
-
-=================================== ================== ================== ================== ==================
-Figure                              tt, long           ss, long           ff, long           tt, short
-=================================== ================== ================== ================== ==================
-bit period, characterised table     999.901 ps         1001.129 ps        1000.168 ps        1000.358 ps
-bit period in the lane deck         999.523 ps         1001.489 ps        999.758 ps         999.935 ps
-DCO period change, idle to data     0.0174%            0.0015%            0.0014%            0.0124%
-PRBS7 bit errors, bits compared     0, 140             0, 140             0, 140             0, 140
-transmitted transitions, spread     4.5 ps             13.3 ps            3.7 ps             3.6 ps
-e0 landing, walk over the bits      -3.5 ps, 0.3 ps    0.7 ps, -0.9 ps    -3.3 ps, 0.3 ps    -1.6 ps, 0.2 ps
-d0 landing against the data code    1.6 ps             0.8 ps             5.6 ps             0.0 ps
-eye at the CTLE output              552.9 mV, 0.907 UI 451.4 mV, 0.929 UI 454.3 mV, 0.964 UI 711.3 mV, 0.995 UI
-model against transistor eye (%)    0.08, 0.51         0.18, 0.49         0.61, 0.06         0.12, 0.28
-receiver energy, monitor gated      11.41 pJ/bit       11.25 pJ/bit       12.21 pJ/bit       11.39 pJ/bit
-PRBS run, CPU a UI                  4.85 s             3.29 s             5.46 s             5.01 s
-whole bench, CPU                    25.3 min           17.1 min           27.4 min           25.5 min
-=================================== ================== ================== ================== ==================
+Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder). Every trim is 0, because the lane's slicers carry no mismatch and the characterisation measures d1, e0 and e1 as d0 (``doc/characterise.rst``).
 
 .. image:: img/eye_lane_tt.png
 
@@ -74,16 +60,16 @@ The lane settles for 40 UI and then compares the bits at the demux outputs, and 
 Model
 -----
 
-The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml``, bench ``model``.
+The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, bench ``model``, with the DCO's parameters from its extracted layout.
 
 ================================================ ============ ============ ============ ==================
 Figure                                           tt           ss           ff           limit
 ================================================ ============ ============ ============ ==================
-lock from bands 0, 7, 15 and band-6 targets      27.6 us      27.6 us      27.6 us      at most 40 us
+lock from bands 0, 7, 15 and band-6 targets      27.6 us      28.6 us      27.6 us      at most 40 us
 training, long channel                           0.689 ms     0.689 ms     0.689 ms     at most 5 ms
 training, short channel                          0.689 ms     0.689 ms     0.689 ms     at most 5 ms
-margin at 1e-12, long channel                    0.820 UI     0.852 UI     0.813 UI     at least 0.25 UI
-margin at 1e-12, short channel                   0.902 UI     0.925 UI     0.859 UI     at least 0.4 UI
+margin at 1e-12, long channel                    0.841 UI     0.836 UI     0.838 UI     at least 0.25 UI
+margin at 1e-12, short channel                   0.904 UI     0.920 UI     0.878 UI     at least 0.4 UI
 random jitter assumed                            3 ps rms     3 ps rms     3 ps rms
 input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV     0.740 mV
 ================================================ ============ ============ ============ ==================
@@ -93,24 +79,24 @@ The margins are estimates from the model's noiseless samples, its CDR phase reco
 Oscillator
 ----------
 
-From ``signoff run signoff/eyemap.toml``, bench ``dco``, schematic, at the converged time step of 10 ps (``runs/numerics/``), with the bench current fed through the bias cell as in the lane.
+From ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos loaded by 30 fF.
 
 ================================================ ============ ============ ============ ===============
 Figure                                           tt           ss           ff           limit
 ================================================ ============ ============ ============ ===============
-lowest frequency                                 284.0 MHz    230.2 MHz    332.5 MHz    at most 500 MHz
-highest frequency                                774.3 MHz    559.7 MHz    1027.6 MHz   at least 500 MHz
-code nearest 500 MHz (band, fine)                6, 66        12, 127      2, 172
-fine step in that band (%)                       0.042-0.051  0.025-0.031  0.073-0.096  at most 0.1
+lowest frequency                                 259.6 MHz    215.8 MHz    293.4 MHz    at most 500 MHz
+highest frequency                                723.3 MHz    537.9 MHz    934.7 MHz    at least 500 MHz
+code nearest 500 MHz (band, fine)                7, 112       14, 70       4, 79
+fine step in that band (%)                       0.039-0.046  0.024-0.028  0.059-0.074  at most 0.1
 fine steps that do not raise the frequency       0            0            0            0
-smallest band overlap, share of the fine range   0.50         0.51         0.49
-largest pull over selector codes and enable (%)  0.0067       0.0032       0.0107       at most 0.02
-dco power, selectors and cml2cmos power          2.73, 4.79 mW 3.35, 4.73 mW 2.52, 5.08 mW
+smallest band overlap, share of the fine range   0.50         0.52         0.49
+largest pull over selector codes and enable (%)  0.0060       0.0062       0.0083       at most 0.02
+dco power, selectors and cml2cmos power          2.89, 4.92 mW 3.49, 4.82 mW 2.68, 5.24 mW
 ================================================ ============ ============ ============ ===============
 
-The six selectors and their cml2cmos draw 5.08 mW at ff, above the plan's 5.0 mW budget for them, which the tt figure meets.
+The six selectors and their cml2cmos draw 5.24 mW at ff, above the plan's 5.0 mW budget for them, which the tt figure meets.
 
-At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps. The lane and the characterisation share the 40 ps limit, so trained codes carry between them.
+At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps on the schematic (``runs/numerics/``). The lane and the characterisation share the 40 ps limit, so trained codes carry between them.
 
 Slicer trim over mismatch
 -------------------------
@@ -180,21 +166,21 @@ Monitor code 0 sets the worst setup at every corner. The monitor slicer settles 
 Energy by block
 ---------------
 
-From the supply source of each block over the compared bits, tt, long channel, trained codes (``energy_*_pj`` of the lane bench, ``signoff sim signoff/eyemap.toml lane --corner tt``, schematic).
+From the supply source of each block over the compared bits, tt, long channel, trained codes (``energy_*_pj`` of the lane bench in ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, schematic with the extracted DCO).
 
 ================================================ =============
 Block                                            pJ/bit
 ================================================ =============
 rx_term (vcm divider)                            0.063
-ctle                                             2.748
+ctle                                             2.746
 four slicers with trim                           0.633
 monitor (slicer, ladder), gated                  0.000
-five demuxes                                     0.260
-dco with its tap followers                       2.739
-six phase selectors and six cml2cmos             4.603
+five demuxes                                     0.259
+dco with its tap followers                       2.895
+six phase selectors and six cml2cmos             4.727
 dividers                                         0.112
 bias                                             0.251
-total                                            11.410
+total                                            11.686
 ================================================ =============
 
 The monitor's selector stays on while the monitor is gated (``monitor_selector_gate`` in ``signoff/pending``), and its share is in the selectors' line. The logic's power comes from the flow, which is not built yet, so it is not included.

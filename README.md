@@ -14,33 +14,33 @@ Kunzite-eyemap is a 1 GBd NRZ receiver slice in SKY130 at 1.8 V, built at transi
 
 ## Results
 
-The lane runs on transistors with the codes that the logic found on the real-number model at the same corner: `signoff run signoff/eyemap.toml` characterises the blocks in ngspice (`tools/characterise.py`), trains the logic around the model under Verilator, and then runs the whole transistor lane with the trained codes (benches `lane` and `lane_short`). The bench `model` gives the model's lock time, training times and margins, the bench `dco` the oscillator's range, fine step and pull on the schematic at the converged time step, the bench `slicer_trim` trims the five slicers over 20 mismatch samples, and the benches `logic` and `reset` check the logic. Transistor figures in `signoff/eyemap.toml` come from the schematic (xschem netlists with junction areas and estimated wire loads). The DCO is also drawn in Magic (`layout/dco.tcl`), and `signoff run signoff/dco.toml` checks its DRC and LVS and runs its range on the extracted netlist.
+The lane runs on transistors with the codes that the logic found on the real-number model at the same corner: `signoff run signoff/eyemap.toml` characterises the blocks in ngspice (`tools/characterise.py`), trains the logic around the model under Verilator, and then runs the whole transistor lane with the trained codes (benches `lane` and `lane_short`). The bench `model` gives the model's lock time, training times and margins, the bench `dco` the oscillator's range and fine step at the converged time step and its pull, the bench `slicer_trim` trims the five slicers over 20 mismatch samples, and the benches `logic` and `reset` check the logic. Every bench measures what it needs in its own run folder, and no bench reads another's result. The DCO is drawn in Magic (`layout/dco.tcl`), and every bench that lists it simulates its extracted layout (Magic's extraction with each group of parallel devices merged into one, `make extracted`). The other blocks are simulated from their schematics (xschem netlists with junction areas and estimated wire loads). `signoff run signoff/dco.toml` checks the DCO's DRC and LVS and runs its range on its own.
 
 | Figure | Limit | tt | ss | ff | from |
 |---|---|---|---|---|---|
-| PRBS7 bit errors on trained codes, long channel | 0 | 0 in 140 bits | 0 in 140 bits | 0 in 140 bits | schematic |
-| PRBS7 bit errors on trained codes, short channel | 0 | 0 in 140 bits | | | schematic |
-| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 548 mV, 0.909 UI | 450 mV, 0.932 UI | 453 mV, 0.963 UI | schematic |
-| model against transistor eye, height and width | at most 20% | 0.87%, 0.30% | 0.06%, 0.16% | 0.42%, 0.07% | model, schematic |
-| d0 landing against the trained data code | at most 31 ps | 1.9 ps | 2.7 ps | 10.9 ps | schematic |
-| receiver energy, monitor gated | at most 24 pJ/bit | 11.41 pJ/bit | | | schematic |
-| model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 27.6 µs | 27.6 µs | model |
+| PRBS7 bit errors on trained codes, long channel | 0 | 0 in 140 bits | 0 in 140 bits | 0 in 140 bits | schematic, extracted DCO |
+| PRBS7 bit errors on trained codes, short channel | 0 | 0 in 140 bits | | | schematic, extracted DCO |
+| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 554 mV, 0.908 UI | 451 mV, 0.931 UI | 454 mV, 0.963 UI | schematic |
+| model against transistor eye, height and width | at most 20% | 0.31%, 0.42% | 0.15%, 0.27% | 0.55%, 0.08% | model, schematic |
+| d0 landing against the trained data code | at most 31 ps | 7.1 ps | 6.4 ps | 10.3 ps | schematic, extracted DCO |
+| receiver energy, monitor gated | at most 24 pJ/bit | 11.69 pJ/bit | | | schematic, extracted DCO |
+| model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 28.6 µs | 27.6 µs | model |
 | model training, long and short channel | at most 5 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | model |
-| model margin at 1e-12, long channel | at least 0.25 UI | 0.820 UI | 0.852 UI | 0.813 UI | model |
-| model margin at 1e-12, short channel | at least 0.4 UI | 0.902 UI | 0.925 UI | 0.859 UI | model |
-| DCO range (10 ps step) | holds 500 MHz | 284 to 774 MHz | 230 to 560 MHz | 332 to 1028 MHz | schematic |
-| DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.042 to 0.051% | 0.025 to 0.031% | 0.073 to 0.096% | schematic |
-| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0067% | 0.0032% | 0.0107% | schematic |
+| model margin at 1e-12, long channel | at least 0.25 UI | 0.841 UI | 0.836 UI | 0.838 UI | model |
+| model margin at 1e-12, short channel | at least 0.4 UI | 0.904 UI | 0.920 UI | 0.878 UI | model |
+| DCO range (10 ps step) | holds 500 MHz | 260 to 723 MHz | 216 to 538 MHz | 293 to 935 MHz | extracted layout |
+| DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.039 to 0.046% | 0.024 to 0.028% | 0.059 to 0.074% | extracted layout |
+| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0060% | 0.0062% | 0.0083% | extracted layout |
 | residual slicer offset after trim, worst of 20 mismatch samples | at most 10 mV | 1.75 mV | | | schematic |
-| DCO range on the extracted layout, distance from 500 MHz to its nearer end | at least 0.03% | 45.0% | 7.7% | 41.0% | extracted layout |
+| DCO range in `signoff/dco.toml`, distance from 500 MHz to its nearer end | at least 0.03% | 45.1% | 7.8% | 41.0% | extracted layout |
 | DCO layout: DRC errors, LVS | 0, match | 0, match | | | layout |
 | logic bench around the model | 0 failed checks | 0 (33 cases) | | | model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 | channel loss at 500 MHz, long and short | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
 
-Every figure in the table is from `signoff run signoff/eyemap.toml` on a clean clone (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+Every figure in the table is from `signoff run` on a clean clone of 85bde09 (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
-The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares some 140 bits after settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
+The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares 140 bits after settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
 
 ## Commands
 
@@ -56,9 +56,11 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 ## Cost
 
-Every lane, lane_short and model bench starts from the characterisation of its corner, measured with `tools/characterise.py` in its own run folder. Benches share no results and keep nothing between them. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a front-end run at the characterised DCO period, and one PRBS run of 241 to 246 UI whose transmitter is clocked by the lane's own e0 clock, so no separate clock run is needed. In `signoff sim signoff/eyemap.toml lane`, each run beside another lane bench, the PRBS run took 4.85, 3.29 and 5.46 CPU seconds a UI at tt, ss and ff (`lane_cpu_s_per_ui`), and the whole bench 25.3, 17.1 and 27.4 CPU minutes, characterisation and training included. A second tt run with the same figures took 4.57 CPU seconds a UI and 23.8 CPU minutes, above the lane's target of 21. The `dco` bench takes 555 to 711 CPU seconds a corner, most of it the pull run at the 10 ps limit, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) takes about 10 CPU minutes.
+Every lane, lane_short and model bench starts from the characterisation of its corner, measured with `tools/characterise.py` in its own run folder, so a clean run characterises ten times (three model benches, three lanes, one lane_short and the three model benches of the `ctle_boost_plates` fault). Benches share no results and keep nothing between them. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a front-end run at the characterised DCO period, and one PRBS run of 241 to 246 UI whose transmitter is clocked by the lane's own e0 clock, so no separate clock run is needed.
 
-On a clean clone of f9e6ee1 with 8 cores and an empty `HOME`, `.ci/run` took 63 minutes of wall time and 263 CPU minutes (`/usr/bin/time`, user and system time of every child), above the target of about 200 CPU minutes, and `signoff/pending` lists it (`cpu_ci`). The sign-off's main stage took 41 minutes, set by the ff lane, and its faults 17 minutes.
+In the clean run below, with the machine fully loaded, the characterisation took 207 to 228 CPU seconds at tt, 176 and 206 at ss and 244 and 267 at ff (`char/measured.json` of each bench), most of it the clock network's phase run with the lane's receivers as its loads and the slicer deck. The PRBS run took 5.16, 4.07 and 6.03 CPU seconds a UI at tt, ss and ff and 5.26 on the short channel (`lane_cpu_s_per_ui`), which is 21.2, 16.7 and 24.7 CPU minutes for the PRBS run alone, before the bench's characterisation, training and front-end run. The `dco` bench took 261, 230 and 314 CPU seconds (`cpu_s`), the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) took under 2 CPU minutes, the range runs 18 to 20 CPU seconds a corner.
+
+On a clean clone of 85bde09 with 8 cores and an empty `HOME`, `.ci/run` took 40 minutes of wall time and 181 CPU minutes (`/usr/bin/time`, user and system time of every child). The sign-off's main stage took 30 minutes, set by the ff lane, and its faults 9 minutes.
 
 ## Sign-off
 
