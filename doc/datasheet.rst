@@ -79,7 +79,7 @@ The margins are estimates from the model's noiseless samples, its CDR phase reco
 Oscillator
 ----------
 
-From ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos loaded by 30 fF.
+From ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos driving the lane's slicer, demux and divider clock pins, and each segment read over whole 8 ns periods of the divider's 125 MHz clock.
 
 ================================================ ============ ============ ============ ===============
 Figure                                           tt           ss           ff           limit

@@ -599,3 +599,9 @@ Lane CPU at ff above its target (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the ff lane bench took 27.4 CPU minutes against a target of 25, of which the PRBS run took 1,343 s (5.46 CPU s a UI, 18,919 time points in 246 UI). The tt bench took 25.3 and, in a second run with the same figures, 23.8 CPU minutes against 21, and ss 17.1 (``signoff sim signoff/eyemap.toml lane`` at each corner, each beside another lane bench). Cause: the generator's clock sensing adds about a quarter to the PRBS run's time points, and the cost of a time point rose from 51 to 53 ms in the quieter design-time runs to 60 to 71 ms in these runs, as other runs shared the machine. The removed clock run had cost about 280 CPU s at tt and 440 s at ff. Not fixed yet: the sensing could act on the rising clock edges alone, and the run's idle stretch and its spare bits at the end could be shortened.
+
+Pull with the lane's receivers on the clock outputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the dco bench's pull run loading each cml2cmos with the lane's slicer, demux and divider clock pins in place of 30 fF, the largest pull at ff read 0.0180%, against 0.0083% before, and the same waveform read 0.0126 to 0.0182% when the first 2 to 5 ns of each 12 ns segment were skipped. Cause: the dividers' 125 MHz activity modulates the ring's period, and a 7 ns window holds no whole number of its 8 ns periods, so each segment's frequency took a different share of it. Fix: 13 ns segments read over their last 8 ns. The pull was then 0.0078%, 0.0061% and 0.0144% at tt, ss and ff, the monitor's selector the largest at ff, and the bench took 372, 326 and 559 CPU s (three runs at once). Shown by ``signoff sim signoff/eyemap.toml dco --corner ff`` on the extracted DCO, before and after.
+

@@ -206,5 +206,5 @@ The landed lane was read at every corner, with its benches, logic and model, and
    * - T9
      - The characterisation loaded every ``cml2cmos`` with an ideal 30 fF where the lane's slicer and demux clock pins hang, and each slicer output with an ideal 8 fF.
      - medium
-     - The phase run drives the lane's own slicer, demux and divider clock pins from each ``cml2cmos``, with the tap route estimates, and the slicer deck loads each slicer output with its demux on a real divider. The loads moved the monitor table 16 to 35 ps earlier against d0 at tt and the data table by -5 to +3 ps.
-     - ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt`` (tables and pull before and after)
+     - The phase run and the ``dco`` bench's pull run drive the lane's own slicer, demux and divider clock pins from each ``cml2cmos``, with the tap route estimates, and the slicer deck loads each slicer output with its demux on a real divider. The loads moved the monitor table 16 to 35 ps earlier against d0 at tt and the data table by -5 to +3 ps.
+     - ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt`` (tables and pull before and after); the ``dco`` bench's pull run, which drives the same receivers (``dco_pull`` at tt, ss and ff)

@@ -584,3 +584,18 @@ def test_table_scale_takes_the_load_at_the_coarse_limit_and_the_level_at_the_con
 def test_table_scale_refuses_a_missing_frequency(values):
     with pytest.raises(ValueError):
         table_scale(*values)
+
+
+def test_pull_run_loads_the_clocks_with_the_lane_receivers(monkeypatch, tmp_path):
+    seen = {}
+
+    def fake_run(*args, **kwargs):
+        seen.update(kwargs)
+        raise ClockError("stop after the call")
+
+    import dco_bench
+
+    monkeypatch.setattr(clock_char, "stepped_run", fake_run)
+    with pytest.raises(ClockError):
+        dco_bench.pull_run(tmp_path / "h", tmp_path / "n", tmp_path, 1.8, 1.0, 7, 112, 40.0, "pull")
+    assert seen.get("receivers") is True

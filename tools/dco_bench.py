@@ -32,7 +32,8 @@ ANCHOR_WINDOW_NS = 10.0
 # the pull is a change of the settled frequency, and at the lane's 40 ps limit every segment's pull stays
 # within 0.003% of the 10 ps run at tt, ss and ff (runs/numerics/pull_*.txt), so the pull run alone takes it
 PULL_STEP_PS = 40.0
-PULL_SEGMENT_NS = 12.0
+# the divider's 125 MHz load rides on the ring, so each segment is read over whole 8 ns periods of it
+PULL_SEGMENT_NS = 13.0
 # a code step kicks the ring through the shared bias lines for about 5 ns, and the pull is the settled change
 PULL_SKIP_NS = 5.0
 # the bias loop is still settling at 36 ns at ss and ff, and the drift fit takes what is left
@@ -182,8 +183,10 @@ def main():
 def pull_run(header, netlist, work, vdd, bias_scale, band, fine, limit, name):
     """Segments, loaded frequencies and drift-corrected pulls of the stepped run, and its waveforms."""
     segments = pull_segments()
+    # each cml2cmos drives the lane's slicer, demux and divider clock pins, which load the selectors and so the taps
     t, data, windows, _ = clock_char.stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments,
-                                                 PULL_SEGMENT_NS, limit, name, settle_ns=PULL_SETTLE_NS)
+                                                 PULL_SEGMENT_NS, limit, name, settle_ns=PULL_SETTLE_NS,
+                                                 receivers=True)
     loaded = clock_char.segment_frequencies(t, data["v(p0)"] - data["v(p4)"], windows, PULL_SKIP_NS * 1e-9)
     pulls = clock_char.drift_corrected_pull(loaded, [not segment for segment in segments])
     return segments, loaded, pulls, (t, data, windows)
