@@ -19,7 +19,7 @@ ff     ff      1.89 V    -40 C     low          23 uA
 Lane
 ----
 
-The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, benches ``lane`` and ``lane_short``, schematic with the extracted DCO.
+The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 4e6e097, benches ``lane`` and ``lane_short``, schematic with the extracted DCO.
 
 =================================== ================== ================== ================== ================== ===================
 Figure                              tt, long           ss, long           ff, long           tt, short          limit
@@ -40,7 +40,7 @@ e0 landing, walk over the bits      -8.4 ps, 0.3 ps    -6.3 ps, -1.2 ps   -9.3 p
 d0 landing against the data code    7.1 ps             6.4 ps             10.3 ps            1.4 ps             at most 31 ps
 model edge phase, lane edge phase   +3.1, -10.6 ps     +4.3, -8.5 ps      -0.2, -11.1 ps     +0.2, -2.3 ps
 receiver energy, monitor gated      11.69 pJ/bit       11.48 pJ/bit       12.55 pJ/bit       11.67 pJ/bit       at most 24 pJ/bit (tt)
-PRBS run, CPU a UI                  5.16 s             4.07 s             6.03 s             5.26 s
+PRBS run, CPU a UI                  4.48 s             3.68 s             5.39 s             4.48 s
 =================================== ================== ================== ================== ================== ===================
 
 Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder). Every trim is 0, because the lane's slicers carry no mismatch and the characterisation measures d1, e0 and e1 as d0 (``doc/characterise.rst``).
@@ -60,7 +60,7 @@ The lane settles for 40 UI and then compares the bits at the demux outputs, and 
 Model
 -----
 
-The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, bench ``model``, with the DCO's parameters from its extracted layout.
+The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 4e6e097, bench ``model``, with the DCO's parameters from its extracted layout.
 
 ================================================ ============ ============ ============ ==================
 Figure                                           tt           ss           ff           limit
@@ -79,22 +79,22 @@ The margins are estimates from the model's noiseless samples, its CDR phase reco
 Oscillator
 ----------
 
-From ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos driving the lane's slicer, demux and divider clock pins, and each segment read over whole 8 ns periods of the divider's 125 MHz clock.
+From ``signoff run signoff/eyemap.toml`` on a clean clone of 4e6e097, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos driving the lane's slicer, demux and divider clock pins, and each segment read over whole 8 ns periods of the divider's 125 MHz clock.
 
 ================================================ ============ ============ ============ ===============
 Figure                                           tt           ss           ff           limit
 ================================================ ============ ============ ============ ===============
 lowest frequency                                 259.6 MHz    215.8 MHz    293.4 MHz    at most 500 MHz
-highest frequency                                723.3 MHz    537.9 MHz    934.7 MHz    at least 500 MHz
+highest frequency                                723.3 MHz    537.9 MHz    934.6 MHz    at least 500 MHz
 code nearest 500 MHz (band, fine)                7, 112       14, 70       4, 79
 fine step in that band (%)                       0.039-0.046  0.024-0.028  0.059-0.074  at most 0.1
 fine steps that do not raise the frequency       0            0            0            0
 smallest band overlap, share of the fine range   0.50         0.52         0.49
-largest pull over selector codes and enable (%)  0.0060       0.0062       0.0083       at most 0.02
-dco power, selectors and cml2cmos power          2.89, 4.92 mW 3.49, 4.82 mW 2.68, 5.24 mW
+largest pull over selector codes and enable (%)  0.0078       0.0061       0.0144       at most 0.02
+dco power, selectors and cml2cmos power          2.89, 4.73 mW 3.49, 4.64 mW 2.68, 5.03 mW
 ================================================ ============ ============ ============ ===============
 
-The six selectors and their cml2cmos draw 5.24 mW at ff, above the plan's 5.0 mW budget for them, which the tt figure meets.
+The six selectors and their cml2cmos draw 5.03 mW at ff, above the plan's 5.0 mW budget for them, which the tt figure meets.
 
 At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps on the schematic (``runs/numerics/``). The lane and the characterisation share the 40 ps limit, so trained codes carry between them.
 
@@ -166,7 +166,7 @@ Monitor code 0 sets the worst setup at every corner. The monitor slicer settles 
 Energy by block
 ---------------
 
-From the supply source of each block over the compared bits, tt, long channel, trained codes (``energy_*_pj`` of the lane bench in ``signoff run signoff/eyemap.toml`` on a clean clone of 85bde09, schematic with the extracted DCO).
+From the supply source of each block over the compared bits, tt, long channel, trained codes (``energy_*_pj`` of the lane bench in ``signoff run signoff/eyemap.toml`` on a clean clone of 4e6e097, schematic with the extracted DCO).
 
 ================================================ =============
 Block                                            pJ/bit

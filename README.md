@@ -30,7 +30,7 @@ The lane runs on transistors with the codes that the logic found on the real-num
 | model margin at 1e-12, short channel | at least 0.4 UI | 0.904 UI | 0.920 UI | 0.878 UI | model |
 | DCO range (10 ps step) | holds 500 MHz | 260 to 723 MHz | 216 to 538 MHz | 293 to 935 MHz | extracted layout |
 | DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.039 to 0.046% | 0.024 to 0.028% | 0.059 to 0.074% | extracted layout |
-| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0060% | 0.0062% | 0.0083% | extracted layout |
+| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0078% | 0.0061% | 0.0144% | extracted layout |
 | residual slicer offset after trim, worst of 20 mismatch samples | at most 10 mV | 1.75 mV | | | schematic |
 | DCO range in `signoff/dco.toml`, distance from 500 MHz to its nearer end | at least 0.03% | 45.1% | 7.8% | 41.0% | extracted layout |
 | DCO layout: DRC errors, LVS | 0, match | 0, match | | | layout |
@@ -38,7 +38,7 @@ The lane runs on transistors with the codes that the logic found on the real-num
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 | channel loss at 500 MHz, long and short | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
 
-Every figure in the table is from `signoff run` on a clean clone of 85bde09 (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+Every figure in the table is from `signoff run` on a clean clone of 4e6e097 (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
 The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares 140 bits after settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
 
@@ -58,9 +58,9 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 Every lane, lane_short and model bench starts from the characterisation of its corner, measured with `tools/characterise.py` in its own run folder, so a clean run characterises ten times (three model benches, three lanes, one lane_short and the three model benches of the `ctle_boost_plates` fault). Benches share no results and keep nothing between them. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a front-end run at the characterised DCO period, and one PRBS run of 241 to 246 UI whose transmitter is clocked by the lane's own e0 clock, so no separate clock run is needed.
 
-In the clean run below, with the machine fully loaded, the characterisation took 207 to 228 CPU seconds at tt, 176 and 206 at ss and 244 and 267 at ff (`char/measured.json` of each bench), most of it the clock network's phase run with the lane's receivers as its loads and the slicer deck. The PRBS run took 5.16, 4.07 and 6.03 CPU seconds a UI at tt, ss and ff and 5.26 on the short channel (`lane_cpu_s_per_ui`), which is 21.2, 16.7 and 24.7 CPU minutes for the PRBS run alone, before the bench's characterisation, training and front-end run. The `dco` bench took 261, 230 and 314 CPU seconds (`cpu_s`), the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) took under 2 CPU minutes, the range runs 18 to 20 CPU seconds a corner.
+In the clean run below, with the machine fully loaded, the characterisation took 159 to 230 CPU seconds at tt, 138 and 215 at ss and 208 and 291 at ff (`char/measured.json` of each bench), most of it the clock network's phase run with the lane's receivers as its loads and the slicer deck. The PRBS run took 4.48, 3.68 and 5.39 CPU seconds a UI at tt, ss and ff and 4.48 on the short channel (`lane_cpu_s_per_ui`), which is 18.4, 15.1 and 22.1 CPU minutes for the PRBS run alone, before the bench's characterisation, training and front-end run. The `dco` bench took 346, 302 and 493 CPU seconds (`cpu_s`), most of it the pull run, whose cml2cmos drive the lane's slicer, demux and divider clock pins, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) took under 2 CPU minutes, the range runs 18 to 20 CPU seconds a corner.
 
-On a clean clone of 85bde09 with 8 cores and an empty `HOME`, `.ci/run` took 40 minutes of wall time and 181 CPU minutes (`/usr/bin/time`, user and system time of every child). The sign-off's main stage took 30 minutes, set by the ff lane, and its faults 9 minutes.
+On a clean clone of 4e6e097 with 8 cores and an empty `HOME`, `.ci/run` took 35 minutes of wall time and 167 CPU minutes (`/usr/bin/time`, user and system time of every child). The sign-off's main stage took 27 minutes, set by the ff lane, and its faults 7 minutes.
 
 ## Sign-off
 
