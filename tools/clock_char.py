@@ -85,21 +85,16 @@ def bias_lines(vdd, bias_scale):
     ]
 
 
-def receiver_lines(vdd):
-    """The slicers, monitor, demuxes and dividers that the six cml2cmos drive in the lane, as the lane
-    connects them, with the slicers' inputs through 50 ohm a leg and every trim code at 0."""
-    vcm = vdd - 0.45
+def receiver_cells(vdd, level3="vdd_mon", inputs=()):
+    """Slicers, monitor with its ladder at level 8, demuxes and both dividers, connected as in the lane,
+    every trim code at 0; inputs are the lines that drive vinp, vinn and the ladder's level3 node."""
     zeros = " ".join(["0"] * 7)
     lines = [f"vdd_{name} vdd_{name} 0 {vdd}" for name in ("slicer", "mon", "demux", "div")]
     lines += [
         f"vrst rst 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)",
         f"vmon_en mon_en 0 {vdd}",
-        # a clear input difference keeps every latch away from its metastable point
-        f"vinp sinp 0 {vcm + RECEIVER_INPUT_V / 2}",
-        f"vinn sinn 0 {vcm - RECEIVER_INPUT_V / 2}",
-        "rinp sinp vinp 50",
-        "rinn sinn vinn 50",
-        "xladder refp refn vdd_mon 0 0 0 mon_en vdd_mon 0 ladder",
+        *inputs,
+        f"xladder refp refn {level3} 0 0 0 mon_en vdd_mon 0 ladder",
         f"xsd0 vinp vinn ckd0 sd0p sd0n {zeros} ib2 vdd_slicer 0 slicer",
         f"xsd1 vinp vinn ckd1 sd1p sd1n {zeros} ib3 vdd_slicer 0 slicer",
         f"xse0 vinp vinn cke0 se0p se0n {zeros} ib4 vdd_slicer 0 slicer",
@@ -114,6 +109,18 @@ def receiver_lines(vdd):
         "xdiv2 diva rst clk125 clk125b clk125h vdd_div 0 div2",
     ]
     return lines
+
+
+def receiver_lines(vdd):
+    """The receivers that the six cml2cmos drive in the lane, with the slicers' inputs through 50 ohm a leg."""
+    vcm = vdd - 0.45
+    return receiver_cells(vdd, inputs=[
+        # a clear input difference keeps every latch away from its metastable point
+        f"vinp sinp 0 {vcm + RECEIVER_INPUT_V / 2}",
+        f"vinn sinn 0 {vcm - RECEIVER_INPUT_V / 2}",
+        "rinp sinp vinp 50",
+        "rinn sinn vinn 50",
+    ])
 
 
 def clock_body(band, fine, controls, vdd, bias_scale, receivers=False):

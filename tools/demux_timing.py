@@ -186,27 +186,7 @@ xp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=48 nf=8
 
 def receiver_lines(vdd):
     """Slicers, monitor with its ladder at level 8, demuxes and both dividers, connected as in the lane."""
-    zeros = " ".join(["0"] * 7)
-    lines = [f"vdd_{name} vdd_{name} 0 {vdd}" for name in ("slicer", "mon", "demux", "div")]
-    lines += [
-        f"vrst rst 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)",
-        f"vmon_en mon_en 0 {vdd}",
-        f"vlevel3 level[3] 0 {vdd}",
-        "xladder refp refn level[3] 0 0 0 mon_en vdd_mon 0 ladder",
-        f"xsd0 vinp vinn ckd0 sd0p sd0n {zeros} ib2 vdd_slicer 0 slicer",
-        f"xsd1 vinp vinn ckd1 sd1p sd1n {zeros} ib3 vdd_slicer 0 slicer",
-        f"xse0 vinp vinn cke0 se0p se0n {zeros} ib4 vdd_slicer 0 slicer",
-        f"xse1 vinp vinn cke1 se1p se1n {zeros} ib5 vdd_slicer 0 slicer",
-        f"xsmon vinp vinn refp refn ckmon mon_en smp smn {zeros} ib6 vdd_mon 0 mon_slicer",
-        "xdd0 sd0p ckd0 diva d0q0 d0q1 vdd_demux 0 demux",
-        "xdd1 sd1p ckd1 divb d1q0 d1q1 vdd_demux 0 demux",
-        "xde0 se0p cke0 diva e0q0 e0q1 vdd_demux 0 demux",
-        "xde1 se1p cke1 diva e1q0 e1q1 vdd_demux 0 demux",
-        "xdm smp ckmon diva mq0 mq1 vdd_demux 0 demux",
-        "xdiv1 ckdiv rst diva divab divb vdd_div 0 div2",
-        "xdiv2 diva rst clk125 clk125b clk125h vdd_div 0 div2",
-    ]
-    return lines
+    return clock_char.receiver_cells(vdd, "level[3]", [f"vlevel3 level[3] 0 {vdd}"])
 
 
 def vectors():
