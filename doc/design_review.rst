@@ -182,7 +182,7 @@ The first transistor lane was read and run at tt after it closed, and a reading 
 Review of the trained lane at every corner
 ------------------------------------------
 
-The landed lane was read at every corner, with its benches, logic and model, and a clean clone's ``.ci/run`` was run. The cases below are those fixed so far. The others (T1, T2, T5 to T8, T10 and T11) stand in ``signoff/pending`` until their parts are built.
+The landed lane was read at every corner, with its benches, logic and model, and a clean clone's ``.ci/run`` was run. The cases below are those fixed so far. The others (T1, T2, T5 to T8, T10 and T11) stand in ``signoff/pending`` as ``review_T1`` to ``review_T11`` until their parts are built.
 
 .. list-table::
    :header-rows: 1
