@@ -8,6 +8,9 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 CELLS = ["rx_term", "ctle", "slicer", "mon_slicer", "ladder", "demux", "dco", "phase_sel", "cml2cmos", "div2", "bias"]
 # drawn cells, simulated on their merged extraction as in signoff/eyemap.toml
 DRAWN = ["dco"]
+# the kit's standard cells that spice/first_rank.spice uses, as transistors
+KIT_CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4",
+             "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__clkbuf_16"]
 
 
 def corner_table():
@@ -38,6 +41,29 @@ def cell_netlist(cell):
         return (ROOT / "build" / "merged" / f"{cell}.spice", [schematic, ROOT / "layout" / f"{cell}.tcl"],
                 "extracted")
     return ROOT / "build" / "xschem" / f"{cell}.spice", [schematic], "netlists"
+
+
+def kit_cells(names=KIT_CELLS):
+    """The .subckt blocks of the named standard cells, read from the kit's transistor netlist."""
+    library = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "sky130A" / "libs.ref" / "sky130_fd_sc_hd" \
+        / "spice" / "sky130_fd_sc_hd.spice"
+    if not library.is_file():
+        raise FileNotFoundError(f"{library} is missing")
+    blocks = {}
+    current = None
+    for line in library.read_text().splitlines():
+        words = line.split()
+        if words[:1] == [".subckt"] and len(words) > 1 and words[1] in names:
+            current = [line]
+            blocks[words[1]] = current
+        elif current is not None:
+            current.append(line)
+            if words[:1] == [".ends"]:
+                current = None
+    missing = [name for name in names if name not in blocks or blocks[name][-1].split()[:1] != [".ends"]]
+    if missing:
+        raise ValueError(f"{library} has no complete .subckt for {', '.join(missing)}")
+    return "\n".join("\n".join(blocks[name]) for name in names) + "\n"
 
 
 def write_inputs(name, work):
@@ -87,5 +113,6 @@ def write_inputs(name, work):
         if not path.is_file() or any(path.stat().st_mtime < source.stat().st_mtime for source in sources):
             raise FileNotFoundError(f"{path} is missing or older than its sources: run make {target}")
         parts.append(path.read_text())
+    parts.append(kit_cells())
     netlist.write_text("\n".join(parts))
     return header, netlist, corner
