@@ -16,6 +16,11 @@ package model_pkg;
   localparam int S_E1 = 3;
   localparam int S_MON = 4;
 
+  // common selector delay that keeps every clock's delay positive, taken out by the cdr
+  localparam real SELECTOR_BASE_PS = 600.0;
+  // the demuxes present the first rank's levels this long before its clock edge
+  localparam real RANK_LEAD_PS = 1.0;
+
   // parameters read from model.par, times in ps
   real vdd;
   real ui_ps;
@@ -35,6 +40,13 @@ package model_pkg;
   real phase_mon_ps [16];
   real phase_edge_ps;
   real zero_residual;
+  real clock_high_ps [5];
+  real demux_retime_ps [5];
+  real demux_cq_ps [10][2];
+  real div_delay_ps [4];
+  real rank_delay_ps;
+  real rank_setup_ps;
+  real rank_hold_ps;
 
   // channel state shared by the transmitter and the slicers
   real tx_start_ps;
@@ -132,6 +144,17 @@ package model_pkg;
         else if (key == "phase_mon" && count == 16) foreach (phase_mon_ps[i]) phase_mon_ps[i] = values[i] * 1e12;
         else if (key == "phase_edge" && count == 1) phase_edge_ps = values[0] * 1e12;
         else if (key == "zero_residual" && count == 1) zero_residual = values[0];
+        else if (key == "clock_high" && count == 5) foreach (clock_high_ps[i]) clock_high_ps[i] = values[i] * 1e12;
+        else if (key == "demux_retime" && count == 5) foreach (demux_retime_ps[i]) demux_retime_ps[i] = values[i] * 1e12;
+        else if (key == "demux_cq" && count == 20) begin
+          foreach (demux_cq_ps[i, j]) demux_cq_ps[i][j] = values[2 * i + j] * 1e12;
+        end
+        else if (key == "div_delay" && count == 4) foreach (div_delay_ps[i]) div_delay_ps[i] = values[i] * 1e12;
+        else if (key == "rank_delay" && count == 1) rank_delay_ps = values[0] * 1e12;
+        else if (key == "rank_window" && count == 2) begin
+          rank_setup_ps = values[0] * 1e12;
+          rank_hold_ps = values[1] * 1e12;
+        end
         else load_error(path, $sformatf("unknown key %s or wrong count %0d", key, count));
       end
     end
@@ -140,7 +163,7 @@ package model_pkg;
     // every key must be present
     required = '{"vdd", "ui_s", "pulse_delay_long", "pulse_delay_short", "slicer_offset", "trim_gain",
                  "noise_rms", "ladder", "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge",
-                 "zero_residual"};
+                 "zero_residual", "clock_high", "demux_retime", "demux_cq", "div_delay", "rank_delay", "rank_window"};
     foreach (required[i])
       if (!seen.exists(required[i])) load_error(path, $sformatf("%s is missing", required[i]));
     for (code = 0; code < 4; code++) begin
@@ -156,7 +179,25 @@ package model_pkg;
     for (code = 0; code < 4; code++)
       for (ch = 0; ch < 2; ch++)
         if (!(swing[ch][code] > 0.0)) load_error(path, "a swing is not positive");
+    check_timing(path);
     grid_ps = ui_ps / GRID;
+  endfunction
+
+  // the demux and first-rank times must describe one 4 UI frame, and every output change must be known
+  // before the first rank's hold ends, because the demuxes look ahead by their clock to q
+  function automatic void check_timing(string path);
+    foreach (clock_high_ps[i])
+      if (!(clock_high_ps[i] > 0.0 && clock_high_ps[i] < 2.0 * ui_ps)) load_error(path, "a clock_high is outside 0 to 2 UI");
+    foreach (demux_retime_ps[i])
+      if (!(demux_retime_ps[i] > 0.0 && demux_retime_ps[i] < ui_ps)) load_error(path, "a demux_retime is outside 0 to 1 UI");
+    foreach (demux_cq_ps[i, j])
+      if (!(demux_cq_ps[i][j] > rank_hold_ps + RANK_LEAD_PS && demux_cq_ps[i][j] < 4.0 * ui_ps))
+        load_error(path, "a demux_cq is not between the first rank's hold and 4 UI");
+    foreach (div_delay_ps[i])
+      if (!(div_delay_ps[i] >= 0.0 && div_delay_ps[i] < 4.0 * ui_ps)) load_error(path, "a div_delay is outside 0 to 4 UI");
+    if (!(rank_delay_ps > RANK_LEAD_PS && rank_delay_ps < 4.0 * ui_ps)) load_error(path, "rank_delay is outside 0 to 4 UI");
+    if (!(rank_setup_ps + rank_hold_ps >= 0.0 && rank_setup_ps < ui_ps && rank_hold_ps < ui_ps))
+      load_error(path, "rank_window is not a window of setup and hold");
   endfunction
 
   // synthetic eyes for the logic's cases, the same on every boost code and channel

@@ -84,8 +84,11 @@ module model_top
   logic ring;
   longint cycle;
   logic clk_d0, clk_d1, clk_e0, clk_e1, clk_mon;
-  longint tag_d0, tag_d1, tag_e0, tag_e1, tag_mon;
-  logic [3:0] q_d0, q_d1, q_e0, q_e1, q_mon;
+  logic d_d0, d_d1, d_e0, d_e1, d_mon;
+  logic diva, divb, rank_sample;
+  logic rclk_d0, rclk_d1, rclk_e0, rclk_e1, rclk_mon;
+  logic [1:0] rank_d0, rank_d1, rank_e0, rank_e1, rank_mon;
+  int violations [5];
 
   rx_logic logic_core (
     .clk_ref, .clk250, .clk125, .rst_n,
@@ -104,22 +107,31 @@ module model_top
     .scale, .jitter_ps, .ring, .cycle
   );
 
-  phase_sel #(.KIND(0), .HALF(1'b0)) phase_sel_d0 (.ring, .cycle, .enable(clk_en), .code(sel_d0), .clk(clk_d0), .tag(tag_d0));
-  phase_sel #(.KIND(0), .HALF(1'b1)) phase_sel_d1 (.ring, .cycle, .enable(clk_en), .code(sel_d1), .clk(clk_d1), .tag(tag_d1));
-  phase_sel #(.KIND(1), .HALF(1'b0)) phase_sel_e0 (.ring, .cycle, .enable(clk_en), .code(4'd0), .clk(clk_e0), .tag(tag_e0));
-  phase_sel #(.KIND(1), .HALF(1'b1)) phase_sel_e1 (.ring, .cycle, .enable(clk_en), .code(4'd0), .clk(clk_e1), .tag(tag_e1));
-  phase_sel #(.KIND(2), .HALF(1'b0)) phase_sel_mon (.ring, .cycle, .enable(clk_en && mon_en), .code(sel_mon), .clk(clk_mon), .tag(tag_mon));
+  phase_sel #(.KIND(0), .HALF(1'b0)) phase_sel_d0 (.ring, .enable(clk_en), .code(sel_d0), .clk(clk_d0));
+  phase_sel #(.KIND(0), .HALF(1'b1)) phase_sel_d1 (.ring, .enable(clk_en), .code(sel_d1), .clk(clk_d1));
+  phase_sel #(.KIND(1), .HALF(1'b0)) phase_sel_e0 (.ring, .enable(clk_en), .code(4'd0), .clk(clk_e0));
+  phase_sel #(.KIND(1), .HALF(1'b1)) phase_sel_e1 (.ring, .enable(clk_en), .code(4'd0), .clk(clk_e1));
+  phase_sel #(.KIND(2), .HALF(1'b0)) phase_sel_mon (.ring, .enable(clk_en && mon_en), .code(sel_mon), .clk(clk_mon));
 
-  slicer #(.INDEX(S_D0)) slicer_d0 (.clk(clk_d0), .tag(tag_d0), .trim(trim_d0), .level(4'd8), .extra_offset(extra_offset[S_D0]), .q(q_d0));
-  slicer #(.INDEX(S_D1)) slicer_d1 (.clk(clk_d1), .tag(tag_d1), .trim(trim_d1), .level(4'd8), .extra_offset(extra_offset[S_D1]), .q(q_d1));
-  slicer #(.INDEX(S_E0)) slicer_e0 (.clk(clk_e0), .tag(tag_e0), .trim(trim_e0), .level(4'd8), .extra_offset(extra_offset[S_E0]), .q(q_e0));
-  slicer #(.INDEX(S_E1)) slicer_e1 (.clk(clk_e1), .tag(tag_e1), .trim(trim_e1), .level(4'd8), .extra_offset(extra_offset[S_E1]), .q(q_e1));
-  slicer #(.INDEX(S_MON)) slicer_mon (.clk(clk_mon), .tag(tag_mon), .trim(trim_mon), .level, .extra_offset(extra_offset[S_MON]), .q(q_mon));
+  slicer #(.INDEX(S_D0)) slicer_d0 (.clk(clk_d0), .trim(trim_d0), .level(4'd8), .extra_offset(extra_offset[S_D0]), .d(d_d0));
+  slicer #(.INDEX(S_D1)) slicer_d1 (.clk(clk_d1), .trim(trim_d1), .level(4'd8), .extra_offset(extra_offset[S_D1]), .d(d_d1));
+  slicer #(.INDEX(S_E0)) slicer_e0 (.clk(clk_e0), .trim(trim_e0), .level(4'd8), .extra_offset(extra_offset[S_E0]), .d(d_e0));
+  slicer #(.INDEX(S_E1)) slicer_e1 (.clk(clk_e1), .trim(trim_e1), .level(4'd8), .extra_offset(extra_offset[S_E1]), .d(d_e1));
+  slicer #(.INDEX(S_MON)) slicer_mon (.clk(clk_mon), .trim(trim_mon), .level, .extra_offset(extra_offset[S_MON]), .d(d_mon));
 
-  demux demux (
-    .ring, .cycle, .mon_en, .q_d0, .q_d1, .q_e0, .q_e1, .q_mon,
-    .clk250, .clk125, .data_word, .edge_word, .mon_word
-  );
+  divider divider (.ring, .cycle, .diva, .divb, .sample(rank_sample), .clk250, .clk125);
+
+  // the d1 demux takes the divider's copy retimed half a ring period later, as in the lane
+  demux #(.INDEX(S_D0)) demux_d0 (.clk(clk_d0), .div(diva), .d(d_d0), .sample(rank_sample), .rclk(rclk_d0), .q(rank_d0), .violations(violations[S_D0]));
+  demux #(.INDEX(S_D1)) demux_d1 (.clk(clk_d1), .div(divb), .d(d_d1), .sample(rank_sample), .rclk(rclk_d1), .q(rank_d1), .violations(violations[S_D1]));
+  demux #(.INDEX(S_E0)) demux_e0 (.clk(clk_e0), .div(diva), .d(d_e0), .sample(rank_sample), .rclk(rclk_e0), .q(rank_e0), .violations(violations[S_E0]));
+  demux #(.INDEX(S_E1)) demux_e1 (.clk(clk_e1), .div(diva), .d(d_e1), .sample(rank_sample), .rclk(rclk_e1), .q(rank_e1), .violations(violations[S_E1]));
+  demux #(.INDEX(S_MON)) demux_mon (.clk(clk_mon), .div(diva), .d(d_mon), .sample(rank_sample), .rclk(rclk_mon), .q(rank_mon), .violations(violations[S_MON]));
+
+  // bit order of the words: q0 of each demux is the earlier of its two bits, and d0 and e0 sample first
+  assign data_word = {rank_d1[1], rank_d0[1], rank_d1[0], rank_d0[0]};
+  assign edge_word = {rank_e1[1], rank_e0[1], rank_e1[0], rank_e0[0]};
+  assign mon_word = mon_en ? rank_mon : 2'b00;
 
   // the front end follows the logic's codes from the first instant on
   task automatic follow_codes();
@@ -192,6 +204,7 @@ module model_top
   bit recording = 1'b0;
   int record_count = 0;
   int lock_violations = 0;
+  int violations_at_lock = -1;
   real worst_edge_ui = 0.0;
   real edge_sum_ui = 0.0;
   int edge_count = 0;
@@ -348,6 +361,10 @@ module model_top
     $fdisplay(fd, "prbs_bits = %0d", prbs_bits);
     $fdisplay(fd, "prbs_errors = %0d", prbs_errors);
     $fdisplay(fd, "lock_violations = %0d", lock_violations);
+    $fdisplay(fd, "capture_violations = %0d", violations.sum());
+    $fdisplay(fd, "capture_violations_after_lock = %0d", violations_at_lock < 0 ? 0 : violations.sum() - violations_at_lock);
+    $fdisplay(fd, "capture_violations_by_demux = %0d %0d %0d %0d %0d", violations[S_D0], violations[S_D1],
+              violations[S_E0], violations[S_E1], violations[S_MON]);
     $fdisplay(fd, "worst_edge_ui = %.4f", worst_edge_ui);
     if (edge_count > 0) begin
       $fdisplay(fd, "edge_phase_ps = %.3f", edge_sum_ui / edge_count * ui_ps);
@@ -590,9 +607,10 @@ module model_top
     if (next == state) return;
     if (int'(next) > int'(ST_FAIL)) $fatal(1, "state register reads %0d, not a sequencer state", next);
     state_time_us[state] += now_us() - state_entry_us[state];
-    $fdisplay(log_fd, "%.3f us state %s -> %s band %0d fine %0d boost %0d trim %0d %0d %0d %0d %0d", now_us(),
-              state_name(state), state_name(next), band, fine, boost_code, signed_trim(trim_d0), signed_trim(trim_d1),
-              signed_trim(trim_e0), signed_trim(trim_e1), signed_trim(trim_mon));
+    $fdisplay(log_fd, "%.3f us state %s -> %s band %0d fine %0d boost %0d trim %0d %0d %0d %0d %0d capture violations %0d",
+              now_us(), state_name(state), state_name(next), band, fine, boost_code, signed_trim(trim_d0),
+              signed_trim(trim_d1), signed_trim(trim_e0), signed_trim(trim_e1), signed_trim(trim_mon), violations.sum());
+    if (next == ST_TRAIN && violations_at_lock < 0) violations_at_lock = violations.sum();
     if (state == ST_FREQ && next != ST_FAIL) begin
       fine_after_acq = int'(fine);
       band_after_acq = int'(band);

@@ -6,23 +6,24 @@ module slicer
   parameter int INDEX = S_D0
 ) (
   input  logic       clk,
-  input  longint     tag,
   input  logic [6:0] trim,
   input  logic [3:0] level,
   input  real        extra_offset,
-  output logic [3:0] q
+  output logic       d
 );
 
   real v;
   real threshold;
 
-  initial q = '0;
+  initial d = 1'b0;
 
+  // the decision is taken as the clock rises; its own delay is left out, because the demux takes it
+  // about 1.2 ns later and 0.8 ns before the next one
   always @(posedge clk) begin
     threshold = slicer_offset[INDEX] + extra_offset + trim_gain[INDEX] * $signed(trim);
     if (INDEX == S_MON) threshold += ladder[level];
     v = ctle_at($realtime) + noise_rms * gauss();
-    q[tag[1:0]] = v > threshold;
+    d = v > threshold;
   end
 
 endmodule

@@ -234,6 +234,19 @@ module rx_logic
 
   assign band = acq_band;
 
+  // first rank of the ten demux outputs
+  // it has no reset, like the kit flip-flops in the lane deck, and every module reads it rather than
+  // the ports, so the gated eye-scan clock never samples a demux output
+  logic [3:0] data_rank;
+  logic [3:0] edge_rank;
+  logic [1:0] mon_rank;
+
+  always_ff @(posedge clk250) begin
+    data_rank <= data_word;
+    edge_rank <= edge_word;
+    mon_rank  <= mon_word;
+  end
+
   // slicer trim
   logic trim_request_250;
 
@@ -246,9 +259,9 @@ module rx_logic
     .request     (trim_request_250),
     .acknowledge (trim_acknowledge),
     .rail        (trim_rail),
-    .data_word   (data_word),
-    .edge_word   (edge_word),
-    .mon_word    (mon_word),
+    .data_word   (data_rank),
+    .edge_word   (edge_rank),
+    .mon_word    (mon_rank),
     .code        (trim_code)
   );
 
@@ -266,8 +279,8 @@ module rx_logic
     .rst_n      (rst250_n),
     .run        (cdr_run_250),
     .start_fine (acq_fine),
-    .data_word  (data_word),
-    .edge_word  (edge_word),
+    .data_word  (data_rank),
+    .edge_word  (edge_rank),
     .fine       (cdr_fine),
     .locked     (cdr_locked),
     .rail       (cdr_rail)
@@ -336,8 +349,8 @@ module rx_logic
     .start        (scan_start),
     .stop         (scan_stop),
     .dwell_cycles (dwell_cycles_250),
-    .data_even    ({data_word[2], data_word[0]}),
-    .mon_word     (mon_word),
+    .data_even    ({data_rank[2], data_rank[0]}),
+    .mon_word     (mon_rank),
     .sel_mon      (sel_mon),
     .level        (level),
     .busy         (scan_busy),
@@ -462,7 +475,7 @@ module rx_logic
   deser deserialiser (
     .clk250    (clk250),
     .rst250_n  (rst250_n),
-    .data_word (data_word),
+    .data_word (data_rank),
     .clk125    (clk125),
     .rst125_n  (rst125_n),
     .rx_data   (rx_data)

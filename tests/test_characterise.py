@@ -395,11 +395,15 @@ def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
             return fake_table()
 
         @staticmethod
-        def phase_tables(header, netlist, work, vdd, bias_scale, band, fine):
+        def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, rank=False):
             assert (band, fine) == (9, 66)
+            assert rank
             return {"phase_data": np.arange(8) * 62.5e-12, "phase_mon": np.arange(16) * 62.5e-12,
                     "phase_edge": 500e-12, "dco_pull": np.full(7, 1e-4), "period": 2e-9,
-                    "loaded_frequency": 500.0158e6 * 1.002, "cpu": 40.0}
+                    "loaded_frequency": 500.0158e6 * 1.002, "cpu": 40.0,
+                    "clock_high": np.full(5, 1e-9), "demux_retime": np.full(5, 190e-12),
+                    "demux_cq": np.arange(20) * 1e-12 + 300e-12, "div_delay": np.array([1.9, 2.0, 1.0, 3.0]) * 1e-9,
+                    "rank_delay": 0.7e-9}
 
     monkeypatch.setitem(sys.modules, "clock_char", FakeClock)
     clock = char.clock_tables()(None, None, "tt", 1.8, 1.0, tmp_path)
@@ -411,6 +415,8 @@ def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
     assert clock["dco_freq"][256 * 3 + 7] == pytest.approx((400e6 + 3 * 10.37e6 + 7 * 0.1013e6) * 1.002)
     assert clock["dco_pull"].size == 7
     assert clock["cpu"] == {"dc": 3.0, "anchors": 12.0, "phases": 40.0}
+    assert clock["demux_cq"][19] == pytest.approx(319e-12)
+    assert clock["rank_delay"] == pytest.approx(0.7e-9)
 
 
 def test_clock_failure_is_a_characterisation_failure(monkeypatch, tmp_path):
@@ -515,3 +521,71 @@ def test_search_windows_hold_the_corners_thresholds(gain, ladder_gain):
             if name == "mon":
                 threshold += levels[case["level"]] * (1.0 if case["level"] < 8 else ladder_gain)
             assert low < threshold < high
+
+
+# first rank
+
+def rank_log(setup_rise, setup_fall, hold_rise, hold_fall, leaf=3.0e-9, extra="", drop=None):
+    """A rank deck's log from flops whose data must settle setup before and may change hold after the leaf edge."""
+    lines = [f"rank leaf {leaf:.6e}", "rank cq_rise 2.3e-10", "rank cq_fall 2.0e-10"]
+    boundaries = [(setup_rise, "setup"), (setup_fall, "setup"), (hold_rise, "hold"), (hold_fall, "hold")]
+    bisections = []
+    for index, ((pin, check, edge, (low, high)), (limit, _)) in enumerate(zip(char.RANK_SEARCHES, boundaries)):
+        for step in range(char.RANK_HALVINGS):
+            mid = (low + high) / 2
+            ok = mid >= limit
+            # the data pin crosses 5 ps after the wanted instant, through its source resistance
+            offset = (-mid if check == "setup" else mid) + 5e-12
+            if (index, step) != drop:
+                bisections.append(f"bisect rank {index} {step} {mid:.6e} {int(ok)} {offset:.6e}")
+            if ok:
+                high = mid
+            else:
+                low = mid
+    return "\n".join(lines + bisections + [extra]) + "\n"
+
+
+def test_rank_results_known_answer():
+    result = char.rank_results(rank_log(30e-12, 70e-12, -20e-12, -50e-12))
+    setup, hold = result["rank_window"]
+    # the boundary is known to within a bracket of the last halving, moved by the pin's 5 ps
+    bracket = 0.4e-9 / 2 ** char.RANK_HALVINGS
+    assert setup == pytest.approx(70e-12 - 5e-12, abs=bracket)
+    assert hold == pytest.approx(-20e-12 + 5e-12, abs=bracket)
+    assert result["rank_cq"] == pytest.approx([2.3e-10, 2.0e-10])
+
+
+@pytest.mark.parametrize("setups, holds", [((30e-12, 90e-12), (-40e-12, 10e-12)), ((90e-12, 30e-12), (10e-12, -40e-12))])
+def test_rank_window_keeps_the_worse_edge_in_either_order(setups, holds):
+    setup, hold = char.rank_results(rank_log(*setups, *holds))["rank_window"]
+    assert setup == pytest.approx(85e-12, abs=5e-12)
+    assert hold == pytest.approx(15e-12, abs=5e-12)
+
+
+def test_rank_results_with_a_dropped_step_fail():
+    with pytest.raises(char.CharacteriseError, match="steps"):
+        char.rank_results(rank_log(30e-12, 70e-12, -20e-12, -50e-12, drop=(2, 3)))
+
+
+def test_rank_search_that_never_fails_is_refused():
+    # a setup beyond the window's low end passes at every trial
+    with pytest.raises(char.CharacteriseError, match="outside|never"):
+        char.rank_results(rank_log(-0.2e-9, 70e-12, -20e-12, -50e-12))
+
+
+def test_rank_results_need_the_clock_to_q():
+    text = rank_log(30e-12, 70e-12, -20e-12, -50e-12).replace("rank cq_fall 2.0e-10\n", "")
+    with pytest.raises(char.CharacteriseError, match="cq_fall"):
+        char.rank_results(text)
+    with pytest.raises(char.CharacteriseError, match="garbled"):
+        char.rank_results(text + "rank cq_fall 2.0e-10ps\n")
+
+
+def test_rank_deck_bisects_four_flops_of_the_first_rank():
+    deck = char.rank_deck("h.spice", "n.spice", 1.8, [".include kit.spice"])
+    assert ".include kit.spice" in deck
+    assert "first_rank.spice" in deck
+    assert deck.count("xrank ") == 1
+    for pin, _, _, _ in char.RANK_SEARCHES:
+        assert f"alter @vd_{pin}[pulse]" in deck
+    assert "set num_threads=1" in deck

@@ -546,7 +546,7 @@ def test_phase_tables_of_a_known_run(monkeypatch, tmp_path):
     cycles = np.concatenate([[0.0], np.cumsum(frequency[1:] * np.diff(t))])
     delay, offset = known_delays(period)
 
-    def fake_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps, name, clocks=()):
+    def fake_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps, name, clocks=(), rank=False):
         data = {"v(p0)": np.sin(2 * np.pi * cycles), "v(p4)": -np.sin(2 * np.pi * cycles)}
         for clock in clocks:
             shift = np.zeros_like(t)

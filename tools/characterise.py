@@ -71,16 +71,19 @@ KEYS = (
     + [f"offset_{channel}_{code}" for channel in ("long", "short") for code in BOOST_CODES]
     + [f"swing_{channel}_{code}" for channel in ("long", "short") for code in BOOST_CODES]
     + ["slicer_offset", "trim_gain", "noise_rms", "ladder",
-       "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge", "zero_residual"]
+       "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge", "zero_residual",
+       "clock_high", "demux_retime", "demux_cq", "div_delay", "rank_delay", "rank_window"]
 )
 FIXED_COUNTS = {
     "vdd": 1, "ui_s": 1, "pulse_delay_long": 1, "pulse_delay_short": 1,
     "slicer_offset": 5, "trim_gain": 5, "noise_rms": 1, "ladder": 16,
     "dco_freq": 16 * 256, "dco_pull": 7, "phase_data": 8, "phase_mon": 16, "phase_edge": 1, "zero_residual": 1,
+    "clock_high": 5, "demux_retime": 5, "demux_cq": 20, "div_delay": 4, "rank_delay": 1, "rank_window": 2,
 }
 FIXED_COUNTS.update({f"{kind}_{channel}_{code}": 1 for kind in ("offset", "swing")
                      for channel in ("long", "short") for code in BOOST_CODES})
-CLOCK_KEYS = ("ui_s", "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge")
+CLOCK_KEYS = ("ui_s", "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge", "clock_high", "demux_retime",
+              "demux_cq", "div_delay", "rank_delay")
 
 
 class CharacteriseError(BenchError):
@@ -114,7 +117,8 @@ def check_parameters(params):
         elif values.size != FIXED_COUNTS[key]:
             raise CharacteriseError(f"{key} has {values.size} values, expected {FIXED_COUNTS[key]}")
         checked[key] = values
-    for key in ("ui_s", "trim_gain", "noise_rms", "dco_freq") + tuple(key for key in KEYS if key.startswith("swing_")):
+    for key in ("ui_s", "trim_gain", "noise_rms", "dco_freq", "clock_high", "demux_retime", "demux_cq",
+                "rank_delay") + tuple(key for key in KEYS if key.startswith("swing_")):
         if np.any(checked[key] <= 0):
             raise CharacteriseError(f"{key} holds a value that is not positive")
     if np.any(np.diff(checked["ladder"]) <= 0):
@@ -512,6 +516,165 @@ def ladder_deck(header, netlist, vdd):
     return "\n".join(lines) + "\n"
 
 
+# first rank: setup and hold of its flip-flops behind the clock tree, by bisection on four of them
+RANK_FIRST_NS = 0.3
+RANK_PERIOD_NS = 1.6
+RANK_STOP_NS = 3.9
+RANK_STEP_PS = 10
+RANK_HALVINGS = 6
+RANK_EARLY_NS = 1.65
+RANK_PUSHOUT = 1.1
+RANK_GLITCH = 0.1
+RANK_HOLD_WATCH_NS = 0.8
+# (pin, check, data edge, search window in s after the leaf edge for hold and before it for setup)
+RANK_SEARCHES = (
+    ("d0q0", "setup", "rise", (-0.1e-9, 0.3e-9)),
+    ("d0q1", "setup", "fall", (-0.1e-9, 0.3e-9)),
+    ("d1q0", "hold", "rise", (-0.25e-9, 0.15e-9)),
+    ("d1q1", "hold", "fall", (-0.25e-9, 0.15e-9)),
+)
+RANK_REFERENCES = (("e0q0", "rise"), ("e0q1", "fall"))
+
+
+def rank_deck(header, netlist, vdd, kit):
+    """Setup and hold of the first rank's flip-flops at their clock leaf.
+
+    Setup is the latest data edge before the leaf's rising edge that the flop takes with its clock to q
+    within 10% of that of an early edge. Hold is the earliest data edge after it that leaves the output
+    within 10% of vdd of its old level.
+    """
+    import clock_char
+
+    half = vdd / 2
+    period = RANK_PERIOD_NS * 1e-9
+    second = (RANK_FIRST_NS + RANK_PERIOD_NS) * 1e-9
+    lines = [
+        "* setup and hold of the first rank",
+        f".include {header}",
+        f".include {netlist}",
+        *kit,
+        *clock_char.first_rank_lines(vdd, "clk250")[:2],
+        f"vck sck 0 pulse(0 {vdd} {RANK_FIRST_NS}n 80p 80p {RANK_PERIOD_NS / 2 - 0.08:.3f}n {RANK_PERIOD_NS}n)",
+        "rck sck clk250 100",
+    ]
+    edges = {pin: edge for pin, _, edge, _ in RANK_SEARCHES}
+    edges.update(dict(RANK_REFERENCES))
+    for pin in clock_char.RANK_OUTPUTS:
+        edge = edges.get(pin)
+        if edge is None:
+            lines.append(f"vd_{pin} s_{pin} 0 0")
+        else:
+            low, high = (0, vdd) if edge == "rise" else (vdd, 0)
+            lines.append(f"vd_{pin} s_{pin} 0 pulse({low} {high} {RANK_EARLY_NS}n 60p 60p 20n 40n)")
+        lines.append(f"rd_{pin} s_{pin} {pin} 500")
+    outputs = " ".join(clock_char.RANK_OUTPUTS)
+    captured = " ".join(f"r_{name}" for name in clock_char.RANK_OUTPUTS)
+    lines.append(f"xrank {outputs} clk250 {captured} clk_leaf vdd_rank 0 first_rank")
+
+    tran = f"tran {RANK_STEP_PS}p {RANK_STOP_NS}n 0 {RANK_STEP_PS}p"
+    control = [
+        ".control",
+        "set num_threads=1",
+        "option numdgt=7",
+        "save v(clk_leaf) " + " ".join(f"v({pin}) v(r_{pin})" for pin in clock_char.RANK_OUTPUTS),
+        tran,
+        f"meas tran tleaf when v(clk_leaf)={half} rise=1 from={second * 1e9:.3f}n",
+    ]
+    for pin, edge in RANK_REFERENCES:
+        control.append(f"meas tran tq_{pin} when v(r_{pin})={half} {edge}=1 from={second * 1e9:.3f}n")
+    control += ["set leaf = $&tleaf"]
+    for pin, edge in RANK_REFERENCES:
+        control += [f"let cq_{edge} = tq_{pin} - tleaf", f"set cq_{edge} = $&cq_{edge}"]
+    control += ["echo rank leaf $leaf", "echo rank cq_rise $cq_rise", "echo rank cq_fall $cq_fall",
+                "setplot const", "destroy all"]
+    for index, (_, _, _, (low, high)) in enumerate(RANK_SEARCHES):
+        control += [f"let low{index} = {low:.6g}", f"let high{index} = {high:.6g}"]
+    control += ["let step = 0", f"while step < {RANK_HALVINGS}"]
+    for index, (pin, check, edge, _) in enumerate(RANK_SEARCHES):
+        low, high = (0, vdd) if edge == "rise" else (vdd, 0)
+        sign = "-" if check == "setup" else "+"
+        control += [
+            f"  let mid{index} = (low{index} + high{index}) / 2",
+            # the source's ramp is centred on the wanted instant
+            f"  let td = $leaf {sign} mid{index} - 30p",
+            f"  alter @vd_{pin}[pulse] = [ {low} {high} $&td 60p 60p 20n 40n ]",
+        ]
+    control.append(f"  {tran}")
+    for index, (pin, check, edge, _) in enumerate(RANK_SEARCHES):
+        if check == "setup":
+            control += [
+                f"  let at = $leaf + {RANK_PUSHOUT} * $cq_{edge}",
+                f"  meas tran vq{index} find v(r_{pin}) at=$&at",
+                f"  let ok = vq{index} {'gt' if edge == 'rise' else 'lt'} {half}",
+            ]
+        else:
+            control += [
+                f"  let until = $leaf + {RANK_HOLD_WATCH_NS}n",
+                f"  meas tran vq{index} {'max' if edge == 'rise' else 'min'} v(r_{pin}) from=$leaf to=$&until",
+                f"  let ok = vq{index} {'lt' if edge == 'rise' else 'gt'} "
+                f"{RANK_GLITCH * vdd if edge == 'rise' else (1 - RANK_GLITCH) * vdd:.4g}",
+            ]
+        control += [f"  meas tran td{index} when v({pin})={half} cross=1", f"  let offset = td{index} - $leaf",
+                    f"  set ok{index} = $&ok", f"  set offset{index} = $&offset"]
+    control += ["  setplot const", "  destroy all"]
+    for index in range(len(RANK_SEARCHES)):
+        control += [
+            f"  echo bisect rank {index} $&step $&mid{index} $ok{index} $offset{index}",
+            f"  if $ok{index} > 0",
+            f"    let high{index} = mid{index}",
+            "  else",
+            f"    let low{index} = mid{index}",
+            "  end",
+        ]
+    control += ["  let step = step + 1", "end", "quit", ".endc", ".end"]
+    return "\n".join(lines + control) + "\n"
+
+
+def rank_results(text):
+    """Setup and hold (s) of the first rank and its clock to q, from the rank deck's log.
+
+    Each search's boundary is the data pin's crossing midway between its last passing and last failing
+    trial, counted before the leaf edge for setup and after it for hold; the worse edge of each is kept.
+    """
+    values = {}
+    records = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] != ["bisect"] and fields[:1] != ["rank"]:
+            continue
+        if fields[0] == "rank":
+            if len(fields) != 3 or not re.fullmatch(NUMBER, fields[2]):
+                raise CharacteriseError(f"garbled rank line: {line!r}")
+            values[fields[1]] = float(fields[2])
+            continue
+        if len(fields) != 7 or fields[1] != "rank" or not all(re.fullmatch(NUMBER, f) for f in fields[2:]):
+            continue
+        index, step = int(float(fields[2])), int(float(fields[3]))
+        records.setdefault(index, []).append((step, float(fields[4]), int(float(fields[5])), float(fields[6])))
+    for name in ("leaf", "cq_rise", "cq_fall"):
+        if name not in values:
+            raise CharacteriseError(f"the rank deck printed no {name}")
+    for name in ("cq_rise", "cq_fall"):
+        if not 0 < values[name] < 1e-9:
+            raise CharacteriseError(f"the first rank's {name} is {values[name] * 1e12:.1f} ps")
+    limits = {"setup": [], "hold": []}
+    for index, (pin, check, edge, (low, high)) in enumerate(RANK_SEARCHES):
+        trials = sorted(records.get(index, []))
+        if [trial[0] for trial in trials] != list(range(RANK_HALVINGS)):
+            raise CharacteriseError(f"rank {check} search on {pin}: steps {[trial[0] for trial in trials]}")
+        replay_bisection([(step, mid, ok) for step, mid, ok, _ in trials], low, high, RANK_HALVINGS)
+        passing = [offset for _, _, ok, offset in trials if ok]
+        failing = [offset for _, _, ok, offset in trials if not ok]
+        if not passing or not failing:
+            raise CharacteriseError(f"rank {check} search on {pin} never {'failed' if passing else 'passed'}")
+        # the last trial of each kind is the nearest to the boundary
+        boundary = (passing[-1] + failing[-1]) / 2
+        limits[check].append(-boundary if check == "setup" else boundary)
+    return {"rank_window": [max(limits["setup"]), max(limits["hold"])],
+            "rank_setup_each": limits["setup"], "rank_hold_each": limits["hold"],
+            "rank_cq": [values["cq_rise"], values["cq_fall"]]}
+
+
 def replay_bisection(records, low, high, steps):
     """Threshold from logged (step, mid, decision) records; a decision of 1 puts the threshold below mid."""
     start_low, start_high = low, high
@@ -667,7 +830,7 @@ def clock_tables():
         try:
             alone = np.asarray(clock_char.dco_table(header, netlist, work / "dco", vdd, bias_scale, cpu=cpu))
             measured_at = nominal_code(alone)
-            phases = clock_char.phase_tables(header, netlist, work / "phases", vdd, bias_scale, *measured_at)
+            phases = clock_char.phase_tables(header, netlist, work / "phases", vdd, bias_scale, *measured_at, rank=True)
         except clock_char.ClockError as error:
             raise CharacteriseError(f"clock network: {error}") from None
         cpu["phases"] = phases.get("cpu", 0.0)
@@ -677,10 +840,8 @@ def clock_tables():
         return {
             "ui_s": 0.5 / table[band, fine],
             "dco_freq": table.reshape(-1),
-            "dco_pull": phases["dco_pull"],
-            "phase_data": phases["phase_data"],
-            "phase_mon": phases["phase_mon"],
-            "phase_edge": phases["phase_edge"],
+            **{key: phases[key] for key in ("dco_pull", "phase_data", "phase_mon", "phase_edge", "clock_high",
+                                            "demux_retime", "demux_cq", "div_delay", "rank_delay")},
             "nominal_code": (band, fine),
             "phase_code": measured_at,
             "loaded_ratio": ratio,
@@ -734,6 +895,12 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     decks["noise"].write_text(noise_deck(header, netlist, vdd, bias_scale, probe))
     decks["ladder"] = folder / "ladder.spice"
     decks["ladder"].write_text(ladder_deck(header, netlist, vdd))
+    import clock_char
+
+    folder = work / "rank"
+    folder.mkdir(exist_ok=True)
+    decks["rank"] = folder / "rank.spice"
+    decks["rank"].write_text(rank_deck(header, netlist, vdd, clock_char.kit_include(netlist, folder)))
 
     # the clock network and the slicer deck take longest, so they start first
     order = ["slicers"] + [name for name in decks if name != "slicers"]
@@ -760,9 +927,10 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
             front[channel] = front_results(waveforms, channel)
         slicers = slicer_results(logs["slicers"] + "\n" + logs["ladder"])
         slicers.update(noise_results(logs["noise"]))
+        rank = rank_results(logs["rank"])
         names = {name: f"front_{name}" if name in CHANNELS else name for name in cpu}
         measured = {"corner": corner, "cpu_s": {names[name]: value for name, value in cpu.items()},
-                    "front": front, "slicers": slicers}
+                    "front": front, "slicers": slicers, "rank": rank}
         (work / "measured.json").write_text(json.dumps(measured, default=_plain, indent=1))
         clock = clock_future.result()
     after = os.times()
@@ -771,7 +939,8 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     for name, value in clock.get("cpu", {}).items():
         measured["cpu_s"][f"clock_{name}"] = value
     measured["clock"] = {key: clock.get(key) for key in ("nominal_code", "ui_s", "phase_code", "loaded_ratio",
-                                                         "fit_residual")}
+                                                         "fit_residual", "clock_high", "demux_retime", "demux_cq",
+                                                         "div_delay", "rank_delay")}
     (work / "measured.json").write_text(json.dumps(measured, default=_plain, indent=1))
 
     params = {"vdd": vdd}
@@ -783,6 +952,7 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
             params[f"offset_{short}_{code}"] = front["lane_short"]["codes"][code]["no_symbol"]
             params[f"swing_{short}_{code}"] = entry["swing"]
     params["zero_residual"] = worst_zero_residual(front["lane_short"])
+    params["rank_window"] = rank["rank_window"]
     for key in ("slicer_offset", "trim_gain", "noise_rms", "ladder"):
         params[key] = slicers[key]
     for key in CLOCK_KEYS:
@@ -822,6 +992,15 @@ def figures(measured):
             rows.append(("phase_band", clock["phase_code"][0]))
             rows.append(("phase_fine", clock["phase_code"][1]))
             rows.append(("loaded_ratio", f"{clock['loaded_ratio']:.6f}"))
+    if clock.get("demux_cq") is not None:
+        rows.append(("rank_delay_ps", f"{clock['rank_delay'] * 1e12:.1f}"))
+        rows.append(("div_delay_ps", " ".join(f"{value * 1e12:.1f}" for value in clock["div_delay"])))
+        rows.append(("clock_high_ps", " ".join(f"{value * 1e12:.1f}" for value in clock["clock_high"])))
+        rows.append(("demux_retime_ps", " ".join(f"{value * 1e12:.1f}" for value in clock["demux_retime"])))
+        rows.append(("demux_cq_ps", " ".join(f"{value * 1e12:.1f}" for value in clock["demux_cq"])))
+    if "rank" in measured:
+        rows.append(("rank_setup_ps", f"{measured['rank']['rank_window'][0] * 1e12:.1f}"))
+        rows.append(("rank_hold_ps", f"{measured['rank']['rank_window'][1] * 1e12:.1f}"))
     for name, value in sorted(measured["cpu_s"].items()):
         rows.append((f"cpu_s_{re.sub(r'[^a-z0-9]+', '_', name.lower()).strip('_')}", f"{value:.1f}"))
     return rows

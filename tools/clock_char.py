@@ -6,6 +6,7 @@ Usage: clock_char.py CORNER
 
 import os
 import pathlib
+import re
 import subprocess
 import sys
 
@@ -111,19 +112,66 @@ def receiver_cells(vdd, level3="vdd_mon", inputs=()):
     return lines
 
 
-def receiver_lines(vdd):
-    """The receivers that the six cml2cmos drive in the lane, with the slicers' inputs through 50 ohm a leg."""
+def input_level(vdd, sign, flips_ns):
+    """A slicer input leg at the common mode plus sign times half the input, reversed at each flip."""
     vcm = vdd - 0.45
+    if not flips_ns:
+        return f"{vcm + sign * RECEIVER_INPUT_V / 2}"
+    points = [f"0 {vcm + sign * RECEIVER_INPUT_V / 2:.4f}"]
+    for instant in flips_ns:
+        points.append(f"{instant:.4f}n {vcm + sign * RECEIVER_INPUT_V / 2:.4f}")
+        sign = -sign
+        points.append(f"{instant + EDGE_PS * 1e-3:.4f}n {vcm + sign * RECEIVER_INPUT_V / 2:.4f}")
+    return f"pwl({' '.join(points)})"
+
+
+def receiver_lines(vdd, flips_ns=()):
+    """The receivers that the six cml2cmos drive in the lane, with the slicers' inputs through 50 ohm a leg;
+    the input's sign reverses at each of flips_ns."""
     return receiver_cells(vdd, inputs=[
         # a clear input difference keeps every latch away from its metastable point
-        f"vinp sinp 0 {vcm + RECEIVER_INPUT_V / 2}",
-        f"vinn sinn 0 {vcm - RECEIVER_INPUT_V / 2}",
+        f"vinp sinp 0 {input_level(vdd, 1, flips_ns)}",
+        f"vinn sinn 0 {input_level(vdd, -1, flips_ns)}",
         "rinp sinp vinp 50",
         "rinn sinn vinn 50",
     ])
 
 
-def clock_body(band, fine, controls, vdd, bias_scale, receivers=False):
+FIRST_RANK = pathlib.Path(__file__).resolve().parent.parent / "spice" / "first_rank.spice"
+RANK_OUTPUTS = ("d0q0", "d0q1", "d1q0", "d1q1", "e0q0", "e0q1", "e1q0", "e1q1", "mq0", "mq1")
+# the divider output that clocks the logic's first rank
+RANK_CLOCK = "diva"
+
+
+def kit_include(netlist, folder):
+    """An .include of the kit's standard cells written into folder, or nothing when the netlist has them.
+
+    Sign-off's netlist holds the project's cells only, and a design-time netlist already ends with the kit's.
+    """
+    import design_env
+
+    text = pathlib.Path(netlist).read_text()
+    if re.search(r"^\.subckt\s+sky130_fd_sc_hd__dfxtp_1\b", text, re.MULTILINE):
+        return []
+    folder = pathlib.Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "kit_cells.spice"
+    path.write_text(design_env.kit_cells())
+    return [f".include {path.resolve()}"]
+
+
+def first_rank_lines(vdd, clock=RANK_CLOCK):
+    """The logic's first rank on the ten demux outputs, clocked from a divider output."""
+    outputs = " ".join(RANK_OUTPUTS)
+    captured = " ".join(f"r_{name}" for name in RANK_OUTPUTS)
+    return [
+        f".include {FIRST_RANK}",
+        f"vdd_rank vdd_rank 0 {vdd}",
+        f"xrank {outputs} {clock} {captured} clk_leaf vdd_rank 0 first_rank",
+    ]
+
+
+def clock_body(band, fine, controls, vdd, bias_scale, receivers=False, flips_ns=()):
     """Sources and instances of the DCO with the lane's six selectors and cml2cmos.
 
     controls maps a selector name to a code or to a list of (time_s, code). As in the lane, every
@@ -162,7 +210,7 @@ def clock_body(band, fine, controls, vdd, bias_scale, receivers=False):
         if not receivers:
             body.append(f"cl{name} ck{name} 0 {SLICER_CLOCK_LOAD_F * 1e15:g}f")
     if receivers:
-        body += receiver_lines(vdd)
+        body += receiver_lines(vdd, flips_ns)
     return body
 
 
@@ -608,11 +656,16 @@ def plan_schedule(plan):
     return schedules, windows
 
 
-def plan_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps, name, clocks=()):
-    """The clock network with the lane's receivers, stepped through a plan."""
+def plan_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps, name, clocks=(), rank=False):
+    """The clock network with the lane's receivers, stepped through a plan. With rank, the logic's first rank
+    loads the demuxes and the divider, the slicers' input flips at DATA_FLIPS_NS, and the run also writes
+    the waveforms that demux_timing_figures reads."""
     schedules, windows = plan_schedule(plan)
-    body = clock_body(band, fine, schedules, vdd, bias_scale, receivers=True)
+    body = clock_body(band, fine, schedules, vdd, bias_scale, receivers=True, flips_ns=DATA_FLIPS_NS if rank else ())
     vectors = ["v(p0)", "v(p4)"] + [f"v(ck{clock})" for clock in clocks]
+    if rank:
+        body += kit_include(netlist, work) + first_rank_lines(vdd)
+        vectors += [vector for vector in timing_vectors() if vector not in vectors]
     stop_ns = windows[-1][1] * 1e9
     text = clock_deck(f"clock network with its receivers, {len(plan)} selector settings", header, netlist, body,
                       round(stop_ns, 4), vectors, f"{name}.txt", max_step_ps)
@@ -691,7 +744,105 @@ def phase_figures(settings, phases, period):
     return data, monitor, edge, residual
 
 
-def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps=LANE_STEP_PS):
+DEMUXES = {"d0": "xdd0", "d1": "xdd1", "e0": "xde0", "e1": "xde1", "mon": "xdm"}
+# the slicers' input reverses three times while the first setting settles, so every demux output
+# rises and falls at least once before 26 ns
+DATA_FLIPS_NS = (8.0, 12.5, 17.0)
+TOGGLE_UNTIL_NS = 26.0
+# the monitor's demux is the same cell with the same first-rank load as e0's, but in the first settings
+# its code-0 clock falls on both edges of the divider at code 8 and its rclk stands still
+CQ_SAME_AS = {"mq0": "e0q0", "mq1": "e0q1"}
+
+
+def timing_vectors():
+    return ([f"v(ck{name})" for name in DEMUXES] + [f"v({cell}.rclk)" for cell in DEMUXES.values()]
+            + ["v(diva)", "v(divb)", "v(clk_leaf)"] + [f"v({name})" for name in RANK_OUTPUTS])
+
+
+def following(edges, instant):
+    """The first of edges at or after instant."""
+    later = edges[edges >= instant]
+    if not len(later):
+        raise ClockError(f"no edge after {instant * 1e9:.3f} ns")
+    return float(later[0])
+
+
+def preceding(edges, instant):
+    """The last of edges before instant."""
+    earlier = edges[edges < instant]
+    if not len(earlier):
+        raise ClockError(f"no edge before {instant * 1e9:.3f} ns")
+    return float(earlier[-1])
+
+
+def demux_timing_figures(t, data, window, toggles, vdd, period):
+    """Timing of the demuxes and the first rank, in s.
+
+    window is the reading window at the lane's codes, toggles the span in which the slicers' decisions
+    change and period the ring's. Returns clock_high and demux_retime (d0, d1, e0, e1, mon: the slicer clock's high time, and its
+    falling edge to the rising rclk edge that it retimes), div_delay (diva rising after the d0 clock's rising
+    edge, then diva falling, divb rising and divb falling after that diva edge), rank_delay (the first rank's
+    clock leaf rising after the divider output that clocks it) and demux_cq (each output's rising and falling
+    change after its demux's rising rclk edge, in the order of RANK_OUTPUTS).
+    """
+    half = vdd / 2
+    begin, end = window
+    edges = {}
+    for vector in timing_vectors():
+        if vector not in data:
+            raise ClockError(f"the phase run wrote no {vector}")
+        edges[vector, True] = crossings(t, data[vector], half, rising=True)
+        edges[vector, False] = crossings(t, data[vector], half, rising=False)
+    high, retime = [], []
+    for name, cell in DEMUXES.items():
+        clock = f"v(ck{name})"
+        rclk = edges[f"v({cell}.rclk)", True]
+        inside = rclk[(rclk >= begin) & (rclk <= end)]
+        if not len(inside):
+            raise ClockError(f"the {name} demux's rclk does not rise between {begin * 1e9:.1f} and {end * 1e9:.1f} ns")
+        falls = [preceding(edges[clock, False], instant) for instant in inside]
+        rises = [preceding(edges[clock, True], fall) for fall in falls]
+        retime.append(float(np.mean(inside - np.array(falls))))
+        high.append(float(np.mean(np.array(falls) - np.array(rises))))
+    frame = 2 * period
+
+    def after(vector, rising, start):
+        """Delay of the vector's edge in the window nearest start, taken after start within one frame."""
+        found = edges[vector, rising]
+        found = found[(found >= begin) & (found <= end)]
+        if not len(found):
+            raise ClockError(f"{vector} does not {'rise' if rising else 'fall'} in the reading window")
+        return float((found[np.argmin(np.abs(found - start))] - start) % frame)
+
+    diva = edges["v(diva)", True]
+    starts = diva[(diva >= begin) & (diva <= end)]
+    if not len(starts):
+        raise ClockError("diva does not rise in the reading window")
+    start = float(starts[0])
+    div_delay = [start - preceding(edges["v(ckd0)", True], start), after("v(diva)", False, start),
+                 after("v(divb)", True, start), after("v(divb)", False, start)]
+    source = edges[f"v({RANK_CLOCK})", True]
+    source = source[(source >= begin) & (source <= end)]
+    if not len(source):
+        raise ClockError(f"{RANK_CLOCK} does not rise in the reading window")
+    rank_delay = after("v(clk_leaf)", True, float(source[0]))
+    cq = {}
+    for output in RANK_OUTPUTS:
+        if output in CQ_SAME_AS:
+            continue
+        rclk = edges[f"v({DEMUXES[output[:2]]}.rclk)", True]
+        for rising in (True, False):
+            changes = edges[f"v({output})", rising]
+            changes = changes[(changes >= toggles[0]) & (changes <= toggles[1])]
+            if not len(changes):
+                raise ClockError(f"{output} does not {'rise' if rising else 'fall'} while the slicers' input flips")
+            cq[output, rising] = float(np.mean([instant - preceding(rclk, instant) for instant in changes]))
+    cq = [cq[CQ_SAME_AS.get(output, output), rising] for output in RANK_OUTPUTS for rising in (True, False)]
+    return {"clock_high": np.array(high), "demux_retime": np.array(retime), "div_delay": np.array(div_delay),
+            "rank_delay": rank_delay, "demux_cq": np.array(cq)}
+
+
+def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps=LANE_STEP_PS, rank=False):
     """phase_data (8), phase_mon (16), phase_edge and dco_pull (d0, d1, e0, e1, mon, div, monitor enable)
     from one stepped run of the clock network with the lane's receivers. d0, d1 and the monitor sit at their
     top codes in one setting before the lane's codes, and their pull is that setting's. The reference
@@ -700,7 +851,7 @@ def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps
     settings = [codes for codes, _, _ in plan]
     clocks = ("d0", "mon", "e1", "div", "e0")
     t, data, windows, cpu = plan_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps,
-                                     "phases", clocks=clocks)
+                                     "phases", clocks=clocks, rank=rank)
     tap = data["v(p0)"] - data["v(p4)"]
     phases = []
     for begin, end in windows:
@@ -720,9 +871,13 @@ def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps
     # the monitor's enable reaches no device of the clock network, because its selector runs on clk_en
     dco_pull = np.array([pull if name in PULL_CODES else 0.0 for name in ("d0", "d1", "e0", "e1", "mon", "div")]
                         + [0.0])
-    return {"phase_data": phase_data, "phase_mon": phase_mon, "phase_edge": phase_edge,
-            "dco_pull": dco_pull, "period": period, "fit_residual": residual,
-            "loaded_frequency": loaded, "cpu": cpu}
+    tables = {"phase_data": phase_data, "phase_mon": phase_mon, "phase_edge": phase_edge,
+              "dco_pull": dco_pull, "period": period, "fit_residual": residual,
+              "loaded_frequency": loaded, "cpu": cpu}
+    if rank:
+        toggles = (DATA_FLIPS_NS[0] * 1e-9, TOGGLE_UNTIL_NS * 1e-9)
+        tables.update(demux_timing_figures(t, data, windows[references[-1]], toggles, vdd, period))
+    return tables
 
 
 def main():

@@ -17,7 +17,8 @@ import margin  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-MODEL_FILES = ["model_pkg.sv", "transmitter.sv", "dco.sv", "phase_sel.sv", "slicer.sv", "demux.sv", "model_top.sv"]
+MODEL_FILES = ["model_pkg.sv", "transmitter.sv", "dco.sv", "phase_sel.sv", "slicer.sv", "demux.sv", "divider.sv",
+               "model_top.sv"]
 BINARY = "model_sim"
 
 LOCK_BANDS = (0, 7, 15)
