@@ -10,7 +10,7 @@ The model, lane and lane_short benches each call ``characterise()`` in their own
     characterise(header, netlist, corner, vdd, bias_scale, work)        # returns work/model.par
     python3 tools/characterise.py CORNER OUTDIR                         # writes OUTDIR/model.par
 
-The script writes five decks of its own (two front ends, the slicers, the slicer noise and the ladder) and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. ``python3 tools/characterise.py --summary OUTDIR`` prints the phase tables, the pull and the CPU seconds of a finished run. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
+The script writes six decks of its own (two front ends, the slicers, the slicer noise, the ladder and the first rank) and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. ``python3 tools/characterise.py --summary OUTDIR`` prints the phase tables, the pull and the CPU seconds of a finished run. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
 
 Front end
 ---------
@@ -129,10 +129,39 @@ The last setting also gives the frequency of the loaded ring at that code. ``dco
 
 The pulse keys are sampled with a 1 ns UI, the transmitter's own period, and the model reads their grid as ``ui_s``/64, which differs by at most the DCO's tuning error.
 
+Demux and first rank
+--------------------
+
+In the phase run of the characterisation (``phase_tables(..., rank=True)``) the logic's first rank (``spice/first_rank.spice``) loads the ten demux outputs and is clocked from the master divider's ``diva`` as in the lane. Sign-off's netlist holds the project's cells only, so the kit's flip-flops and clock buffers (``design_env.kit_cells()``) are written into the run folder and included. The slicers' input reverses its sign at 8, 12.5 and 17 ns, so every demux output rises and falls while the first setting settles. The run writes the five slicer clocks, the five ``rclk`` nets, ``diva``, ``divb``, the clock leaf and the ten outputs, and ``demux_timing_figures()`` reads them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Key
+     - Rule
+   * - ``clock_high``
+     - d0, d1, e0, e1 and monitor: mean time from a rising slicer clock to its next falling edge, for every falling edge that precedes a rising ``rclk`` in the last setting's reading window
+   * - ``demux_retime``
+     - the same demuxes: mean time from that falling clock edge to the rising ``rclk`` edge
+   * - ``div_delay``
+     - the first rising ``diva`` edge of that window after the d0 clock's rising edge before it, then the ``diva`` falling, ``divb`` rising and ``divb`` falling edge in the window nearest it, each taken after it within two ring periods
+   * - ``rank_delay``
+     - the clock leaf's rising edge nearest the first rising ``diva`` edge of that window, after it within two ring periods
+   * - ``demux_cq``
+     - for each output in the order d0q0, d0q1, d1q0, d1q1, e0q0, e0q1, e1q0, e1q1, mq0, mq1: the mean time of its rising, then of its falling changes from 8 to 26 ns after the rising ``rclk`` edge before each
+   * - ``rank_window``
+     - setup and hold of the first rank's flip-flops at their clock leaf, from the rank deck below
+
+In the first four settings the divider's selector is at codes 8 to 11 and the monitor's at 0 to 3, and the monitor's falling clock edges then meet both edges of ``diva``, so its ``rclk`` stands still until the pull setting. The monitor's outputs take the clock to q of e0's, the same cell with the same first-rank load, which matched the d0, d1 and e1 outputs within 4 ps at tt.
+
+The rank deck holds one ``first_rank`` with its clock tree, ``clk250`` driven from a pulse source through 100 ohm and each data pin through 500 ohm with 60 ps edges. A first transient with every data edge 0.65 ns after the first clock edge gives the leaf's second rising edge and the clock to q of a rising and a falling output. Four flops then run bisections together in a ``.control`` loop, six halvings each: the latest data edge before the leaf that a flop takes with its clock to q within 10% of the early edge's (setup, rising and falling data), and the earliest data edge after the leaf that leaves the output within 10% of vdd of its old level (hold). Each boundary is the data pin's own crossing, midway between the last passing and the last failing trial, and the worse of the two data edges is kept. A negative hold is a data edge that may come before the leaf.
+
+With the first rank and the reversing input, the phase run at tt (band 7, fine 115) took 73.8 CPU s against 57.2 s without them, and its tables moved by at most 3.2 ps (the monitor's code 2), the edge phase by 0.8 ps. The rank deck took 9.4 to 14.1 CPU s at the three corners.
+
 Parameter file
 --------------
 
-``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq`` or swing, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
+``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq``, swing, ``clock_high``, ``demux_retime``, ``demux_cq`` or ``rank_delay``, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
 
 Results
 -------

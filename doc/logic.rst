@@ -127,6 +127,8 @@ where the shift is the middle level's voltage ((``mid_half`` - 16) x 12 mV) in t
 Word path
 ---------
 
+The ten demux outputs enter through one first rank in ``rx_logic``: ``data_word``, ``edge_word`` and ``mon_word`` are registered together on the rising edge of ``clk250``, and the trim, the CDR, the eye scan and the deserialiser read only the registered words. The eye scan runs on the gated clock, so without the rank its flops would take ``mon_word`` and the even data bits after the clock gate's delay, on another edge than the rest. The rank has no reset, like the kit flip-flops that stand for it in the lane deck (``spice/first_rank.spice``), and it holds defined words from the first ``clk250`` edge after the inputs are. It adds one ``clk250`` cycle to every path from the demuxes, which the CDR's loop, the trim's settling and the scan's settling absorb. Bit 0 of each word is its earliest: ``q0`` of a demux is the earlier of its two bits, d0 samples before d1 and e0 before e1 (``model/model_top.sv`` and ``spice/rx_lane.spice`` connect them so).
+
 The deserialiser joins two ``data_word`` values into one byte in ``clk250``, the earlier word in the low nibble, and writes it into a ring of eight slots. ``clk125`` reads the ring four slots behind the writer. Both clocks come from one divider chain, so the distance stays fixed and needs no flow control. The byte boundary is arbitrary.
 
 The PRBS checker tests every bit against the bits 6 and 7 before it (x^7 + x^6 + 1) and counts bits and errors, saturating at 32 bits. A single wrong bit counts three errors. It reports sync after 16 error-free bytes. Note that an all-zero stream passes the check.

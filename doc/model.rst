@@ -1,7 +1,7 @@
 Real-number model
 =================
 
-The model in ``model/`` is SystemVerilog with ``real`` signals. It wraps the logic (``rtl/rx_logic.sv``) with the analog blocks of the lane and both channels, and it runs under Verilator 5.046 with ``--binary --timing``. Nothing is evaluated on a time grid. The model wakes at the edges of the ring, the slicer clocks, the dividers and the reference, and it computes the CTLE output only at the instants that a slicer samples it. Every parameter comes from a file that ``tools/characterise.py`` writes from ngspice at the corner, so one build serves every corner and both channels.
+The model in ``model/`` is SystemVerilog with ``real`` signals. It wraps the logic (``rtl/rx_logic.sv``) with the analog blocks of the lane and both channels, and it runs under Verilator 5.046 with ``--binary --timing``. Nothing is evaluated on a time grid. The model wakes at the edges of the ring, the slicer clocks, the demuxes, the dividers and the reference, and it computes the CTLE output only at the instants that a slicer samples it. Every parameter comes from a file that ``tools/characterise.py`` writes from ngspice at the corner, so one build serves every corner and both channels.
 
 Structure
 ---------
@@ -14,7 +14,8 @@ File                         Contents
 ``model/dco.sv``             ring oscillator with its frequency table, selector pull and random-walk jitter
 ``model/phase_sel.sv``       one phase selector and its ``cml2cmos``, a delay from a measured table
 ``model/slicer.sv``          data, edge and monitor slicers with offset, trim, ladder and noise
-``model/demux.sv``           master divider (``clk250``, ``clk125``) and the 1:2 demuxes, giving the 4-UI words
+``model/demux.sv``           one 1:2 demux with its retiming, and the first-rank flop on each of its outputs
+``model/divider.sv``         master divider (``diva``, ``divb``) and the first rank's clock leaf (``clk250``, ``clk125``)
 ``model/model_top.sv``       harness: reference clock, reset, register bus, run settings, checks and outputs
 ============================ ====================================================================
 
@@ -57,9 +58,19 @@ Each p is an entry of ``dco_pull``. The characterisation gives it as the magnitu
 Clocks and words
 ~~~~~~~~~~~~~~~~
 
-The ring's rising edge is the 0° tap and its falling edge the 180° tap. Each slicer clock follows its tap by a common 600 ps plus its selector's delay: ``phase_data[sel_d0]`` for d0 (0° tap), ``phase_data[sel_d1]`` for d1 (180° tap), ``phase_edge`` for e0 (0°) and e1 (180°), and ``phase_mon[sel_mon]`` for the monitor (0°). The common delay keeps every delay positive and is absorbed by the CDR. The master divider toggles ``clk250`` 150 ps after each rising ring edge, and ``clk125`` toggles at every rising edge of ``clk250``.
+The ring's rising edge is the 0° tap and its falling edge the 180° tap. Each slicer clock follows its tap by a common 600 ps plus its selector's delay: ``phase_data[sel_d0]`` for d0 (0° tap), ``phase_data[sel_d1]`` for d1 (180° tap), ``phase_edge`` for e0 (0°) and e1 (180°), and ``phase_mon[sel_mon]`` for the monitor (0°). The common delay keeps every delay positive and is absorbed by the CDR. A slicer decides as its clock rises.
 
-The demux tags every decision with the ring cycle that clocked it. Ring cycles 2m and 2m + 1 form one word: d0 samples UIs 0 and 2, d1 UIs 1 and 3, e0 and e1 the crossings after them, and the monitor UIs 0 and 2. The words change at the falling edge of ``clk250`` two ring cycles later, when every slicer of the pair has decided, and the logic takes them at the next rising edge.
+The master divider's output ``diva`` rises on every second rising ring edge, ``div_delay[0]`` after the d0 clock would rise at data code 0, and falls ``div_delay[1]`` after that. Its copy ``divb`` rises ``div_delay[2]`` and falls ``div_delay[3]`` after the same rising edge of ``diva``. The d1 demux takes ``divb`` and the others ``diva``, as in the lane.
+
+A demux takes its divider output at the falling edge of its slicer clock, ``clock_high`` after the rising edge, and its ``rclk`` takes that level ``demux_retime`` later. At a falling ``rclk`` edge the demux holds the slicer's decision. At a rising edge it takes the decision again, and both outputs change: ``q0`` to the held decision and ``q1`` to the new one, each ``demux_cq`` after the edge, with one value for a rising and one for a falling output. So ``q0`` is the earlier bit of the pair, and a data or monitor code that moves a slicer clock moves its demux's outputs with it.
+
+The first rank's clock leaf, which is ``clk250`` to the logic, rises ``rank_delay`` after ``diva`` rises, and ``clk125`` toggles at each of its rising edges. One picosecond before the leaf rises, every demux output presents the level that it holds at the edge. When one of its changes falls between ``rank_window[0]`` (setup) before the edge and ``rank_window[1]`` (hold) after it, the flop takes a random level from the seeded ``$urandom``, as a metastable flop resolves either way, and the run counts a capture violation. An output that changes after the window is taken at its old level, a word late. The words are
+
+    data_word = {d1.q1, d0.q1, d1.q0, d0.q0}, edge_word = {e1.q1, e0.q1, e1.q0, e0.q0}, mon_word = {mon.q1, mon.q0}
+
+and ``mon_word`` is 0 while ``mon_en`` is low. A demux whose ``q1`` changes at the falling ``rclk`` edge has a ``demux_cq`` of about 2 ns plus its clock to q for ``q1``, so the model places that change where the transistors do, and the bits that reach the logic are one slicer period earlier than the transistors', in the same order.
+
+The change of every output is known before the first rank's hold ends, because a demux schedules its outputs at the rising ``rclk`` edge and every ``demux_cq`` exceeds the hold. The reader of ``model.par`` refuses a set in which it does not.
 
 Parameters
 ----------
@@ -82,6 +93,12 @@ Key                              Used as                                        
 ``phase_data``, ``phase_mon``    selector delays                                      the same stepped run
 ``phase_edge``                   e0 against d0 at data code 0                         the same stepped run
 ``zero_residual``                v in zero mode                                       ``ctle`` with ``zero`` set and data present
+``clock_high``                   falling edge of each slicer clock after its rise     the stepped run, at the lane's codes
+``demux_retime``                 ``rclk`` after the falling slicer clock              the same
+``demux_cq``                     each output's change after the rising ``rclk``       the same, while the slicers' input reverses
+``div_delay``                    edges of ``diva`` and ``divb``                       the same
+``rank_delay``                   the first rank's clock leaf after ``diva``           the same, with the first rank as the load
+``rank_window``                  setup and hold of the first rank                     ``spice/first_rank.spice``, by bisection
 ``vdd``                          recorded only                                        the corner
 ================================ ==================================================== ==============================================
 
@@ -136,7 +153,7 @@ Note that Verilator is a two-state simulator, so the check for unknown outputs c
 File                    Contents
 ======================= ======================================================================================================
 ``model.log``           the run settings, each state change with its model time and codes, the writes, the code after acquisition
-``summary.txt``         ``name = value`` lines: outcome, the time in each state, lock and training time, codes, thresholds, edge phase
+``summary.txt``         ``name = value`` lines: outcome, the time in each state, lock and training time, codes, thresholds, edge phase, capture violations (in all, after CDR lock, and of each demux)
 ``codes.toml``          the codes that the logic chose (boost, band, fine, data phase, five trims), written at each entry to ``RUN`` and at the end
 ``waveform.txt``        noiseless CTLE output for 400 bits of PRBS7 at the trained code, on a UI/64 grid, bit k launched at k UI
 ``samples.txt``         noiseless CTLE output at 64 phases of each UI for 4064 bits of PRBS7, one row a bit, with the bit
@@ -179,7 +196,8 @@ What the model leaves out
 - Metastability, hysteresis and kickback of the slicers, and the settling of the ladder and of the trim DACs.
 - Any delay of the selectors that depends on the ring's frequency, and the difference between a selector's delay at the two taps it uses.
 - The analog settling of bias, DCO and CTLE after an enable. A block works as soon as it is enabled.
-- The transistor demux's timing windows. A decision always reaches its word.
+- The slicers' decision delay and the retiming window of each demux. A demux takes the slicer's decision and the divider's level at the instants above, which ``tools/demux_timing.py`` shows are clear of both at every code and corner.
+- The skew of the d1, e1 and monitor clocks against their nominal places, and the change of the demux and clock-tree delays with the ring's period. The demux times are those of the lane's codes at the nominal period.
 
 Cases
 -----

@@ -191,14 +191,17 @@ noise_rms_v = 0.001
 ui_s = 1e-09
 prbs_bits = {bits}
 prbs_errors = {errors}
+capture_violations = 12
+capture_violations_after_lock = {violations}
+capture_violations_by_demux = 0 3 9 0 0
 """
 
 CODES = "boost = 2\nband = 6\nfine = 122\ndata_phase = 0\ntrim = {d0 = 0, d1 = 1, e0 = 0, e1 = 0, mon = -2}\n"
 
 
-def fake_training(tmp_path, bits=15904, errors=0, files=("samples", "phase", "waveform")):
+def fake_training(tmp_path, bits=15904, errors=0, files=("samples", "phase", "waveform"), violations=0):
     script = tmp_path / "fake_model"
-    summary = TRAINED.format(bits=bits, errors=errors).replace("\n", "\\n")
+    summary = TRAINED.format(bits=bits, errors=errors, violations=violations).replace("\n", "\\n")
     lines = ["#!/bin/sh",
              "for argument in \"$@\"; do case $argument in +out=*) out=${argument#+out=};; esac; done",
              f"printf '{summary}' > \"$out/summary.txt\"",
@@ -218,6 +221,22 @@ def test_train_returns_codes_and_paths(tmp_path):
     assert result["train_time_ms"] == pytest.approx(0.667)
     assert result["threshold_v"] == (0.001, -0.0005)
     assert result["phase"].name == "phase.txt" and result["phase"].is_file()
+
+
+def test_train_reports_capture_violations_after_lock(tmp_path, capsys):
+    binary, par = fake_training(tmp_path, violations=4)
+    assert model_run.train(par, "long", tmp_path, binary)["capture_violations"] == 4
+    assert "4 capture violations" in capsys.readouterr().out
+
+
+def test_train_fails_without_a_capture_count(tmp_path):
+    binary, par = fake_training(tmp_path)
+    summary = TRAINED.replace("capture_violations_after_lock = {violations}\n", "")
+    text = binary.read_text().replace(TRAINED.format(bits=15904, errors=0, violations=0).replace("\n", "\\n"),
+                                      summary.format(bits=15904, errors=0).replace("\n", "\\n"))
+    binary.write_text(text)
+    with pytest.raises(model_run.ModelError, match="capture_violations_after_lock"):
+        model_run.train(par, "long", tmp_path, binary)
 
 
 def test_train_fails_on_bit_errors(tmp_path):

@@ -267,6 +267,10 @@ def train(par, channel, work, binary=None, **plusargs):
     for path in paths.values():
         if not path.is_file() or path.stat().st_size == 0:
             raise ModelError(f"{path} is missing or empty")
+    violations = int(number(summary, "capture_violations_after_lock"))
+    print(f"# {channel} channel: {violations} capture violations at the first rank after CDR lock"
+          f" ({int(number(summary, 'capture_violations'))} from reset,"
+          f" d0 d1 e0 e1 mon {summary.get('capture_violations_by_demux', '?')})")
     bits = number(summary, "prbs_bits")
     errors = number(summary, "prbs_errors")
     if bits <= 0 or errors != 0:
@@ -280,6 +284,7 @@ def train(par, channel, work, binary=None, **plusargs):
         "threshold_v": (number(summary, "threshold_d0_v"), number(summary, "threshold_d1_v")),
         "noise_rms_v": number(summary, "noise_rms_v"),
         "prbs_bits": int(bits),
+        "capture_violations": violations,
         "ui_s": number(summary, "ui_s"),
         "summary": summary,
         **paths,

@@ -1,8 +1,8 @@
 # model_tt
 
-`model.par` holds the parameters of the real-number model at the typical corner (tt, 1.8 V, 27 °C, `bias_scale` 1), measured in ngspice on the schematic netlists, with the clock network of tap followers and the slicer deck at its 20 ps limit. It was written by the commands below:
+`model.par` holds the parameters of the real-number model at the typical corner (tt, 1.8 V, 27 °C, `bias_scale` 1), measured in ngspice on the schematic netlists and the DCO's merged extraction, with the lane's receivers and the logic's first rank on the clock network and the slicer deck at its 20 ps limit. Its demux and first-rank keys (`clock_high`, `demux_retime`, `demux_cq`, `div_delay`, `rank_delay`, `rank_window`) are those of the demux cell whose `q1` changes at the falling `rclk` edge. It was written with the tools of commit 1765fd6 by the commands below:
 
-    make netlists
+    make netlists layout extracted
     python3 tools/characterise.py tt OUTDIR
     cp OUTDIR/model.par tests/cases/model_tt/model.par
 
