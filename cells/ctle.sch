@@ -185,7 +185,9 @@ C {lab_pin.sym} 780 250 0 0 {name=l138 lab=boost_ge1}
 C {lab_pin.sym} 820 250 0 1 {name=l139 lab=vss}
 C {lab_pin.sym} 820 220 0 1 {name=l140 lab=cb1p}
 C {lab_pin.sym} 820 280 0 1 {name=l141 lab=sp}
-T {switch: 2 ron well under 1/wc} 780 182 0 0 0.2 0.2 {}
+T {switch pairs at tt, 2 ron against 1/(2 pi f c) at 500 MHz:
+C1 219 against 926 ohm, C2 139 against 392 ohm, C3 93 against 154 ohm,
+so the code-3 branch turns resistive above about 830 MHz} 780 142 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 820 400 0 0 {name=C1 model=cap_mim_m3_1 W=14 L=12 MF=1 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l142 lab=cb1p}
 C {lab_pin.sym} 820 430 0 1 {name=l143 lab=cb1n}

@@ -3,7 +3,7 @@ ctle
 
 The continuous-time linear equalizer is a source-degenerated nmos pair with poly resistor loads. The pair (nfet_01v8_lvt, 60 um by 0.15 um, 12 fingers) runs at about 0.77 mA per side from two tail mirrors that copy the 20 uA at ``ibias`` forty times. The lvt devices leave the tails 0.2 V above saturation at ss with the input common mode at 1.14 V. Each load is 600 ohm of res_high_po, which puts the output common mode 0.45 V below vdd. A 910 ohm res_high_po between the sources sets the DC gain near 0 dB.
 
-Boost comes from MIM capacitors between the two sources. A fixed 0.34 pF sets code 0, and three switched capacitors are added in thermometer order by ``boost[1:0]``. Each switched capacitor has an nmos switch on both plates, so the path stays symmetric and the switch resistance is split between the two sides.
+Boost comes from MIM capacitors between the two sources. A fixed 0.34 pF sets code 0, and three switched capacitors are added in thermometer order by ``boost[1:0]``. Each switched capacitor has an nmos switch on both plates, so the path stays symmetric and the switch resistance is split between the two sides. At tt the two switches of a branch add 219, 139 and 93 ohm in series with 0.34, 0.81 and 2.07 pF, whose reactance at 500 MHz is 926, 392 and 154 ohm. The code-3 branch is therefore resistive above about 830 MHz, and its switches are not negligible at the Nyquist frequency (operating point of ``bench/rx_term_ctle_ac.spice`` at tt, ``gds`` of M52 to M57 and the kit's MIM capacitance).
 
 .. list-table::
    :header-rows: 1

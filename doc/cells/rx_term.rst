@@ -55,6 +55,26 @@ From ``bench/rx_term_ac.spice``. The pads are driven differentially through 50 o
      - 28.6
      - 44.0
 
+In the lane each pad also carries the CTLE's input: its transmission gates and input pair, loaded by the five slicers. ``bench/rx_term_ctle_ac.spice`` runs the same AC drive on ``rx_term`` with the CTLE attached as in ``spice/rx_lane.spice`` (boost code 3, out of zero mode, biased through the bias cell) and the slicers in their precharge phase with the ladder at level 8. The pad load per leg at 500 MHz is then
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss
+     - ff
+   * - capacitance per leg at 500 MHz, CTLE attached (fF)
+     - 377.6
+     - 386.8
+     - 360.9
+   * - differential input resistance at 1 MHz, CTLE attached (ohm)
+     - 100.1
+     - 117.1
+     - 84.4
+
+The CTLE adds about 177 fF a leg at tt to the 200 fF of the pad, its diodes and the termination, so the 200 fF of the receiver budget describes the termination alone. At boost code 0 the leg carries 328.3 fF at tt. Without the slicers the leg carries 378.0 fF at code 3 (scratch copies of the deck at tt).
+
 Source
 ------
 
