@@ -148,7 +148,7 @@ C {lab_pin.sym} 420 570 0 1 {name=l105 lab=am1}
 C {lab_pin.sym} 420 630 0 1 {name=l106 lab=d}
 C {lab_pin.sym} 380 600 0 0 {name=l107 lab=rclkn}
 C {lab_pin.sym} 420 600 0 1 {name=l108 lab=vss}
-T {q0 flop} 380 645 0 0 0.2 0.2 {}
+T {q1 flop, rising rclk} 380 645 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 600 600 0 0 {name=MPGam L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 570 0 1 {name=l109 lab=d}
 C {lab_pin.sym} 620 630 0 1 {name=l110 lab=am1}
@@ -226,13 +226,13 @@ C {lab_pin.sym} 220 1030 0 1 {name=l166 lab=vss}
 C {lab_pin.sym} 180 1000 0 0 {name=l167 lab=as2}
 C {lab_pin.sym} 220 1000 0 1 {name=l168 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1000 0 0 {name=MNao L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 420 970 0 1 {name=l169 lab=q0}
+C {lab_pin.sym} 420 970 0 1 {name=l169 lab=q1}
 C {lab_pin.sym} 420 1030 0 1 {name=l170 lab=vss}
 C {lab_pin.sym} 380 1000 0 0 {name=l171 lab=as1}
 C {lab_pin.sym} 420 1000 0 1 {name=l172 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 600 1000 0 0 {name=MPao L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 970 0 1 {name=l173 lab=vdd}
-C {lab_pin.sym} 620 1030 0 1 {name=l174 lab=q0}
+C {lab_pin.sym} 620 1030 0 1 {name=l174 lab=q1}
 C {lab_pin.sym} 580 1000 0 0 {name=l175 lab=as1}
 C {lab_pin.sym} 620 1000 0 1 {name=l176 lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1000 0 0 {name=MNGbm L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -240,7 +240,7 @@ C {lab_pin.sym} 820 970 0 1 {name=l177 lab=bm1}
 C {lab_pin.sym} 820 1030 0 1 {name=l178 lab=d}
 C {lab_pin.sym} 780 1000 0 0 {name=l179 lab=rclkp}
 C {lab_pin.sym} 820 1000 0 1 {name=l180 lab=vss}
-T {q1 flop} 780 1045 0 0 0.2 0.2 {}
+T {q0 flop, falling rclk} 780 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1000 0 0 {name=MPGbm L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 970 0 1 {name=l181 lab=d}
 C {lab_pin.sym} 1020 1030 0 1 {name=l182 lab=bm1}
@@ -318,14 +318,14 @@ C {lab_pin.sym} 620 1430 0 1 {name=l238 lab=vss}
 C {lab_pin.sym} 580 1400 0 0 {name=l239 lab=bs2}
 C {lab_pin.sym} 620 1400 0 1 {name=l240 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1400 0 0 {name=MNbo L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 820 1370 0 1 {name=l241 lab=q1}
+C {lab_pin.sym} 820 1370 0 1 {name=l241 lab=q0}
 C {lab_pin.sym} 820 1430 0 1 {name=l242 lab=vss}
-C {lab_pin.sym} 780 1400 0 0 {name=l243 lab=bs1}
+C {lab_pin.sym} 780 1400 0 0 {name=l243 lab=cs1}
 C {lab_pin.sym} 820 1400 0 1 {name=l244 lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1000 1400 0 0 {name=MPbo L=0.15 W=1.0 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1370 0 1 {name=l245 lab=vdd}
-C {lab_pin.sym} 1020 1430 0 1 {name=l246 lab=q1}
-C {lab_pin.sym} 980 1400 0 0 {name=l247 lab=bs1}
+C {lab_pin.sym} 1020 1430 0 1 {name=l246 lab=q0}
+C {lab_pin.sym} 980 1400 0 0 {name=l247 lab=cs1}
 C {lab_pin.sym} 1020 1400 0 1 {name=l248 lab=vdd}
 C {capa.sym} 1200 1400 0 0 {name=cw_rm1 value=0.5f}
 C {lab_pin.sym} 1200 1370 0 0 {name=l249 lab=rm1}
@@ -390,3 +390,65 @@ C {lab_pin.sym} 200 2030 0 0 {name=l288 lab=vss}
 C {capa.sym} 400 2000 0 0 {name=cw_q1 value=2f}
 C {lab_pin.sym} 400 1970 0 0 {name=l289 lab=q1}
 C {lab_pin.sym} 400 2030 0 0 {name=l290 lab=vss}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2200 0 0 {name=MPLi L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2170 0 1 {name=l291 lab=vdd}
+C {lab_pin.sym} 20 2230 0 1 {name=l292 lab=cl_p}
+C {lab_pin.sym} -20 2200 0 0 {name=l293 lab=bs2}
+C {lab_pin.sym} 20 2200 0 1 {name=l294 lab=vdd}
+T {q0 latch, open while rclk is high on the q1 slave's clock phases, so both outputs leave together} 1200 2170 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2200 0 0 {name=MPLc L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2170 0 1 {name=l295 lab=cl_p}
+C {lab_pin.sym} 220 2230 0 1 {name=l296 lab=cs1}
+C {lab_pin.sym} 180 2200 0 0 {name=l297 lab=rclkn}
+C {lab_pin.sym} 220 2200 0 1 {name=l298 lab=vdd}
+T {p pair 0.84 as the slave's p gate} 1200 2200 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2200 0 0 {name=MNLc L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2170 0 1 {name=l299 lab=cs1}
+C {lab_pin.sym} 420 2230 0 1 {name=l300 lab=cl_n}
+C {lab_pin.sym} 380 2200 0 0 {name=l301 lab=rclkp}
+C {lab_pin.sym} 420 2200 0 1 {name=l302 lab=vss}
+T {n pair 0.84, twice the slave's n gate, because two in series pull cs1 down} 1200 2230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2200 0 0 {name=MNLi L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2170 0 1 {name=l303 lab=cl_n}
+C {lab_pin.sym} 620 2230 0 1 {name=l304 lab=vss}
+C {lab_pin.sym} 580 2200 0 0 {name=l305 lab=bs2}
+C {lab_pin.sym} 620 2200 0 1 {name=l306 lab=vss}
+T {shuts on the edge that opens the q0 flop's slave, a gate and an inverter ahead of its next bit} 1200 2260 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 2200 0 0 {name=MNcs L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 820 2170 0 1 {name=l307 lab=cs2}
+C {lab_pin.sym} 820 2230 0 1 {name=l308 lab=vss}
+C {lab_pin.sym} 780 2200 0 0 {name=l309 lab=cs1}
+C {lab_pin.sym} 820 2200 0 1 {name=l310 lab=vss}
+T {keeper drive, as in the flops} 780 2245 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1000 2200 0 0 {name=MPcs L=0.15 W=0.84 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 1020 2170 0 1 {name=l311 lab=vdd}
+C {lab_pin.sym} 1020 2230 0 1 {name=l312 lab=cs2}
+C {lab_pin.sym} 980 2200 0 0 {name=l313 lab=cs1}
+C {lab_pin.sym} 1020 2200 0 1 {name=l314 lab=vdd}
+C {sky130_fd_pr/pfet_01v8.sym} 0 2400 0 0 {name=MPTcf L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 20 2370 0 1 {name=l315 lab=vdd}
+C {lab_pin.sym} 20 2430 0 1 {name=l316 lab=cf_p}
+C {lab_pin.sym} -20 2400 0 0 {name=l317 lab=cs2}
+C {lab_pin.sym} 20 2400 0 1 {name=l318 lab=vdd}
+T {minimum keeper} -20 2445 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2400 0 0 {name=MPEcf L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 220 2370 0 1 {name=l319 lab=cf_p}
+C {lab_pin.sym} 220 2430 0 1 {name=l320 lab=cs1}
+C {lab_pin.sym} 180 2400 0 0 {name=l321 lab=rclkp}
+C {lab_pin.sym} 220 2400 0 1 {name=l322 lab=vdd}
+C {sky130_fd_pr/nfet_01v8.sym} 400 2400 0 0 {name=MNEcf L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 420 2370 0 1 {name=l323 lab=cs1}
+C {lab_pin.sym} 420 2430 0 1 {name=l324 lab=cf_n}
+C {lab_pin.sym} 380 2400 0 0 {name=l325 lab=rclkn}
+C {lab_pin.sym} 420 2400 0 1 {name=l326 lab=vss}
+C {sky130_fd_pr/nfet_01v8.sym} 600 2400 0 0 {name=MNTcf L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {lab_pin.sym} 620 2370 0 1 {name=l327 lab=cf_n}
+C {lab_pin.sym} 620 2430 0 1 {name=l328 lab=vss}
+C {lab_pin.sym} 580 2400 0 0 {name=l329 lab=cs2}
+C {lab_pin.sym} 620 2400 0 1 {name=l330 lab=vss}
+C {capa.sym} 800 2400 0 0 {name=cw_cs1 value=0.5f}
+C {lab_pin.sym} 800 2370 0 0 {name=l331 lab=cs1}
+C {lab_pin.sym} 800 2430 0 0 {name=l332 lab=vss}
+C {capa.sym} 1000 2400 0 0 {name=cw_cs2 value=0.5f}
+C {lab_pin.sym} 1000 2370 0 0 {name=l333 lab=cs2}
+C {lab_pin.sym} 1000 2430 0 0 {name=l334 lab=vss}
