@@ -6,8 +6,9 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
-from measure import (align_delay, bit_grid, compare_bits, crossings, demux_decisions, departure,  # noqa: E402
-                     energy_per_bit_pj, eye, mean_power, median_crossing, phase_error, sample, walk)
+from measure import (align_delay, bit_grid, capture_margins, compare_bits, crossings, demux_decisions, departure,  # noqa: E402
+                     energy_per_bit_pj, eye, mean_power, median_crossing, phase_error, rank_words, sample,
+                     walk)
 from signals import nrz_pwl, prbs7  # noqa: E402
 from lane_bench import (BenchError, data_position, launch_delay, model_agreement, table_period,  # noqa: E402
                         transmitted_grid)
@@ -348,17 +349,20 @@ def square(t, period, delay, high=1.8):
 
 
 def demux_waveforms(bits, swap=False):
-    """A slicer at 2 ns deciding bits[k] at its k-th rising edge, and its demux outputs."""
+    """A slicer at 2 ns deciding bits[k] at its k-th rising edge, and its demux outputs.
+
+    rclk rises at 3.45 ns + k 4 ns, where both outputs move: q0 to the bit decided two clock
+    edges before and q1 to the one decided at the last edge.
+    """
     t = np.arange(0, 2e-9 * (len(bits) + 3), 5e-12)
     clock = square(t, 2e-9, 0.25e-9)
-    rclk = square(t, 4e-9, 1.45e-9)
+    rclk = square(t, 4e-9, 3.45e-9)
     q0 = np.zeros_like(t)
     q1 = np.zeros_like(t)
     for k, bit in enumerate(bits):
-        taken = 1.45e-9 + 2e-9 * k + 0.05e-9
+        taken = 3.45e-9 + 4e-9 * (k // 2) + 0.05e-9
         target = q1 if (k % 2) ^ swap else q0
         target[t >= taken] = 1.8 * bit
-        target[t >= taken + 4e-9] = target[np.searchsorted(t, taken + 4e-9) - 1]
     return t, clock, rclk, q0, q1
 
 
@@ -712,3 +716,92 @@ def test_walk_uses_only_the_window():
 def test_walk_rejects_bad_input(times, values, start, stop):
     with pytest.raises(ValueError):
         walk(times, values, start, stop)
+
+
+# first rank
+
+def rank_waveforms(words, period=4e-9, delay=0.7e-9, skip=()):
+    """A rank clock rising at delay + k period, and outputs that take words[k] 0.3 ns after edge k.
+
+    Edges whose index is in skip are left out, the clock staying low through them.
+    """
+    words = np.asarray(words)
+    # the run ends too soon after the edge past the last word to read it
+    t = np.arange(0, delay + period * len(words) + 1e-9, 5e-12)
+    clock = square(t, period, delay)
+    for k in skip:
+        clock[(t >= delay + k * period - 1e-11) & (t < delay + (k + 0.5) * period)] = 0.0
+    outputs = [np.zeros_like(t) for _ in range(words.shape[1])]
+    for k, word in enumerate(words):
+        for output, bit in zip(outputs, word):
+            output[t >= delay + k * period + 0.3e-9] = 1.8 * bit
+    return t, clock, outputs
+
+
+def test_rank_words_known_answer():
+    words = [[1, 0, 0, 1], [0, 0, 1, 1], [1, 1, 1, 0], [0, 1, 0, 0], [1, 0, 1, 0]]
+    t, clock, outputs = rank_waveforms(words)
+    edges, read = rank_words(t, clock, outputs, 0.9, 2e-9, start=0.0)
+    # the clock crosses mid-supply 10 ps into its 20 ps edge
+    assert edges == pytest.approx([0.71e-9 + 4e-9 * k for k in range(5)], abs=1e-12)
+    assert read.tolist() == words
+
+
+def test_rank_words_reads_after_its_start():
+    words = [[1, 0], [0, 1], [1, 1], [0, 0], [1, 0]]
+    t, clock, outputs = rank_waveforms(words)
+    edges, read = rank_words(t, clock, outputs, 0.9, 2e-9, start=4e-9)
+    assert read.tolist() == words[1:]
+
+
+def test_rank_words_missing_edge_fails():
+    words = [[1, 0], [0, 1], [1, 1], [0, 0], [1, 0], [0, 1]]
+    t, clock, outputs = rank_waveforms(words, skip=(3,))
+    with pytest.raises(ValueError, match="missing or extra"):
+        rank_words(t, clock, outputs, 0.9, 2e-9, start=0.0)
+
+
+def test_rank_words_reject_bad_input():
+    words = [[1, 0], [0, 1], [1, 1], [0, 0]]
+    t, clock, outputs = rank_waveforms(words)
+    with pytest.raises(ValueError):
+        rank_words(t, clock, [outputs[0][:-3]], 0.9, 2e-9, start=0.0)
+    garbled = outputs[1].copy()
+    garbled[100] = np.nan
+    with pytest.raises(ValueError):
+        rank_words(t, clock, [outputs[0], garbled], 0.9, 2e-9, start=0.0)
+    with pytest.raises(ValueError):
+        rank_words(t, clock, outputs, 0.9, 4.5e-9, start=0.0)
+    with pytest.raises(ValueError):
+        rank_words(t, clock, outputs, 0.9, -1e-9, start=0.0)
+    with pytest.raises(ValueError):
+        rank_words(t, np.zeros_like(t), outputs, 0.9, 2e-9, start=0.0)
+    with pytest.raises(ValueError):
+        rank_words(t, clock, [], 0.9, 2e-9, start=0.0)
+
+
+def test_capture_margins_known_answer():
+    t = np.arange(0, 20e-9, 5e-12)
+    clock = square(t, 4e-9, 0.7e-9)
+    # clock edges cross mid-supply at 0.71 + 4k ns; each output step crosses mid-supply 2.5 ps
+    # before its first high sample, at 12.9025 ns (early) and 6.3025 and 10.0025 ns (late)
+    early = np.where(t >= 12.9e-9 + 1e-15, 1.8, 0.0)
+    late = np.where((t >= 6.3e-9 + 1e-15) & (t < 10.0e-9 + 1e-15), 1.8, 0.0)
+    setup, hold = capture_margins(t, clock, [early, late], 0.9, 1e-9, 19e-9)
+    assert setup == pytest.approx(8.71e-9 - 6.3025e-9, abs=1e-13)
+    assert hold == pytest.approx(12.9025e-9 - 12.71e-9, abs=1e-13)
+    # the worst of each is found whichever output holds it
+    assert capture_margins(t, clock, [late, early], 0.9, 1e-9, 19e-9) == pytest.approx((setup, hold))
+
+
+def test_capture_margins_reject_bad_input():
+    t = np.arange(0, 20e-9, 5e-12)
+    clock = square(t, 4e-9, 0.7e-9)
+    still = np.zeros_like(t)
+    with pytest.raises(ValueError):
+        capture_margins(t, clock, [still], 0.9, 1e-9, 19e-9)
+    early = np.where(t >= 0.3e-9, 1.8, 0.0)
+    with pytest.raises(ValueError):
+        capture_margins(t, clock, [early], 0.9, 0.0, 19e-9)
+    with pytest.raises(ValueError):
+        capture_margins(t, clock, [early], 0.9, 5e-9, 1e-9)

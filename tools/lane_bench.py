@@ -17,8 +17,9 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from measure import (align_delay, bit_grid, compare_bits, crossings, demux_decisions, departure,  # noqa: E402
-                     energy_per_bit_pj, eye, mean_power, median_crossing, phase_error, sample, walk)
+from measure import (align_delay, bit_grid, capture_margins, compare_bits, crossings, demux_decisions,  # noqa: E402
+                     departure, energy_per_bit_pj, eye, mean_power, median_crossing, phase_error, rank_words,
+                     sample, walk)
 from signals import nrz_pwl, prbs7, prbs7_phase, pwl_text, read_model_waveform, read_par, read_wrdata  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -30,6 +31,10 @@ CHANNELS = {
 MODEL_CHANNELS = {"lane": "long", "lane_short": "short"}
 
 SUPPLIES = ["term", "ctle", "slicer", "mon", "demux", "dco", "clk", "div", "bias"]
+DEMUX_OUTPUTS = ["d0q0", "d0q1", "d1q0", "d1q1", "e0q0", "e0q1", "e1q0", "e1q1", "mq0", "mq1"]
+# the data bits of one first-rank word, earliest first: d1 decides one UI after d0, and each
+# demux's q0 is two UI before its q1
+RANK_WORD = ["d0q0", "d1q0", "d0q1", "d1q1"]
 
 BIAS_UA = 20.0
 NOMINAL_UI_PS = 1000.0
@@ -56,6 +61,12 @@ LAUNCH_MIN_PS = 40.0
 LEG_TOLERANCE_V = 0.01
 # the gated monitor supply averages a few nW of either sign at ff
 GATED_FLOOR_W = 1e-6
+# the first rank's outputs are read halfway between clk_leaf edges
+RANK_READ_NS = 2.0
+# a word's first bit arrived at least this many UI before the clk_leaf edge that takes it, and the
+# lag search reaches RANK_LAG_UI further back
+RANK_LEAD_UI = 2
+RANK_LAG_UI = 12
 # crossings cluster by the run length before them, so every median is taken over one whole
 # prbs7 period to keep its mix of patterns the same in every run
 PRBS_PERIOD = 127
@@ -175,12 +186,13 @@ def generator_sources(vdd, ui, launch):
     ]
 
 
-def deck(title, header, netlist, channel, body, stop_ns, vectors, out):
+def deck(title, header, netlist, channel, body, stop_ns, vectors, out, includes=()):
     channel_file, channel_name = channel
     lines = [
         f"* {title}",
         f".include {header}",
         f".include {netlist}",
+        *(f".include {path}" for path in includes),
         f".include {ROOT / 'spice' / 'rx_lane.spice'}",
         f".include {ROOT / 'bench' / 'tx.spice'}",
         f".include {ROOT / channel_file}",
@@ -222,7 +234,36 @@ def lane_body(codes, vdd, bias_scale, ui, launch, rst_until_ns=5.0):
     body += code_sources(codes, vdd)
     body += generator_sources(vdd, ui, launch)
     body += [f"xlane {LANE_PORTS} rx_lane"]
+
+    # the logic's first rank on every demux output, on a supply of its own outside the energy row
+    body += [f"vdd_rank vdd_rank 0 {vdd}"]
+    body += [f"xrank {' '.join(DEMUX_OUTPUTS)} clk250 {' '.join('r_' + name for name in DEMUX_OUTPUTS)} "
+             "clk_leaf vdd_rank 0 first_rank"]
     return body
+
+
+def rank_bits(t, leaf, outputs, level, t_first, period, bits):
+    """Errors, bits checked and latency (UI) of the data bits read at the first rank's outputs.
+
+    `outputs` are the waveforms of RANK_WORD's flip-flops. The words are read on every clk_leaf
+    edge whose earliest possible bit is past the settling, and their bits, strung together, are
+    compared with the PRBS over lags of up to RANK_LAG_UI.
+    """
+    if len(outputs) != len(RANK_WORD):
+        raise BenchError(f"{len(outputs)} first-rank outputs given, {len(RANK_WORD)} are read")
+    start = t_first + (SETTLE_UI + RANK_LEAD_UI) * period
+    try:
+        edges, words = rank_words(t, leaf, outputs, level, RANK_READ_NS * 1e-9, start)
+    except ValueError as error:
+        raise BenchError(f"the first rank cannot be read: {error}") from None
+    first = int(np.floor((edges[0] - t_first) / period)) - RANK_LEAD_UI
+    if first >= len(bits):
+        raise BenchError("the first rank's words start after the last transmitted bit")
+    try:
+        errors, checked, lag = compare_bits(bits[first:], words.ravel(), settle=0, max_lag=RANK_LAG_UI)
+    except ValueError as error:
+        raise BenchError(f"the first rank's bits cannot be compared: {error}") from None
+    return errors, checked, RANK_LEAD_UI + lag
 
 
 def table_period(table, codes):
@@ -405,12 +446,21 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
     nbits = SETTLE_UI + COMPARE_UI + 8
     bits = prbs7(nbits)
     stop = IDLE_NS * 1e-9 + launch + crossing + (nbits + 6) * ui
-    vectors = ["v(drvp)", "v(drvn)", "v(xlane.vinp)", "v(xlane.vinn)", "v(xlane.cke0)"]
+    vectors = ["v(drvp)", "v(drvn)", "v(xlane.vinp)", "v(xlane.vinn)", "v(xlane.cke0)", "v(clk_leaf)"]
     for name in ("d0", "d1"):
-        vectors += [f"v(xlane.ck{name})", f"v(xlane.xd{name}.rclk)", f"v({name}q0)", f"v({name}q1)"]
-    vectors += [f"i(vdd_{s})" for s in SUPPLIES]
+        vectors += [f"v(xlane.ck{name})", f"v(xlane.xd{name}.rclk)"]
+    vectors += [f"v({name})" for name in DEMUX_OUTPUTS]
+    vectors += [f"v(r_{name})" for name in RANK_WORD]
+    vectors += [f"i(vdd_{s})" for s in SUPPLIES + ["rank"]]
+
+    # signoff's netlist holds the project's cells only, so the kit's cells go into the run folder
+    from design_env import kit_cells
+
+    kit = work / "kit_cells.spice"
+    kit.write_text(kit_cells())
     text = deck(f"{bench}: transistor lane, PRBS7", header, netlist, channel,
-                lane_body(codes, vdd, bias_scale, ui, launch), stop * 1e9, vectors, "lane.txt")
+                lane_body(codes, vdd, bias_scale, ui, launch), stop * 1e9, vectors, "lane.txt",
+                includes=(kit, ROOT / "spice" / "first_rank.spice"))
     path = work / "lane.spice"
     path.write_text(text)
     cpu = run_ngspice(path, work / "lane.log")
@@ -440,7 +490,14 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
         raise BenchError(f"the DCO period before {IDLE_NS:g} ns differs by {drift:.3f}% from the one with data, "
                          "so it has not settled when the transmitter starts")
 
-    # received bits in ui order, each by the slicer clock edge that took it
+    # bits at the first rank, as the logic takes them
+    errors, checked, latency = rank_bits(t, data["v(clk_leaf)"], [data[f"v(r_{name})"] for name in RANK_WORD],
+                                         vdd / 2, t_first, period, bits)
+    figures["bit_errors"] = errors
+    figures["bits_checked"] = checked
+    figures["rank_latency_ui"] = latency
+
+    # the same bits at the demux outputs, each by the slicer clock edge that took it
     decisions = []
     for name in ("d0", "d1"):
         decisions += demux_decisions(t, data[f"v(xlane.ck{name})"], data[f"v(xlane.xd{name}.rclk)"],
@@ -452,15 +509,24 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
             received[index] = bit
     indices = [k for k in sorted(received) if k + 2 < len(bits)]
     if not indices:
-        raise BenchError("no decisions after settling")
+        raise BenchError("no demux decisions after settling")
     start = indices[0]
 
     # a missing decision counts as an error
     stream = [received.get(k, 1 - bits[k]) for k in range(start, indices[-1] + 1)]
-    errors, checked, lag = compare_bits(bits[start + 2:], stream, settle=4, max_lag=4)
-    figures["bit_errors"] = errors
-    figures["bits_checked"] = checked
+    demux_errors, demux_checked, lag = compare_bits(bits[start + 2:], stream, settle=4, max_lag=4)
+    figures["demux_bit_errors"] = demux_errors
+    figures["demux_bits_checked"] = demux_checked
     figures["bit_lag_ui"] = lag - 2
+
+    # setup and hold of all ten demux outputs at the first rank, at these codes
+    try:
+        setup, hold = capture_margins(t, data["v(clk_leaf)"], [data[f"v({name})"] for name in DEMUX_OUTPUTS],
+                                      vdd / 2, *window)
+    except ValueError as error:
+        raise BenchError(f"the demux outputs' timing at the first rank cannot be read: {error}") from None
+    figures["rank_setup_ps"] = f"{setup * 1e12:.1f}"
+    figures["rank_hold_ps"] = f"{hold * 1e12:.1f}"
 
     # clock landings against the front run's median crossing on the transmitted grid
     landings = {}
@@ -501,6 +567,8 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
         total += energy
         figures[f"energy_{supply}_pj"] = f"{energy:.3f}"
     figures["energy_pj_per_bit"] = f"{total:.3f}"
+    rank_power = mean_power(t, -data["i(vdd_rank)"], vdd, *window)
+    figures["first_rank_mw"] = f"{rank_power * 1e3:.3f}"
     figures["lane_ui_simulated"] = f"{stop / period:.0f}"
     figures["lane_cpu_s_per_ui"] = f"{cpu / (stop / period):.2f}"
 

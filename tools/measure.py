@@ -278,8 +278,8 @@ def crossings(t, v, level, rising=True):
 def demux_decisions(t, clock, rclk, q0, q1, level, hold, lead):
     """(instant, bit) for each bit that a 1:2 demux put out.
 
-    q0 is read `hold` after each rising rclk edge and q1 after each falling one, and each
-    bit belongs to the last rising slicer clock edge at least `lead` before that rclk edge.
+    Both outputs are read `hold` after each rising rclk edge. q1 belongs to the last rising
+    slicer clock edge at least `lead` before that rclk edge and q0 to the rising edge before it.
     """
     for value, name in ((hold, "hold"), (lead, "lead")):
         if not _check_real(value, name) > 0:
@@ -290,13 +290,75 @@ def demux_decisions(t, clock, rclk, q0, q1, level, hold, lead):
     if len(clock_edges) == 0:
         raise ValueError("the slicer clock never rises")
     decisions = []
-    for output, edges in ((q0, crossings(t, rclk, level)), (q1, crossings(t, rclk, level, rising=False))):
-        for edge in edges:
-            earlier = clock_edges[clock_edges < edge - lead]
-            if len(earlier) == 0 or edge + hold > t[-1]:
-                continue
-            decisions.append((float(earlier[-1]), int(sample(t, output, edge + hold) > level)))
+    for edge in crossings(t, rclk, level):
+        earlier = clock_edges[clock_edges < edge - lead]
+        if len(earlier) < 2 or edge + hold > t[-1]:
+            continue
+        decisions.append((float(earlier[-2]), int(sample(t, q0, edge + hold) > level)))
+        decisions.append((float(earlier[-1]), int(sample(t, q1, edge + hold) > level)))
     return sorted(decisions)
+
+
+def rank_words(t, clock, outputs, level, delay, start):
+    """Words held by a rank of rising-edge flip-flops, one for each rising clock edge from start on.
+
+    Every output is read `delay` after each such edge that leaves that much of the waveform.
+    The edges must be evenly spaced, so a missing or extra edge raises. Returns the edges and
+    an array of bits with one row an edge and one column an output.
+    """
+    delay = _check_real(delay, "delay")
+    if not delay > 0:
+        raise ValueError("delay must be positive")
+    t, clock = _check_waveform(t, clock, "clock")
+    if len(outputs) == 0:
+        raise ValueError("no outputs to read")
+    for index, waveform in enumerate(outputs):
+        _check_waveform(t, waveform, f"output {index}")
+    start = _check_real(start, "start")
+    edges = crossings(t, clock, level)
+    edges = edges[(edges >= start) & (edges + delay <= t[-1])]
+    if len(edges) < 3:
+        raise ValueError(f"the clock rises {len(edges)} times, at least 3 are needed")
+    spacing = np.diff(edges)
+    period = float(np.median(spacing))
+    if np.any(np.abs(spacing / period - 1) > 0.25):
+        worst = float(spacing[np.argmax(np.abs(spacing / period - 1))])
+        raise ValueError(f"the clock edges are not evenly spaced ({worst * 1e9:.3f} ns against "
+                         f"{period * 1e9:.3f} ns): an edge is missing or extra")
+    if delay >= period:
+        raise ValueError("delay reaches the next clock edge")
+    words = np.column_stack([sample(t, waveform, edges + delay) > level for waveform in outputs])
+    return edges, words.astype(np.int8)
+
+
+def capture_margins(t, clock, outputs, level, start, stop):
+    """Least setup and hold (s) of the outputs' transitions against the rising clock edges.
+
+    Setup is the time from a transition to the next edge and hold from an edge to the next
+    transition, over transitions from start to stop. A transition outside the clock's span
+    or a window without transitions raises.
+    """
+    start = _check_real(start, "start")
+    stop = _check_real(stop, "stop")
+    if not start < stop:
+        raise ValueError("the window is empty")
+    t, clock = _check_waveform(t, clock, "clock")
+    edges = crossings(t, clock, level)
+    changes = []
+    for index, waveform in enumerate(outputs):
+        _check_waveform(t, waveform, f"output {index}")
+        changes.append(crossings(t, waveform, level))
+        changes.append(crossings(t, waveform, level, rising=False))
+    changes = np.sort(np.concatenate(changes)) if changes else np.array([])
+    changes = changes[(changes >= start) & (changes <= stop)]
+    if changes.size == 0:
+        raise ValueError("no output changes in the window")
+    after = np.searchsorted(edges, changes)
+    if np.any(after == 0) or np.any(after == len(edges)):
+        raise ValueError("a transition lies outside the clock's edges")
+    setup = float(np.min(edges[after] - changes))
+    hold = float(np.min(changes - edges[after - 1]))
+    return setup, hold
 
 
 def median_crossing(t, v, bits, ui, t_first, skip=1):
