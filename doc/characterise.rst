@@ -152,11 +152,11 @@ In the phase run of the characterisation (``phase_tables(..., rank=True)``) the 
    * - ``rank_window``
      - setup and hold of the first rank's flip-flops at their clock leaf, from the rank deck below
 
-In the first four settings the divider's selector is at codes 8 to 11 and the monitor's at 0 to 3, and the monitor's falling clock edges then meet both edges of ``diva``, so its ``rclk`` stands still until the pull setting. The monitor's outputs take the clock to q of e0's, the same cell with the same first-rank load, which matched the d0, d1 and e1 outputs within 4 ps at tt.
+In the first four settings the divider's selector is at codes 8 to 11 and the monitor's at 0 to 3, and the monitor's falling clock edges then meet both edges of ``diva``, so its ``rclk`` stands still until the pull setting. The monitor's outputs take the clock to q of e0's, the same cell with the same first-rank load, whose outputs agreed with those of d0, d1 and e1 within 7 ps at tt.
 
 The rank deck holds one ``first_rank`` with its clock tree, ``clk250`` driven from a pulse source through 100 ohm and each data pin through 500 ohm with 60 ps edges. A first transient with every data edge 0.65 ns after the first clock edge gives the leaf's second rising edge and the clock to q of a rising and a falling output. Four flops then run bisections together in a ``.control`` loop, six halvings each: the latest data edge before the leaf that a flop takes with its clock to q within 10% of the early edge's (setup, rising and falling data), and the earliest data edge after the leaf that leaves the output within 10% of vdd of its old level (hold). Each boundary is the data pin's own crossing, midway between the last passing and the last failing trial, and the worse of the two data edges is kept. A negative hold is a data edge that may come before the leaf.
 
-With the first rank and the reversing input, the phase run at tt (band 7, fine 115) took 73.8 CPU s against 57.2 s without them, and its tables moved by at most 3.2 ps (the monitor's code 2), the edge phase by 0.8 ps. The rank deck took 9.4 to 14.1 CPU s at the three corners.
+With the first rank and the reversing input, the phase run at tt (band 7, fine 115, the demux cell before its ``q0`` latch) took 73.8 CPU s against 57.2 s without them, and its tables moved by at most 3.2 ps (the monitor's code 2), the edge phase by 0.8 ps. The rank deck took 9.4 to 14.1 CPU s at the three corners.
 
 Parameter file
 --------------

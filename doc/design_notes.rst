@@ -605,3 +605,21 @@ Pull with the lane's receivers on the clock outputs
 
 Symptom: with the dco bench's pull run loading each cml2cmos with the lane's slicer, demux and divider clock pins in place of 30 fF, the largest pull at ff read 0.0180%, against 0.0083% before, and the same waveform read 0.0126 to 0.0182% when the first 2 to 5 ns of each 12 ns segment were skipped. Cause: the dividers' 125 MHz activity modulates the ring's period, and a 7 ns window holds no whole number of its 8 ns periods, so each segment's frequency took a different share of it. Fix: 13 ns segments read over their last 8 ns. The pull was then 0.0078%, 0.0061% and 0.0144% at tt, ss and ff, the monitor's selector the largest at ff, and the bench took 372, 326 and 559 CPU s (three runs at once). Shown by ``signoff sim signoff/eyemap.toml dco --corner ff`` on the extracted DCO, before and after.
 
+
+Model at the measured demux times
+---------------------------------
+
+Monitor demux standing still in the phase run
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the slicers' input reversing in the first setting of the characterisation's phase run, every demux output changed except the monitor's, whose ``rclk`` stayed low from 1 to 38 ns (``tools/clock_char.py`` phase run at tt, band 5, fine 181). Cause: in the first four settings the divider's selector is at codes 8 to 11 and the monitor's at 0 to 3, which puts both edges of ``diva`` a few ps before or after the monitor's falling clock edges, so the retiming flop took a low level at every one of them. The lane holds the divider's selector at code 0, where the monitor's retiming is clear at every code (``runs/phases/demux_*.txt``). Fix: the monitor's outputs take the clock to q of e0's, the same cell with the same first-rank load, and the phase plan, which ties the divider's selector to d0's positions, is unchanged.
+
+e1 demux pairs its crossings one slicer period early
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: in the model at tt with the measured times, the e1 demux's two bits came from the crossings 2 UI before the ones that the CDR expects in ``edge_word[1]`` and in the edge bit that it carries into the next word, while d0, d1 and e0 lined up. Lock, training and the PRBS check passed, and the long channel's margin fell from 0.768 to 0.742 UI (model bench at tt, and a scratch model with e1's demux on ``divb``). Cause: ``diva`` rises 25 ps before d0's clock (``div_delay`` at tt, phase run at the lane's codes), and e1's clock falls 531 ps after it, before d0's does, so e1's ``rclk`` rises a ring period ahead of the others'. The CDR's detector then gets unrelated bits for two of its four crossings and locks on e0's votes alone. The transistor lane has the same wiring (``xde1`` on the master divider's ``q``), and its bench read the demuxes at ``rclk`` and never compared the edge bits with the CDR's order. Not fixed here: the lane's e1 demux on ``divb``, as d1's, lines it up (the scratch model then gave 0.768 and 0.881 UI at tt on the long and short channels), and ``tools/clock_char.py`` follows the lane's wiring.
+
+First rank in the logic
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the eye scan took ``mon_word`` and d0's bits on the gated ``clk_eye``, while the trim, the CDR and the deserialiser took the same ports on ``clk250``, so the ten demux outputs were not taken on one edge (``rtl/rx_logic.sv``). Cause: the ports fed each module directly. Fix: one rank of ten flops on ``clk250`` in ``rx_logic``, read by every module. It adds a ``clk250`` cycle to the CDR's loop, which took the long channel's model margin at tt from 0.791 to 0.768 UI in the scratch model with e1 on ``divb``. The logic bench (``signoff sim signoff/eyemap.toml logic``) and the reset bench pass.
