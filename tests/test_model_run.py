@@ -1,4 +1,5 @@
 import stat
+import subprocess
 import sys
 from pathlib import Path
 
@@ -261,3 +262,12 @@ def test_train_needs_a_known_channel(tmp_path):
     binary, par = fake_training(tmp_path)
     with pytest.raises(model_run.ModelError):
         model_run.train(par, "medium", tmp_path, binary)
+
+
+def test_model_demux_against_known_edges(tmp_path):
+    """The model's demux and first-rank flop on known clock, divider and decision edges (tb/model_demux_tb.sv)."""
+    binary = model_run.build(tmp_path, rtl=(), top="model_demux_tb", extra=[model_run.ROOT / "tb" / "model_demux_tb.sv"],
+                             binary_name="demux_tb", model_files=["model_pkg.sv", "demux.sv"])
+    result = subprocess.run([str(binary)], capture_output=True, text=True, cwd=tmp_path)
+    assert "FAIL" not in result.stdout, result.stdout
+    assert "9 passed, 0 failed" in result.stdout

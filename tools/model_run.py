@@ -69,15 +69,17 @@ def rtl_sources(rtl=None):
     return sources
 
 
-def build(work, rtl=None, top="model_top", extra=(), binary_name=BINARY, optimise="-O1"):
-    """Verilate the model and the logic, under `top` with `extra` sources after them; returns the executable."""
+def build(work, rtl=None, top="model_top", extra=(), binary_name=BINARY, optimise="-O1", model_files=MODEL_FILES):
+    """Verilate the model and the logic, under `top` with `extra` sources after them; returns the executable.
+
+    rtl=() with model_files that leave out model_top.sv builds parts of the model without the logic."""
     work = pathlib.Path(work).resolve()
     if shutil.which("verilator") is None:
         raise ModelError("verilator is not on PATH")
-    sources = rtl_sources(rtl)
+    sources = [] if rtl == () else rtl_sources(rtl)
     package = [path for path in sources if path.name == "rx_pkg.sv"]
     others = [path for path in sources if path.name != "rx_pkg.sv"]
-    model = [ROOT / "model" / name for name in MODEL_FILES]
+    model = [ROOT / "model" / name for name in model_files]
     extra = [pathlib.Path(path) for path in extra]
     for path in sources + model + extra:
         if not path.is_file():
