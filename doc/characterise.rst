@@ -236,6 +236,42 @@ Figures are from the schematic netlists (``make netlists``) with ``python3 tools
      - -0.124%
      - +0.067%
 
+The demux and first-rank keys below are from the characterisation of the ``model`` bench at each corner (``signoff sim signoff/eyemap.toml model --corner CORNER``, ``char/measured.json``), on the demux cell whose outputs both change on the rising ``rclk`` edge. Times of the divider are in a frame that starts at the d0 clock's rising edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (ps)
+     - tt
+     - ss
+     - ff
+   * - ``diva`` rising after the d0 clock
+     - 1975.2
+     - 39.1
+     - 1930.1
+   * - first rank's clock leaf after ``diva``
+     - 709.1
+     - 953.5
+     - 571.6
+   * - first rank's setup, hold
+     - 60.1, -22.6
+     - 85.2, -35.2
+     - 53.9, -16.3
+   * - slicer clock high time, d0 to monitor
+     - 997 to 1009
+     - 1020 to 1025
+     - 990 to 999
+   * - falling slicer clock to ``rclk``
+     - 185 to 195
+     - 246 to 256
+     - 151 to 158
+   * - ``rclk`` to an output's change, every output and edge
+     - 322 to 350
+     - 424 to 485
+     - 243 to 279
+
+From these keys, over every data and monitor code, the clock leaf rises 280, 179 and 355 ps before the earliest output change after it (the monitor's at code 0) and 1947, 2021 and 1886 ps after the latest before it (d1's at data code +3), at tt, ss and ff. This is a reading of the model's parameters, not a transistor run of the capture.
+
 The lane's loads, against the same phase run with 30 fF on each cml2cmos output and no tap route estimates, moved the monitor's phases by -16 to -35 ps against d0, the data phases by -5 to +3 ps and the edge phase by at most 2 ps (``runs/phases/loads_*.txt``). The monitor's cml2cmos drives the monitor slicer's clock gate and a demux, a smaller load than d0's slicer and demux, so its clock comes earlier than d0's on the same tap.
 
 Added to the -1 level, the sum of the cursors should give the output with no symbol (0 V at every corner here). On the long channel it comes within 7.4 mV of it at every corner and code. On the short channel at code 3 it falls 49 mV short at tt, 57 mV at ss and 25 mV at ff, because the isolated symbol drives the CTLE close to its swing limit.
@@ -271,6 +307,8 @@ Run time
      - 169
      - 256
 
+With the first rank in the phase run and the rank deck, the ``model`` bench's characterisation took 165.8, 218.4 and 244.6 CPU s at tt, ss and ff (phase run 68.0, 91.5 and 138.5 s, rank deck 11.9, 6.9 and 7.7 s), one bench at a time on a machine shared with other jobs. ``measured.json`` gives them as ``cpu_s``, and the command line prints them as ``cpu_s_*``.
+
 The phase run takes most of the time, because the receivers cost about twice the rest of the clock network per simulated nanosecond, and about 1.7 times as much at ff as at tt. Without them the same run took 19, 19 and 29 CPU s. These runs stay 11 to 14 s under the plan's 180 CPU s a corner at tt and ss and exceed it by 76 s at ff. The extracted DCO, at 1.3 to 1.5 times the schematic's CPU in the anchors and the phase run, would add about 23 to 40 s at tt and ss and 39 to 65 s at ff. The slicer deck with all four data slicers took three times the CPU of d0 and the monitor alone (78 against 26 s at tt). A phase run with a 15 ns first setting and 4 ns steps (2 ns read) took 8 and 26 s less at ss and ff, but moved the ss tables by up to 10 ps, raised the fit residual to 3.0 and 2.2 ps and read a pull of 0.117% at ss, so the settings stay as above.
 
 The figures that follow are from scratch decks of the schematic built from ``clock_body()`` at band 7, fine 128, without the receivers. In 30 ns of the DCO with its six selectors and cml2cmos at the 40 ps limit, ngspice took 1379 time points (268 of them rejected) and 16196 iterations at ff, against 771 points (none rejected) and 3536 iterations at tt. The rejections come from the truncation error at the output edges of cml2cmos. A larger ``itl4`` left them unchanged, the same network without its cml2cmos took 768 points at ff, and one cml2cmos with its output and dummy inverters removed rejected 3 points in 30 ns instead of 55. The lane and its clock run hold the same six cml2cmos.
@@ -280,4 +318,4 @@ The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fa
 Tests
 -----
 
-``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner, the parsing of a slicer log with a dropped step or a garbled line and d0's figures given to d1, e0 and e1, the demux and divider on every slicer output of the slicer and noise decks, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.
+``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner, the parsing of a slicer log with a dropped step or a garbled line and d0's figures given to d1, e0 and e1, the demux and divider on every slicer output of the slicer and noise decks, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, the first rank's setup and hold from a log of known boundaries in either order, with a dropped step, a search that never fails and a missing clock to q, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_clock_char.py`` checks the demux and first-rank times on waveforms with known edges (each demux's high time and retiming delay, the divider's edges, the clock leaf, a rising and a falling output's clock to q, the monitor's taken from e0), an output that never changes and a missing waveform, the reversing input and the kit cells written only when the netlist lacks them. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.

@@ -617,7 +617,7 @@ Symptom: with the slicers' input reversing in the first setting of the character
 e1 demux pairs its crossings one slicer period early
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: in the model at tt with the measured times, the e1 demux's two bits came from the crossings 2 UI before the ones that the CDR expects in ``edge_word[1]`` and in the edge bit that it carries into the next word, while d0, d1 and e0 lined up. Lock, training and the PRBS check passed, and the long channel's margin fell from 0.768 to 0.742 UI (model bench at tt, and a scratch model with e1's demux on ``divb``). Cause: ``diva`` rises 25 ps before d0's clock (``div_delay`` at tt, phase run at the lane's codes), and e1's clock falls 531 ps after it, before d0's does, so e1's ``rclk`` rises a ring period ahead of the others'. The CDR's detector then gets unrelated bits for two of its four crossings and locks on e0's votes alone. The transistor lane has the same wiring (``xde1`` on the master divider's ``q``), and its bench read the demuxes at ``rclk`` and never compared the edge bits with the CDR's order. Not fixed here: the lane's e1 demux on ``divb``, as d1's, lines it up (the scratch model then gave 0.768 and 0.881 UI at tt on the long and short channels), and ``tools/clock_char.py`` follows the lane's wiring.
+Symptom: in the model with the measured times, the e1 demux's two bits came from the crossings 2 UI before the ones that the CDR expects in ``edge_word[1]`` and in the edge bit that it carries into the next word, while d0, d1 and e0 lined up. Lock, training and the PRBS check passed at every corner, but the margins fell to 0.745 and 0.843 UI at tt, 0.828 and 0.884 at ss and 0.652 and 0.793 at ff (long and short channels, ``signoff sim signoff/eyemap.toml model`` at each corner). Cause: ``diva`` rises 25 ps before d0's clock at tt (39 ps after it at ss, 70 ps before it at ff), and e1's clock falls about 500 ps after that edge and before d0's does, so e1's ``rclk`` rises a ring period ahead of the others'. The CDR's detector then gets unrelated bits for two of its four crossings and locks on e0's votes alone. The transistor lane has the same wiring (``xde1`` on the master divider's ``q``), and its bench read the demuxes at ``rclk`` and never compared the edge bits with the CDR's order. Not fixed here: with e1's demux on ``divb``, as d1's, a scratch copy of the model on the same parameter sets gave 0.819 and 0.895 UI at tt, 0.840 and 0.917 at ss and 0.816 and 0.860 at ff. The fix belongs in ``spice/rx_lane.spice``, and ``tools/clock_char.py`` and the model follow the lane's wiring.
 
 First rank in the logic
 ~~~~~~~~~~~~~~~~~~~~~~~
