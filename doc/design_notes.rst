@@ -614,6 +614,11 @@ Monitor demux standing still in the phase run
 
 Symptom: with the slicers' input reversing in the first setting of the characterisation's phase run, every demux output changed except the monitor's, whose ``rclk`` stayed low from 1 to 38 ns (``tools/clock_char.py`` phase run at tt, band 5, fine 181). Cause: in the first four settings the divider's selector is at codes 8 to 11 and the monitor's at 0 to 3, which puts both edges of ``diva`` a few ps before or after the monitor's falling clock edges, so the retiming flop took a low level at every one of them. The lane holds the divider's selector at code 0, where the monitor's retiming is clear at every code (``runs/phases/demux_*.txt``). Fix: the monitor's outputs take the clock to q of e0's, the same cell with the same first-rank load, and the phase plan, which ties the divider's selector to d0's positions, is unchanged.
 
+First rank inside d1's change with the former demux
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on the demux cell whose ``q1`` changed at the falling ``rclk`` edge, the model's keys at tt put d1's ``q1`` change 83 ps before the first rank's clock leaf at data code 0, 8 ps before it at data code +3 and 37 ps after it at +2, against a setup of 60 ps (``model.par`` of ``signoff sim signoff/eyemap.toml model --corner tt``, read over every code). The trained codes were 0, so the bench's rows were met with no capture violation after lock. Cause: the change of ``q1`` 2.3 ns after the rising ``rclk`` edge put the d1 demux's transitions on the other half of the frame from the rest. Fix: the demux cell with a latch on ``q0``, whose outputs both change about 0.33 ns after the rising ``rclk`` edge. Its keys put the leaf 280 ps before the earliest change and 1947 ps after the latest at tt, and the bench counted no capture violation from reset on.
+
 e1 demux pairs its crossings one slicer period early
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
