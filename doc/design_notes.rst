@@ -617,7 +617,7 @@ Symptom: with the slicers' input reversing in the first setting of the character
 First rank inside d1's change with the former demux
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: on the demux cell whose ``q1`` changed at the falling ``rclk`` edge, the model's keys at tt put d1's ``q1`` change 83 ps before the first rank's clock leaf at data code 0, 8 ps before it at data code +3 and 37 ps after it at +2, against a setup of 60 ps (``model.par`` of ``signoff sim signoff/eyemap.toml model --corner tt``, read over every code). The trained codes were 0, so the bench's rows were met with no capture violation after lock. Cause: the change of ``q1`` 2.3 ns after the rising ``rclk`` edge put the d1 demux's transitions on the other half of the frame from the rest. Fix: the demux cell with a latch on ``q0``, whose outputs both change about 0.33 ns after the rising ``rclk`` edge. Its keys put the leaf 280 ps before the earliest change and 1947 ps after the latest at tt, and the bench counted no capture violation from reset on.
+Symptom: on the demux cell whose ``q1`` changed at the falling ``rclk`` edge, the model's keys at tt put d1's ``q1`` change 83 ps before the first rank's clock leaf at data code 0 and within 40 ps of it at data codes +2 and +3, against a setup of 60 ps (``model.par`` of ``signoff sim signoff/eyemap.toml model --corner tt``, read over every code). The trained codes were 0, so the bench's rows were met with no capture violation after lock. Cause: the change of ``q1`` 2.3 ns after the rising ``rclk`` edge put the d1 demux's transitions on the other half of the frame from the rest. Fix: the demux cell with a latch on ``q0``, whose outputs both change about 0.33 ns after the rising ``rclk`` edge. Its keys put the leaf 280 ps before the earliest change and 1947 ps after the latest at tt, and the bench counted no capture violation from reset on.
 
 e1 demux pairs its crossings one slicer period early
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
