@@ -605,3 +605,16 @@ Pull with the lane's receivers on the clock outputs
 
 Symptom: with the dco bench's pull run loading each cml2cmos with the lane's slicer, demux and divider clock pins in place of 30 fF, the largest pull at ff read 0.0180%, against 0.0083% before, and the same waveform read 0.0126 to 0.0182% when the first 2 to 5 ns of each 12 ns segment were skipped. Cause: the dividers' 125 MHz activity modulates the ring's period, and a 7 ns window holds no whole number of its 8 ns periods, so each segment's frequency took a different share of it. Fix: 13 ns segments read over their last 8 ns. The pull was then 0.0078%, 0.0061% and 0.0144% at tt, ss and ff, the monitor's selector the largest at ff, and the bench took 372, 326 and 559 CPU s (three runs at once). Shown by ``signoff sim signoff/eyemap.toml dco --corner ff`` on the extracted DCO, before and after.
 
+
+Demux outputs into the logic's first rank
+-----------------------------------------
+
+q0 latch opened ahead of the q1 slave
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: in the first version of the q0 latch, ``q0`` rose 90 to 150 ps before ``q1`` moved on the same rising ``rclk`` edge (``rclk`` to ``q0`` rising 225 ps against 315 to 326 ps for ``q1`` at tt, 317 against 435 to 438 ps at ss), so the two outputs did not leave together. Cause: the latch's n clock device sat on ``rclk``, which rises one and two inverters before ``rclkn`` and ``rclkp`` open the q1 slave. It had been put there to shut the latch early on the falling edge, where the q0 flip-flop's slave opens. Fix: the n device moved to ``rclkp``, as in the slave, and the n pair widened to 0.84 um. The outputs now leave within 27, 59 and 29 ps of each other at tt, ss and ff. The latch still shuts in time: with 4 fF added to ``rclkp``, so that it shuts later, every bit was still taken at all three corners. Shown by ``tools/cellbench.py bench/demux_capture.spice tt ss ff`` and scratch copies of its ``cells.spice``.
+
+Capture deck blind to a bit lost at the falling rclk edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``bench/demux_capture.spice`` read each output once, 2 ns after the edge that took the bit. For ``q0`` that instant comes before the falling ``rclk`` edge at which the latch shuts while the q0 flip-flop's next bit arrives, so a latch that lost its bit there would have passed. Cause: the deck was written for a cell whose outputs each changed on their own ``rclk`` edge. Fix: every output is read 1.8 and 3.8 ns after the rising ``rclk`` edge that moves it, and both reads must match. Shown by ``tools/cellbench.py bench/demux_capture.spice tt ss ff``.

@@ -40,7 +40,7 @@ The lane runs on transistors with the codes that the logic found on the real-num
 
 Every figure in the table is from `signoff run` on a clean clone of 4e6e097 (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
-The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares 140 bits after settling. That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
+The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares about 140 bits after settling, read at the outputs of the logic's first rank (the kit's flip-flops on every demux output, clocked by the lane's own `clk250`). That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
 
 ## Commands
 
@@ -71,7 +71,7 @@ On a clean clone of 4e6e097 with 8 cores and an empty `HOME`, `.ci/run` took 35 
 | Folder | Contents |
 |---|---|
 | `cells/` | leaf cells, xschem schematics and symbols |
-| `spice/` | the lane, joining the leaf cells |
+| `spice/` | the lane, joining the leaf cells, and the logic's first rank of flip-flops |
 | `layout/` | the DCO's layout script for Magic |
 | `channel/` | the long and short channel ladders and their fitting script |
 | `bench/` | ngspice testbenches of the cells and the bench transmitter |
