@@ -70,6 +70,8 @@ The first rank's clock leaf, which is ``clk250`` to the logic, rises ``rank_dela
 
 and ``mon_word`` is 0 while ``mon_en`` is low. A demux whose ``q1`` changes at the falling ``rclk`` edge has a ``demux_cq`` of about 2 ns plus its clock to q for ``q1``, so the model places that change where the transistors do, and the bits that reach the logic are one slicer period earlier than the transistors', in the same order.
 
+With the lane's wiring the e1 demux takes ``diva``, whose rising edge comes before e1's falling clock edge at every corner, so e1's pair is taken a ring period ahead of the others' and ``edge_word[1]`` and the carried edge bit hold crossings 2 UI early. The model keeps that wiring, and the CDR then locks on e0's votes (``doc/design_notes.rst``).
+
 The change of every output is known before the first rank's hold ends, because a demux schedules its outputs at the rising ``rclk`` edge and every ``demux_cq`` exceeds the hold. The reader of ``model.par`` refuses a set in which it does not.
 
 Parameters
@@ -202,6 +204,6 @@ What the model leaves out
 Cases
 -----
 
-``tools/model_run.py`` runs the bench's cases in the run folder (``python3 tools/model_run.py PAR --work DIR``). It builds once, runs lock from start bands 0, 7 and 15 at -300, 0 and +300 ppm and from band 6 with the target at fine codes 32 to 224 in steps of 32 at ±300 ppm, then a full bring-up and training on each channel. For every lock case it prints the code after acquisition and its distance from the reference in fine steps of that band, with the ring pulled by the selectors at data code 0 and monitor phase 8 (the logic must end within two). It then prints ``lock_time_us`` (the worst case), ``train_time_long_ms``, ``train_time_short_ms``, ``margin_long_ui``, ``margin_short_ui``, ``rj_assumed_ps`` and ``noise_assumed_mv``. It stops with a non-zero exit on a build error, a failed check, an unexpected FAIL or a missing output.
+``tools/model_run.py`` runs the bench's cases in the run folder (``python3 tools/model_run.py PAR --work DIR``). It builds once, runs lock from start bands 0, 7 and 15 at -300, 0 and +300 ppm and from band 6 with the target at fine codes 32 to 224 in steps of 32 at ±300 ppm, then a full bring-up and training on each channel. For every lock case it prints the code after acquisition and its distance from the reference in fine steps of that band, with the ring pulled by the selectors at data code 0 and monitor phase 8 (the logic must end within two). For each training it prints the capture violations at the first rank after CDR lock and from reset, by demux. It then prints ``lock_time_us`` (the worst case), ``train_time_long_ms``, ``train_time_short_ms``, ``margin_long_ui``, ``margin_short_ui``, ``rj_assumed_ps`` and ``noise_assumed_mv``. It stops with a non-zero exit on a build error, a failed check, an unexpected FAIL or a missing output.
 
 ``tests/test_model_run.py`` builds ``tb/model_demux_tb.sv`` with the model's demux alone and checks, on known clock, divider and decision edges, which bit each output holds, a word taken before its change, and the count of changes within the setup and hold. The committed parameter sets are made by ``tools/characterise.py``. The results at each corner are those of the ``model`` bench, and none is recorded in this manual.
