@@ -635,7 +635,7 @@ Symptom: on the demux cell whose ``q1`` changed at the falling ``rclk`` edge, th
 e1 demux pairs its crossings one slicer period early
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: in the model with the measured times, the e1 demux's two bits came from the crossings 2 UI before the ones that the CDR expects in ``edge_word[1]`` and in the edge bit that it carries into the next word, while d0, d1 and e0 lined up. Lock, training and the PRBS check passed at every corner, but the margins fell to 0.745 and 0.843 UI at tt, 0.828 and 0.884 at ss and 0.652 and 0.793 at ff (long and short channels, ``signoff sim signoff/eyemap.toml model`` at each corner). Cause: ``diva`` rises 25 ps before d0's clock at tt (39 ps after it at ss, 70 ps before it at ff), and e1's clock falls about 500 ps after that edge and before d0's does, so e1's ``rclk`` rises a ring period ahead of the others'. The CDR's detector then gets unrelated bits for two of its four crossings and locks on e0's votes alone. The transistor lane has the same wiring (``xde1`` on the master divider's ``q``), and its bench read the demuxes at ``rclk`` and never compared the edge bits with the CDR's order. Not fixed here: with e1's demux on ``divb``, as d1's, a scratch copy of the model on the same parameter sets gave 0.819 and 0.895 UI at tt, 0.840 and 0.917 at ss and 0.816 and 0.860 at ff. The fix belongs in ``spice/rx_lane.spice``, and ``tools/clock_char.py`` and the model follow the lane's wiring.
+Symptom: in the model with the measured times, the e1 demux's two bits came from the crossings 2 UI before the ones that the CDR expects in ``edge_word[1]`` and in the edge bit that it carries into the next word, while d0, d1 and e0 lined up. Lock, training and the PRBS check passed at every corner, but the margins fell to 0.745 and 0.843 UI at tt, 0.828 and 0.884 at ss and 0.652 and 0.793 at ff (long and short channels, ``signoff sim signoff/eyemap.toml model`` at each corner). Cause: ``diva`` rises 25 ps before d0's clock at tt (39 ps after it at ss, 70 ps before it at ff), and e1's clock falls about 500 ps after that edge and before d0's does, so e1's ``rclk`` rises a ring period ahead of the others'. The CDR's detector then gets unrelated bits for two of its four crossings and locks on e0's votes alone. The transistor lane has the same wiring (``xde1`` on the master divider's ``q``), and its bench read the demuxes at ``rclk`` and never compared the edge bits with the CDR's order. Fix: e1's demux takes ``divb``, as d1's does, in ``spice/rx_lane.spice``, in the characterisation's clock network and in the model, so its ``rclk`` rises a ring period later and its bits line up with the CDR's. Before the change, a scratch copy of the model with e1 on ``divb`` gave 0.819 and 0.895 UI at tt, 0.840 and 0.917 at ss and 0.816 and 0.860 at ff on the same parameter sets.
 
 First rank in the logic
 ~~~~~~~~~~~~~~~~~~~~~~~

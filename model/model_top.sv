@@ -125,7 +125,7 @@ module model_top
   demux #(.INDEX(S_D0)) demux_d0 (.clk(clk_d0), .div(diva), .d(d_d0), .sample(rank_sample), .rclk(rclk_d0), .q(rank_d0), .violations(violations[S_D0]));
   demux #(.INDEX(S_D1)) demux_d1 (.clk(clk_d1), .div(divb), .d(d_d1), .sample(rank_sample), .rclk(rclk_d1), .q(rank_d1), .violations(violations[S_D1]));
   demux #(.INDEX(S_E0)) demux_e0 (.clk(clk_e0), .div(diva), .d(d_e0), .sample(rank_sample), .rclk(rclk_e0), .q(rank_e0), .violations(violations[S_E0]));
-  demux #(.INDEX(S_E1)) demux_e1 (.clk(clk_e1), .div(diva), .d(d_e1), .sample(rank_sample), .rclk(rclk_e1), .q(rank_e1), .violations(violations[S_E1]));
+  demux #(.INDEX(S_E1)) demux_e1 (.clk(clk_e1), .div(divb), .d(d_e1), .sample(rank_sample), .rclk(rclk_e1), .q(rank_e1), .violations(violations[S_E1]));
   demux #(.INDEX(S_MON)) demux_mon (.clk(clk_mon), .div(diva), .d(d_mon), .sample(rank_sample), .rclk(rclk_mon), .q(rank_mon), .violations(violations[S_MON]));
 
   // bit order of the words: q0 of each demux is the earlier of its two bits, and d0 and e0 sample first

@@ -38,7 +38,7 @@ xsmon vinp vinn refp refn ckm mon_en smp smn trm[6] trm[5] trm[4] trm[3] trm[2] 
 xdd0 sd0p ckd0 clk250 d0q0 d0q1 vdd_demux vss demux
 xdd1 sd1p ckd1 divb d1q0 d1q1 vdd_demux vss demux
 xde0 se0p cke0 clk250 e0q0 e0q1 vdd_demux vss demux
-xde1 se1p cke1 clk250 e1q0 e1q1 vdd_demux vss demux
+xde1 se1p cke1 divb e1q0 e1q1 vdd_demux vss demux
 xdm smp ckm clk250 mq0 mq1 vdd_demux vss demux
 
 * oscillator

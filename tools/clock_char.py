@@ -104,7 +104,7 @@ def receiver_cells(vdd, level3="vdd_mon", inputs=()):
         "xdd0 sd0p ckd0 diva d0q0 d0q1 vdd_demux 0 demux",
         "xdd1 sd1p ckd1 divb d1q0 d1q1 vdd_demux 0 demux",
         "xde0 se0p cke0 diva e0q0 e0q1 vdd_demux 0 demux",
-        "xde1 se1p cke1 diva e1q0 e1q1 vdd_demux 0 demux",
+        "xde1 se1p cke1 divb e1q0 e1q1 vdd_demux 0 demux",
         "xdm smp ckmon diva mq0 mq1 vdd_demux 0 demux",
         "xdiv1 ckdiv rst diva divab divb vdd_div 0 div2",
         "xdiv2 diva rst clk125 clk125b clk125h vdd_div 0 div2",

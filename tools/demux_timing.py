@@ -45,7 +45,7 @@ DEMUXES = {
     "d0": {"data": "sd0p", "clock": "ckd0", "div": "diva", "cell": "xdd0"},
     "d1": {"data": "sd1p", "clock": "ckd1", "div": "divb", "cell": "xdd1"},
     "e0": {"data": "se0p", "clock": "cke0", "div": "diva", "cell": "xde0"},
-    "e1": {"data": "se1p", "clock": "cke1", "div": "diva", "cell": "xde1"},
+    "e1": {"data": "se1p", "clock": "cke1", "div": "divb", "cell": "xde1"},
     "mon": {"data": "smp", "clock": "ckmon", "div": "diva", "cell": "xdm"},
 }
 

@@ -22,7 +22,7 @@ Ports
      - the slicer's CMOS clock, 500 MHz
    * - ``div``
      - in
-     - master divider output, 250 MHz (``q`` of the master ``div2``, ``qh`` for the d1 demux)
+     - master divider output, 250 MHz (``q`` of the master ``div2``, ``qh`` for the d1 and e1 demuxes)
    * - ``q0``, ``q1``
      - out
      - ``d`` taken at the falling ``rclk`` edge (``q0``) and at the rising edge 2 ns later (``q1``), both changing on the rising edge and held for 4 ns

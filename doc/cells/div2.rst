@@ -1,7 +1,7 @@
 div2
 ====
 
-The cell divides its clock by two with a true single-phase clock (TSPC) flip-flop whose inverted state feeds back as its data. The state node ``s3`` changes on every rising ``clk`` edge. Two inverters buffer it into ``qb`` and ``q``, and the ``q`` inverter (2.0/4.8 um) drives the four demux ``div`` inputs and the second divider. A falling-edge TSPC flip-flop, the n/p dual of the first, samples ``q`` and gives ``qh``, which is ``q`` delayed by half an input period. The master divider's ``qh`` clocks the d1 demux. In the 125 MHz divider ``qh`` is unused.
+The cell divides its clock by two with a true single-phase clock (TSPC) flip-flop whose inverted state feeds back as its data. The state node ``s3`` changes on every rising ``clk`` edge. Two inverters buffer it into ``qb`` and ``q``, and the ``q`` inverter (2.0/4.8 um) drives the d0, e0 and monitor demux ``div`` inputs, the second divider and the logic's clock tree. A falling-edge TSPC flip-flop, the n/p dual of the first, samples ``q`` and gives ``qh``, which is ``q`` delayed by half an input period. The master divider's ``qh`` clocks the d1 and e1 demuxes. In the 125 MHz divider ``qh`` is unused.
 
 While ``rst`` is high, ``s3``, ``q`` and ``qh`` are low. An NMOS on ``s3`` holds the reset with the clock stopped, which is the case of the 125 MHz divider, whose clock is the master's ``q``. ``rst`` also holds the input-stage node ``x`` low, so after the release the first ``q`` edge comes on the first rising ``clk`` edge that follows a full clock-low phase and never on the release itself.
 
