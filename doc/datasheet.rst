@@ -55,7 +55,29 @@ The delay from the e0 edge to the bit boundary comes from the median data crossi
 
 The generator's clock bridge switches at the first time point past vdd/2, so it senses a copy of the clock through a tanh of 0.1 V on 100 fF, which makes ngspice shorten its steps at each crossing. The spread of the transitions about the fitted grid is printed as ``tx_jitter_pp_ps``. Because every bit follows the ring, a slow drift of the free-running DCO moves the data with it. The lane prints the change of the e0 landing over the compared bits from a straight-line fit (``e0_landing_walk_ps``) and the change of the DCO's period from the idle stretch before 50 ns to the run with data (``idle_period_change_pct``, at most 0.05%).
 
-The lane settles for 40 UI and then compares the bits at the demux outputs, and a missing decision counts as an error. A run of a few hundred bits proves no low error rate, and ngspice's devices add no noise in a transient.
+The lane settles for 40 UI and then compares the bits at the outputs of the logic's first rank. A run of a few hundred bits proves no low error rate, and ngspice's devices add no noise in a transient.
+
+Read at the logic's first rank
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every demux output drives one flip-flop of the kit (``spice/first_rank.spice``), clocked by the lane's own ``clk250`` through four kit clock buffers that stand for the flow's clock tree, on a supply source of its own (``vdd_rank``) outside the energy row. Both outputs of a demux change on the rising edge of its ``rclk`` (``doc/cells/demux.rst``), and the rank takes them on the rising ``clk250`` edge at ``clk_leaf``. The bench reads ``r_d0q0``, ``r_d1q0``, ``r_d0q1`` and ``r_d1q1``, in that order, 2 ns after each rising ``clk_leaf`` edge from 42 UI on, and compares the bits with the PRBS over lags of up to 12 UI. A missing or extra ``clk_leaf`` edge fails the bench. The same bits are also read at the demux outputs by the slicer clock edges that took them (``demux_bit_errors``), and the setup and hold of all ten demux outputs against ``clk_leaf`` are measured at the trained codes.
+
+Figures from ``signoff sim signoff/eyemap.toml lane --corner CORNER`` on commit 45e2311, schematic with the extracted DCO, long channel, two benches at once on a shared machine.
+
+=================================== ================== ================== ==================
+Figure                              tt                 ss                 ff
+=================================== ================== ================== ==================
+bit errors, bits at the first rank  0, 139             0, 139             0, 140
+bit errors, bits at the demuxes     0, 140             0, 140             0, 140
+latency to the first rank           7 UI               7 UI               6 UI
+setup, hold at the first rank       2121.7, 340.7 ps   2227.2, 205.9 ps   2060.9, 397.5 ps
+first rank power                    0.342 mW           0.307 mW           0.378 mW
+receiver energy, monitor gated      11.722 pJ/bit      11.514 pJ/bit      12.588 pJ/bit
+d0 landing against the data code    7.3 ps             6.6 ps             9.5 ps
+PRBS run, CPU a UI                  6.82 s             5.52 s             7.90 s
+=================================== ================== ================== ==================
+
+The setup and hold are the least over the ten outputs at the trained codes, with the monitor at code 8. The ``capture`` bench gives them over every data and monitor code. On the short channel at tt (``lane_short``, same commit) the first rank read 0 errors in 143 bits, with 2122.6 ps of setup and 340.8 ps of hold, 0.342 mW and 11.706 pJ/bit.
 
 Model
 -----
@@ -183,7 +205,7 @@ bias                                             0.251
 total                                            11.686
 ================================================ =============
 
-The monitor's selector stays on while the monitor is gated (``monitor_selector_gate`` in ``signoff/pending``), and its share is in the selectors' line. The logic's power comes from the flow, which is not built yet, so it is not included.
+The monitor's selector stays on while the monitor is gated (``monitor_selector_gate`` in ``signoff/pending``), and its share is in the selectors' line. The logic's power comes from the flow, which is not built yet, so it is not included. In the lane run the first rank's ten flip-flops and its clock-tree stand-in draw 0.342 mW at tt from their own supply (``first_rank_mw``), which is not in the table.
 
 Channels
 --------
