@@ -31,6 +31,25 @@ ORDER = ["model:ss_cold", "model:ff_hot_low", "dco:ss_cold", "dco:ff_hot_low",
          "model:ss_passive_low", "model:ff_passive_high", "dco:ss_passive_low", "dco:ff_passive_high"]
 
 
+def write_inputs(name, work):
+    """design_env.write_inputs for a locked corner or a crossing."""
+    import design_env
+
+    if name not in CROSSINGS:
+        return design_env.write_inputs(name, work)
+    crossing = CROSSINGS[name]
+    entry = {key: crossing[key] for key in ("process", "vdd", "temp", "res", "cap")}
+    entry.update(name=name, params={"bias_scale": crossing["bias_scale"]})
+    locked = design_env.corner_table
+    table = dict(locked(), **{name: entry})
+    # write_inputs looks its corner up in the locked table, which holds no crossing
+    design_env.corner_table = lambda: table
+    try:
+        return design_env.write_inputs(name, work)
+    finally:
+        design_env.corner_table = locked
+
+
 def corner_block(name, corner):
     return "\n".join([
         "[[corner]]",
