@@ -9,7 +9,7 @@ PYTHON ?= python3
 PYDEPS := numpy pytest
 PLOTDEPS := matplotlib
 
-.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing crossed plots clean layout extracted
+.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing capture crossed plots clean layout extracted
 
 all: netlists
 
@@ -71,6 +71,10 @@ crossed: deps netlists extracted
 # setup and hold of every demux at every data and monitor code, recorded in runs/phases/demux_CORNER.txt
 demux_timing: deps netlists extracted
 	$(PYTHON) tools/demux_timing.py $(CORNER)
+
+# setup and hold of every demux output at the logic's first rank, every data and monitor code, through signoff
+capture: deps netlists extracted
+	signoff sim signoff/eyemap.toml capture --corner $(CORNER) --out build/signoff/capture_$(CORNER)
 
 # the dco's period against the step limit at the code nearest 500 MHz, and every fine code of that band
 DCO_CODE ?=
