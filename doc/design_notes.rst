@@ -605,3 +605,26 @@ Pull with the lane's receivers on the clock outputs
 
 Symptom: with the dco bench's pull run loading each cml2cmos with the lane's slicer, demux and divider clock pins in place of 30 fF, the largest pull at ff read 0.0180%, against 0.0083% before, and the same waveform read 0.0126 to 0.0182% when the first 2 to 5 ns of each 12 ns segment were skipped. Cause: the dividers' 125 MHz activity modulates the ring's period, and a 7 ns window holds no whole number of its 8 ns periods, so each segment's frequency took a different share of it. Fix: 13 ns segments read over their last 8 ns. The pull was then 0.0078%, 0.0061% and 0.0144% at tt, ss and ff, the monitor's selector the largest at ff, and the bench took 372, 326 and 559 CPU s (three runs at once). Shown by ``signoff sim signoff/eyemap.toml dco --corner ff`` on the extracted DCO, before and after.
 
+
+Capture at the first rank
+-------------------------
+
+q1 on the falling rclk edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the first capture runs gave 41.5 ps of setup (d1q1 at data code +2) and 22.3 ps of hold (d1q1 at +3) at tt, and 75.1 and 114.2 ps at ss (``python3 tools/capture_bench.py tt`` and ``ss``, schematic with the extracted DCO, one edge direction a code). Cause: the demux moved ``q1`` on the falling ``rclk`` edge, 2 ns away from ``q0``, so the ten outputs spread over the whole 4 ns frame and d1q1 crossed the ``clk_leaf`` edge between data codes +2 and +3. Fix: the demux holds ``q0`` in a latch so that both outputs change on the rising ``rclk`` edge (``cells/demux.sch``). The same run then gave 1954 ps of setup and 269 ps of hold at tt.
+
+Stimulus code stepped with the segments
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: d1q0 made no change between 22.5 and 27 ns, nor near 60, 80 and 116 ns, in a tt capture run whose stimulus selector took a new code at every segment. Cause: the new code moved the data crossing past d1's sampling edge, so d1 took the same bit twice and its outputs skipped a frame. Fix: one stimulus code for the whole run, chosen so that the crossing clears every sampling edge of every segment (between d1 at code +3 and e1).
+
+Rising and falling delays of a demux output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with one change of each output a segment, e0q0 at its fixed code read 20 to 25 ps apart from one segment to the next at tt, and e0q1 10 to 18 ps. Cause: an output's rising and falling delays differ, and the data pattern made each segment read one direction. Fix: every segment reads two frames after the code step has reached the outputs, so every output rises and falls at every code.
+
+Selector settling after a code step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the d1 clock overshot its new phase by 25 ps 1.7 ns after the step from data code -2 to -1, and the monitor clock still moved by 6 to 8 ps between 3.4 and 5.4 ns after a step (its phase against the ring's tap crossing, in a capture run). The capture bench reads every change from the code step on, so its worst includes this transient, which the lane sees whenever the logic moves a code.

@@ -37,8 +37,7 @@ def test_known_setup_and_hold():
     # the output changes 1.3 ns after each clock edge, every 4 ns
     output = square(T, 3.3 * NS, 4 * NS)
     edges = capture.crossings(T, CLOCK, VDD / 2)
-    moves = capture.changes(T, output, VDD / 2)
-    setup, hold = capture.capture_margins(edges, moves, 12 * NS, 20 * NS)
+    setup, hold = capture.capture_margins(edges, *capture.changes(T, output, VDD / 2), 12 * NS, 20 * NS)
     assert setup == pytest.approx(2.7 * NS, abs=2 * PS)
     assert hold == pytest.approx(1.3 * NS, abs=2 * PS)
 
@@ -46,7 +45,7 @@ def test_known_setup_and_hold():
 def test_change_just_after_the_edge_is_a_short_hold_not_a_short_setup():
     output = square(T, 2.12 * NS, 4 * NS)
     edges = capture.crossings(T, CLOCK, VDD / 2)
-    setup, hold = capture.capture_margins(edges, capture.changes(T, output, VDD / 2), 12 * NS, 20 * NS)
+    setup, hold = capture.capture_margins(edges, *capture.changes(T, output, VDD / 2), 12 * NS, 20 * NS)
     assert hold == pytest.approx(120 * PS, abs=2 * PS)
     assert setup == pytest.approx(3880 * PS, abs=2 * PS)
 
@@ -57,42 +56,50 @@ def test_falling_clock_edges_do_not_capture():
     rising = capture.crossings(T, CLOCK, VDD / 2)
     falling = capture.crossings(T, CLOCK, VDD / 2, rising=False)
     moves = capture.changes(T, output, VDD / 2)
-    right = capture.capture_margins(rising, moves, 12 * NS, 20 * NS)
-    swapped = capture.capture_margins(falling, moves, 12 * NS, 20 * NS)
+    right = capture.capture_margins(rising, *moves, 12 * NS, 20 * NS)
+    swapped = capture.capture_margins(falling, *moves, 12 * NS, 20 * NS)
     assert right[0] == pytest.approx(2.7 * NS, abs=2 * PS)
     assert swapped[0] == pytest.approx(0.7 * NS, abs=2 * PS)
 
 
-def test_window_takes_the_worst_change():
+def test_window_takes_the_worst_change_of_either_direction():
     edges = np.array([2, 6, 10, 14, 18, 22]) * NS
-    moves = np.array([11.0, 15.4, 18.9]) * NS
-    setup, hold = capture.capture_margins(edges, moves, 10 * NS, 20 * NS)
+    rises = np.array([11.0, 18.9]) * NS
+    falls = np.array([15.4]) * NS
+    setup, hold = capture.capture_margins(edges, rises, falls, 10 * NS, 20 * NS)
     assert setup == pytest.approx(2.6 * NS)
     assert hold == pytest.approx(0.9 * NS)
-    # the same changes in another order give the same worst
-    assert capture.capture_margins(edges, moves[::-1], 10 * NS, 20 * NS) == (setup, hold)
+    # the late change as a fall gives the same worst, and the order of the changes does not matter
+    assert capture.capture_margins(edges, rises[:1], np.array([18.9, 15.4]) * NS, 10 * NS, 20 * NS) == (setup, hold)
+
+
+def test_rise_and_fall_of_unequal_delay_give_the_worse_of_both():
+    # falls come 30 ps later than rises: the worse setup is a fall's, the worse hold a rise's
+    edges = np.arange(2, 40, 4) * NS
+    rises = np.array([11.2, 19.2]) * NS
+    falls = np.array([15.23, 23.23]) * NS
+    setup, hold = capture.capture_margins(edges, rises, falls, 10 * NS, 20 * NS)
+    assert setup == pytest.approx(2.77 * NS)
+    assert hold == pytest.approx(1.2 * NS)
+    setup, hold = capture.capture_margins(edges, falls - 4 * NS, rises + 4 * NS, 10 * NS, 20 * NS)
+    assert setup == pytest.approx(2.77 * NS)
+    assert hold == pytest.approx(1.2 * NS)
 
 
 def test_missing_change_fails():
     edges = np.array([2, 6, 10, 14, 18]) * NS
     with pytest.raises(capture.CaptureError):
-        capture.capture_margins(edges, np.array([3.0, 7.0]) * NS, 10 * NS, 14 * NS)
+        capture.capture_margins(edges, np.array([3.0, 7.0]) * NS, np.array([5.0]) * NS, 10 * NS, 14 * NS)
     with pytest.raises(capture.CaptureError):
-        capture.capture_margins(edges, np.array([]), 10 * NS, 14 * NS)
+        capture.capture_margins(edges, np.array([]), np.array([]), 10 * NS, 14 * NS)
 
 
-def test_missing_clock_edge_fails():
-    moves = np.array([11.0, 15.0]) * NS
-    with pytest.raises(capture.CaptureError):
-        capture.capture_margins(np.array([2, 6, 10]) * NS, moves, 10 * NS, 16 * NS)
-    with pytest.raises(capture.CaptureError):
-        capture.capture_margins(np.array([]), moves, 10 * NS, 16 * NS)
-
-
-def test_glitch_fails():
-    edges = np.array([2, 6, 10, 14, 18]) * NS
-    with pytest.raises(capture.CaptureError):
-        capture.capture_margins(edges, np.array([11.0, 11.2, 15.0]) * NS, 10 * NS, 16 * NS)
+def test_one_direction_alone_fails():
+    edges = np.array([2, 6, 10, 14, 18, 22]) * NS
+    with pytest.raises(capture.CaptureError, match="falling"):
+        capture.capture_margins(edges, np.array([11.0]) * NS, np.array([7.0]) * NS, 10 * NS, 20 * NS)
+    with pytest.raises(capture.CaptureError, match="rising"):
+        capture.capture_margins(edges, np.array([7.0]) * NS, np.array([15.0]) * NS, 10 * NS, 20 * NS)
 
 
 def test_worst_over_outputs_and_segments_in_both_orders():
@@ -139,6 +146,30 @@ def test_nearest_code_skips_tried_codes():
     grid = np.arange(16 * 256, dtype=float).reshape(16, 256)
     assert capture.nearest_code(grid, 300.2) == (1, 44)
     assert capture.nearest_code(grid, 300.2, [(1, 44)]) == (1, 45)
+
+
+def test_changes_before_the_settled_span_count_but_need_not_cover_both_directions():
+    edges = np.arange(2, 40, 4) * NS
+    # a change 0.3 ns after the step at 10 ns is the former code's, close to the edge at 10 ns
+    rises = np.array([10.3, 18.9]) * NS
+    falls = np.array([14.9]) * NS
+    setup, hold = capture.capture_margins(edges, rises, falls, 10 * NS, 20 * NS, 11.5 * NS)
+    assert hold == pytest.approx(0.3 * NS)
+    assert setup == pytest.approx(3.1 * NS)
+    # without a fall after the settled span's start the segment fails
+    with pytest.raises(capture.CaptureError, match="falling"):
+        capture.capture_margins(edges, rises, np.array([10.1]) * NS, 10 * NS, 20 * NS, 11.5 * NS)
+
+
+def test_windows_start_at_each_step_and_settle_after_it():
+    spans = capture.windows(capture.segments())
+    assert len(spans) == 16
+    length = capture.SEGMENT_NS * NS
+    assert spans[0][0] == pytest.approx(spans[0][1])
+    for k, (begin, settled, end) in enumerate(spans[1:], start=1):
+        assert begin == pytest.approx(capture.SETTLE_NS * NS + k * length)
+        assert settled - begin == pytest.approx(capture.SKIP_NS * NS)
+        assert end - settled >= 2 * capture.FRAME_NS * NS
 
 
 def test_sampling_instants_follow_the_codes():

@@ -25,7 +25,7 @@ ROOT = design_env.ROOT
 TARGET_HZ = 500e6
 
 # codes of the DCO alone near 500 MHz at the lane's step limit, where the search starts
-DEFAULT_CODES = {"tt": (7, 114), "ss": (14, 72), "ff": (1, 163)}
+DEFAULT_CODES = {"tt": (7, 114), "ss": (14, 72), "ff": (3, 205)}
 # the DCO alone within this of 500 MHz ends the search; the loaded ring must then be within the lane's window
 SEARCH_TOLERANCE_PCT = 0.06
 SEARCH_RUNS = 4
@@ -36,9 +36,12 @@ STEP_LIMIT_PS = clock_char.LANE_STEP_PS
 
 STEP_PS = 62.5
 FRAME_NS = 4.0
-SETTLE_NS = 20.0
-SEGMENT_NS = 7.0
-SKIP_NS = 2.5
+SETTLE_NS = 18.0
+# a demux output follows its slicer clock about 1.3 ns later, so a change this long after a code step
+# comes from the new code; the changes before it still count, as the step's own transient
+SKIP_NS = 1.5
+# two frames after that, so that every output rises and falls at every code
+SEGMENT_NS = SKIP_NS + 2 * FRAME_NS + 0.1
 TAIL_NS = 4.5
 # a change closer than this to the one before is a glitch, never a bit
 GLITCH_NS = 1.0
@@ -50,9 +53,9 @@ DATA_MV = 150.0
 SOURCE_OHM = 600.0
 
 # the stimulus selector starts at the 45 degree tap; its data crossing at code 0 falls this long after
-# the d0 sampling edge at data code 0, modulo 2 ns (measured in this bench's own runs)
+# the d0 sampling edge at data code 0, modulo 2 ns (from this bench's runs)
 STIMULUS_TAPS = "p0 p7 p6 p5 p4 p3 p2 p1"
-STIMULUS_ZERO_NS = {"tt": 0.80, "ss": 0.97, "ff": 0.68}
+STIMULUS_ZERO_NS = {"tt": 0.80, "ss": 0.94, "ff": 0.68}
 
 OUTPUTS = ["d0q0", "d0q1", "d1q0", "d1q1", "e0q0", "e0q1", "e1q0", "e1q1", "mq0", "mq1"]
 SLICER_CLOCKS = {"d0": "ckd0", "d1": "ckd1", "e0": "cke0", "e1": "cke1", "mon": "ckmon"}
@@ -67,27 +70,29 @@ class CaptureError(RuntimeError):
 
 
 def changes(t, wave, level):
-    """Every crossing of level, rising and falling, in time order."""
-    return np.sort(np.concatenate([crossings(t, wave, level), crossings(t, wave, level, rising=False)]))
+    """Rising and falling crossings of level."""
+    return crossings(t, wave, level), crossings(t, wave, level, rising=False)
 
 
-def capture_margins(edges, moves, begin, end):
+def capture_margins(edges, rises, falls, begin, end, settled=None):
     """Setup and hold (s) of one output in one window.
 
-    edges are the capturing clock's rising crossings, moves the output's changes. Every change in
-    [begin, end] counts: its setup runs to the first clock edge after it, its hold from the last one
-    before it. The window must hold at least one change and no glitch.
+    edges are the capturing clock's rising crossings. Every change of the output in [begin, end]
+    counts: its setup runs to the first clock edge after it, its hold from the last one before it.
+    [settled, end] must hold a rising and a falling change, and the window no glitch.
     """
+    settled = begin if settled is None else settled
     edges = np.sort(np.asarray(edges, dtype=float))
-    moves = np.sort(np.asarray(moves, dtype=float))
-    inside = moves[(moves >= begin) & (moves <= end)]
-    if len(inside) == 0:
-        raise CaptureError(f"no change between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
+    rises, falls = (np.asarray(moves, dtype=float) for moves in (rises, falls))
+    for name, moves in (("rising", rises), ("falling", falls)):
+        if not np.any((moves >= settled) & (moves <= end)):
+            raise CaptureError(f"no {name} change between {settled * 1e9:.2f} and {end * 1e9:.2f} ns")
+    moves = np.sort(np.concatenate([rises, falls]))
     spacing = np.diff(moves[(moves >= begin - GLITCH_NS * 1e-9) & (moves <= end)])
     if np.any(spacing < GLITCH_NS * 1e-9):
         raise CaptureError(f"a glitch between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
     setups, holds = [], []
-    for move in inside:
+    for move in moves[(moves >= begin) & (moves <= end)]:
         after = edges[edges > move]
         before = edges[edges <= move]
         if len(after) == 0 or len(before) == 0:
@@ -289,9 +294,14 @@ def run_capture(header, netlist, work, corner_name, vdd, bias_scale, band, fine,
 
 
 def windows(plan):
-    """Reading window of each segment, in seconds."""
-    start, length = SETTLE_NS * 1e-9, SEGMENT_NS * 1e-9
-    return [(start + k * length + SKIP_NS * 1e-9, start + (k + 1) * length) for k in range(len(plan))]
+    """(begin, settled, end) of each segment in seconds: from its code step, or from the end of the
+    settling for the first, and from SKIP_NS later."""
+    start, length, skip = SETTLE_NS * 1e-9, SEGMENT_NS * 1e-9, SKIP_NS * 1e-9
+    spans = []
+    for k in range(len(plan)):
+        begin = start + k * length + (skip if k == 0 else 0.0)
+        spans.append((begin, start + k * length + skip, start + (k + 1) * length))
+    return spans
 
 
 def analyse(t, data, plan, vdd):
@@ -302,22 +312,22 @@ def analyse(t, data, plan, vdd):
     edges = crossings(t, data["v(clk_leaf)"], level)
     table = {}
     for output in OUTPUTS:
-        moves = changes(t, data[f"v({output})"], level)
-        for index, (begin, end) in enumerate(reading):
+        rises, falls = changes(t, data[f"v({output})"], level)
+        for index, (begin, settled, end) in enumerate(reading):
             try:
-                setup, hold = capture_margins(edges, moves, begin, end)
+                setup, hold = capture_margins(edges, rises, falls, begin, end, settled)
             except CaptureError as error:
                 raise CaptureError(f"{output}, segment {index}: {error}") from None
             table[(output, index)] = {"setup": setup, "hold": hold}
 
     # the decisions that reach a window are taken up to a frame before it
-    zeros = changes(t, data["v(vinp)"] - data["v(vinn)"], 0.0)
+    zeros = np.sort(np.concatenate(changes(t, data["v(vinp)"] - data["v(vinn)"], 0.0)))
     if len(zeros) < 2:
         raise CaptureError("the slicer input never changes sign")
     clearance = (np.inf, None)
     for name, clock in SLICER_CLOCKS.items():
         sampling = crossings(t, data[f"v({clock})"], level)
-        for begin, end in reading:
+        for begin, _, end in reading:
             inside = sampling[(sampling >= begin - FRAME_NS * 1e-9) & (sampling <= end)]
             if len(inside) == 0:
                 raise CaptureError(f"no {name} sampling edge between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
@@ -326,7 +336,7 @@ def analyse(t, data, plan, vdd):
                 clearance = (nearest, name)
 
     tap = data["v(p0)"] - data["v(p4)"]
-    period = clock_char.ring_period(t, tap, reading[0][0], reading[-1][1])
+    period = clock_char.ring_period(t, tap, reading[0][0], reading[-1][2])
     return table, period, clearance
 
 
@@ -348,7 +358,7 @@ def headroom(t, data, plan, found):
     Only d0, d1 and the monitor change code here; e0, e1 and the divider's selector hold code 0 in the
     lane, and the monitor passes every code of the same cell.
     """
-    reading = windows(plan)
+    reading = [(settled, end) for _, settled, end in windows(plan)]
     margins = clock_headroom.tail_headroom(t, data, found, reading)
     least = clock_headroom.least(margins, found)
     swings = {}
@@ -396,8 +406,9 @@ def measure(header, netlist, corner_name, vdd, bias_scale, work, step_ps=STEP_LI
         f"# dco: start code {DEFAULT_CODES[corner_name]}, tried "
         + ", ".join(f"band {b} fine {f} {frequency / 1e6:.2f} MHz" for b, f, frequency in trials)
         + f" (dco alone); band {band} fine {fine}, loaded ring {1e-6 / period:.3f} MHz",
-        f"# {len(plan)} segments of {SEGMENT_NS:g} ns after {SETTLE_NS:g} ns, read over their last"
-        f" {SEGMENT_NS - SKIP_NS:g} ns; limit {step_ps:g} ps; capture run {cpu_run:.0f} CPU s",
+        f"# {len(plan)} segments of {SEGMENT_NS:g} ns after {SETTLE_NS:g} ns, every change read from the code step,"
+        f" a rise and a fall of every output over the last {SEGMENT_NS - SKIP_NS:g} ns; limit {step_ps:g} ps;"
+        f" capture run {cpu_run:.0f} CPU s",
         f"# slicer input 125 MHz square, +-{DATA_MV:g} mV through {SOURCE_OHM:g} ohm; nearest data crossing"
         f" {clearance[0] * 1e12:.0f} ps from a sampling edge ({clearance[1]})",
         "# margins in ps from the output's 50% crossing to the clk_leaf 50% crossing",
