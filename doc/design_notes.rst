@@ -628,3 +628,8 @@ Selector settling after a code step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 At tt the d1 clock overshot its new phase by 25 ps 1.7 ns after the step from data code -2 to -1, and the monitor clock still moved by 6 to 8 ps between 3.4 and 5.4 ns after a step (its phase against the ring's tap crossing, in a capture run). The capture bench reads every change from the code step on, so its worst includes this transient, which the lane sees whenever the logic moves a code.
+
+Monitor decisions at ff at the 40 ps limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the capture run at ff failed with "mq0, segment 1: no rising change", and in a scratch run of the same deck over three segments the monitor slicer took 3 of 24 decisions wrong at monitor code 1 with ±150 mV at its input (31.4, 35.4 and 37.4 ns), while the four data slicers took none wrong. At code 1 the monitor's clock edge falls 37 to 42 ps after e1's. Cause: the 40 ps step limit, as in the monitor's own deck at ff (``bench/mon_slicer_ff.spice``). The same scratch deck at a 20 ps limit took every decision right, and cost the same CPU (142 against 144 s), because the finer steps needed fewer Newton iterations each. Fix: the capture bench runs at 20 ps at ff, and finds its own DCO code at that limit. At tt the whole bench took 429 CPU s at 20 ps against 256 s at 40 ps, and every setup and hold moved by 16 ps or less (setups smaller, holds larger), so tt and ss stay at the lane's 40 ps (``python3 tools/capture_bench.py tt 20`` against ``runs/capture/tt.txt``).

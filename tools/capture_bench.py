@@ -3,7 +3,7 @@
 
 Usage: capture_bench.py          (through signoff; reads SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_CORNER,
                                   SIGNOFF_VDD, SIGNOFF_BIAS_SCALE and SIGNOFF_DIR)
-       capture_bench.py CORNER   (design time, on build/ netlists, in build/capture/CORNER)
+       capture_bench.py CORNER [STEP_PS]   (design time, on build/ netlists, in build/capture/CORNER/STEP_PSps)
 """
 
 import os
@@ -32,7 +32,8 @@ SEARCH_RUNS = 4
 RING_TOLERANCE_PCT = lane_bench.UI_TOLERANCE_PCT
 ALONE_STOP_NS = 40.0
 ALONE_WINDOW_NS = 12.0
-STEP_LIMIT_PS = clock_char.LANE_STEP_PS
+# the lane's limit, except at ff, where the monitor slicer took wrong decisions at 40 ps and none at 20 ps
+STEP_LIMIT_PS = {"tt": clock_char.LANE_STEP_PS, "ss": clock_char.LANE_STEP_PS, "ff": 20.0}
 
 STEP_PS = 62.5
 FRAME_NS = 4.0
@@ -378,7 +379,7 @@ def children_cpu():
     return usage.ru_utime + usage.ru_stime
 
 
-def measure(header, netlist, corner_name, vdd, bias_scale, work, step_ps=STEP_LIMIT_PS):
+def measure(header, netlist, corner_name, vdd, bias_scale, work, step_ps):
     """Figures and the per-code table lines of one corner."""
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
@@ -438,7 +439,7 @@ def measure(header, netlist, corner_name, vdd, bias_scale, work, step_ps=STEP_LI
 
 def main():
     arguments = sys.argv[1:]
-    step_ps = STEP_LIMIT_PS
+    step_ps = None
     if not arguments:
         header, netlist, corner_name, vdd, bias_scale, work = lane_bench.environment()
         made = "signoff"
@@ -449,11 +450,16 @@ def main():
         work = ROOT / "build" / "capture" / corner_name
         header, netlist, corner = design_env.write_inputs(corner_name, work)
         vdd, bias_scale = corner["vdd"], corner["params"]["bias_scale"]
-        work = work / f"{step_ps:g}ps"
         made = f"python3 tools/capture_bench.py {' '.join(arguments)}"
     else:
         print(__doc__, file=sys.stderr)
         return 2
+    if step_ps is None:
+        if corner_name not in STEP_LIMIT_PS:
+            raise CaptureError(f"no step limit for corner {corner_name}")
+        step_ps = STEP_LIMIT_PS[corner_name]
+    if arguments:
+        work = work / f"{step_ps:g}ps"
     figures, lines = measure(header, netlist, corner_name, vdd, bias_scale, work, step_ps)
     figures["cpu_s"] = f"{children_cpu():.0f}"
     record = [f"# capture at the first rank, {corner_name}, made by: {made}"] + lines
