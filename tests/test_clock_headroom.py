@@ -73,6 +73,17 @@ def test_selector_stages_by_depth_and_the_switched_mux_tail():
     assert roles(found) == {"xlane.xpd0.xmmt": "mux", "xlane.xpd0.xmrt": "replica", "xlane.xpd0.xmlt": "limiter"}
 
 
+def test_pair_behind_coupling_capacitors_is_the_mux():
+    coupled = SELECTOR.replace(" ph[0] msrc0", " g0 msrc0").replace(" ph[2] msrc0", " g2 msrc0")
+    coupled = coupled.replace(".ends", "XC0 ph[0] g0 sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1\n"
+                              "XC2 g2 ph[2] sky130_fd_pr__cap_mim_m3_1 W=4 L=4 MF=1 m=1\n.ends")
+    assert roles(tails(coupled, {"xp": "sel"}))["xp.xmmt"] == "mux"
+    # without the capacitors no input reaches the first pair, and one tail feeding a ring and a mux fails
+    uncoupled = SELECTOR.replace(" ph[0] msrc0", " g0 msrc0").replace(" ph[2] msrc0", " g2 msrc0")
+    with pytest.raises(HeadroomError):
+        tails(uncoupled, {"xp": "sel"})
+
+
 def test_vector_names_and_save_lines():
     tail = Tail("xlane.xpd0", "sel", "xmmt", N, "mux")
     assert tail.vds == "@m.xlane.xpd0.xmmt.msky130_fd_pr__nfet_01v8[vds]"

@@ -17,7 +17,7 @@ HEADROOM_LIMIT_MV = 50.0
 SWING_SPREAD_LIMIT_PCT = 10.0
 
 # the stages of a phase selector, counted from its tap inputs
-SELECTOR_STAGES = ("mux", "replica", "limiter")
+SELECTOR_STAGES = ("mux", "replica", "limiter", "output")
 
 
 class HeadroomError(RuntimeError):
@@ -78,7 +78,8 @@ def logical_lines(text):
 
 
 def parse_subckts(text):
-    """{cell: (ports, [Device])} with every kit MOSFET of each .subckt; names in lower case."""
+    """{cell: (ports, [Device], [capacitor nets])} with every kit MOSFET and capacitor of each .subckt,
+    names in lower case."""
     cells = {}
     current = None
     for line in logical_lines(text):
@@ -88,7 +89,7 @@ def parse_subckts(text):
                 raise HeadroomError(f".subckt {words[1]} opens inside .subckt {current}")
             current = words[1]
             ports = [word for word in words[2:] if "=" not in word]
-            cells[current] = (tuple(ports), [])
+            cells[current] = (tuple(ports), [], [])
         elif words[0] == ".ends":
             if current is None:
                 raise HeadroomError(".ends without .subckt")
@@ -97,6 +98,8 @@ def parse_subckts(text):
             models = [index for index, word in enumerate(words) if word.startswith("sky130_fd_pr__")]
             if models and models[0] == 5 and "fet_" in words[5]:
                 cells[current][1].append(Device(words[0], tuple(words[1:5]), words[5]))
+            elif models and models[0] == 3 and "cap_" in words[3]:
+                cells[current][2].append((words[1], words[2]))
     if current is not None:
         raise HeadroomError(f".subckt {current} has no .ends")
     return cells
@@ -120,11 +123,12 @@ def _stages(devices, rails):
     return pairs
 
 
-def _stage_depths(inputs, pairs):
-    """Each pair's place in the signal path: 0 for a pair on the cell's inputs, then 1, 2 and so on.
-    A pair that no input reaches (a ring) gets none."""
+def _stage_depths(inputs, pairs, capacitors=()):
+    """Each pair's place in the signal path: 0 for a pair on the cell's inputs, directly or through a
+    coupling capacitor, then 1, 2 and so on. A pair that no input reaches (a ring) gets none."""
     depths = {}
     driven = set(inputs)
+    driven |= {b for a, b in capacitors if a in inputs} | {a for a, b in capacitors if b in inputs}
     for depth in range(len(pairs) + 1):
         found = [source for source, (gates, _) in pairs.items() if source not in depths and gates <= driven]
         if not found:
@@ -146,15 +150,15 @@ def cell_tails(cells, cell, bias="vbn", ground="vss", supply="vdd"):
     on ground, found by connectivity so that an extracted netlist with numbered devices serves too.
 
     Roles: follower (the current source of a source follower), ring (a pair that no input reaches),
-    the selector's stages by their depth from its inputs (mux, replica, limiter), and replica for a
+    the selector's stages by their depth from its inputs (mux, replica, limiter, output), and replica for a
     chain that ends in one device with its gate on the supply (the dco's swing replica).
     """
     if cell not in cells:
         raise HeadroomError(f"no .subckt {cell}")
-    ports, devices = cells[cell]
+    ports, devices, capacitors = cells[cell]
     rails = {ground, supply}
     pairs = _stages(devices, rails)
-    depths = _stage_depths([port for port in ports if port not in rails | {bias}], pairs)
+    depths = _stage_depths([port for port in ports if port not in rails | {bias}], pairs, capacitors)
     found = []
     for tail in devices:
         drain, gate, source, _ = tail.nodes
