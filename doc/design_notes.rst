@@ -605,3 +605,31 @@ Pull with the lane's receivers on the clock outputs
 
 Symptom: with the dco bench's pull run loading each cml2cmos with the lane's slicer, demux and divider clock pins in place of 30 fF, the largest pull at ff read 0.0180%, against 0.0083% before, and the same waveform read 0.0126 to 0.0182% when the first 2 to 5 ns of each 12 ns segment were skipped. Cause: the dividers' 125 MHz activity modulates the ring's period, and a 7 ns window holds no whole number of its 8 ns periods, so each segment's frequency took a different share of it. Fix: 13 ns segments read over their last 8 ns. The pull was then 0.0078%, 0.0061% and 0.0144% at tt, ss and ff, the monitor's selector the largest at ff, and the bench took 372, 326 and 559 CPU s (three runs at once). Shown by ``signoff sim signoff/eyemap.toml dco --corner ff`` on the extracted DCO, before and after.
 
+
+Clock network tails and swings
+------------------------------
+
+Multiplexer tail in triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the phase selector's multiplexer tail kept -79 mV of vds above vdsat at tt and -172 mV at ss, 1.71 V and -40 C, in every selector and at every code, while every tail of the drawn DCO kept more than 300 mV (``python3 tools/clock_headroom.py tt 5 181`` and ``ss_cold 10 109``, extracted DCO). Cause: the tap followers put the taps at 0.76 to 1.01 V at tt. The 2 um lvt pair needed 0.67 V of vgs and its tap switch 45 mV, which left the tail 0.16 to 0.19 V against a vdsat of 0.24 V. Fix: each tap reaches its pair gate through a 5 x 5 um MIM capacitor, and 40 kohm res_high_po resistors hold the gates at 0.8 vdd from a divider, so the multiplexer's operating point no longer follows the followers' level (next two notes).
+
+Coupled multiplexer on 2 um pairs at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the taps coupled to gates at 0.75 vdd, the multiplexer tail kept 209 mV at tt and 110 mV at ss_cold, but -66 mV at ss (band 14, fine 70). Cause: at ss and 105 C the ring needs about 2.3 times the current of ff, so the 2 um pair took 0.85 V of vgs and its 2 um switch 0.12 V, and the common source sat at 0.42 V. Fix: pairs and tap switches of 4 um and the gates at 0.8 vdd. The least margin of a selector tail is then 96 mV (the replica) and of the multiplexer 103 mV, both at ss. Shown by ``runs/attempts/tail_headroom/`` and ``runs/phases/ss.txt``.
+
+One limiting stage at ss
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a single CML stage after the replica brought the swing spread over the codes from 74% to 8.5% at tt, but left 13 to 27% at ss, for pair widths from 4 to 24 um and tail currents from one to four units (``runs/attempts/selector_swing_spread/3.txt``). Cause: at ss the replica's output falls to 190 to 240 mV at load step 3, and at the ring's current density one stage has too little gain to steer its whole tail with that. A wider pair loads the replica, and more current through a smaller load made the spread worse. Fix: two limiting stages, each one tail unit with 2 x 1/0.15 loads and an 8 um lvt pair, for the same current as one stage of two units. The spread is 1.7 to 4.0% at every locked and crossed corner (``runs/phases/``, ``runs/crossed/*_phases.txt``).
+
+Phase steps behind the limiter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the limiting stages and the former loads (5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches) the load steps fell to 48 to 57 ps at tt and 36 to 45 ps at ss, and the tap boundaries rose to 84 to 105 ps at tt and 117 to 142 ps at ss (scratch ``clock_char.phase_tables`` runs on the extracted DCO). Cause: the swing of the replica had been falling with its load, and cml2cmos was slower on a smaller swing, so part of every load step was cml2cmos's delay. The narrow switches had been sized to weaken the loads at ss for that. With the swing fixed, the replica's own delay is all that is left, and at ss the narrow switches hid most of the capacitance. Fix: 2 um switches, under which the loads act alike at every corner, and 4.63, 5.01 and 6.21 um squares. The steps are 44.4 to 70.9 ps at tt, 43.6 to 71.4 ps at ss and 55.0 to 73.1 ps at ff. The smallest step is the tap boundary between monitor codes 11 and 12 at every corner, because the extracted ring's taps are up to 8 ps from an even 250 ps spacing, which the former selector on the extracted DCO also showed (taps 248 to 264 ps apart at tt, scratch run). Shown by ``runs/phases/tt.txt``, ``ss.txt`` and ``ff.txt``.
+
+Selector loads kicking vbp
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the coupled multiplexer, the limiting stages and 2 um load switches, the ``dco`` bench's pull at ss was 0.0289% (d1) against 0.0061% before, while tt and ff stayed at 0.0084% and 0.0104% (``WORKERS=1 signoff sim signoff/eyemap.toml dco --corner ss``, extracted DCO). Cause: a step of the load code changes the replica's swing, which moves the average level of its loads' drains and so their gate charge on ``vbp``. The ring's swing loop restores ``vbp`` over about 10 ns, and the period moved by up to 0.6 ps meanwhile, so the bench's 13 ns segments read it. With 30 ns segments read over their last 16 ns the same steps pulled 0.0049%. A scratch run with the selector's ``vbp`` from an ideal copy of its level removed the pull, and one with its ``vbn`` so fed did not. Local capacitors of 10 x 10 um on ``vbp`` or ``vbn`` slowed the bias loop's start-up, and a 20 kohm, 54 fF filter on both was too fast to help (``runs/attempts/dco_pull/1.txt``). Fix: the selector's loads take a local ``vbp`` behind 500 kohm of res_high_po and a 10 x 10 um MIM capacitor to vdd, which keeps the charge for about 100 ns. In the stepped scratch run of d1 the spread fell from 0.030% to 0.0072%.

@@ -11,8 +11,10 @@ Each ring node drives one nfet_01v8_lvt source follower (4/0.15 um), and the
 follower outputs are the ports ``ph[7:0]``. The phase selectors hang on the
 followers, so every ring node carries the same load whatever the selectors
 choose. A follower's tail is one tail unit on ``vbn``, so its current tracks the
-ring's. The taps at ``ph`` sit 0.5 to 0.9 V below the ring's CML levels, and the
-selector's multiplexer pairs keep enough headroom there at ss.
+ring's. The taps at ``ph`` sit about 0.75 V below the ring's CML levels (0.76 to
+1.01 V at tt), too low for a CML pair with its switch and tail below it, so each
+selector couples the taps to its multiplexer through capacitors
+(``phase_sel.rst``).
 
 The tail current sets the frequency. A replica loop holds the low level of the
 ring nodes at 3/11 of vdd below vdd at every current: a quarter-size replica of one

@@ -1,42 +1,51 @@
 phase_sel
 =========
 
-The phase selector is a CML tap multiplexer followed by a replica of one ring
-stage with switched loads. ``sel[3:2]`` picks one of four differential taps,
-(``ph[0]``, ``ph[4]``) to (``ph[3]``, ``ph[7]``), which are 45 degrees apart.
-``sel[1:0]`` switches MIM loads on the replica outputs. Code ``sel`` gives the
-phase ``sel`` x 11.25 degrees (62.5 ps at 500 MHz) after tap 0 plus a fixed
-delay. The instance is wired with its ``ph`` pins rotated so that tap 0 is the
-wanted ring tap.
+The phase selector is a CML tap multiplexer, a replica of one ring stage with
+switched loads, and two limiting stages. ``sel[3:2]`` picks one of four
+differential taps, (``ph[0]``, ``ph[4]``) to (``ph[3]``, ``ph[7]``), which are 45
+degrees apart. ``sel[1:0]`` switches MIM loads on the replica outputs. Code
+``sel`` gives the phase ``sel`` x 11.25 degrees (62.5 ps at 500 MHz) after tap 0
+plus a fixed delay. The instance is wired with its ``ph`` pins rotated so that tap
+0 is the wanted ring tap.
 
 The taps come from the DCO's source followers, not from the ring nodes, so a
 selector's code and enable change only the load on a follower output. A follower
-passes almost none of that change back to its ring node, and the DCO's frequency
-moves by less than 0.02% over every code of every selector (the pull figures in
-``dco.rst``). The followers put the taps about 0.6 V
-below the ring's CML levels, and the multiplexer pairs (nfet_01v8_lvt) work from
-that level.
+passes almost none of that change back to its ring node (the pull figures in
+``dco.rst``). The followers put the taps 0.76 to 1.01 V at tt, too low for a pair,
+its tap switch and its tail stacked under them. Each tap therefore reaches its
+multiplexer pair through a 5 x 5 um MIM capacitor, and a 40 kohm res_high_po
+resistor holds each pair gate at 0.8 vdd from a divider (about 22 uA). The
+coupling passes about 85% of the tap and leads every tap by the same phase, and
+the multiplexer's headroom no longer depends on the followers' level.
 
-The replica has the ring stage's pair, tail and loads (8 x 1/0.15 um per side)
-and takes ``vbn`` and ``vbp`` from the DCO, so its resistance and current track a
-ring stage at every corner and code. Its phase shift follows atan of its load
-relative to a ring stage load, not the load itself, so equal load steps would give
-shrinking phase steps and a gap at the next tap. The switched loads (MIM squares of
-5.4, 5.85 and 6.95 um per side, added one after another) sit behind nfet switches of
-0.45, 0.53 and 0.75 um width. A narrow switch has more on resistance at ss than at
-ff, so it weakens its load where the replica's delay follows load the most, and
-the steps stay near 62.5 ps at the slicer clock, after cml2cmos, at every corner.
-The multiplexer
-runs at half the ring's current with half-size loads (4 x 1/0.15 um), so the swing
-is the same.
+The multiplexer pairs are 4 um nfet_01v8_lvt on 4 um tap switches and a tail of
+two units on ``vbn``, half the ring's current, into half-size loads (4 x 1/0.15 um
+on ``vbp``). The replica has the ring stage's pair, tail and loads (8 x 1/0.15 um
+per side) and takes ``vbn`` and ``vbp`` from the DCO, so its resistance and current
+track a ring stage at every corner and code. The switched loads are MIM squares of
+4.63, 5.01 and 6.21 um per side, added one after another behind 2 um nfet
+switches. Each load adds less delay than the one before, so the squares grow.
 
-``en`` low turns off the multiplexer and replica currents. The outputs then rest at
-vdd through the loads. In the lane all six selectors, the monitor's included, are
-enabled by ``clk_en``. Switching a selector's currents disturbs ``vbn`` and ``vbp``,
-which the ring shares, and a monitor selector on ``mon_en`` moved the DCO by 0.24%
-at ss and 2.8% at ff for tens of nanoseconds after each change. ``mon_en`` therefore
-gates only the ladder and the monitor slicer, and the monitor's selector and
-cml2cmos cost about 0.57 mW while the monitor is off.
+The replica's loads also attenuate it: its swing falls by about half from load
+step 0 to load step 3. Two limiting stages follow it, each an 8 um lvt pair on one
+tail unit with 2 x 1/0.15 um loads, a quarter of a ring stage's current into four
+times its load resistance. They give cml2cmos the same swing at every code, so the
+converter's delay no longer follows the code. One stage was not enough at ss (see
+the design notes).
+
+Every load of the selector (multiplexer, replica and limiters) takes its gate from
+a local copy of ``vbp`` behind 500 kohm of res_high_po and a 10 x 10 um MIM
+capacitor to vdd. A code that changes the replica's swing moves the average level
+of its loads' drains, and with it their gate charge. On the DCO's ``vbp`` that
+charge took the ring's swing loop about 10 ns to restore, long enough to reach the
+``dco`` bench's pull readings at ss. Behind the filter it stays local and leaks
+back over about 100 ns. No DC current flows in the filter, so the local copy sits
+at the DCO's level.
+
+``en`` low turns off the multiplexer, replica and limiter currents. The outputs then
+rest at vdd through the loads. In the lane all six selectors, the monitor's
+included, are enabled by ``clk_en``.
 
 Ports
 -----
@@ -54,52 +63,56 @@ vbp       in     load bias from the dco
 vdd, vss  inout  supplies
 ========= ====== =====================================================
 
-Key figures
+Headroom and swing
+------------------
+
+``tools/clock_headroom.py`` finds every CML tail of the clock network by its
+connections (a tail is an nfet with its gate on ``vbn`` and its source on ``vss``),
+on the schematic and on the DCO's merged extraction alike. It names each by cell
+and stage, saves ``vds`` and ``vdsat`` of the BSIM4 instance inside the kit's
+subcircuit, and takes the least ``vds - vdsat`` over the settled reading windows.
+The least value is taken, not a mean, because a tail that leaves saturation for
+part of each cycle already loses current there. A selector's swing is half the
+peak-to-peak difference of ``outp`` and ``outn``, and its spread is the largest
+less the smallest swing over its codes, relative to their mean. The run holds
+every selector at each code for 6 ns and reads the last 3 ns (DCO, six selectors,
+cml2cmos with 30 fF, 40 ps limit). Each phase scan runs it as its second run.
+
+The figures below are from ``tools/phase_scan.py`` (extracted DCO, schematic
+selectors), records ``runs/phases/CORNER.txt`` and
+``runs/crossed/CROSSING_phases.txt``. Margins are in mV, and the limits are 50 mV
+of margin and 10% of spread.
+
+HEADROOM_TABLE
+
+Phase steps
 -----------
 
-Measured by ``tools/phase_scan.py CORNER BAND FINE`` (records
-``runs/phases/tt.txt``, ``ss.txt`` and ``ff.txt``, schematic): one run of the DCO
-with its six selectors, cml2cmos and 30 fF on each cml2cmos output at the lane's
-40 ps step limit, with the codes stepped every 10 ns. The monitor and the d0
-selector move together through codes 0 to 15 (d0 at the code modulo 8). Phases are
-taken at the cml2cmos outputs, the data phase against data code 0 and the monitor
-phase against the d0 clock at data code 0. The same run gives the model's
-``phase_data``, ``phase_mon``, ``phase_edge`` and ``dco_pull``
-(``tools/clock_char.py``).
+Measured by ``tools/phase_scan.py CORNER BAND FINE`` in the same records: one run
+of the DCO with its six selectors and cml2cmos driving the lane's slicers, demuxes
+and dividers at the lane's 40 ps step limit, with the codes stepped as in
+``clock_char.phase_plan()``. Phases are taken at the cml2cmos outputs, the data
+phase against data code 0 and the monitor phase against the d0 clock at data code
+0. The same run gives the model's ``phase_data``, ``phase_mon``, ``phase_edge``
+and ``dco_pull`` (``tools/clock_char.py``).
 
-================================ ============ ============ ============
-Figure                           tt           ss           ff
-================================ ============ ============ ============
-DCO code (band, fine)            5, 181       12, 118      2, 167
-monitor steps, 16 codes          54.5 to 74.4 51.6 to 74.6 54.6 to 71.2
-data steps, 8 codes              53.6 to 75.3 57.5 to 74.4 57.0 to 72.1
-monotonic, monitor and data      yes          yes          yes
-worst step error (limit 20 ps)   12.8 ps      12.1 ps      9.6 ps
-e0 clock after d0 at data code 0 498.8 ps     497.7 ps     495.7 ps
-================================ ============ ============ ============
+PHASE_TABLE
 
-The largest steps are the tap boundaries at tt and ff and the third load step at ss.
-With capacitors alone, on 2 um switches, the best balance left about 19 ps of error
-at ss and ff, because the three loads add to 162 ps at ff but 196 ps at ss. The
-nine sets tried are in ``runs/attempts/phase_steps_corners/``.
+The smallest step is the tap boundary between monitor codes 11 and 12 at every
+corner. The drawn ring's taps are up to 8 ps from an even 250 ps spacing, and the
+selector does not correct that.
 
-The scan's own ``dco_pull_pct`` line, at its 40 ps step limit, reads up to 0.094%
-at ss, against 0.002 to 0.011% from the ``dco`` bench at the converged 10 ps
-limit. It is not read against the pull row.
+The scan's own ``dco_pull_pct`` line, at its 40 ps step limit and with one setting
+of each code, reads up to 0.15% at ss. It is not read against the pull row, which
+the ``dco`` bench measures (``dco.rst``).
 
-A step to another tap makes the selector and cml2cmos ring for about 6 ns at ss,
-so the scan holds each code for 10 ns and takes only the last edge. With shorter
-holds the code 0 and tap-boundary phases were off by up to 30 ps.
-
-The scan no longer runs the slicers and demuxes, so it says nothing about where the
-demuxes capture. That is covered by the lane runs.
+A step to another tap makes the selector and cml2cmos ring for a few nanoseconds
+at ss, so the scan reads each setting over its last part only.
 
 Power
 -----
 
-The six selectors and their cml2cmos draw 4.79 mW at tt from ``vdd_clk`` (the
-``dco`` bench, every selector running, clean-clone sign-off run), 4.73 mW at ss and
-5.08 mW at ff. The DCO with its tap followers draws 2.73 mW at tt.
+POWER_TEXT
 
 Schematic
 ---------
