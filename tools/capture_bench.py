@@ -25,8 +25,11 @@ ROOT = design_env.ROOT
 TARGET_HZ = 500e6
 
 # codes of the DCO alone near 500 MHz at the lane's step limit, where the search starts
-DEFAULT_CODES = {"tt": (7, 114), "ss": (14, 72), "ff": (3, 205)}
-# the DCO alone within this of 500 MHz ends the search; the loaded ring must then be within the lane's window
+DEFAULT_CODES = {"tt": (7, 118), "ss": (14, 80), "ff": (4, 81)}
+# the selectors and the receivers slow the ring by 0.17 to 0.25% against the DCO alone, so the search aims
+# the DCO alone that much above 500 MHz and stops within SEARCH_TOLERANCE_PCT of that; the loaded ring
+# must then be within the lane's window
+LOADED_RATIO = 0.998
 SEARCH_TOLERANCE_PCT = 0.06
 SEARCH_RUNS = 4
 RING_TOLERANCE_PCT = lane_bench.UI_TOLERANCE_PCT
@@ -264,12 +267,13 @@ def nearest_code(grid, current, excluded=()):
 
 
 def find_code(header, netlist, work, vdd, bias_scale, start, step_ps):
-    """A code that puts the DCO alone at 500 MHz at the lane's step limit, from the start code.
+    """A code that puts the loaded ring at 500 MHz, from the DCO alone at the given step limit.
 
     The .dc sweep gives every code's DAC current; each trial is a short transient of the DCO alone.
     Returns the code, its frequency and the trials as (band, fine, frequency).
     """
     band = start[0]
+    target = TARGET_HZ / LOADED_RATIO
     band_low, band_high, sweep = clock_char.dac_currents(header, netlist, work, vdd, bias_scale,
                                                          [(None, 0), (None, 255), (band, "sparse")], "dc")
     grid = clock_char.current_grid(band_low, band_high, sweep, band)
@@ -279,10 +283,10 @@ def find_code(header, netlist, work, vdd, bias_scale, start, step_ps):
                                           f"alone{run}", stop_ns=ALONE_STOP_NS, window_ns=ALONE_WINDOW_NS)[0][0]
         trials.append((code[0], code[1], float(frequency)))
         points.append((float(grid[code]), float(frequency)))
-        if abs(frequency / TARGET_HZ - 1) * 100 <= SEARCH_TOLERANCE_PCT:
+        if abs(frequency / target - 1) * 100 <= SEARCH_TOLERANCE_PCT:
             break
-        code = nearest_code(grid, next_current(points, TARGET_HZ), [(b, f) for b, f, _ in trials])
-    best = min(trials, key=lambda trial: abs(trial[2] - TARGET_HZ))
+        code = nearest_code(grid, next_current(points, target), [(b, f) for b, f, _ in trials])
+    best = min(trials, key=lambda trial: abs(trial[2] - target))
     return (best[0], best[1]), best[2], trials
 
 
