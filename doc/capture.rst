@@ -10,7 +10,7 @@ The bench
 
 ``tools/capture_bench.py`` runs under signoff as the command bench ``capture`` of ``signoff/eyemap.toml``. It takes the corner from signoff's environment, works in its own run folder, and reads no other bench's output. Its deck holds the DCO (the merged extraction of the drawn layout), the lane's six phase selectors and their ``cml2cmos``, the five slicers, the monitor slicer with its ladder at level 8, the five demuxes, both dividers and the first rank, connected as in ``spice/rx_lane.spice``. The first rank's ``clk250`` is the master divider's ``q`` (``diva`` in the deck), and the kit's cells for it are written into the run folder, because signoff's netlist holds only the project's cells. Every run uses one thread and the lane's 40 ps step limit, except at ff, where the bench runs at 20 ps. At 40 ps the monitor slicer at ff took wrong decisions with ±150 mV at its input when its clock edge fell about 40 ps after e1's (monitor code 1), so its outputs skipped frames, and at 20 ps it took none. At tt the whole bench at 20 ps moved every setup and hold by 16 ps or less against 40 ps (``runs/capture/tt_20ps.txt``), and cost 429 CPU s against 256 s.
 
-The DCO code is found in the run folder. A ``.dc`` sweep gives the DAC current of every code, and a 40 ns transient of the DCO alone at the start code gives its frequency. While that frequency is more than 0.06% from 500 MHz, the next code is the one whose current the last two trials put at 500 MHz (the first trial scales its current by the frequency ratio). After at most four trials the code nearest 500 MHz is kept. The start codes are the results of these runs, so the search normally ends at its first trial. The loaded ring in the capture run must then be within 0.2% of 500 MHz, the lane's window, or the bench fails.
+The DCO code is found in the run folder. A ``.dc`` sweep gives the DAC current of every code, and a 40 ns transient of the DCO alone at the start code gives its frequency. The selectors, the receivers and the stimulus slow the ring by 0.17 to 0.25% against the DCO alone, so the search aims the DCO alone at 500 MHz / 0.998. While a trial is more than 0.06% from that, the next code is the one whose current the last two trials put there (the first trial scales its current by the frequency ratio). After at most four trials the nearest code is kept. The start codes are the results of these runs, so the search normally ends at its first or second trial. The loaded ring in the capture run must then be within 0.2% of 500 MHz, the lane's window, or the bench fails.
 
 The capture run steps the codes in 16 segments after 18 ns of settling. In segment k the monitor is at code k and both data selectors at code k modulo 8, so every monitor code is read once and every data code twice. The edge selectors and the divider's selector keep code 0, as in the lane. The three moving selectors share no path to the demuxes, and the ring's pull over their codes is below 0.02%. They do share the tap followers: a monitor code moves the d1 outputs by up to 16 ps at tt (the same data code read beside monitor codes 4 and 12).
 

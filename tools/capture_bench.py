@@ -24,12 +24,12 @@ from measure import crossings  # noqa: E402
 ROOT = design_env.ROOT
 TARGET_HZ = 500e6
 
-# codes of the DCO alone near 500 MHz at the lane's step limit, where the search starts
-DEFAULT_CODES = {"tt": (7, 118), "ss": (14, 80), "ff": (4, 81)}
-# the selectors and the receivers slow the ring by 0.17 to 0.25% against the DCO alone, so the search aims
-# the DCO alone that much above 500 MHz and stops within SEARCH_TOLERANCE_PCT of that; the loaded ring
-# must then be within the lane's window
-LOADED_RATIO = 0.998
+# codes where the DCO alone runs near its target at each corner's step limit, where the search starts
+DEFAULT_CODES = {"tt": (7, 124), "ss": (14, 88), "ff": (4, 84)}
+# the selectors, the receivers and the stimulus slow the ring against the DCO alone, so the search aims
+# the DCO alone above 500 MHz by this ratio (from this bench's runs); when the loaded ring still misses
+# the lane's window, the measured ratio moves the code and the capture run is made again
+LOADED_RATIO = {"tt": 0.9954, "ss": 0.9957, "ff": 0.9955}
 SEARCH_TOLERANCE_PCT = 0.06
 SEARCH_RUNS = 4
 RING_TOLERANCE_PCT = lane_bench.UI_TOLERANCE_PCT
@@ -266,21 +266,20 @@ def nearest_code(grid, current, excluded=()):
     return int(band), int(fine)
 
 
-def find_code(header, netlist, work, vdd, bias_scale, start, step_ps):
-    """A code that puts the loaded ring at 500 MHz, from the DCO alone at the given step limit.
+def find_code(header, netlist, work, vdd, bias_scale, start, step_ps, target, name="alone"):
+    """A code that puts the DCO alone at the target frequency at the given step limit.
 
     The .dc sweep gives every code's DAC current; each trial is a short transient of the DCO alone.
     Returns the code, its frequency and the trials as (band, fine, frequency).
     """
     band = start[0]
-    target = TARGET_HZ / LOADED_RATIO
     band_low, band_high, sweep = clock_char.dac_currents(header, netlist, work, vdd, bias_scale,
-                                                         [(None, 0), (None, 255), (band, "sparse")], "dc")
+                                                         [(None, 0), (None, 255), (band, "sparse")], f"{name}_dc")
     grid = clock_char.current_grid(band_low, band_high, sweep, band)
     code, trials, points = start, [], []
     for run in range(SEARCH_RUNS):
         frequency = clock_char.anchor_run(header, netlist, work, vdd, bias_scale, [code], step_ps,
-                                          f"alone{run}", stop_ns=ALONE_STOP_NS, window_ns=ALONE_WINDOW_NS)[0][0]
+                                          f"{name}{run}", stop_ns=ALONE_STOP_NS, window_ns=ALONE_WINDOW_NS)[0][0]
         trials.append((code[0], code[1], float(frequency)))
         points.append((float(grid[code]), float(frequency)))
         if abs(frequency / target - 1) * 100 <= SEARCH_TOLERANCE_PCT:
@@ -389,15 +388,25 @@ def measure(header, netlist, corner_name, vdd, bias_scale, work, step_ps):
     work.mkdir(parents=True, exist_ok=True)
     if corner_name not in DEFAULT_CODES:
         raise CaptureError(f"no start code for corner {corner_name}")
-    (band, fine), alone, trials = find_code(header, netlist, work, vdd, bias_scale, DEFAULT_CODES[corner_name],
-                                          step_ps)
+    if corner_name not in LOADED_RATIO:
+        raise CaptureError(f"no load ratio for corner {corner_name}")
     found = clock_headroom.network_tails(pathlib.Path(netlist).read_text(errors="replace"))
     plan = segments()
-    (t, data), cpu_run = run_capture(header, netlist, work, corner_name, vdd, bias_scale, band, fine, plan, found,
-                                    step_ps)
-    table, period, clearance = analyse(t, data, plan, vdd)
-    ring_error = (1 / period / TARGET_HZ - 1) * 100
-    if abs(ring_error) > RING_TOLERANCE_PCT:
+    ratio, start, trials = LOADED_RATIO[corner_name], DEFAULT_CODES[corner_name], []
+    for attempt in range(2):
+        (band, fine), alone, tried = find_code(header, netlist, work, vdd, bias_scale, start, step_ps,
+                                               TARGET_HZ / ratio, f"alone{attempt}_")
+        trials += tried
+        (t, data), cpu_run = run_capture(header, netlist, work, corner_name, vdd, bias_scale, band, fine, plan,
+                                         found, step_ps)
+        table, period, clearance = analyse(t, data, plan, vdd)
+        ring_error = (1 / period / TARGET_HZ - 1) * 100
+        if abs(ring_error) <= RING_TOLERANCE_PCT:
+            break
+        print(f"loaded ring {1e-6 / period:.3f} MHz at band {band} fine {fine}, {ring_error:+.3f}% from 500 MHz;"
+              " the code moves by the measured load", file=sys.stderr)
+        ratio, start = 1 / period / alone, (band, fine)
+    else:
         raise CaptureError(f"the loaded ring ran at {1e-6 / period:.3f} MHz at band {band} fine {fine},"
                            f" {ring_error:+.3f}% from 500 MHz")
     if clearance[0] * 1e12 < CLEARANCE_FLOOR_PS:
