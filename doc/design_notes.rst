@@ -641,3 +641,59 @@ First rank in the logic
 ~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the eye scan took ``mon_word`` and d0's bits on the gated ``clk_eye``, while the trim, the CDR and the deserialiser took the same ports on ``clk250``, so the ten demux outputs were not taken on one edge (``rtl/rx_logic.sv``). Cause: the ports fed each module directly. Fix: one rank of ten flops on ``clk250`` in ``rx_logic``, read by every module. It adds a ``clk250`` cycle to the CDR's loop, which took the long channel's model margin at tt from 0.791 to 0.768 UI in the scratch model with e1 on ``divb``. The logic bench (``signoff sim signoff/eyemap.toml logic``) and the reset bench pass.
+
+Clock network tails and swings
+------------------------------
+
+Multiplexer tail in triode
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the phase selector's multiplexer tail kept -79 mV of vds above vdsat at tt and -172 mV at ss, 1.71 V and -40 C, in every selector and at every code, while every tail of the drawn DCO kept more than 300 mV (``python3 tools/clock_headroom.py tt 5 181`` and ``ss_cold 10 109``, extracted DCO). Cause: the tap followers put the taps at 0.76 to 1.01 V at tt. The 2 um lvt pair needed 0.67 V of vgs and its tap switch 45 mV, which left the tail 0.16 to 0.19 V against a vdsat of 0.24 V. Fix: each tap reaches its pair gate through a 5 x 5 um MIM capacitor, and 40 kohm res_high_po resistors hold the gates at 0.8 vdd from a divider, so the multiplexer's operating point no longer follows the followers' level (next two notes).
+
+Coupled multiplexer on 2 um pairs at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the taps coupled to gates at 0.75 vdd, the multiplexer tail kept 209 mV at tt and 110 mV at ss_cold, but -66 mV at ss (band 14, fine 70). Cause: at ss and 105 C the ring needs about 2.3 times the current of ff, so the 2 um pair took 0.85 V of vgs and its 2 um switch 0.12 V, and the common source sat at 0.42 V. Fix: pairs and tap switches of 4 um and the gates at 0.8 vdd. The least margin of a selector tail is then 96 mV (the replica) and of the multiplexer 103 mV, both at ss. Shown by ``runs/attempts/tail_headroom/`` and ``runs/phases/ss.txt``.
+
+One limiting stage at ss
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a single CML stage after the replica brought the swing spread over the codes from 74% to 8.5% at tt, but left 13 to 27% at ss, for pair widths from 4 to 24 um and tail currents from one to four units (``runs/attempts/selector_swing_spread/3.txt``). Cause: at ss the replica's output falls to 190 to 240 mV at load step 3, and at the ring's current density one stage has too little gain to steer its whole tail with that. A wider pair loads the replica, and more current through a smaller load made the spread worse. Fix: two limiting stages, each one tail unit with 2 x 1/0.15 loads and an 8 um lvt pair, for the same current as one stage of two units. The spread is 1.7 to 4.0% at every locked and crossed corner (``runs/phases/``, ``runs/crossed/*_phases.txt``).
+
+Phase steps behind the limiter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the limiting stages and the former loads (5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches) the load steps fell to 48 to 57 ps at tt and 36 to 45 ps at ss, and the tap boundaries rose to 84 to 105 ps at tt and 117 to 142 ps at ss (scratch ``clock_char.phase_tables`` runs on the extracted DCO). Cause: the swing of the replica had been falling with its load, and cml2cmos was slower on a smaller swing, so part of every load step was cml2cmos's delay. The narrow switches had been sized to weaken the loads at ss for that. With the swing fixed, the replica's own delay is all that is left, and at ss the narrow switches hid most of the capacitance. Fix: 2 um switches, under which the loads act alike at every corner, and 4.63, 5.01 and 6.21 um squares. The steps are 44.4 to 70.9 ps at tt, 43.6 to 71.4 ps at ss and 55.0 to 73.1 ps at ff. The smallest step is the tap boundary between monitor codes 11 and 12 at every corner, because the extracted ring's taps are up to 8 ps from an even 250 ps spacing, which the former selector on the extracted DCO also showed (taps 248 to 264 ps apart at tt, scratch run). Shown by ``runs/phases/tt.txt``, ``ss.txt`` and ``ff.txt``.
+
+Selector loads kicking vbp
+~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the coupled multiplexer, the limiting stages and 2 um load switches, the ``dco`` bench's pull at ss was 0.0289% (d1) against 0.0061% before, while tt and ff stayed at 0.0084% and 0.0104% (``WORKERS=1 signoff sim signoff/eyemap.toml dco --corner ss``, extracted DCO). Cause: a step of the load code changes the replica's swing, which moves the average level of its loads' drains and so their gate charge on ``vbp``. The ring's swing loop restores ``vbp`` over about 10 ns, and the period moved by up to 0.6 ps meanwhile, so the bench's 13 ns segments read it. With 30 ns segments read over their last 16 ns the same steps pulled 0.0049%. A scratch run with the selector's ``vbp`` from an ideal copy of its level removed the pull, and one with its ``vbn`` so fed did not. Local capacitors of 10 x 10 um on ``vbp`` or ``vbn`` slowed the bias loop's start-up, and a 20 kohm, 54 fF filter on both was too fast to help (``runs/attempts/dco_pull/1.txt``). Fix: the selector's loads take a local ``vbp`` behind 500 kohm of res_high_po and a 10 x 10 um MIM capacitor to vdd, which keeps the charge for about 100 ns. In the stepped scratch run of d1 the spread fell from 0.030% to 0.0072%.
+
+Capture at the first rank
+-------------------------
+
+q1 on the falling rclk edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the first capture runs gave 41.5 ps of setup (d1q1 at data code +2) and 22.3 ps of hold (d1q1 at +3) at tt, and 75.1 and 114.2 ps at ss (``python3 tools/capture_bench.py tt`` and ``ss``, schematic with the extracted DCO, one edge direction a code). Cause: the demux moved ``q1`` on the falling ``rclk`` edge, 2 ns away from ``q0``, so the ten outputs spread over the whole 4 ns frame and d1q1 crossed the ``clk_leaf`` edge between data codes +2 and +3. Fix: the demux holds ``q0`` in a latch so that both outputs change on the rising ``rclk`` edge (``cells/demux.sch``). The same run then gave 1954 ps of setup and 269 ps of hold at tt.
+
+Stimulus code stepped with the segments
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: d1q0 made no change between 22.5 and 27 ns, nor near 60, 80 and 116 ns, in a tt capture run whose stimulus selector took a new code at every segment. Cause: the new code moved the data crossing past d1's sampling edge, so d1 took the same bit twice and its outputs skipped a frame. Fix: one stimulus code for the whole run, chosen so that the crossing clears every sampling edge of every segment (between d1 at code +3 and e1).
+
+Rising and falling delays of a demux output
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with one change of each output a segment, e0q0 at its fixed code read 20 to 25 ps apart from one segment to the next at tt, and e0q1 10 to 18 ps. Cause: an output's rising and falling delays differ, and the data pattern made each segment read one direction. Fix: every segment reads two frames after the code step has reached the outputs, so every output rises and falls at every code.
+
+Selector settling after a code step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At tt the d1 clock overshot its new phase by 25 ps 1.7 ns after the step from data code -2 to -1, and the monitor clock still moved by 6 to 8 ps between 3.4 and 5.4 ns after a step (its phase against the ring's tap crossing, in a capture run). The capture bench reads every change from the code step on, so its worst includes this transient, which the lane sees whenever the logic moves a code.
+
+Monitor decisions at ff at the 40 ps limit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the capture run at ff failed with "mq0, segment 1: no rising change", and in a scratch run of the same deck over three segments the monitor slicer took 3 of 24 decisions wrong at monitor code 1 with ±150 mV at its input (31.4, 35.4 and 37.4 ns), while the four data slicers took none wrong. At code 1 the monitor's clock edge falls 37 to 42 ps after e1's. Cause: the 40 ps step limit, as in the monitor's own deck at ff (``bench/mon_slicer_ff.spice``). The same scratch deck at a 20 ps limit took every decision right, and cost the same CPU (142 against 144 s), because the finer steps needed fewer Newton iterations each. Fix: the capture bench runs at 20 ps at ff, and finds its own DCO code at that limit. At tt the whole bench took 429 CPU s at 20 ps against 256 s at 40 ps, and every setup and hold moved by 16 ps or less (setups smaller, holds larger), so tt and ss stay at the lane's 40 ps (``python3 tools/capture_bench.py tt 20`` against ``runs/capture/tt.txt``).
