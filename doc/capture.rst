@@ -8,11 +8,11 @@ Setup is the time from an output's change to the next rising ``clk_leaf`` edge, 
 The bench
 ---------
 
-``tools/capture_bench.py`` runs under signoff as the command bench ``capture`` of ``signoff/eyemap.toml``. It takes the corner from signoff's environment, works in its own run folder, and reads no other bench's output. Its deck holds the DCO (the merged extraction of the drawn layout), the lane's six phase selectors and their ``cml2cmos``, the five slicers, the monitor slicer with its ladder at level 8, the five demuxes, both dividers and the first rank, connected as in ``spice/rx_lane.spice``. The first rank's ``clk250`` is the master divider's ``q`` (``diva`` in the deck), and the kit's cells for it are written into the run folder, because signoff's netlist holds only the project's cells. Every run uses one thread and the lane's 40 ps step limit, except at ff, where the bench runs at 20 ps. At 40 ps the monitor slicer at ff took wrong decisions with ±150 mV at its input when its clock edge fell about 40 ps after e1's (monitor code 1), so its outputs skipped frames, and at 20 ps it took none. At tt the whole bench at 20 ps moved every setup and hold by 16 ps or less against 40 ps (``runs/capture/tt_20ps.txt``), and cost 429 CPU s against 256 s.
+``tools/capture_bench.py`` runs under signoff as the command bench ``capture`` of ``signoff/eyemap.toml``. It takes the corner from signoff's environment, works in its own run folder, and reads no other bench's output. Its deck holds the DCO (the merged extraction of the drawn layout), the lane's six phase selectors and their ``cml2cmos``, the five slicers, the monitor slicer with its ladder at level 8, the five demuxes, both dividers and the first rank, connected as in ``spice/rx_lane.spice``. The first rank's ``clk250`` is the master divider's ``q`` (``diva`` in the deck), and the kit's cells for it are written into the run folder, because signoff's netlist holds only the project's cells. Every run uses one thread and the lane's 40 ps step limit, except at ff, where the bench runs at 20 ps. At 40 ps the monitor slicer at ff took wrong decisions with ±150 mV at its input when its clock edge fell about 40 ps after e1's (monitor code 1), so its outputs skipped frames, and at 20 ps it took none. At tt, before the selectors had their limiting stages, the whole bench at 20 ps moved every setup and hold by 16 ps or less against 40 ps (``runs/capture/tt_20ps.txt``), and cost 429 CPU s against 256 s.
 
-The DCO code is found in the run folder. A ``.dc`` sweep gives the DAC current of every code, and a 40 ns transient of the DCO alone at the start code gives its frequency. The selectors, the receivers and the stimulus slow the ring by 0.17 to 0.25% against the DCO alone, so the search aims the DCO alone at 500 MHz / 0.998. While a trial is more than 0.06% from that, the next code is the one whose current the last two trials put there (the first trial scales its current by the frequency ratio). After at most four trials the nearest code is kept. The start codes are the results of these runs, so the search normally ends at its first or second trial. The loaded ring in the capture run must then be within 0.2% of 500 MHz, the lane's window, or the bench fails.
+The DCO code is found in the run folder. A ``.dc`` sweep gives the DAC current of every code, and a 40 ns transient of the DCO alone at the start code gives its frequency. The selectors, the receivers and the stimulus slow the ring against the DCO alone (by 0.46% at tt and 0.43% at ss in these runs), so the search aims the DCO alone above 500 MHz by the corner's ratio. While a trial is more than 0.06% from that target, the next code is the one whose current the last two trials put there (the first trial scales its current by the frequency ratio). After at most four trials the nearest code is kept. The start codes are the results of these runs, so the search normally ends at its first or second trial. The loaded ring in the capture run must be within 0.2% of 500 MHz, the lane's window. When it is not, the ratio measured in that run moves the code and the capture run is made once more, and a second miss fails the bench.
 
-The capture run steps the codes in 16 segments after 18 ns of settling. In segment k the monitor is at code k and both data selectors at code k modulo 8, so every monitor code is read once and every data code twice. The edge selectors and the divider's selector keep code 0, as in the lane. The three moving selectors share no path to the demuxes, and the ring's pull over their codes is below 0.02%. They do share the tap followers: a monitor code moves the d1 outputs by up to 16 ps at tt (the same data code read beside monitor codes 4 and 12).
+The capture run steps the codes in 16 segments after 18 ns of settling. In segment k the monitor is at code k and both data selectors at code k modulo 8, so every monitor code is read once and every data code twice. The edge selectors and the divider's selector keep code 0, as in the lane. The three moving selectors share no path to the demuxes, and the ring's pull over their codes is below 0.02%. They do share the ring's taps, and the same data code read in its two segments, beside monitor codes k and k + 8, differs by up to 15 ps at tt.
 
 .. list-table::
    :header-rows: 1
@@ -30,7 +30,7 @@ The capture run steps the codes in 16 segments after 18 ns of settling. In segme
    * - step limit
      - 40 ps at tt and ss, 20 ps at ff
 
-Every change of an output counts from the code step on, so the worst includes the code step's own transient, which a lane sees whenever the logic moves a code. A selector settles slowly after a step: at tt the d1 clock overshot its new phase by 25 ps 1.7 ns after a step and was still moving by a few picoseconds 5 ns after it. A change within about 1.5 ns of the step still comes from the former code, because an output follows its slicer's clock about 1.3 ns later. Two frames after that must hold a rising and a falling change of every output, because an output's rising and falling delays differ by 20 to 45 ps (e0q0 at tt), and a segment that read one direction alone would miss the other.
+Every change of an output counts from the code step on, so the worst includes the code step's own transient, which a lane sees whenever the logic moves a code. A selector settles within about 5 ps of its new phase 2.5 ns after a step at tt. Before the selectors had their limiting stages, the d1 clock overshot its new phase by 25 ps 1.7 ns after a step. A change within about 1.5 ns of the step still comes from the former code, because an output follows its slicer's clock about 1.3 ns later. Two frames after that must hold a rising and a falling change of every output, because an output's rising and falling changes lie up to 43 ps apart (mq0 at tt), and a segment that read one direction alone would miss the other.
 
 Slicer input
 ~~~~~~~~~~~~
@@ -47,15 +47,70 @@ The same run saves ``vds`` and ``vdsat`` of every CML tail of the DCO and the si
 Figures
 -------
 
-Figures
-~~~~~~~
+The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at each corner, on the schematic cells with the DCO's merged extraction, after the demux that moves both outputs on the rising ``rclk`` edge and the selectors with limiting stages. ``runs/capture/tt.txt``, ``ss.txt`` and ``ff.txt`` hold each run's per-code table: every output at every code, its setup and hold in ps, the worst of the segments at that code.
 
-RESULTS
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Limit
+     - tt
+     - ss
+     - ff
+   * - ``capture_setup_ps``
+     - at least 150
+     - 1952.8 (d1q0, +3)
+     - 2040.9 (d1q0, +3)
+     - 1887.9 (d1q1, +3)
+   * - ``capture_hold_ps``
+     - at least 150
+     - 267.7 (mq1, 0)
+     - 147.1 (mq0, 0)
+     - 361.5 (mq1, 0)
+   * - ``tail_headroom_mv``
+     - at least 50
+     - 357.2 (monitor selector's multiplexer)
+     - 66.7 (DCO's swing replica)
+     - 558.7 (monitor selector's multiplexer)
+   * - ``selector_swing_spread_pct``
+     - at most 10
+     - 2.86 (monitor)
+     - 2.52 (monitor)
+     - 2.66 (monitor)
+   * - loaded ring
+     -
+     - 499.94 MHz
+     - 499.95 MHz
+     - 499.60 MHz
+   * - DCO code (band, fine)
+     -
+     - 7, 124
+     - 14, 88
+     - 4, 86
+   * - nearest data crossing to a sampling edge
+     - at least 60 ps
+     - 92 ps
+     - 108 ps
+     - 102 ps
+   * - step limit
+     -
+     - 40 ps
+     - 40 ps
+     - 20 ps
+   * - ``cpu_s``
+     - 300
+     - 281
+     - 263
+     - 505
+
+Every output changes between 0.15 and 2.1 ns after a rising ``clk_leaf`` edge, so the edge sits at the early end of the free half of the frame. The hold is set by the monitor at code 0 (-0.5 UI, on e1's tap) at every corner, and the setup by d1 at data code +3. At ss the hold misses its 150 ps by 3 ps, while the setup keeps 2041 ps. A ``clk_leaf`` edge about 0.9 ns later would leave about 1 ns on both sides at every corner. The master divider's ``qh``, which is ``q`` retimed on the falling edge of its 500 MHz clock, comes 1 ns later. Its complement would come 2 ns later and leave the setup with almost nothing.
+
+Each row takes the worse of an output's rising and falling changes. A row also holds the changes in the first 1.5 ns after the step into that code, which still follow the former code, so the first data code of each pass (-4 after +3) shows the setup of +3 and reads about 360 ps below its neighbour at tt.
 
 CPU
 ~~~
 
-CPU
+``cpu_s`` is the user and system time of every ngspice child. At tt and ss the bench stays within 5 CPU minutes: the ``.dc`` sweep and one or two 40 ns runs of the DCO alone take 10 to 15 s, and the capture run 257 to 271 s for its 176 ns. At ff the capture run at 20 ps took 488 s, and at 40 ps it had taken 457 s, so ff stays above 5 minutes at either limit. The run costs about 1.5 CPU s a simulated nanosecond at tt and 2.8 at ff. On short decks at ff, leaving out the first rank took a quarter off the CPU, and leaving out the seventh selector with its dividers 30%. A bench transmitter of XSPICE bridges instead of the seventh selector doubled the time points and the CPU. Two frames at each of the 16 monitor codes set the 176 ns, because every output must rise and fall at every code.
 
 Tests
 -----

@@ -650,14 +650,24 @@ Symptom: d1q0 made no change between 22.5 and 27 ns, nor near 60, 80 and 116 ns,
 Rising and falling delays of a demux output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with one change of each output a segment, e0q0 at its fixed code read 20 to 25 ps apart from one segment to the next at tt, and e0q1 10 to 18 ps. Cause: an output's rising and falling delays differ, and the data pattern made each segment read one direction. Fix: every segment reads two frames after the code step has reached the outputs, so every output rises and falls at every code.
+Symptom: with one change of each output a segment, e0q0 at its fixed code read 20 to 25 ps apart from one segment to the next at tt, and e0q1 10 to 18 ps (before the selectors' limiting stages; in the final tt run an output's rising and falling changes lie up to 43 ps apart). Cause: an output's rising and falling delays differ, and the data pattern made each segment read one direction. Fix: every segment reads two frames after the code step has reached the outputs, so every output rises and falls at every code.
 
 Selector settling after a code step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At tt the d1 clock overshot its new phase by 25 ps 1.7 ns after the step from data code -2 to -1, and the monitor clock still moved by 6 to 8 ps between 3.4 and 5.4 ns after a step (its phase against the ring's tap crossing, in a capture run). The capture bench reads every change from the code step on, so its worst includes this transient, which the lane sees whenever the logic moves a code.
+At tt the d1 clock overshot its new phase by 25 ps 1.7 ns after the step from data code -2 to -1, and the monitor clock still moved by 6 to 8 ps between 3.4 and 5.4 ns after a step (its phase against the ring's tap crossing, in a capture run). The capture bench reads every change from the code step on, so its worst includes this transient, which the lane sees whenever the logic moves a code. With the selectors' limiting stages the clocks settle within about 5 ps 2.5 ns after a step at tt (``runs/capture/tt.txt``'s run).
 
 Monitor decisions at ff at the 40 ps limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the capture run at ff failed with "mq0, segment 1: no rising change", and in a scratch run of the same deck over three segments the monitor slicer took 3 of 24 decisions wrong at monitor code 1 with ±150 mV at its input (31.4, 35.4 and 37.4 ns), while the four data slicers took none wrong. At code 1 the monitor's clock edge falls 37 to 42 ps after e1's. Cause: the 40 ps step limit, as in the monitor's own deck at ff (``bench/mon_slicer_ff.spice``). The same scratch deck at a 20 ps limit took every decision right, and cost the same CPU (142 against 144 s), because the finer steps needed fewer Newton iterations each. Fix: the capture bench runs at 20 ps at ff, and finds its own DCO code at that limit. At tt the whole bench took 429 CPU s at 20 ps against 256 s at 40 ps, and every setup and hold moved by 16 ps or less (setups smaller, holds larger), so tt and ss stay at the lane's 40 ps (``python3 tools/capture_bench.py tt 20`` against ``runs/capture/tt.txt``).
+
+Hold at the first rank at ss (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``signoff sim signoff/eyemap.toml capture --corner ss`` gave 147.1 ps of hold against the row's 150 ps (mq0 at monitor code 0), with 2040.9 ps of setup (``runs/capture/ss.txt``, schematic with the extracted DCO). tt and ff gave 267.7 and 361.5 ps of hold and 1952.8 and 1887.9 ps of setup. Cause: every demux output changes between 0.15 and 2.1 ns after the rising ``clk_leaf`` edge, so the edge that the master divider's ``q`` gives through the clock tree sits at the early end of the free half of the frame, and the monitor at code 0 on e1's tap changes first. Not fixed yet: a ``clk_leaf`` edge about 0.9 ns later would leave about 1 ns on both sides. The divider's ``qh`` comes 1 ns after ``q``, and its complement 2 ns after, which would leave almost no setup.
+
+Capture bench CPU at ff (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the capture bench took 505 CPU s at ff against 5 minutes, and 281 and 263 s at tt and ss. Cause: the run needs two frames at each of the 16 monitor codes, 176 ns in all, and at ff the deck costs about 2.8 CPU s a nanosecond at either step limit (457 s for the capture run at 40 ps, 488 s at 20 ps). A bench transmitter of XSPICE bridges in place of the seventh selector doubled the time points and the CPU at tt. Not fixed.
