@@ -19,7 +19,7 @@ C {lab_pin.sym} 220 -30 0 1 {name=l4 lab=yn}
 C {lab_pin.sym} 220 30 0 1 {name=l5 lab=t}
 C {lab_pin.sym} 180 0 0 0 {name=l6 lab=inp}
 C {lab_pin.sym} 220 0 0 1 {name=l7 lab=vss}
-T {4/0.15: driven by the selector's limiter, 0.52 to 0.64 V at every code and corner} 180 45 0 0 0.2 0.2 {}
+T {4/0.15: driven by the selector's limiter, 0.55 to 0.65 V at every code and corner} 180 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 400 0 0 0 {name=MNin L=0.15 W=4 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l8 lab=yp}
 C {lab_pin.sym} 420 30 0 1 {name=l9 lab=t}

@@ -1,7 +1,7 @@
 cml2cmos
 ========
 
-The cell turns a differential CML clock from ``phase_sel`` into a rail-to-rail CMOS clock. It has no bias pin. The input is taken DC coupled by an NMOS pair (4/0.15 um) on a ``res_high_po_0p35`` tail with ``res_high_po_0p35`` loads of about 15.6 kohm. The tail current follows the input's high level, so the pair hands on a swing of about 0.45 V at tt whatever the selector's swing, which is only 140 mV a leg at ss. Each pair output is AC-coupled through a 5 x 5 um ``cap_mim_m3_1`` into an inverter that a 120 um ``res_high_po_0p35`` from its output holds at its own trip point, so the pair's offset is blocked and the decision level follows the inverter over corners. The two inverter outputs drive a second pair of inverters joined by a weak cross-coupled pair (L = 0.3 um), which keeps the two sides complementary and puts the output edge at the crossing of ``inp`` and ``inn``. The ``inn`` side drives the output inverter (1.26/3.0 um). The ``inp`` side carries a copy of it with its drains on the rails, so both sides see the same gate load and no extra node switches.
+The cell turns a differential CML clock from ``phase_sel`` into a rail-to-rail CMOS clock. It has no bias pin. The input is taken DC coupled by an NMOS pair (4/0.15 um) on a ``res_high_po_0p35`` tail with ``res_high_po_0p35`` loads of about 15.6 kohm. The tail current follows the input's high level, so the pair hands on a swing of about 0.45 V at tt whatever the selector's swing. The selector's limiting stages give it 0.55 to 0.65 V a leg at every code and corner (``phase_sel.rst``), so its delay does not follow the code. Each pair output is AC-coupled through a 5 x 5 um ``cap_mim_m3_1`` into an inverter that a 120 um ``res_high_po_0p35`` from its output holds at its own trip point, so the pair's offset is blocked and the decision level follows the inverter over corners. The two inverter outputs drive a second pair of inverters joined by a weak cross-coupled pair (L = 0.3 um), which keeps the two sides complementary and puts the output edge at the crossing of ``inp`` and ``inn``. The ``inn`` side drives the output inverter (1.26/3.0 um). The ``inp`` side carries a copy of it with its drains on the rails, so both sides see the same gate load and no extra node switches.
 
 Because the inverters are AC-coupled, a clock that stops leaves the output undefined. A ring that starts from its balanced operating point needs no settling.
 

@@ -92,45 +92,63 @@ when it is simulated at the converged limit.
 Key figures
 -----------
 
-From the ``dco`` bench (``signoff sim signoff/eyemap.toml dco --corner CORNER``,
-``tools/dco_bench.py``, schematic, 10 ps limit). The bench sweeps the DAC's
-supply current with ``.dc`` (the band ends and the 256 fine codes of the band that
-holds 500 MHz, with the ring held off), runs nine transients of the DCO alone at
-codes spread evenly in current, and maps current to frequency piecewise-linearly
-through them. One stepped run of the whole clock network at the code nearest
-500 MHz gives the pull and scales the table to the loaded ring (the selectors'
-bias lines slow it by about 0.06%).
+From the ``dco`` bench (``WORKERS=1 signoff sim signoff/eyemap.toml dco --corner
+CORNER --out build/signoff/dcoC3_CORNER``, ``tools/dco_bench.py``, extracted DCO
+with schematic selectors and cml2cmos). The bench sweeps the DAC's supply current
+with ``.dc`` (the band ends and the 256 fine codes of the band that holds 500 MHz,
+with the ring held off), runs nine transients of the DCO alone at codes spread
+evenly in current at the converged 10 ps limit, and maps current to frequency
+piecewise-linearly through them. One stepped run of the whole clock network at the
+code nearest 500 MHz, with each cml2cmos driving the lane's slicer, demux and
+divider clock pins, gives the pull at the lane's 40 ps limit and scales the table
+to the loaded ring.
 
 ================================== ========= ========= =========
 Figure                             tt        ss        ff
 ================================== ========= ========= =========
-lowest frequency (band 0, fine 0)  285.1 MHz 230.9 MHz 334.0 MHz
-highest frequency (15, 255)        776.9 MHz 560.7 MHz 1031 MHz
-range margin from 500 MHz          43.0%     12.1%     33.2%
-band and fine nearest 500 MHz      5, 181    12, 118   2, 167
-fine step in that band             0.044 to  0.025 to  0.072 to
-                                   0.054%    0.031%    0.096%
+lowest frequency (band 0, fine 0)  258.9 MHz 215.3 MHz 292.4 MHz
+highest frequency (15, 255)        721.4 MHz 536.8 MHz 931.6 MHz
+range margin from 500 MHz          44.3%     7.35%     41.5%
+band and fine nearest 500 MHz      7, 112    14, 70    4, 79
+fine step in that band             0.039 to  0.024 to  0.059 to
+                                   0.046%    0.028%    0.074%
 fine steps that do not rise        0         0         0
-smallest band overlap (of fine     0.50      0.51      0.49
+smallest band overlap (of fine     0.50      0.52      0.49
 range)
-pull, largest selector             0.0044%   0.0029%   0.0076%
-dco supply                         2.77 mW   3.38 mW   2.56 mW
-six selectors and cml2cmos         4.52 mW   4.61 mW   4.64 mW
-CPU time of the bench              13 min    13 min    15 min
+pull, largest selector             0.0089%   0.0100%   0.0091%
+dco supply                         2.89 mW   3.49 mW   2.68 mW
+six selectors and cml2cmos         6.58 mW   7.48 mW   6.57 mW
+CPU time of the bench              327 s     288 s     508 s
 ================================== ========= ========= =========
 
-The runs are ``build/work/clock_tt``, ``clock_ss`` and ``clock_ff`` (``--out``). At ss the fine step is below the 0.04% the plan asks
-for, because the fine LSB is a fixed share of the bias current while the current
-that gives 500 MHz is 2.3 times higher at ss than at ff.
+At ss the fine step is below the 0.04% the plan asks for, because the fine LSB is
+a fixed share of the bias current while the current that gives 500 MHz is 2.3
+times higher at ss than at ff. The selectors' limiting stages, coupling bias and
+fully driven multiplexer raised the clock network's power by 1.85, 2.84 and
+1.54 mW against the former selector (``phase_sel.rst``).
 
 The pull is the spread of the DCO's frequency over each selector's lane code and
 end codes (data selectors 0 and 7, monitor 0 and 15, edge and divider selectors
 0 and 15). The monitor's enable does not reach the clock network, because every
-selector runs on ``clk_en`` (see ``phase_sel.rst``). Each setting is held for 12 ns and measured over its last 7 ns, and the
-frequency is compared with a fit through the settings with the lane's codes,
-which are repeated after every three moves so that the remaining drift of the bias
-loop cancels. The spread of the repeated lane settings alone is about 0.01% and
-sets the floor of the figure.
+selector runs on ``clk_en`` (see ``phase_sel.rst``). Each setting is held for
+13 ns and read over its last 8 ns, whole periods of the divider's 125 MHz clock,
+and the frequency is compared with a fit through the settings with the lane's
+codes, which are repeated after every three moves so that the remaining drift of
+the bias loop cancels.
+
+The crossed corners' records are ``runs/crossed/CROSSING_dco.txt``
+(``tools/crossed_corners.py dco:CROSSING``).
+
+Tail headroom
+-------------
+
+Every tail of the DCO keeps at least 50 mV of ``vds`` above ``vdsat`` at every
+locked and crossed corner (``tools/clock_headroom.py``, second run of each phase
+scan, extracted DCO). The least margins of every tail of the clock network, the
+DCO's included, are tabulated in ``phase_sel.rst``. The DCO's least is 69 mV.
+
+The swing replica's tail is the closest, at ss, where the ring needs its largest
+current and ``vbn`` is highest.
 
 The frequency of one code does not yet carry between decks at ss and ff. At
 band 2, fine 167 and a 10 ps limit, the ff bench's pull run settles at 501.65 MHz
