@@ -59,14 +59,14 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - ff
    * - ``capture_setup_ps``
      - at least 150
-     - 1952.8 (d1q0, +3)
-     - 2040.9 (d1q0, +3)
-     - 1887.9 (d1q1, +3)
+     - 1947.4 (d1q0, +3)
+     - 2039.9 (d1q0, +3)
+     - 1884.6 (d1q1, +3)
    * - ``capture_hold_ps``
      - at least 150
      - 267.7 (mq1, 0)
-     - 147.1 (mq0, 0)
-     - 361.5 (mq1, 0)
+     - 148.9 (mq0, 0)
+     - 361.2 (mq1, 0)
    * - ``tail_headroom_mv``
      - at least 50
      - 357.2 (monitor selector's multiplexer)
@@ -74,9 +74,9 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - 558.7 (monitor selector's multiplexer)
    * - ``selector_swing_spread_pct``
      - at most 10
-     - 2.86 (monitor)
-     - 2.52 (monitor)
-     - 2.66 (monitor)
+     - 2.92 (monitor)
+     - 2.59 (monitor)
+     - 2.73 (monitor)
    * - loaded ring
      -
      - 499.94 MHz
@@ -89,9 +89,9 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - 4, 86
    * - nearest data crossing to a sampling edge
      - at least 60 ps
-     - 92 ps
+     - 89 ps
      - 108 ps
-     - 102 ps
+     - 98 ps
    * - step limit
      -
      - 40 ps
@@ -99,18 +99,18 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - 20 ps
    * - ``cpu_s``
      - 300
-     - 281
-     - 263
-     - 505
+     - 310
+     - 237
+     - 530
 
-Every output changes between 0.15 and 2.1 ns after a rising ``clk_leaf`` edge, so the edge sits at the early end of the free half of the frame. The hold is set by the monitor at code 0 (-0.5 UI, on e1's tap) at every corner, and the setup by d1 at data code +3. At ss the hold misses its 150 ps by 3 ps, while the setup keeps 2041 ps. A ``clk_leaf`` edge about 0.9 ns later would leave about 1 ns on both sides at every corner. The master divider's ``qh``, which is ``q`` retimed on the falling edge of its 500 MHz clock, comes 1 ns later. Its complement would come 2 ns later and leave the setup with almost nothing.
+Every output changes between 0.15 and 2.1 ns after a rising ``clk_leaf`` edge, so the edge sits at the early end of the free half of the frame. The hold is set by the monitor at code 0 (-0.5 UI, on e1's tap) at every corner, and the setup by d1 at data code +3. At ss the hold misses its 150 ps by 1 ps, while the setup keeps 2040 ps. A ``clk_leaf`` edge about 0.9 ns later would leave about 1 ns on both sides at every corner. The master divider's ``qh``, which is ``q`` retimed on the falling edge of its 500 MHz clock, comes 1 ns later. Its complement would come 2 ns later and leave the setup with almost nothing.
 
 Each row takes the worse of an output's rising and falling changes. A row also holds the changes in the first 1.5 ns after the step into that code, which still follow the former code, so the first data code of each pass (-4 after +3) shows the setup of +3 and reads about 360 ps below its neighbour at tt.
 
 CPU
 ~~~
 
-``cpu_s`` is the user and system time of every ngspice child. At tt and ss the bench stays within 5 CPU minutes: the ``.dc`` sweep and one or two 40 ns runs of the DCO alone take 10 to 15 s, and the capture run 257 to 271 s for its 176 ns. At ff the capture run at 20 ps took 488 s, and at 40 ps it had taken 457 s, so ff stays above 5 minutes at either limit. The run costs about 1.5 CPU s a simulated nanosecond at tt and 2.8 at ff. On short decks at ff, leaving out the first rank took a quarter off the CPU, and leaving out the seventh selector with its dividers 30%. A bench transmitter of XSPICE bridges instead of the seventh selector doubled the time points and the CPU. Two frames at each of the 16 monitor codes set the 176 ns, because every output must rise and fall at every code.
+``cpu_s`` is the user and system time of every ngspice child. The ``.dc`` sweep and one or two 40 ns runs of the DCO alone take 7 to 20 s, and the capture run 230 s at ss, 299 s at tt and 510 s at ff (20 ps) for its 176 ns, so tt sits at the 5 CPU minutes and ff well above them. Before the selectors' latest loads the tt run took 271 s, and at ff the capture run took 457 s at 40 ps, so ff stays above 5 minutes at either limit. The run costs about 1.7 CPU s a simulated nanosecond at tt and 2.9 at ff. On short decks at ff, leaving out the first rank took a quarter off the CPU, and leaving out the seventh selector with its dividers 30%. A bench transmitter of XSPICE bridges in place of the seventh selector doubled the time points and the CPU. Two frames at each of the 16 monitor codes set the 176 ns, because every output must rise and fall at every code.
 
 Tests
 -----

@@ -678,9 +678,9 @@ Symptom: the capture run at ff failed with "mq0, segment 1: no rising change", a
 Hold at the first rank at ss (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: ``signoff sim signoff/eyemap.toml capture --corner ss`` gave 147.1 ps of hold against the row's 150 ps (mq0 at monitor code 0), with 2040.9 ps of setup (``runs/capture/ss.txt``, schematic with the extracted DCO). tt and ff gave 267.7 and 361.5 ps of hold and 1952.8 and 1887.9 ps of setup. Cause: every demux output changes between 0.15 and 2.1 ns after the rising ``clk_leaf`` edge, so the edge that the master divider's ``q`` gives through the clock tree sits at the early end of the free half of the frame, and the monitor at code 0 on e1's tap changes first. Not fixed yet: a ``clk_leaf`` edge about 0.9 ns later would leave about 1 ns on both sides. The divider's ``qh`` comes 1 ns after ``q``, and its complement 2 ns after, which would leave almost no setup.
+Symptom: ``signoff sim signoff/eyemap.toml capture --corner ss`` gave 148.9 ps of hold against the row's 150 ps (mq0 at monitor code 0), with 2039.9 ps of setup (``runs/capture/ss.txt``, schematic with the extracted DCO), and 147.1 ps before the selectors' latest replica loads. tt and ff gave 267.7 and 361.2 ps of hold and 1947.4 and 1884.6 ps of setup. Cause: every demux output changes between 0.15 and 2.1 ns after the rising ``clk_leaf`` edge, so the edge that the master divider's ``q`` gives through the clock tree sits at the early end of the free half of the frame, and the monitor at code 0 on e1's tap changes first. Not fixed yet: a ``clk_leaf`` edge about 0.9 ns later would leave about 1 ns on both sides. The divider's ``qh`` comes 1 ns after ``q``, and its complement 2 ns after, which would leave almost no setup.
 
 Capture bench CPU at ff (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the capture bench took 505 CPU s at ff against 5 minutes, and 281 and 263 s at tt and ss. Cause: the run needs two frames at each of the 16 monitor codes, 176 ns in all, and at ff the deck costs about 2.8 CPU s a nanosecond at either step limit (457 s for the capture run at 40 ps, 488 s at 20 ps). A bench transmitter of XSPICE bridges in place of the seventh selector doubled the time points and the CPU at tt. Not fixed.
+Symptom: the capture bench took 530 CPU s at ff and 310 s at tt against 5 minutes, and 237 s at ss. Cause: the run needs two frames at each of the 16 monitor codes, 176 ns in all, and at ff the deck costs about 2.9 CPU s a nanosecond at either step limit (457 s for the capture run at 40 ps, 488 and 510 s at 20 ps). A bench transmitter of XSPICE bridges in place of the seventh selector doubled the time points and the CPU at tt. Not fixed.
