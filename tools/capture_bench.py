@@ -6,7 +6,6 @@ Usage: capture_bench.py          (through signoff; reads SIGNOFF_HEADER, SIGNOFF
        capture_bench.py CORNER [STEP_PS]   (design time, on build/ netlists, in build/capture/CORNER/STEP_PSps)
 """
 
-import os
 import pathlib
 import resource
 import sys
