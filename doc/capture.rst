@@ -98,12 +98,12 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - 40 ps
      - 20 ps
    * - ``cpu_s``
-     - 300
+     - budget 300
      - 310
      - 237
      - 530
 
-Every output changes between 0.15 and 2.1 ns after a rising ``clk_leaf`` edge, so the edge sits at the early end of the free half of the frame. The hold is set by the monitor at code 0 (-0.5 UI, on e1's tap) at every corner, and the setup by d1 at data code +3. At ss the hold misses its 150 ps by 1 ps, while the setup keeps 2040 ps. A ``clk_leaf`` edge about 0.9 ns later would leave about 1 ns on both sides at every corner. The master divider's ``qh``, which is ``q`` retimed on the falling edge of its 500 MHz clock, comes 1 ns later. Its complement would come 2 ns later and leave the setup with almost nothing.
+Every output changes between 0.15 and 2.1 ns after a rising ``clk_leaf`` edge, so the edge sits at the early end of the free half of the frame. The hold is set by the monitor at code 0 (-0.5 UI, on e1's tap) at every corner, and the setup by d1 at data code +3. At ss the hold misses its 150 ps by 1 ps, while the setup keeps 2040 ps. A ``clk_leaf`` edge 1 ns earlier, which is 3 ns later, would leave 0.9 to 1.4 ns on both sides at every corner (setup 0.95, 1.04 and 0.89 ns, hold 1.27, 1.15 and 1.36 ns at tt, ss and ff, from these tables). That edge is the complement of the master divider's ``qh``, which is ``q`` retimed 1 ns later. ``qh`` itself would put the edge among the changes, and the complement of ``q`` would leave 40 ps of setup at ss.
 
 Each row takes the worse of an output's rising and falling changes. A row also holds the changes in the first 1.5 ns after the step into that code, which still follow the former code, so the first data code of each pass (-4 after +3) shows the setup of +3 and reads about 360 ps below its neighbour at tt.
 

@@ -678,7 +678,7 @@ Symptom: the capture run at ff failed with "mq0, segment 1: no rising change", a
 Hold at the first rank at ss (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: ``signoff sim signoff/eyemap.toml capture --corner ss`` gave 148.9 ps of hold against the row's 150 ps (mq0 at monitor code 0), with 2039.9 ps of setup (``runs/capture/ss.txt``, schematic with the extracted DCO), and 147.1 ps before the selectors' latest replica loads. tt and ff gave 267.7 and 361.2 ps of hold and 1947.4 and 1884.6 ps of setup. Cause: every demux output changes between 0.15 and 2.1 ns after the rising ``clk_leaf`` edge, so the edge that the master divider's ``q`` gives through the clock tree sits at the early end of the free half of the frame, and the monitor at code 0 on e1's tap changes first. Not fixed yet: a ``clk_leaf`` edge about 0.9 ns later would leave about 1 ns on both sides. The divider's ``qh`` comes 1 ns after ``q``, and its complement 2 ns after, which would leave almost no setup.
+Symptom: ``signoff sim signoff/eyemap.toml capture --corner ss`` gave 148.9 ps of hold against the row's 150 ps (mq0 at monitor code 0), with 2039.9 ps of setup (``runs/capture/ss.txt``, schematic with the extracted DCO), and 147.1 ps before the selectors' latest replica loads. tt and ff gave 267.7 and 361.2 ps of hold and 1947.4 and 1884.6 ps of setup. Cause: every demux output changes between 0.15 and 2.1 ns after the rising ``clk_leaf`` edge, so the edge that the master divider's ``q`` gives through the clock tree sits at the early end of the free half of the frame, and the monitor at code 0 on e1's tap changes first. Not fixed yet: a ``clk_leaf`` edge 1 ns earlier (3 ns later), the complement of the master divider's ``qh``, would leave 0.9 to 1.4 ns on both sides at every corner by these tables. ``qh`` itself would put the edge among the changes, and the complement of ``q`` would leave 40 ps of setup at ss.
 
 Capture bench CPU at ff (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
