@@ -658,12 +658,12 @@ Symptom: with the taps coupled to gates at 0.75 vdd, the multiplexer tail kept 2
 One limiting stage at ss
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: a single CML stage after the replica brought the swing spread over the codes from 74% to 8.5% at tt, but left 13 to 27% at ss, for pair widths from 4 to 24 um and tail currents from one to four units (``runs/attempts/selector_swing_spread/3.txt``). Cause: at ss the replica's output falls to 190 to 240 mV at load step 3, and at the ring's current density one stage has too little gain to steer its whole tail with that. A wider pair loads the replica, and more current through a smaller load made the spread worse. Fix: two limiting stages, each one tail unit with 2 x 1/0.15 loads and an 8 um lvt pair, for the same current as one stage of two units. The spread is 1.7 to 4.0% at every locked and crossed corner (``runs/phases/``, ``runs/crossed/*_phases.txt``).
+Symptom: a single CML stage after the replica brought the swing spread over the codes from 74% to 8.5% at tt, but left 13 to 27% at ss, for pair widths from 4 to 24 um and tail currents from one to four units (``runs/attempts/selector_swing_spread/3.txt``). Cause: at ss the replica's output falls to 190 to 240 mV at load step 3, and at the ring's current density one stage has too little gain to steer its whole tail with that. A wider pair loads the replica, and more current through a smaller load made the spread worse. Fix: two limiting stages, each one tail unit with 2 x 1/0.15 loads and an 8 um lvt pair, for the same current as one stage of two units. The spread is 2.2 to 4.3% at every locked and crossed corner (``runs/phases/``, ``runs/crossed/*_phases.txt``).
 
 Phase steps behind the limiter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with the limiting stages and the former loads (5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches) the load steps fell to 48 to 57 ps at tt and 36 to 45 ps at ss, and the tap boundaries rose to 84 to 105 ps at tt and 117 to 142 ps at ss (scratch ``clock_char.phase_tables`` runs on the extracted DCO). Cause: the swing of the replica had been falling with its load, and cml2cmos was slower on a smaller swing, so part of every load step was cml2cmos's delay. The narrow switches had been sized to weaken the loads at ss for that. With the swing fixed, the replica's own delay is all that is left, and at ss the narrow switches hid most of the capacitance. Fix: 2 um switches, under which the loads act alike at every corner, and 4.63, 5.01 and 6.21 um squares. The steps are 44.4 to 70.9 ps at tt, 43.6 to 71.4 ps at ss and 55.0 to 73.1 ps at ff. The smallest step is the tap boundary between monitor codes 11 and 12 at every corner, because the extracted ring's taps are up to 8 ps from an even 250 ps spacing, which the former selector on the extracted DCO also showed (taps 248 to 264 ps apart at tt, scratch run). Shown by ``runs/phases/tt.txt``, ``ss.txt`` and ``ff.txt``.
+Symptom: with the limiting stages and the former loads (5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches) the load steps fell to 48 to 57 ps at tt and 36 to 45 ps at ss, and the tap boundaries rose to 84 to 105 ps at tt and 117 to 142 ps at ss (scratch ``clock_char.phase_tables`` runs on the extracted DCO). Cause: the swing of the replica had been falling with its load, and cml2cmos was slower on a smaller swing, so part of every load step was cml2cmos's delay. The narrow switches had been sized to weaken the loads at ss for that. With the swing fixed, the replica's own delay is all that is left, and at ss the narrow switches hid most of the capacitance. Fix: 2 um switches, under which the loads act alike at every corner, and 4.63, 5.01 and 6.21 um squares. The steps were then 44.4 to 70.9 ps at tt, 43.6 to 71.4 ps at ss and 55.0 to 73.1 ps at ff, the smallest at the tap boundary between monitor codes 11 and 12, where the extracted ring's taps are closest (the former selector on the extracted DCO had its taps 248 to 264 ps apart at tt, scratch run). With the filtered load bias ("Selector loads kicking vbp") the boundaries grew, and at ss, 1.71 V, 105 C with low resistors and capacitors the tap boundary reached 83.3 ps (``tools/phase_scan.py ss_passive_low 4 156``), because the low MIM corner shrinks every load step. Fix: squares of 4.72, 5.11 and 6.33 um. Shown by ``runs/phases/`` and ``runs/crossed/*_phases.txt``.
 
 Selector loads kicking vbp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -686,14 +686,24 @@ Symptom: d1q0 made no change between 22.5 and 27 ns, nor near 60, 80 and 116 ns,
 Rising and falling delays of a demux output
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with one change of each output a segment, e0q0 at its fixed code read 20 to 25 ps apart from one segment to the next at tt, and e0q1 10 to 18 ps. Cause: an output's rising and falling delays differ, and the data pattern made each segment read one direction. Fix: every segment reads two frames after the code step has reached the outputs, so every output rises and falls at every code.
+Symptom: with one change of each output a segment, e0q0 at its fixed code read 20 to 25 ps apart from one segment to the next at tt, and e0q1 10 to 18 ps (before the selectors' limiting stages; in the final tt run an output's rising and falling changes lie up to 43 ps apart). Cause: an output's rising and falling delays differ, and the data pattern made each segment read one direction. Fix: every segment reads two frames after the code step has reached the outputs, so every output rises and falls at every code.
 
 Selector settling after a code step
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At tt the d1 clock overshot its new phase by 25 ps 1.7 ns after the step from data code -2 to -1, and the monitor clock still moved by 6 to 8 ps between 3.4 and 5.4 ns after a step (its phase against the ring's tap crossing, in a capture run). The capture bench reads every change from the code step on, so its worst includes this transient, which the lane sees whenever the logic moves a code.
+At tt the d1 clock overshot its new phase by 25 ps 1.7 ns after the step from data code -2 to -1, and the monitor clock still moved by 6 to 8 ps between 3.4 and 5.4 ns after a step (its phase against the ring's tap crossing, in a capture run). The capture bench reads every change from the code step on, so its worst includes this transient, which the lane sees whenever the logic moves a code. With the selectors' limiting stages the clocks settle within about 5 ps 2.5 ns after a step at tt (``runs/capture/tt.txt``'s run).
 
 Monitor decisions at ff at the 40 ps limit
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the capture run at ff failed with "mq0, segment 1: no rising change", and in a scratch run of the same deck over three segments the monitor slicer took 3 of 24 decisions wrong at monitor code 1 with ±150 mV at its input (31.4, 35.4 and 37.4 ns), while the four data slicers took none wrong. At code 1 the monitor's clock edge falls 37 to 42 ps after e1's. Cause: the 40 ps step limit, as in the monitor's own deck at ff (``bench/mon_slicer_ff.spice``). The same scratch deck at a 20 ps limit took every decision right, and cost the same CPU (142 against 144 s), because the finer steps needed fewer Newton iterations each. Fix: the capture bench runs at 20 ps at ff, and finds its own DCO code at that limit. At tt the whole bench took 429 CPU s at 20 ps against 256 s at 40 ps, and every setup and hold moved by 16 ps or less (setups smaller, holds larger), so tt and ss stay at the lane's 40 ps (``python3 tools/capture_bench.py tt 20`` against ``runs/capture/tt.txt``).
+
+Hold at the first rank at ss (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``signoff sim signoff/eyemap.toml capture --corner ss`` gave 148.9 ps of hold against the row's 150 ps (mq0 at monitor code 0), with 2039.9 ps of setup (``runs/capture/ss.txt``, schematic with the extracted DCO), and 147.1 ps before the selectors' latest replica loads. tt and ff gave 267.7 and 361.2 ps of hold and 1947.4 and 1884.6 ps of setup. Cause: every demux output changes between 0.15 and 2.1 ns after the rising ``clk_leaf`` edge, so the edge that the master divider's ``q`` gives through the clock tree sits at the early end of the free half of the frame, and the monitor at code 0 on e1's tap changes first. Not fixed yet: a ``clk_leaf`` edge 1 ns earlier (3 ns later), the complement of the master divider's ``qh``, would leave 0.9 to 1.4 ns on both sides at every corner by these tables. ``qh`` itself would put the edge among the changes, and the complement of ``q`` would leave 40 ps of setup at ss.
+
+Capture bench CPU at ff (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the capture bench took 530 CPU s at ff and 310 s at tt against 5 minutes, and 237 s at ss. Cause: the run needs two frames at each of the 16 monitor codes, 176 ns in all, and at ff the deck costs about 2.9 CPU s a nanosecond at either step limit (457 s for the capture run at 40 ps, 488 and 510 s at 20 ps). A bench transmitter of XSPICE bridges in place of the seventh selector doubled the time points and the CPU at tt. Not fixed.
