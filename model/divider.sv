@@ -40,16 +40,17 @@ module divider
           #(SELECTOR_BASE_PS + div_delay_ps[0] + div_delay_ps[3]);
           divb = 1'b0;
         end
-        // the demuxes present the first rank's levels just before its clock leaf rises
+        // clk250 is divb, and the first rank's clock leaf rises rank_delay after its falling edge;
+        // the demuxes present the rank's levels just before that
         begin
-          #(SELECTOR_BASE_PS + div_delay_ps[0] + rank_delay_ps - RANK_LEAD_PS);
+          #(SELECTOR_BASE_PS + div_delay_ps[0] + div_delay_ps[3] + rank_delay_ps - RANK_LEAD_PS);
           sample = 1'b1;
           #(RANK_LEAD_PS);
           sample = 1'b0;
+          clk250 = 1'b0;
+          #(2.0 * ui_ps);
           clk250 = 1'b1;
           clk125 = !clk125;
-          #(2.0 * ui_ps);
-          clk250 = 1'b0;
         end
       join_none
     end

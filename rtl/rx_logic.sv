@@ -241,7 +241,8 @@ module rx_logic
   logic [3:0] edge_rank;
   logic [1:0] mon_rank;
 
-  always_ff @(posedge clk250) begin
+  // the falling clk250 edge lands in the half frame in which no demux output changes
+  always_ff @(negedge clk250) begin
     data_rank <= data_word;
     edge_rank <= edge_word;
     mon_rank  <= mon_word;

@@ -1,13 +1,14 @@
 * the logic's first rank: the kit's flip-flops on every demux output, clocked by clk250 through a
-* stand-in for the flow's clock tree (four buffer levels, about a 1:8 fan-out each, for some 500 sinks)
-* the rank takes the rising clk250 edge, the master divider's q: the demux outputs change 0.9 to 3.0 ns
-* after it, later than the tree's 0.57 to 0.93 ns, whereas divab would land among them (doc/cells/demux.rst)
+* stand-in for the flow's clock tree (four levels, about a 1:8 fan-out each, for some 500 sinks)
+* the rank takes the falling edge of clk250, the master divider's qh, so the tree's root is an inverter.
+* that edge falls in the middle of the half frame in which no demux output changes; the rising edge of
+* the divider's q left 149 ps of hold at ss (doc/capture.rst)
 
 .subckt first_rank d0q0 d0q1 d1q0 d1q1 e0q0 e0q1 e1q0 e1q1 mq0 mq1 clk250
 + r_d0q0 r_d0q1 r_d1q0 r_d1q1 r_e0q0 r_e0q1 r_e1q0 r_e1q1 r_mq0 r_mq1 clk_leaf vdd vss
 
-* clock tree stand-in
-xroot clk250 vss vss vdd vdd ct1 sky130_fd_sc_hd__clkbuf_2
+* clock tree stand-in, inverting at its root
+xroot clk250 vss vss vdd vdd ct1 sky130_fd_sc_hd__clkinv_2
 cw_ct1 ct1 vss 20f
 xtrunk ct1 vss vss vdd vdd ct2 sky130_fd_sc_hd__clkbuf_8
 * the trunk and branch wires carry the other sinks' branches, lumped

@@ -35,11 +35,11 @@ xladder refp refn level[3] level[2] level[1] level[0] mon_en vdd_mon vss ladder
 xsmon vinp vinn refp refn ckm mon_en smp smn trm[6] trm[5] trm[4] trm[3] trm[2] trm[1] trm[0] ib6 vdd_mon vss mon_slicer
 
 * demuxes
-xdd0 sd0p ckd0 clk250 d0q0 d0q1 vdd_demux vss demux
-xdd1 sd1p ckd1 divb d1q0 d1q1 vdd_demux vss demux
-xde0 se0p cke0 clk250 e0q0 e0q1 vdd_demux vss demux
-xde1 se1p cke1 divb e1q0 e1q1 vdd_demux vss demux
-xdm smp ckm clk250 mq0 mq1 vdd_demux vss demux
+xdd0 sd0p ckd0 diva d0q0 d0q1 vdd_demux vss demux
+xdd1 sd1p ckd1 clk250 d1q0 d1q1 vdd_demux vss demux
+xde0 se0p cke0 diva e0q0 e0q1 vdd_demux vss demux
+xde1 se1p cke1 clk250 e1q0 e1q1 vdd_demux vss demux
+xdm smp ckm diva mq0 mq1 vdd_demux vss demux
 
 * oscillator
 xdco p7 p6 p5 p4 p3 p2 p1 p0 band[3] band[2] band[1] band[0]
@@ -71,7 +71,7 @@ xce1 ce1p ce1n cke1 vdd_clk vss cml2cmos
 xcm cmp cmn ckm vdd_clk vss cml2cmos
 xcdv cvp cvn ckdv vdd_clk vss cml2cmos
 
-* dividers; the master's q is clk250, the logic's clock
-xdiv1 ckdv rst clk250 divab divb vdd_div vss div2
-xdiv2 clk250 rst clk125 clk125b clk125h vdd_div vss div2
+* dividers; the master's qh is clk250, the logic's clock, whose falling edge clocks the first rank
+xdiv1 ckdv rst diva divab clk250 vdd_div vss div2
+xdiv2 diva rst clk125 clk125b clk125h vdd_div vss div2
 .ends rx_lane

@@ -54,7 +54,7 @@ def waveforms(skip=None, frozen=None):
     frames = np.arange(0, 14) * 4 * NS + DIV_AT * NS
     data["v(diva)"] = wave(t, frames, frames + 1.96 * NS)
     data["v(divb)"] = wave(t, frames + 0.97 * NS, frames + 2.9 * NS)
-    data["v(clk_leaf)"] = wave(t, frames + 0.7 * NS, frames + 2.7 * NS)
+    data["v(clk_leaf)"] = wave(t, frames + 3.6 * NS, frames + 5.6 * NS)
     data.pop(skip, None)
     return t, data
 

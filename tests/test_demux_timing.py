@@ -194,7 +194,7 @@ def test_analyse_on_ideal_waveforms():
         rises = cycles + phases[name] * NS
         data[f"v({demux['clock']})"] = square(t, np.sort(np.concatenate([rises, rises + 1 * NS])), 0)
         data[f"v({demux['data']})"] = square(t, rises[1:] + 300 * PS, 0)
-        div = div_a + (1 * NS if name == "d1" else 0)
+        div = div_a + (1 * NS if name in ("d1", "e1") else 0)
         falls = rises + 1 * NS
         retimed = [falls[falls > edge][0] + 200 * PS for edge in div if (falls > edge).any()]
         data[f"v({demux['cell']}.rclk)"] = square(t, retimed, 0)
@@ -214,7 +214,7 @@ def test_analyse_on_ideal_waveforms():
     assert d0["data_setup"] == pytest.approx((1200 - 300 - 24) * PS, abs=1 * PS)
     assert d0["data_hold"] == pytest.approx((2000 + 300 - 1200 - 48) * PS, abs=1 * PS)
     e1 = figures[("e1", "-")]
-    assert e1["retime_setup"] == pytest.approx((450 - 24) * PS, abs=1 * PS)
+    assert e1["retime_setup"] == pytest.approx((1450 - 24) * PS, abs=1 * PS)
 
 
 def test_no_hold_figure_across_a_code_step():

@@ -65,7 +65,7 @@ SLICER_CLOCKS = {"d0": "ckd0", "d1": "ckd1", "e0": "cke0", "e1": "cke1", "mon": 
 OWNER = {"d0q0": "d0", "d0q1": "d0", "d1q0": "d1", "d1q1": "d1", "e0q0": "e0", "e0q1": "e0",
          "e1q0": "e1", "e1q1": "e1", "mq0": "mon", "mq1": "mon"}
 # the first rank's clock, the master divider's output, as spice/rx_lane.spice connects clk250
-LOGIC_CLOCK = "diva"
+LOGIC_CLOCK = "divb"
 
 
 class CaptureError(RuntimeError):

@@ -139,8 +139,8 @@ def receiver_lines(vdd, flips_ns=()):
 
 FIRST_RANK = pathlib.Path(__file__).resolve().parent.parent / "spice" / "first_rank.spice"
 RANK_OUTPUTS = ("d0q0", "d0q1", "d1q0", "d1q1", "e0q0", "e0q1", "e1q0", "e1q1", "mq0", "mq1")
-# the divider output that clocks the logic's first rank
-RANK_CLOCK = "diva"
+# the divider output that clocks the logic; the first rank takes its falling edge
+RANK_CLOCK = "divb"
 
 
 def kit_include(netlist, folder):
@@ -782,7 +782,7 @@ def demux_timing_figures(t, data, window, toggles, vdd, period):
     change and period the ring's. Returns clock_high and demux_retime (d0, d1, e0, e1, mon: the slicer clock's high time, and its
     falling edge to the rising rclk edge that it retimes), div_delay (diva rising after the d0 clock's rising
     edge, then diva falling, divb rising and divb falling after that diva edge), rank_delay (the first rank's
-    clock leaf rising after the divider output that clocks it) and demux_cq (each output's rising and falling
+    clock leaf rising after the falling edge of the divider output that clocks it) and demux_cq (each output's rising and falling
     change after its demux's rising rclk edge, in the order of RANK_OUTPUTS).
     """
     half = vdd / 2
@@ -821,10 +821,10 @@ def demux_timing_figures(t, data, window, toggles, vdd, period):
     start = float(starts[0])
     div_delay = [start - preceding(edges["v(ckd0)", True], start), after("v(diva)", False, start),
                  after("v(divb)", True, start), after("v(divb)", False, start)]
-    source = edges[f"v({RANK_CLOCK})", True]
+    source = edges[f"v({RANK_CLOCK})", False]
     source = source[(source >= begin) & (source <= end)]
     if not len(source):
-        raise ClockError(f"{RANK_CLOCK} does not rise in the reading window")
+        raise ClockError(f"{RANK_CLOCK} does not fall in the reading window")
     rank_delay = after("v(clk_leaf)", True, float(source[0]))
     cq = {}
     for output in RANK_OUTPUTS:

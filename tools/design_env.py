@@ -9,7 +9,7 @@ CELLS = ["rx_term", "ctle", "slicer", "mon_slicer", "ladder", "demux", "dco", "p
 # drawn cells, simulated on their merged extraction as in signoff/eyemap.toml
 DRAWN = ["dco"]
 # the kit's standard cells that spice/first_rank.spice uses, as transistors
-KIT_CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4",
+KIT_CELLS = ["sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__clkinv_2", "sky130_fd_sc_hd__clkbuf_4",
              "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__clkbuf_16"]
 
 
