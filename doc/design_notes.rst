@@ -633,3 +633,13 @@ Selector loads kicking vbp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: with the coupled multiplexer, the limiting stages and 2 um load switches, the ``dco`` bench's pull at ss was 0.0289% (d1) against 0.0061% before, while tt and ff stayed at 0.0084% and 0.0104% (``WORKERS=1 signoff sim signoff/eyemap.toml dco --corner ss``, extracted DCO). Cause: a step of the load code changes the replica's swing, which moves the average level of its loads' drains and so their gate charge on ``vbp``. The ring's swing loop restores ``vbp`` over about 10 ns, and the period moved by up to 0.6 ps meanwhile, so the bench's 13 ns segments read it. With 30 ns segments read over their last 16 ns the same steps pulled 0.0049%. A scratch run with the selector's ``vbp`` from an ideal copy of its level removed the pull, and one with its ``vbn`` so fed did not. Local capacitors of 10 x 10 um on ``vbp`` or ``vbn`` slowed the bias loop's start-up, and a 20 kohm, 54 fF filter on both was too fast to help (``runs/attempts/dco_pull/1.txt``). Fix: the selector's loads take a local ``vbp`` behind 500 kohm of res_high_po and a 10 x 10 um MIM capacitor to vdd, which keeps the charge for about 100 ns. In the stepped scratch run of d1 the spread fell from 0.030% to 0.0072%.
+
+Monitor selector on mon_en, again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the filtered load bias, the monitor's selector switched by ``mon_en`` every 13 ns still moved the DCO by 1.4 to 2.1% at tt while it was off, and the next stretch with it on started 0.06% away (scratch run of the clock network with the lane's receivers at band 7, fine 112, built from ``clock_char.clock_body``). Cause: not found. The filter keeps the loads' gate charge off the DCO's ``vbp``, but the selector's eight tail units still change their operating region on ``vbn``, and the taps lose the multiplexer's gate load. Not fixed: the monitor's selector stays on ``clk_en``, which costs 0.9 mW of ``vdd_clk`` while the monitor is off (6.58 against 5.69 mW in the same run).
+
+DCO bench at ff, 1.89 V, -40 C stopped at the lowest code (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``python3 tools/crossed_corners.py dco:ff_passive_high`` stopped with "band 0 fine 0: the ring gave 1 edges between 30.0 and 40.0 ns" (``runs/crossed/ff_passive_high_dco.txt``). Cause: the drawn DCO alone at band 0, fine 0 runs there at 167 MHz (a 5.98 ns period in the bench's own anchor waveform, against 185 MHz for the schematic in the former record), and the bench reads its anchors over a 10 ns window, which held one falling edge. The ring runs with its full swing. Not fixed: the anchor window of ``tools/dco_bench.py`` would need to hold several periods at the slowest anchor. The selectors take no part in the anchor runs.

@@ -136,8 +136,27 @@ and the frequency is compared with a fit through the settings with the lane's
 codes, which are repeated after every three moves so that the remaining drift of
 the bias loop cancels.
 
-The crossed corners' records are ``runs/crossed/CROSSING_dco.txt``
-(``tools/crossed_corners.py dco:CROSSING``).
+The same bench at the crossings (``python3 tools/crossed_corners.py
+dco:CROSSING``, records ``runs/crossed/CROSSING_dco.txt``, one ngspice at a time):
+
+================================== ========= ========== ==============
+Figure                             ss_cold   ff_hot_low ss_passive_low
+================================== ========= ========== ==============
+lowest frequency                   202.8 MHz 353.3 MHz  328.6 MHz
+highest frequency                  577.2 MHz 798.5 MHz  721.1 MHz
+range margin from 500 MHz          15.5%     29.3%      34.3%
+band and fine nearest 500 MHz      12, 63    4, 112     4, 162
+fine step in that band             0.024 to  0.021 to   0.045 to
+                                   0.027%    0.087%     0.057%
+fine steps that do not rise        0         0          0
+pull, largest selector             0.0129%   0.0090%    0.0065%
+six selectors and cml2cmos         6.19 mW   6.28 mW    6.23 mW
+CPU time of the bench              318 s     343 s      298 s
+================================== ========= ========== ==============
+
+At ff_passive_high the bench stopped at its lowest anchor: the ring alone runs at
+167 MHz at band 0, fine 0 there, and the 10 ns anchor window held too few edges
+(see the design notes).
 
 Tail headroom
 -------------

@@ -45,7 +45,11 @@ at the DCO's level.
 
 ``en`` low turns off the multiplexer, replica and limiter currents. The outputs then
 rest at vdd through the loads. In the lane all six selectors, the monitor's
-included, are enabled by ``clk_en``.
+included, are enabled by ``clk_en``. With the monitor's selector on ``mon_en`` the
+DCO ran 1.4 to 2.1% slow in each 13 ns stretch with the monitor off and had not
+come back by the end of the next (tt, scratch run of the clock network with the
+lane's receivers), so the selector stays on ``clk_en`` and its 0.9 mW stays on
+while the monitor is gated.
 
 Ports
 -----
