@@ -108,7 +108,7 @@ def source():
 def record(bench, crossing, command, output, returncode, cpu_s, wall_s, out):
     folder = ROOT / out / "spec" / bench / crossing
     lines = [
-        f"# {bench} bench at crossing {crossing}: {describe(crossing)}, schematic",
+        f"# {bench} bench at crossing {crossing}: {describe(crossing)}, extracted dco and schematic cells",
         f"# made by: python3 tools/crossed_corners.py {bench}:{crossing} (make crossed)",
         f"source: {source()}",
         f"command: {command}",
