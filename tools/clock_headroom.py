@@ -233,7 +233,7 @@ def _window_mask(time, windows):
 
 
 def tail_headroom(time, data, found, windows):
-    """{tail label: least vds - vdsat in mV within the windows}, and the role of each label.
+    """{tail label: least vds - vdsat in mV within the windows}.
 
     The least value over the settled windows is taken, not a mean, because a tail that leaves
     saturation for part of each cycle already loses current and swing in that part.
@@ -271,12 +271,7 @@ def least(margins, found):
 def by_group(margins, found):
     """{cell and role: (least margin in mV, tail label)} in the order the groups first appear."""
     groups = list(dict.fromkeys(tail.group for tail in found))
-    result = {}
-    for group in groups:
-        labels = [tail.label for tail in found if tail.group == group]
-        label = min(labels, key=lambda name: margins[name])
-        result[group] = (margins[label], label)
-    return result
+    return {group: least(margins, [tail for tail in found if tail.group == group]) for group in groups}
 
 
 def swing(time, positive, negative, begin, end):
