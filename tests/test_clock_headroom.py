@@ -176,3 +176,16 @@ def test_parse_keeps_only_kit_transistors():
     cells = parse_subckts(SELECTOR + ".subckt other a b\nR1 a b 1k\nXC a b sky130_fd_pr__cap_mim_m3_1 w=1 l=1\n.ends\n")
     assert cells["other"][1] == []
     assert len(cells["sel"][1]) == 14
+
+
+def test_network_plan_steps_every_code_and_wraps_the_data_selectors():
+    from clock_headroom import CODES, FIRST_NS, SETTING_NS, WINDOW_NS, plan, windows
+
+    settings = plan()
+    assert len(settings) == CODES == 16
+    assert [codes["mon"] for codes in settings] == list(range(16))
+    assert [codes["d0"] for codes in settings] == list(range(8)) * 2
+    reading = windows()
+    assert reading[0] == pytest.approx(((FIRST_NS - WINDOW_NS) * 1e-9, FIRST_NS * 1e-9))
+    assert reading[1][1] - reading[0][1] == pytest.approx(SETTING_NS * 1e-9)
+    assert all(end - begin == pytest.approx(WINDOW_NS * 1e-9) for begin, end in reading)
