@@ -627,7 +627,7 @@ Symptom: a single CML stage after the replica brought the swing spread over the 
 Phase steps behind the limiter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with the limiting stages and the former loads (5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches) the load steps fell to 48 to 57 ps at tt and 36 to 45 ps at ss, and the tap boundaries rose to 84 to 105 ps at tt and 117 to 142 ps at ss (scratch ``clock_char.phase_tables`` runs on the extracted DCO). Cause: the swing of the replica had been falling with its load, and cml2cmos was slower on a smaller swing, so part of every load step was cml2cmos's delay. The narrow switches had been sized to weaken the loads at ss for that. With the swing fixed, the replica's own delay is all that is left, and at ss the narrow switches hid most of the capacitance. Fix: 2 um switches, under which the loads act alike at every corner, and 4.63, 5.01 and 6.21 um squares. The steps were then 44.4 to 70.9 ps at tt, 43.6 to 71.4 ps at ss and 55.0 to 73.1 ps at ff, the smallest at the tap boundary between monitor codes 11 and 12, where the extracted ring's taps are closest (the former selector on the extracted DCO had its taps 248 to 264 ps apart at tt, scratch run). With the filtered load bias ("Selector loads kicking vbp") the boundaries grew, and at ss, 1.71 V, 105 C with low resistors and capacitors the tap boundary reached 83.3 ps (``tools/phase_scan.py ss_passive_low 4 156``), because the low MIM corner shrinks every load step. Fix: squares of 4.72, 5.11 and 6.33 um. Shown by ``runs/phases/`` and ``runs/crossed/*_phases.txt``.
+Symptom: with the limiting stages and the former loads (5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches) the load steps fell to 48 to 57 ps at tt and 36 to 45 ps at ss, and the tap boundaries rose to 84 to 105 ps at tt and 117 to 142 ps at ss (scratch ``clock_char.phase_tables`` runs on the extracted DCO). Cause: the swing of the replica had been falling with its load, and cml2cmos was slower on a smaller swing, so part of every load step was cml2cmos's delay. The narrow switches had been sized to weaken the loads at ss for that. With the swing fixed, the replica's own delay is all that is left, and at ss the narrow switches hid most of the capacitance. Fix: 2 um switches, under which the loads act alike at every corner, and 4.63, 5.01 and 6.21 um squares. The steps were then 44.4 to 70.9 ps at tt, 43.6 to 71.4 ps at ss and 55.0 to 73.1 ps at ff, the smallest at the tap boundary between monitor codes 11 and 12, where the extracted ring's taps are closest (the former selector on the extracted DCO had its taps 248 to 264 ps apart at tt, scratch run). With the filtered load bias ("Selector loads kicking vbp") the boundaries grew, and at ss, 1.71 V, 105 C with low resistors and capacitors the tap boundary reached 83.3 ps (``tools/phase_scan.py ss_passive_low 4 156``), because the low MIM corner shrinks every load step. Fix: squares of 4.72, 5.11 and 6.33 um. Shown by ``runs/phases/`` and ``runs/crossed/*_phases.txt``, and the sets tried in ``runs/attempts/phase_steps_corners/10.txt`` to ``13.txt``.
 
 Selector loads kicking vbp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
