@@ -643,3 +643,8 @@ DCO bench at ff, 1.89 V, -40 C stopped at the lowest code (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: ``python3 tools/crossed_corners.py dco:ff_passive_high`` stopped with "band 0 fine 0: the ring gave 1 edges between 30.0 and 40.0 ns" (``runs/crossed/ff_passive_high_dco.txt``). Cause: the drawn DCO alone at band 0, fine 0 runs there at 167 MHz (a 5.98 ns period in the bench's own anchor waveform, against 185 MHz for the schematic in the former record), and the bench reads its anchors over a 10 ns window, which held one falling edge. The ring runs with its full swing. Not fixed: the anchor window of ``tools/dco_bench.py`` would need to hold several periods at the slowest anchor. The selectors take no part in the anchor runs.
+
+ngspice crash in the front-end deck at ss, 1.71 V, -40 C (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``python3 tools/crossed_corners.py model:ss_cold`` stopped twice with "ngspice failed on front.spice (exit -11)" after the deck had written two of its four boost codes, so ``runs/crossed/ss_cold_model.txt`` keeps its former record. The same deck run again by hand finished (exit 0), and a copy with the former phase selector in its netlist stopped with "malloc: can't allocate -8 bytes". Cause: not found. The deck holds the transmitter, channel, termination, CTLE and slicers and no phase selector, so the crash is ngspice's own and depends on more than the netlist. Not fixed.
