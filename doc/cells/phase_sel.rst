@@ -150,8 +150,10 @@ The six selectors and their cml2cmos draw 6.58 mW at tt from ``vdd_clk`` (the
 ff, against 4.73, 4.64 and 5.03 mW with the former selector. The limiting stages
 take two tail units a selector (about 110 uA at tt), the coupling bias about
 22 uA, and the multiplexer now draws its full two units. At 1 Gb/s the 1.85 mW at
-tt adds about 1.9 pJ/bit to the receiver's energy. The DCO with its tap followers
-draws 2.89 mW at tt.
+tt adds about 1.9 pJ/bit to the receiver's energy. The lane bench at tt with these
+selectors (``signoff sim signoff/eyemap.toml lane --corner tt``, extracted DCO)
+gave 13.58 pJ/bit against 11.69 pJ/bit before, with 0 errors in 140 bits and a d0
+landing error of 7.4 ps. The DCO with its tap followers draws 2.89 mW at tt.
 
 Schematic
 ---------
