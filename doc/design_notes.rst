@@ -663,7 +663,7 @@ Symptom: a single CML stage after the replica brought the swing spread over the 
 Phase steps behind the limiter
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with the limiting stages and the former loads (5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches) the load steps fell to 48 to 57 ps at tt and 36 to 45 ps at ss, and the tap boundaries rose to 84 to 105 ps at tt and 117 to 142 ps at ss (scratch ``clock_char.phase_tables`` runs on the extracted DCO). Cause: the swing of the replica had been falling with its load, and cml2cmos was slower on a smaller swing, so part of every load step was cml2cmos's delay. The narrow switches had been sized to weaken the loads at ss for that. With the swing fixed, the replica's own delay is all that is left, and at ss the narrow switches hid most of the capacitance. Fix: 2 um switches, under which the loads act alike at every corner, and 4.63, 5.01 and 6.21 um squares. The steps were then 44.4 to 70.9 ps at tt, 43.6 to 71.4 ps at ss and 55.0 to 73.1 ps at ff, the smallest at the tap boundary between monitor codes 11 and 12, where the extracted ring's taps are closest (the former selector on the extracted DCO had its taps 248 to 264 ps apart at tt, scratch run). With the filtered load bias ("Selector loads kicking vbp") the boundaries grew, and at ss, 1.71 V, 105 C with low resistors and capacitors the tap boundary reached 83.3 ps (``tools/phase_scan.py ss_passive_low 4 156``), because the low MIM corner shrinks every load step. Fix: squares of 4.72, 5.11 and 6.33 um. Shown by ``runs/phases/`` and ``runs/crossed/*_phases.txt``.
+Symptom: with the limiting stages and the former loads (5.4, 5.85 and 6.95 um squares on 0.45, 0.53 and 0.75 um switches) the load steps fell to 48 to 57 ps at tt and 36 to 45 ps at ss, and the tap boundaries rose to 84 to 105 ps at tt and 117 to 142 ps at ss (scratch ``clock_char.phase_tables`` runs on the extracted DCO). Cause: the swing of the replica had been falling with its load, and cml2cmos was slower on a smaller swing, so part of every load step was cml2cmos's delay. The narrow switches had been sized to weaken the loads at ss for that. With the swing fixed, the replica's own delay is all that is left, and at ss the narrow switches hid most of the capacitance. Fix: 2 um switches, under which the loads act alike at every corner, and 4.63, 5.01 and 6.21 um squares. The steps were then 44.4 to 70.9 ps at tt, 43.6 to 71.4 ps at ss and 55.0 to 73.1 ps at ff, the smallest at the tap boundary between monitor codes 11 and 12, where the extracted ring's taps are closest (the former selector on the extracted DCO had its taps 248 to 264 ps apart at tt, scratch run). With the filtered load bias ("Selector loads kicking vbp") the boundaries grew, and at ss, 1.71 V, 105 C with low resistors and capacitors the tap boundary reached 83.3 ps (``tools/phase_scan.py ss_passive_low 4 156``), because the low MIM corner shrinks every load step. Fix: squares of 4.72, 5.11 and 6.33 um. Shown by ``runs/phases/`` and ``runs/crossed/*_phases.txt``, and the sets tried in ``runs/attempts/phase_steps_corners/10.txt`` to ``13.txt``.
 
 Selector loads kicking vbp
 ~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -707,3 +707,18 @@ Capture bench CPU at ff (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the capture bench took 530 CPU s at ff and 310 s at tt against 5 minutes, and 237 s at ss. Cause: the run needs two frames at each of the 16 monitor codes, 176 ns in all, and at ff the deck costs about 2.9 CPU s a nanosecond at either step limit (457 s for the capture run at 40 ps, 488 and 510 s at 20 ps). A bench transmitter of XSPICE bridges in place of the seventh selector doubled the time points and the CPU at tt. Not fixed.
+
+Monitor selector on mon_en, again
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the filtered load bias, the monitor's selector switched by ``mon_en`` every 13 ns still moved the DCO by 1.4 to 2.1% at tt while it was off, and the next stretch with it on started 0.06% away (scratch run of the clock network with the lane's receivers at band 7, fine 112, built from ``clock_char.clock_body``). Cause: not found. The filter keeps the loads' gate charge off the DCO's ``vbp``, but the selector's eight tail units still change their operating region on ``vbn``, and the taps lose the multiplexer's gate load. Not fixed: the monitor's selector stays on ``clk_en``, which costs 0.9 mW of ``vdd_clk`` while the monitor is off (6.58 against 5.69 mW in the same run).
+
+DCO bench at ff, 1.89 V, -40 C stopped at the lowest code (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``python3 tools/crossed_corners.py dco:ff_passive_high`` stopped with "band 0 fine 0: the ring gave 1 edges between 30.0 and 40.0 ns" (``runs/crossed/ff_passive_high_dco.txt``). Cause: the drawn DCO alone at band 0, fine 0 runs there at 167 MHz (a 5.98 ns period in the bench's own anchor waveform, against 185 MHz for the schematic in the former record), and the bench reads its anchors over a 10 ns window, which held one falling edge. The ring runs with its full swing. Not fixed: the anchor window of ``tools/dco_bench.py`` would need to hold several periods at the slowest anchor. The selectors take no part in the anchor runs.
+
+ngspice crash in the front-end deck at ss, 1.71 V, -40 C (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``python3 tools/crossed_corners.py model:ss_cold`` stopped twice with "ngspice failed on front.spice (exit -11)" after the deck had written two of its four boost codes, so ``runs/crossed/ss_cold_model.txt`` keeps its former record. The same deck run again by hand finished (exit 0), and a copy with the former phase selector in its netlist stopped with "malloc: can't allocate -8 bytes". Cause: not found. The deck holds the transmitter, channel, termination, CTLE and slicers and no phase selector, so the crash is ngspice's own and depends on more than the netlist. Not fixed.

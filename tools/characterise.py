@@ -554,7 +554,8 @@ def rank_deck(header, netlist, vdd, kit):
         f".include {netlist}",
         *kit,
         *clock_char.first_rank_lines(vdd, "clk250")[:2],
-        f"vck sck 0 pulse(0 {vdd} {RANK_FIRST_NS}n 80p 80p {RANK_PERIOD_NS / 2 - 0.08:.3f}n {RANK_PERIOD_NS}n)",
+        # the rank takes the falling edge of clk250
+        f"vck sck 0 pulse({vdd} 0 {RANK_FIRST_NS}n 80p 80p {RANK_PERIOD_NS / 2 - 0.08:.3f}n {RANK_PERIOD_NS}n)",
         "rck sck clk250 100",
     ]
     edges = {pin: edge for pin, _, edge, _ in RANK_SEARCHES}
