@@ -1,14 +1,14 @@
 Capture at the first rank
 =========================
 
-The logic's first rank takes all ten demux outputs on the rising edge of ``clk250``, the master divider's ``q``, after the clock tree that the flow will build (``spice/first_rank.spice``, where the kit's ``dfxtp_1`` flip-flops are clocked at ``clk_leaf``). Each demux changes both its outputs on the rising edge of its own ``rclk``, which follows its slicer's clock, so the outputs move with the data and monitor codes while ``clk_leaf`` stays where the divider puts it. The ``capture`` bench measures how far every output's changes stay from the capturing ``clk_leaf`` edge over every code, at each corner, and the headroom of the clock network's CML tails in the same run.
+The logic's first rank takes all ten demux outputs on the falling edge of ``clk250``, the master divider's ``qh``, after the clock tree that the flow will build (``spice/first_rank.spice``, where the kit's ``dfxtp_1`` flip-flops are clocked at ``clk_leaf``). Each demux changes both its outputs on the rising edge of its own ``rclk``, which follows its slicer's clock, so the outputs move with the data and monitor codes while ``clk_leaf`` stays where the divider puts it. The ``capture`` bench measures how far every output's changes stay from the capturing ``clk_leaf`` edge over every code, at each corner, and the headroom of the clock network's CML tails in the same run.
 
 Setup is the time from an output's change to the next rising ``clk_leaf`` edge, and hold the time from the last rising ``clk_leaf`` edge to the change, both between 50% crossings. They are raw margins: the flip-flop's own setup and hold must fit inside them, which is why each must be at least 150 ps.
 
 The bench
 ---------
 
-``tools/capture_bench.py`` runs under signoff as the command bench ``capture`` of ``signoff/eyemap.toml``. It takes the corner from signoff's environment, works in its own run folder, and reads no other bench's output. Its deck holds the DCO (the merged extraction of the drawn layout), the lane's six phase selectors and their ``cml2cmos``, the five slicers, the monitor slicer with its ladder at level 8, the five demuxes, both dividers and the first rank, connected as in ``spice/rx_lane.spice``. The first rank's ``clk250`` is the master divider's ``q`` (``diva`` in the deck), and the kit's cells for it are written into the run folder, because signoff's netlist holds only the project's cells. Every run uses one thread and the lane's 40 ps step limit, except at ff, where the bench runs at 20 ps. At 40 ps the monitor slicer at ff took wrong decisions with ±150 mV at its input when its clock edge fell about 40 ps after e1's (monitor code 1), so its outputs skipped frames, and at 20 ps it took none. At tt, before the selectors had their limiting stages, the whole bench at 20 ps moved every setup and hold by 16 ps or less against 40 ps (``runs/capture/tt_20ps.txt``), and cost 429 CPU s against 256 s.
+``tools/capture_bench.py`` runs under signoff as the command bench ``capture`` of ``signoff/eyemap.toml``. It takes the corner from signoff's environment, works in its own run folder, and reads no other bench's output. Its deck holds the DCO (the merged extraction of the drawn layout), the lane's six phase selectors and their ``cml2cmos``, the five slicers, the monitor slicer with its ladder at level 8, the five demuxes, both dividers and the first rank, connected as in ``spice/rx_lane.spice``. The first rank's ``clk250`` is the master divider's ``qh`` (``divb`` in the deck), and its clock tree inverts at the root, and the kit's cells for it are written into the run folder, because signoff's netlist holds only the project's cells. Every run uses one thread and the lane's 40 ps step limit, except at ff, where the bench runs at 20 ps. At 40 ps the monitor slicer at ff took wrong decisions with ±150 mV at its input when its clock edge fell about 40 ps after e1's (monitor code 1), so its outputs skipped frames, and at 20 ps it took none. At tt, before the selectors had their limiting stages, the whole bench at 20 ps moved every setup and hold by 16 ps or less against 40 ps (``runs/capture/tt_20ps.txt``), and cost 429 CPU s against 256 s.
 
 The DCO code is found in the run folder. A ``.dc`` sweep gives the DAC current of every code, and a 40 ns transient of the DCO alone at the start code gives its frequency. The selectors, the receivers and the stimulus slow the ring against the DCO alone (by 0.46% at tt and 0.43% at ss in these runs), so the search aims the DCO alone above 500 MHz by the corner's ratio. While a trial is more than 0.06% from that target, the next code is the one whose current the last two trials put there (the first trial scales its current by the frequency ratio). After at most four trials the nearest code is kept. The start codes are the results of these runs, so the search normally ends at its first or second trial. The loaded ring in the capture run must be within 0.2% of 500 MHz, the lane's window. When it is not, the ratio measured in that run moves the code and the capture run is made once more, and a second miss fails the bench.
 

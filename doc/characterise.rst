@@ -132,7 +132,7 @@ The pulse keys are sampled with a 1 ns UI, the transmitter's own period, and the
 Demux and first rank
 --------------------
 
-In the phase run of the characterisation (``phase_tables(..., rank=True)``) the logic's first rank (``spice/first_rank.spice``) loads the ten demux outputs and is clocked from the master divider's ``diva`` as in the lane. Sign-off's netlist holds the project's cells only, so the kit's flip-flops and clock buffers (``design_env.kit_cells()``) are written into the run folder and included. The slicers' input reverses its sign at 8, 12.5 and 17 ns, so every demux output rises and falls while the first setting settles. The run writes the five slicer clocks, the five ``rclk`` nets, ``diva``, ``divb``, the clock leaf and the ten outputs, and ``demux_timing_figures()`` reads them.
+In the phase run of the characterisation (``phase_tables(..., rank=True)``) the logic's first rank (``spice/first_rank.spice``) loads the ten demux outputs and is clocked from the falling edge of the master divider's ``divb`` (``qh``) as in the lane. Sign-off's netlist holds the project's cells only, so the kit's flip-flops and clock buffers (``design_env.kit_cells()``) are written into the run folder and included. The slicers' input reverses its sign at 8, 12.5 and 17 ns, so every demux output rises and falls while the first setting settles. The run writes the five slicer clocks, the five ``rclk`` nets, ``diva``, ``divb``, the clock leaf and the ten outputs, and ``demux_timing_figures()`` reads them.
 
 .. list-table::
    :header-rows: 1
@@ -146,7 +146,7 @@ In the phase run of the characterisation (``phase_tables(..., rank=True)``) the 
    * - ``div_delay``
      - the first rising ``diva`` edge of that window after the d0 clock's rising edge before it, then the ``diva`` falling, ``divb`` rising and ``divb`` falling edge in the window nearest it, each taken after it within two ring periods
    * - ``rank_delay``
-     - the clock leaf's rising edge nearest the first rising ``diva`` edge of that window, after it within two ring periods
+     - the clock leaf's rising edge nearest the first falling ``divb`` edge of that window, after it within two ring periods
    * - ``demux_cq``
      - for each output in the order d0q0, d0q1, d1q0, d1q1, e0q0, e0q1, e1q0, e1q1, mq0, mq1: the mean time of its rising, then of its falling changes from 8 to 26 ns after the rising ``rclk`` edge before each
    * - ``rank_window``
@@ -154,7 +154,7 @@ In the phase run of the characterisation (``phase_tables(..., rank=True)``) the 
 
 In the first four settings the divider's selector is at codes 8 to 11 and the monitor's at 0 to 3, and the monitor's falling clock edges then meet both edges of ``diva``, so its ``rclk`` stands still until the pull setting. The monitor's outputs take the clock to q of e0's, the same cell with the same first-rank load, whose outputs agreed with those of d0, d1 and e1 within 7 ps at tt.
 
-The rank deck holds one ``first_rank`` with its clock tree, ``clk250`` driven from a pulse source through 100 ohm and each data pin through 500 ohm with 60 ps edges. A first transient with every data edge 0.65 ns after the first clock edge gives the leaf's second rising edge and the clock to q of a rising and a falling output. Four flops then run bisections together in a ``.control`` loop, six halvings each: the latest data edge before the leaf that a flop takes with its clock to q within 10% of the early edge's (setup, rising and falling data), and the earliest data edge after the leaf that leaves the output within 10% of vdd of its old level (hold). Each boundary is the data pin's own crossing, midway between the last passing and the last failing trial, and the worse of the two data edges is kept. A negative hold is a data edge that may come before the leaf.
+The rank deck holds one ``first_rank`` with its clock tree, ``clk250`` driven from a pulse source through 100 ohm, falling first because the tree inverts at its root, and each data pin through 500 ohm with 60 ps edges. A first transient with every data edge 0.65 ns after the first clock edge gives the leaf's second rising edge and the clock to q of a rising and a falling output. Four flops then run bisections together in a ``.control`` loop, six halvings each: the latest data edge before the leaf that a flop takes with its clock to q within 10% of the early edge's (setup, rising and falling data), and the earliest data edge after the leaf that leaves the output within 10% of vdd of its old level (hold). Each boundary is the data pin's own crossing, midway between the last passing and the last failing trial, and the worse of the two data edges is kept. A negative hold is a data edge that may come before the leaf.
 
 With the first rank and the reversing input, the phase run at tt (band 7, fine 115, the demux cell before its ``q0`` latch) took 73.8 CPU s against 57.2 s without them, and its tables moved by at most 3.2 ps (the monitor's code 2), the edge phase by 0.8 ps. The rank deck took 9.4 to 14.1 CPU s at the three corners.
 
@@ -249,7 +249,7 @@ The demux and first-rank keys below are from the characterisation of the ``model
      - 1975.2
      - 39.1
      - 1930.1
-   * - first rank's clock leaf after ``diva``
+   * - first rank's clock leaf after ``diva`` (before ``divb`` took over as the rank's clock)
      - 709.1
      - 953.5
      - 571.6

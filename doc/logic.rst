@@ -3,7 +3,7 @@ Logic
 
 The logic brings the lane up, trains it with the eye memory and checks the received PRBS. It is synthesisable SystemVerilog in ``rtl/``, one module a file under the top ``rx_logic``, with the register addresses, sequencer states and FAIL codes in the package ``rx_pkg``. ``rtl/rx_logic.f`` lists the files in compile order.
 
-Three clocks run it. ``clk_ref`` (125 MHz from the bench) clocks the register block, the sequencer and the frequency acquisition. ``clk250`` (from the master divider) clocks everything that touches slicer data, and ``clk125`` (the word clock) clocks the word side of the deserialiser and the PRBS checker. The recovered clocks exist only while the DCO runs, so a recovered domain holds its reset until its clock starts. ``rst_n`` is asserted asynchronously and released through a two-flop synchroniser in each domain.
+Three clocks run it. ``clk_ref`` (125 MHz from the bench) clocks the register block, the sequencer and the frequency acquisition. ``clk250`` (the master divider's ``qh``) clocks everything that touches slicer data, and ``clk125`` (the word clock) clocks the word side of the deserialiser and the PRBS checker. The recovered clocks exist only while the DCO runs, so a recovered domain holds its reset until its clock starts. ``rst_n`` is asserted asynchronously and released through a two-flop synchroniser in each domain.
 
 Modules
 -------
@@ -127,7 +127,7 @@ where the shift is the middle level's voltage ((``mid_half`` - 16) x 12 mV) in t
 Word path
 ---------
 
-The ten demux outputs enter through one first rank in ``rx_logic``: ``data_word``, ``edge_word`` and ``mon_word`` are registered together on the rising edge of ``clk250``, and the trim, the CDR, the eye scan and the deserialiser read only the registered words. The eye scan runs on the gated clock, so without the rank its flops would take ``mon_word`` and the even data bits after the clock gate's delay, on another edge than the rest. The rank has no reset, like the kit flip-flops that stand for it in the lane deck (``spice/first_rank.spice``), and it holds defined words from the first ``clk250`` edge after the inputs are. It adds one ``clk250`` cycle to every path from the demuxes, which the CDR's loop, the trim's settling and the scan's settling absorb. Bit 0 of each word is its earliest: ``q0`` of a demux is the earlier of its two bits, d0 samples before d1 and e0 before e1 (``model/model_top.sv`` and ``spice/rx_lane.spice`` connect them so).
+The ten demux outputs enter through one first rank in ``rx_logic``: ``data_word``, ``edge_word`` and ``mon_word`` are registered together on the falling edge of ``clk250``, and the trim, the CDR, the eye scan and the deserialiser read only the registered words. The eye scan runs on the gated clock, so without the rank its flops would take ``mon_word`` and the even data bits after the clock gate's delay, on another edge than the rest. The rank has no reset, like the kit flip-flops that stand for it in the lane deck (``spice/first_rank.spice``), and it holds defined words from the first ``clk250`` edge after the inputs are. The falling edge lands in the half frame in which no demux output changes (``doc/capture.rst``), and the paths from the rank into the rising-edge logic have half a cycle, 2 ns. The rank adds half a ``clk250`` cycle to every path from the demuxes, which the CDR's loop, the trim's settling and the scan's settling absorb. Bit 0 of each word is its earliest: ``q0`` of a demux is the earlier of its two bits, d0 samples before d1 and e0 before e1 (``model/model_top.sv`` and ``spice/rx_lane.spice`` connect them so).
 
 The deserialiser joins two ``data_word`` values into one byte in ``clk250``, the earlier word in the low nibble, and writes it into a ring of eight slots. ``clk125`` reads the ring four slots behind the writer. Both clocks come from one divider chain, so the distance stays fixed and needs no flow control. The byte boundary is arbitrary.
 

@@ -2,7 +2,7 @@
 * stand-in for the flow's clock tree (four levels, about a 1:8 fan-out each, for some 500 sinks)
 * the rank takes the falling edge of clk250, the master divider's qh, so the tree's root is an inverter.
 * that edge falls in the middle of the half frame in which no demux output changes; the rising edge of
-* the divider's q left 149 ps of hold at ss (doc/capture.rst)
+* the divider's q left 149 to 155 ps of hold at ss (doc/capture.rst)
 
 .subckt first_rank d0q0 d0q1 d1q0 d1q1 e0q0 e0q1 e1q0 e1q1 mq0 mq1 clk250
 + r_d0q0 r_d0q1 r_d1q0 r_d1q1 r_e0q0 r_e0q1 r_e1q0 r_e1q1 r_mq0 r_mq1 clk_leaf vdd vss
