@@ -47,7 +47,7 @@ The same run saves ``vds`` and ``vdsat`` of every CML tail of the DCO and the si
 Figures
 -------
 
-The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at each corner, on the schematic cells with the DCO's merged extraction, after the demux that moves both outputs on the rising ``rclk`` edge and the selectors with limiting stages. ``runs/capture/tt.txt``, ``ss.txt`` and ``ff.txt`` hold each run's per-code table: every output at every code, its setup and hold in ps, the worst of the segments at that code.
+The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at each corner, on the schematic cells with the DCO's merged extraction, with the demux that moves both outputs on the rising ``rclk`` edge, the e1 demux on ``qh``, the first rank on the falling ``clk250`` edge and the selectors with limiting stages. ``runs/capture/tt.txt``, ``ss.txt`` and ``ff.txt`` hold each run's per-code table: every output at every code, its setup and hold in ps, the worst of the segments at that code.
 
 .. list-table::
    :header-rows: 1
@@ -59,14 +59,14 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - ff
    * - ``capture_setup_ps``
      - at least 150
-     - 1947.4 (d1q0, +3)
-     - 2039.9 (d1q0, +3)
-     - 1884.6 (d1q1, +3)
+     - 505.0 (e1q0)
+     - 569.3 (e1q0)
+     - 462.4 (e1q1)
    * - ``capture_hold_ps``
      - at least 150
-     - 267.7 (mq1, 0)
-     - 148.9 (mq0, 0)
-     - 361.2 (mq1, 0)
+     - 1394.1 (mq1, 0)
+     - 1282.8 (mq1, 0)
+     - 1466.5 (mq1, 0)
    * - ``tail_headroom_mv``
      - at least 50
      - 357.2 (monitor selector's multiplexer)
@@ -74,12 +74,12 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - 558.7 (monitor selector's multiplexer)
    * - ``selector_swing_spread_pct``
      - at most 10
-     - 2.92 (monitor)
-     - 2.59 (monitor)
-     - 2.73 (monitor)
+     - 2.98 (monitor)
+     - 2.58 (monitor)
+     - 2.72 (monitor)
    * - loaded ring
      -
-     - 499.94 MHz
+     - 499.93 MHz
      - 499.95 MHz
      - 499.60 MHz
    * - DCO code (band, fine)
@@ -89,8 +89,8 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - 4, 86
    * - nearest data crossing to a sampling edge
      - at least 60 ps
-     - 89 ps
-     - 108 ps
+     - 90 ps
+     - 107 ps
      - 98 ps
    * - step limit
      -
@@ -99,18 +99,18 @@ The table is from ``signoff sim signoff/eyemap.toml capture --corner CORNER`` at
      - 20 ps
    * - ``cpu_s``
      - budget 300
-     - 310
-     - 237
-     - 530
+     - 307
+     - 274
+     - 534
 
-Every output changes between 0.15 and 2.1 ns after a rising ``clk_leaf`` edge, so the edge sits at the early end of the free half of the frame. The hold is set by the monitor at code 0 (-0.5 UI, on e1's tap) at every corner, and the setup by d1 at data code +3. At ss the hold misses its 150 ps by 1 ps, while the setup keeps 2040 ps. A ``clk_leaf`` edge 1 ns earlier, which is 3 ns later, would leave 0.9 to 1.4 ns on both sides at every corner (setup 0.95, 1.04 and 0.89 ns, hold 1.27, 1.15 and 1.36 ns at tt, ss and ff, from these tables). That edge is the complement of the master divider's ``qh``, which is ``q`` retimed 1 ns later. ``qh`` itself would put the edge among the changes, and the complement of ``q`` would leave 40 ps of setup at ss.
+Every output changes in one half of the 4 ns frame, from the monitor at code 0 (-0.5 UI), the earliest, to the e1 demux, the latest. The first rank's clock leaf rises in the other half, 0.46 to 0.57 ns after the last change and 1.28 to 1.47 ns before the first. With the rising edge of the master divider's ``q`` as the rank's clock, the same bench gave 148.9 ps of hold at ss with e1 on ``q`` and 155 ps with e1 on ``qh``, because that edge reached the flip-flops just before the monitor's changes at code 0. The falling edge of ``qh`` comes 3 ns after the rising edge of ``q``, and the rank's tree turns it into a rising edge at ``clk_leaf`` through its inverting root.
 
 Each row takes the worse of an output's rising and falling changes. A row also holds the changes in the first 1.5 ns after the step into that code, which still follow the former code, so the first data code of each pass (-4 after +3) shows the setup of +3 and reads about 360 ps below its neighbour at tt.
 
 CPU
 ~~~
 
-``cpu_s`` is the user and system time of every ngspice child. The ``.dc`` sweep and one or two 40 ns runs of the DCO alone take 7 to 20 s, and the capture run 230 s at ss, 299 s at tt and 510 s at ff (20 ps) for its 176 ns, so tt sits at the 5 CPU minutes and ff well above them. Before the selectors' latest loads the tt run took 271 s, and at ff the capture run took 457 s at 40 ps, so ff stays above 5 minutes at either limit. The run costs about 1.7 CPU s a simulated nanosecond at tt and 2.9 at ff. On short decks at ff, leaving out the first rank took a quarter off the CPU, and leaving out the seventh selector with its dividers 30%. A bench transmitter of XSPICE bridges in place of the seventh selector doubled the time points and the CPU. Two frames at each of the 16 monitor codes set the 176 ns, because every output must rise and fall at every code.
+``cpu_s`` is the user and system time of every ngspice child. The ``.dc`` sweep and one or two 40 ns runs of the DCO alone take 7 to 20 s, and the capture run 260 s at ss, 287 s at tt and 492 s at ff (20 ps) for its 176 ns, so tt sits at the 5 CPU minutes and ff well above them (pending ``cpu_capture``). Before the selectors' latest loads the tt run took 271 s, and at ff the capture run took 457 s at 40 ps, so ff stays above 5 minutes at either limit. The run costs about 1.7 CPU s a simulated nanosecond at tt and 2.9 at ff. On short decks at ff, leaving out the first rank took a quarter off the CPU, and leaving out the seventh selector with its dividers 30%. A bench transmitter of XSPICE bridges in place of the seventh selector doubled the time points and the CPU. Two frames at each of the 16 monitor codes set the 176 ns, because every output must rise and fall at every code.
 
 Tests
 -----

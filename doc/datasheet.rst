@@ -60,7 +60,7 @@ The lane settles for 40 UI and then compares the bits at the outputs of the logi
 Read at the logic's first rank
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Every demux output drives one flip-flop of the kit (``spice/first_rank.spice``), clocked by the lane's own ``clk250`` through four kit clock buffers that stand for the flow's clock tree, on a supply source of its own (``vdd_rank``) outside the energy row. Both outputs of a demux change on the rising edge of its ``rclk`` (``doc/cells/demux.rst``), and the rank takes them on the rising ``clk250`` edge at ``clk_leaf``. The bench reads ``r_d0q0``, ``r_d1q0``, ``r_d0q1`` and ``r_d1q1``, in that order, 2 ns after each rising ``clk_leaf`` edge from 42 UI on, and compares the bits with the PRBS over lags of up to 12 UI. A missing or extra ``clk_leaf`` edge fails the bench. The same bits are also read at the demux outputs by the slicer clock edges that took them (``demux_bit_errors``), and the setup and hold of all ten demux outputs against ``clk_leaf`` are measured at the trained codes.
+Every demux output drives one flip-flop of the kit (``spice/first_rank.spice``), clocked by the lane's own ``clk250`` through four kit clock buffers that stand for the flow's clock tree, on a supply source of its own (``vdd_rank``) outside the energy row. Both outputs of a demux change on the rising edge of its ``rclk`` (``doc/cells/demux.rst``). ``clk250`` is the master divider's ``qh``, and the rank takes the outputs on its falling edge, which the tree's inverting root turns into the rising edge at ``clk_leaf``. The bench reads ``r_d0q0``, ``r_d1q0``, ``r_d0q1`` and ``r_d1q1``, in that order, 2 ns after each rising ``clk_leaf`` edge from 42 UI on, and compares the bits with the PRBS over lags of up to 12 UI. A missing or extra ``clk_leaf`` edge fails the bench. The same bits are also read at the demux outputs by the slicer clock edges that took them (``demux_bit_errors``), and the setup and hold of all ten demux outputs against ``clk_leaf`` are measured at the trained codes.
 
 Figures from ``signoff sim signoff/eyemap.toml lane --corner CORNER`` on commit 45e2311, schematic with the extracted DCO, long channel, two benches at once on a shared machine.
 

@@ -698,10 +698,10 @@ Monitor decisions at ff at the 40 ps limit
 
 Symptom: the capture run at ff failed with "mq0, segment 1: no rising change", and in a scratch run of the same deck over three segments the monitor slicer took 3 of 24 decisions wrong at monitor code 1 with ±150 mV at its input (31.4, 35.4 and 37.4 ns), while the four data slicers took none wrong. At code 1 the monitor's clock edge falls 37 to 42 ps after e1's. Cause: the 40 ps step limit, as in the monitor's own deck at ff (``bench/mon_slicer_ff.spice``). The same scratch deck at a 20 ps limit took every decision right, and cost the same CPU (142 against 144 s), because the finer steps needed fewer Newton iterations each. Fix: the capture bench runs at 20 ps at ff, and finds its own DCO code at that limit. At tt the whole bench took 429 CPU s at 20 ps against 256 s at 40 ps, and every setup and hold moved by 16 ps or less (setups smaller, holds larger), so tt and ss stay at the lane's 40 ps (``python3 tools/capture_bench.py tt 20`` against ``runs/capture/tt.txt``).
 
-Hold at the first rank at ss (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Hold at the first rank at ss
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: ``signoff sim signoff/eyemap.toml capture --corner ss`` gave 148.9 ps of hold against the row's 150 ps (mq0 at monitor code 0), with 2039.9 ps of setup (``runs/capture/ss.txt``, schematic with the extracted DCO), and 147.1 ps before the selectors' latest replica loads. tt and ff gave 267.7 and 361.2 ps of hold and 1947.4 and 1884.6 ps of setup. Cause: every demux output changes between 0.15 and 2.1 ns after the rising ``clk_leaf`` edge, so the edge that the master divider's ``q`` gives through the clock tree sits at the early end of the free half of the frame, and the monitor at code 0 on e1's tap changes first. Not fixed yet: a ``clk_leaf`` edge 1 ns earlier (3 ns later), the complement of the master divider's ``qh``, would leave 0.9 to 1.4 ns on both sides at every corner by these tables. ``qh`` itself would put the edge among the changes, and the complement of ``q`` would leave 40 ps of setup at ss.
+Symptom: ``signoff sim signoff/eyemap.toml capture --corner ss`` gave 148.9 ps of hold against the row's 150 ps (mq0 at monitor code 0), with 2039.9 ps of setup (``runs/capture/ss.txt``, schematic with the extracted DCO), and 147.1 ps before the selectors' latest replica loads. tt and ff gave 267.7 and 361.2 ps of hold and 1947.4 and 1884.6 ps of setup. Cause: every demux output changes between 0.15 and 2.1 ns after the rising ``clk_leaf`` edge, so the edge that the master divider's ``q`` gives through the clock tree sits at the early end of the free half of the frame, and the monitor at code 0 on e1's tap changes first. Fix: ``clk250`` is the master divider's ``qh``, and the first rank takes its falling edge through a clock tree whose root inverts, 3 ns after the rising edge of ``q``. ``qh`` itself would put the edge among the changes, and the complement of ``q`` would leave 40 ps of setup at ss. With the e1 demux also moved to ``qh`` (its bits had come a ring period early), the same bench gave 505.0, 569.3 and 462.4 ps of setup (e1) and 1394.1, 1282.8 and 1466.5 ps of hold (monitor at code 0) at tt, ss and ff (``runs/capture/``). ``rx_logic`` registers the ten outputs on the falling ``clk250`` edge, and the model takes them at the falling ``divb`` edge plus the measured tree delay.
 
 Capture bench CPU at ff (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -182,7 +182,7 @@ The first transistor lane was read and run at tt after it closed, and a reading 
 Review of the trained lane at every corner
 ------------------------------------------
 
-The landed lane was read at every corner, with its benches, logic and model, and a clean clone's ``.ci/run`` was run. The cases below are those fixed so far. The others (T1, T2, T5 to T8, T10 and T11) stand in ``signoff/pending`` as ``review_T1`` to ``review_T11`` until their parts are built.
+The landed lane was read at every corner, with its benches, logic and model, and a clean clone's ``.ci/run`` was run. The cases below are those fixed so far. The others (T5 to T8, T10 and T11) stand in ``signoff/pending`` as ``review_T5`` to ``review_T11`` until their parts are built.
 
 .. list-table::
    :header-rows: 1
@@ -193,6 +193,16 @@ The landed lane was read at every corner, with its benches, logic and model, and
      - Severity
      - Fix or reason for none
      - Covered by
+   * - T1
+     - The logic took all ten demux outputs on one ``clk250`` edge, but each demux changed ``q0`` on the rising and ``q1`` on the falling edge of its own ``rclk``, so folded onto one 4 ns frame the windows free of any transition were about 200 ps wide, the lane deck left ``clk250`` open, and the model changed every word at an ideal edge. The capture bench on the former demux gave 41.5 ps of setup and 22.3 ps of hold at tt.
+     - high
+     - The demux holds ``q0`` in a latch until the rising ``rclk`` edge, so both outputs change together once per 4 ns. ``clk250`` is the master divider's ``qh``, and the logic's first rank (``spice/first_rank.spice``, the kit's ``dfxtp_1`` behind a clock-tree stand-in that inverts at its root) takes the ten outputs on its falling edge, in the half frame in which no output changes. The rising edge of the divider's ``q`` left 149 to 155 ps of hold at ss. The e1 demux takes ``qh`` as d1's does, because on ``q`` its bits came a ring period early against the CDR's order. The lane deck loads every demux output with the first rank and reads the bits at its outputs, ``rx_logic`` registers the ten outputs in one rank, and the model's demuxes change their words at the clock-to-q and tree delays that the characterisation measures.
+     - the ``capture`` bench at tt, ss and ff (``capture_setup`` and ``capture_hold``, each at least 150 ps over every data and monitor code; ``doc/capture.rst``); the lane and lane_short benches reading the first rank; the model bench's capture count
+   * - T2
+     - The phase selector's multiplexer tail sat in triode (Vds 0.15 to 0.17 V against a Vdsat of 0.24 V at tt) below the followers' taps, so its swing followed the code (226 to 437 mV) and at ss, 1.71 V and -40 °C the phases stepped back 205 ps at every tap boundary.
+     - high
+     - Each tap reaches its multiplexer pair through a MIM capacitor, with the pair's gates held at 0.8 vdd, so the tail's headroom no longer depends on the followers' level. Two limiting stages after the replica fix the output swing, the replica's loads were retuned behind them, and the selectors' loads take ``vbp`` through an RC filter so that a code step does not pull the ring. The clock network draws 1.85 mW more at tt. The least headroom of any CML tail is 357 mV at tt, 67 mV at ss (the DCO's swing replica) and 559 mV at ff, and the swings spread by at most 3% over the codes.
+     - the ``capture`` bench at tt, ss and ff (``tail_headroom`` at least 50 mV, ``selector_swing_spread`` at most 10%); the phase scans at tt, ss, ff and the four crossed corners (``runs/phases/``, ``runs/crossed/*_phases.txt``), monotonic with steps within 62.5 ± 20 ps; ``dco_pull`` at every corner
    * - T3
      - The model, lane and lane_short benches of a corner read one characterisation kept under ``build/cache`` by a hash of their inputs, which left out the kit and ngspice, so in a clean run the model bench ran no ngspice deck at any corner.
      - high

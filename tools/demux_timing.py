@@ -21,7 +21,7 @@ from design_env import ROOT, write_inputs  # noqa: E402
 from measure import crossings, sample  # noqa: E402
 
 # the phase scan's codes (runs/phases/CORNER.txt)
-DEFAULT_CODES = {"tt": (5, 181), "ss": (12, 118), "ff": (2, 167)}
+DEFAULT_CODES = {"tt": (7, 112), "ss": (14, 70), "ff": (4, 79)}
 
 SEGMENT_NS = 11.5
 SKIP_NS = 7.0

@@ -72,7 +72,7 @@ In the lane's clock network every demux keeps at least 384 ps of setup and hold 
 Into the logic
 --------------
 
-The logic's first rank (``spice/first_rank.spice``, one ``sky130_fd_sc_hd__dfxtp_1`` of the kit on each output, behind four clock buffers that stand for the flow's clock tree) takes all ten demux outputs on the rising edge of ``clk250``, the master divider's ``q``. The tree delays that edge by 0.69 ns at tt, 0.93 ns at ss and 0.57 ns at ff. Adding this cell's ``clk`` to ``rclk`` and ``rclk`` to output delays to the retiming times of ``runs/phases/demux_*.txt`` puts every output change at 1.0 to 2.8 ns after the rising ``clk250`` edge at tt, 1.1 to 3.0 ns at ss and 0.9 to 2.7 ns at ff, over every data and monitor code, with the d1 demux's ``div`` taken as 1 ns after ``clk250``. The rising edge therefore reaches the flip-flops 0.30, 0.16 and 0.35 ns before the earliest change and about 1.9 ns after the latest. The complement ``divab`` would reach them 2.7 ns (tt) after the rising edge, among the d1 demux's changes, so it does not clock the logic. The monitor at code 0 and the e1 demux set the hold side. These are estimates. At its trained codes the lane bench measured at least 2122 ps of setup and 341 ps of hold at tt, 2227 and 206 ps at ss and 2061 and 398 ps at ff over all ten outputs (``rank_setup_ps`` and ``rank_hold_ps`` of ``signoff sim signoff/eyemap.toml lane``, schematic with the extracted DCO), and the ``capture`` bench measures them over every code.
+The logic's first rank (``spice/first_rank.spice``, one ``sky130_fd_sc_hd__dfxtp_1`` of the kit on each output, behind four clock buffers that stand for the flow's clock tree) takes all ten demux outputs on the falling edge of ``clk250``, the master divider's ``qh``, through a tree whose root inverts. The tree delays that edge by 0.69 ns at tt, 0.93 ns at ss and 0.57 ns at ff (scratch deck of ``spice/first_rank.spice``). The d1 and e1 demuxes retime ``qh`` and the others ``q``, so every demux's outputs change in one half of the 4 ns frame, from the monitor at code 0 to the e1 demux, and the rank's edge falls in the other half. Over every data and monitor code the ``capture`` bench measured at least 462 ps of setup (e1) and 1283 ps of hold (monitor at code 0) at tt, ss and ff (``doc/capture.rst``, schematic with the extracted DCO). The rising edge of ``q`` left only 149 to 155 ps of hold at ss, and ``qh``'s rising edge or ``q``'s falling edge would land among the changes.
 
 Schematic
 ---------
