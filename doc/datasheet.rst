@@ -173,17 +173,17 @@ About 8.7 fF of each ring node's figure is the extraction of its 9 x 9 um MIM lo
 Demux timing
 ------------
 
-Every demux's retiming keeps its setup and hold at every data code (-4 to +3) and monitor code (0 to 15), in one stepped run a corner of the DCO, six selectors, five slicers, five demuxes and both dividers at the lane's step limit (``tools/demux_timing.py CORNER``, ``runs/phases/demux_*.txt``, schematic).
+Every demux's retiming keeps its setup and hold at every data code (-4 to +3) and monitor code (0 to 15), in one stepped run a corner of the DCO, six selectors, five slicers, five demuxes and both dividers at the lane's step limit (``tools/demux_timing.py CORNER``, ``runs/phases/demux_*.txt``, schematic with the extracted DCO, at the phase scan's codes).
 
 ====== =============== ============== ========================
 Corner Worst setup     Worst hold     Slicer output settled
 ====== =============== ============== ========================
-tt     472 ps          384 ps         280 to 410 ps
-ss     410 ps          416 ps         377 to 549 ps
-ff     530 ps          353 ps         215 to 305 ps
+tt     474 ps          347 ps         281 to 409 ps
+ss     407 ps          381 ps         375 to 547 ps
+ff     531 ps          319 ps         215 to 304 ps
 ====== =============== ============== ========================
 
-Monitor code 0 sets the worst setup at every corner. The monitor slicer settles later than the data slicers (378 to 537 ps at tt).
+Monitor code 0 sets the worst setup and the e1 demux, which retimes the divider's ``qh``, the worst hold at every corner. The monitor slicer settles later than the data slicers (378 to 544 ps at tt).
 
 Energy by block
 ---------------
@@ -226,17 +226,32 @@ Loss is the differential insertion loss between 50 ohm terminations, and the pul
 Clock phases
 ------------
 
-The 16 monitor and 8 data phases are measured at the slicer clock pins in one stepped run of the DCO with its six selectors, cml2cmos and slicer clock loads (``tools/phase_scan.py CORNER``, ``runs/phases/``, schematic). The phases are monotonic at every corner.
+The 16 monitor and 8 data phases are measured at the cml2cmos outputs in one stepped run of the DCO with its six selectors and cml2cmos driving the lane's slicer, demux and divider clock pins (``tools/phase_scan.py CORNER``, ``runs/phases/``, schematic selectors with the extracted DCO). The phases are monotonic at every corner and at the four crossed corners (``runs/crossed/*_phases.txt``).
 
-====== ================== ================== ======================
-Corner Monitor steps (ps) Data steps (ps)    Within 62.5 +- 20 ps
-====== ================== ================== ======================
-tt     54.5 to 74.4       53.6 to 75.3       yes
-ss     51.6 to 74.6       57.5 to 74.4       yes
-ff     54.6 to 71.2       57.0 to 72.1       yes
-====== ================== ================== ======================
+=============== ================== ================== ================ ======================
+Corner          Monitor steps (ps) Data steps (ps)    Worst step error e0 clock after d0
+=============== ================== ================== ================ ======================
+tt              53.8 to 70.7       59.9 to 70.7       8.7 ps           494.0 ps
+ss              57.3 to 72.8       58.3 to 71.9       10.3 ps          493.3 ps
+ff              54.3 to 72.4       57.8 to 72.0       9.9 ps           495.3 ps
+ss_cold         54.1 to 71.4       54.1 to 71.1       8.9 ps           494.4 ps
+ff_hot_low      55.1 to 72.6       55.1 to 72.0       10.1 ps          498.1 ps
+ss_passive_low  55.1 to 79.4       56.3 to 73.0       16.9 ps          495.7 ps
+ff_passive_high 43.3 to 80.7       46.8 to 80.7       19.2 ps          503.6 ps
+=============== ================== ================== ================ ======================
 
-The worst step error is 12.8 ps (tt), 12.1 ps (ss) and 9.6 ps (ff). The edge clock sits 498.8 ps after the d0 clock at tt.
+Every step is within 62.5 +- 20 ps. The crossings are ss at 1.71 V and -40 C with high passives (ss_cold), ff at 1.71 V and 105 C with low passives (ff_hot_low), ss at 1.71 V and 105 C with low passives (ss_passive_low) and ff at 1.89 V and -40 C with high passives (ff_passive_high). The same runs give the least headroom of any CML tail (the DCO's ring, followers and swing replica, and every selector's multiplexer, replica, limiter and output tails) and the spread of each selector's output swing over its codes.
+
+=============== ========================= ==========================
+Corner          Least tail headroom       Largest swing spread
+=============== ========================= ==========================
+ss_cold         253 mV                    3.4%
+ff_hot_low      339 mV                    3.0%
+ss_passive_low  173 mV                    4.3%
+ff_passive_high 519 mV                    2.2%
+=============== ========================= ==========================
+
+At tt, ss and ff the ``capture`` bench gives these figures (``doc/capture.rst``).
 
 Cells
 -----

@@ -67,7 +67,7 @@ Figures
 
 The table gives the window of a rising ``div`` edge. A falling ``div`` edge has its window 40 to 70 ps later (24 to 44 ps at tt, 28 to 48 ps at ss and 20 to 40 ps at ff), and ``rclk`` follows it 50 to 70 ps later than a rising one. Every ``div`` edge more than 50 ps from the falling ``clk`` edge (70 ps at ss) is therefore taken at its nominal delay, well inside the 300 ps that the lane's clock plan allows.
 
-In the lane's clock network every demux keeps at least 384 ps of setup and hold at tt, 410 ps at ss and 353 ps at ff, at every data code and monitor code (``runs/phases/demux_tt.txt``, ``demux_ss.txt`` and ``demux_ff.txt``, made by ``tools/demux_timing.py`` on the schematic). Monitor code 0 sets the worst setup at every corner. The inputs load their drivers with about 7 fF (``d``), 2 fF (``clk``) and 3 fF (``div``).
+In the lane's clock network every demux keeps at least 347 ps of setup and hold at tt, 381 ps at ss and 319 ps at ff, at every data code and monitor code (``runs/phases/demux_tt.txt``, ``demux_ss.txt`` and ``demux_ff.txt``, made by ``tools/demux_timing.py`` on the schematic with the extracted DCO). Monitor code 0 sets the worst setup and the e1 demux, on ``qh``, the worst hold at every corner. The inputs load their drivers with about 7 fF (``d``), 2 fF (``clk``) and 3 fF (``div``).
 
 Into the logic
 --------------
