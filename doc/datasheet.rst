@@ -19,28 +19,28 @@ ff     ff      1.89 V    -40 C     low          23 uA
 Lane
 ----
 
-The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 4e6e097, benches ``lane`` and ``lane_short``, schematic with the extracted DCO.
+The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, benches ``lane`` and ``lane_short``, schematic with the extracted DCO.
 
 =================================== ================== ================== ================== ================== ===================
 Figure                              tt, long           ss, long           ff, long           tt, short          limit
 =================================== ================== ================== ================== ================== ===================
-trained boost, band, fine           2, 7, 117          1, 13, 191         2, 4, 83           0, 7, 117
+trained boost, band, fine           2, 7, 122          1, 14, 84          2, 4, 87           1, 7, 122
 trained data phase, trims           0, all 0           0, all 0           0, all 0           0, all 0
-bit period, characterised table     1000.167 ps        1001.289 ps        1000.198 ps        1000.167 ps
-bit period in the lane deck         999.009 ps         1000.613 ps        998.864 ps         998.945 ps
-DCO period change, idle to data     0.0289%            0.0280%            0.0051%            0.0087%            at most 0.05%
-PRBS7 bit errors                    0                  0                  0                  0                  0
-bits compared after 40 UI           140                140                140                140                at least 127
-eye height at the CTLE output       554.2 mV           451.3 mV           454.0 mV           711.4 mV           at least 60 mV (ss)
-eye width at the CTLE output        0.908 UI           0.931 UI           0.963 UI           0.991 UI           at least 0.55 UI (ss)
-model eye height, width             552.5 mV, 0.912 UI 450.6 mV, 0.934 UI 451.5 mV, 0.964 UI 710.5 mV, 0.998 UI
-model against transistor eye (%)    0.31, 0.42         0.15, 0.27         0.55, 0.08         0.13, 0.72         at most 20
-transmitted transitions, spread     5.4 ps             6.5 ps             5.1 ps             8.2 ps
-e0 landing, walk over the bits      -8.4 ps, 0.3 ps    -6.3 ps, -1.2 ps   -9.3 ps, 0.4 ps    -2.6 ps, 0.8 ps
-d0 landing against the data code    7.1 ps             6.4 ps             10.3 ps            1.4 ps             at most 31 ps
-model edge phase, lane edge phase   +3.1, -10.6 ps     +4.3, -8.5 ps      -0.2, -11.1 ps     +0.2, -2.3 ps
-receiver energy, monitor gated      11.69 pJ/bit       11.48 pJ/bit       12.55 pJ/bit       11.67 pJ/bit       at most 24 pJ/bit (tt)
-PRBS run, CPU a UI                  4.48 s             3.68 s             5.39 s             4.48 s
+bit period, characterised table     1000.620 ps        1000.705 ps        1000.851 ps        1000.620 ps
+bit period in the lane deck         999.438 ps         1000.159 ps        999.478 ps         999.400 ps
+DCO period change, idle to data     0.0006%            0.0189%            0.0202%            0.0023%            at most 0.05%
+PRBS7 bit errors, first rank        0                  0                  0                  0                  0
+bits compared after 40 UI           140                140                141                140                at least 127
+eye height at the CTLE output       553.7 mV           450.4 mV           453.3 mV           729.3 mV           at least 60 mV (ss)
+eye width at the CTLE output        0.906 UI           0.932 UI           0.960 UI           0.992 UI           at least 0.55 UI (ss)
+model eye height, width             552.5 mV, 0.912 UI 450.6 mV, 0.934 UI 451.5 mV, 0.964 UI 724.9 mV, 0.996 UI
+model against transistor eye (%)    0.21, 0.56         0.05, 0.21         0.39, 0.39         0.59, 0.42         at most 20
+transmitted transitions, spread     4.4 ps             6.3 ps             5.1 ps             4.6 ps
+e0 landing, walk over the bits      -8.8 ps, 0.7 ps    -5.1 ps, 0.9 ps    -9.8 ps, 0.3 ps    -2.7 ps, 1.0 ps
+d0 landing against the data code    6.6 ps             5.2 ps             9.9 ps             0.4 ps             at most 31 ps
+model edge phase, lane edge phase   +3.4, -10.4 ps     +4.4, -7.2 ps      -0.8, -11.6 ps     +1.5, -2.3 ps
+receiver energy, monitor gated      13.62 pJ/bit       14.39 pJ/bit       14.16 pJ/bit       13.60 pJ/bit       at most 24 pJ/bit (tt)
+PRBS run, CPU a UI                  8.38 s             6.83 s             9.64 s             8.52 s
 =================================== ================== ================== ================== ================== ===================
 
 Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder). Every trim is 0, because the lane's slicers carry no mismatch and the characterisation measures d1, e0 and e1 as d0 (``doc/characterise.rst``).
@@ -62,36 +62,49 @@ Read at the logic's first rank
 
 Every demux output drives one flip-flop of the kit (``spice/first_rank.spice``), clocked by the lane's own ``clk250`` through four kit clock buffers that stand for the flow's clock tree, on a supply source of its own (``vdd_rank``) outside the energy row. Both outputs of a demux change on the rising edge of its ``rclk`` (``doc/cells/demux.rst``). ``clk250`` is the master divider's ``qh``, and the rank takes the outputs on its falling edge, which the tree's inverting root turns into the rising edge at ``clk_leaf``. The bench reads ``r_d0q0``, ``r_d1q0``, ``r_d0q1`` and ``r_d1q1``, in that order, 2 ns after each rising ``clk_leaf`` edge from 42 UI on, and compares the bits with the PRBS over lags of up to 12 UI. A missing or extra ``clk_leaf`` edge fails the bench. The same bits are also read at the demux outputs by the slicer clock edges that took them (``demux_bit_errors``), and the setup and hold of all ten demux outputs against ``clk_leaf`` are measured at the trained codes.
 
-Figures from ``signoff sim signoff/eyemap.toml lane --corner CORNER`` on commit 45e2311, schematic with the extracted DCO, long channel, two benches at once on a shared machine.
+Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, bench ``lane``, schematic with the extracted DCO, long channel.
 
 =================================== ================== ================== ==================
 Figure                              tt                 ss                 ff
 =================================== ================== ================== ==================
-bit errors, bits at the first rank  0, 139             0, 139             0, 140
+bit errors, bits at the first rank  0, 140             0, 140             0, 141
 bit errors, bits at the demuxes     0, 140             0, 140             0, 140
-latency to the first rank           7 UI               7 UI               6 UI
-setup, hold at the first rank       2121.7, 340.7 ps   2227.2, 205.9 ps   2060.9, 397.5 ps
-first rank power                    0.342 mW           0.307 mW           0.378 mW
-receiver energy, monitor gated      11.722 pJ/bit      11.514 pJ/bit      12.588 pJ/bit
-d0 landing against the data code    7.3 ps             6.6 ps             9.5 ps
-PRBS run, CPU a UI                  6.82 s             5.52 s             7.90 s
+latency to the first rank           6 UI               6 UI               5 UI
+setup, hold at the first rank       497.1, 1976.6 ps   569.7, 1878.0 ps   458.6, 2013.5 ps
+first rank power                    0.339 mW           0.305 mW           0.373 mW
 =================================== ================== ================== ==================
 
-The setup and hold are the least over the ten outputs at the trained codes, with the monitor at code 8. The ``capture`` bench gives them over every data and monitor code. On the short channel at tt (``lane_short``, same commit) the first rank read 0 errors in 143 bits, with 2122.6 ps of setup and 340.8 ps of hold, 0.342 mW and 11.706 pJ/bit.
+The setup and hold are the least over the ten outputs at the trained codes, with the monitor at code 8. The ``capture`` bench gives them over every data and monitor code (below). On the short channel at tt (``lane_short``, same run) the first rank read 0 errors in 140 bits, with 497.5 ps of setup and 1976.6 ps of hold and 0.338 mW.
+
+Capture at the first rank
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+From ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, bench ``capture`` (``doc/capture.rst``), schematic with the extracted DCO: the clock network, slicers, demuxes, dividers and first rank, with every data and monitor code stepped in one run.
+
+=================================== ================== ================== ================== ===============
+Figure                              tt                 ss                 ff                 limit
+=================================== ================== ================== ================== ===============
+setup at the first rank             505.0 ps (e1)      569.3 ps (e1)      462.4 ps (e1)      at least 150 ps
+hold at the first rank              1394.1 ps (mon 0)  1282.8 ps (mon 0)  1466.5 ps (mon 0)  at least 150 ps
+least CML tail Vds - Vdsat          357.2 mV           66.7 mV            558.7 mV           at least 50 mV
+selector swing spread over codes    2.98%              2.58%              2.72%              at most 10%
+=================================== ================== ================== ================== ===============
+
+The least headroom is the monitor selector's multiplexer tail at tt and ff and the DCO's swing replica at ss.
 
 Model
 -----
 
-The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 4e6e097, bench ``model``, with the DCO's parameters from its extracted layout.
+The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, bench ``model``, with the DCO's parameters from its extracted layout.
 
 ================================================ ============ ============ ============ ==================
 Figure                                           tt           ss           ff           limit
 ================================================ ============ ============ ============ ==================
-lock from bands 0, 7, 15 and band-6 targets      27.6 us      28.6 us      27.6 us      at most 40 us
+lock from bands 0, 7, 15 and band-6 targets      26.6 us      27.6 us      27.6 us      at most 40 us
 training, long channel                           0.689 ms     0.689 ms     0.689 ms     at most 5 ms
 training, short channel                          0.689 ms     0.689 ms     0.689 ms     at most 5 ms
-margin at 1e-12, long channel                    0.841 UI     0.836 UI     0.838 UI     at least 0.25 UI
-margin at 1e-12, short channel                   0.904 UI     0.920 UI     0.878 UI     at least 0.4 UI
+margin at 1e-12, long channel                    0.829 UI     0.833 UI     0.836 UI     at least 0.25 UI
+margin at 1e-12, short channel                   0.895 UI     0.916 UI     0.879 UI     at least 0.4 UI
 random jitter assumed                            3 ps rms     3 ps rms     3 ps rms
 input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV     0.740 mV
 ================================================ ============ ============ ============ ==================
@@ -101,22 +114,22 @@ The margins are estimates from the model's noiseless samples, its CDR phase reco
 Oscillator
 ----------
 
-From ``signoff run signoff/eyemap.toml`` on a clean clone of 4e6e097, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos driving the lane's slicer, demux and divider clock pins, and each segment read over whole 8 ns periods of the divider's 125 MHz clock.
+From ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos driving the lane's slicer, demux and divider clock pins, and each segment read over whole 8 ns periods of the divider's 125 MHz clock.
 
 ================================================ ============ ============ ============ ===============
 Figure                                           tt           ss           ff           limit
 ================================================ ============ ============ ============ ===============
-lowest frequency                                 259.6 MHz    215.8 MHz    293.4 MHz    at most 500 MHz
-highest frequency                                723.3 MHz    537.9 MHz    934.6 MHz    at least 500 MHz
+lowest frequency                                 259.0 MHz    215.3 MHz    292.4 MHz    at most 500 MHz
+highest frequency                                721.4 MHz    536.8 MHz    931.6 MHz    at least 500 MHz
 code nearest 500 MHz (band, fine)                7, 112       14, 70       4, 79
 fine step in that band (%)                       0.039-0.046  0.024-0.028  0.059-0.074  at most 0.1
 fine steps that do not raise the frequency       0            0            0            0
 smallest band overlap, share of the fine range   0.50         0.52         0.49
-largest pull over selector codes and enable (%)  0.0078       0.0061       0.0144       at most 0.02
-dco power, selectors and cml2cmos power          2.89, 4.73 mW 3.49, 4.64 mW 2.68, 5.03 mW
+largest pull over selector codes and enable (%)  0.0084       0.0100       0.0187       at most 0.02
+dco power, selectors and cml2cmos power          2.89, 6.58 mW 3.49, 7.48 mW 2.68, 6.57 mW
 ================================================ ============ ============ ============ ===============
 
-The six selectors and their cml2cmos draw 5.03 mW at ff, above the plan's 5.0 mW budget for them, which the tt figure meets.
+The six selectors and their cml2cmos draw 6.58 mW at tt, above the plan's 5.0 mW budget for them, because each selector now has two limiting stages and a coupling bias (``doc/cells/phase_sel.rst``). The receiver's energy stays within its row. The pull at ff, 0.0187%, is close to its 0.02% limit; d1's and the monitor's end codes set it.
 
 At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps on the schematic (``runs/numerics/``). The lane and the characterisation share the 40 ps limit, so trained codes carry between them.
 
@@ -188,24 +201,24 @@ Monitor code 0 sets the worst setup and the e1 demux, which retimes the divider'
 Energy by block
 ---------------
 
-From the supply source of each block over the compared bits, tt, long channel, trained codes (``energy_*_pj`` of the lane bench in ``signoff run signoff/eyemap.toml`` on a clean clone of 4e6e097, schematic with the extracted DCO).
+From the supply source of each block over the compared bits, tt, long channel, trained codes (``energy_*_pj`` of the lane bench in ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, schematic with the extracted DCO).
 
 ================================================ =============
 Block                                            pJ/bit
 ================================================ =============
 rx_term (vcm divider)                            0.063
-ctle                                             2.746
+ctle                                             2.747
 four slicers with trim                           0.633
 monitor (slicer, ladder), gated                  0.000
-five demuxes                                     0.259
-dco with its tap followers                       2.895
-six phase selectors and six cml2cmos             4.727
-dividers                                         0.112
+five demuxes                                     0.295
+dco with its tap followers                       2.904
+six phase selectors and six cml2cmos             6.609
+dividers                                         0.115
 bias                                             0.251
-total                                            11.686
+total                                            13.617
 ================================================ =============
 
-The monitor's selector stays on while the monitor is gated (``monitor_selector_gate`` in ``signoff/pending``), and its share is in the selectors' line. The logic's power comes from the flow, which is not built yet, so it is not included. In the lane run the first rank's ten flip-flops and its clock-tree stand-in draw 0.342 mW at tt from their own supply (``first_rank_mw``), which is not in the table.
+The monitor's selector stays on while the monitor is gated (``monitor_selector_gate`` in ``signoff/pending``), and its share is in the selectors' line. The logic's power comes from the flow, which is not built yet, so it is not included. In the lane run the first rank's ten flip-flops and its clock-tree stand-in draw 0.339 mW at tt from their own supply (``first_rank_mw``), which is not in the table.
 
 Channels
 --------
@@ -253,6 +266,8 @@ ff_passive_high 519 mV                    2.2%
 
 At tt, ss and ff the ``capture`` bench gives these figures (``doc/capture.rst``).
 
+At the same crossings the ``model`` bench met every row (``python3 tools/crossed_corners.py model:CROSSING``, ``runs/crossed/*_model.txt``): margins of 0.789 and 0.918 UI (long and short channel) at ss_cold, 0.846 and 0.885 UI at ff_hot_low, 0.861 and 0.890 UI at ss_passive_low and 0.767 and 0.907 UI at ff_passive_high. The ``dco`` bench gave 203 to 577 MHz with 0.0129% of pull at ss_cold, 353 to 799 MHz with 0.0090% at ff_hot_low and 329 to 721 MHz with 0.0065% at ss_passive_low, and stopped at ff_passive_high, where the drawn DCO at band 0, fine 0 runs at 167 MHz and its anchor window of 10 ns held one edge (``doc/design_notes.rst``). In an earlier run at ss_cold ngspice crashed twice in the front-end deck, and the run recorded here finished.
+
 Cells
 -----
 
@@ -263,6 +278,7 @@ Cell                Figure                                 tt           ss      
 =================== ====================================== ============ ============ ============
 rx_term             differential input resistance          100.1 ohm    117.1 ohm    84.4 ohm
 rx_term             pad capacitance per leg                200.3 fF     217.2 fF     182.7 fF
+rx_term and ctle    pad load per leg, boost code 3         377.6 fF     386.8 fF     360.9 fF
 rx_term             vcm                                    1.200 V      1.140 V      1.260 V
 ctle                peaking at 500 MHz, codes 0 and 3      3.0, 11.4 dB 4.2, 10.9 dB 1.9, 11.1 dB
 ctle                output common mode                     1.347 V      1.259 V      1.451 V
