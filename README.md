@@ -61,7 +61,7 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 Every lane, lane_short and model bench starts from the characterisation of its corner, measured with `tools/characterise.py` in its own run folder, so a clean run characterises ten times (three model benches, three lanes, one lane_short and the three model benches of the `ctle_boost_plates` fault). Benches share no results and keep nothing between them. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a front-end run at the characterised DCO period, and one PRBS run of 241 to 246 UI whose transmitter is clocked by the lane's own e0 clock, so no separate clock run is needed.
 
-In the clean run below, with the machine fully loaded, the characterisation took 150 to 279 CPU seconds at tt, 236 and 266 at ss and 302 and 340 at ff (`char/measured.json` of each bench), most of it the clock network's phase run with the lane's receivers and the first rank as its loads and the slicer deck. The PRBS run took 8.38, 6.83 and 9.64 CPU seconds a UI at tt, ss and ff and 8.52 on the short channel (`lane_cpu_s_per_ui`), which is 34, 28 and 40 CPU minutes for the PRBS run alone, before the bench's characterisation, training and front-end run, against 4.48, 3.68 and 5.39 before the first rank and the selectors' limiting stages joined the deck. The `capture` bench took 332, 282 and 552 CPU seconds. The `dco` bench took 376, 326 and 593 CPU seconds (`cpu_s`), most of it the pull run, whose cml2cmos drive the lane's slicer, demux and divider clock pins, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) took under 2 CPU minutes, the range runs 18 to 20 CPU seconds a corner.
+In the clean run below, with the machine fully loaded, the characterisation took 150 to 279 CPU seconds at tt, 236 and 266 at ss and 302 and 340 at ff (`char/measured.json` of each bench), most of it the clock network's phase run with the lane's receivers and the first rank as its loads and the slicer deck. The PRBS run took 8.38, 6.83 and 9.64 CPU seconds a UI at tt, ss and ff and 8.52 on the short channel (`lane_cpu_s_per_ui`), which is 34, 28 and 40 CPU minutes for the PRBS run alone, before the bench's characterisation, training and front-end run, against 4.48, 3.68 and 5.39 before the first rank and the selectors' limiting stages joined the deck (`cpu_lane` in `signoff/pending`). The `capture` bench took 332, 282 and 552 CPU seconds. The `dco` bench took 376, 326 and 593 CPU seconds (`cpu_s`), most of it the pull run, whose cml2cmos drive the lane's slicer, demux and divider clock pins, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) took under 2 CPU minutes, the range runs 18 to 20 CPU seconds a corner.
 
 On a clean clone of 608485c with 8 cores and an empty `HOME`, `.ci/run` took 56 minutes of wall time and 261 CPU minutes (`/usr/bin/time`, user and system time of every child), above the project's budget of about 200 CPU minutes (`ci_cpu` and the `cpu_*` rows in `signoff/pending`). The sign-off's main stage took about 47 minutes, set by the ff lane, and its faults 7 minutes.
 
