@@ -76,21 +76,20 @@ module demux
   endfunction
 
   // a violated flop resolves either way, so it takes a random level
-  always @(posedge sample) begin
+  function automatic bit take(ref real times [$], ref bit values [$]);
     bit violated;
     bit level;
-    level = captured(q0_time, q0_value, $realtime + RANK_LEAD_PS, violated);
+    level = captured(times, values, $realtime + RANK_LEAD_PS, violated);
     if (violated) begin
       level = 1'($urandom);
       violations++;
     end
-    q[0] = level;
-    level = captured(q1_time, q1_value, $realtime + RANK_LEAD_PS, violated);
-    if (violated) begin
-      level = 1'($urandom);
-      violations++;
-    end
-    q[1] = level;
+    return level;
+  endfunction
+
+  always @(posedge sample) begin
+    q[0] = take(q0_time, q0_value);
+    q[1] = take(q1_time, q1_value);
   end
 
 endmodule
