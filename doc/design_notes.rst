@@ -722,3 +722,13 @@ ngspice crash in the front-end deck at ss, 1.71 V, -40 C (open)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: ``python3 tools/crossed_corners.py model:ss_cold`` stopped twice with "ngspice failed on front.spice (exit -11)" after the deck had written two of its four boost codes, so ``runs/crossed/ss_cold_model.txt`` keeps its former record. The same deck run again by hand finished (exit 0), and a copy with the former phase selector in its netlist stopped with "malloc: can't allocate -8 bytes". Cause: not found. The deck holds the transmitter, channel, termination, CTLE and slicers and no phase selector, so the crash is ngspice's own and depends on more than the netlist. Not fixed.
+
+Rank deck after the inverting clock root
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: ``signoff sim signoff/eyemap.toml model --corner tt`` stopped in the characterisation with "measure tq_e0q0: out of interval" in ``rank.spice``, right after the first rank's clock-tree root became an inverter. Cause: the rank deck drove ``clk250`` with a pulse that rises first, so with the inverting root the clock leaf's edges moved half a period against the deck's data edges and reading window, and the reference outputs gave no crossing where the deck measures them. Fix: the deck's clock pulse falls first, so the leaf's edges come where they did before (``tools/characterise.py``), and the model bench at tt then met every row.
+
+Capture bench at the crossed corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the capture bench, run at the four crossings through a copy of ``tools/crossed_corners.py`` that allowed it, stopped at once with "no step limit for corner ss_cold" (and likewise at the other three). Cause: the bench keys its start codes, step limits and load ratios by the names tt, ss and ff only. Not fixed: the crossings' headroom and swing come from the phase scan's headroom run instead (``runs/crossed/*_phases.txt``), and their first-rank setup and hold were not measured.
