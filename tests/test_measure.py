@@ -7,6 +7,7 @@ import pytest
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 
 from measure import (align_delay, bit_grid, capture_margins, compare_bits, crossings, demux_decisions, departure,  # noqa: E402
+                     edge_margins,
                      energy_per_bit_pj, eye, mean_power, median_crossing, phase_error, rank_words, sample,
                      walk)
 from signals import nrz_pwl, prbs7  # noqa: E402
@@ -805,3 +806,19 @@ def test_capture_margins_reject_bad_input():
         capture_margins(t, clock, [early], 0.9, 0.0, 19e-9)
     with pytest.raises(ValueError):
         capture_margins(t, clock, [early], 0.9, 5e-9, 1e-9)
+
+
+def test_edge_margins_known_answer():
+    edges = np.array([0.0, 4.0, 8.0]) * 1e-9
+    changes = np.array([5.0, 1.5, 7.2]) * 1e-9
+    setup, hold = edge_margins(edges, changes)
+    assert setup == pytest.approx(0.8e-9)
+    assert hold == pytest.approx(1.0e-9)
+    # a change on an edge is taken after it: no hold, and its setup runs to the next edge
+    setup, hold = edge_margins(edges, np.array([4.0, 6.5]) * 1e-9)
+    assert hold == pytest.approx(0.0)
+    assert setup == pytest.approx(1.5e-9)
+    with pytest.raises(ValueError):
+        edge_margins(edges, np.array([9.0]) * 1e-9)
+    with pytest.raises(ValueError):
+        edge_margins(edges, np.array([]))

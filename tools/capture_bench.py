@@ -18,7 +18,7 @@ import clock_char  # noqa: E402
 import clock_headroom  # noqa: E402
 import design_env  # noqa: E402
 import lane_bench  # noqa: E402
-from measure import crossings  # noqa: E402
+from measure import crossings, edge_margins  # noqa: E402
 
 ROOT = design_env.ROOT
 TARGET_HZ = 500e6
@@ -94,15 +94,10 @@ def capture_margins(edges, rises, falls, begin, end, settled=None):
     spacing = np.diff(moves[(moves >= begin - GLITCH_NS * 1e-9) & (moves <= end)])
     if np.any(spacing < GLITCH_NS * 1e-9):
         raise CaptureError(f"a glitch between {begin * 1e9:.2f} and {end * 1e9:.2f} ns")
-    setups, holds = [], []
-    for move in moves[(moves >= begin) & (moves <= end)]:
-        after = edges[edges > move]
-        before = edges[edges <= move]
-        if len(after) == 0 or len(before) == 0:
-            raise CaptureError(f"no clock edge on both sides of the change at {move * 1e9:.3f} ns")
-        setups.append(after[0] - move)
-        holds.append(move - before[-1])
-    return min(setups), min(holds)
+    try:
+        return edge_margins(edges, moves[(moves >= begin) & (moves <= end)])
+    except ValueError as error:
+        raise CaptureError(f"between {begin * 1e9:.2f} and {end * 1e9:.2f} ns: {error}") from None
 
 
 def worst(table, key):

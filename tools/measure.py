@@ -353,12 +353,18 @@ def capture_margins(t, clock, outputs, level, start, stop):
     changes = changes[(changes >= start) & (changes <= stop)]
     if changes.size == 0:
         raise ValueError("no output changes in the window")
-    after = np.searchsorted(edges, changes)
+    return edge_margins(edges, changes)
+
+
+def edge_margins(edges, changes):
+    """Least setup and hold (s) of changes against sorted clock edges: setup runs to the first edge
+    after a change, hold from the last edge at or before it. A change outside the edges raises."""
+    edges = np.asarray(edges, dtype=float)
+    changes = np.asarray(changes, dtype=float)
+    after = np.searchsorted(edges, changes, side="right")
     if np.any(after == 0) or np.any(after == len(edges)):
         raise ValueError("a transition lies outside the clock's edges")
-    setup = float(np.min(edges[after] - changes))
-    hold = float(np.min(changes - edges[after - 1]))
-    return setup, hold
+    return float(np.min(edges[after] - changes)), float(np.min(changes - edges[after - 1]))
 
 
 def median_crossing(t, v, bits, ui, t_first, skip=1):
