@@ -90,10 +90,10 @@ LVT pair rejected by the ff model at -40 C
 
 Symptom: ngspice stopped with "Pclm is not positive" for the replica pair at ff. Cause: the kit's nfet_01v8_lvt bin for 2 um fingers at L 0.15 um has a negative Pclm at -40 C (1 um fingers fail on u0). Fix: ring and replica pairs are W 4 um with one finger. Shown by the ff corner run of the dco.
 
-DCO frequency depends on the selected taps (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+DCO frequency depends on the selected taps
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with six phase_sel loads the ring runs at 498.7 MHz when the selectors pick taps on stages 2 and 3 and at 521.6 MHz when they pick stages 1 and 2 (tt, same band and fine code). Large capacitors on ``vbn`` and ``vbp`` in the bench did not change it, so bias coupling is not the cause. Not resolved; the frequency loop must absorb it when the monitor steps. Shown by scratch runs of the dco with six selectors.
+Symptom: with six phase_sel loads the ring runs at 498.7 MHz when the selectors pick taps on stages 2 and 3 and at 521.6 MHz when they pick stages 1 and 2 (tt, same band and fine code). Large capacitors on ``vbn`` and ``vbp`` in the bench did not change it, so bias coupling is not the cause. Shown by scratch runs of the dco with six selectors. Closed by the tap followers ("Selector taps pulled the ring"), after which the selectors no longer load the ring nodes.
 
 Ideal wire estimates in the LVS netlist
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -238,7 +238,7 @@ Clock network
 Selector taps pulled the ring
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: monitor codes 0 and 15 moved the DCO by 0.33% and 0.31% at tt, and the model lost lock at every monitor jump from phase 15 back to 0. Cause: the multiplexer pairs hung on the ring nodes, and their load changed when their tails switched. Fix: every ring node drives one lvt source follower inside the dco cell, and ``ph[7:0]`` are the follower outputs. The ring loads went from 4 to 8 units a side to keep the frequency. The largest pull is now 0.0044% at tt, 0.0029% at ss and 0.0076% at ff (``dco`` bench).
+Symptom: monitor codes 0 and 15 moved the DCO by 0.33% and 0.31% at tt, and the model lost lock at every monitor jump from phase 15 back to 0. Cause: the multiplexer pairs hung on the ring nodes, and their load changed when their tails switched. Fix: every ring node drives one lvt source follower inside the dco cell, and ``ph[7:0]`` are the follower outputs. The ring loads went from 4 to 8 units a side to keep the frequency. The largest pull was then 0.0044% at tt, 0.0029% at ss and 0.0076% at ff (``dco`` bench, schematic). The present figures are in the datasheet.
 
 Monitor enable disturbed the ring's bias
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -248,7 +248,7 @@ Symptom: turning the monitor on moved the DCO by 4.36% at ff and 0.32% at ss (fi
 Top of the range at ss
 ~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the top code reached about 500 MHz at ss. Cause: the swing loop saturated (``vbp`` at 0.17 V, replica at 1.08 V against a 1.24 V target) and the DAC current was at its limit. Fix: loads of 8 units and a band step of 3.25 uA. The range at ss now reaches 560.7 MHz (``dco`` bench).
+Symptom: the top code reached about 500 MHz at ss. Cause: the swing loop saturated (``vbp`` at 0.17 V, replica at 1.08 V against a 1.24 V target) and the DAC current was at its limit. Fix: loads of 8 units and a band step of 3.25 uA. The range at ss then reached 560.7 MHz (``dco`` bench, schematic). The drawn DCO reaches 537 MHz at ss (datasheet).
 
 Characterised DCO faster than the lane
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -511,10 +511,10 @@ The dco bench figures are from the schematic at the converged 10 ps step limit.
 
 The pull at ff_hot_low is twice that of the locked ff corner and the closest to its row of every corner run. At ss_cold the fine step stays below the 0.04% of the plan, as at ss.
 
-Phase steps at ss and -40 C (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Phase steps at ss and -40 C
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-At ``ss_cold`` the characterised data phases step by 112, 130 and 213 ps within a tap and then go back by 205 ps at the tap boundary, and the monitor phases likewise (``phase_data`` and ``phase_mon`` of the model bench's ``model.par`` at that crossing). Every model row is still met, but the margins fall to 0.386 and 0.520 UI, against 0.782 and 0.930 UI with the earlier 4.4, 4.65 and 4.9 um loads on 2 um switches, whose three load steps already added to about 264 ps there. The replica's delay follows its load about twice as steeply at -40 C as at 105 C on the slow process, and the larger loads that bring the locked corners within 62.5 +- 20 ps make the steps worse at this crossing. Not mended yet. A load that scales with the replica's own time constant (a switched copy of the ring stage's load devices rather than MIM squares) is the likely fix.
+At ``ss_cold`` the characterised data phases step by 112, 130 and 213 ps within a tap and then go back by 205 ps at the tap boundary, and the monitor phases likewise (``phase_data`` and ``phase_mon`` of the model bench's ``model.par`` at that crossing). Every model row is still met, but the margins fall to 0.386 and 0.520 UI, against 0.782 and 0.930 UI with the earlier 4.4, 4.65 and 4.9 um loads on 2 um switches, whose three load steps already added to about 264 ps there. The replica's delay follows its load about twice as steeply at -40 C as at 105 C on the slow process, and the larger loads that bring the locked corners within 62.5 +- 20 ps make the steps worse at this crossing. Closed by the selector whose taps reach the multiplexer through MIM capacitors, with two limiting stages ("Multiplexer tail in triode" and "One limiting stage at ss"), after which every phase scan at ss_cold is monotonic (``runs/crossed/ss_cold_phases.txt``).
 
 cml2cmos latched at ss and -40 C
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -595,10 +595,10 @@ DCO period in the lane deck against the clock run
 
 At the same trained codes (tt, band 5, fine 193) the former clock run fitted a bit period of 1000.6 ps, the lane deck with the generator 999.53 to 999.55 ps, and the characterised table gives 999.90 ps. The ring's period at the 40 ps limit follows the time steps that the rest of the deck forces, and the generator's bridges add breakpoints at every transition. The generator follows the ring, so the data keep their place on the e0 clock whatever the period, and the lane checks only that it stays within 0.2% of 1 GHz and that its idle period before 50 ns is within 0.05% of the one with data (0.017% here).
 
-Lane CPU at ff above its target (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Lane CPU at ff above its target
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the ff lane bench took 27.4 CPU minutes against a target of 25, of which the PRBS run took 1,343 s (5.46 CPU s a UI, 18,919 time points in 246 UI). The tt bench took 25.3 and, in a second run with the same figures, 23.8 CPU minutes against 21, and ss 17.1 (``signoff sim signoff/eyemap.toml lane`` at each corner, each beside another lane bench). Cause: the generator's clock sensing adds about a quarter to the PRBS run's time points, and the cost of a time point rose from 51 to 53 ms in the quieter design-time runs to 60 to 71 ms in these runs, as other runs shared the machine. The removed clock run had cost about 280 CPU s at tt and 440 s at ff. Not fixed yet: the sensing could act on the rising clock edges alone, and the run's idle stretch and its spare bits at the end could be shortened.
+Symptom: the ff lane bench took 27.4 CPU minutes against a target of 25, of which the PRBS run took 1,343 s (5.46 CPU s a UI, 18,919 time points in 246 UI). The tt bench took 25.3 and, in a second run with the same figures, 23.8 CPU minutes against 21, and ss 17.1 (``signoff sim signoff/eyemap.toml lane`` at each corner, each beside another lane bench). Cause: the generator's clock sensing adds about a quarter to the PRBS run's time points, and the cost of a time point rose from 51 to 53 ms in the quieter design-time runs to 60 to 71 ms in these runs, as other runs shared the machine. The removed clock run had cost about 280 CPU s at tt and 440 s at ff. The sensing could act on the rising clock edges alone, and the run's idle stretch and its spare bits at the end could be shortened. Superseded by the first rank's cost, which the ``cpu_lane`` item of ``signoff/pending`` gives.
 
 Pull with the lane's receivers on the clock outputs
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

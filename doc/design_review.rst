@@ -78,7 +78,7 @@ Findings
    * - 13
      - Lock in 40 us closes only with a proportional step of at least two fine LSBs and counting windows that double at each bit.
      - low
-     - The proportional step is two fine LSBs. The doubling windows were replaced by equal windows (L6).
+     - The CDR's proportional step is three fine LSBs (``PROPORTIONAL`` in ``rtl/cdr.sv``). The frequency search counts over windows of W, W, 2W, 2W, 4W, 4W, 8W and 16W ``clk_ref`` cycles, which double every second step rather than every step (L6).
      - the ``model`` bench's ``lock_time_us`` (row ``model_lock_time``); ``tb/freq_acq_tb.sv``
 
 Second reading
@@ -156,7 +156,7 @@ The first transistor lane was read and run at tt after it closed, and a reading 
    * - L6
      - Frequency acquisition with doubling windows decided its MSB on 20 counts and ended 0.25 to 0.31% off.
      - high
-     - The fine search uses equal windows long enough for the fine step and ends within two fine LSBs.
+     - The fine search steps both ways and holds on an exact count, so a short early window can only hold the code, and the windows double every second step (W, W, 2W, 2W, 4W, 4W, 8W, 16W) up to one long enough for the fine step. It ends within two fine LSBs.
      - ``tb/freq_acq_tb.sv`` (targets 32 to 224, steps 0.04 to 0.1%, -300 to +300 ppm); the logic bench's ``target*`` cases; the ``model`` bench's lock cases
    * - L7
      - A converged step limit for every oscillating run would cost about 60 CPU minutes a lane bench.
