@@ -18,7 +18,7 @@ rin sin inn 50
 vck sck 0 pulse(0 {vdd} 0.1n 60p 60p 0.94n 2n)
 rck sck clk 100
 
-* bias cell stand-in: 20 uA into a pmos mirror (w 4 um, l 1 um), so the output collapses when en opens it
+* bias cell stand-in: 20 uA into a pmos mirror (w 4 um, l 1 um), as the bias cell's outputs are pmos mirrors
 iref pd 0 {20u*bias_scale}
 xpd pd pd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 xpo ibias pd vdd vdd sky130_fd_pr__pfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725

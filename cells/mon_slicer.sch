@@ -252,27 +252,17 @@ C {lab_pin.sym} 820 970 0 1 {name=l177 lab=vdd}
 C {lab_pin.sym} 820 1030 0 1 {name=l178 lab=outn}
 C {lab_pin.sym} 780 1000 0 0 {name=l179 lab=qp}
 C {lab_pin.sym} 820 1000 0 1 {name=l180 lab=vdd}
-C {sky130_fd_pr/nfet_01v8.sym} 1000 1000 0 0 {name=MB0 L=0.15 W=2 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1020 970 0 1 {name=l181 lab=ibias}
-C {lab_pin.sym} 1020 1030 0 1 {name=l182 lab=nb}
-C {lab_pin.sym} 980 1000 0 0 {name=l183 lab=en}
-C {lab_pin.sym} 1020 1000 0 1 {name=l184 lab=vss}
-T {en low: bias cell output collapses} 940 1045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1000 0 0 {name=MB1 L=8 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1220 970 0 1 {name=l185 lab=nb}
+C {lab_pin.sym} 1220 970 0 1 {name=l185 lab=ibias}
 C {lab_pin.sym} 1220 1030 0 1 {name=l186 lab=vss}
-C {lab_pin.sym} 1180 1000 0 0 {name=l187 lab=nb}
+C {lab_pin.sym} 1180 1000 0 0 {name=l187 lab=ibias}
 C {lab_pin.sym} 1220 1000 0 1 {name=l188 lab=vss}
 T {64 units carry 20 uA} 1140 1045 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1400 1000 0 0 {name=MB2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
-C {lab_pin.sym} 1420 970 0 1 {name=l189 lab=nb}
-C {lab_pin.sym} 1420 1030 0 1 {name=l190 lab=vss}
-C {lab_pin.sym} 1380 1000 0 0 {name=l191 lab=enb}
-C {lab_pin.sym} 1420 1000 0 1 {name=l192 lab=vss}
+T {never switched, a gated mirror output kicked the shared bias line and pulled the dco by 0.8%} 940 1075 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1200 0 0 {name=MS0 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1170 0 1 {name=l193 lab=d0}
 C {lab_pin.sym} 20 1230 0 1 {name=l194 lab=vss}
-C {lab_pin.sym} -20 1200 0 0 {name=l195 lab=nb}
+C {lab_pin.sym} -20 1200 0 0 {name=l195 lab=ibias}
 C {lab_pin.sym} 20 1200 0 1 {name=l196 lab=vss}
 T {long l: unit match} -60 1245 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1200 0 0 {name=MI0 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
@@ -298,7 +288,7 @@ C {lab_pin.sym} 820 1200 0 1 {name=l212 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1200 0 0 {name=MS1 L=8 W=0.5 nf=1 mult=2 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1170 0 1 {name=l213 lab=d1}
 C {lab_pin.sym} 1020 1230 0 1 {name=l214 lab=vss}
-C {lab_pin.sym} 980 1200 0 0 {name=l215 lab=nb}
+C {lab_pin.sym} 980 1200 0 0 {name=l215 lab=ibias}
 C {lab_pin.sym} 1020 1200 0 1 {name=l216 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1200 0 0 {name=MI1 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1170 0 1 {name=l217 lab=tb1}
@@ -323,7 +313,7 @@ C {lab_pin.sym} 220 1400 0 1 {name=l232 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1400 0 0 {name=MS2 L=8 W=0.5 nf=1 mult=4 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1370 0 1 {name=l233 lab=d2}
 C {lab_pin.sym} 420 1430 0 1 {name=l234 lab=vss}
-C {lab_pin.sym} 380 1400 0 0 {name=l235 lab=nb}
+C {lab_pin.sym} 380 1400 0 0 {name=l235 lab=ibias}
 C {lab_pin.sym} 420 1400 0 1 {name=l236 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 1400 0 0 {name=MI2 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1370 0 1 {name=l237 lab=tb2}
@@ -348,7 +338,7 @@ C {lab_pin.sym} 1220 1400 0 1 {name=l252 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1400 0 0 {name=MS3 L=8 W=0.5 nf=1 mult=8 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1370 0 1 {name=l253 lab=d3}
 C {lab_pin.sym} 1420 1430 0 1 {name=l254 lab=vss}
-C {lab_pin.sym} 1380 1400 0 0 {name=l255 lab=nb}
+C {lab_pin.sym} 1380 1400 0 0 {name=l255 lab=ibias}
 C {lab_pin.sym} 1420 1400 0 1 {name=l256 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 0 1600 0 0 {name=MI3 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 1570 0 1 {name=l257 lab=tb3}
@@ -373,7 +363,7 @@ C {lab_pin.sym} 620 1600 0 1 {name=l272 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 800 1600 0 0 {name=MS4 L=8 W=0.5 nf=1 mult=16 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 1 {name=l273 lab=d4}
 C {lab_pin.sym} 820 1630 0 1 {name=l274 lab=vss}
-C {lab_pin.sym} 780 1600 0 0 {name=l275 lab=nb}
+C {lab_pin.sym} 780 1600 0 0 {name=l275 lab=ibias}
 C {lab_pin.sym} 820 1600 0 1 {name=l276 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1000 1600 0 0 {name=MI4 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1020 1570 0 1 {name=l277 lab=tb4}
@@ -398,7 +388,7 @@ C {lab_pin.sym} 20 1800 0 1 {name=l292 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 200 1800 0 0 {name=MS5 L=8 W=0.5 nf=1 mult=32 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 220 1770 0 1 {name=l293 lab=d5}
 C {lab_pin.sym} 220 1830 0 1 {name=l294 lab=vss}
-C {lab_pin.sym} 180 1800 0 0 {name=l295 lab=nb}
+C {lab_pin.sym} 180 1800 0 0 {name=l295 lab=ibias}
 C {lab_pin.sym} 220 1800 0 1 {name=l296 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 400 1800 0 0 {name=MI5 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l297 lab=tb5}
@@ -423,7 +413,7 @@ C {lab_pin.sym} 1020 1800 0 1 {name=l312 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 1800 0 0 {name=MS6 L=8 W=0.5 nf=1 mult=64 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l313 lab=d6}
 C {lab_pin.sym} 1220 1830 0 1 {name=l314 lab=vss}
-C {lab_pin.sym} 1180 1800 0 0 {name=l315 lab=nb}
+C {lab_pin.sym} 1180 1800 0 0 {name=l315 lab=ibias}
 C {lab_pin.sym} 1220 1800 0 1 {name=l316 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 1400 1800 0 0 {name=MI6 L=0.15 W=0.42 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1420 1770 0 1 {name=l317 lab=tb6}
@@ -448,7 +438,7 @@ C {lab_pin.sym} 420 2000 0 1 {name=l332 lab=vss}
 C {sky130_fd_pr/nfet_01v8.sym} 600 2000 0 0 {name=MS7 L=8 W=0.5 nf=1 mult=1 ad="'int((nf+1)/2) * W/nf * 0.29'" pd="'2*int((nf+1)/2) * (W/nf + 0.29)'" as="'int((nf+2)/2) * W/nf * 0.29'" ps="'2*int((nf+2)/2) * (W/nf + 0.29)'" nrd="'0.29 / W'" nrs="'0.29 / W'" sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 620 1970 0 1 {name=l333 lab=tn}
 C {lab_pin.sym} 620 2030 0 1 {name=l334 lab=vss}
-C {lab_pin.sym} 580 2000 0 0 {name=l335 lab=nb}
+C {lab_pin.sym} 580 2000 0 0 {name=l335 lab=ibias}
 C {lab_pin.sym} 620 2000 0 1 {name=l336 lab=vss}
 T {cancels the half step at code 0} 540 2045 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po_0p35.sym} 800 2000 0 0 {name=RC L=7.85 model=res_high_po_0p35 spiceprefix=X mult=1}
@@ -517,8 +507,8 @@ C {lab_pin.sym} 1200 2430 0 0 {name=l377 lab=vss}
 C {capa.sym} 1400 2400 0 0 {name=cw_ck value=3f}
 C {lab_pin.sym} 1400 2370 0 0 {name=l378 lab=ck}
 C {lab_pin.sym} 1400 2430 0 0 {name=l379 lab=vss}
-C {capa.sym} 0 2600 0 0 {name=cw_nb value=2f}
-C {lab_pin.sym} 0 2570 0 0 {name=l380 lab=nb}
+C {capa.sym} 0 2600 0 0 {name=cw_ibias value=2f}
+C {lab_pin.sym} 0 2570 0 0 {name=l380 lab=ibias}
 C {lab_pin.sym} 0 2630 0 0 {name=l381 lab=vss}
 C {capa.sym} 200 2600 0 0 {name=cw_cr value=1f}
 C {lab_pin.sym} 200 2570 0 0 {name=l382 lab=cr}

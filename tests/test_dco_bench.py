@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import clock_char  # noqa: E402
 from clock_char import (ClockError, anchor_codes, clock_phase, current_grid, drift_corrected_pull,  # noqa: E402
                         frequency_map, phase_figures, ring_period, wrap)
-from dco_bench import (band_for, band_overlap, converged_limit, fine_figures, selector_pulls,  # noqa: E402
+from dco_bench import (band_for, band_overlap, converged_limit, fine_figures, pull_segments, selector_pulls,  # noqa: E402
                        table_scale)
 
 
@@ -69,12 +69,31 @@ def test_pull_needs_two_references():
 @pytest.mark.parametrize("order", [1, -1])
 def test_selector_pull_is_the_spread_in_either_order(order):
     segments = [{}, {"d0": 0}, {"d0": 7}, {"mon": 0}, {"mon": 15}, {"d1": 0}, {"d1": 7},
-                {"e0": 15}, {"e1": 15}, {"div": 15}, {}]
-    pulls = [0.0, 1e-4 * order, -3e-4 * order, 2e-5, -2e-5, 0.0, 0.0, 0.0, 0.0, 5e-6, 0.0]
+                {"e0": 15}, {"e1": 15}, {"div": 15}, {"mon_en": 0}, {}]
+    pulls = [0.0, 1e-4 * order, -3e-4 * order, 2e-5, -2e-5, 0.0, 0.0, 0.0, 0.0, 5e-6, -7e-5 * order, 0.0]
     result = selector_pulls(segments, pulls)
     assert result["d0"] == pytest.approx(4e-4)
     assert result["mon"] == pytest.approx(4e-5)
     assert result["div"] == pytest.approx(5e-6)
+    assert result["mon_en"] == pytest.approx(7e-5)
+
+
+def test_pull_segments_gate_the_monitor_once_between_references():
+    segments = pull_segments()
+    gated = [k for k, codes in enumerate(segments) if codes.get("mon_en") == 0]
+    assert len(gated) == 1
+    assert segments[gated[0] - 1] == {} or segments[gated[0] + 1] == {}
+    assert segments[0] == {} and segments[-1] == {}
+
+
+def test_monitor_schedule_follows_the_gated_segment():
+    steps = clock_char.monitor_schedule([{}, {"mon_en": 0}, {"d0": 0}], 10e-9, 5e-9)
+    assert [level for _, level in steps] == [1, 1, 0, 1]
+    assert [instant for instant, _ in steps] == pytest.approx([0.0, 10e-9, 15e-9, 20e-9])
+    with pytest.raises(clock_char.ClockError):
+        clock_char.monitor_schedule([{"mon_en": 2}], 0.0, 1e-9)
+    with pytest.raises(clock_char.ClockError):
+        clock_char.segment_schedule([{"mon_enable": 0}], 0.0, 1e-9)
 
 
 def test_selector_pull_fails_when_a_selector_never_moves():

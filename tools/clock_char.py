@@ -36,6 +36,8 @@ SELECTORS = {
 }
 SELECTOR_TOP = {"d0": 7, "d1": 7, "e0": 15, "e1": 15, "mon": 15, "div": 15}
 CONTROLS = list(SELECTOR_TOP)
+# a stepped run's segment can also gate the monitor slicer and ladder
+MONITOR_ENABLE = "mon_en"
 # the lane's codes, the monitor at its middle phase
 LANE_CODES = {"d0": 4, "d1": 4, "e0": 0, "e1": 0, "mon": 8, "div": 0}
 
@@ -86,14 +88,15 @@ def bias_lines(vdd, bias_scale):
     ]
 
 
-def receiver_cells(vdd, level3="vdd_mon", inputs=()):
+def receiver_cells(vdd, level3="vdd_mon", inputs=(), monitor=1):
     """Slicers, monitor with its ladder at level 8, demuxes and both dividers, connected as in the lane,
-    every trim code at 0; inputs are the lines that drive vinp, vinn and the ladder's level3 node."""
+    every trim code at 0; inputs are the lines that drive vinp, vinn and the ladder's level3 node, and
+    monitor is mon_en's level or its (time_s, level) steps."""
     zeros = " ".join(["0"] * 7)
     lines = [f"vdd_{name} vdd_{name} 0 {vdd}" for name in ("slicer", "mon", "demux", "div")]
     lines += [
         f"vrst rst 0 pwl(0 {vdd} 5n {vdd} 5.05n 0)",
-        f"vmon_en mon_en 0 {vdd}",
+        f"vmon_en mon_en 0 {level_text(monitor, vdd)}",
         *inputs,
         f"xladder refp refn {level3} 0 0 0 mon_en vdd_mon 0 ladder",
         f"xsd0 vinp vinn ckd0 sd0p sd0n {zeros} ib2 vdd_slicer 0 slicer",
@@ -125,10 +128,10 @@ def input_level(vdd, sign, flips_ns):
     return f"pwl({' '.join(points)})"
 
 
-def receiver_lines(vdd, flips_ns=()):
+def receiver_lines(vdd, flips_ns=(), monitor=1):
     """The receivers that the six cml2cmos drive in the lane, with the slicers' inputs through 50 ohm a leg;
     the input's sign reverses at each of flips_ns."""
-    return receiver_cells(vdd, inputs=[
+    return receiver_cells(vdd, monitor=monitor, inputs=[
         # a clear input difference keeps every latch away from its metastable point
         f"vinp sinp 0 {input_level(vdd, 1, flips_ns)}",
         f"vinn sinn 0 {input_level(vdd, -1, flips_ns)}",
@@ -171,7 +174,7 @@ def first_rank_lines(vdd, clock=RANK_CLOCK):
     ]
 
 
-def clock_body(band, fine, controls, vdd, bias_scale, receivers=False, flips_ns=()):
+def clock_body(band, fine, controls, vdd, bias_scale, receivers=False, flips_ns=(), monitor=1):
     """Sources and instances of the DCO with the lane's six selectors and cml2cmos.
 
     controls maps a selector name to a code or to a list of (time_s, code). As in the lane, every
@@ -210,7 +213,7 @@ def clock_body(band, fine, controls, vdd, bias_scale, receivers=False, flips_ns=
         if not receivers:
             body.append(f"cl{name} ck{name} 0 {SLICER_CLOCK_LOAD_F * 1e15:g}f")
     if receivers:
-        body += receiver_lines(vdd, flips_ns)
+        body += receiver_lines(vdd, flips_ns, monitor)
     return body
 
 
@@ -524,6 +527,9 @@ def anchor_run(header, netlist, work, vdd, bias_scale, codes, max_step_ps, name=
 
 def segment_schedule(segments, start_s, length_s):
     """Per selector, the code schedule of a stepped run whose segment k starts at start + k x length."""
+    unknown = {name for codes in segments for name in codes} - set(CONTROLS) - {MONITOR_ENABLE}
+    if unknown:
+        raise ClockError(f"no control named {', '.join(sorted(unknown))}")
     schedules = {}
     for name in CONTROLS:
         steps = [(0.0, LANE_CODES[name])]
@@ -531,6 +537,17 @@ def segment_schedule(segments, start_s, length_s):
             steps.append((start_s + index * length_s, codes.get(name, LANE_CODES[name])))
         schedules[name] = steps
     return schedules
+
+
+def monitor_schedule(segments, start_s, length_s):
+    """mon_en's (time_s, level) steps of a stepped run, high but in the segments that set it to 0."""
+    steps = [(0.0, 1)]
+    for index, codes in enumerate(segments):
+        level = codes.get(MONITOR_ENABLE, 1)
+        if level not in (0, 1):
+            raise ClockError(f"mon_en level {level} is neither 0 nor 1")
+        steps.append((start_s + index * length_s, level))
+    return steps
 
 
 def stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments, segment_ns, max_step_ps, name,
@@ -542,7 +559,10 @@ def stepped_run(header, netlist, work, vdd, bias_scale, band, fine, segments, se
     start = settle_ns * 1e-9
     length = segment_ns * 1e-9
     schedules = segment_schedule(segments, start, length)
-    body = clock_body(band, fine, schedules, vdd, bias_scale, receivers)
+    monitor = monitor_schedule(segments, start, length)
+    if not receivers and any(level == 0 for _, level in monitor):
+        raise ClockError("mon_en reaches the monitor slicer and ladder, which only the receivers hold")
+    body = clock_body(band, fine, schedules, vdd, bias_scale, receivers, monitor=monitor)
     vectors = ["v(p0)", "v(p4)", "i(vdd_dco)", "i(vdd_clk)"] + [f"v(ck{clock})" for clock in clocks]
     stop_ns = settle_ns + len(segments) * segment_ns
     text = clock_deck(f"clock network, {len(segments)} selector settings", header, netlist, body, stop_ns,

@@ -41,11 +41,12 @@ PULL_SETTLE_NS = 44.0
 
 
 def pull_segments(group=3):
-    """Each selector at its end codes, with the lane's codes before and after every group."""
+    """Each selector at its end codes and the monitor gated, with the lane's codes before and after every group."""
     moves = []
     for name in ("d0", "d1", "mon", "e0", "e1", "div"):
         for code in sorted({0, clock_char.SELECTOR_TOP[name]} - {clock_char.LANE_CODES[name]}):
             moves.append({name: code})
+    moves.append({clock_char.MONITOR_ENABLE: 0})
     segments = [{}]
     for start in range(0, len(moves), group):
         segments += moves[start:start + group] + [{}]
@@ -58,10 +59,10 @@ def selector_pulls(segments, pulls):
         raise ValueError("one pull per segment is needed")
     reference = [p for s, p in zip(segments, pulls) if not s]
     result = {}
-    for name in clock_char.CONTROLS:
+    for name in clock_char.CONTROLS + [clock_char.MONITOR_ENABLE]:
         values = list(reference) + [p for s, p in zip(segments, pulls) if name in s]
         if len(values) == len(reference):
-            raise ValueError(f"no segment moves selector {name}")
+            raise ValueError(f"no segment moves {name}")
         result[name] = max(values) - min(values)
     return result
 

@@ -3,7 +3,7 @@ mon_slicer
 
 The monitor slicer is the slicer of ``cells/slicer.sch`` with a reference input pair. The reference pair (3 um by 0.15 um, two fingers, equal to the input pair) has ``refn`` on the ``xp`` side and ``refp`` on the ``xn`` side, so the latch decides on (inp - inn) - (refp - refn). ``outp`` is high when the input difference is above the reference difference. The reference pair has its own clocked tail, equal to the input pair's, so the gain from the reference to the threshold does not depend on how far the ladder's common mode is from the CTLE's. The trim pair, the trim DAC and the output latch are those of the slicer (see ``doc/cells/slicer.rst``).
 
-The clock is gated inside the cell by a NAND with ``en`` and an inverter. When ``en`` is low the latch stays in precharge, the third input of the NOR latch holds ``outp`` low and ``outn`` high, and an nmos switch opens the path from ``ibias`` to the DAC's diode while a second nmos pulls the DAC gates to vss. The bias cell's output then rises to vdd and stops sourcing current.
+The clock is gated inside the cell by a NAND with ``en`` and an inverter. When ``en`` is low the latch stays in precharge and the third input of the NOR latch holds ``outp`` low and ``outn`` high. The bias current and the trim DAC are never switched. The bias cell's outputs share one pmos gate line with the DCO's, and a switch that cut ``ibias`` drove its mirror output into triode, which moved that line by 9 mV for tens of nanoseconds and the DCO by 0.8% (tt, 10 ps limit, clock network with the lane's receivers). The DAC's diode and gates also hold about 8 pF, which took more than 100 ns to charge again after each enable. Gating costs 40 uA of DAC current while the monitor is off.
 
 Ports
 -----
@@ -25,7 +25,7 @@ Ports
      - CMOS clock, high evaluates and low precharges
    * - en
      - in
-     - 1 runs the slicer; 0 stops the clock and the bias current (1.8 V CMOS)
+     - 1 runs the slicer; 0 stops its clock (1.8 V CMOS)
    * - outp, outn
      - out
      - decision, held for the whole cycle; outp high when inp - inn is above refp - refn plus the trim threshold; 0 and 1 while en is low
@@ -42,7 +42,7 @@ Ports
 Figures
 -------
 
-Thresholds, trim and enable figures are from ``bench/slicer_mon.spice``. The reference comes from the ladder cell, and the threshold is found by bisection on a DC input difference, 15 halvings of a 600 mV window, at the second clock edge. The ladder value is read at that edge. The bias current comes from a pmos mirror stand-in, so that its output can collapse when ``en`` is low. The inputs are driven through 50 ohm per leg at 1.35 V, the clock with 60 ps ramps through 100 ohm, and each output is loaded with 8 fF.
+Thresholds, trim and enable figures are from ``bench/slicer_mon.spice``. The reference comes from the ladder cell, and the threshold is found by bisection on a DC input difference, 15 halvings of a 600 mV window, at the second clock edge. The ladder value is read at that edge. The bias current comes from a pmos mirror stand-in, as from the bias cell. The inputs are driven through 50 ohm per leg at 1.35 V, the clock with 60 ps ramps through 100 ohm, and each output is loaded with 8 fF.
 
 .. list-table::
    :header-rows: 1
@@ -63,10 +63,10 @@ Thresholds, trim and enable figures are from ``bench/slicer_mon.spice``. The ref
      - 116.2
    * - power with the bias current, same conditions (uW)
      - 245
-   * - supply current, en low (nA)
-     - 18
-   * - current into ibias, en high and low
-     - 19.8 uA, 3 pA
+   * - supply current, en low (uA)
+     - 39.8
+   * - current into ibias, en high and low (uA)
+     - 19.8, 19.8
    * - outp and outn, en low (V)
      - 0.000, 1.800
 
