@@ -9,7 +9,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
 import clock_char  # noqa: E402
 from clock_char import (ClockError, anchor_codes, clock_phase, current_grid, drift_corrected_pull,  # noqa: E402
                         frequency_map, phase_figures, ring_period, wrap)
-from dco_bench import (band_for, band_overlap, converged_limit, fine_figures, pull_segments, selector_pulls,  # noqa: E402
+from dco_bench import (band_for, band_overlap, converged_limit, fine_figures, pull_floor, pull_segments, selector_pulls,  # noqa: E402
                        table_scale)
 
 
@@ -76,6 +76,22 @@ def test_selector_pull_is_the_spread_in_either_order(order):
     assert result["mon"] == pytest.approx(4e-5)
     assert result["div"] == pytest.approx(5e-6)
     assert result["mon_en"] == pytest.approx(7e-5)
+    # one end code on the far side of the lane code from the other, or both on one side
+    segments[1:3] = [{"d0": 0}, {"d0": 7}]
+    pulls[1:3] = [2e-5 * order, 5e-5 * order]
+    assert selector_pulls(segments, pulls)["d0"] == pytest.approx(5e-5)
+
+
+def test_selector_pull_leaves_the_references_scatter_to_the_floor():
+    segments = [{}, {"d0": 0}, {}, {"d0": 7}, {}, {"d1": 0}, {}, {"d1": 7}, {}]
+    pulls = [3e-5, 1e-5, -4e-5, 0.0, 1e-5, 0.0, 0.0, 0.0, 0.0]
+    result = {name: value for name, value in selector_pulls(
+        segments + [{"mon": 0}, {"mon": 15}, {"e0": 15}, {"e1": 15}, {"div": 15}, {"mon_en": 0}],
+        pulls + [0.0] * 6).items()}
+    assert result["d0"] == pytest.approx(1e-5)
+    assert pull_floor(segments, pulls) == pytest.approx(4e-5)
+    with pytest.raises(ValueError):
+        pull_floor([{}, {"d0": 0}], [0.0, 1e-5])
 
 
 def test_pull_segments_gate_the_monitor_once_between_references():

@@ -54,17 +54,33 @@ def pull_segments(group=3):
 
 
 def selector_pulls(segments, pulls):
-    """Per selector, the spread of the relative frequency over its lane code and end codes."""
+    """Per selector, the spread of the relative frequency over its end codes and the lane code, which the
+    drift line through the reference segments gives as 0.
+
+    The reference segments' own residuals from that line are the run's floor (pull_floor), printed apart,
+    so that a figure does not grow with the number of references.
+    """
     if len(segments) != len(pulls):
         raise ValueError("one pull per segment is needed")
     reference = [p for s, p in zip(segments, pulls) if not s]
+    if len(reference) < 2:
+        raise ValueError("at least two reference segments are needed")
     result = {}
     for name in clock_char.CONTROLS + [clock_char.MONITOR_ENABLE]:
-        values = list(reference) + [p for s, p in zip(segments, pulls) if name in s]
-        if len(values) == len(reference):
+        values = [p for s, p in zip(segments, pulls) if name in s]
+        if not values:
             raise ValueError(f"no segment moves {name}")
+        values.append(0.0)
         result[name] = max(values) - min(values)
     return result
+
+
+def pull_floor(segments, pulls):
+    """Largest residual of a reference segment from the drift line."""
+    reference = [abs(p) for s, p in zip(segments, pulls) if not s]
+    if len(reference) < 2:
+        raise ValueError("at least two reference segments are needed")
+    return max(reference)
 
 
 def table_scale(table, alone, alone_coarse, loaded_coarse):
@@ -139,6 +155,7 @@ def main():
                                                            PULL_STEP_PS, "pull")
     marks.append(("pull", children_cpu()))
     per_selector = selector_pulls(segments, pulls)
+    floor = pull_floor(segments, pulls)
 
     # the selectors' load moves the DCO a little: the DCO alone at that code at both limits gives the load's
     # share apart from the pull run's limit, and the table is scaled to the loaded frequency at 10 ps
@@ -171,6 +188,7 @@ def main():
     for name, value in per_selector.items():
         print(f"pull_{name}_pct = {value * 100:.4f}")
     print(f"pull_max_pct = {max(per_selector.values()) * 100:.4f}")
+    print(f"pull_floor_pct = {floor * 100:.4f}")
     print(f"loaded_ratio = {ratio:.6f}")
     print(f"load_ratio = {load:.6f}")
     print(f"power_dco_mw = {powers['dco'] * 1e3:.3f}")
