@@ -40,7 +40,7 @@ A slicer samples v at the rising edge of its clock and decides 1 when
 
     v + n > V\ :sub:`os` + g × trim
 
-where n is Gaussian with the rms ``noise_rms``, V\ :sub:`os` is the slicer's entry in ``slicer_offset``, g its entry in ``trim_gain`` and trim the signed 7-bit code from the logic. The monitor adds ``ladder[level]`` to its threshold. The noise is drawn for every decision by the Box-Muller method from ``$urandom``, which is seeded once from ``+seed``. The monitor makes no decision while ``mon_en`` is low.
+where n is Gaussian with the rms ``noise_rms`` of the boost code in use, V\ :sub:`os` is the slicer's entry in ``slicer_offset``, g its entry in ``trim_gain`` and trim the signed 7-bit code from the logic. The monitor adds ``ladder[level]`` to its threshold. The noise is drawn for every decision by the Box-Muller method from ``$urandom``, which is seeded once from ``+seed``. The monitor makes no decision while ``mon_en`` is low.
 
 DCO
 ~~~
@@ -49,7 +49,7 @@ The ring integrates its own period. Cycle n lasts
 
     T\ :sub:`n` = 1 / ( f[band, fine] × S × (1 + p) ) + σ\ :sub:`j` × x\ :sub:`n`
 
-where f is ``dco_freq`` at index 256 × band + fine, S is the run's frequency scale, x\ :sub:`n` is a unit Gaussian and σ\ :sub:`j` is the rms jitter of one cycle (``+jitter_ps``, 0.2 ps by default). Because every period draws its own error, the phase performs a random walk. The pull p adds the selectors' loading of the ring taps:
+where f is ``dco_freq`` at index 256 × band + fine, S is the run's frequency scale, x\ :sub:`n` is a unit Gaussian and σ\ :sub:`j` is the rms jitter of one cycle (``dco_jitter_ps``). Because every period draws its own error, the phase performs a random walk. The pull p adds the selectors' loading of the ring taps:
 
     p = p\ :sub:`d0` × sel\ :sub:`d0`/7 + p\ :sub:`d1` × sel\ :sub:`d1`/7 + p\ :sub:`mon` × sel\ :sub:`mon`/15 + mon_en × p\ :sub:`en`
 
@@ -88,12 +88,14 @@ Key                              Used as                                        
 ``offset_CHANNEL_BOOST``         c, the CTLE's constant output                        the same run
 ``swing_CHANNEL_BOOST``          s, the output limit                                  the same run
 ``slicer_offset``, ``trim_gain`` V\ :sub:`os` and g of d0, d1, e0, e1 and the monitor ``slicer`` and ``mon_slicer``
-``noise_rms``                    rms of n                                             ``.noise`` of the slicer input
+``noise_rms``                    rms of n, one value a boost code                     ``.noise`` of ``rx_term``, ``ctle`` and ``slicer``
 ``ladder``                       monitor threshold of each level                      ``ladder``
 ``dco_freq``                     f[band, fine]                                        ``dco``, at the lane's step limit
 ``dco_pull``                     p of each selector and of the monitor's enable       ``dco`` with its six selectors
+``dco_jitter_ps``                σ\ :sub:`j`, ps                                       ``dco`` alone, transient noise
 ``phase_data``, ``phase_mon``    selector delays                                      the same stepped run
 ``phase_edge``                   e0 against d0 at data code 0                         the same stepped run
+``clock_skew_ps``                recorded only, for the margin (ps)                   the same stepped run
 ``zero_residual``                v in zero mode                                       ``ctle`` with ``zero`` set and data present
 ``clock_high``                   falling edge of each slicer clock after its rise     the stepped run, at the lane's codes
 ``demux_retime``                 ``rclk`` after the falling slicer clock              the same
@@ -116,7 +118,6 @@ Plusarg                     Default     Effect
 ``+channel=long|short``     long        channel at the start
 ``+switch_channel=NAME``    none        channel after ``+switch_ref`` reference cycles
 ``+ppm=X``                  0           offset of the reference and the transmitter, ppm
-``+jitter_ps=X``            0.2         rms jitter of one ring cycle, ps
 ``+dco_scale=X``            1           scale of every DCO frequency (a DCO that cannot reach 500 MHz)
 ``+target_fine=N``          none        scales the DCO so that 500 MHz falls exactly at that fine code of ``+target_band`` (6), with the pull of the reset selector codes
 ``+start_band=N``           reset value writes ``START_BAND`` after reset

@@ -12,7 +12,6 @@ module dco
   input  logic [3:0] sel_mon,
   input  logic       mon_en,
   input  real        scale,
-  input  real        jitter_ps,
   output logic       ring,
   output longint     cycle
 );
@@ -41,7 +40,7 @@ module dco
       end
 
       // random-walk jitter, one draw a period
-      period_ps = 1e12 / (dco_freq[band * 256 + fine] * scale * (1.0 + pull())) + jitter_ps * gauss();
+      period_ps = 1e12 / (dco_freq[band * 256 + fine] * scale * (1.0 + pull())) + dco_jitter_ps * gauss();
       cycle++;
       ring = 1'b1;
       next_edge += period_ps;

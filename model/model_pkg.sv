@@ -32,13 +32,15 @@ package model_pkg;
   real swing [2][4];
   real slicer_offset [5];
   real trim_gain [5];
-  real noise_rms;
+  real noise_rms [4];
   real ladder [16];
   real dco_freq [4096];
   real dco_pull [7];
+  real dco_jitter_ps;
   real phase_data_ps [8];
   real phase_mon_ps [16];
   real phase_edge_ps;
+  real clock_skew_ps [5];
   real zero_residual;
   real clock_high_ps [5];
   real demux_retime_ps [5];
@@ -134,7 +136,7 @@ package model_pkg;
         else if (channel_key(key, "swing_", ch, code) && count == 1) swing[ch][code] = values[0];
         else if (key == "slicer_offset" && count == 5) foreach (slicer_offset[i]) slicer_offset[i] = values[i];
         else if (key == "trim_gain" && count == 5) foreach (trim_gain[i]) trim_gain[i] = values[i];
-        else if (key == "noise_rms" && count == 1) noise_rms = values[0];
+        else if (key == "noise_rms" && count == 4) foreach (noise_rms[i]) noise_rms[i] = values[i];
         else if (key == "ladder" && count == 16) foreach (ladder[i]) ladder[i] = values[i];
         else if (key == "dco_freq" && count == 4096) foreach (dco_freq[i]) dco_freq[i] = values[i];
         else if (key == "dco_pull" && (count == 6 || count == 7)) begin
@@ -143,6 +145,8 @@ package model_pkg;
         else if (key == "phase_data" && count == 8) foreach (phase_data_ps[i]) phase_data_ps[i] = values[i] * 1e12;
         else if (key == "phase_mon" && count == 16) foreach (phase_mon_ps[i]) phase_mon_ps[i] = values[i] * 1e12;
         else if (key == "phase_edge" && count == 1) phase_edge_ps = values[0] * 1e12;
+        else if (key == "dco_jitter_ps" && count == 1) dco_jitter_ps = values[0];
+        else if (key == "clock_skew_ps" && count == 5) foreach (clock_skew_ps[i]) clock_skew_ps[i] = values[i];
         else if (key == "zero_residual" && count == 1) zero_residual = values[0];
         else if (key == "clock_high" && count == 5) foreach (clock_high_ps[i]) clock_high_ps[i] = values[i] * 1e12;
         else if (key == "demux_retime" && count == 5) foreach (demux_retime_ps[i]) demux_retime_ps[i] = values[i] * 1e12;
@@ -162,8 +166,8 @@ package model_pkg;
 
     // every key must be present
     required = '{"vdd", "ui_s", "pulse_delay_long", "pulse_delay_short", "slicer_offset", "trim_gain",
-                 "noise_rms", "ladder", "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge",
-                 "zero_residual", "clock_high", "demux_retime", "demux_cq", "div_delay", "rank_delay", "rank_window"};
+                 "noise_rms", "ladder", "dco_freq", "dco_pull", "dco_jitter_ps", "phase_data", "phase_mon",
+                 "phase_edge", "clock_skew_ps", "zero_residual", "clock_high", "demux_retime", "demux_cq", "div_delay", "rank_delay", "rank_window"};
     foreach (required[i])
       if (!seen.exists(required[i])) load_error(path, $sformatf("%s is missing", required[i]));
     for (code = 0; code < 4; code++) begin
@@ -173,7 +177,9 @@ package model_pkg;
         load_error(path, $sformatf("a pulse, offset or swing key of boost code %0d is missing", code));
     end
     if (!(ui_ps > 100.0 && ui_ps < 10000.0)) load_error(path, "ui_s is out of range");
-    if (!(noise_rms >= 0.0)) load_error(path, "noise_rms is negative");
+    foreach (noise_rms[i])
+      if (!(noise_rms[i] >= 0.0)) load_error(path, "noise_rms is negative");
+    if (!(dco_jitter_ps >= 0.0 && dco_jitter_ps < 100.0)) load_error(path, "dco_jitter_ps is outside 0 to 100 ps");
     foreach (dco_freq[i])
       if (!(dco_freq[i] > 1e6)) load_error(path, $sformatf("dco_freq entry %0d is not a frequency", i));
     for (code = 0; code < 4; code++)

@@ -27,7 +27,6 @@ module model_top
   string reg_script;
   string pattern_name;
   real ppm;
-  real jitter_ps;
   real dco_scale;
   real offset_mv;
   real eye_scale;
@@ -104,7 +103,7 @@ module model_top
 
   dco dco (
     .ready, .enable(dco_en && bias_en), .band, .fine, .sel_d0, .sel_d1, .sel_mon, .mon_en,
-    .scale, .jitter_ps, .ring, .cycle
+    .scale, .ring, .cycle
   );
 
   phase_sel #(.KIND(0), .HALF(1'b0)) phase_sel_d0 (.ring, .enable(clk_en), .code(sel_d0), .clk(clk_d0));
@@ -354,7 +353,10 @@ module model_top
     $fdisplay(fd, "data_phase = %0d", int'(sel_d0) - 4);
     $fdisplay(fd, "threshold_d0_v = %.6e", threshold(S_D0, trim_d0));
     $fdisplay(fd, "threshold_d1_v = %.6e", threshold(S_D1, trim_d1));
-    $fdisplay(fd, "noise_rms_v = %.6e", noise_rms);
+    $fdisplay(fd, "noise_rms_v = %.6e", noise_rms[boost]);
+    $fdisplay(fd, "dco_jitter_ps = %.6f", dco_jitter_ps);
+    $fdisplay(fd, "clock_skew_ps = %.4f %.4f %.4f %.4f %.4f", clock_skew_ps[S_D0], clock_skew_ps[S_D1],
+              clock_skew_ps[S_E0], clock_skew_ps[S_E1], clock_skew_ps[S_MON]);
     $fdisplay(fd, "ui_s = %.9e", ui_ps * 1e-12);
     $fdisplay(fd, "crossing_ui = %.6f", crossing_ui[channel][boost]);
     $fdisplay(fd, "phase_records = %0d", record_count);
@@ -407,7 +409,6 @@ module model_top
     if (!$value$plusargs("eye_scale=%f", eye_scale)) eye_scale = 1.0;
     if (!$value$plusargs("reg_script=%s", reg_script)) reg_script = "";
     if (!$value$plusargs("ppm=%f", ppm)) ppm = 0.0;
-    if (!$value$plusargs("jitter_ps=%f", jitter_ps)) jitter_ps = 0.2;
     if (!$value$plusargs("dco_scale=%f", dco_scale)) dco_scale = 1.0;
     if (!$value$plusargs("seed=%d", seed)) seed = 1;
     if (!$value$plusargs("start_band=%d", start_band)) start_band = -1;
@@ -468,8 +469,8 @@ module model_top
 
     log_fd = $fopen({out_dir, "/model.log"}, "w");
     if (log_fd == 0) $fatal(1, "cannot write %s/model.log", out_dir);
-    $fdisplay(log_fd, "# par %s channel %s ppm %.1f seed %0d dco_scale %.6f jitter_ps %.3f", par_path,
-              start_channel, ppm, seed, scale, jitter_ps);
+    $fdisplay(log_fd, "# par %s channel %s ppm %.1f seed %0d dco_scale %.6f dco_jitter_ps %.4f", par_path,
+              start_channel, ppm, seed, scale, dco_jitter_ps);
     for (int ch = 0; ch < 2; ch++)
       for (int code = 0; code < 4; code++)
         if (crossing_valid[ch][code])

@@ -22,7 +22,7 @@ module slicer
   always @(posedge clk) begin
     threshold = slicer_offset[INDEX] + extra_offset + trim_gain[INDEX] * $signed(trim);
     if (INDEX == S_MON) threshold += ladder[level];
-    v = ctle_at($realtime) + noise_rms * gauss();
+    v = ctle_at($realtime) + noise_rms[boost] * gauss();
     d = v > threshold;
   end
 

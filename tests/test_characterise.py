@@ -345,7 +345,10 @@ def edit_par(tmp_path, old, new):
     ("vdd 1 1.8\n", "vdd 1 1.8\nvdd 1 1.8\n", "twice"),
     ("vdd 1 1.8\n", "vdd 1 1.8\nvcm 1 1.2\n", "unknown"),
     ("vdd 1 1.8\n", "", "missing"),
-    ("noise_rms 1 0.001", "noise_rms 1 -0.001", "not positive"),
+    ("noise_rms 4 0.001 0.001", "noise_rms 4 0.001 -0.001", "not positive"),
+    ("noise_rms 4 0.001 0.001 0.001 0.001", "noise_rms 1 0.001", "expected 4"),
+    ("dco_jitter_ps 1 0.001", "dco_jitter_ps 1 0", "not positive"),
+    ("clock_skew_ps 5 0.001", "clock_skew_ps 5 250", "quarter UI"),
     ("ladder 16 -0.192 -0.168", "ladder 16 -0.168 -0.192", "do not rise"),
     ("slicer_offset 5 0.001 0.001 0.001 0.001 0.001", "slicer_offset 4 0.001 0.001 0.001 0.001", "expected 5"),
 ])

@@ -71,13 +71,14 @@ KEYS = (
     + [f"offset_{channel}_{code}" for channel in ("long", "short") for code in BOOST_CODES]
     + [f"swing_{channel}_{code}" for channel in ("long", "short") for code in BOOST_CODES]
     + ["slicer_offset", "trim_gain", "noise_rms", "ladder",
-       "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge", "zero_residual",
-       "clock_high", "demux_retime", "demux_cq", "div_delay", "rank_delay", "rank_window"]
+       "dco_freq", "dco_pull", "dco_jitter_ps", "phase_data", "phase_mon", "phase_edge", "clock_skew_ps",
+       "zero_residual", "clock_high", "demux_retime", "demux_cq", "div_delay", "rank_delay", "rank_window"]
 )
 FIXED_COUNTS = {
     "vdd": 1, "ui_s": 1, "pulse_delay_long": 1, "pulse_delay_short": 1,
-    "slicer_offset": 5, "trim_gain": 5, "noise_rms": 1, "ladder": 16,
-    "dco_freq": 16 * 256, "dco_pull": 7, "phase_data": 8, "phase_mon": 16, "phase_edge": 1, "zero_residual": 1,
+    "slicer_offset": 5, "trim_gain": 5, "noise_rms": len(BOOST_CODES), "ladder": 16,
+    "dco_freq": 16 * 256, "dco_pull": 7, "dco_jitter_ps": 1, "phase_data": 8, "phase_mon": 16, "phase_edge": 1,
+    "clock_skew_ps": len(SLICERS), "zero_residual": 1,
     "clock_high": 5, "demux_retime": 5, "demux_cq": 20, "div_delay": 4, "rank_delay": 1, "rank_window": 2,
 }
 FIXED_COUNTS.update({f"{kind}_{channel}_{code}": 1 for kind in ("offset", "swing")
@@ -117,10 +118,12 @@ def check_parameters(params):
         elif values.size != FIXED_COUNTS[key]:
             raise CharacteriseError(f"{key} has {values.size} values, expected {FIXED_COUNTS[key]}")
         checked[key] = values
-    for key in ("ui_s", "trim_gain", "noise_rms", "dco_freq", "clock_high", "demux_retime", "demux_cq",
-                "rank_delay") + tuple(key for key in KEYS if key.startswith("swing_")):
+    for key in ("ui_s", "trim_gain", "noise_rms", "dco_freq", "dco_jitter_ps", "clock_high", "demux_retime",
+                "demux_cq", "rank_delay") + tuple(key for key in KEYS if key.startswith("swing_")):
         if np.any(checked[key] <= 0):
             raise CharacteriseError(f"{key} holds a value that is not positive")
+    if np.any(np.abs(checked["clock_skew_ps"]) * 1e-12 >= checked["ui_s"][0] / 4):
+        raise CharacteriseError("a clock skew is a quarter UI or more")
     if np.any(np.diff(checked["ladder"]) <= 0):
         raise CharacteriseError("the ladder levels do not rise with the level code")
     return checked
@@ -954,8 +957,12 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
             params[f"swing_{short}_{code}"] = entry["swing"]
     params["zero_residual"] = worst_zero_residual(front["lane_short"])
     params["rank_window"] = rank["rank_window"]
-    for key in ("slicer_offset", "trim_gain", "noise_rms", "ladder"):
+    for key in ("slicer_offset", "trim_gain", "ladder"):
         params[key] = slicers[key]
+    # carried over until the front end's noise, the ring's jitter and the skews are measured
+    params["noise_rms"] = [slicers["noise_rms"]] * len(BOOST_CODES)
+    params["dco_jitter_ps"] = 0.2
+    params["clock_skew_ps"] = [0.0] * len(SLICERS)
     for key in CLOCK_KEYS:
         if key not in clock:
             raise CharacteriseError(f"the clock tables have no {key}")

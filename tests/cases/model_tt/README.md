@@ -6,4 +6,6 @@
     signoff sim signoff/eyemap.toml model --corner tt --out OUTDIR
     cp OUTDIR/spec/model/tt/char/model.par tests/cases/model_tt/model.par
 
+The keys `noise_rms` (now one value a boost code), `dco_jitter_ps` and `clock_skew_ps` were added to that file by hand when the format gained them: the slicer's noise repeated for every boost code, the former 0.2 ps walk of the model and no skew. They stand until the file is made again with the commands above.
+
 `python3 tools/characterise.py tt OUTDIR` writes the same file from the design-time netlists. The logic bench and the model's tests read this file. Run the commands again when a cell, a channel or the characterisation changes. `doc/characterise.rst` gives the rule behind each key.
