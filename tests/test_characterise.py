@@ -1,4 +1,5 @@
 import importlib.util
+import math
 import pathlib
 import re
 import shutil
@@ -279,13 +280,37 @@ def test_missing_ladder_level_fails():
         char.slicer_results(log)
 
 
+NOISE_LOG = ("result integration_time 6.8E-11\nresult noise_to_hz 7.35E+09\nresult noise_rms_0 0.00122\n"
+             "result noise_rms_1 0.00121\nresult noise_rms_2 0.00124\nresult noise_rms_3 0.00131\n")
+
+
 def test_noise_results():
-    text = "result integration_time 6.8E-11\nresult noise_rms 0.000816\nresult noise_to_hz 7.35E+09\n"
-    assert char.noise_results(text)["noise_rms"] == pytest.approx(0.000816)
-    with pytest.raises(char.CharacteriseError, match="noise_rms"):
-        char.noise_results(text.replace("result noise_rms 0.000816\n", ""))
-    with pytest.raises(char.CharacteriseError, match="KLU"):
-        char.noise_results("Using KLU as Direct Linear Solver\n" + text)
+    results = char.noise_results(NOISE_LOG)
+    assert results["noise_rms"] == pytest.approx([0.00122, 0.00121, 0.00124, 0.00131])
+    assert results["integration_time"] == pytest.approx(6.8e-11)
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("result noise_rms_2 0.00124\n", "", "noise_rms_2"),
+    ("result noise_rms_2 0.00124", "result noise_rms_2 0.0012x", "garbled"),
+    ("result noise_rms_3 0.00131", "result noise_rms_3 -0.00131", "boost code 3"),
+    ("result integration_time 6.8E-11", "result integration_time 6.8E-9", "integrates"),
+    ("result integration_time 6.8E-11\n", "Using KLU as Direct Linear Solver\nresult integration_time 6.8E-11\n",
+     "KLU"),
+])
+def test_bad_noise_log_fails(old, new, message):
+    assert old in NOISE_LOG
+    with pytest.raises(char.CharacteriseError, match=message):
+        char.noise_results(NOISE_LOG.replace(old, new))
+
+
+def test_noise_deck_has_no_klu_and_refers_to_the_slicer_input(tmp_path):
+    deck = char.noise_deck(tmp_path / "h.spice", tmp_path / "n.spice", 1.8, 1.0, tmp_path / "p.spice")
+    assert not re.search(r"^\s*\.?option\s+klu", deck, re.IGNORECASE | re.MULTILINE)
+    assert "vinj vinp zinp dc 0 ac 1" in deck
+    assert deck.count("noise v(zcp, zcn) vinj") == len(char.BOOST_CODES)
+    for code in char.BOOST_CODES:
+        assert f"echo result noise_rms_{code} $&inoise_total" in deck
 
 
 def test_subckt_with_ports():
@@ -403,13 +428,22 @@ def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
             assert rank
             return {"phase_data": np.arange(8) * 62.5e-12, "phase_mon": np.arange(16) * 62.5e-12,
                     "phase_edge": 500e-12, "dco_pull": np.full(7, 1e-4), "period": 2e-9,
+                    "clock_skew": np.array([0.0, 25e-12, 0.0, -4e-12, 1e-12]),
                     "loaded_frequency": 500.0158e6 * 1.002, "cpu": 40.0,
                     "clock_high": np.full(5, 1e-9), "demux_retime": np.full(5, 190e-12),
                     "demux_cq": np.arange(20) * 1e-12 + 300e-12, "div_delay": np.array([1.9, 2.0, 1.0, 3.0]) * 1e-9,
                     "rank_delay": 0.7e-9}
 
+    def fake_jitter(header, netlist, vdd, bias_scale, code, period, work, cpu):
+        assert code == (9, 66)
+        cpu["jitter_ring"] = 30.0
+        return {"jitter": 2.5e-12, "code": code, "stage_density": [7e-12] * 4}
+
     monkeypatch.setitem(sys.modules, "clock_char", FakeClock)
+    monkeypatch.setattr(char, "ring_jitter", fake_jitter)
     clock = char.clock_tables()(None, None, "tt", 1.8, 1.0, tmp_path)
+    assert clock["dco_jitter_ps"] == pytest.approx(2.5)
+    assert clock["clock_skew_ps"] == pytest.approx([0.0, 25.0, 0.0, -4.0, 1.0])
     # the loaded ring runs 0.2% fast at the phase run's code, so the nominal code moves down by 1.0 MHz
     assert clock["phase_code"] == (9, 66)
     assert clock["loaded_ratio"] == pytest.approx(1.002)
@@ -417,7 +451,7 @@ def test_clock_keys_from_clock_char(monkeypatch, tmp_path):
     assert clock["ui_s"] == pytest.approx(0.5 / ((400e6 + 9 * 10.37e6 + 56 * 0.1013e6) * 1.002), rel=1e-7)
     assert clock["dco_freq"][256 * 3 + 7] == pytest.approx((400e6 + 3 * 10.37e6 + 7 * 0.1013e6) * 1.002)
     assert clock["dco_pull"].size == 7
-    assert clock["cpu"] == {"dc": 3.0, "anchors": 12.0, "phases": 40.0}
+    assert clock["cpu"] == {"dc": 3.0, "anchors": 12.0, "phases": 40.0, "jitter_ring": 30.0}
     assert clock["demux_cq"][19] == pytest.approx(319e-12)
     assert clock["rank_delay"] == pytest.approx(0.7e-9)
 
@@ -501,7 +535,7 @@ def test_slicer_deck_loads_every_slicer_output_with_a_demux_on_a_real_divider():
 def test_noise_deck_loads_its_slicers_with_demuxes():
     deck = char.noise_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8, 1.0, pathlib.Path("p"))
     assert not re.search(r"^c\S* z?o[pn] ", deck, re.MULTILINE)
-    assert sorted(fields[1] for fields in instances(deck, "demux")) == ["op", "zop"]
+    assert sorted(fields[1] for fields in instances(deck, "demux")) == ["sd1p", "zop"]
 
 
 def test_ladder_deck_reads_every_level_in_turn():
@@ -592,3 +626,17 @@ def test_rank_deck_bisects_four_flops_of_the_first_rank():
     for pin, _, _, _ in char.RANK_SEARCHES:
         assert f"alter @vd_{pin}[pulse]" in deck
     assert "set num_threads=1" in deck
+
+
+def test_noise_lines_on_a_divider_in_ngspice(tmp_path):
+    """Input-referred noise of a 3k over 1k divider: sqrt(4kT x 750 ohm x bandwidth) over its gain of 1/4."""
+    stop = 1e6
+    deck = "\n".join(["* divider noise", "vin in 0 dc 0 ac 1", "r1 in out 3k", "r2 out 0 1k", ".control",
+                      "set num_threads=1", *char.noise_lines("v(out)", "vin", f"{stop:g}", "divider"), "quit",
+                      ".endc", ".end"]) + "\n"
+    (tmp_path / "divider.spice").write_text(deck)
+    text, _ = char.run_deck(tmp_path / "divider.spice")
+    _, _, results = char.parse_slicer_log(text)
+    boltzmann = 1.380649e-23 * 300.15
+    expected = math.sqrt(4 * boltzmann * 750 * (stop - char.NOISE_FROM_HZ)) / 0.25
+    assert results["divider"] == pytest.approx(expected, rel=0.03)

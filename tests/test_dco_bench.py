@@ -554,6 +554,8 @@ def test_phase_tables_of_a_known_run(monkeypatch, tmp_path):
                 chosen = dict(clock_char.LANE_CODES, **codes)
                 if clock == "e0":
                     value = delay[32] + 497e-12
+                elif clock == "d1":
+                    value = delay[clock_char.position("d0", chosen["d1"])] + period / 2 + 25e-12
                 else:
                     value = delay[clock_char.position(clock, chosen[clock])] + offset[clock]
                 # the pull setting reads 30 ps late, which must not reach the tables
@@ -570,6 +572,8 @@ def test_phase_tables_of_a_known_run(monkeypatch, tmp_path):
     for code in range(16):
         assert tables["phase_mon"][code] == pytest.approx(delay[24 + code] + offset["mon"] - delay[32], abs=0.5e-12)
     assert tables["phase_edge"] == pytest.approx(497e-12, abs=0.5e-12)
+    e1 = clock_char.wrap(delay[24] + offset["e1"] - delay[32] - 497e-12 - period / 2, period)
+    assert tables["clock_skew"] == pytest.approx([0.0, 25e-12, 0.0, e1, 0.0], abs=0.5e-12)
     assert tables["cpu"] == 55.0
 
 def test_table_scale_takes_the_load_at_the_coarse_limit_and_the_level_at_the_converged_one():

@@ -167,3 +167,99 @@ def test_bad_arguments_fail():
 def test_command_fails_without_a_run(tmp_path):
     with pytest.raises(margin.MarginError):
         margin.main([str(tmp_path)])
+
+
+# clock skew, random jitter and the worst slicer
+
+@pytest.mark.parametrize("trained, skew_ps", [(0.40, 50.0), (0.40, -50.0), (0.58, 30.0)])
+def test_late_clock_moves_toward_the_right_wall(trained, skew_ps):
+    bits, values = nrz_samples()
+    phases = np.full(500, trained)
+    moved = margin.margin(bits, values, phases, 0.0, 1e-4, UI, rj_ps=10.0, offset_ps=skew_ps)
+    assert moved == pytest.approx(expected_margin(bits, trained + skew_ps * 1e-12 / UI, 0.01), abs=0.004)
+
+
+def test_skew_offsets_of_each_clock():
+    # a late data clock samples late, a late edge clock moves both data clocks early by half its skew,
+    # and a late monitor moves both early by its skew
+    assert margin.skew_offsets([10, 0, 0, 0, 0]) == pytest.approx([10, 0])
+    assert margin.skew_offsets([0, 25, 0, 0, 0]) == pytest.approx([0, 25])
+    assert margin.skew_offsets([0, 0, 8, 0, 0]) == pytest.approx([-4, -4])
+    assert margin.skew_offsets([0, 0, 0, -6, 0]) == pytest.approx([3, 3])
+    assert margin.skew_offsets([0, 0, 0, 0, 2]) == pytest.approx([-2, -2])
+    with pytest.raises(margin.MarginError):
+        margin.skew_offsets([0, 25, 0, 0])
+
+
+def test_random_jitter_is_no_smaller_than_the_ring():
+    assert margin.random_jitter_ps(0.0) == pytest.approx(margin.RJ_ASSUMED_PS)
+    walk = 2.0 * math.sqrt(margin.LATENCY_PERIODS)
+    assert margin.random_jitter_ps(2.0) == pytest.approx(math.hypot(margin.RJ_ASSUMED_PS, walk))
+    assert margin.random_jitter_ps(2.0, rj_assumed_ps=0.0) >= 2.0
+    with pytest.raises(margin.MarginError):
+        margin.random_jitter_ps(float("nan"))
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_slicer_in_both_orders(order):
+    bits, values = nrz_samples(amplitude=0.01)
+    phases = np.full(500, 0.5)
+    noise = 0.01 / 9.0
+    # d0 centred, d1 on a threshold that leaves 0.2 of the eye's amplitude on one side
+    thresholds = [0.0, 0.008]
+    offsets = [0.0, 0.0]
+    good = margin.margin(bits, values, phases, thresholds[0], noise, UI, rj_ps=5.0)
+    bad = margin.margin(bits, values, phases, thresholds[1], noise, UI, rj_ps=5.0)
+    assert good > bad
+    chosen = [thresholds[k] for k in order]
+    worst, index = margin.worst_margin(bits, values, phases, chosen, [offsets[k] for k in order], noise, UI, 5.0)
+    assert worst == pytest.approx(bad)
+    assert chosen[index] == 0.008
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_worst_clock_offset_in_both_orders(order):
+    bits, values = nrz_samples()
+    phases = np.full(500, 0.5)
+    offsets = [0.0, 150.0]
+    chosen = [offsets[k] for k in order]
+    worst, index = margin.worst_margin(bits, values, phases, [0.0, 0.0], chosen, 1e-4, UI, 10.0)
+    assert worst == pytest.approx(expected_margin(bits, 0.65, 0.01), abs=0.004)
+    assert chosen[index] == 150.0
+
+
+SUMMARY = """threshold_d0_v = 1e-3
+threshold_d1_v = -5e-4
+noise_rms_v = 1.2e-3
+ui_s = 1e-9
+dco_jitter_ps = 2.5
+clock_skew_ps = 0 25 0 -4 1
+"""
+
+
+def test_summary_terms():
+    terms = margin.summary_terms(dict(line.split(" = ") for line in SUMMARY.splitlines()))
+    assert terms["thresholds"] == [1e-3, -5e-4]
+    assert terms["dco_jitter_ps"] == 2.5
+    assert terms["clock_skew_ps"] == [0, 25, 0, -4, 1]
+
+
+@pytest.mark.parametrize("old, new", [("dco_jitter_ps = 2.5\n", ""), ("clock_skew_ps = 0 25 0 -4 1", "clock_skew_ps = 0 25 0 -4"),
+                                      ("clock_skew_ps = 0 25 0 -4 1", "clock_skew_ps = 0 25 x -4 1"),
+                                      ("noise_rms_v = 1.2e-3", "noise_rms_v = nan")])
+def test_summary_without_a_term_fails(old, new):
+    text = SUMMARY.replace(old, new)
+    with pytest.raises(margin.MarginError):
+        margin.summary_terms(dict(line.split(" = ") for line in text.splitlines()))
+
+
+def test_command_prints_every_term(tmp_path, capsys):
+    bits, values = nrz_samples()
+    write_samples(tmp_path / "samples.txt", bits, values)
+    (tmp_path / "phase.txt").write_text("\n".join(["0.5"] * 300) + "\n")
+    (tmp_path / "summary.txt").write_text(SUMMARY.replace("1e-3", "0").replace("-5e-4", "0"))
+    assert margin.main([str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"margin_ui", "rj_assumed_ps", "dco_jitter_ps", "noise_assumed_mv", "clock_skew_ps"}
+    # d1 is 25 ps late and the edge clocks' mean 2 ps early, less the monitor's 1 ps
+    assert float(printed["clock_skew_ps"]) == pytest.approx(26.0)

@@ -20,6 +20,7 @@ from lane_bench import (BIAS_UA, CHANNELS, MAX_STEP_PS, NOMINAL_UI_PS, TRAN_STEP
                         BenchError, bits_of, deck, front_body)
 from signals import prbs7, read_wrdata  # noqa: E402
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
 GRID = 64
 PULSE_UI = 24
 BOOST_CODES = (0, 1, 2, 3)
@@ -83,8 +84,8 @@ FIXED_COUNTS = {
 }
 FIXED_COUNTS.update({f"{kind}_{channel}_{code}": 1 for kind in ("offset", "swing")
                      for channel in ("long", "short") for code in BOOST_CODES})
-CLOCK_KEYS = ("ui_s", "dco_freq", "dco_pull", "phase_data", "phase_mon", "phase_edge", "clock_high", "demux_retime",
-              "demux_cq", "div_delay", "rank_delay")
+CLOCK_KEYS = ("ui_s", "dco_freq", "dco_pull", "dco_jitter_ps", "phase_data", "phase_mon", "phase_edge",
+              "clock_skew_ps", "clock_high", "demux_retime", "demux_cq", "div_delay", "rank_delay")
 
 
 class CharacteriseError(BenchError):
@@ -437,36 +438,50 @@ def slicer_deck(header, netlist, vdd, bias_scale, step_ps=SLICER_STEP_PS):
     return "\n".join(lines + control) + "\n"
 
 
+def noise_lines(output, source, stop, label):
+    """Control lines of one .noise run from NOISE_FROM_HZ to stop, echoing its input-referred total as label."""
+    return [
+        f"noise {output} {source} dec 10 {NOISE_FROM_HZ:g} {stop}",
+        "setplot noise2",
+        f"echo result {label} $&inoise_total",
+        "destroy all",
+    ]
+
+
 def noise_deck(header, netlist, vdd, bias_scale, probe_path):
-    """Integration time of a slicer, then .noise of a copy held in its integrating state."""
-    vcm = vdd - 0.45
+    """Integration time of a data slicer, then .noise of the front end and a slicer copy held in its
+    integrating state, referred to the slicer's input, at every boost code."""
     half = vdd / 2
     zeros = " ".join("0" for _ in range(7))
+    common = round(2.0 * vdd / 3.0, 4)
+    clock_source = f"pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)"
     lines = [
-        "* slicer integration time and input-referred noise",
+        "* front end and slicer noise at the slicer input, and the slicer's integration time",
         f".include {header}",
         f".include {netlist}",
         f".include {probe_path}",
+        f".include {ROOT / 'bench' / 'tx.spice'}",
         f"vdd vdd 0 {vdd}",
         f"ibias_in ibias_in 0 {BIAS_UA * bias_scale}u",
         f"vbias_en bias_en 0 {vdd}",
         "xbias ibias_in ib6 ib5 ib4 ib3 ib2 ib1 ib0 bias_en vdd 0 bias",
-        *[f"rib{index} ib{index} 0 10k" for index in (0, 1, 4, 5, 6)],
-        f"vck sck 0 pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)",
-        "rck sck clk 100",
-        f"vp sp 0 {vcm}",
-        f"vn sn 0 {vcm}",
-        "rp sp inp 50",
-        "rn sn inn 50",
-        f"x0 inp inn clk op on {zeros} ib2 vdd 0 slicer",
-        # the probe's tail is on and the pair's drains are held part way down, as while it integrates
-        f"vzp zsp 0 {vcm} ac 1",
-        f"vzn zsn 0 {vcm}",
-        "rzp zsp zinp 50",
-        "rzn zsn zinn 50",
+        "rib1 ib1 0 10k",
+
+        # the transmitter idles at its common mode behind its legs and pads
+        f"vdrvp drvp 0 {common}",
+        f"vdrvn drvn 0 {common}",
+        "xtx drvp drvn padp padn tx_bench",
+        "xterm padp padn vcm vdd 0 rx_term",
+        "vboost1 boost1 0 0",
+        "vboost0 boost0 0 0",
+        "vzero zero 0 0",
+        "xctle padp padn vcm vinp vinn boost1 boost0 zero ib0 vdd 0 ctle",
+
+        # d0's place: the probe behind the source that the noise is referred to, its tail on and its
+        # pair's drains held part way down, as while it integrates
+        "vinj vinp zinp dc 0 ac 1",
         f"vzck zclk 0 {vdd}",
-        f"xz zinp zinn zclk zop zon {zeros} ib3 vdd 0 zxp zxn slicer_probe",
-        *demux_loads(vdd, [("op", "clk"), ("zop", "zclk")], f"pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)"),
+        f"xz zinp vinn zclk zop zon {zeros} ib2 vdd 0 zxp zxn slicer_probe",
         f"vzhold zhold 0 {vdd - PROBE_DROP_V}",
         "vzsp zhold zxp 0",
         "vzsn zhold zxn 0",
@@ -474,27 +489,36 @@ def noise_deck(header, netlist, vdd, bias_scale, probe_path):
         "hzn zcn 0 vzsn 1k",
         "rzcp zcp 0 1meg",
         "rzcn zcn 0 1meg",
+
+        # d1 clocked for its integration time, e0, e1 and the gated monitor as loads
+        f"vck sck 0 {clock_source}",
+        "rck sck clk 100",
+        f"xsd1 vinp vinn clk sd1p sd1n {zeros} ib3 vdd 0 slicer",
+        f"xse0 vinp vinn 0 se0p se0n {zeros} ib4 vdd 0 slicer",
+        f"xse1 vinp vinn 0 se1p se1n {zeros} ib5 vdd 0 slicer",
+        f"vl3 lv3 0 {vdd}",
+        "xlad refp refn lv3 0 0 0 0 vdd 0 ladder",
+        f"xsmon vinp vinn refp refn 0 0 smp smn {zeros} ib6 vdd 0 mon_slicer",
+        *demux_loads(vdd, [("sd1p", "clk"), ("zop", "zclk")], clock_source),
         ".control",
         "set num_threads=1",
         "option numdgt=7",
         f"tran {TRAN_STEP_PS}p {DECISION_RUN_NS}n 0 {MAX_STEP_PS}p",
-        "let latch = (v(x0.sp) + v(x0.sn)) / 2",
+        "let latch = (v(xsd1.sp) + v(xsd1.sn)) / 2",
         f"meas tran tclock when v(clk)={half} rise=1",
         f"meas tran tlatch when latch={vdd - LATCH_DROP_V} fall=1",
         "let tint = tlatch - tclock",
         "let fnoise = 1 / (2 * tint)",
         "echo result integration_time $&tint",
         "set fnoise = $&fnoise",
+        "echo result noise_to_hz $fnoise",
         "setplot const",
         "destroy all",
-        f"noise v(zcp, zcn) vzp dec 20 {NOISE_FROM_HZ:g} $fnoise",
-        "setplot noise2",
-        "echo result noise_rms $&inoise_total",
-        "echo result noise_to_hz $fnoise",
-        "quit",
-        ".endc",
-        ".end",
     ]
+    for code in BOOST_CODES:
+        lines += [f"alter vboost{1 - position} dc = {vdd if bit else 0}" for position, bit in enumerate(bits_of(code, 2))]
+        lines += noise_lines("v(zcp, zcn)", "vinj", "$fnoise", f"noise_rms_{code}")
+    lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -731,15 +755,22 @@ def parse_slicer_log(text):
 
 
 def noise_results(text):
+    """Integration time, noise bandwidth and the rms noise at the slicer input of each boost code."""
     if re.search(r"using klu", text, re.IGNORECASE):
         raise CharacteriseError("the noise deck ran under KLU, which gives wrong .noise results")
     _, _, results = parse_slicer_log(text)
-    for name in ("integration_time", "noise_rms", "noise_to_hz"):
+    names = ["integration_time", "noise_to_hz"] + [f"noise_rms_{code}" for code in BOOST_CODES]
+    for name in names:
         if name not in results:
             raise CharacteriseError(f"the noise deck printed no {name}")
-    if not 0 < results["noise_rms"] < 0.02:
-        raise CharacteriseError(f"input-referred noise of {results['noise_rms'] * 1e3:.3g} mV rms")
-    return results
+    if not 10e-12 < results["integration_time"] < 1e-9:
+        raise CharacteriseError(f"the slicer integrates for {results['integration_time'] * 1e12:.3g} ps")
+    noise = [results[f"noise_rms_{code}"] for code in BOOST_CODES]
+    for code, value in zip(BOOST_CODES, noise):
+        if not 0 < value < 0.02:
+            raise CharacteriseError(f"boost code {code}: noise of {value * 1e3:.3g} mV rms at the slicer input")
+    return {"integration_time": results["integration_time"], "noise_to_hz": results["noise_to_hz"],
+            "noise_rms": noise}
 
 
 def slicer_results(text):
@@ -838,6 +869,8 @@ def clock_tables():
         except clock_char.ClockError as error:
             raise CharacteriseError(f"clock network: {error}") from None
         cpu["phases"] = phases.get("cpu", 0.0)
+        jitter = ring_jitter(header, netlist, vdd, bias_scale, measured_at, 1.0 / alone[measured_at], work / "jitter",
+                             cpu)
         ratio = phases["loaded_frequency"] / alone[measured_at]
         table = alone * ratio
         band, fine = nominal_code(table)
@@ -846,6 +879,9 @@ def clock_tables():
             "dco_freq": table.reshape(-1),
             **{key: phases[key] for key in ("dco_pull", "phase_data", "phase_mon", "phase_edge", "clock_high",
                                             "demux_retime", "demux_cq", "div_delay", "rank_delay")},
+            "clock_skew_ps": phases["clock_skew"] * 1e12,
+            "dco_jitter_ps": jitter["jitter"] * 1e12,
+            "jitter": jitter,
             "nominal_code": (band, fine),
             "phase_code": measured_at,
             "loaded_ratio": ratio,
@@ -854,6 +890,15 @@ def clock_tables():
         }
 
     return measure
+
+
+def ring_jitter(header, netlist, vdd, bias_scale, code, period, work, cpu):
+    import dco_jitter
+
+    try:
+        return dco_jitter.measure(header, netlist, vdd, bias_scale, *code, work, period, cpu)
+    except (dco_jitter.JitterError, dco_jitter.clock_char.ClockError) as error:
+        raise CharacteriseError(f"ring jitter: {error}") from None
 
 
 # runs
@@ -944,7 +989,8 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
         measured["cpu_s"][f"clock_{name}"] = value
     measured["clock"] = {key: clock.get(key) for key in ("nominal_code", "ui_s", "phase_code", "loaded_ratio",
                                                          "fit_residual", "clock_high", "demux_retime", "demux_cq",
-                                                         "div_delay", "rank_delay")}
+                                                         "div_delay", "rank_delay", "clock_skew_ps", "dco_jitter_ps",
+                                                         "jitter")}
     (work / "measured.json").write_text(json.dumps(measured, default=_plain, indent=1))
 
     params = {"vdd": vdd}
@@ -959,10 +1005,7 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     params["rank_window"] = rank["rank_window"]
     for key in ("slicer_offset", "trim_gain", "ladder"):
         params[key] = slicers[key]
-    # carried over until the front end's noise, the ring's jitter and the skews are measured
-    params["noise_rms"] = [slicers["noise_rms"]] * len(BOOST_CODES)
-    params["dco_jitter_ps"] = 0.2
-    params["clock_skew_ps"] = [0.0] * len(SLICERS)
+    params["noise_rms"] = slicers["noise_rms"]
     for key in CLOCK_KEYS:
         if key not in clock:
             raise CharacteriseError(f"the clock tables have no {key}")
@@ -989,7 +1032,8 @@ def figures(measured):
         rows.append((f"trim_gain_{name}_mv", f"{gain * 1e3:.4f}"))
     rows.append(("ladder_gain_low", f"{slicers['reference_gain'][0]:.4f}"))
     rows.append(("ladder_gain_high", f"{slicers['reference_gain'][1]:.4f}"))
-    rows.append(("noise_rms_uv", f"{slicers['noise_rms'] * 1e6:.1f}"))
+    for code, value in zip(BOOST_CODES, slicers["noise_rms"]):
+        rows.append((f"noise_rms_{code}_uv", f"{value * 1e6:.1f}"))
     rows.append(("integration_time_ps", f"{slicers['integration_time'] * 1e12:.1f}"))
     clock = measured.get("clock", {})
     if clock.get("ui_s"):
@@ -1006,6 +1050,13 @@ def figures(measured):
         rows.append(("clock_high_ps", " ".join(f"{value * 1e12:.1f}" for value in clock["clock_high"])))
         rows.append(("demux_retime_ps", " ".join(f"{value * 1e12:.1f}" for value in clock["demux_retime"])))
         rows.append(("demux_cq_ps", " ".join(f"{value * 1e12:.1f}" for value in clock["demux_cq"])))
+    if clock.get("jitter") is not None:
+        jitter = clock["jitter"]
+        rows.append(("dco_jitter_ps", f"{clock['dco_jitter_ps']:.4f}"))
+        rows.append(("dco_jitter_code", f"band {jitter['code'][0]}, fine {jitter['code'][1]}"))
+        rows.append(("dco_stage_noise_pa", " ".join(f"{value * 1e12:.3f}" for value in jitter["stage_density"])))
+    if clock.get("clock_skew_ps") is not None:
+        rows.append(("clock_skew_ps", " ".join(f"{value:.1f}" for value in clock["clock_skew_ps"])))
     if "rank" in measured:
         rows.append(("rank_setup_ps", f"{measured['rank']['rank_window'][0] * 1e12:.1f}"))
         rows.append(("rank_hold_ps", f"{measured['rank']['rank_window'][1] * 1e12:.1f}"))
@@ -1035,6 +1086,8 @@ def clock_summary(outdir):
         "phase_data_ps = " + " ".join(f"{value * 1e12:.1f}" for value in params["phase_data"]),
         "phase_mon_ps = " + " ".join(f"{value * 1e12:.1f}" for value in params["phase_mon"]),
         f"phase_edge_ps = {params['phase_edge'][0] * 1e12:.1f}",
+        "clock_skew_ps (d0 d1 e0 e1 mon) = " + " ".join(f"{value:.1f}" for value in params["clock_skew_ps"]),
+        f"dco_jitter_ps = {params['dco_jitter_ps'][0]:.4f}",
         "dco_pull_pct (d0 d1 e0 e1 mon div mon_en) = " + " ".join(f"{value * 100:.4f}" for value in params["dco_pull"]),
     ]
     if clock.get("fit_residual") is not None:

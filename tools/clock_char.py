@@ -744,6 +744,27 @@ def phase_figures(settings, phases, period):
     return data, monitor, edge, residual
 
 
+SKEW_CLOCKS = ("d0", "d1", "e0", "e1", "mon")
+
+
+def clock_skews(references, period, phase_edge, phase_mon):
+    """Delay of each slicer clock (d0, d1, e0, e1, mon) after the ring tap against the delay that the model
+    gives it, in s, from the delays of the reference settings (the lane's codes).
+
+    The model places e0 phase_edge after d0, d1 and e1 half a ring period after d0 and e0, and the monitor
+    at its table's entry for the lane's code, all from d0's delay, so d0 is the reference.
+    """
+    if not references:
+        raise ValueError("no reference setting")
+    ideal = {"d0": 0.0, "d1": period / 2, "e0": phase_edge, "e1": phase_edge + period / 2,
+             "mon": phase_mon[LANE_CODES["mon"]]}
+    skews = []
+    for name in SKEW_CLOCKS:
+        deviations = [wrap(delays[name] - delays["d0"] - ideal[name], period) for delays in references]
+        skews.append(float(np.mean(deviations)))
+    return np.array(skews)
+
+
 DEMUXES = {"d0": "xdd0", "d1": "xdd1", "e0": "xde0", "e1": "xde1", "mon": "xdm"}
 # the slicers' input reverses three times while the first setting settles, so every demux output
 # rises and falls at least once before 26 ns
@@ -849,7 +870,7 @@ def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps
     settings also give the loaded ring's frequency at this code."""
     plan = phase_plan()
     settings = [codes for codes, _, _ in plan]
-    clocks = ("d0", "mon", "e1", "div", "e0")
+    clocks = ("d0", "mon", "e1", "div", "e0", "d1")
     t, data, windows, cpu = plan_run(header, netlist, work, vdd, bias_scale, band, fine, plan, max_step_ps,
                                      "phases", clocks=clocks, rank=rank)
     tap = data["v(p0)"] - data["v(p4)"]
@@ -871,7 +892,8 @@ def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps
     # the monitor's enable reaches no device of the clock network, because its selector runs on clk_en
     dco_pull = np.array([pull if name in PULL_CODES else 0.0 for name in ("d0", "d1", "e0", "e1", "mon", "div")]
                         + [0.0])
-    tables = {"phase_data": phase_data, "phase_mon": phase_mon, "phase_edge": phase_edge,
+    skews = clock_skews([phases[k] for k in references], period, phase_edge, phase_mon)
+    tables = {"phase_data": phase_data, "phase_mon": phase_mon, "phase_edge": phase_edge, "clock_skew": skews,
               "dco_pull": dco_pull, "period": period, "fit_residual": residual,
               "loaded_frequency": loaded, "cpu": cpu}
     if rank:
@@ -901,6 +923,7 @@ def main():
     print("phase_data_ps " + " ".join(f"{v * 1e12:.1f}" for v in tables["phase_data"]))
     print("phase_mon_ps " + " ".join(f"{v * 1e12:.1f}" for v in tables["phase_mon"]))
     print(f"phase_edge_ps {tables['phase_edge'] * 1e12:.1f}")
+    print("clock_skew_ps (d0 d1 e0 e1 mon) " + " ".join(f"{v * 1e12:.1f}" for v in tables["clock_skew"]))
     print("dco_pull " + " ".join(f"{v:.2e}" for v in tables["dco_pull"]))
     return 0
 

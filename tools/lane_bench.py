@@ -589,7 +589,7 @@ def model_run_figures(header, netlist, corner, vdd, bias_scale, work):
     binary = model_run.build(folder)
     lock_time, _ = model_run.lock_cases(par, folder, binary)
     figures = {"lock_time_us": f"{lock_time:.3f}"}
-    noise = None
+    terms = []
     for channel in ("long", "short"):
         # a receiver that the logic refuses to train has no margin, so the bench prints zero and the
         # FAIL code, and leaves the training time out
@@ -601,11 +601,18 @@ def model_run_figures(header, netlist, corner, vdd, bias_scale, work):
             figures[f"margin_{channel}_ui"] = "0"
             continue
         figures[f"train_time_{channel}_ms"] = f"{result['train_time_ms']:.4f}"
-        figures[f"margin_{channel}_ui"] = f"{model_run.trained_margin(result):.4f}"
-        noise = result["noise_rms_v"]
+        found = model_run.margin_figures(channel, result)
+        figures[f"margin_{channel}_ui"] = found.pop(f"margin_{channel}_ui")
+        figures.update(found)
+        terms.append(result["terms"])
     figures["rj_assumed_ps"] = f"{margin.RJ_ASSUMED_PS:.2f}"
-    if noise is not None:
-        figures["noise_assumed_mv"] = f"{noise * 1e3:.3f}"
+    if terms:
+        # the worst of each term over the channels that trained
+        figures["noise_assumed_mv"] = f"{max(term['noise_rms'] for term in terms) * 1e3:.3f}"
+        figures["dco_jitter_ps"] = f"{max(term['dco_jitter_ps'] for term in terms):.4f}"
+        offsets = [float(figures[f"clock_offset_{name}_{channel}_ps"]) for name in ("d0", "d1")
+                   for channel in ("long", "short") if f"clock_offset_{name}_{channel}_ps" in figures]
+        figures["clock_skew_ps"] = f"{max(offsets, key=abs):.2f}"
     return figures
 
 

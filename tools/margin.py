@@ -8,10 +8,13 @@ import sys
 
 import numpy as np
 
-# Random jitter added to the model's own DCO jitter and CDR wander. The model's ring has no device
-# noise beyond its stated per-cycle walk, and a CML ring of this kind in SKY130 is expected to have
-# a few ps rms of accumulated jitter within the CDR's tracking band, so 3 ps rms is assumed.
+# Random jitter of the clock path after the ring (selectors, cml2cmos and the slicers' clock inputs) and
+# of the transmitter, which no run measures, so 3 ps rms is assumed for them.
 RJ_ASSUMED_PS = 3.0
+# The model carries the ring's walk through the CDR in its phase record, but a record of a few thousand
+# samples holds no tail at 1e-12. The walk over the loop's latency, about five clk250 cycles from a vote
+# to the ring, is left uncorrected, so that much of it is added as a Gaussian term.
+LATENCY_PERIODS = 10
 TARGET_BER = 1e-12
 PHASES = 64
 # bathtub grid, per UI
@@ -147,16 +150,44 @@ def timing_kernel(deviations, rj_ui):
     return offsets, weights / weights.sum()
 
 
-def bathtub(bits, values, phases, threshold, noise_rms, rj_ps, ui_s):
-    """Grid (UI), error rate and the trained phase (mean of the record)."""
+def random_jitter_ps(dco_jitter_ps, rj_assumed_ps=RJ_ASSUMED_PS):
+    """The Gaussian jitter of the margin: the assumed term and the ring's walk over the loop's latency."""
+    if not (math.isfinite(dco_jitter_ps) and dco_jitter_ps >= 0 and math.isfinite(rj_assumed_ps)
+            and rj_assumed_ps >= 0):
+        raise MarginError("jitter terms must be finite and not negative")
+    return math.sqrt(rj_assumed_ps ** 2 + LATENCY_PERIODS * dco_jitter_ps ** 2)
+
+
+SKEW_CLOCKS = ("d0", "d1", "e0", "e1", "mon")
+
+
+def skew_offsets(skews_ps):
+    """Sampling offsets (ps, later is positive) of d0 and d1 from the five clock skews (d0, d1, e0, e1, mon).
+
+    A late data clock samples late. The CDR centres the mean of e0 and e1 on the crossings, so a late edge
+    clock moves both data clocks early by half its skew. Training centres the data phase on the eye that
+    the monitor saw, so a late monitor moves both data clocks early by its skew.
+    """
+    skews = np.asarray(skews_ps, dtype=float)
+    if skews.shape != (len(SKEW_CLOCKS),) or not np.all(np.isfinite(skews)):
+        raise MarginError(f"need {len(SKEW_CLOCKS)} finite clock skews (d0 d1 e0 e1 mon)")
+    d0, d1, e0, e1, mon = skews
+    common = -(e0 + e1) / 2 - mon
+    return np.array([d0 + common, d1 + common])
+
+
+def bathtub(bits, values, phases, threshold, noise_rms, rj_ps, ui_s, offset_ps=0.0):
+    """Grid (UI), error rate and the trained phase (mean of the record, moved by offset_ps)."""
     phases = np.asarray(phases, dtype=float)
     if phases.size < MIN_RECORDS:
         raise MarginError(f"{phases.size} phases, at least {MIN_RECORDS} needed")
     if not (np.isfinite(ui_s) and ui_s > 0):
         raise MarginError("ui must be positive")
-    trained = float(np.mean(phases))
+    if not math.isfinite(offset_ps):
+        raise MarginError("the clock offset must be finite")
+    trained = float(np.mean(phases)) + offset_ps * 1e-12 / ui_s
     grid, rate = noise_bathtub(bits, values, threshold, noise_rms)
-    offsets, weights = timing_kernel(phases - trained, rj_ps * 1e-12 / ui_s)
+    offsets, weights = timing_kernel(phases - np.mean(phases), rj_ps * 1e-12 / ui_s)
 
     # rate(x) = sum over offsets d of weight(d) * noise rate(x + d)
     total = np.zeros(grid.size)
@@ -181,9 +212,9 @@ def _wall(grid, rate, start, direction, target):
     raise MarginError("the bathtub does not reach the target rate within 1 UI of the trained phase")
 
 
-def margin(bits, values, phases, threshold, noise_rms, ui_s, rj_ps=RJ_ASSUMED_PS, target=TARGET_BER):
+def margin(bits, values, phases, threshold, noise_rms, ui_s, rj_ps=RJ_ASSUMED_PS, target=TARGET_BER, offset_ps=0.0):
     """Twice the smaller distance (UI) from the trained phase to a bathtub wall at the target rate; 0 when closed there."""
-    grid, rate, trained = bathtub(bits, values, phases, threshold, noise_rms, rj_ps, ui_s)
+    grid, rate, trained = bathtub(bits, values, phases, threshold, noise_rms, rj_ps, ui_s, offset_ps)
     start = int(np.argmin(np.abs(grid - trained)))
     if rate[start] >= target:
         return 0.0
@@ -192,9 +223,64 @@ def margin(bits, values, phases, threshold, noise_rms, ui_s, rj_ps=RJ_ASSUMED_PS
     return 2.0 * min(trained - left, right - trained)
 
 
-def margin_files(samples, phases, threshold, noise_rms, ui_s, rj_ps=RJ_ASSUMED_PS):
+def worst_margin(bits, values, phases, thresholds, offsets_ps, noise_rms, ui_s, rj_ps):
+    """The smaller margin of the data slicers, each at its own threshold and clock offset, and its index."""
+    if len(thresholds) != len(offsets_ps) or not len(thresholds):
+        raise MarginError("need one clock offset for each threshold")
+    margins = [margin(bits, values, phases, threshold, noise_rms, ui_s, rj_ps, offset_ps=offset)
+               for threshold, offset in zip(thresholds, offsets_ps)]
+    index = int(np.argmin(margins))
+    return margins[index], index
+
+
+def margin_files(samples, phases, threshold, noise_rms, ui_s, rj_ps=RJ_ASSUMED_PS, offset_ps=0.0):
     bits, values = read_samples(samples)
-    return margin(bits, values, read_phases(phases), threshold, noise_rms, ui_s, rj_ps)
+    return margin(bits, values, read_phases(phases), threshold, noise_rms, ui_s, rj_ps, offset_ps=offset_ps)
+
+
+def read_summary(path):
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MarginError(f"{path} is missing")
+    summary = {}
+    for line in path.read_text().splitlines():
+        name, _, value = line.partition("=")
+        summary[name.strip()] = value.strip()
+    return summary
+
+
+def summary_terms(summary, path="summary"):
+    """Thresholds of d0 and d1, noise (V rms), UI (s), the ring's period jitter (ps) and the five clock skews
+    (ps) of a model run's summary."""
+    try:
+        thresholds = [float(summary[f"threshold_{name}_v"]) for name in ("d0", "d1")]
+        noise = float(summary["noise_rms_v"])
+        ui_s = float(summary["ui_s"])
+        dco_jitter = float(summary["dco_jitter_ps"])
+        skews = [float(field) for field in summary["clock_skew_ps"].split()]
+    except KeyError as error:
+        raise MarginError(f"{path} lacks {error}") from None
+    except ValueError as error:
+        raise MarginError(f"{path}: {error}") from None
+    values = thresholds + [noise, ui_s, dco_jitter] + skews
+    if not all(math.isfinite(value) for value in values):
+        raise MarginError(f"{path}: a term is not finite")
+    if len(skews) != len(SKEW_CLOCKS):
+        raise MarginError(f"{path}: clock_skew_ps has {len(skews)} values, expected {len(SKEW_CLOCKS)}")
+    return {"thresholds": thresholds, "noise_rms": noise, "ui_s": ui_s, "dco_jitter_ps": dco_jitter,
+            "clock_skew_ps": skews}
+
+
+def run_margin(samples, phases, terms):
+    """Margin (UI) of a training run from its files and summary_terms, with every term that entered it."""
+    bits, values = read_samples(samples)
+    record = read_phases(phases)
+    offsets = skew_offsets(terms["clock_skew_ps"])
+    rj = random_jitter_ps(terms["dco_jitter_ps"])
+    worst, index = worst_margin(bits, values, record, terms["thresholds"], offsets, terms["noise_rms"],
+                                terms["ui_s"], rj)
+    return {"margin_ui": worst, "slicer": ("d0", "d1")[index], "offsets_ps": offsets, "rj_ps": rj,
+            "skew_ps": float(offsets[np.argmax(np.abs(offsets))])}
 
 
 def main(argv=None):
@@ -202,24 +288,14 @@ def main(argv=None):
     parser.add_argument("folder", help="a training run folder of the model (samples.txt, phase.txt, summary.txt)")
     arguments = parser.parse_args(argv)
     folder = pathlib.Path(arguments.folder)
-    summary = {}
     path = folder / "summary.txt"
-    if not path.is_file():
-        raise MarginError(f"{path} is missing")
-    for line in path.read_text().splitlines():
-        name, _, value = line.partition("=")
-        summary[name.strip()] = value.strip()
-    try:
-        thresholds = [float(summary[f"threshold_{name}_v"]) for name in ("d0", "d1")]
-        noise = float(summary["noise_rms_v"])
-        ui_s = float(summary["ui_s"])
-    except (KeyError, ValueError) as error:
-        raise MarginError(f"{path}: {error}") from None
-    worst = min(margin_files(folder / "samples.txt", folder / "phase.txt", threshold, noise, ui_s)
-                for threshold in thresholds)
-    print(f"margin_ui = {worst:.4f}")
+    terms = summary_terms(read_summary(path), path)
+    result = run_margin(folder / "samples.txt", folder / "phase.txt", terms)
+    print(f"margin_ui = {result['margin_ui']:.4f}")
     print(f"rj_assumed_ps = {RJ_ASSUMED_PS:.2f}")
-    print(f"noise_assumed_mv = {noise * 1e3:.3f}")
+    print(f"dco_jitter_ps = {terms['dco_jitter_ps']:.4f}")
+    print(f"noise_assumed_mv = {terms['noise_rms'] * 1e3:.3f}")
+    print(f"clock_skew_ps = {result['skew_ps']:.2f}")
     return 0
 
 

@@ -285,6 +285,7 @@ def train(par, channel, work, binary=None, **plusargs):
         "edge_phase_ps": number(summary, "edge_phase_ps"),
         "threshold_v": (number(summary, "threshold_d0_v"), number(summary, "threshold_d1_v")),
         "noise_rms_v": number(summary, "noise_rms_v"),
+        "terms": margin_terms(summary, folder / "summary.txt"),
         "prbs_bits": int(bits),
         "capture_violations": violations,
         "ui_s": number(summary, "ui_s"),
@@ -327,10 +328,16 @@ def read_waveform(path):
     return data[:, 0], data[:, 1], bits, ui
 
 
+def margin_terms(summary, path):
+    try:
+        return margin.summary_terms(summary, path)
+    except margin.MarginError as error:
+        raise ModelError(str(error)) from None
+
+
 def trained_margin(result):
-    """Margin at 1e-12 (UI) of a training result, the worse of the two data slicers."""
-    return min(margin.margin_files(result["samples"], result["phase"], threshold, result["noise_rms_v"],
-                                   result["ui_s"]) for threshold in result["threshold_v"])
+    """Margin at 1e-12 (UI) of a training result, the worse of the two data slicers, with its terms."""
+    return margin.run_margin(result["samples"], result["phase"], result["terms"])
 
 
 def main(argv=None):
@@ -354,15 +361,26 @@ def main(argv=None):
               f" from the median crossing, trim {number(result['summary'], 'trim_time_us'):.2f} us,"
               f" bring-up {result['bringup_ms']:.3f} ms, {result['prbs_bits']} bits without error after training")
 
-    noise = results["long"]["noise_rms_v"]
     print(f"lock_time_us = {lock_time:.3f}")
     print(f"train_time_long_ms = {results['long']['train_time_ms']:.4f}")
     print(f"train_time_short_ms = {results['short']['train_time_ms']:.4f}")
-    print(f"margin_long_ui = {trained_margin(results['long']):.4f}")
-    print(f"margin_short_ui = {trained_margin(results['short']):.4f}")
-    print(f"rj_assumed_ps = {margin.RJ_ASSUMED_PS:.2f}")
-    print(f"noise_assumed_mv = {noise * 1e3:.3f}")
+    for channel, result in results.items():
+        for name, value in margin_figures(channel, result).items():
+            print(f"{name} = {value}")
     return 0
+
+
+def margin_figures(channel, result):
+    """The margin of one training result and every term that entered it, as printed figures."""
+    found = trained_margin(result)
+    terms = result["terms"]
+    return {
+        f"margin_{channel}_ui": f"{found['margin_ui']:.4f}",
+        f"noise_{channel}_mv": f"{terms['noise_rms'] * 1e3:.3f}",
+        f"rj_total_{channel}_ps": f"{found['rj_ps']:.3f}",
+        f"clock_offset_d0_{channel}_ps": f"{found['offsets_ps'][0]:.2f}",
+        f"clock_offset_d1_{channel}_ps": f"{found['offsets_ps'][1]:.2f}",
+    }
 
 
 if __name__ == "__main__":
