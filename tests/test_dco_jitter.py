@@ -38,9 +38,9 @@ def write_record(path, t, tap):
 def test_period_jitter_of_a_known_clock(sigma):
     t, tap, periods = jittery_clock(sigma)
     mean, jitter = dco_jitter.period_jitter(t, tap, 0.5e-9)
-    assert mean == pytest.approx(np.mean(periods), rel=1e-5)
-    assert jitter == pytest.approx(np.std(periods), rel=0.03)
-    assert jitter == pytest.approx(sigma, rel=0.12)
+    assert mean == pytest.approx(np.mean(periods), rel=1e-5, abs=0)
+    assert jitter == pytest.approx(np.std(periods), rel=0.03, abs=0)
+    assert jitter == pytest.approx(sigma, rel=0.12, abs=0)
 
 
 def test_period_jitter_is_not_the_drift():
@@ -48,14 +48,14 @@ def test_period_jitter_is_not_the_drift():
     # the ring's last settling: a period that shrinks by 10 ps over the run
     stretched = t + 5e-12 * (t / t[-1]) ** 2 * t[-1] / PERIOD
     _, jitter = dco_jitter.period_jitter(stretched, tap, 0.5e-9)
-    assert jitter == pytest.approx(1e-12, rel=0.15)
+    assert jitter == pytest.approx(1e-12, rel=0.15, abs=0)
 
 
 def test_record_jitter_reads_the_ring_file(tmp_path):
     t, tap, periods = jittery_clock(2e-12, count=150)
     path = write_record(tmp_path / "ring.txt", t, tap)
     _, jitter = dco_jitter.record_jitter(path, start_s=0.5e-9)
-    assert jitter == pytest.approx(np.std(periods), rel=0.05)
+    assert jitter == pytest.approx(np.std(periods), rel=0.05, abs=0)
 
 
 # records that must fail
@@ -101,7 +101,8 @@ STAGE_LOG = "".join(f"tap {tap} 0.9017\n" for tap in range(8)) + "".join(f"held 
 
 
 def test_stage_noise_results():
-    assert dco_jitter.stage_noise_results(STAGE_LOG)["density"] == pytest.approx([7.56e-12] + [7.59e-12] * 3)
+    density = dco_jitter.stage_noise_results(STAGE_LOG)["density"]
+    assert np.array(density) * 1e12 == pytest.approx([7.56] + [7.59] * 3)
 
 
 @pytest.mark.parametrize("old, new, message", [
@@ -120,7 +121,7 @@ def test_bad_stage_log_fails(old, new, message):
 def test_source_is_sized_for_its_density():
     # a value held for 40 ps: a one-sided density of 2 sigma^2 x 40 ps
     sigma = dco_jitter.source_sigma(8e-12, 40e-12)
-    assert 2 * sigma ** 2 * 40e-12 == pytest.approx(64e-24)
+    assert 2 * sigma ** 2 * 40e-12 / 64e-24 == pytest.approx(1.0)
 
 
 def test_ring_deck_is_seeded_and_sized(tmp_path):
@@ -130,7 +131,7 @@ def test_ring_deck_is_seeded_and_sized(tmp_path):
     sources = [line for line in deck.splitlines() if line.startswith("inoise")]
     assert len(sources) == 4
     assert sources[3].startswith("inoise3 p3 p7 dc 0 trrandom(2 4e-11 0 ")
-    assert float(sources[3].split()[-2]) == pytest.approx(dco_jitter.source_sigma(9e-12, 40e-12), rel=1e-5)
+    assert float(sources[3].split()[-2]) == pytest.approx(dco_jitter.source_sigma(9e-12, 40e-12), rel=1e-5, abs=0)
 
 
 def test_stage_deck_stays_off_klu(tmp_path):
