@@ -10,7 +10,7 @@ The model, lane and lane_short benches each call ``characterise()`` in their own
     characterise(header, netlist, corner, vdd, bias_scale, work)        # returns work/model.par
     python3 tools/characterise.py CORNER OUTDIR                         # writes OUTDIR/model.par
 
-The script writes six decks of its own (two front ends, the slicers, the slicer noise, the ladder and the first rank) and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. ``python3 tools/characterise.py --summary OUTDIR`` prints the phase tables, the pull and the CPU seconds of a finished run. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
+The script writes six decks of its own (two front ends, the slicers, the front end's noise, the ladder and the first rank), three for the clock network and two for the DCO's jitter, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. ``python3 tools/characterise.py --summary OUTDIR`` prints the phase tables, the pull and the CPU seconds of a finished run. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
 
 Front end
 ---------
@@ -83,12 +83,23 @@ Each transient reads the decision of the second clock edge from the precharged s
 
 ``slicer_offset`` is the threshold of search 0. ``trim_gain`` is the least-squares slope of threshold against trim code, over the four searches for d0 and searches 0 and 1 for the monitor. The ladder's outputs are read by an operating point at each of the 16 levels in a deck of the ladder alone, because the monitor's reference pair draws no current at DC. The monitor follows them with a gain near one, taken for each half of the ladder as the threshold of search 2 or 3 less the monitor's offset, over the ladder's own level 0 or 15. ``ladder`` holds each level times the gain of its half, so the model's monitor threshold ``ladder[level] + slicer_offset[mon] + trim_gain[mon] * trim`` meets the measured thresholds at levels 0, 8 and 15.
 
-Slicer noise
-------------
+Front-end and slicer noise
+--------------------------
 
-The StrongARM slicer integrates its input on the drains of the input pair for a short time after the clock rises, and the latch then amplifies what was integrated. ngspice has no periodic noise analysis, so the noise is taken from a ``.noise`` run of an equivalent state. The operating point with the clock held high is no such state, because the latch then balances with the drains at 28 mV and the input pair in triode (tt). A second deck holds a copy of the slicer with its internal drains ``xp`` and ``xn`` brought out. The ordinary slicer and the copy each drive a demux from ``outp``, as in the slicer deck. The clock is held high, so the tail conducts, and both drains are held 0.3 V below vdd through 0 V sources, which keeps the input pair in saturation as it is while integrating. The difference of the two drain currents is converted to a voltage by two current-controlled sources, and ``.noise`` refers the output noise to one input source. The result covers the input pair, its tail, the trim pair and the trim network. The latch devices are not included, because their noise is divided by the gain of the integration phase.
+The model adds one Gaussian to the CTLE output at each decision, so ``noise_rms`` is the noise of the front end and the slicer together, referred to the slicer's input. One deck holds the lane's front end behind the bench transmitter idling at its common mode (its 50 ohm legs and 200 fF pads, ``bench/tx.spice``), ``rx_term``, and ``ctle`` with ``zero`` low. The CTLE outputs carry the lane's five slicer inputs: in d0's place a copy of the slicer held in its integrating state (below), d1 clocked for the integration time, e0 and e1 with their clocks low, and the monitor gated with its ladder at level 8. A 0 V source with an AC value of 1 (``vinj``) sits in the copy's positive input, and ``.noise`` refers the copy's output noise to it. That is the noise at the slicer's input: the CTLE's output noise from the legs, termination and CTLE, and the slicer's own noise over its gain, added in power at every frequency, as the model adds it. The deck repeats the run at each boost code, and ``noise_rms`` holds one value a code. The model uses the value of the code in use, and the margin that of the trained code.
 
-The input-referred density is integrated from 1 kHz to 1/(2 T), where T is the integration time of an ordinary slicer copy at zero input in the same deck: from the 50% point of the rising clock until the common mode of the latch nodes ``sp`` and ``sn`` has fallen 0.45 V below vdd, where the cross-coupled pmos pair starts to conduct. An integrator that averages its input over T has a noise bandwidth of 1/(2 T). Flicker noise below 1 kHz changes more slowly than one training of 1 to 2 ms and is left to the offset. The noise deck runs under the default SPARSE solver, and the script fails if the log names KLU, which gives wrong ``.noise`` results.
+The StrongARM slicer integrates its input on the drains of the input pair for a short time after the clock rises, and the latch then amplifies what was integrated. ngspice has no periodic noise analysis, so the noise is taken from a ``.noise`` run of an equivalent state. The operating point with the clock held high is no such state, because the latch then balances with the drains at 28 mV and the input pair in triode (tt). The copy has its internal drains ``xp`` and ``xn`` brought out. Its clock is held high, so the tail conducts, and both drains are held 0.3 V below vdd through 0 V sources, which keeps the input pair in saturation as it is while integrating. The difference of the two drain currents is converted to a voltage by two current-controlled sources, which is the output of the ``.noise`` run. The slicer's part covers the input pair, its tail, the trim pair and the trim network. The latch devices are not included, because their noise is divided by the gain of the integration phase. The clocked d1 and the copy each drive a demux from ``outp``.
+
+The input-referred density is integrated from 1 kHz to 1/(2 T), where T is the integration time of d1 at zero input in the same deck: from the 50% point of its rising clock until the common mode of its latch nodes ``sp`` and ``sn`` has fallen 0.45 V below vdd, where the cross-coupled pmos pair starts to conduct. An integrator that averages its input over T has a noise bandwidth of 1/(2 T). Flicker noise below 1 kHz changes more slowly than one training of 1 to 2 ms and is left to the offset. The deck runs under the default SPARSE solver, and the script fails if the log names KLU, which gives wrong ``.noise`` results.
+
+At tt the slicer alone, driven through 50 ohm a leg, gave 0.816 mV rms, and with the front end 1.16 to 1.19 mV over the four codes, so the legs, termination and CTLE give about 0.85 mV at the slicer input. The boost codes move it by 2%, because the CTLE's load resistors and input pair set most of its output noise whatever the zero.
+
+DCO jitter
+----------
+
+``dco_jitter_ps`` is the rms period jitter of the DCO's ring at the DCO-alone table's code nearest 500 MHz, the code of the phase run, from a seeded transient-noise run (``tools/dco_jitter.py``). A first deck holds the DCO alone with its enable high at the ring's balance point, where every stage sits as it does at a crossing, and holds every tap at its own operating point through a 0 V source. No stage then drives the next, and ``.noise`` gives the short-circuit noise current of each stage's differential output, half the difference of its two tap currents, read at 500 MHz and 1 GHz, far above the flicker corner. The deck stays on SPARSE and fails if a hold moves a tap by more than 1 mV. A second deck runs the ring from its enable step with a ``trrandom`` current source across each stage's pair, a Gaussian value held for one 40 ps step with a standard deviation of density / sqrt(2 x 40 ps), which gives that density at low frequency. Its seed is fixed (``set rndseed=7``), and it runs under KLU at the lane's step limit for 100 periods after 30 ns. The jitter is the rms of the periods between the rising crossings of ``p0 - p4``, after a straight line through them is taken out for the ring's last settling. The run fails with fewer than 100 periods, a period more than a quarter from the mean, or a jitter above 1% of the period.
+
+The model's ring draws one period error a cycle with this rms, so its phase walks, and the CDR's tracking carries that walk into the phase record. At tt the stages gave 7.8 pA/sqrt(Hz) and the ring 2.42 ps. Without the sources the same deck read 0.03 ps, which is the numerical floor. The figure depends on the sources' step, because the ring's edges respond to noise above their 11 GHz band: at tt a 20 ps step gave 3.70 ps and a 10 ps step 4.19 ps, at 87 and 147 CPU s against 43 s (``runs/numerics/dco_jitter_step.txt``), so the figure at the lane's step limit is low by about a third against the finest step run.
 
 Clock network
 -------------
@@ -122,6 +133,8 @@ The selectors are one cell with their taps rotated. Code ``c`` of a selector who
      - the lane's codes
 
 Settings 1 to 3 move each selector by one load step within its tap, which settles to about 1 ps within 3 ns, and the first setting covers the ring's start. A step of several taps on several selectors at once moves the clocks by up to 30 ps and the ring by 0.1 to 0.2% for several nanoseconds, so setting 4 serves the pull only. Each reading is the mean delay of the clock's rising edges at vdd/2 after the ring's rising tap crossing. Every reading is the delay of its tap and load step plus its selector's own offset (its load and its cml2cmos), with d0's offset zero, and a least-squares fit over all readings finds both. The monitor is tied to d0 by their common step in the last setting, e1 by steps 24 and 32, and the divider's selector by step 28. ``phase_data`` is the fitted delay of each data code against data code 0 (selector code 4), ``phase_mon`` that of each monitor code plus the monitor's offset against the same, and ``phase_edge`` the e0 clock against d0 in the last setting. The fit's rms residual (``fit_residual`` in ``measured.json``) was 1.8, 2.3 and 1.7 ps at tt, ss and ff, which is how far the settling and the selectors' shared bias move one reading against the others.
+
+``clock_skew_ps`` gives, for d0, d1, e0, e1 and the monitor, the clock's delay after the ring's rising tap in the last setting (the lane's codes) less the delay that the model gives it, in ps. The model places e0 ``phase_edge`` after d0, d1 and e1 half a ring period after d0 and e0, and the monitor at ``phase_mon`` of its code 8, all from d0. So d0 and e0 read 0 by construction, d1 and e1 carry their static skew against their partners (another cml2cmos instance on the inverted taps, with its own load), and the monitor the fit's residual at code 8. The phase run saves ``ckd1`` for this. At tt the skews were 0, -2.5, 0, -0.3 and -2.0 ps.
 
 ``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and the monitor's enable reaches no device of the clock network, because its selector runs on ``clk_en``: those four values are 0. At ss the ring is still settling from its start, and its frequency falls by about 0.05% between the two settings (36 to 51 ns after ``dco_en`` rises), so the pull there (0.049%, with or without the receivers) is that drift, as it was in the earlier run of 24 segments (0.094%). The ``dco`` bench measures the pull on settled runs at the converged step limit.
 
@@ -161,7 +174,7 @@ With the first rank and the reversing input, the phase run at tt (band 7, fine 1
 Parameter file
 --------------
 
-``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq``, swing, ``clock_high``, ``demux_retime``, ``demux_cq`` or ``rank_delay``, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
+``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units except the keys ending in ``_ps``, which are in ps, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq``, ``dco_jitter_ps``, swing, ``clock_high``, ``demux_retime``, ``demux_cq`` or ``rank_delay``, a clock skew of a quarter UI or more, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
 
 Results
 -------

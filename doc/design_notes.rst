@@ -732,3 +732,22 @@ Capture bench at the crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the capture bench, run at the four crossings through a copy of ``tools/crossed_corners.py`` that allowed it, stopped at once with "no step limit for corner ss_cold" (and likewise at the other three). Cause: the bench keys its start codes, step limits and load ratios by the names tt, ss and ff only. Not fixed: the crossings' headroom and swing come from the phase scan's headroom run instead (``runs/crossed/*_phases.txt``), and their first-rank setup and hold were not measured.
+
+Margin terms
+------------
+
+Ring jitter against the noise sources' step (open)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the DCO's period jitter at tt (band 6, fine 122, 100 periods) rose from 2.09 to 2.87, 3.70 and 4.19 ps as the step of the ``trrandom`` sources, and the step limit with it, fell from 80 to 40, 20 and 10 ps (``runs/numerics/dco_jitter_step.txt``). Cause: each source holds a value for one step, so its noise is white only to about 0.44 over the step, and the ring's edges still respond to noise above 11 GHz. Not fixed: the run at a 10 ps step took 147 CPU s against 43 s at 40 ps, and characterisation has about a minute for the noise and jitter runs together, so ``dco_jitter_ps`` is taken at the lane's 40 ps limit and is low by about a third against the 10 ps figure.
+
+Behavioural noise sources undersampled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the same stage noise as a B source, ``i = pwl(time, ...)`` of seeded values, the ring's period jitter came to 2.22, 3.67, 4.89 and 6.68 ps at a spacing of 40, 20, 10 and 5 ps under the 40 ps limit, growing without bound. Cause: a B source sets no breakpoints, so the solver steps over values it never sees and each value it does see stands for a whole step. Fix: ``trrandom`` sources, whose values set breakpoints, at four times the CPU of the ring alone (42.8 against 10.6 s for 240 ns at tt).
+
+Known clock passed with a planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the planted fault ``tests/faults/jitter_cycle_to_cycle.patch``, which reads sqrt(2) too much jitter, passed the known clock of 1 ps rms. Cause: ``pytest.approx`` keeps an absolute tolerance of 1e-12 beside a relative one, which swamps a figure in seconds. Fix: the jitter tests pass ``abs=0``, and the fault then fails both clocks (``runs/checks/jitter_cycle_to_cycle.txt``).
+

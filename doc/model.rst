@@ -176,18 +176,34 @@ Margin
 
     B\ :sub:`n`\ (φ) = mean over k of Q( a\ :sub:`k` (v\ :sub:`k`\ (φ) - V\ :sub:`th`) / σ\ :sub:`n` )
 
-with σ\ :sub:`n` = ``noise_rms``. The sampling instant is the trained phase φ\ :sub:`0`, the mean of the phase record, plus an offset δ drawn from the record's own spread (CDR dither, ring jitter and pull) convolved with a Gaussian of the assumed random jitter. The bathtub is
+with σ\ :sub:`n` = ``noise_rms`` of the trained boost code. The sampling instant is the trained phase φ\ :sub:`0`, the mean of the phase record, moved by the slicer's clock offset s, plus an offset δ drawn from the record's own spread (CDR dither, the ring's walk and pull) convolved with a Gaussian of rms σ\ :sub:`r`. The bathtub is
 
     B(φ) = Σ\ :sub:`δ` w(δ) B\ :sub:`n`\ (φ + δ)
 
-The walls are the phases nearest φ\ :sub:`0` on either side where B reaches 10\ :sup:`-12`, interpolated in log B. The margin is twice the smaller of the two distances from φ\ :sub:`0`, in UI, and the worse of d0 and d1. It is 0 when B(φ\ :sub:`0`) already exceeds 10\ :sup:`-12`. The d1 slicer uses the d0 phase record, because both follow the same data phase code half a ring period apart.
+The walls are the phases nearest φ\ :sub:`0` + s on either side where B reaches 10\ :sup:`-12`, interpolated in log B. The margin is twice the smaller of the two distances from φ\ :sub:`0` + s, in UI, and the worse of d0 and d1, each at its own threshold and offset. It is 0 when B already exceeds 10\ :sup:`-12` there. The d1 slicer uses the d0 phase record, because both follow the same data phase code half a ring period apart.
 
-=============== ============= =======================================================================================================================================================================================
-Assumption      Value         Reason
-=============== ============= =======================================================================================================================================================================================
-random jitter   3 ps rms      The ring's device noise is not in the model, and a CML ring of this kind is expected to accumulate a few ps rms within the CDR's tracking band. It is added to the recorded CDR wander.
-amplitude noise ``noise_rms`` from ``.noise`` at the corner, input-referred to the slicer, printed as ``noise_assumed_mv``
-=============== ============= =======================================================================================================================================================================================
+The Gaussian term is
+
+    σ\ :sub:`r` = sqrt( σ\ :sub:`a`\ :sup:`2` + 10 σ\ :sub:`j`\ :sup:`2` )
+
+with σ\ :sub:`a` = 3 ps (``RJ_ASSUMED_PS``) and σ\ :sub:`j` = ``dco_jitter_ps``. The record carries the ring's walk as the CDR tracks it, but a record of a few thousand decisions holds no tail at 10\ :sup:`-12`. A vote takes about five ``clk250`` cycles, ten ring periods, to reach the ring, and over that time the walk grows as the square root of the periods without any correction, so that much of it enters as a Gaussian. σ\ :sub:`r` is therefore never smaller than the ring's own period jitter.
+
+A clock's offset comes from ``clock_skew_ps`` (d0, d1, e0, e1, monitor), each a clock's delay against where the model's selectors put it, positive when late:
+
+    s\ :sub:`d0` = k\ :sub:`d0` - (k\ :sub:`e0` + k\ :sub:`e1`) / 2 - k\ :sub:`mon`,   s\ :sub:`d1` = k\ :sub:`d1` - (k\ :sub:`e0` + k\ :sub:`e1`) / 2 - k\ :sub:`mon`
+
+A late data clock samples later, toward the right wall of its own bathtub. The CDR holds the mean of the two edge clocks on the crossings, so a late e0 or e1 moves both data clocks toward the left wall by half its skew. Training centres the data phase on the eye that the monitor saw, so a late monitor also moves both data clocks toward the left wall, by its whole skew. The model's own d0 and e0 are placed from the measured tables, so their entries are 0 and the offsets carry d1's and e1's skew against their partners and the monitor's residual.
+
+=============== ==================== ==================================================================================================================================================================
+Term            Printed as           Source
+=============== ==================== ==================================================================================================================================================================
+random jitter   ``rj_assumed_ps``    3 ps rms, assumed for the clock path after the ring (selectors, cml2cmos and the slicers' clock inputs) and the transmitter, which no run measures
+ring jitter     ``dco_jitter_ps``    seeded transient noise of the ring at the corner, in the model's walk and, over ten periods, in σ\ :sub:`r`
+amplitude noise ``noise_assumed_mv`` ``noise_rms`` from ``.noise`` of the legs, termination, CTLE and slicer at the corner, input-referred to the slicer, the larger of the two channels' trained codes
+clock skew      ``clock_skew_ps``    the offset s of largest magnitude of d0 and d1
+=============== ==================== ==================================================================================================================================================================
+
+The bench also prints, for each channel, the noise of its trained code (``noise_CHANNEL_mv``), σ\ :sub:`r` (``rj_total_CHANNEL_ps``) and both offsets (``clock_offset_d0_CHANNEL_ps``, ``clock_offset_d1_CHANNEL_ps``).
 
 A rate of 10\ :sup:`-12` is an estimate from Gaussian tails. A training simulates fewer than 10\ :sup:`6` bits and proves no rate below that.
 
@@ -195,7 +211,7 @@ What the model leaves out
 -------------------------
 
 - Nonlinearity of the CTLE below its swing limit, and any dependence of the pulse on the pattern.
-- Noise other than the slicers' own input-referred noise and the ring's per-cycle jitter, for example supply noise and the reference's jitter.
+- Noise other than the front end's and the slicers' input-referred noise and the ring's per-cycle jitter, for example supply noise and the reference's jitter, and the clock path's jitter after the ring, which the margin assumes.
 - Metastability, hysteresis and kickback of the slicers, and the settling of the ladder and of the trim DACs.
 - Any delay of the selectors that depends on the ring's frequency, and the difference between a selector's delay at the two taps it uses.
 - The analog settling of bias, DCO and CTLE after an enable. A block works as soon as it is enabled.
