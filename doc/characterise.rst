@@ -331,4 +331,4 @@ The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fa
 Tests
 -----
 
-``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner, the parsing of a slicer log with a dropped step or a garbled line and d0's figures given to d1, e0 and e1, the demux and divider on every slicer output of the slicer and noise decks, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, the first rank's setup and hold from a log of known boundaries in either order, with a dropped step, a search that never fails and a missing clock to q, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_clock_char.py`` checks the demux and first-rank times on waveforms with known edges (each demux's high time and retiming delay, the divider's edges, the clock leaf, a rising and a falling output's clock to q, the monitor's taken from e0), an output that never changes and a missing waveform, the reversing input and the kit cells written only when the netlist lacks them. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.
+``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner, the parsing of a slicer log with a dropped step or a garbled line and d0's figures given to d1, e0 and e1, the demux and divider on every slicer output of the slicer and noise decks, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, the first rank's setup and hold from a log of known boundaries in either order, with a dropped step, a search that never fails and a missing clock to q, and the writer and reader of ``model.par`` with garbled and missing input. One test runs ngspice: the noise lines of the front-end deck on a 3k over 1k divider, whose input-referred noise over 1 kHz to 1 MHz must be sqrt(4kT x 750 ohm x bandwidth) over its gain of 1/4 within 3%. The noise log's four codes, a missing or garbled code and a KLU log are checked beside it. ``tests/test_dco_jitter.py`` checks the period jitter of sine clocks with 1 and 4 ps of known period jitter and a drifting period, and fails a jitter above 1% of the period, a short, missing or garbled record and a glitch. It checks the stage noise log with a dropped stage, a moved hold and KLU, the sizing of a held random source, and in ngspice that a seeded source across 1 kohm and 1 pF gives the variance that its density sets, within 5%. The planted faults under ``tests/faults/`` (``noise_output_referred``, ``jitter_cycle_to_cycle``, ``jitter_no_ceiling``, ``jitter_missing_record``) each fail their check on a scratch copy (``runs/checks/``). ``tests/test_clock_char.py`` checks the demux and first-rank times on waveforms with known edges (each demux's high time and retiming delay, the divider's edges, the clock leaf, a rising and a falling output's clock to q, the monitor's taken from e0), an output that never changes and a missing waveform, the reversing input and the kit cells written only when the netlist lacks them. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.

@@ -95,21 +95,28 @@ The least headroom is the monitor selector's multiplexer tail at tt and ff and t
 Model
 -----
 
-The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, bench ``model``, with the DCO's parameters from its extracted layout.
+The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff sim signoff/eyemap.toml model --corner CORNER --out build/signoff/modelC_CORNER`` at commit 4aea03b, from the model with parameters from the schematic netlists and the DCO's extracted layout.
 
-================================================ ============ ============ ============ ==================
-Figure                                           tt           ss           ff           limit
-================================================ ============ ============ ============ ==================
-lock from bands 0, 7, 15 and band-6 targets      26.6 us      27.6 us      27.6 us      at most 40 us
-training, long channel                           0.689 ms     0.689 ms     0.689 ms     at most 5 ms
-training, short channel                          0.689 ms     0.689 ms     0.689 ms     at most 5 ms
-margin at 1e-12, long channel                    0.829 UI     0.833 UI     0.836 UI     at least 0.25 UI
-margin at 1e-12, short channel                   0.895 UI     0.916 UI     0.879 UI     at least 0.4 UI
-random jitter assumed                            3 ps rms     3 ps rms     3 ps rms
-input-referred noise (slicer ``.noise``)         0.816 mV     0.879 mV     0.740 mV
-================================================ ============ ============ ============ ==================
+=========================================== =================== =================== =================== ================
+Figure                                      tt                  ss                  ff                  limit
+=========================================== =================== =================== =================== ================
+lock from bands 0, 7, 15 and band-6 targets 27.6 us             42.9 us             27.6 us             at most 40 us
+training, long channel                      0.689 ms            0.689 ms            0.689 ms            at most 5 ms
+training, short channel                     0.689 ms            0.689 ms            0.689 ms            at most 5 ms
+margin at 1e-12, long channel               0.698 UI            0.374 UI            0.785 UI            at least 0.25 UI
+margin at 1e-12, short channel              0.776 UI            0.398 UI            0.810 UI            at least 0.4 UI
+random jitter assumed (``rj_assumed_ps``)   3 ps rms            3 ps rms            3 ps rms
+DCO period jitter (``dco_jitter_ps``)       2.95 ps rms         7.86 ps rms         1.92 ps rms
+Gaussian jitter of the margin               9.8 ps rms          25.0 ps rms         6.8 ps rms
+noise at the slicer input, long channel     1.171 mV            1.242 mV            1.073 mV
+noise at the slicer input, short channel    1.163 mV            1.248 mV            1.075 mV
+clock offset d0, d1                         +2.1, -0.4 ps       +3.9, +0.6 ps       +2.3, -0.8 ps
+clock skew d1, e1, monitor                  -2.5, -0.3, -2.0 ps -3.3, -0.9, -3.5 ps -3.1, -1.3, -1.6 ps
+=========================================== =================== =================== =================== ================
 
-The margins are estimates from the model's noiseless samples, its CDR phase record, the noise and the random jitter above (``tools/margin.py``). The training time is the same on both channels, because the length of a scan is set by its dwell and pixel count. In model time at tt, bring-up takes 23.45 us of frequency acquisition, 2.1 to 3.1 us of CDR lock and 1.45 us of trim (logic bench, ``doc/logic.rst``).
+At ss the lock from band 15 at 0 ppm took 42.9 us, of which 19.5 us in CDR lock, and the short channel's margin is 0.398 UI, so both rows are missed there. Both follow from the ring's period jitter of 7.86 ps at ss, where the DCO runs near the top of band 14 and its stages carry twice the noise current of tt (17.0 against 7.8 pA/sqrt(Hz)). The jitter is measured with noise sources that change every 40 ps, the lane's step limit, and at tt a 10 ps step gave 4.19 ps against 2.87 ps (``runs/numerics/dco_jitter_step.txt``), so these margins are upper bounds.
+
+The margins are estimates from the model's noiseless samples, its CDR phase record, which carries the ring's walk, and the terms above (``tools/margin.py``). The Gaussian jitter is the assumed 3 ps with the ring's walk over ten periods, the loop's latency. The noise is that of the trained boost code, from ``.noise`` of the transmitter's legs, termination, CTLE and slicer, referred to the slicer's input. A clock offset is where a data slicer samples against the model's placement of it, positive when late. It is its own skew, less the mean of e0's and e1's and less the monitor's. The skews are each clock's delay against where the model's selectors put it (d0 and e0 are 0 by construction). The training time is the same on both channels, because the length of a scan is set by its dwell and pixel count. In model time at tt, bring-up takes 23.45 us of frequency acquisition, 2.1 to 3.1 us of CDR lock and 1.45 us of trim (logic bench, ``doc/logic.rst``).
 
 Oscillator
 ----------

@@ -223,4 +223,4 @@ Cases
 
 ``tools/model_run.py`` runs the bench's cases in the run folder (``python3 tools/model_run.py PAR --work DIR``). It builds once, runs lock from start bands 0, 7 and 15 at -300, 0 and +300 ppm and from band 6 with the target at fine codes 32 to 224 in steps of 32 at ±300 ppm, then a full bring-up and training on each channel. For every lock case it prints the code after acquisition and its distance from the reference in fine steps of that band, with the ring pulled by the selectors at data code 0 and monitor phase 8 (the logic must end within two). For each training it prints the capture violations at the first rank after CDR lock and from reset, by demux. It then prints ``lock_time_us`` (the worst case), ``train_time_long_ms``, ``train_time_short_ms``, ``margin_long_ui``, ``margin_short_ui``, ``rj_assumed_ps`` and ``noise_assumed_mv``. It stops with a non-zero exit on a build error, a failed check, an unexpected FAIL or a missing output.
 
-``tests/test_model_run.py`` builds ``tb/model_demux_tb.sv`` with the model's demux alone and checks, on known clock, divider and decision edges, which bit each output holds, a word taken before its change, and the count of changes within the setup and hold. The committed parameter sets are made by ``tools/characterise.py``. The results at each corner are those of the ``model`` bench, and none is recorded in this manual.
+``tests/test_model_run.py`` builds ``tb/model_demux_tb.sv`` with the model's demux alone and checks, on known clock, divider and decision edges, which bit each output holds, a word taken before its change, and the count of changes within the setup and hold. ``tests/test_margin.py`` checks the margin on flat eyes with known walls: a late and an early clock offset against the closed form, the offset that each clock's skew gives, the Gaussian term against the ring's jitter, the worse of two thresholds and of two clock offsets given in both orders, and a summary without a term. The planted faults ``margin_skew_sign`` and ``margin_worst_max`` under ``tests/faults/`` fail those checks on a scratch copy (``runs/checks/``). The committed parameter sets are made by ``tools/characterise.py``. The results at each corner are those of the ``model`` bench, and none is recorded in this manual.
