@@ -179,7 +179,7 @@ Parameter file
 Results
 -------
 
-Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.234 mV stands for a threshold between -0.469 and 0 mV. The phase tables and the pull of these runs, with those before the clock network took the lane's loads, are in ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt``. The ``model`` bench runs the same decks under sign-off's ngspice settings (``ngbehavior=hsa``). At tt its pulses differed from the command line's by up to 12 mV, while its DCO table, slicer and noise keys agreed.
+Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. The noise, jitter and skew rows are from runs at 4aea03b with the DCO's extracted layout. In the ``model`` bench at the same commit the ring's jitter read 2.95, 7.86 and 1.92 ps, while the noise and skews agreed, so an estimate from 100 periods moves by up to a quarter between two runs of different numerics. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.234 mV stands for a threshold between -0.469 and 0 mV. The phase tables and the pull of these runs, with those before the clock network took the lane's loads, are in ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt``. The ``model`` bench runs the same decks under sign-off's ngspice settings (``ngbehavior=hsa``). At tt its pulses differed from the command line's by up to 12 mV, while its DCO table, slicer and noise keys agreed.
 
 .. list-table::
    :header-rows: 1
@@ -232,14 +232,22 @@ Figures are from the schematic netlists (``make netlists``) with ``python3 tools
      - 0.9920, 0.9952
      - 1.0052, 1.0063
      - 1.0012, 0.9982
-   * - noise_rms (uV)
-     - 816
-     - 879
-     - 740
+   * - noise_rms, boost codes 0 to 3 (uV)
+     - 1170, 1163, 1171, 1188
+     - 1248, 1242, 1251, 1271
+     - 1075, 1068, 1073, 1086
    * - integration time T (ps)
-     - 67.8
-     - 103.3
+     - 68.2
+     - 103.7
      - 46.4
+   * - dco_jitter_ps, at band and fine code
+     - 2.71 at 7, 115
+     - 6.31 at 14, 74
+     - 1.69 at 3, 205
+   * - clock_skew_ps, d1, e1 and monitor
+     - -2.5, -0.3, -2.0
+     - -3.3, -0.9, -3.5
+     - -3.1, -1.3, -1.6
    * - ui_s (ps), at band and fine code
      - 999.938 at 6, 73
      - 999.948 at 11, 252
@@ -319,6 +327,8 @@ Run time
      - 166
      - 169
      - 256
+
+The front end's noise deck and the DCO's two jitter decks took 7.7, 6.1 and 9.3 s and 57.2, 46.9 and 51.2 s at tt, ss and ff on the command line at 4aea03b (extracted DCO, three runs at once on a machine shared with other jobs), against 1.9, 1.5 and 8.4 s for the slicer's noise deck before, and the whole characterisation 257.6, 236.2 and 293.9 s against 192.0, 184.6 and 264.2 s. In the ``model`` bench the same decks took 7.3, 8.3 and 8.9 s and 41.1, 39.1 and 55.8 s, and the characterisation 253.6, 246.6 and 310.5 s. The ring run takes most of the addition, because each ``trrandom`` value sets a breakpoint: the ring alone took 10.6 s for the 240 ns that took 42.8 s with the sources.
 
 With the first rank in the phase run and the rank deck, the ``model`` bench's characterisation took 165.8, 218.4 and 244.6 CPU s at tt, ss and ff (phase run 68.0, 91.5 and 138.5 s, rank deck 11.9, 6.9 and 7.7 s), one bench at a time on a machine shared with other jobs. ``measured.json`` gives them as ``cpu_s``, and the command line prints them as ``cpu_s_*``.
 
