@@ -104,7 +104,7 @@ The model's ring draws one period error a cycle with this rms, so its phase walk
 Clock network
 -------------
 
-The clock keys come from ``tools/clock_char.py``, which runs three decks one at a time beside the other decks, so no more than two ngspice processes run at once.
+The clock keys come from ``tools/clock_char.py``, which runs three decks one at a time beside the other decks, followed by the two jitter decks of ``tools/dco_jitter.py``, so no more than two ngspice processes run at once.
 
 The transient decks of the clock network (anchors and the phase run) and the slicer deck run under KLU and save only the vectors they write or measure. In the DCO bench's pull run at tt (60 ns of the clock network at the 10 ps limit) this cut the analysis time from 131 to 87 CPU s with the same 6020 time points and 19083 iterations, and the ring waveform moved by at most 10 nV. The ``.dc`` deck stays on SPARSE, because under KLU its band and fine currents moved by up to 1.2e-4 of their value, which changed two anchor codes and the fine steps of the DCO bench by a third. The noise deck also stays on SPARSE.
 
