@@ -117,3 +117,21 @@ def test_phase_run_with_the_rank_loads_the_demuxes_and_the_divider():
     body = clock_char.first_rank_lines(1.8)
     assert body[-1].split()[11] == clock_char.RANK_CLOCK
     assert body[-1].split()[1:11] == list(clock_char.RANK_OUTPUTS)
+
+
+@pytest.mark.parametrize("late", [25e-12, -25e-12])
+def test_clock_skews_against_the_model_placement(late):
+    period = 2e-9
+    edge = 497e-12
+    monitor = np.linspace(-500e-12, 440e-12, 16)
+    # d0 sits just before the tap wraps, so d1's delay wraps through zero
+    d0 = 1990e-12
+    delays = {"d0": d0, "d1": (d0 + period / 2 + late) % period, "e0": (d0 + edge) % period,
+              "e1": (d0 + edge + period / 2 - 3e-12) % period, "mon": (d0 + monitor[8] + 2e-12) % period}
+    skews = clock_char.clock_skews([delays], period, edge, monitor)
+    assert skews * 1e12 == pytest.approx([0.0, late * 1e12, 0.0, -3.0, 2.0], abs=1e-6)
+
+
+def test_clock_skews_need_a_reference():
+    with pytest.raises(ValueError):
+        clock_char.clock_skews([], 2e-9, 500e-12, np.zeros(16))
