@@ -97,9 +97,9 @@ At tt the slicer alone, driven through 50 ohm a leg, gave 0.816 mV rms, and with
 DCO jitter
 ----------
 
-``dco_jitter_ps`` is the rms period jitter of the DCO's ring at the DCO-alone table's code nearest 500 MHz, the code of the phase run, from a seeded transient-noise run (``tools/dco_jitter.py``). A first deck holds the DCO alone with its enable high at the ring's balance point, where every stage sits as it does at a crossing, and holds every tap at its own operating point through a 0 V source. No stage then drives the next, and ``.noise`` gives the short-circuit noise current of each stage's differential output, half the difference of its two tap currents, read at 500 MHz and 1 GHz, far above the flicker corner. The deck stays on SPARSE and fails if a hold moves a tap by more than 1 mV. A second deck runs the ring from its enable step with a ``trrandom`` current source across each stage's pair, a Gaussian value held for one 40 ps step with a standard deviation of density / sqrt(2 x 40 ps), which gives that density at low frequency. Its seed is fixed (``set rndseed=7``), and it runs under KLU at the lane's step limit for 100 periods after 30 ns. The jitter is the rms of the periods between the rising crossings of ``p0 - p4``, after a straight line through them is taken out for the ring's last settling. The run fails with fewer than 100 periods, a period more than a quarter from the mean, or a jitter above 1% of the period.
+``dco_jitter_ps`` is the rms period jitter of the DCO's ring at the DCO-alone table's code nearest 500 MHz, the code of the phase run, from a seeded transient-noise run (``tools/dco_jitter.py``). The dco cell's ports ``ph[7:0]`` are the outputs of its tap followers, so both decks use a copy of the cell (``dco_ring``, written into the run folder) whose ring nodes ``r[0]`` to ``r[7]`` are extra ports. A first deck holds the DCO alone with its enable high at the ring's balance point, where every stage sits as it does at a crossing, and holds every ring node at its own operating point through a 0 V source, with the followers still on the nodes as loads. No stage then drives the next, and ``.noise`` gives the short-circuit noise current of each stage's differential output, half the difference of its two node currents, read at 500 MHz and 1 GHz, far above the flicker corner. The deck stays on SPARSE and fails if a hold moves a node by more than 1 mV. A second deck runs the ring from its enable step with a ``trrandom`` current source across each stage's pair of ring nodes, a Gaussian value held for one 40 ps step with a standard deviation of density / sqrt(2 x 40 ps), which gives that density at low frequency. Its seed is fixed (``set rndseed=7``), and it runs under KLU at the lane's step limit for 100 periods after 30 ns. The jitter is the rms of the periods between the rising crossings of the taps ``p0 - p4``, after a straight line through them is taken out for the ring's last settling. The run fails with fewer than 100 periods, a period more than a quarter from the mean, or a jitter above 1% of the period.
 
-The model's ring draws one period error a cycle with this rms, so its phase walks, and the CDR's tracking carries that walk into the phase record. At tt the stages gave 7.8 pA/sqrt(Hz) and the ring 2.71 ps. Without the sources the same deck read 0.03 ps, which is the numerical floor. The figure depends on the sources' step, because the ring's edges respond to noise above their 11 GHz band: at tt a 20 ps step gave 3.70 ps and a 10 ps step 4.19 ps, at 87 and 147 CPU s against 43 s (``runs/numerics/dco_jitter_step.txt``), so the figure at the lane's step limit is low by about a third against the finest step run.
+The model's ring draws one period error a cycle with this rms, so its phase walks, and the CDR's tracking carries that walk into the phase record. At tt (band 7, fine 115) the stages gave 4.91 pA/sqrt(Hz) and the ring 1.644 ps. Without the sources the same deck read 0.03 ps, which is the numerical floor. A 20 ps and a 10 ps step gave 1.637 and 1.697 ps at 105 and 237 CPU s against 44 s, and seed 11 gave 1.589 ps (``runs/numerics/dco_jitter_step.txt``), so the figure at the lane's step limit is converged within the spread of one seed's 100 periods. The followers' own noise is not injected, because it adds white jitter to each tap's edges rather than a walk of the ring, and it falls within the assumed random jitter of the clock path.
 
 Clock network
 -------------

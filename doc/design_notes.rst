@@ -736,10 +736,10 @@ Symptom: the capture bench, run at the four crossings through a copy of ``tools/
 Margin terms
 ------------
 
-Ring jitter against the noise sources' step (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Ring jitter against the noise sources' step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: the DCO's period jitter at tt (band 6, fine 122, 100 periods) rose from 2.09 to 2.87, 3.70 and 4.19 ps as the step of the ``trrandom`` sources, and the step limit with it, fell from 80 to 40, 20 and 10 ps (``runs/numerics/dco_jitter_step.txt``). Cause: each source holds a value for one step, so its noise is white only to about 0.44 over the step, and the ring's edges still respond to noise above 11 GHz. Not fixed: the run at a 10 ps step took 147 CPU s against 43 s at 40 ps, and characterisation has about a minute for the noise and jitter runs together, so ``dco_jitter_ps`` is taken at the lane's 40 ps limit and is low by about a third against the 10 ps figure.
+Symptom: the DCO's period jitter at tt (band 6, fine 122, 100 periods) rose from 2.09 to 2.87, 3.70 and 4.19 ps as the step of the ``trrandom`` sources, and the step limit with it, fell from 80 to 40, 20 and 10 ps, and it read 2.95, 7.86 and 1.92 ps in the model benches at tt, ss and ff. Cause: the stage noise was measured and injected at the dco cell's ports ``ph[7:0]``, which are the outputs of the tap followers, not the ring's nodes. Noise there never enters the ring's loop. It adds white jitter to every measured edge, which grows with the sources' bandwidth. Fix: ``tools/dco_jitter.py`` makes a copy of the dco cell with its ring nodes ``r[0]`` to ``r[7]`` as extra ports, holds and drives those nodes, and reads the period at the taps. At tt (band 7, fine 115) the stages then carry 4.91 pA/sqrt(Hz) and the ring 1.644, 1.637 and 1.697 ps at a 40, 20 and 10 ps step, and 1.589 ps with seed 11 at 40 ps (``runs/numerics/dco_jitter_step.txt``), so the lane's step limit is converged within the seed's spread.
 
 Behavioural noise sources undersampled
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

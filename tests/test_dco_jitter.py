@@ -125,19 +125,50 @@ def test_source_is_sized_for_its_density():
 
 
 def test_ring_deck_is_seeded_and_sized(tmp_path):
-    deck = dco_jitter.ring_noise_deck(tmp_path / "h", tmp_path / "n", 1.8, 1.0, 6, 122, [8e-12, 8e-12, 8e-12, 9e-12])
+    deck = dco_jitter.ring_noise_deck(tmp_path / "h", tmp_path / "n", tmp_path / "p", 1.8, 1.0, 6, 122,
+                                      [8e-12, 8e-12, 8e-12, 9e-12])
     control = deck.split(".control")[1].splitlines()
     assert "set num_threads=1" in control and f"set rndseed={dco_jitter.SEED}" in control
     sources = [line for line in deck.splitlines() if line.startswith("inoise")]
     assert len(sources) == 4
-    assert sources[3].startswith("inoise3 p3 p7 dc 0 trrandom(2 4e-11 0 ")
+    # the sources drive the ring's own nodes, never the followers' taps
+    assert sources[3].startswith("inoise3 ring3 ring7 dc 0 trrandom(2 4e-11 0 ")
+    instance = [line for line in deck.splitlines() if line.startswith("xdco ")]
+    assert len(instance) == 1 and instance[0].endswith(" ring0 ring1 ring2 ring3 ring4 ring5 ring6 ring7 dco_ring")
     assert float(sources[3].split()[-2]) == pytest.approx(dco_jitter.source_sigma(9e-12, 40e-12), rel=1e-5, abs=0)
 
 
 def test_stage_deck_stays_off_klu(tmp_path):
-    deck = dco_jitter.stage_noise_deck(tmp_path / "h", tmp_path / "n", 1.8, 1.0, 6, 122)
+    deck = dco_jitter.stage_noise_deck(tmp_path / "h", tmp_path / "n", tmp_path / "p", 1.8, 1.0, 6, 122)
     assert "klu" not in deck.split(".control")[0].replace(str(tmp_path), "").lower()
     assert "vdco_en dco_en 0 1.8" in deck
+
+
+RING_CELL = """* cells
+.subckt slicer a b
+r1 a b 1k
+.ends
+.subckt dco ph[1] ph[0]
++ vdd vss
+{body}
+.ends
+"""
+
+
+def test_probe_cell_brings_the_ring_nodes_out():
+    body = "\n".join(f"x{k} vdd r[{k}] ph[{k % 2}] vss follower" for k in range(8))
+    text = dco_jitter.probe_cell(RING_CELL.format(body=body))
+    lines = text.splitlines()
+    assert lines[0] == ".subckt dco_ring ph[1] ph[0] vdd vss " + " ".join(f"r[{k}]" for k in range(8))
+    assert lines[1:] == body.splitlines() + [".ends"]
+
+
+def test_probe_cell_needs_every_ring_node_and_one_dco():
+    body = "\n".join(f"x{k} vdd r[{k}] ph[0] vss follower" for k in range(7))
+    with pytest.raises(dco_jitter.JitterError, match=r"r\[7\]"):
+        dco_jitter.probe_cell(RING_CELL.format(body=body + "\nx7 vdd r[17] ph[0] vss follower"))
+    with pytest.raises(dco_jitter.JitterError, match="dco cells"):
+        dco_jitter.probe_cell("* no dco here\n")
 
 
 def test_seeded_source_gives_its_density_in_ngspice(tmp_path):

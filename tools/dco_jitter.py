@@ -19,6 +19,9 @@ from signals import read_wrdata  # noqa: E402
 
 # differential stage outputs of the ring, as the DCO's taps pair them
 STAGES = ((0, 4), (1, 5), (2, 6), (3, 7))
+# the ring's own nodes inside the dco cell, whose followers drive the taps ph[k]
+RING_NODE = "r[{}]"
+PROBE_CELL = "dco_ring"
 # the stages' white noise, read at the ring's frequency and its second harmonic, far above the
 # devices' flicker corner
 NOISE_POINTS_HZ = (500e6, 1e9)
@@ -37,33 +40,75 @@ class JitterError(RuntimeError):
     pass
 
 
-def enabled_body(band, fine, vdd, bias_scale):
-    """The DCO alone at one code with its enable high from the operating point on."""
+def probe_cell(netlist_text):
+    """A copy of the dco cell named PROBE_CELL whose ring nodes r[0] to r[7] are ports after its own.
+
+    The taps ph[k] are source followers of the ring nodes, so noise injected at the taps never enters the
+    ring's loop and reads as white jitter on the measured edges instead of a walk of the ring's phase.
+    """
+    lines = netlist_text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "dco"]]
+    if len(starts) != 1:
+        raise JitterError(f"the netlist holds {len(starts)} dco cells, expected one")
+    end = next((index for index in range(starts[0], len(lines)) if lines[index].lower().startswith(".ends")), None)
+    if end is None:
+        raise JitterError("the dco cell has no .ends")
+    header = starts[0] + 1
+    while header < end and lines[header].startswith("+"):
+        header += 1
+    body = lines[header:end]
+    ports = " ".join(lines[starts[0]:header]).replace("\n+", " ").split()[2:]
+    ports = [port.lstrip("+") for port in ports if port != "+"]
+    nodes = [RING_NODE.format(k) for k in range(8)]
+    if any(node in ports for node in nodes):
+        raise JitterError("the ring nodes are already ports of the dco cell")
+    text = "\n".join(body)
+    missing = [node for node in nodes if not re.search(rf"(?<![\w\[\]]){re.escape(node)}(?![\w\[\]])", text)]
+    if missing:
+        raise JitterError(f"the dco cell has no ring node {', '.join(missing)}")
+    return "\n".join([f".subckt {PROBE_CELL} {' '.join(ports + nodes)}", *body, ".ends", ""])
+
+
+def ring_body(band, fine, vdd, bias_scale, enabled=False):
+    """The DCO alone at one code as the probe cell, with the ring nodes on top-level nets ring0 to ring7."""
     body = clock_char.dco_alone_body(band, fine, vdd, bias_scale)
-    enables = [index for index, line in enumerate(body) if line.startswith("vdco_en ")]
-    if len(enables) != 1:
-        raise JitterError("the DCO's body has no single enable source")
-    body[enables[0]] = f"vdco_en dco_en 0 {vdd}"
+    instances = [index for index, line in enumerate(body) if line.startswith("xdco ")]
+    if len(instances) != 1 or not body[instances[0]].endswith(" dco"):
+        raise JitterError("the DCO's body has no single dco instance")
+    body[instances[0]] = (body[instances[0]][:-len(" dco")] + " "
+                          + " ".join(f"ring{k}" for k in range(8)) + f" {PROBE_CELL}")
+    if enabled:
+        enables = [index for index, line in enumerate(body) if line.startswith("vdco_en ")]
+        if len(enables) != 1:
+            raise JitterError("the DCO's body has no single enable source")
+        body[enables[0]] = f"vdco_en dco_en 0 {vdd}"
     return body
 
 
-def stage_noise_deck(header, netlist, vdd, bias_scale, band, fine):
+def write_probe(netlist, work):
+    path = pathlib.Path(work) / f"{PROBE_CELL}.spice"
+    path.write_text(probe_cell(pathlib.Path(netlist).read_text(errors="replace")))
+    return path
+
+
+def stage_noise_deck(header, netlist, probe, vdd, bias_scale, band, fine):
     """.noise of the short-circuit current of each stage's differential output at the ring's balance point.
 
-    Every tap is held at its own operating point through a 0 V sense, so no stage drives the next, and
-    each pair's output is half the difference of its two sense currents, as a current source across the
-    pair would inject it.
+    Every ring node is held at its own operating point through a 0 V sense, so no stage drives the next,
+    and each pair's output is half the difference of its two sense currents, as a current source across
+    the pair would inject it. The followers stay on the ring nodes as their loads.
     """
     lines = [
         "* dco stage noise at the balance point",
         f".include {header}",
         f".include {netlist}",
-        *enabled_body(band, fine, vdd, bias_scale),
+        f".include {probe}",
+        *ring_body(band, fine, vdd, bias_scale, enabled=True),
         "vdum dum 0 dc 0 ac 1",
         "rdum dum 0 1k",
     ]
     for tap in range(8):
-        lines += [f"rhold{tap} p{tap} h{tap} 1e15", f"vhold{tap} h{tap} 0 0", f"hsense{tap} s{tap} 0 vhold{tap} 500",
+        lines += [f"rhold{tap} ring{tap} h{tap} 1e15", f"vhold{tap} h{tap} 0 0", f"hsense{tap} s{tap} 0 vhold{tap} 500",
                   f"rsense{tap} s{tap} 0 1meg"]
     points = NOISE_POINTS_HZ
     control = [
@@ -73,12 +118,12 @@ def stage_noise_deck(header, netlist, vdd, bias_scale, band, fine):
         "op",
     ]
     for tap in range(8):
-        control += [f"let hold = v(p{tap})", f"alter vhold{tap} dc = $&hold", f"echo tap {tap} $&hold"]
+        control += [f"let hold = v(ring{tap})", f"alter vhold{tap} dc = $&hold", f"echo tap {tap} $&hold"]
     control += ["destroy all"]
     control += [f"alter rhold{tap} = 1e-3" for tap in range(8)]
     control += ["op"]
     for tap in range(8):
-        control += [f"let moved = v(p{tap})", f"echo held {tap} $&moved"]
+        control += [f"let moved = v(ring{tap})", f"echo held {tap} $&moved"]
     control += ["destroy all"]
     for index, (plus, minus) in enumerate(STAGES):
         control += [
@@ -131,9 +176,10 @@ def noise_source(name, plus, minus, density, step_s=SOURCE_STEP_PS * 1e-12):
     return f"{name} {plus} {minus} dc 0 trrandom(2 {step_s:.6g} 0 {source_sigma(density, step_s):.6g} 0)"
 
 
-def ring_noise_deck(header, netlist, vdd, bias_scale, band, fine, densities, seed=SEED, periods=PERIODS,
+def ring_noise_deck(header, netlist, probe, vdd, bias_scale, band, fine, densities, seed=SEED, periods=PERIODS,
                     period_s=2e-9):
-    """The DCO alone from its enable step, each stage driven by a seeded random current across its pair."""
+    """The DCO alone from its enable step, each stage's ring nodes driven by a seeded random current across
+    the pair, and the period read at the taps."""
     if len(densities) != len(STAGES):
         raise JitterError(f"{len(densities)} stage densities, expected {len(STAGES)}")
     step = SOURCE_STEP_PS * 1e-12
@@ -142,10 +188,11 @@ def ring_noise_deck(header, netlist, vdd, bias_scale, band, fine, densities, see
         "* dco period jitter, seeded transient noise",
         f".include {header}",
         f".include {netlist}",
-        *clock_char.dco_alone_body(band, fine, vdd, bias_scale),
+        f".include {probe}",
+        *ring_body(band, fine, vdd, bias_scale),
     ]
     for index, ((plus, minus), density) in enumerate(zip(STAGES, densities)):
-        lines.append(noise_source(f"inoise{index}", f"p{plus}", f"p{minus}", density, step))
+        lines.append(noise_source(f"inoise{index}", f"ring{plus}", f"ring{minus}", density, step))
     vectors = "v(p0) v(p4)"
     lines += [
         clock_char.SOLVER,
@@ -209,11 +256,12 @@ def measure(header, netlist, vdd, bias_scale, band, fine, work, period_s=2e-9, c
     work = pathlib.Path(work)
     work.mkdir(parents=True, exist_ok=True)
     cpu = {} if cpu is None else cpu
-    cpu["jitter_noise"] = clock_char.run_deck(stage_noise_deck(header, netlist, vdd, bias_scale, band, fine),
+    probe = write_probe(netlist, work)
+    cpu["jitter_noise"] = clock_char.run_deck(stage_noise_deck(header, netlist, probe, vdd, bias_scale, band, fine),
                                               work, "stages")
     stages = stage_noise_results((work / "stages.log").read_text(errors="replace"))
     cpu["jitter_ring"] = clock_char.run_deck(
-        ring_noise_deck(header, netlist, vdd, bias_scale, band, fine, stages["density"], period_s=period_s),
+        ring_noise_deck(header, netlist, probe, vdd, bias_scale, band, fine, stages["density"], period_s=period_s),
         work, "ring")
     period, jitter = record_jitter(work / "ring.txt")
     return {"code": (band, fine), "stage_density": stages["density"], "period": period, "jitter": jitter,
