@@ -751,8 +751,8 @@ Known clock passed with a planted fault
 
 Symptom: the planted fault ``tests/faults/jitter_cycle_to_cycle.patch``, which reads sqrt(2) too much jitter, passed the known clock of 1 ps rms. Cause: ``pytest.approx`` keeps an absolute tolerance of 1e-12 beside a relative one, which swamps a figure in seconds. Fix: the jitter tests pass ``abs=0``, and the fault then fails both clocks (``runs/checks/jitter_cycle_to_cycle.txt``).
 
-Model lock and short-channel margin at ss with the ring's jitter (open)
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Model lock and short-channel margin at ss with the ring's jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with the measured ring jitter in the model, ``signoff sim signoff/eyemap.toml model --corner ss --out build/signoff/modelC_ss`` (4aea03b) missed the lock row at 42.9 us (from band 15 at 0 ppm, 19.5 us of it in CDR lock) and the short channel's margin at 0.398 UI, against 40 us and 0.4 UI. tt and ff met every row (0.698 and 0.776 UI, 0.785 and 0.810 UI). Cause: at ss the DCO sits near the top of band 14, its stages carry 17.0 pA/sqrt(Hz) against 7.8 at tt, and its period jitter reads 7.86 ps, so the phase record spreads to 37 ps rms against 15 ps at tt and the walk over the loop's latency makes a Gaussian term of 25 ps. Not fixed: a quieter ring or a CDR with less latency or a larger proportional step is a change of the DCO or the logic, and the figures stand as measured.
+Symptom: with the measured ring jitter in the model, ``signoff sim signoff/eyemap.toml model --corner ss --out build/signoff/modelC_ss`` (4aea03b) missed the lock row at 42.9 us (from band 15 at 0 ppm, 19.5 us of it in CDR lock) and the short channel's margin at 0.398 UI, against 40 us and 0.4 UI. tt and ff met every row (0.698 and 0.776 UI, 0.785 and 0.810 UI). The ring's period jitter read 7.86 ps at ss, so the phase record spread to 37 ps rms. Cause: the jitter was that of noise injected at the tap followers' outputs ("Ring jitter against the noise sources' step"). Fix: with the noise on the ring's own nodes the ring's jitter is 1.63, 1.94 and 1.45 ps at tt, ss and ff, and the model bench at 1350f6e meets every row at each corner (lock 27.6, 27.6 and 26.6 us, margins 0.777 and 0.839, 0.772 and 0.832, 0.806 and 0.836 UI, model on the schematic with the extracted DCO).
 
