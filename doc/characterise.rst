@@ -10,7 +10,7 @@ The model, lane and lane_short benches each call ``characterise()`` in their own
     characterise(header, netlist, corner, vdd, bias_scale, work)        # returns work/model.par
     python3 tools/characterise.py CORNER OUTDIR                         # writes OUTDIR/model.par
 
-The script writes six decks of its own (two front ends, the slicers, the slicer noise, the ladder and the first rank) and three for the clock network, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. ``python3 tools/characterise.py --summary OUTDIR`` prints the phase tables, the pull and the CPU seconds of a finished run. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
+The script writes six decks of its own (two front ends, the slicers, the front end's noise, the ladder and the first rank), three for the clock network and two for the DCO's jitter, and runs at most two ngspice processes at once, each with one thread. It also writes ``measured.json`` beside ``model.par`` with the figures behind each key and the CPU seconds of each deck. ``python3 tools/characterise.py --summary OUTDIR`` prints the phase tables, the pull and the CPU seconds of a finished run. The DCO and selector keys come from ``dco_table`` and ``phase_tables`` of ``tools/clock_char.py``, which run the clock network in its own decks.
 
 Front end
 ---------
@@ -83,17 +83,28 @@ Each transient reads the decision of the second clock edge from the precharged s
 
 ``slicer_offset`` is the threshold of search 0. ``trim_gain`` is the least-squares slope of threshold against trim code, over the four searches for d0 and searches 0 and 1 for the monitor. The ladder's outputs are read by an operating point at each of the 16 levels in a deck of the ladder alone, because the monitor's reference pair draws no current at DC. The monitor follows them with a gain near one, taken for each half of the ladder as the threshold of search 2 or 3 less the monitor's offset, over the ladder's own level 0 or 15. ``ladder`` holds each level times the gain of its half, so the model's monitor threshold ``ladder[level] + slicer_offset[mon] + trim_gain[mon] * trim`` meets the measured thresholds at levels 0, 8 and 15.
 
-Slicer noise
-------------
+Front-end and slicer noise
+--------------------------
 
-The StrongARM slicer integrates its input on the drains of the input pair for a short time after the clock rises, and the latch then amplifies what was integrated. ngspice has no periodic noise analysis, so the noise is taken from a ``.noise`` run of an equivalent state. The operating point with the clock held high is no such state, because the latch then balances with the drains at 28 mV and the input pair in triode (tt). A second deck holds a copy of the slicer with its internal drains ``xp`` and ``xn`` brought out. The ordinary slicer and the copy each drive a demux from ``outp``, as in the slicer deck. The clock is held high, so the tail conducts, and both drains are held 0.3 V below vdd through 0 V sources, which keeps the input pair in saturation as it is while integrating. The difference of the two drain currents is converted to a voltage by two current-controlled sources, and ``.noise`` refers the output noise to one input source. The result covers the input pair, its tail, the trim pair and the trim network. The latch devices are not included, because their noise is divided by the gain of the integration phase.
+The model adds one Gaussian to the CTLE output at each decision, so ``noise_rms`` is the noise of the front end and the slicer together, referred to the slicer's input. One deck holds the lane's front end behind the bench transmitter idling at its common mode (its 50 ohm legs and 200 fF pads, ``bench/tx.spice``), ``rx_term``, and ``ctle`` with ``zero`` low. The CTLE outputs carry the lane's five slicer inputs: in d0's place a copy of the slicer held in its integrating state (below), d1 clocked for the integration time, e0 and e1 with their clocks low, and the monitor gated with its ladder at level 8. A 0 V source with an AC value of 1 (``vinj``) sits in the copy's positive input, and ``.noise`` refers the copy's output noise to it. That is the noise at the slicer's input: the CTLE's output noise from the legs, termination and CTLE, and the slicer's own noise over its gain, added in power at every frequency, as the model adds it. The deck repeats the run at each boost code, and ``noise_rms`` holds one value a code. The model uses the value of the code in use, and the margin that of the trained code.
 
-The input-referred density is integrated from 1 kHz to 1/(2 T), where T is the integration time of an ordinary slicer copy at zero input in the same deck: from the 50% point of the rising clock until the common mode of the latch nodes ``sp`` and ``sn`` has fallen 0.45 V below vdd, where the cross-coupled pmos pair starts to conduct. An integrator that averages its input over T has a noise bandwidth of 1/(2 T). Flicker noise below 1 kHz changes more slowly than one training of 1 to 2 ms and is left to the offset. The noise deck runs under the default SPARSE solver, and the script fails if the log names KLU, which gives wrong ``.noise`` results.
+The StrongARM slicer integrates its input on the drains of the input pair for a short time after the clock rises, and the latch then amplifies what was integrated. ngspice has no periodic noise analysis, so the noise is taken from a ``.noise`` run of an equivalent state. The operating point with the clock held high is no such state, because the latch then balances with the drains at 28 mV and the input pair in triode (tt). The copy has its internal drains ``xp`` and ``xn`` brought out. Its clock is held high, so the tail conducts, and both drains are held 0.3 V below vdd through 0 V sources, which keeps the input pair in saturation as it is while integrating. The difference of the two drain currents is converted to a voltage by two current-controlled sources, which is the output of the ``.noise`` run. The slicer's part covers the input pair, its tail, the trim pair and the trim network. The latch devices are not included, because their noise is divided by the gain of the integration phase. The clocked d1 and the copy each drive a demux from ``outp``.
+
+The input-referred density is integrated from 1 kHz to 1/(2 T), where T is the integration time of d1 at zero input in the same deck: from the 50% point of its rising clock until the common mode of its latch nodes ``sp`` and ``sn`` has fallen 0.45 V below vdd, where the cross-coupled pmos pair starts to conduct. An integrator that averages its input over T has a noise bandwidth of 1/(2 T). Flicker noise below 1 kHz changes more slowly than one training of 1 to 2 ms and is left to the offset. The deck runs under the default SPARSE solver, and the script fails if the log names KLU, which gives wrong ``.noise`` results.
+
+At tt the slicer alone, driven through 50 ohm a leg, gave 0.816 mV rms, and with the front end 1.16 to 1.19 mV over the four codes, so the legs, termination and CTLE give about 0.85 mV at the slicer input. The boost codes move it by 2%, because the CTLE's load resistors and input pair set most of its output noise whatever the zero.
+
+DCO jitter
+----------
+
+``dco_jitter_ps`` is the rms period jitter of the DCO's ring at the DCO-alone table's code nearest 500 MHz, the code of the phase run, from a seeded transient-noise run (``tools/dco_jitter.py``). The dco cell's ports ``ph[7:0]`` are the outputs of its tap followers, so both decks use a copy of the cell (``dco_ring``, written into the run folder) whose ring nodes ``r[0]`` to ``r[7]`` are extra ports. A first deck holds the DCO alone with its enable high at the ring's balance point, where every stage sits as it does at a crossing, and holds every ring node at its own operating point through a 0 V source, with the followers still on the nodes as loads. No stage then drives the next, and ``.noise`` gives the short-circuit noise current of each stage's differential output, half the difference of its two node currents, read at 500 MHz and 1 GHz, far above the flicker corner. The deck stays on SPARSE and fails if a hold moves a node by more than 1 mV. A second deck runs the ring from its enable step with a ``trrandom`` current source across each stage's pair of ring nodes, a Gaussian value held for one 40 ps step with a standard deviation of density / sqrt(2 x 40 ps), which gives that density at low frequency. Its seed is fixed (``set rndseed=7``), and it runs under KLU at the lane's step limit for 100 periods after 30 ns. The jitter is the rms of the periods between the rising crossings of the taps ``p0 - p4``, after a straight line through them is taken out for the ring's last settling. The run fails with fewer than 100 periods, a period more than a quarter from the mean, or a jitter above 1% of the period.
+
+The model's ring draws one period error a cycle with this rms, so its phase walks, and the CDR's tracking carries that walk into the phase record. At tt (band 7, fine 115) the stages gave 4.91 pA/sqrt(Hz) and the ring 1.644 ps. Without the sources the same deck read 0.03 ps, which is the numerical floor. A 20 ps and a 10 ps step gave 1.637 and 1.697 ps at 105 and 237 CPU s against 44 s, and seed 11 gave 1.589 ps (``runs/numerics/dco_jitter_step.txt``), so the figure at the lane's step limit is converged within the spread of one seed's 100 periods. The followers' own noise is not injected, because it adds white jitter to each tap's edges rather than a walk of the ring, and it falls within the assumed random jitter of the clock path.
 
 Clock network
 -------------
 
-The clock keys come from ``tools/clock_char.py``, which runs three decks one at a time beside the other decks, so no more than two ngspice processes run at once.
+The clock keys come from ``tools/clock_char.py``, which runs three decks one at a time beside the other decks, followed by the two jitter decks of ``tools/dco_jitter.py``, so no more than two ngspice processes run at once.
 
 The transient decks of the clock network (anchors and the phase run) and the slicer deck run under KLU and save only the vectors they write or measure. In the DCO bench's pull run at tt (60 ns of the clock network at the 10 ps limit) this cut the analysis time from 131 to 87 CPU s with the same 6020 time points and 19083 iterations, and the ring waveform moved by at most 10 nV. The ``.dc`` deck stays on SPARSE, because under KLU its band and fine currents moved by up to 1.2e-4 of their value, which changed two anchor codes and the fine steps of the DCO bench by a third. The noise deck also stays on SPARSE.
 
@@ -122,6 +133,8 @@ The selectors are one cell with their taps rotated. Code ``c`` of a selector who
      - the lane's codes
 
 Settings 1 to 3 move each selector by one load step within its tap, which settles to about 1 ps within 3 ns, and the first setting covers the ring's start. A step of several taps on several selectors at once moves the clocks by up to 30 ps and the ring by 0.1 to 0.2% for several nanoseconds, so setting 4 serves the pull only. Each reading is the mean delay of the clock's rising edges at vdd/2 after the ring's rising tap crossing. Every reading is the delay of its tap and load step plus its selector's own offset (its load and its cml2cmos), with d0's offset zero, and a least-squares fit over all readings finds both. The monitor is tied to d0 by their common step in the last setting, e1 by steps 24 and 32, and the divider's selector by step 28. ``phase_data`` is the fitted delay of each data code against data code 0 (selector code 4), ``phase_mon`` that of each monitor code plus the monitor's offset against the same, and ``phase_edge`` the e0 clock against d0 in the last setting. The fit's rms residual (``fit_residual`` in ``measured.json``) was 1.8, 2.3 and 1.7 ps at tt, ss and ff, which is how far the settling and the selectors' shared bias move one reading against the others.
+
+``clock_skew_ps`` gives, for d0, d1, e0, e1 and the monitor, the clock's delay after the ring's rising tap in the last setting (the lane's codes) less the delay that the model gives it, in ps. The model places e0 ``phase_edge`` after d0, d1 and e1 half a ring period after d0 and e0, and the monitor at ``phase_mon`` of its code 8, all from d0. So d0 and e0 read 0 by construction, d1 and e1 carry their static skew against their partners (another cml2cmos instance on the inverted taps, with its own load), and the monitor the fit's residual at code 8. The phase run saves ``ckd1`` for this. At tt the skews were 0, -2.5, 0, -0.3 and -2.0 ps.
 
 ``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and the monitor's enable reaches no device of the clock network, because its selector runs on ``clk_en``: those four values are 0. At ss the ring is still settling from its start, and its frequency falls by about 0.05% between the two settings (36 to 51 ns after ``dco_en`` rises), so the pull there (0.049%, with or without the receivers) is that drift, as it was in the earlier run of 24 segments (0.094%). The ``dco`` bench measures the pull on settled runs at the converged step limit.
 
@@ -161,12 +174,12 @@ With the first rank and the reversing input, the phase run at tt (band 7, fine 1
 Parameter file
 --------------
 
-``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq``, swing, ``clock_high``, ``demux_retime``, ``demux_cq`` or ``rank_delay``, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
+``model.par`` holds one key a line, ``key count v1 ... vcount``, in SI units except the keys ending in ``_ps``, which are in ps, and ``#`` lines are comments. The writer refuses a set with a missing, unknown or repeated key, a wrong count, a value that is not finite, a non-positive ``ui_s``, ``trim_gain``, ``noise_rms``, ``dco_freq``, ``dco_jitter_ps``, swing, ``clock_high``, ``demux_retime``, ``demux_cq`` or ``rank_delay``, a clock skew of a quarter UI or more, or ladder levels that do not rise. ``read_par()`` applies the same checks to a file, and every pulse key must have the same whole number of UIs.
 
 Results
 -------
 
-Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.234 mV stands for a threshold between -0.469 and 0 mV. The phase tables and the pull of these runs, with those before the clock network took the lane's loads, are in ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt``. The ``model`` bench runs the same decks under sign-off's ngspice settings (``ngbehavior=hsa``). At tt its pulses differed from the command line's by up to 12 mV, while its DCO table, slicer and noise keys agreed.
+Figures are from the schematic netlists (``make netlists``) with ``python3 tools/characterise.py CORNER OUTDIR`` at each corner. The noise, jitter and skew rows are from runs at 4aea03b with the DCO's extracted layout. In the ``model`` bench at the same commit the ring's jitter read 2.95, 7.86 and 1.92 ps, while the noise and skews agreed, so an estimate from 100 periods moves by up to a quarter between two runs of different numerics. Pulse peaks and swings are differential at the CTLE output. The slicer offset is the centre of the last bisection interval, so -0.234 mV stands for a threshold between -0.469 and 0 mV. The phase tables and the pull of these runs, with those before the clock network took the lane's loads, are in ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt``. The ``model`` bench runs the same decks under sign-off's ngspice settings (``ngbehavior=hsa``). At tt its pulses differed from the command line's by up to 12 mV, while its DCO table, slicer and noise keys agreed.
 
 .. list-table::
    :header-rows: 1
@@ -219,14 +232,22 @@ Figures are from the schematic netlists (``make netlists``) with ``python3 tools
      - 0.9920, 0.9952
      - 1.0052, 1.0063
      - 1.0012, 0.9982
-   * - noise_rms (uV)
-     - 816
-     - 879
-     - 740
+   * - noise_rms, boost codes 0 to 3 (uV)
+     - 1170, 1163, 1171, 1188
+     - 1248, 1242, 1251, 1271
+     - 1075, 1068, 1073, 1086
    * - integration time T (ps)
-     - 67.8
-     - 103.3
+     - 68.2
+     - 103.7
      - 46.4
+   * - dco_jitter_ps, at band and fine code
+     - 2.71 at 7, 115
+     - 6.31 at 14, 74
+     - 1.69 at 3, 205
+   * - clock_skew_ps, d1, e1 and monitor
+     - -2.5, -0.3, -2.0
+     - -3.3, -0.9, -3.5
+     - -3.1, -1.3, -1.6
    * - ui_s (ps), at band and fine code
      - 999.938 at 6, 73
      - 999.948 at 11, 252
@@ -307,6 +328,8 @@ Run time
      - 169
      - 256
 
+The front end's noise deck and the DCO's two jitter decks took 7.7, 6.1 and 9.3 s and 57.2, 46.9 and 51.2 s at tt, ss and ff on the command line at 4aea03b (extracted DCO, three runs at once on a machine shared with other jobs), against 1.9, 1.5 and 8.4 s for the slicer's noise deck before, and the whole characterisation 257.6, 236.2 and 293.9 s against 192.0, 184.6 and 264.2 s. In the ``model`` bench the same decks took 7.3, 8.3 and 8.9 s and 41.1, 39.1 and 55.8 s, and the characterisation 253.6, 246.6 and 310.5 s. The ring run takes most of the addition, because each ``trrandom`` value sets a breakpoint: the ring alone took 10.6 s for the 240 ns that took 42.8 s with the sources.
+
 With the first rank in the phase run and the rank deck, the ``model`` bench's characterisation took 165.8, 218.4 and 244.6 CPU s at tt, ss and ff (phase run 68.0, 91.5 and 138.5 s, rank deck 11.9, 6.9 and 7.7 s), one bench at a time on a machine shared with other jobs. ``measured.json`` gives them as ``cpu_s``, and the command line prints them as ``cpu_s_*``.
 
 The phase run takes most of the time, because the receivers cost about twice the rest of the clock network per simulated nanosecond, and about 1.7 times as much at ff as at tt. Without them the same run took 19, 19 and 29 CPU s. These runs stay 11 to 14 s under the plan's 180 CPU s a corner at tt and ss and exceed it by 76 s at ff. The extracted DCO, at 1.3 to 1.5 times the schematic's CPU in the anchors and the phase run, would add about 23 to 40 s at tt and ss and 39 to 65 s at ff. The slicer deck with all four data slicers took three times the CPU of d0 and the monitor alone (78 against 26 s at tt). A phase run with a 15 ns first setting and 4 ns steps (2 ns read) took 8 and 26 s less at ss and ff, but moved the ss tables by up to 10 ps, raised the fit residual to 3.0 and 2.2 ps and read a pull of 0.117% at ss, so the settings stay as above.
@@ -318,4 +341,4 @@ The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fa
 Tests
 -----
 
-``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner, the parsing of a slicer log with a dropped step or a garbled line and d0's figures given to d1, e0 and e1, the demux and divider on every slicer output of the slicer and noise decks, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, the first rank's setup and hold from a log of known boundaries in either order, with a dropped step, a search that never fails and a missing clock to q, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_clock_char.py`` checks the demux and first-rank times on waveforms with known edges (each demux's high time and retiming delay, the divider's edges, the clock leaf, a rising and a falling output's clock to q, the monitor's taken from e0), an output that never changes and a missing waveform, the reversing input and the kit cells written only when the netlist lacks them. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.
+``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner, the parsing of a slicer log with a dropped step or a garbled line and d0's figures given to d1, e0 and e1, the demux and divider on every slicer output of the slicer and noise decks, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, the first rank's setup and hold from a log of known boundaries in either order, with a dropped step, a search that never fails and a missing clock to q, and the writer and reader of ``model.par`` with garbled and missing input. One test runs ngspice: the noise lines of the front-end deck on a 3k over 1k divider, whose input-referred noise over 1 kHz to 1 MHz must be sqrt(4kT x 750 ohm x bandwidth) over its gain of 1/4 within 3%. The noise log's four codes, a missing or garbled code and a KLU log are checked beside it. ``tests/test_dco_jitter.py`` checks the period jitter of sine clocks with 1 and 4 ps of known period jitter and a drifting period, and fails a jitter above 1% of the period, a short, missing or garbled record and a glitch. It checks the stage noise log with a dropped stage, a moved hold and KLU, the sizing of a held random source, and in ngspice that a seeded source across 1 kohm and 1 pF gives the variance that its density sets, within 5%. The planted faults under ``tests/faults/`` (``noise_output_referred``, ``jitter_cycle_to_cycle``, ``jitter_no_ceiling``, ``jitter_missing_record``) each fail their check on a scratch copy (``runs/checks/``). ``tests/test_clock_char.py`` checks the demux and first-rank times on waveforms with known edges (each demux's high time and retiming delay, the divider's edges, the clock leaf, a rising and a falling output's clock to q, the monitor's taken from e0), an output that never changes and a missing waveform, the reversing input and the kit cells written only when the netlist lacks them. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.

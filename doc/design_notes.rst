@@ -745,3 +745,27 @@ Selector pull grew with the number of reference segments
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: with one segment added to the ``dco`` bench's pull run for the monitor's enable, the pull at ff rose from 0.0187% to 0.0225% (d1), although d1's own segments read +0.0172% and +0.0049% against the drift line, and e0, e1, the divider's selector and the monitor's enable all read the same 0.0114% (``signoff sim signoff/eyemap.toml dco --corner ff``, extracted DCO). Cause: each selector's spread was taken over its own segments and every reference segment, so the references' scatter about the drift line (-0.0053% to +0.0060% at ff, five references against four before) entered every selector's figure and grew with their number. Fix: a selector's spread is taken over its own segments and the lane code, which is the drift line itself, and the references' largest residual is printed apart as ``pull_floor_pct``. On the same waveforms the pull is 0.0172% at ff (d1, floor 0.0060%) and 0.0086% at tt (monitor, floor 0.0016%).
+
+Margin terms
+------------
+
+Ring jitter against the noise sources' step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the DCO's period jitter at tt (band 6, fine 122, 100 periods) rose from 2.09 to 2.87, 3.70 and 4.19 ps as the step of the ``trrandom`` sources, and the step limit with it, fell from 80 to 40, 20 and 10 ps, and it read 2.95, 7.86 and 1.92 ps in the model benches at tt, ss and ff. Cause: the stage noise was measured and injected at the dco cell's ports ``ph[7:0]``, which are the outputs of the tap followers, not the ring's nodes. Noise there never enters the ring's loop. It adds white jitter to every measured edge, which grows with the sources' bandwidth. Fix: ``tools/dco_jitter.py`` makes a copy of the dco cell with its ring nodes ``r[0]`` to ``r[7]`` as extra ports, holds and drives those nodes, and reads the period at the taps. At tt (band 7, fine 115) the stages then carry 4.91 pA/sqrt(Hz) and the ring 1.644, 1.637 and 1.697 ps at a 40, 20 and 10 ps step, and 1.589 ps with seed 11 at 40 ps (``runs/numerics/dco_jitter_step.txt``), so the lane's step limit is converged within the seed's spread.
+
+Behavioural noise sources undersampled
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the same stage noise as a B source, ``i = pwl(time, ...)`` of seeded values, the ring's period jitter came to 2.22, 3.67, 4.89 and 6.68 ps at a spacing of 40, 20, 10 and 5 ps under the 40 ps limit, growing without bound. Cause: a B source sets no breakpoints, so the solver steps over values it never sees and each value it does see stands for a whole step. Fix: ``trrandom`` sources, whose values set breakpoints, at four times the CPU of the ring alone (42.8 against 10.6 s for 240 ns at tt).
+
+Known clock passed with a planted fault
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the planted fault ``tests/faults/jitter_cycle_to_cycle.patch``, which reads sqrt(2) too much jitter, passed the known clock of 1 ps rms. Cause: ``pytest.approx`` keeps an absolute tolerance of 1e-12 beside a relative one, which swamps a figure in seconds. Fix: the jitter tests pass ``abs=0``, and the fault then fails both clocks (``runs/checks/jitter_cycle_to_cycle.txt``).
+
+Model lock and short-channel margin at ss with the ring's jitter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with the measured ring jitter in the model, ``signoff sim signoff/eyemap.toml model --corner ss --out build/signoff/modelC_ss`` (4aea03b) missed the lock row at 42.9 us (from band 15 at 0 ppm, 19.5 us of it in CDR lock) and the short channel's margin at 0.398 UI, against 40 us and 0.4 UI. tt and ff met every row (0.698 and 0.776 UI, 0.785 and 0.810 UI). The ring's period jitter read 7.86 ps at ss, so the phase record spread to 37 ps rms. Cause: the jitter was that of noise injected at the tap followers' outputs ("Ring jitter against the noise sources' step"). Fix: with the noise on the ring's own nodes the ring's jitter is 1.63, 1.94 and 1.45 ps at tt, ss and ff, and the model bench at 1350f6e meets every row at each corner (lock 27.6, 27.6 and 26.6 us, margins 0.777 and 0.839, 0.772 and 0.832, 0.806 and 0.836 UI, model on the schematic with the extracted DCO).
+

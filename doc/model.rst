@@ -40,7 +40,7 @@ A slicer samples v at the rising edge of its clock and decides 1 when
 
     v + n > V\ :sub:`os` + g × trim
 
-where n is Gaussian with the rms ``noise_rms``, V\ :sub:`os` is the slicer's entry in ``slicer_offset``, g its entry in ``trim_gain`` and trim the signed 7-bit code from the logic. The monitor adds ``ladder[level]`` to its threshold. The noise is drawn for every decision by the Box-Muller method from ``$urandom``, which is seeded once from ``+seed``. The monitor makes no decision while ``mon_en`` is low.
+where n is Gaussian with the rms ``noise_rms`` of the boost code in use, V\ :sub:`os` is the slicer's entry in ``slicer_offset``, g its entry in ``trim_gain`` and trim the signed 7-bit code from the logic. The monitor adds ``ladder[level]`` to its threshold. The noise is drawn for every decision by the Box-Muller method from ``$urandom``, which is seeded once from ``+seed``. The monitor makes no decision while ``mon_en`` is low.
 
 DCO
 ~~~
@@ -49,7 +49,7 @@ The ring integrates its own period. Cycle n lasts
 
     T\ :sub:`n` = 1 / ( f[band, fine] × S × (1 + p) ) + σ\ :sub:`j` × x\ :sub:`n`
 
-where f is ``dco_freq`` at index 256 × band + fine, S is the run's frequency scale, x\ :sub:`n` is a unit Gaussian and σ\ :sub:`j` is the rms jitter of one cycle (``+jitter_ps``, 0.2 ps by default). Because every period draws its own error, the phase performs a random walk. The pull p adds the selectors' loading of the ring taps:
+where f is ``dco_freq`` at index 256 × band + fine, S is the run's frequency scale, x\ :sub:`n` is a unit Gaussian and σ\ :sub:`j` is the rms jitter of one cycle (``dco_jitter_ps``). Because every period draws its own error, the phase performs a random walk. The pull p adds the selectors' loading of the ring taps:
 
     p = p\ :sub:`d0` × sel\ :sub:`d0`/7 + p\ :sub:`d1` × sel\ :sub:`d1`/7 + p\ :sub:`mon` × sel\ :sub:`mon`/15 + mon_en × p\ :sub:`en`
 
@@ -88,12 +88,14 @@ Key                              Used as                                        
 ``offset_CHANNEL_BOOST``         c, the CTLE's constant output                        the same run
 ``swing_CHANNEL_BOOST``          s, the output limit                                  the same run
 ``slicer_offset``, ``trim_gain`` V\ :sub:`os` and g of d0, d1, e0, e1 and the monitor ``slicer`` and ``mon_slicer``
-``noise_rms``                    rms of n                                             ``.noise`` of the slicer input
+``noise_rms``                    rms of n, one value a boost code                     ``.noise`` of ``rx_term``, ``ctle`` and ``slicer``
 ``ladder``                       monitor threshold of each level                      ``ladder``
 ``dco_freq``                     f[band, fine]                                        ``dco``, at the lane's step limit
 ``dco_pull``                     p of each selector and of the monitor's enable       ``dco`` with its six selectors
+``dco_jitter_ps``                σ\ :sub:`j`, ps                                       ``dco`` alone, transient noise
 ``phase_data``, ``phase_mon``    selector delays                                      the same stepped run
 ``phase_edge``                   e0 against d0 at data code 0                         the same stepped run
+``clock_skew_ps``                recorded only, for the margin (ps)                   the same stepped run
 ``zero_residual``                v in zero mode                                       ``ctle`` with ``zero`` set and data present
 ``clock_high``                   falling edge of each slicer clock after its rise     the stepped run, at the lane's codes
 ``demux_retime``                 ``rclk`` after the falling slicer clock              the same
@@ -116,7 +118,6 @@ Plusarg                     Default     Effect
 ``+channel=long|short``     long        channel at the start
 ``+switch_channel=NAME``    none        channel after ``+switch_ref`` reference cycles
 ``+ppm=X``                  0           offset of the reference and the transmitter, ppm
-``+jitter_ps=X``            0.2         rms jitter of one ring cycle, ps
 ``+dco_scale=X``            1           scale of every DCO frequency (a DCO that cannot reach 500 MHz)
 ``+target_fine=N``          none        scales the DCO so that 500 MHz falls exactly at that fine code of ``+target_band`` (6), with the pull of the reset selector codes
 ``+start_band=N``           reset value writes ``START_BAND`` after reset
@@ -175,18 +176,34 @@ Margin
 
     B\ :sub:`n`\ (φ) = mean over k of Q( a\ :sub:`k` (v\ :sub:`k`\ (φ) - V\ :sub:`th`) / σ\ :sub:`n` )
 
-with σ\ :sub:`n` = ``noise_rms``. The sampling instant is the trained phase φ\ :sub:`0`, the mean of the phase record, plus an offset δ drawn from the record's own spread (CDR dither, ring jitter and pull) convolved with a Gaussian of the assumed random jitter. The bathtub is
+with σ\ :sub:`n` = ``noise_rms`` of the trained boost code. The sampling instant is the trained phase φ\ :sub:`0`, the mean of the phase record, moved by the slicer's clock offset s, plus an offset δ drawn from the record's own spread (CDR dither, the ring's walk and pull) convolved with a Gaussian of rms σ\ :sub:`r`. The bathtub is
 
     B(φ) = Σ\ :sub:`δ` w(δ) B\ :sub:`n`\ (φ + δ)
 
-The walls are the phases nearest φ\ :sub:`0` on either side where B reaches 10\ :sup:`-12`, interpolated in log B. The margin is twice the smaller of the two distances from φ\ :sub:`0`, in UI, and the worse of d0 and d1. It is 0 when B(φ\ :sub:`0`) already exceeds 10\ :sup:`-12`. The d1 slicer uses the d0 phase record, because both follow the same data phase code half a ring period apart.
+The walls are the phases nearest φ\ :sub:`0` + s on either side where B reaches 10\ :sup:`-12`, interpolated in log B. The margin is twice the smaller of the two distances from φ\ :sub:`0` + s, in UI, and the worse of d0 and d1, each at its own threshold and offset. It is 0 when B already exceeds 10\ :sup:`-12` there. The d1 slicer uses the d0 phase record, because both follow the same data phase code half a ring period apart.
 
-=============== ============= =======================================================================================================================================================================================
-Assumption      Value         Reason
-=============== ============= =======================================================================================================================================================================================
-random jitter   3 ps rms      The ring's device noise is not in the model, and a CML ring of this kind is expected to accumulate a few ps rms within the CDR's tracking band. It is added to the recorded CDR wander.
-amplitude noise ``noise_rms`` from ``.noise`` at the corner, input-referred to the slicer, printed as ``noise_assumed_mv``
-=============== ============= =======================================================================================================================================================================================
+The Gaussian term is
+
+    σ\ :sub:`r` = sqrt( σ\ :sub:`a`\ :sup:`2` + 10 σ\ :sub:`j`\ :sup:`2` )
+
+with σ\ :sub:`a` = 3 ps (``RJ_ASSUMED_PS``) and σ\ :sub:`j` = ``dco_jitter_ps``. The record carries the ring's walk as the CDR tracks it, but a record of a few thousand decisions holds no tail at 10\ :sup:`-12`. A vote takes about five ``clk250`` cycles, ten ring periods, to reach the ring, and over that time the walk grows as the square root of the periods without any correction, so that much of it enters as a Gaussian. σ\ :sub:`r` is therefore never smaller than the ring's own period jitter.
+
+A clock's offset comes from ``clock_skew_ps`` (d0, d1, e0, e1, monitor), each a clock's delay against where the model's selectors put it, positive when late:
+
+    s\ :sub:`d0` = k\ :sub:`d0` - (k\ :sub:`e0` + k\ :sub:`e1`) / 2 - k\ :sub:`mon`,   s\ :sub:`d1` = k\ :sub:`d1` - (k\ :sub:`e0` + k\ :sub:`e1`) / 2 - k\ :sub:`mon`
+
+A late data clock samples later, toward the right wall of its own bathtub. The CDR holds the mean of the two edge clocks on the crossings, so a late e0 or e1 moves both data clocks toward the left wall by half its skew. Training centres the data phase on the eye that the monitor saw, so a late monitor also moves both data clocks toward the left wall, by its whole skew. The model's own d0 and e0 are placed from the measured tables, so their entries are 0 and the offsets carry d1's and e1's skew against their partners and the monitor's residual.
+
+=============== ==================== ==================================================================================================================================================================
+Term            Printed as           Source
+=============== ==================== ==================================================================================================================================================================
+random jitter   ``rj_assumed_ps``    3 ps rms, assumed for the clock path after the ring (selectors, cml2cmos and the slicers' clock inputs) and the transmitter, which no run measures
+ring jitter     ``dco_jitter_ps``    seeded transient noise of the ring at the corner, in the model's walk and, over ten periods, in σ\ :sub:`r`
+amplitude noise ``noise_assumed_mv`` ``noise_rms`` from ``.noise`` of the legs, termination, CTLE and slicer at the corner, input-referred to the slicer, the larger of the two channels' trained codes
+clock skew      ``clock_skew_ps``    the offset s of largest magnitude of d0 and d1
+=============== ==================== ==================================================================================================================================================================
+
+The bench also prints, for each channel, the noise of its trained code (``noise_CHANNEL_mv``), σ\ :sub:`r` (``rj_total_CHANNEL_ps``) and both offsets (``clock_offset_d0_CHANNEL_ps``, ``clock_offset_d1_CHANNEL_ps``).
 
 A rate of 10\ :sup:`-12` is an estimate from Gaussian tails. A training simulates fewer than 10\ :sup:`6` bits and proves no rate below that.
 
@@ -194,7 +211,7 @@ What the model leaves out
 -------------------------
 
 - Nonlinearity of the CTLE below its swing limit, and any dependence of the pulse on the pattern.
-- Noise other than the slicers' own input-referred noise and the ring's per-cycle jitter, for example supply noise and the reference's jitter.
+- Noise other than the front end's and the slicers' input-referred noise and the ring's per-cycle jitter, for example supply noise and the reference's jitter, and the clock path's jitter after the ring, which the margin assumes.
 - Metastability, hysteresis and kickback of the slicers, and the settling of the ladder and of the trim DACs.
 - Any delay of the selectors that depends on the ring's frequency, and the difference between a selector's delay at the two taps it uses.
 - The analog settling of bias, DCO and CTLE after an enable. A block works as soon as it is enabled.
@@ -206,4 +223,4 @@ Cases
 
 ``tools/model_run.py`` runs the bench's cases in the run folder (``python3 tools/model_run.py PAR --work DIR``). It builds once, runs lock from start bands 0, 7 and 15 at -300, 0 and +300 ppm and from band 6 with the target at fine codes 32 to 224 in steps of 32 at ±300 ppm, then a full bring-up and training on each channel. For every lock case it prints the code after acquisition and its distance from the reference in fine steps of that band, with the ring pulled by the selectors at data code 0 and monitor phase 8 (the logic must end within two). For each training it prints the capture violations at the first rank after CDR lock and from reset, by demux. It then prints ``lock_time_us`` (the worst case), ``train_time_long_ms``, ``train_time_short_ms``, ``margin_long_ui``, ``margin_short_ui``, ``rj_assumed_ps`` and ``noise_assumed_mv``. It stops with a non-zero exit on a build error, a failed check, an unexpected FAIL or a missing output.
 
-``tests/test_model_run.py`` builds ``tb/model_demux_tb.sv`` with the model's demux alone and checks, on known clock, divider and decision edges, which bit each output holds, a word taken before its change, and the count of changes within the setup and hold. The committed parameter sets are made by ``tools/characterise.py``. The results at each corner are those of the ``model`` bench, and none is recorded in this manual.
+``tests/test_model_run.py`` builds ``tb/model_demux_tb.sv`` with the model's demux alone and checks, on known clock, divider and decision edges, which bit each output holds, a word taken before its change, and the count of changes within the setup and hold. ``tests/test_margin.py`` checks the margin on flat eyes with known walls: a late and an early clock offset against the closed form, the offset that each clock's skew gives, the Gaussian term against the ring's jitter, the worse of two thresholds and of two clock offsets given in both orders, and a summary without a term. The planted faults ``margin_skew_sign`` and ``margin_worst_max`` under ``tests/faults/`` fail those checks on a scratch copy (``runs/checks/``). The committed parameter sets are made by ``tools/characterise.py``. The results at each corner are those of the ``model`` bench, and none is recorded in this manual.
