@@ -31,6 +31,7 @@ module model_top
   real dco_scale;
   real offset_mv;
   real eye_scale;
+  real ctle_offset_mv;
   int seed;
   int start_band;
   int target_band;
@@ -428,6 +429,10 @@ module model_top
     void'($urandom(seed));
     load_par(par_path);
     if (eye_kind != "") synthetic_eye(eye_kind);
+
+    // a fixed offset on the ctle output outside zero mode, which the trim cannot see and training must follow
+    if (!$value$plusargs("ctle_offset_mv=%f", ctle_offset_mv)) ctle_offset_mv = 0.0;
+    foreach (ctle_offset[ch, code]) ctle_offset[ch][code] += ctle_offset_mv * 1e-3;
     pulse_scale = closed ? 0.0 : eye_scale;
 
     if (start_channel == "long") channel = CH_LONG;

@@ -5,6 +5,7 @@ Prints every case, then `failures = N`, `cal_fail_caught = N` and `N passed, N f
 """
 
 import argparse
+import fnmatch
 import math
 import pathlib
 import shutil
@@ -15,6 +16,7 @@ import tempfile
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
 import model_run  # noqa: E402
+from margin import PHASES, MarginError, read_samples  # noqa: E402
 from signals import read_par  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -37,10 +39,25 @@ FAIL_FINE_RAIL = 3
 FAIL_TRIM_RAIL = 5
 FAIL_LOCK_TIMEOUT = 6
 FAIL_AREA_FLOOR = 8
+REG_CTRL = 0x00
+REG_MAX_AGE = 0x01
+REG_TRIM_RATIO = 0x02
+CTRL_TRAIN = 0x0002
+# the register's definition: the ladder's nominal step over the data slicers' trim lsb, 8 fractional bits
+LADDER_STEP_V = 0.024
+RATIO_FRACTION = 256
+# the model's selector codes while acquisition runs (data code 0, monitor phase 8)
+ACQ_PULL_WEIGHTS = (4.0 / 7.0, 4.0 / 7.0, 0.0, 0.0, 8.0 / 15.0)
 # pulse scale that leaves the cdr a crossing on every boost code but almost no eye
 SMALL_EYE = 0.02
 # noise moves an area by a few pixels between runs of the same eye
 AREA_MATCH = 6
+# end-band targets, each out of reach of its neighbouring band
+END_TARGETS = ((0, 64), (15, 192))
+# offset on the ctle output for the training cases with a moved eye, whose pulses are scaled so that
+# the eye lies inside the ladder; an eye larger than the ladder keeps its middle at level 8 whatever the offset
+EYE_OFFSET_MV = 36.0
+EYE_OFFSET_SCALE = 0.45
 
 # run lengths in reference cycles (8 ns)
 LOCK_LIMIT_REF = 12500
@@ -49,6 +66,8 @@ SWITCH_REF = 100000
 RETRAIN_REF = (100100, 190000)
 RETRAIN_LIMIT_REF = 290000
 MAX_AGE_WRITES = ((5000, 1), (20000, 4), (40000, 8), (60000, 15))
+# bring-up writes ahead of START, which the model writes at cycle 6
+RATIO_WRITE_REF = 4
 
 
 class BenchError(RuntimeError):
@@ -97,9 +116,93 @@ def expected_codes(row):
     return boost, phase, trims
 
 
-def check_training(row, codes=None):
-    """Problems with one training record against the rules, and against codes.toml when given."""
+def trim_ratio(par):
+    """TRIM_RATIO as bring-up writes it from the data slicers' characterised trim gain."""
+    gains = par.get("trim_gain")
+    if gains is None or len(gains) != 5:
+        raise BenchError("trim_gain must hold five values (d0, d1, e0, e1, mon)")
+    gain = (gains[0] + gains[1]) / 2.0
+    if not gain > 0.0:
+        raise BenchError(f"data slicer trim gain {gain:.4e} V is not positive")
+    ratio = round(RATIO_FRACTION * LADDER_STEP_V / gain)
+    if not 1 <= ratio <= 0xFFFF:
+        raise BenchError(f"trim gain {gain:.4e} V gives a ratio of {ratio}, outside the 16-bit register")
+    return ratio
+
+
+def middle_level_v(ladder, mid_half):
+    """Voltage of a middle in half levels on the measured ladder, against level 8 where the monitor is trimmed."""
+    if len(ladder) != 16:
+        raise BenchError(f"the ladder has {len(ladder)} levels, expected 16")
+    if not 0 <= mid_half <= 30:
+        raise BenchError(f"middle {mid_half} half levels is off the ladder")
+    return (ladder[mid_half // 2] + ladder[(mid_half + 1) // 2]) / 2.0 - ladder[8]
+
+
+def shift_problems(row, par):
+    """The data trims' shift in volts against the middle level, within one trim lsb.
+
+    A trim at a rail is left to the rules, which check its saturation.
+    """
     problems = []
+    target = middle_level_v(par["ladder"], row["mid_half"])
+    for index, slicer in enumerate(("d0", "d1")):
+        code = row[f"trim_{slicer}"]
+        if code in TRIM_RANGE:  # at a rail
+            continue
+        gain = par["trim_gain"][index]
+        shift = gain * (code - row[f"offset_{slicer}"])
+        if abs(shift - target) > gain:
+            problems.append(f"{slicer} moved by {shift * 1e3:+.2f} mV, the middle level is {target * 1e3:+.2f} mV")
+    return problems
+
+
+def eye_edges_v(path, phase_ui):
+    """Highest 0 and lowest 1 of the noiseless eye at one sampling phase (UI after the bit boundary)."""
+    try:
+        bits, values = read_samples(path)
+    except MarginError as error:
+        raise BenchError(str(error)) from None
+    if not 0.0 <= phase_ui < 1.0:
+        raise BenchError(f"sampling phase {phase_ui} UI is outside the bit")
+    column = round(phase_ui * PHASES) % PHASES
+    lowest_one = values[bits == 1, column].min()
+    highest_zero = values[bits == 0, column].max()
+    if lowest_one <= highest_zero:
+        raise BenchError(f"the eye is closed at {phase_ui:.3f} UI")
+    return highest_zero, lowest_one
+
+
+def threshold_tolerance_v(par):
+    """A run's middle is off the eye's by up to half a ladder step, and the trim rounds by up to an lsb."""
+    ladder = par["ladder"]
+    return (ladder[15] - ladder[0]) / 15.0 / 2.0 + max(par["trim_gain"][0], par["trim_gain"][1])
+
+
+def acquisition_hz(par, band, fine, scale):
+    """The model's DCO frequency at one code while acquisition runs, with its scale and selector pull."""
+    pull = sum(value * weight for value, weight in zip(par["dco_pull"], ACQ_PULL_WEIGHTS))
+    return par["dco_freq"][256 * band + fine] * scale * (1.0 + pull)
+
+
+def expected_fine(par, band, scale, ppm):
+    """Fine code of one band nearest the reference."""
+    reference = 500e6 * (1.0 + ppm * 1e-6)
+    return min(range(256), key=lambda fine: abs(acquisition_hz(par, band, fine, scale) - reference))
+
+
+def neighbour_reaches(par, band, scale, ppm):
+    """Whether the band next to an end band reaches the reference, which would hide a search that stops short."""
+    reference = 500e6 * (1.0 + ppm * 1e-6)
+    neighbour = 1 if band == 0 else 14
+    return acquisition_hz(par, neighbour, 0, scale) <= reference <= acquisition_hz(par, neighbour, 255, scale)
+
+
+def check_training(row, codes=None, ratio=None):
+    """Problems with one training record against the rules, and against codes.toml and the written ratio."""
+    problems = []
+    if ratio is not None and row["ratio"] != ratio:
+        problems.append(f"the trainer used a ratio of {row['ratio']}, bring-up wrote {ratio}")
     boost, phase, trims = expected_codes(row)
     if row["boost"] != boost:
         problems.append(f"boost {row['boost']} kept, areas {[row[f'area{code}'] for code in range(4)]} give {boost}")
@@ -148,29 +251,36 @@ def budget_problems(summary, trainings=1):
 
 
 class Bench:
-    def __init__(self, binary, par, work):
+    def __init__(self, binary, par, work, selected=None):
         self.binary = binary
+        self.selected = selected
         self.par_path = par
         self.par = read_par(par)
         self.work = work
         self.results = []
         self.cal_fail_caught = 0
         self.reference = {}
+        self.ratio = trim_ratio(self.par)
 
-    def run(self, name, **plusargs):
-        """One model run; returns (summary, trainings, codes), with codes None when none were written."""
+    def run(self, name, writes=(), **plusargs):
+        """One model run; returns (summary, trainings, codes), with codes None when none were written.
+
+        Every run gets the bring-up's TRIM_RATIO write ahead of START, then the case's own writes.
+        """
         folder = self.work / name
         if folder.exists():
             shutil.rmtree(folder)
         folder.mkdir(parents=True)
+        script = write_script(folder, name, [(RATIO_WRITE_REF, REG_TRIM_RATIO, self.ratio), *writes])
         command = [str(self.binary), "+verilator+rand+reset+1", f"+par={self.par_path}", f"+out={folder}",
-                   f"+seed={model_run.SEED}"]
+                   f"+seed={model_run.SEED}", f"+reg_script={script}"]
         for key, value in plusargs.items():
             command.append(f"+{key}" if value is True else f"+{key}={value}")
         with open(folder / "run.log", "w") as handle:
             result = subprocess.run(command, cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
         summary = model_run.read_summary(folder / "summary.txt")
         summary["exit"] = str(result.returncode)
+        summary["folder"] = str(folder)
         if (folder / "acquisition.txt").is_file():
             summary.update(model_run.read_summary(folder / "acquisition.txt"))
         codes = model_run.read_codes(folder / "codes.toml") if (folder / "codes.toml").is_file() else None
@@ -179,10 +289,12 @@ class Bench:
     def record(self, name, problems, detail):
         self.results.append((name, not problems, "; ".join(problems) if problems else detail))
 
-    def case(self, name, check, **plusargs):
+    def case(self, name, check, writes=(), **plusargs):
         """Runs one case; a crash or a bad output counts as that case failing."""
+        if self.selected and not any(fnmatch.fnmatchcase(name, pattern) for pattern in self.selected):
+            return
         try:
-            summary, trainings, codes = self.run(name, **plusargs)
+            summary, trainings, codes = self.run(name, writes, **plusargs)
             problems, detail = check(summary, trainings, codes)
         except (OSError, ValueError, model_run.ModelError, BenchError) as error:
             problems, detail = [f"could not run: {error}"], ""
@@ -190,7 +302,7 @@ class Bench:
 
     # checks
 
-    def trained(self, channel, trainings_expected=1, same_as=None, ppm=0.0, eye=None):
+    def trained(self, channel, trainings_expected=1, same_as=None, ppm=0.0, eye=None, offset_mv=0.0):
         def check(summary, trainings, codes):
             problems = []
             outcome = summary.get("outcome", "")
@@ -203,7 +315,8 @@ class Bench:
             if not trainings or codes is None:
                 return problems + ["no training result"], ""
             for row in trainings:
-                problems += [f"training {row['training']}: {text}" for text in check_training(row)]
+                text = check_training(row, ratio=self.ratio) + shift_problems(row, self.par)
+                problems += [f"training {row['training']}: {line}" for line in text]
             last = trainings[-1]
             problems += check_training(last, codes)
             if max(last[f"area{code}"] for code in range(4)) < AREA_FLOOR:
@@ -232,21 +345,45 @@ class Bench:
                     got = [trainings[index][f"area{code}"] for code in range(4)]
                     if any(abs(a - b) > AREA_MATCH for a, b in zip(got, want)):
                         problems.append(f"training {index + 1} areas {got}, {reference} alone gave {want}")
+            # the thresholds that the data slicers apply against the middle of the eye at d0's phase
+            edges = eye_edges_v(pathlib.Path(summary["folder"]) / "samples.txt",
+                                model_run.number(summary, "d0_phase_ui"))
+            centre = sum(edges) / 2.0
+            tolerance = threshold_tolerance_v(self.par)
+            thresholds = [model_run.number(summary, f"threshold_{slicer}_v") for slicer in ("d0", "d1")]
+            for slicer, threshold in zip(("d0", "d1"), thresholds):
+                if abs(threshold - centre) > tolerance:
+                    problems.append(f"{slicer} threshold {threshold * 1e3:+.1f} mV, eye centre {centre * 1e3:+.1f} mV"
+                                    f" (tolerance {tolerance * 1e3:.1f} mV)")
+            if offset_mv and not (centre * offset_mv > 0.0 and abs(centre) > 2.0 * tolerance):
+                problems.append(f"eye centre {centre * 1e3:+.1f} mV with a {offset_mv:+.0f} mV offset cannot show"
+                                f" a threshold of the wrong sign or none")
+            ladder = self.par["ladder"]
+            if offset_mv and not ladder[0] < edges[0] < edges[1] < ladder[15]:
+                problems.append(f"the eye, {edges[0] * 1e3:+.1f} to {edges[1] * 1e3:+.1f} mV, is not inside the ladder,"
+                                f" so its middle cannot follow the offset")
             if channel is not None:
                 self.reference.setdefault(channel, last)
             detail = (f"boost {last['boost']} areas {[last[f'area{code}'] for code in range(4)]} phase"
                       f" {last['data_phase']} mid {last['mid_half']} trims {last['trim_d0']} {last['trim_d1']},"
+                      f" thresholds {thresholds[0] * 1e3:+.1f} {thresholds[1] * 1e3:+.1f} mV"
+                      f" on an eye centred at {centre * 1e3:+.1f} mV,"
                       f" acquisition {error:+.2f} lsb, bring-up {model_run.number(summary, 'bringup_ms'):.3f} ms,"
                       f" prbs {errors:.0f} errors in {bits:.0f} bits")
             return problems, detail
         return check
 
-    def locked(self, ppm):
+    def locked(self, ppm, band=None):
         def check(summary, trainings, codes):
+            problems = []
+            if band is not None:
+                scale = model_run.number(summary, "dco_scale")
+                if neighbour_reaches(self.par, band, scale, ppm):
+                    problems.append(f"the band next to band {band} reaches the reference, so the case cannot see"
+                                    f" a search that stops short")
             outcome = summary.get("outcome", "")
             if summary["exit"] != "0" or outcome != "locked":
-                return [f"outcome {outcome!r}, exit {summary['exit']}"], ""
-            problems = []
+                return problems + [f"outcome {outcome!r}, exit {summary['exit']}"], ""
             freq = model_run.number(summary, "freq_time_us")
             cdr = model_run.number(summary, "cdr_time_us")
             if not 0.0 < freq <= FREQ_BUDGET_US:
@@ -256,6 +393,11 @@ class Bench:
             error = acquisition_error_lsb(self.par, summary, ppm)
             if abs(error) > FINE_TOLERANCE_LSB:
                 problems.append(f"acquisition ends {error:+.2f} fine steps off")
+            if band is not None:
+                got = (int(model_run.number(summary, "band_after_acq")), int(model_run.number(summary, "fine_after_acq")))
+                fine = expected_fine(self.par, band, model_run.number(summary, "dco_scale"), ppm)
+                if got[0] != band or abs(got[1] - fine) > FINE_TOLERANCE_LSB:
+                    problems.append(f"acquired band {got[0]} fine {got[1]}, expected band {band} fine {fine}")
             detail = (f"band {summary['band_after_acq']} fine {summary['fine_after_acq']} ({error:+.2f} lsb),"
                       f" acquisition {freq:.2f} us, cdr {cdr:.2f} us")
             return problems, detail
@@ -283,7 +425,6 @@ def write_script(folder, name, writes):
 
 
 def run_cases(bench):
-    work = bench.work
     top = max(bench.par["dco_freq"])
 
     # both channels
@@ -293,26 +434,29 @@ def run_cases(bench):
     bench.case("short_-300ppm", bench.trained(None, ppm=-300.0), channel="short", ppm=-300,
                limit_ref=TRAIN_LIMIT_REF)
 
-    # acquisition from the end bands, and to targets across the fine range
-    for band in (0, 15):
+    # acquisition to targets in the end bands, and across the fine range of band 6
+    for band, fine in END_TARGETS:
         for ppm in (-300, 0, 300):
-            bench.case(f"band{band}_{ppm:+d}ppm", bench.locked(ppm), start_band=band, ppm=ppm, stop_at="lock",
-                       limit_ref=LOCK_LIMIT_REF)
+            bench.case(f"band{band}_{ppm:+d}ppm", bench.locked(ppm, band), target_band=band, target_fine=fine,
+                       ppm=ppm, stop_at="lock", limit_ref=LOCK_LIMIT_REF)
     for fine in (32, 64, 96, 128, 160, 192, 224):
         for ppm in (-300, 300):
             bench.case(f"target{fine}_{ppm:+d}ppm", bench.locked(ppm), target_band=6, target_fine=fine, ppm=ppm,
                        stop_at="lock", limit_ref=LOCK_LIMIT_REF)
 
     # long channel, then the short one, then the short one again
-    script = write_script(work, "retrain", [(cycle, 0x00, 0x0002) for cycle in RETRAIN_REF])
     bench.case("retrain_long_short_short", bench.trained(None, 3, [(0, "long"), (1, "short"), (2, "short")]),
-               channel="long", switch_channel="short", switch_ref=SWITCH_REF, reg_script=script,
-               stop_at="none", limit_ref=RETRAIN_LIMIT_REF)
+               [(cycle, REG_CTRL, CTRL_TRAIN) for cycle in RETRAIN_REF], channel="long", switch_channel="short",
+               switch_ref=SWITCH_REF, stop_at="none", limit_ref=RETRAIN_LIMIT_REF)
 
     # max_age moved through 1 to 15 while training runs
-    script = write_script(work, "max_age", [(cycle, 0x01, age) for cycle, age in MAX_AGE_WRITES])
-    bench.case("max_age_1_to_15", bench.trained(None, 1, [(0, "long")]), channel="long", reg_script=script,
-               limit_ref=TRAIN_LIMIT_REF)
+    bench.case("max_age_1_to_15", bench.trained(None, 1, [(0, "long")]),
+               [(cycle, REG_MAX_AGE, age) for cycle, age in MAX_AGE_WRITES], channel="long", limit_ref=TRAIN_LIMIT_REF)
+
+    # an eye moved up and down by an offset that the trim cannot see, so training must move the thresholds
+    for offset in (EYE_OFFSET_MV, -EYE_OFFSET_MV):
+        bench.case(f"eye_offset_{offset:+.0f}mv", bench.trained(None, offset_mv=offset), channel="long",
+                   ctle_offset_mv=offset, eye_scale=EYE_OFFSET_SCALE, limit_ref=TRAIN_LIMIT_REF)
 
     # synthetic eyes
     for eye in ("symmetric", "flat", "saturated"):
@@ -334,6 +478,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--par", type=pathlib.Path, default=DEFAULT_PAR, help="model parameter file")
     parser.add_argument("--work", type=pathlib.Path, help="run folder (a temporary one if omitted)")
+    parser.add_argument("--case", action="append", metavar="PATTERN",
+                        help="run only the cases whose names match (shell pattern, may be repeated)")
     args = parser.parse_args(argv)
 
     with tempfile.TemporaryDirectory(prefix="logic_bench_") as scratch:
@@ -343,11 +489,14 @@ def main(argv=None):
             if not args.par.is_file():
                 raise BenchError(f"{args.par} is missing")
             binary = build(work)
-            bench = Bench(binary, args.par.resolve(), work)
+            bench = Bench(binary, args.par.resolve(), work, args.case)
         except (OSError, ValueError, model_run.ModelError, BenchError) as error:
             print(f"logic bench failed: {error}", file=sys.stderr)
             return 1
         run_cases(bench)
+        if not bench.results:
+            print(f"logic bench failed: no case matches {' '.join(args.case)}", file=sys.stderr)
+            return 1
 
     passed = sum(1 for _, ok, _ in bench.results if ok)
     failed = len(bench.results) - passed
