@@ -122,7 +122,11 @@ The trainer scans boost codes 0 to 3. Before each scan it sets the boost code, w
 
     data trim = offset code + floor((``mid_half`` - 16) x ``TRIM_RATIO`` / 512 + 1/2), limited to -64 to +63
 
-where the shift is the middle level's voltage ((``mid_half`` - 16) x 12 mV) in trim LSBs. Every training starts from the stored offset codes, so a second training never adds the shift again. The data phase, the data trims and the trained boost code reach the outputs when the sequencer enters RUN. The data phase selectors move one code every 64 cycles toward the trained code, for the same reason as the monitor, and arrive within 1 us. During training the boost output follows the trainer, and the data phase and data trims stay at 0 and the offset codes. A largest area below ``AREA_FLOOR`` fails the training. Training takes 0.667 ms.
+where the shift is the middle level's voltage ((``mid_half`` - 16) x 12 mV) in trim LSBs. Bring-up writes ``TRIM_RATIO`` before ``START`` from the trim gain g of the data slicers, the characterised ``trim_gain`` of d0 and d1 (their mean, because one register serves both):
+
+    ``TRIM_RATIO`` = round(256 x 24 mV / g)
+
+The tt parameter set's gain of 1.470 mV gives 4181 (0x1055), 2% above the reset value 0x1000, which stands for a 1.5 mV LSB. Every training starts from the stored offset codes, so a second training never adds the shift again. The data phase, the data trims and the trained boost code reach the outputs when the sequencer enters RUN. The data phase selectors move one code every 64 cycles toward the trained code, for the same reason as the monitor, and arrive within 1 us. During training the boost output follows the trainer, and the data phase and data trims stay at 0 and the offset codes. A largest area below ``AREA_FLOOR`` fails the training. Training takes 0.667 ms.
 
 Word path
 ---------
@@ -235,15 +239,23 @@ Logic bench
 
 ``python3 tools/logic_bench.py [--par FILE] [--work FOLDER]`` builds the real-number model of ``model/`` around ``rx_logic`` with Verilator, under the top ``tb/logic_bench_top.sv``, which records the trainer's areas and results after every training. The parameter set is ``tests/cases/model_tt/model.par`` unless ``--par`` names another. It runs the cases below, prints each, and ends with ``failures = N``, ``cal_fail_caught = N`` and ``N passed, N failed``. A case that cannot run counts as failed. Every finished training is checked against the rules above: the kept boost code has the largest area (the lower code on a tie), the data phase and data trims follow from the best phase, the middle level, the offset codes and ``TRIM_RATIO``, and ``codes.toml`` holds the same codes. Every full run is also held to the budgets (acquisition 25 us, CDR lock 10 us, trim 100 us, 1 ms a training, bring-up 2 ms), to an acquisition within two fine steps of the reference, and to a PRBS check without error over at least 1000 bits after training, which the model reads from the PRBS registers.
 
+Every run writes ``TRIM_RATIO`` from the parameter set's trim gain before ``START``, as bring-up does, and every training must have used that ratio. The data trims of every training are checked in volts in two ways. The shift, the trim gain times the trim code less the offset code, must equal the middle level on the set's measured ladder within one trim LSB. The threshold that the model applies to each data slicer must lie within half a ladder step plus one trim LSB (13.4 mV on the tt set) of the middle of the noiseless eye at d0's mean sampling phase, which the model writes to ``samples.txt``. The middle of a run of open levels can be off the eye's middle by up to half a ladder step, which is why the second tolerance is that wide. A threshold of the wrong sign or half or twice the step fails both checks when the eye is centred 36 mV from zero.
+
+The end-band cases scale the DCO so that the reference falls at fine code 64 of band 0 or fine code 192 of band 15. The band next to it (band 1 or band 14) cannot reach the reference on the tt set, so a search that stops one band short ends at a fine rail, and the case checks this before it judges the result. The acquisition must end in the end band at the fine code nearest the reference, within two fine steps. The offset cases add a fixed offset to the CTLE output outside zero mode (the model's ``+ctle_offset_mv``), which the slicer trim cannot see, so the data thresholds must follow it through training. Their pulses are scaled to 0.45, because the long channel's own eye (±276 mV at d0's phase at tt) is larger than the ladder (±180 mV), and such an eye keeps the middle at level 8 whatever the offset. Each offset case checks that its eye lies inside the ladder and is centred at least twice the threshold tolerance from zero, so that it can see a wrong sign or scale.
+
+``--case PATTERN`` (repeatable, shell patterns) runs only the cases whose names match, and a pattern that matches none fails.
+
 =================================== ======================================================================================= ==================================================
 Case                                Setting                                                                                 Expected
 =================================== ======================================================================================= ==================================================
 ``long``, ``short``                 one channel                                                                             RUN, rules and budgets
 ``long_+300ppm``, ``short_-300ppm`` one channel at a limit of the reference                                                 RUN, rules and budgets
-``band0_*``, ``band15_*``           start band 0 or 15 at -300, 0 and +300 ppm, stopped at lock                             lock, budgets, accuracy
+``band0_*``, ``band15_*``           DCO scaled so that band 0 reaches the reference at fine 64, or band 15 at fine 192,     lock in the end band at the nearest fine code,
+                                    at -300, 0 and +300 ppm, stopped at lock                                                budgets, accuracy
 ``target*_*``                       DCO scaled so that band 6 reaches the reference at fine 32 to 224, at -300 and +300 ppm lock, budgets, accuracy
 ``retrain_long_short_short``        long channel, switch to short, ``TRAIN`` twice                                          three trainings, each with its own channel's areas
 ``max_age_1_to_15``                 ``MAX_AGE`` written to 1, 4, 8 and 15 during training                                   the areas of ``long``
+``eye_offset_+36mv``, ``-36mv``     long channel, pulses scaled to 0.45, CTLE output offset by +36 or -36 mV                thresholds at the eye's middle, RUN, rules
 ``eye_symmetric``                   synthetic symmetric eye                                                                 best phase 8, middle 16
 ``eye_flat``                        synthetic flat-topped eye                                                               best phase 7 to 9, middle 16
 ``eye_saturated``                   eye larger than the ladder                                                              best phase 8, middle 16, run 15
