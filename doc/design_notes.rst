@@ -732,3 +732,16 @@ Capture bench at the crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the capture bench, run at the four crossings through a copy of ``tools/crossed_corners.py`` that allowed it, stopped at once with "no step limit for corner ss_cold" (and likewise at the other three). Cause: the bench keys its start codes, step limits and load ratios by the names tt, ss and ff only. Not fixed: the crossings' headroom and swing come from the phase scan's headroom run instead (``runs/crossed/*_phases.txt``), and their first-rank setup and hold were not measured.
+
+Logic bench cases
+-----------------
+
+End-band cases that never reached an end band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the cases ``band0_*`` and ``band15_*`` acquired band 7, fine 122, like every other case at the unscaled DCO. Cause: they wrote ``START_BAND``, which only sets the band driven before acquisition, and the band search always starts its successive approximation at band 8. Fix: the cases scale the DCO so that the reference lies at fine 64 of band 0 or fine 192 of band 15, out of reach of the neighbouring band, and check the band and fine code reached. A band search confined to bands 1 to 14 now fails all six (``runs/checks/logic_end_band.txt``).
+
+Training cannot follow an offset on an eye larger than the ladder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on the long channel at tt with the CTLE output offset by +36 mV, training kept middle level 16 with a run of 15 levels, and the data thresholds stayed at -0.2 mV on an eye centred at +36.0 mV. Cause: the channel's noiseless eye at d0's phase is open from -276 to +276 mV, wider than the ladder (±180 mV), so the run of open levels is cut by the ladder's ends on both sides and its middle cannot move. The threshold error is 36 mV of a 276 mV half-eye, and the PRBS checker counted no error, so the RTL is not at fault. The trainer follows an offset only on eyes smaller than the ladder. Fix in the bench: the offset cases scale the pulses to 0.45, which puts the eye inside the ladder, and each checks that it is. Shown by ``python3 tools/logic_bench.py --case 'eye_offset*'`` with and without the scale.

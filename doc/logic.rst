@@ -267,19 +267,19 @@ Case                                Setting                                     
 
 With no signal at all the CDR sees crossings only when noise moves the data and edge decisions. Without them the closed eye fails in LOCK. With them the detector's votes balance, the lock detector reports lock on noise alone, and the area floor fails the training. The small eye gives the CDR real crossings and fails on the area floor. ``cal_fail_caught`` counts the four failing calibrations that ended in their expected code.
 
-On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 33 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4`` (``signoff sim signoff/eyemap.toml logic``). The figures below come from that run, in model time. The slicer trim time is from the earlier parameter set, whose run printed it.
+On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 35 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4`` (``signoff sim signoff/eyemap.toml logic``, 110 CPU s). The figures below come from that run and from the same bench run with ``--work``, whose summaries give the trim and training times, in model time.
 
 =============================== ================== ================
 Step                            Model time         Budget
 =============================== ================== ================
-frequency acquisition           23.45 us           25 us
+frequency acquisition           22.86 to 23.45 us  25 us
 CDR lock after acquisition      2.1 to 4.1 us      10 us
 slicer trim                     1.45 us            100 us
 training, 4 codes and a final   0.689 ms           1 ms
-bring-up, reset to RUN          0.719 ms           2 ms
+bring-up, reset to RUN          0.718 to 0.720 ms  2 ms
 =============================== ================== ================
 
-The long channel kept boost code 2 (areas 45, 117, 165 and 111) and the short channel boost code 0 (areas 226, 226, 226 and 215). Both trained to data phase 0 and middle level 16, and the PRBS checker counted no error in 15936 and 15912 bits after training. Acquisition ended between -0.63 and +0.68 fine steps from the reference in every case. The closed eye failed on the area floor, because the set's noise gives the CDR crossings. On the short channel the first three codes give equal areas, so the lowest code wins by the trainer's rule.
+The long channel kept boost code 2 (areas 47, 115, 162 and 110) and the short channel boost code 1 (areas 224, 226, 220 and 208). Both trained to data phase 0 and middle level 16, with data thresholds of -0.2 mV (the residual of the offset trim) on eyes centred within 0.1 mV of zero, and the PRBS checker counted no error in 15920 and 15904 bits after training. The offset cases trained to middle levels 19 and 13 (trims +24 and -24 with offset codes 0), which put both data thresholds at +35.0 and -35.5 mV on eyes centred at +36.0 and -36.0 mV. Acquisition ended between -0.67 and +0.39 fine steps from the reference in every case, and the end-band cases at band 0, fine 64 and band 15, fine 191 to 193. The closed eye failed on the area floor, because the set's noise gives the CDR crossings. On the short channel the areas of the first three codes lie within a few pixels of each other, so noise decides between them.
 
 An earlier parameter set, made before the tap followers, had a selector pull of 0.37 to 0.54% at the top code. On it, before the monitor and the data phase were walked one code at a time, the model lost lock in seven of the nine training cases: the 8-code jump of the monitor at the start of a scan moved the DCO by 0.2%, more than the proportional step of 0.13%, and the edge samples drifted more than 0.3 UI from the crossing.
 
@@ -287,3 +287,16 @@ Fault
 ~~~~~
 
 ``tests/faults/logic_smaller_area.patch`` turns the trainer's area comparison round, so that it keeps the smaller area. On the earlier parameter set the logic bench then gave ``failures = 9``, and the training rules fail in every one of the nine training cases.
+
+Four more patches were each applied once to a copy of the project and the whole bench run on it (``runs/checks/``). They are not faults of the sign-off configuration.
+
+=================================== ============================================================= ==================================================
+Patch                               Fault                                                         Result
+=================================== ============================================================= ==================================================
+``logic_threshold_sign.patch``      the trainer's middle level with its sign swapped              ``failures = 2``, both offset cases
+``logic_threshold_half.patch``      the shift divided by 1024 in place of 512                     ``failures = 2``, both offset cases
+``logic_band_search_short.patch``   the band search confined to bands 1 to 14                     ``failures = 6``, every end-band case (FINE_RAIL)
+``logic_trim_ratio_reset.patch``    the bench leaves ``TRIM_RATIO`` at its reset value            ``failures = 11``, every training case
+=================================== ============================================================= ==================================================
+
+Without the offset cases the first two passed every case, because every training ended at middle level 16. ``TRIM_RATIO`` at reset is caught only by the check of the ratio that the trainer used. The reset value is 2% from the tt set's ratio, which moves a trim code by at most one LSB within 6 half levels of level 8, inside the shift check's tolerance, and at the offset cases' middle both ratios give the same code.
