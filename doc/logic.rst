@@ -239,7 +239,7 @@ Logic bench
 
 ``python3 tools/logic_bench.py [--par FILE] [--work FOLDER]`` builds the real-number model of ``model/`` around ``rx_logic`` with Verilator, under the top ``tb/logic_bench_top.sv``, which records the trainer's areas and results after every training. The parameter set is ``tests/cases/model_tt/model.par`` unless ``--par`` names another. It runs the cases below, prints each, and ends with ``failures = N``, ``cal_fail_caught = N`` and ``N passed, N failed``. A case that cannot run counts as failed. Every finished training is checked against the rules above: the kept boost code has the largest area (the lower code on a tie), the data phase and data trims follow from the best phase, the middle level, the offset codes and ``TRIM_RATIO``, and ``codes.toml`` holds the same codes. Every full run is also held to the budgets (acquisition 25 us, CDR lock 10 us, trim 100 us, 1 ms a training, bring-up 2 ms), to an acquisition within two fine steps of the reference, and to a PRBS check without error over at least 1000 bits after training, which the model reads from the PRBS registers.
 
-Every run writes ``TRIM_RATIO`` from the parameter set's trim gain before ``START``, as bring-up does, and every training must have used that ratio. The data trims of every training are checked in volts in two ways. The shift, the trim gain times the trim code less the offset code, must equal the middle level on the set's measured ladder within one trim LSB. The threshold that the model applies to each data slicer must lie within half a ladder step plus one trim LSB (13.4 mV on the tt set) of the middle of the noiseless eye at d0's mean sampling phase, which the model writes to ``samples.txt``. The middle of a run of open levels can be off the eye's middle by up to half a ladder step, which is why the second tolerance is that wide. A threshold of the wrong sign or half or twice the step fails both checks when the eye is centred 36 mV from zero.
+Every run writes ``TRIM_RATIO`` from the parameter set's trim gain before ``START``, as bring-up does, and every training must have used that ratio. The data trims of every training are checked in volts in two ways. The shift, the trim gain times the trim code less the offset code, must equal the middle level on the set's measured ladder within one trim LSB. The threshold that the model applies to each data slicer must lie within half a ladder step plus one trim LSB (13.4 mV on the tt set) of the middle of the noiseless eye at d0's mean sampling phase, which the model writes to ``samples.txt``. When the gains of d0 and d1 differ, the ratio fits their mean, and both tolerances grow by each slicer's relative difference from the mean times the middle level or the eye's centre. The middle of a run of open levels can be off the eye's middle by up to half a ladder step, which is why the second tolerance is that wide. A threshold of the wrong sign or half or twice the step fails both checks when the eye is centred 36 mV from zero.
 
 The end-band cases scale the DCO so that the reference falls at fine code 64 of band 0 or fine code 192 of band 15. The band next to it (band 1 or band 14) cannot reach the reference on the tt set, so a search that stops one band short ends at a fine rail, and the case checks this before it judges the result. The acquisition must end in the end band at the fine code nearest the reference, within two fine steps. The offset cases add a fixed offset to the CTLE output outside zero mode (the model's ``+ctle_offset_mv``), which the slicer trim cannot see, so the data thresholds must follow it through training. Their pulses are scaled to 0.45, because the long channel's own eye (±276 mV at d0's phase at tt) is larger than the ladder (±180 mV), and such an eye keeps the middle at level 8 whatever the offset. Each offset case checks that its eye lies inside the ladder and is centred at least twice the threshold tolerance from zero, so that it can see a wrong sign or scale.
 

@@ -127,6 +127,7 @@ Plusarg                     Default     Effect
 ``+offset_slicer=NAME``     none        adds ``+offset_mv`` to the offset of d0, d1, e0, e1 or mon
 ``+eye=KIND``               none        synthetic eye on every code: ``symmetric``, ``flat`` or ``saturated``
 ``+eye_scale=X``            1           scales every pulse
+``+ctle_offset_mv=X``       0           adds X mV to the CTLE's constant output c of every channel and boost code, outside zero mode
 ``+closed``                 off         scales every pulse to 0
 ``+pattern=prbs7|clock``    prbs7       transmitted pattern
 ``+stop_at=done|lock|none`` done        ends after ``RUN`` plus ``+after_ref`` cycles, after CDR lock, or at the limit

@@ -265,3 +265,21 @@ def test_every_run_writes_the_ratio_ahead_of_start(tmp_path):
     bench.run("aged", [(5000, logic_bench.REG_MAX_AGE, 4)])
     assert (tmp_path / "work" / "plain" / "seen.regs").read_text() == "4 02 1000\n"
     assert (tmp_path / "work" / "aged" / "seen.regs").read_text() == "4 02 1000\n5000 01 0004\n"
+
+
+def test_unequal_data_gains_widen_the_shift_check_by_their_difference(tmp_path):
+    # gains 1.4 and 1.6 mV share a ratio of 16.0; 24 codes put d0 at 33.6 and d1 at 38.4 mV for a 36 mV middle
+    par = {"ladder": LADDER, "trim_gain": [1.4e-3, 1.6e-3, 1.5e-3, 1.5e-3, 1.5e-3]}
+    (row,) = rows(tmp_path, record(mid=19, t0=24, t1=24, o0=0, o1=0))
+    assert logic_bench.shift_problems(row, par) == []
+    # half the step still fails on both
+    (half,) = rows(tmp_path, record(mid=19, t0=12, t1=12, o0=0, o1=0))
+    assert len(logic_bench.shift_problems(half, par)) == 2
+
+
+def test_threshold_tolerance_grows_with_unequal_gains():
+    par = {"ladder": LADDER, "trim_gain": [1.4e-3, 1.6e-3, 1.5e-3, 1.5e-3, 1.5e-3]}
+    # 12 mV, the larger lsb, and 1/15 of 36 mV
+    assert logic_bench.threshold_tolerance_v(par, 0.036) == pytest.approx(0.012 + 0.0016 + 0.0024)
+    assert logic_bench.threshold_tolerance_v(par, -0.036) == pytest.approx(0.012 + 0.0016 + 0.0024)
+    assert logic_bench.threshold_tolerance_v(PAR, 0.036) == pytest.approx(0.0135)

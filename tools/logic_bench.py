@@ -142,17 +142,19 @@ def middle_level_v(ladder, mid_half):
 def shift_problems(row, par):
     """The data trims' shift in volts against the middle level, within one trim lsb.
 
-    A trim at a rail is left to the rules, which check its saturation.
+    One ratio serves both data slicers, so a slicer whose gain differs from their mean also misses the
+    middle by that fraction of it. A trim at a rail is left to the rules, which check its saturation.
     """
     problems = []
     target = middle_level_v(par["ladder"], row["mid_half"])
+    mean = (par["trim_gain"][0] + par["trim_gain"][1]) / 2.0
     for index, slicer in enumerate(("d0", "d1")):
         code = row[f"trim_{slicer}"]
         if code in TRIM_RANGE:  # at a rail
             continue
         gain = par["trim_gain"][index]
         shift = gain * (code - row[f"offset_{slicer}"])
-        if abs(shift - target) > gain:
+        if abs(shift - target) > gain + abs(target) * abs(gain / mean - 1.0):
             problems.append(f"{slicer} moved by {shift * 1e3:+.2f} mV, the middle level is {target * 1e3:+.2f} mV")
     return problems
 
@@ -173,10 +175,15 @@ def eye_edges_v(path, phase_ui):
     return highest_zero, lowest_one
 
 
-def threshold_tolerance_v(par):
-    """A run's middle is off the eye's by up to half a ladder step, and the trim rounds by up to an lsb."""
+def threshold_tolerance_v(par, centre=0.0):
+    """A run's middle is off the eye's by up to half a ladder step, and the trim rounds by up to an lsb.
+
+    Unequal data slicer gains add their difference from the mean, as a fraction of the eye's centre.
+    """
     ladder = par["ladder"]
-    return (ladder[15] - ladder[0]) / 15.0 / 2.0 + max(par["trim_gain"][0], par["trim_gain"][1])
+    gains = par["trim_gain"][:2]
+    mismatch = max(abs(gain / (sum(gains) / 2.0) - 1.0) for gain in gains)
+    return (ladder[15] - ladder[0]) / 15.0 / 2.0 + max(gains) + abs(centre) * mismatch
 
 
 def acquisition_hz(par, band, fine, scale):
@@ -349,7 +356,7 @@ class Bench:
             edges = eye_edges_v(pathlib.Path(summary["folder"]) / "samples.txt",
                                 model_run.number(summary, "d0_phase_ui"))
             centre = sum(edges) / 2.0
-            tolerance = threshold_tolerance_v(self.par)
+            tolerance = threshold_tolerance_v(self.par, centre)
             thresholds = [model_run.number(summary, f"threshold_{slicer}_v") for slicer in ("d0", "d1")]
             for slicer, threshold in zip(("d0", "d1"), thresholds):
                 if abs(threshold - centre) > tolerance:
