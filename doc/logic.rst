@@ -267,7 +267,7 @@ Case                                Setting                                     
 
 With no signal at all the CDR sees crossings only when noise moves the data and edge decisions. Without them the closed eye fails in LOCK. With them the detector's votes balance, the lock detector reports lock on noise alone, and the area floor fails the training. The small eye gives the CDR real crossings and fails on the area floor. ``cal_fail_caught`` counts the four failing calibrations that ended in their expected code.
 
-On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 35 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4`` (``signoff sim signoff/eyemap.toml logic``, 110 CPU s). The figures below come from that run and from the same bench run with ``--work``, whose summaries give the trim and training times, in model time.
+On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 35 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4`` (``signoff sim signoff/eyemap.toml logic`` at 574dfd1, 95 CPU s). The figures below come from that run and from the same bench run with ``--work``, whose summaries give the trim and training times, in model time.
 
 =============================== ================== ================
 Step                            Model time         Budget
