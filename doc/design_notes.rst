@@ -769,3 +769,15 @@ Model lock and short-channel margin at ss with the ring's jitter
 
 Symptom: with the measured ring jitter in the model, ``signoff sim signoff/eyemap.toml model --corner ss --out build/signoff/modelC_ss`` (4aea03b) missed the lock row at 42.9 us (from band 15 at 0 ppm, 19.5 us of it in CDR lock) and the short channel's margin at 0.398 UI, against 40 us and 0.4 UI. tt and ff met every row (0.698 and 0.776 UI, 0.785 and 0.810 UI). The ring's period jitter read 7.86 ps at ss, so the phase record spread to 37 ps rms. Cause: the jitter was that of noise injected at the tap followers' outputs ("Ring jitter against the noise sources' step"). Fix: with the noise on the ring's own nodes the ring's jitter is 1.63, 1.94 and 1.45 ps at tt, ss and ff, and the model bench at 1350f6e meets every row at each corner (lock 27.6, 27.6 and 26.6 us, margins 0.777 and 0.839, 0.772 and 0.832, 0.806 and 0.836 UI, model on the schematic with the extracted DCO).
 
+Logic bench cases
+-----------------
+
+End-band cases that never reached an end band
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the cases ``band0_*`` and ``band15_*`` acquired band 7, fine 122, like every other case at the unscaled DCO. Cause: they wrote ``START_BAND``, which only sets the band driven before acquisition, and the band search always starts its successive approximation at band 8. Fix: the cases scale the DCO so that the reference lies at fine 64 of band 0 or fine 192 of band 15, out of reach of the neighbouring band, and check the band and fine code reached. A band search confined to bands 1 to 14 now fails all six (``runs/checks/logic_end_band.txt``).
+
+Training cannot follow an offset on an eye larger than the ladder
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on the long channel at tt with the CTLE output offset by +36 mV, training kept middle level 16 with a run of 15 levels, and the data thresholds stayed at -0.2 mV on an eye centred at +36.0 mV. Cause: the channel's noiseless eye at d0's phase is open from -276 to +276 mV, wider than the ladder (±180 mV), so the run of open levels is cut by the ladder's ends on both sides and its middle cannot move. The threshold error is 36 mV of a 276 mV half-eye, and the PRBS checker counted no error, so the RTL is not at fault. The trainer follows an offset only on eyes smaller than the ladder. Fix in the bench: the offset cases scale the pulses to 0.45, which puts the eye inside the ladder, and each checks that it is. Shown by ``python3 tools/logic_bench.py --case 'eye_offset*'`` with and without the scale.

@@ -122,7 +122,11 @@ The trainer scans boost codes 0 to 3. Before each scan it sets the boost code, w
 
     data trim = offset code + floor((``mid_half`` - 16) x ``TRIM_RATIO`` / 512 + 1/2), limited to -64 to +63
 
-where the shift is the middle level's voltage ((``mid_half`` - 16) x 12 mV) in trim LSBs. Every training starts from the stored offset codes, so a second training never adds the shift again. The data phase, the data trims and the trained boost code reach the outputs when the sequencer enters RUN. The data phase selectors move one code every 64 cycles toward the trained code, for the same reason as the monitor, and arrive within 1 us. During training the boost output follows the trainer, and the data phase and data trims stay at 0 and the offset codes. A largest area below ``AREA_FLOOR`` fails the training. Training takes 0.667 ms.
+where the shift is the middle level's voltage ((``mid_half`` - 16) x 12 mV) in trim LSBs. Bring-up writes ``TRIM_RATIO`` before ``START`` from the trim gain g of the data slicers, the characterised ``trim_gain`` of d0 and d1 (their mean, because one register serves both):
+
+    ``TRIM_RATIO`` = round(256 x 24 mV / g)
+
+The tt parameter set's gain of 1.470 mV gives 4181 (0x1055), 2% above the reset value 0x1000, which stands for a 1.5 mV LSB. Every training starts from the stored offset codes, so a second training never adds the shift again. The data phase, the data trims and the trained boost code reach the outputs when the sequencer enters RUN. The data phase selectors move one code every 64 cycles toward the trained code, for the same reason as the monitor, and arrive within 1 us. During training the boost output follows the trainer, and the data phase and data trims stay at 0 and the offset codes. A largest area below ``AREA_FLOOR`` fails the training. Training takes 0.667 ms.
 
 Word path
 ---------
@@ -235,15 +239,23 @@ Logic bench
 
 ``python3 tools/logic_bench.py [--par FILE] [--work FOLDER]`` builds the real-number model of ``model/`` around ``rx_logic`` with Verilator, under the top ``tb/logic_bench_top.sv``, which records the trainer's areas and results after every training. The parameter set is ``tests/cases/model_tt/model.par`` unless ``--par`` names another. It runs the cases below, prints each, and ends with ``failures = N``, ``cal_fail_caught = N`` and ``N passed, N failed``. A case that cannot run counts as failed. Every finished training is checked against the rules above: the kept boost code has the largest area (the lower code on a tie), the data phase and data trims follow from the best phase, the middle level, the offset codes and ``TRIM_RATIO``, and ``codes.toml`` holds the same codes. Every full run is also held to the budgets (acquisition 25 us, CDR lock 10 us, trim 100 us, 1 ms a training, bring-up 2 ms), to an acquisition within two fine steps of the reference, and to a PRBS check without error over at least 1000 bits after training, which the model reads from the PRBS registers.
 
+Every run writes ``TRIM_RATIO`` from the parameter set's trim gain before ``START``, as bring-up does, and every training must have used that ratio. The data trims of every training are checked in volts in two ways. The shift, the trim gain times the trim code less the offset code, must equal the middle level on the set's measured ladder within one trim LSB. The threshold that the model applies to each data slicer must lie within half a ladder step plus one trim LSB (13.4 mV on the tt set) of the middle of the noiseless eye at d0's mean sampling phase, which the model writes to ``samples.txt``. When the gains of d0 and d1 differ, the ratio fits their mean, and both tolerances grow by each slicer's relative difference from the mean times the middle level or the eye's centre. The middle of a run of open levels can be off the eye's middle by up to half a ladder step, which is why the second tolerance is that wide. A threshold of the wrong sign or half or twice the step fails both checks when the eye is centred 36 mV from zero.
+
+The end-band cases scale the DCO so that the reference falls at fine code 64 of band 0 or fine code 192 of band 15. The band next to it (band 1 or band 14) cannot reach the reference on the tt set, so a search that stops one band short ends at a fine rail, and the case checks this before it judges the result. The acquisition must end in the end band at the fine code nearest the reference, within two fine steps. The offset cases add a fixed offset to the CTLE output outside zero mode (the model's ``+ctle_offset_mv``), which the slicer trim cannot see, so the data thresholds must follow it through training. Their pulses are scaled to 0.45, because the long channel's own eye (±276 mV at d0's phase at tt) is larger than the ladder (±180 mV), and such an eye keeps the middle at level 8 whatever the offset. Each offset case checks that its eye lies inside the ladder and is centred at least twice the threshold tolerance from zero, so that it can see a wrong sign or scale.
+
+``--case PATTERN`` (repeatable, shell patterns) runs only the cases whose names match, and a pattern that matches none fails.
+
 =================================== ======================================================================================= ==================================================
 Case                                Setting                                                                                 Expected
 =================================== ======================================================================================= ==================================================
 ``long``, ``short``                 one channel                                                                             RUN, rules and budgets
 ``long_+300ppm``, ``short_-300ppm`` one channel at a limit of the reference                                                 RUN, rules and budgets
-``band0_*``, ``band15_*``           start band 0 or 15 at -300, 0 and +300 ppm, stopped at lock                             lock, budgets, accuracy
+``band0_*``, ``band15_*``           DCO scaled so that band 0 reaches the reference at fine 64, or band 15 at fine 192,     lock in the end band at the nearest fine code,
+                                    at -300, 0 and +300 ppm, stopped at lock                                                budgets, accuracy
 ``target*_*``                       DCO scaled so that band 6 reaches the reference at fine 32 to 224, at -300 and +300 ppm lock, budgets, accuracy
 ``retrain_long_short_short``        long channel, switch to short, ``TRAIN`` twice                                          three trainings, each with its own channel's areas
 ``max_age_1_to_15``                 ``MAX_AGE`` written to 1, 4, 8 and 15 during training                                   the areas of ``long``
+``eye_offset_+36mv``, ``-36mv``     long channel, pulses scaled to 0.45, CTLE output offset by +36 or -36 mV                thresholds at the eye's middle, RUN, rules
 ``eye_symmetric``                   synthetic symmetric eye                                                                 best phase 8, middle 16
 ``eye_flat``                        synthetic flat-topped eye                                                               best phase 7 to 9, middle 16
 ``eye_saturated``                   eye larger than the ladder                                                              best phase 8, middle 16, run 15
@@ -255,19 +267,19 @@ Case                                Setting                                     
 
 With no signal at all the CDR sees crossings only when noise moves the data and edge decisions. Without them the closed eye fails in LOCK. With them the detector's votes balance, the lock detector reports lock on noise alone, and the area floor fails the training. The small eye gives the CDR real crossings and fails on the area floor. ``cal_fail_caught`` counts the four failing calibrations that ended in their expected code.
 
-On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 33 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4`` (``signoff sim signoff/eyemap.toml logic``). The figures below come from that run, in model time. The slicer trim time is from the earlier parameter set, whose run printed it.
+On ``tests/cases/model_tt/model.par`` (tt, schematic, from ``tools/characterise.py``) the bench gave 35 passed, 0 failed, ``failures = 0`` and ``cal_fail_caught = 4`` (``signoff sim signoff/eyemap.toml logic`` at 574dfd1, 95 CPU s). The figures below come from that run and from the same bench run with ``--work``, whose summaries give the trim and training times, in model time.
 
 =============================== ================== ================
 Step                            Model time         Budget
 =============================== ================== ================
-frequency acquisition           23.45 us           25 us
+frequency acquisition           22.86 to 23.45 us  25 us
 CDR lock after acquisition      2.1 to 4.1 us      10 us
 slicer trim                     1.45 us            100 us
 training, 4 codes and a final   0.689 ms           1 ms
-bring-up, reset to RUN          0.719 ms           2 ms
+bring-up, reset to RUN          0.718 to 0.720 ms  2 ms
 =============================== ================== ================
 
-The long channel kept boost code 2 (areas 45, 117, 165 and 111) and the short channel boost code 0 (areas 226, 226, 226 and 215). Both trained to data phase 0 and middle level 16, and the PRBS checker counted no error in 15936 and 15912 bits after training. Acquisition ended between -0.63 and +0.68 fine steps from the reference in every case. The closed eye failed on the area floor, because the set's noise gives the CDR crossings. On the short channel the first three codes give equal areas, so the lowest code wins by the trainer's rule.
+The long channel kept boost code 2 (areas 47, 115, 162 and 110) and the short channel boost code 1 (areas 224, 226, 220 and 208). Both trained to data phase 0 and middle level 16, with data thresholds of -0.2 mV (the residual of the offset trim) on eyes centred within 0.1 mV of zero, and the PRBS checker counted no error in 15920 and 15904 bits after training. The offset cases trained to middle levels 19 and 13 (trims +24 and -24 with offset codes 0), which put both data thresholds at +35.0 and -35.5 mV on eyes centred at +36.0 and -36.0 mV. Acquisition ended between -0.67 and +0.39 fine steps from the reference in every case, and the end-band cases at band 0, fine 64 and band 15, fine 191 to 193. The closed eye failed on the area floor, because the set's noise gives the CDR crossings. On the short channel the areas of the first three codes lie within a few pixels of each other, so noise decides between them.
 
 An earlier parameter set, made before the tap followers, had a selector pull of 0.37 to 0.54% at the top code. On it, before the monitor and the data phase were walked one code at a time, the model lost lock in seven of the nine training cases: the 8-code jump of the monitor at the start of a scan moved the DCO by 0.2%, more than the proportional step of 0.13%, and the edge samples drifted more than 0.3 UI from the crossing.
 
@@ -275,3 +287,16 @@ Fault
 ~~~~~
 
 ``tests/faults/logic_smaller_area.patch`` turns the trainer's area comparison round, so that it keeps the smaller area. On the earlier parameter set the logic bench then gave ``failures = 9``, and the training rules fail in every one of the nine training cases.
+
+Four more patches were each applied once to a copy of the project and the whole bench run on it (``runs/checks/``). They are not faults of the sign-off configuration.
+
+=================================== ============================================================= ==================================================
+Patch                               Fault                                                         Result
+=================================== ============================================================= ==================================================
+``logic_threshold_sign.patch``      the trainer's middle level with its sign swapped              ``failures = 2``, both offset cases
+``logic_threshold_half.patch``      the shift divided by 1024 in place of 512                     ``failures = 2``, both offset cases
+``logic_band_search_short.patch``   the band search confined to bands 1 to 14                     ``failures = 6``, every end-band case (FINE_RAIL)
+``logic_trim_ratio_reset.patch``    the bench leaves ``TRIM_RATIO`` at its reset value            ``failures = 11``, every training case
+=================================== ============================================================= ==================================================
+
+Without the offset cases the first two passed every case, because every training ended at middle level 16. ``TRIM_RATIO`` at reset is caught only by the check of the ratio that the trainer used. The reset value is 2% from the tt set's ratio, which moves a trim code by at most one LSB within 6 half levels of level 8, inside the shift check's tolerance, and at the offset cases' middle both ratios give the same code.
