@@ -99,10 +99,15 @@ module cdr_tb;
   int passed;
   int failed;
 
+  // a swapped detector locks with its data clock on the crossings, so it must fail on the
+  // edge position alone; any other way of failing fails the bench
+  localparam real SWAPPED_EDGE_UI = 0.4;
+
   task automatic run_case(input string name, input real case_ppm, input int fine_offset,
-                          input real start_phase);
-    int cycles;
-    bit ok;
+                          input real start_phase, input bit swapped = 1'b0);
+    int    cycles;
+    bit    ok;
+    string detail;
 
     ppm            = case_ppm;
     tx_ui          = 1.0 / (1.0 + ppm * 1.0e-6);
@@ -126,15 +131,27 @@ module cdr_tb;
     repeat (2500) @(negedge clk);
     measure = 1'b0;
 
+    detail = $sformatf("locked %b rail %b lock %0.2f us fine %0d (target %0.1f) worst edge %0.3f ui",
+                       locked, rail, cycles * 4.0e-3, fine, target, edge_error_max);
     ok = locked && !rail && cycles <= LOCK_BUDGET && edge_error_max < 0.2;
-    $display("%s %s: lock %0.2f us fine %0d (target %0.1f) worst edge %0.3f ui",
-             ok ? "PASS" : "FAIL", name, cycles * 4.0e-3, fine, target, edge_error_max);
+    if (swapped) begin
+      if (ok)
+        detail = {"held the edges on the crossings with the sign swapped, ", detail};
+      else if (rail || edge_error_max < SWAPPED_EDGE_UI)
+        detail = {"failed, but not with its data clock on the crossings, ", detail};
+      else
+        detail = {"data clock on the crossings as a swapped detector puts it, ", detail};
+      ok = !ok && !rail && edge_error_max >= SWAPPED_EDGE_UI;
+    end
+    $display("%s %s: %s", ok ? "PASS" : "FAIL", name, detail);
     if (ok) passed++;
     else    failed++;
   endtask
 
   initial begin
     seed  = 11;
+    passed = 0;
+    failed = 0;
     swap  = 0.0;
     ppm   = 0.0;
     target = 128.0;
@@ -161,21 +178,13 @@ module cdr_tb;
 
     for (int ppm_index = 0; ppm_index < 3; ppm_index++)
       for (int offset = -2; offset <= 2; offset += 2)
-        run_case($sformatf("ppm %0d, start %0d lsb off", (ppm_index - 1) * 300, offset),
+        run_case($sformatf("ppm%0d_start%0d", (ppm_index - 1) * 300, offset),
                  (ppm_index - 1) * 300.0, offset, 0.1 + 0.3 * ppm_index);
 
     // swapped detector polarity must not lock onto the crossings
     swap = 1.0;
-    run_case("swapped sign (expected to fail)", 0.0, 2, 0.3);
+    run_case("swapped_sign", 0.0, 2, 0.3, 1'b1);
     swap = 0.0;
-    if (failed == 1) begin
-      failed = 0;
-      passed++;
-      $display("PASS swapped sign is caught");
-    end else begin
-      $display("FAIL swapped sign not caught");
-      failed = 1;
-    end
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -47,13 +47,16 @@ module eye_mem_tb;
   logic [15:0] picture [16];
 
   string case_name;
+  string first_error;
   int    case_errors;
   int    case_checks;
   int    passed;
   int    failed;
 
+  // every error is printed, and the case's one result line carries the first
   task automatic fail(input string message);
-    $display("FAIL %s: %s", case_name, message);
+    $display("  %s: %s", case_name, message);
+    if (case_errors == 0) first_error = message;
     case_errors++;
   endtask
 
@@ -62,7 +65,10 @@ module eye_mem_tb;
     slash = -1;
     for (int index = 0; index < path.len(); index++)
       if (path[index] == "/") slash = index;
-    return path.substr(slash + 1, path.len() - 1);
+    path = path.substr(slash + 1, path.len() - 1);
+    if (path.len() > 4 && path.substr(path.len() - 4, path.len() - 1) == ".eye")
+      path = path.substr(0, path.len() - 5);
+    return path;
   endfunction
 
   // inputs change on the falling edge, the design samples on the rising one
@@ -202,6 +208,7 @@ module eye_mem_tb;
     case_name   = base_name(path);
     case_errors = 0;
     case_checks = 0;
+    first_error = "";
     apply_reset;
 
     fd = $fopen(path, "r");
@@ -250,6 +257,7 @@ module eye_mem_tb;
       $display("PASS %s", case_name);
       passed++;
     end else begin
+      $display("FAIL %s: %0d errors, the first: %s", case_name, case_errors, first_error);
       failed++;
     end
   endtask
@@ -268,8 +276,7 @@ module eye_mem_tb;
     end else if ($value$plusargs("cases=%s", list_path)) begin
       list = $fopen(list_path, "r");
       if (list == 0) begin
-        $display("FAIL cannot open case list %s", list_path);
-        failed++;
+        $fatal(1, "cannot open case list %s", list_path);
       end else begin
         while ($fgets(line, list)) begin
           path = "";
@@ -278,8 +285,7 @@ module eye_mem_tb;
         $fclose(list);
       end
     end else begin
-      $display("FAIL give +case=FILE or +cases=LIST");
-      failed++;
+      $fatal(1, "give +case=FILE or +cases=LIST");
     end
 
     $display("%0d passed, %0d failed", passed, failed);

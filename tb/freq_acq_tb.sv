@@ -126,22 +126,22 @@ module freq_acq_tb;
         real case_ppm;
         case_ppm = (ppm_index - 1) * 300.0;
         for (int target = 32; target <= 224; target += 16) begin
-          run_case($sformatf("step %0.2f%% ppm %0.0f target %0d", case_step * 100.0, case_ppm, target),
+          run_case($sformatf("step%0.2f_ppm%0.0f_target%0d", case_step * 100.0, case_ppm, target),
                    case_ppm, case_step, 6, target, (target / 16) % 2 ? 0 : 15, 1'b0);
         end
       end
     end
 
     // the reviewed case, target 6 lsb under the first trial code
-    run_case("band 6 fine 122 at -300 ppm", -300.0, 0.0006, 6, 122, 8, 1'b0);
-    run_case("band 6 fine 122 at +300 ppm", 300.0, 0.0006, 6, 122, 8, 1'b0);
+    run_case("band6_fine122_ppm-300", -300.0, 0.0006, 6, 122, 8, 1'b0);
+    run_case("band6_fine122_ppm+300", 300.0, 0.0006, 6, 122, 8, 1'b0);
 
     // targets in the top and bottom band
-    run_case("band 15 fine 200", 0.0, 0.0006, 15, 200, 0, 1'b0);
-    run_case("band 0 fine 40", 0.0, 0.0006, 0, 40, 15, 1'b0);
+    run_case("band15_fine200", 0.0, 0.0006, 15, 200, 0, 1'b0);
+    run_case("band0_fine40", 0.0, 0.0006, 0, 40, 15, 1'b0);
 
     // a dco that tops out at 480 MHz ends at the top rail
-    run_case("slow dco", 0.0, 0.0006, 6, 122, 8, 1'b1, 480.0e6);
+    run_case("slow_dco_rail", 0.0, 0.0006, 6, 122, 8, 1'b1, 480.0e6);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # usage: tb/run_logic_units.sh [build folder, default build/tb]
-set -euo pipefail
+set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 build=${1:-$root/build/tb}
@@ -14,19 +14,26 @@ declare -A sources=(
   [word_path]="rtl/deser.sv rtl/prbs_check.sv"
 )
 
+# a failed case fails the run unless tests/misses lists it
 status=0
 for bench in freq_acq trim cdr word_path; do
   files=()
   for file in ${sources[$bench]}; do files+=("$root/$file"); done
-  iverilog -g2012 -Wall -Wno-timescale -o "$build/${bench}_tb.vvp" "${files[@]}" "$root/tb/${bench}_tb.sv"
-  vvp -n "$build/${bench}_tb.vvp" > "$build/${bench}_tb.log"
-  summary=$(grep -E '^[0-9]+ passed, [0-9]+ failed$' "$build/${bench}_tb.log" | tail -n 1 || true)
-  echo "$bench: ${summary:-no summary}"
-  # a failed case is listed as a miss; a bench without a summary fails
-  if [[ ! $summary =~ ^[0-9]+\ passed,\ [0-9]+\ failed$ ]]; then
+  log="$build/${bench}_tb.log"
+  rm -f "$log"
+  if ! iverilog -g2012 -Wall -Wno-timescale -o "$build/${bench}_tb.vvp" "${files[@]}" "$root/tb/${bench}_tb.sv" \
+       2> "$build/${bench}_tb.build.log"; then
+    grep -v 'sorry: constant selects' "$build/${bench}_tb.build.log"
+    echo "$bench: does not compile"
     status=1
-  elif [[ ! $summary =~ \ 0\ failed$ ]]; then
-    grep '^FAIL' "$build/${bench}_tb.log" || true
+    continue
   fi
+  if ! vvp -n "$build/${bench}_tb.vvp" > "$log"; then
+    tail -n 5 "$log"
+    echo "$bench: the simulation stopped with an error"
+    status=1
+    continue
+  fi
+  python3 "$root/tools/misses.py" --list "$root/tests/misses" judge "$bench" "$log" || status=1
 done
 exit $status

@@ -116,17 +116,20 @@ module trim_tb;
     rst_n = 1'b0;
     repeat (4) @(posedge clk);
     if (acknowledge !== 1'b0 || rail !== 1'b0 || code !== 35'd0) begin
-      $display("FAIL reset: codes %h ack %b rail %b", code, acknowledge, rail);
+      $display("FAIL reset_values: codes %h ack %b rail %b", code, acknowledge, rail);
       failed++;
+    end else begin
+      $display("PASS reset_values: codes %h", code);
+      passed++;
     end
     rst_n = 1'b1;
     repeat (4) @(posedge clk);
 
-    run_case("zero offsets", 0.0, 0.0, 0.0, 0.0, 0.0, 1'b0);
-    run_case("mixed offsets", 10.0, -10.0, 25.3, -47.0, 3.2, 1'b0);
-    run_case("near the ends", 90.0, -90.0, 60.0, -60.0, 0.7, 1'b0);
-    run_case("mon beyond range", 0.0, 0.0, 0.0, 0.0, 120.0, 1'b1);
-    run_case("d1 beyond range", 0.0, -110.0, 0.0, 0.0, 0.0, 1'b1);
+    run_case("zero_offsets", 0.0, 0.0, 0.0, 0.0, 0.0, 1'b0);
+    run_case("mixed_offsets", 10.0, -10.0, 25.3, -47.0, 3.2, 1'b0);
+    run_case("near_the_ends", 90.0, -90.0, 60.0, -60.0, 0.7, 1'b0);
+    run_case("mon_beyond_range", 0.0, 0.0, 0.0, 0.0, 120.0, 1'b1);
+    run_case("d1_beyond_range", 0.0, -110.0, 0.0, 0.0, 0.0, 1'b1);
 
     $display("%0d passed, %0d failed", passed, failed);
     $finish;

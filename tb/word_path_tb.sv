@@ -85,7 +85,7 @@ module word_path_tb;
     rst_n      = 1'b0;
     rst125_n   = 1'b0;
     repeat (4) @(posedge clk250);
-    if ($isunknown(rx_data) || rx_data !== 8'd0) check("reset", 1'b0, "rx_data not zero");
+    check("reset_value", !$isunknown(rx_data) && rx_data === 8'd0, $sformatf("rx_data %b in reset", rx_data));
     rst_n = 1'b1;
     @(posedge clk125);
     rst125_n = 1'b1;
@@ -100,7 +100,7 @@ module word_path_tb;
       if (rx_data[7:4] == 4'(rx_data[3:0] + 1)) pairs_ok++;
       else order_ok = 1'b0;
     end
-    check("word order", order_ok && pairs_ok == 40, $sformatf("%0d of 40 bytes in order", pairs_ok));
+    check("word_order", order_ok && pairs_ok == 40, $sformatf("%0d of 40 bytes in order", pairs_ok));
 
     // prbs7: clean, then a single flipped bit costs three errors
     use_prbs = 1'b1;
@@ -110,13 +110,13 @@ module word_path_tb;
     @(negedge clk125);
     clear = 1'b0;
     repeat (200) @(posedge clk125);
-    check("prbs clean", error_count == 0 && in_sync && bit_count >= 32'd1500,
+    check("prbs_clean", error_count == 0 && in_sync && bit_count >= 32'd1500,
           $sformatf("%0d errors in %0d bits, sync %b", error_count, bit_count, in_sync));
 
     errors_before = error_count;
     flip_at = word_index + 10;
     repeat (40) @(posedge clk125);
-    check("one flipped bit", error_count == errors_before + 3,
+    check("one_flipped_bit", error_count == errors_before + 3,
           $sformatf("%0d errors after one flipped bit", error_count - errors_before));
 
     // clear restarts both counters

@@ -1,16 +1,18 @@
 #!/usr/bin/env python3
-"""Reset test of rx_logic in Icarus: unknown inputs and flops before reset,
-then the count of output bits still unknown after reset."""
+"""Reset test of rx_logic in Icarus: unknown inputs and flops before reset, then START and a whole
+bring-up and training, with every output bit checked for X or Z in every cycle from reset on."""
 
 import argparse
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 import tempfile
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 RESULT = re.compile(r"^unknown_outputs = (\d+)$", re.MULTILINE)
+END = re.compile(r"^end state (\w+) after (\d+) clk_ref cycles, trainings (\d+)", re.MULTILINE)
 
 
 def sources(root):
@@ -38,7 +40,16 @@ def run(root, work):
     found = RESULT.findall(simulation.stdout)
     if len(found) != 1:
         raise RuntimeError("reset testbench printed no unknown_outputs line")
-    return int(found[0]), simulation.stdout
+    ending = END.findall(simulation.stdout)
+    if len(ending) != 1:
+        raise RuntimeError("reset testbench printed no end state line")
+    state, cycles, trainings = ending[0]
+    unknown = int(found[0])
+    # with nothing unknown the figure must cover a finished training, or it proves nothing
+    if unknown == 0 and (state != "RUN" or int(trainings) < 1):
+        raise RuntimeError(f"the bring-up ended in {state} after {cycles} clk_ref cycles with "
+                           f"{trainings} trainings, so the check did not cover a training")
+    return unknown, simulation.stdout
 
 
 def main(argv=None):
@@ -59,9 +70,11 @@ def main(argv=None):
             return 1
 
     for line in log.splitlines():
-        if line.startswith("unknown:"):
+        if line.startswith(("unknown:", "end state ")):
             print(line)
     print(f"unknown_outputs = {unknown}")
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"cpu_s = {usage.ru_utime + usage.ru_stime:.1f}")
     return 0
 
 
