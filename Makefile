@@ -9,7 +9,7 @@ PYTHON ?= python3
 PYDEPS := numpy pytest
 PLOTDEPS := matplotlib
 
-.PHONY: deps plot-deps all netlists lane lane_short channel test unit rtl-test signoff pending sweep phases demux_timing capture crossed plots clean layout extracted
+.PHONY: deps plot-deps all netlists lane lane_short channel test misses unit rtl-test signoff pending sweep phases demux_timing capture crossed plots clean layout extracted
 
 all: netlists
 
@@ -36,12 +36,19 @@ deps:
 plot-deps: deps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q $(PLOTDEPS)
 
-unit: deps
+# the known misses (tests/misses) are printed first; a garbled list stops here
+misses:
+	@$(PYTHON) tools/misses.py print
+
+unit: deps misses
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-rtl-test:
-	bash tb/run_eye_mem.sh $(BUILD)/tb
-	bash tb/run_logic_units.sh $(BUILD)/tb
+# both scripts run, and either one's failure fails the target
+rtl-test: misses
+	@status=0; \
+	bash tb/run_eye_mem.sh $(BUILD)/tb || status=1; \
+	bash tb/run_logic_units.sh $(BUILD)/tb || status=1; \
+	exit $$status
 
 signoff: deps netlists layout extracted
 	signoff run signoff/eyemap.toml
@@ -51,7 +58,7 @@ pending:
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-test: unit rtl-test signoff pending
+test: misses unit rtl-test signoff pending
 
 CORNER ?= tt
 BANDS ?=

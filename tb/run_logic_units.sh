@@ -1,11 +1,14 @@
 #!/usr/bin/env bash
-# usage: tb/run_logic_units.sh [build folder, default build/tb]
+# usage: tb/run_logic_units.sh [build folder, default build/tb] [bench ...]
 set -uo pipefail
 
 root=$(cd "$(dirname "$0")/.." && pwd)
 build=${1:-$root/build/tb}
 mkdir -p "$build"
 build=$(cd "$build" && pwd)
+shift || true
+benches=("${@:-freq_acq trim cdr word_path}")
+benches=(${benches[*]})
 
 declare -A sources=(
   [freq_acq]="rtl/gray_counter.sv rtl/freq_acq.sv"
@@ -16,7 +19,8 @@ declare -A sources=(
 
 # a failed case fails the run unless tests/misses lists it
 status=0
-for bench in freq_acq trim cdr word_path; do
+for bench in "${benches[@]}"; do
+  [[ -n ${sources[$bench]:-} ]] || { echo "$bench: no such unit bench"; status=1; continue; }
   files=()
   for file in ${sources[$bench]}; do files+=("$root/$file"); done
   log="$build/${bench}_tb.log"

@@ -11,8 +11,8 @@ from measure import (align_delay, bit_grid, capture_margins, compare_bits, cross
                      energy_per_bit_pj, eye, mean_power, median_crossing, phase_error, rank_words, sample,
                      walk)
 from signals import nrz_pwl, prbs7  # noqa: E402
-from lane_bench import (BenchError, data_position, launch_delay, model_agreement, table_period,  # noqa: E402
-                        transmitted_grid)
+from lane_bench import (RANK_WORD, SETTLE_UI, BenchError, data_position, launch_delay, model_agreement,  # noqa: E402
+                        rank_bits, table_period, transmitted_grid)
 
 UI = 1e-9
 
@@ -822,3 +822,195 @@ def test_edge_margins_known_answer():
         edge_margins(edges, np.array([9.0]) * 1e-9)
     with pytest.raises(ValueError):
         edge_margins(edges, np.array([]))
+
+
+# missing decisions, swapped slicers and the landing's sign in the lane's bit count
+
+@pytest.mark.parametrize("lag", [0, 2, 3])
+def test_compare_missing_decision_is_an_error_at_every_lag(lag):
+    sent = prbs7(100)
+    received = np.concatenate((np.zeros(lag, dtype=int), sent))[:100]
+    # the missing positions hold the right bit, so only the mark makes them errors
+    errors, checked, found = compare_bits(sent, received, settle=8, max_lag=4, missing=[20, 61])
+    assert (errors, found) == (2, lag)
+    assert checked == 100 - 8
+
+
+def test_compare_missing_decisions_do_not_move_the_lag():
+    sent = prbs7(60)
+    received = np.concatenate(([0, 0], sent))[:60]
+    errors, _, lag = compare_bits(sent, received, settle=4, max_lag=4, missing=range(10, 40))
+    assert (errors, lag) == (30, 2)
+
+
+@pytest.mark.parametrize("missing", [[100], [-1], [2.5]])
+def test_compare_rejects_a_bad_missing_position(missing):
+    with pytest.raises(ValueError):
+        compare_bits(prbs7(100), prbs7(100), settle=0, max_lag=2, missing=missing)
+
+
+def slicer_pair(bits, swap_slicers=False, stop_d0=None, stuck=None, middle=None):
+    """Slicers d0 and d1 at 2 ns, d1 one UI after d0, each with its 1:2 demux (demux_waveforms' timing).
+
+    d0 decides the even bits and d1 the odd ones. swap_slicers hands each demux's outputs to the
+    other slicer; stop_d0 stops d0's clock at that time; stuck holds d0's q0 low and middle holds
+    it at that voltage from 10 ns on.
+    """
+    waveforms = {}
+    for name, shift in (("d0", 0.0), ("d1", UI)):
+        half = bits[0::2] if name == "d0" else bits[1::2]
+        t, clock, rclk, q0, q1 = demux_waveforms(half)
+        t = t + shift
+        waveforms[name] = [t, clock, rclk, q0, q1]
+    grid = np.arange(0, 2e-9 * (len(bits) // 2 + 3) + UI, 5e-12)
+    for name, (t, *signals) in waveforms.items():
+        waveforms[name] = [np.interp(grid, t, signal, left=signal[0]) for signal in signals]
+    if swap_slicers:
+        waveforms["d0"][2:], waveforms["d1"][2:] = waveforms["d1"][2:], waveforms["d0"][2:]
+    if stop_d0 is not None:
+        waveforms["d0"][0][grid >= stop_d0] = 0.0
+    if stuck:
+        waveforms["d0"][2][:] = 0.0
+    if middle is not None:
+        waveforms["d0"][2][grid >= 10e-9] = middle
+    return grid, waveforms
+
+
+def lane_stream(grid, waveforms):
+    decisions = []
+    for clock, rclk, q0, q1 in waveforms.values():
+        decisions += demux_decisions(grid, clock, rclk, q0, q1, 0.9, hold=1e-9, lead=0.3e-9)
+    return [bit for _, bit in sorted(decisions)]
+
+
+def test_demux_pair_known_answer():
+    bits = prbs7(60)
+    stream = lane_stream(*slicer_pair(bits))
+    errors, checked, lag = compare_bits(bits, stream, settle=0, max_lag=4)
+    assert (errors, lag) == (0, 0)
+    assert checked >= 56
+
+
+def test_demux_swapped_slicers_are_errors():
+    bits = prbs7(60)
+    stream = lane_stream(*slicer_pair(bits, swap_slicers=True))
+    errors, checked, _ = compare_bits(bits, stream, settle=0, max_lag=4)
+    # each pair of unequal bits gives two errors
+    assert errors >= checked // 8
+
+
+def test_demux_clock_that_stops_fails():
+    bits = prbs7(60)
+    grid, waveforms = slicer_pair(bits, stop_d0=30e-9)
+    with pytest.raises(ValueError, match="stops rising"):
+        lane_stream(grid, waveforms)
+
+
+def test_demux_missing_clock_edge_fails():
+    bits = prbs7(60)
+    grid, waveforms = slicer_pair(bits)
+    clock = waveforms["d0"][0]
+    clock[(grid > 20.1e-9) & (grid < 21.5e-9)] = 0.0
+    with pytest.raises(ValueError, match="missing or extra"):
+        lane_stream(grid, waveforms)
+
+
+def test_demux_output_that_never_moves_fails():
+    bits = prbs7(60)
+    with pytest.raises(ValueError, match="no decisions"):
+        lane_stream(*slicer_pair(bits, stuck=True))
+
+
+@pytest.mark.parametrize("middle", [0.5, 0.9, 1.3])
+def test_demux_output_between_levels_fails(middle):
+    bits = prbs7(60)
+    with pytest.raises(ValueError, match="neither low nor high"):
+        lane_stream(*slicer_pair(bits, middle=middle))
+
+
+def rank_lane(latency, order=(0, 1, 2, 3), stop=None, start_late=None, held=None, middle=None):
+    """clk_leaf every 4 UI from 10.7 ns and the first rank's four data outputs in RANK_WORD's order.
+
+    The edge at 10.7 ns + 4j UI takes the bits from 4j - latency on; `order` permutes the outputs.
+    stop and start_late keep the clock low after or before a time; held keeps output 1 low and
+    middle holds output 2 at that voltage from 80 ns on.
+    """
+    bits = prbs7(184)
+    count = (len(bits) + latency) // 4 - 1
+    t = np.arange(0, 10.7e-9 + 4 * UI * count + 3e-9, 5e-12)
+    leaf = np.zeros_like(t)
+    outputs = [np.zeros_like(t) for _ in range(4)]
+    for j in range(count):
+        edge = 10.7e-9 + 4 * UI * j
+        leaf[(t >= edge - 10e-12) & (t < edge + 2e-9)] = 1.8
+        first = 4 * j - latency
+        if first >= 0:
+            for position, output in zip(order, outputs):
+                output[t >= edge + 0.3e-9] = 1.8 * bits[first + position]
+    if stop is not None:
+        leaf[t >= stop] = 0.0
+    if start_late is not None:
+        leaf[t < start_late] = 0.0
+    if held:
+        outputs[1][:] = 0.0
+    if middle is not None:
+        outputs[2][t >= 80e-9] = middle
+    return t, leaf, outputs, bits
+
+
+def test_rank_bits_known_answer_of_the_lane():
+    t, leaf, outputs, bits = rank_lane(7)
+    assert len(outputs) == len(RANK_WORD)
+    errors, checked, latency = rank_bits(t, leaf, outputs, 0.9, 10e-9, UI, bits)
+    assert (errors, latency) == (0, 7)
+    assert checked >= 127
+
+
+def test_rank_bits_d0_and_d1_swapped_are_errors():
+    t, leaf, outputs, bits = rank_lane(7, order=(1, 0, 3, 2))
+    errors, checked, _ = rank_bits(t, leaf, outputs, 0.9, 10e-9, UI, bits)
+    assert errors >= checked // 8
+
+
+@pytest.mark.parametrize("change", [{"stop": 120e-9}, {"start_late": 70e-9}, {"held": True}, {"middle": 0.9},
+                                    {"middle": 0.6}])
+def test_rank_bits_missing_decision_fails(change):
+    t, leaf, outputs, bits = rank_lane(7, **change)
+    with pytest.raises(BenchError):
+        rank_bits(t, leaf, outputs, 0.9, 10e-9, UI, bits)
+
+
+def test_rank_words_clock_that_stops_or_starts_late_fails():
+    words = [[k % 2, (k // 2) % 2] for k in range(12)]
+    t, clock, outputs = rank_waveforms(words)
+    stopped = clock.copy()
+    stopped[t > 30e-9] = 0.0
+    with pytest.raises(ValueError, match="stops rising"):
+        rank_words(t, stopped, outputs, 0.9, 2e-9, start=0.0)
+    late = clock.copy()
+    late[t < 9e-9] = 0.0
+    with pytest.raises(ValueError, match="first rises"):
+        rank_words(t, late, outputs, 0.9, 2e-9, start=0.0)
+
+
+def test_rank_words_output_that_never_moves_fails():
+    words = [[k % 2, 1] for k in range(8)]
+    t, clock, outputs = rank_waveforms(words)
+    with pytest.raises(ValueError, match="output 1 holds one level"):
+        rank_words(t, clock, outputs, 0.9, 2e-9, start=0.0)
+
+
+def test_phase_error_sign_late_and_early():
+    reference = 5e-9
+    late, early = reference + 0.2 * UI, reference - 0.1 * UI
+    assert phase_error([late, early], reference, UI) == pytest.approx([0.2 * UI, -0.1 * UI], abs=1e-18)
+    assert phase_error([early, late], reference, UI) == pytest.approx([-0.1 * UI, 0.2 * UI], abs=1e-18)
+    # a whole number of periods away keeps the sign
+    assert phase_error([late + 7 * UI, early - 3 * UI], reference, UI) == pytest.approx([0.2 * UI, -0.1 * UI],
+                                                                                         abs=1e-18)
+
+
+def test_sample_of_a_step_on_each_side():
+    t = np.array([0.0, 1.0, 1.0 + 1e-3, 2.0])
+    v = np.array([0.0, 0.0, 1.8, 1.8])
+    assert sample(t, v, [0.999, 1.0 + 2e-3]) == pytest.approx([0.0, 1.8])

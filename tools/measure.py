@@ -56,7 +56,7 @@ def sample(t, v, instants):
     return float(values) if values.ndim == 0 else values
 
 
-def compare_bits(sent, received, settle, max_lag):
+def compare_bits(sent, received, settle, max_lag, missing=()):
     """Bit errors of `received` against `sent` delayed by the best lag.
 
     received[i] is compared with sent[i - lag] for i >= settle. The lag is
@@ -64,13 +64,20 @@ def compare_bits(sent, received, settle, max_lag):
     lag can check (i >= max(settle, max_lag) and i < len(sent)), so a lag
     never wins by checking fewer bits; ties go to the smaller lag. The
     errors and the count checked are then taken over every i >= settle
-    with sent[i - lag] present. Polarity is not searched. Returns
-    (errors, checked, lag).
+    with sent[i - lag] present. Polarity is not searched. `missing` lists
+    the positions of `received` that hold no decision: each is an error at
+    every lag, whatever received holds there. Returns (errors, checked, lag).
     """
     sent = _check_bits(sent, "sent")
     received = _check_bits(received, "received")
     settle = _check_count(settle, "settle", 0)
     max_lag = _check_count(max_lag, "max_lag", 0)
+    absent = np.zeros(len(received), dtype=bool)
+    for position in missing:
+        position = _check_count(position, "a missing position", 0)
+        if position >= len(received):
+            raise ValueError(f"missing position {position} is beyond the {len(received)} received bits")
+        absent[position] = True
 
     first = max(settle, max_lag)
     stop = min(len(received), len(sent))
@@ -79,12 +86,13 @@ def compare_bits(sent, received, settle, max_lag):
                          f"{len(sent)} sent, {len(received)} received")
 
     window = received[first:stop]
-    search = [int(np.count_nonzero(window != sent[first - lag:stop - lag])) for lag in range(max_lag + 1)]
+    search = [int(np.count_nonzero((window != sent[first - lag:stop - lag]) | absent[first:stop]))
+              for lag in range(max_lag + 1)]
     lag = int(np.argmin(search))
 
     start = max(settle, lag)
     stop = min(len(received), len(sent) + lag)
-    errors = int(np.count_nonzero(received[start:stop] != sent[start - lag:stop - lag]))
+    errors = int(np.count_nonzero((received[start:stop] != sent[start - lag:stop - lag]) | absent[start:stop]))
     return errors, stop - start, lag
 
 
@@ -289,14 +297,48 @@ def demux_decisions(t, clock, rclk, q0, q1, level, hold, lead):
     clock_edges = crossings(t, clock, level)
     if len(clock_edges) == 0:
         raise ValueError("the slicer clock never rises")
+    _check_spacing(clock_edges, t, "the slicer clock")
+    read_edges = crossings(t, rclk, level)
+    read_edges = read_edges[read_edges + hold <= t[-1]]
+    _check_spacing(read_edges, t, "rclk", hold)
     decisions = []
-    for edge in crossings(t, rclk, level):
+    for edge in read_edges:
         earlier = clock_edges[clock_edges < edge - lead]
-        if len(earlier) < 2 or edge + hold > t[-1]:
+        if len(earlier) < 2:
             continue
-        decisions.append((float(earlier[-2]), int(sample(t, q0, edge + hold) > level)))
-        decisions.append((float(earlier[-1]), int(sample(t, q1, edge + hold) > level)))
+        decisions.append((float(earlier[-2]), _read_level(t, q0, edge + hold, level, "q0")))
+        decisions.append((float(earlier[-1]), _read_level(t, q1, edge + hold, level, "q1")))
+    if not decisions:
+        raise ValueError("no rclk edge follows two slicer clock edges")
+    for index, name in ((1, "q0"), (0, "q1")):
+        if len({bit for _, bit in decisions[1 - index::2]}) < 2:
+            raise ValueError(f"{name} holds one level at every read, so it makes no decisions")
     return sorted(decisions)
+
+
+def _check_spacing(edges, t, name, delay=0.0):
+    """A clock's edges must be evenly spaced and run from the waveform's start to its end, less `delay`."""
+    if len(edges) < 3:
+        raise ValueError(f"{name} rises {len(edges)} times, at least 3 are needed")
+    spacing = np.diff(edges)
+    period = float(np.median(spacing))
+    if np.any(np.abs(spacing / period - 1) > 0.25):
+        worst = float(spacing[np.argmax(np.abs(spacing / period - 1))])
+        raise ValueError(f"the edges of {name} are not evenly spaced ({worst * 1e9:.3f} ns against "
+                         f"{period * 1e9:.3f} ns): an edge is missing or extra")
+    # the run may end just before the next edge can be read, so the gap reaches one period
+    if t[-1] - delay - edges[-1] > 1.5 * period:
+        raise ValueError(f"{name} stops rising {(t[-1] - edges[-1]) * 1e9:.3f} ns before the waveform ends: "
+                         "the edges after it are missing")
+    return period
+
+
+def _read_level(t, v, instant, level, name):
+    """A logic output read at an instant: it must be in the lower or upper quarter of 2 * level."""
+    value = sample(t, v, instant)
+    if abs(value - level) < level / 2:
+        raise ValueError(f"{name} is at {value:.3f} V at {instant * 1e9:.3f} ns, neither low nor high")
+    return int(value > level)
 
 
 def rank_words(t, clock, outputs, level, delay, start):
@@ -317,18 +359,24 @@ def rank_words(t, clock, outputs, level, delay, start):
     start = _check_real(start, "start")
     edges = crossings(t, clock, level)
     edges = edges[(edges >= start) & (edges + delay <= t[-1])]
-    if len(edges) < 3:
-        raise ValueError(f"the clock rises {len(edges)} times, at least 3 are needed")
-    spacing = np.diff(edges)
-    period = float(np.median(spacing))
-    if np.any(np.abs(spacing / period - 1) > 0.25):
-        worst = float(spacing[np.argmax(np.abs(spacing / period - 1))])
-        raise ValueError(f"the clock edges are not evenly spaced ({worst * 1e9:.3f} ns against "
-                         f"{period * 1e9:.3f} ns): an edge is missing or extra")
+    period = _check_spacing(edges, t, "the clock", delay)
+    if edges[0] - start > 1.25 * period:
+        raise ValueError(f"the clock first rises {(edges[0] - start) * 1e9:.3f} ns after the start: "
+                         "the edges before it are missing")
     if delay >= period:
         raise ValueError("delay reaches the next clock edge")
-    words = np.column_stack([sample(t, waveform, edges + delay) > level for waveform in outputs])
-    return edges, words.astype(np.int8)
+    words = np.zeros((len(edges), len(outputs)), dtype=np.int8)
+    for index, waveform in enumerate(outputs):
+        values = sample(t, waveform, edges + delay)
+        middle = np.abs(values - level) < level / 2
+        if np.any(middle):
+            first = int(np.argmax(middle))
+            raise ValueError(f"output {index} is at {values[first]:.3f} V at {(edges[first] + delay) * 1e9:.3f} ns, "
+                             "neither low nor high")
+        words[:, index] = values > level
+        if len(set(words[:, index])) < 2:
+            raise ValueError(f"output {index} holds one level at every edge, so it makes no decisions")
+    return edges, words
 
 
 def capture_margins(t, clock, outputs, level, start, stop):
@@ -407,7 +455,7 @@ def median_crossing(t, v, bits, ui, t_first, skip=1):
 
 
 def phase_error(edges, reference, ui):
-    """Each edge time less `reference`, wrapped into [-ui/2, ui/2)."""
+    """Each edge time less `reference`, wrapped into [-ui/2, ui/2): an edge that lands late is positive."""
     ui = _check_real(ui, "ui")
     reference = _check_real(reference, "reference")
     if ui <= 0:
