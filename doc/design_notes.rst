@@ -732,3 +732,26 @@ Capture bench at the crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the capture bench, run at the four crossings through a copy of ``tools/crossed_corners.py`` that allowed it, stopped at once with "no step limit for corner ss_cold" (and likewise at the other three). Cause: the bench keys its start codes, step limits and load ratios by the names tt, ss and ff only. Not fixed: the crossings' headroom and swing come from the phase scan's headroom run instead (``runs/crossed/*_phases.txt``), and their first-rank setup and hold were not measured.
+
+Unit benches, reset test and bit count
+--------------------------------------
+
+Unit bench scripts passed failing cases
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with a wrong reset value in ``rtl/trim.sv``, ``tb/run_logic_units.sh`` printed "5 passed, 1 failed" and exited with 0, and ``tb/run_eye_mem.sh`` listed its failed cases and exited with 0. Cause: both scripts failed only on a missing summary, and ``trim_tb`` printed its reset check only when it failed, so its count of cases changed with the result. Fix: every case of every unit testbench prints ``PASS name`` or ``FAIL name: reason``, and ``tools/misses.py`` fails the script on any failed case that ``tests/misses`` does not list, on a summary that disagrees with the result lines and on a missing summary. Shown by ``make rtl-test`` on a copy with ``tests/faults/trim_reset_value.patch`` (``runs/checks/rtl_unit_misses.txt``).
+
+CDR bench passed on any single failure
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: a copy of ``tb/cdr_tb.sv`` whose swapped-sign case locked normally and whose +300 ppm case failed printed "10 passed, 0 failed". Cause: the bench turned exactly one failure into a pass without checking which case it was. Fix: the ``swapped_sign`` case passes only when it fails as a swapped detector does (no rail, edge samples at least 0.4 UI from a boundary), and every other failure fails the bench (``runs/checks/cdr_swapped_case.txt``). In the same run, the ordinary case at 100000 ppm reported lock with its fine code at 129 against a target of 294.7 and its edge samples 0.5 UI off, because a loop that slips evenly collects balanced votes. The sequencer reaches the CDR only after the frequency acquisition, so this is not listed as a miss, but the lock detector alone does not prove tracking.
+
+Reset test sampled once in IDLE
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: the reset bench gave 0 with four of the trainer's resets removed. Cause: it read the outputs once, 100 ``clk_ref`` cycles after reset, with the sequencer in IDLE, where no unreset trainer register reaches a port. Fix: the bench writes START and checks every output in every cycle through a whole training around a behavioural front end. With the resets of ``boost``, ``data_phase``, ``trim_d0`` and ``trim_d1`` removed it gives 4 (``runs/checks/reset_through_training.txt``). Only ``boost`` shows, because the data phase and the data trims reach the ports and registers only in RUN, after the trainer has written them. Note that Icarus 13 rejects associative arrays with ``exists`` and assigns an empty string from a conditional operator with string operands, so the testbench keeps its records in fixed arrays and uses ``if``.
+
+Missing decisions in the lane's bit count
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: on synthetic waveforms, ``measure.rank_words`` and ``measure.demux_decisions`` read a clock that stopped early, a slicer clock that skipped an edge, an output that never moved and outputs held at 0.5, 0.9 and 1.3 V without complaint. Cause: they dropped the reads after a stopped clock, paired a demux read with the wrong slicer edge after a skipped one, and took any voltage above or below half the supply as a bit. Fix: every clock must rise evenly to within 1.5 periods of the waveform's end (and the first rank's from its start), every read must lie in the lower or upper quarter of the supply, and an output that holds one level at every read raises. ``compare_bits`` takes the positions that hold no decision (``missing``), each an error at every lag. Note that the lane bench still puts ``1 - bits[k]`` in place of a missing demux decision, which counts as correct whenever the chosen lag is not 2 and the neighbouring bit differs; it should pass those positions as ``missing``. Shown by ``tests/test_measure.py``, which failed 20 of 188 on the former code (``runs/checks/bit_count_missing_decision.txt``).

@@ -78,7 +78,7 @@ Writes may continue during a read. Port 2 then sees each level as it stands in t
 Testbench
 ---------
 
-``tb/run_eye_mem.sh`` compiles the module and ``tb/eye_mem_tb.sv`` with Icarus Verilog into the build folder given as its argument (``build/tb`` by default) and runs every case in ``tests/cases/eye_mem/``. The bench also takes ``+case=FILE`` for a single case or ``+cases=LIST`` for a file of case paths. It ends with the line ``N passed, M failed`` over the cases, and the script exits with 0 only when every case passed.
+``tb/run_eye_mem.sh`` compiles the module and ``tb/eye_mem_tb.sv`` with Icarus Verilog into the build folder given as its argument (``build/tb`` by default) and runs every case in ``tests/cases/eye_mem/``. The bench also takes ``+case=FILE`` for a single case or ``+cases=LIST`` for a file of case paths. Every case prints one line, ``PASS name`` or ``FAIL name: reason`` (the name is the case file's, less ``.eye``), with each error on a line of its own above it, and the bench ends with the line ``N passed, M failed``. The script fails when a case fails that ``tests/misses`` does not list, or when the cases that reported are not every case file.
 
 Each case starts from reset, and the bench checks that the outputs are known and that the memory is empty. A case file holds the following lines, and lines starting with ``#`` are comments.
 

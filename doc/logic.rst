@@ -212,23 +212,36 @@ Lint and synthesis
 Unit testbenches
 ~~~~~~~~~~~~~~~~
 
-``tb/run_logic_units.sh [build folder]`` runs four Icarus testbenches that need no model and prints the summary of each. It exits with 0 only when every testbench ends with ``N passed, 0 failed``. The DCO of ``freq_acq_tb`` has bands that overlap by a quarter of the fine range, and the slicers of ``trim_tb`` are behavioural.
+``tb/run_logic_units.sh [build folder] [bench ...]`` runs four Icarus testbenches that need no model (all four unless some are named). Every case prints one line, ``PASS name`` or ``FAIL name: reason``, with a name of its own, and each testbench ends with ``N passed, M failed``. ``tools/misses.py`` judges each log against ``tests/misses``. The script fails when a case fails that the list does not name as ``rtl bench:case``, when a testbench does not compile, stops with an error or prints no summary, when the summary disagrees with the result lines, and when a listed case did not run. A listed case is printed as a known miss, or as passing. The DCO of ``freq_acq_tb`` has bands that overlap by a quarter of the fine range, and the slicers of ``trim_tb`` are behavioural.
 
 ================ ============================================================================================================= ==========
 Testbench        Cases                                                                                                         Result
 ================ ============================================================================================================= ==========
 ``freq_acq_tb``  fine steps of 0.04, 0.06 and 0.1%, -300, 0 and +300 ppm, targets 32 to 224, end bands, a DCO short of 500 MHz 122 passed
-``trim_tb``      offsets up to ±90 mV with 1 mV rms noise, one slicer beyond the range                                         5 passed
+``trim_tb``      reset values, offsets up to ±90 mV with 1 mV rms noise, one slicer beyond the range                           6 passed
 ``cdr_tb``       PRBS7 with 0.02 UI rms jitter, -300, 0 and +300 ppm, start 2 codes off, a swapped detector                    10 passed
-``word_path_tb`` byte order, clean PRBS7, one flipped bit (three errors), counter clear                                        4 passed
+``word_path_tb`` reset value, byte order, clean PRBS7, one flipped bit (three errors), counter clear                           5 passed
 ================ ============================================================================================================= ==========
 
-The acquisition must end within two fine steps of the reference within 25 us, the trim within 1.5 LSB within 100 us, and the CDR must lock within 10 us with every edge sample within 0.2 UI of a bit boundary. The swapped detector locks its edge samples onto the eye centre (0.5 UI), so the lock detector alone does not see that fault. A copy of the logic with the detector's sign swapped gave ``failures = 9`` in the logic bench on the earlier parameter set, because the model's check of the edge phase failed in every training case, while the cases that stop at lock passed.
+The acquisition must end within two fine steps of the reference within 25 us, the trim within 1.5 LSB within 100 us, and the CDR must lock within 10 us with every edge sample within 0.2 UI of a bit boundary. The swapped detector locks its edge samples onto the eye centre (0.5 UI), so the lock detector alone does not see that fault. Its case, ``swapped_sign``, passes only when the loop fails in exactly that way: no rail, and edge samples at least 0.4 UI from the nearest boundary. A swapped case that locks normally, or fails in another way, is a failure like any other. A copy of the logic with the detector's sign swapped gave ``failures = 9`` in the logic bench on the earlier parameter set, because the model's check of the edge phase failed in every training case, while the cases that stop at lock passed.
 
 Reset bench
 ~~~~~~~~~~~
 
-``python3 tools/reset_bench.py`` compiles ``rx_logic`` with ``tb/reset_tb.sv`` in Icarus. Every input and every flop is unknown at the start. Reset is asserted with the clocks running while the inputs are still unknown, the inputs become known, and reset is released. After 100 ``clk_ref`` cycles the bench counts the unknown bits of every output and of ``reg_rdata`` at all 64 addresses, and prints ``unknown_outputs = N``. It exits with a non-zero code, and prints no figure, when Icarus fails. The result is 0. ``tests/test_reset_bench.py`` checks that a copy with the ``level`` register left unreset gives 8 and that a missing or broken source fails.
+``python3 tools/reset_bench.py`` compiles ``rx_logic`` with ``tb/reset_tb.sv`` in Icarus. Every input and every flop is unknown at the start. Reset is asserted with ``clk_ref`` running while the inputs are still unknown, the inputs become known, and reset is released. The bench then writes a dwell of 16 UI and START, and the logic brings itself up and trains around a behavioural front end in the testbench, as follows.
+
+============ ==========================================================================================================
+Part         Behaviour
+============ ==========================================================================================================
+DCO          runs only while ``dco_en`` and ``bias_en`` are high, 500 MHz at band 6, fine 122, 0.06% a fine step, 192 fine steps a band
+slicers      PRBS7 data, each edge sample on a crossing taken at random from either neighbouring bit (seeded)
+zero mode    every slicer decides its own offset (-9 to +12 mV) less its trim code times 1.5 mV, with 1 mV rms noise
+monitor      an eye of ±170 mV at boost code 2 (70, 120 and 140 mV at codes 0, 1 and 3) at phase 8, falling as a parabola over the phases, read against the ladder at (level - 8) × 24 mV
+============ ==========================================================================================================
+
+From the first cycle after the inputs become known until 200 ``clk_ref`` cycles after ``done`` or ``fail``, every output is checked for X or Z in every ``clk250`` and every ``clk_ref`` cycle, and ``reg_rdata`` at all 64 addresses in every ``clk_ref`` cycle. The bench prints the state reached, each output that was ever unknown with the first time, and ``unknown_outputs = N``, the number of output and register bits that were unknown at least once. It fails, and prints no figure, when Icarus fails or when nothing was unknown but the logic did not reach RUN after one training, because the check would then not have covered a training. The run reaches RUN after 15312 ``clk_ref`` cycles with boost code 2, and the result is 0 in about 9 CPU seconds.
+
+``tests/test_reset_bench.py`` checks that a copy with the trainer's resets of ``boost``, ``data_phase``, ``trim_d0`` and ``trim_d1`` removed (``tests/faults/trainer_resets_removed.patch``) gives 4 (``boost`` and its register, unknown from the entry into training until the trainer takes its request), that a copy with the ``level`` register left unreset gives 8, that a bring-up that never trains fails, and that a missing or broken source fails. A single sample in IDLE, as the bench took before, gave 0 with the trainer's resets removed.
 
 Logic bench
 ~~~~~~~~~~~
