@@ -36,7 +36,7 @@ deps:
 plot-deps: deps
 	@$(PYTHON) -c 'import matplotlib' 2>/dev/null || $(PYTHON) -m pip install -q $(PLOTDEPS)
 
-# the known misses (tests/misses) are printed first; a garbled list stops here
+# prints tests/misses, and fails on a garbled line
 misses:
 	@$(PYTHON) tools/misses.py print
 

@@ -239,7 +239,7 @@ zero mode    every slicer decides its own offset (-9 to +12 mV) less its trim co
 monitor      an eye of ±170 mV at boost code 2 (70, 120 and 140 mV at codes 0, 1 and 3) at phase 8, falling as a parabola over the phases, read against the ladder at (level - 8) × 24 mV
 ============ ==========================================================================================================
 
-From the first cycle after the inputs become known until 200 ``clk_ref`` cycles after ``done`` or ``fail``, every output is checked for X or Z in every ``clk250`` and every ``clk_ref`` cycle, and ``reg_rdata`` at all 64 addresses in every ``clk_ref`` cycle. The bench prints the state reached, each output that was ever unknown with the first time, and ``unknown_outputs = N``, the number of output and register bits that were unknown at least once. It fails, and prints no figure, when Icarus fails or when nothing was unknown but the logic did not reach RUN after one training, because the check would then not have covered a training. The run reaches RUN after 15312 ``clk_ref`` cycles with boost code 2, and the result is 0 in about 9 CPU seconds.
+From the first cycle after the inputs become known until 200 ``clk_ref`` cycles after ``done`` or ``fail``, every output is checked for X or Z in every ``clk250`` and every ``clk_ref`` cycle, and ``reg_rdata`` at all 64 addresses in every ``clk_ref`` cycle. The bench prints the state reached, each output that was ever unknown with the first time, and ``unknown_outputs = N``, the number of output and register bits that were unknown at least once. It fails, and prints no figure, when Icarus fails or when nothing was unknown but the logic did not reach RUN after one training, because the check would then not have covered a training. The run reaches RUN after 15312 ``clk_ref`` cycles with boost code 2, and the result is 0 in 9 to 12 CPU seconds (``signoff sim signoff/eyemap.toml reset`` printed ``cpu_s = 11.9``).
 
 ``tests/test_reset_bench.py`` checks that a copy with the trainer's resets of ``boost``, ``data_phase``, ``trim_d0`` and ``trim_d1`` removed (``tests/faults/trainer_resets_removed.patch``) gives 4 (``boost`` and its register, unknown from the entry into training until the trainer takes its request), that a copy with the ``level`` register left unreset gives 8, that a bring-up that never trains fails, and that a missing or broken source fails. A single sample in IDLE, as the bench took before, gave 0 with the trainer's resets removed.
 
