@@ -902,7 +902,7 @@ def test_demux_swapped_slicers_are_errors():
 def test_demux_clock_that_stops_fails():
     bits = prbs7(60)
     grid, waveforms = slicer_pair(bits, stop_d0=30e-9)
-    with pytest.raises(ValueError, match="stops rising"):
+    with pytest.raises(ValueError, match="not 2: an edge is missing"):
         lane_stream(grid, waveforms)
 
 
@@ -913,6 +913,41 @@ def test_demux_missing_clock_edge_fails():
     clock[(grid > 20.1e-9) & (grid < 21.5e-9)] = 0.0
     with pytest.raises(ValueError, match="missing or extra"):
         lane_stream(grid, waveforms)
+
+
+def test_demux_extra_clock_edge_fails():
+    bits = prbs7(60)
+    grid, waveforms = slicer_pair(bits)
+    clock = waveforms["d0"][0]
+    clock[(grid > 20.6e-9) & (grid < 20.7e-9)] = 0.0
+    with pytest.raises(ValueError, match="follows 3 new slicer clock edges"):
+        lane_stream(grid, waveforms)
+
+
+def test_demux_slicer_clock_that_stops_for_good_fails():
+    bits = prbs7(60)
+    grid, waveforms = slicer_pair(bits)
+    waveforms["d0"][0][grid >= 30e-9] = 1.8
+    with pytest.raises(ValueError, match="stops rising before the rclk edge"):
+        lane_stream(grid, waveforms)
+
+
+def test_demux_read_clock_that_stops_fails():
+    bits = prbs7(60)
+    grid, waveforms = slicer_pair(bits)
+    waveforms["d1"][1][grid >= 40e-9] = 0.0
+    with pytest.raises(ValueError, match="rclk stops rising"):
+        lane_stream(grid, waveforms)
+
+
+def test_demux_decisions_follow_a_drifting_start_up():
+    bits = prbs7(60)
+    grid, waveforms = slicer_pair(bits)
+    # the first edges of d0's clock come 15% closer together, as in a ring that is still settling
+    early = np.interp(grid, grid * np.where(grid < 6e-9, 0.85, 1.0), waveforms["d0"][0])
+    waveforms["d0"][0][grid < 6e-9] = early[grid < 6e-9]
+    stream = lane_stream(grid, waveforms)
+    assert compare_bits(bits, stream, settle=0, max_lag=4)[0] == 0
 
 
 def test_demux_output_that_never_moves_fails():

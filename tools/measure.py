@@ -297,17 +297,31 @@ def demux_decisions(t, clock, rclk, q0, q1, level, hold, lead):
     clock_edges = crossings(t, clock, level)
     if len(clock_edges) == 0:
         raise ValueError("the slicer clock never rises")
-    _check_spacing(clock_edges, t, "the slicer clock")
     read_edges = crossings(t, rclk, level)
     read_edges = read_edges[read_edges + hold <= t[-1]]
-    _check_spacing(read_edges, t, "rclk", hold)
+    if len(read_edges) < 3:
+        raise ValueError(f"rclk rises {len(read_edges)} times, at least 3 are needed")
+    period = float(np.median(np.diff(read_edges)))
+    if t[-1] - hold - read_edges[-1] > 1.5 * period:
+        raise ValueError(f"rclk stops rising {(t[-1] - read_edges[-1]) * 1e9:.3f} ns before the waveform ends: "
+                         "the edges after it are missing")
+
+    # every read takes the two slicer clock edges since the last one, which holds through the
+    # ring's start-up, where the spacing of the edges still drifts
     decisions = []
+    taken_before = None
     for edge in read_edges:
-        earlier = clock_edges[clock_edges < edge - lead]
-        if len(earlier) < 2:
+        taken = int(np.searchsorted(clock_edges, edge - lead))
+        if taken < 2:
             continue
-        decisions.append((float(earlier[-2]), _read_level(t, q0, edge + hold, level, "q0")))
-        decisions.append((float(earlier[-1]), _read_level(t, q1, edge + hold, level, "q1")))
+        if taken_before is not None and taken - taken_before != 2:
+            if taken == taken_before:
+                raise ValueError(f"the slicer clock stops rising before the rclk edge at {edge * 1e9:.3f} ns")
+            raise ValueError(f"the rclk edge at {edge * 1e9:.3f} ns follows {taken - taken_before} new slicer "
+                             "clock edges, not 2: an edge is missing or extra")
+        taken_before = taken
+        decisions.append((float(clock_edges[taken - 2]), _read_level(t, q0, edge + hold, level, "q0")))
+        decisions.append((float(clock_edges[taken - 1]), _read_level(t, q1, edge + hold, level, "q1")))
     if not decisions:
         raise ValueError("no rclk edge follows two slicer clock edges")
     for index, name in ((1, "q0"), (0, "q1")):
