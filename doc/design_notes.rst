@@ -754,4 +754,4 @@ Symptom: the reset bench gave 0 with four of the trainer's resets removed. Cause
 Missing decisions in the lane's bit count
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: on synthetic waveforms, ``measure.rank_words`` and ``measure.demux_decisions`` read a clock that stopped early, a slicer clock that skipped an edge, an output that never moved and outputs held at 0.5, 0.9 and 1.3 V without complaint. Cause: they dropped the reads after a stopped clock, paired a demux read with the wrong slicer edge after a skipped one, and took any voltage above or below half the supply as a bit. Fix: every clock must rise evenly to within 1.5 periods of the waveform's end (and the first rank's from its start), every read must lie in the lower or upper quarter of the supply, and an output that holds one level at every read raises. ``compare_bits`` takes the positions that hold no decision (``missing``), each an error at every lag. Note that the lane bench still puts ``1 - bits[k]`` in place of a missing demux decision, which counts as correct whenever the chosen lag is not 2 and the neighbouring bit differs. It should pass those positions as ``missing``. Shown by ``tests/test_measure.py``, which failed 20 of 188 on the former code (``runs/checks/bit_count_missing_decision.txt``).
+Symptom: on synthetic waveforms, ``measure.rank_words`` and ``measure.demux_decisions`` read a clock that stopped early, a slicer clock that skipped an edge, an output that never moved and outputs held at 0.5, 0.9 and 1.3 V without complaint. Cause: they dropped the reads after a stopped clock, paired a demux read with the wrong slicer edge after a skipped one, and took any voltage above or below half the supply as a bit. Fix: the first rank's clock must rise evenly from the start of the read to within 1.5 periods of the waveform's end, every demux read must take exactly the two slicer clock edges since the one before (an even spacing from the waveform's start would trip on the ring's start-up, whose first d0 edges in the lane at tt are 1.725 to 1.99 ns apart), ``rclk`` must rise to within 1.5 periods of the end, every read must lie in the lower or upper quarter of the supply, and an output that holds one level at every read raises. ``compare_bits`` takes the positions that hold no decision (``missing``), each an error at every lag. The lane at tt (``signoff sim signoff/eyemap.toml lane --corner tt``) read again with the mended code gave the same 0 errors in 140 bits at the first rank and the same 120 decisions per demux. Note that the lane bench still puts ``1 - bits[k]`` in place of a missing demux decision, which counts as correct whenever the chosen lag is not 2 and the neighbouring bit differs. It should pass those positions as ``missing``. Shown by ``tests/test_measure.py``, which failed 23 of 192 on the former code (``runs/checks/bit_count_missing_decision.txt``).
