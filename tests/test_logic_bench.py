@@ -283,3 +283,28 @@ def test_threshold_tolerance_grows_with_unequal_gains():
     assert logic_bench.threshold_tolerance_v(par, 0.036) == pytest.approx(0.012 + 0.0016 + 0.0024)
     assert logic_bench.threshold_tolerance_v(par, -0.036) == pytest.approx(0.012 + 0.0016 + 0.0024)
     assert logic_bench.threshold_tolerance_v(PAR, 0.036) == pytest.approx(0.0135)
+
+
+# known misses
+
+RESULTS = [("long", True, "ok"), ("short", False, "lost lock"), ("band0_+0ppm", False, "band 1")]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_a_listed_failing_case_is_printed_and_not_counted(order):
+    lines, failures = logic_bench.tally(RESULTS[::order], {"short": "a reason"})
+    assert failures == 1
+    assert "known miss short (failed): a reason" in lines
+    assert "FAIL band0_+0ppm: band 1" in lines
+
+
+def test_a_listed_case_that_passes_is_printed_as_passing():
+    lines, failures = logic_bench.tally(RESULTS, {"long": "a reason"})
+    assert failures == 2
+    assert "known miss long (passed): a reason" in lines
+
+
+def test_a_listed_case_the_bench_has_not_fails_unless_filtered():
+    with pytest.raises(logic_bench.BenchError):
+        logic_bench.tally(RESULTS, {"gone": "a reason"})
+    assert logic_bench.tally(RESULTS, {"gone": "a reason"}, filtered=True)[1] == 2

@@ -15,6 +15,7 @@ import tempfile
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
+import misses  # noqa: E402
 import model_run  # noqa: E402
 from margin import PHASES, MarginError, read_samples  # noqa: E402
 from signals import read_par  # noqa: E402
@@ -425,6 +426,25 @@ class Bench:
         return check
 
 
+def tally(results, known, filtered=False):
+    """The case lines and the count of failing cases that tests/misses does not list.
+
+    A listed case is printed with its reason and does not count; a listed name that the bench does not
+    have fails, unless the run was filtered to some cases.
+    """
+    names = [name for name, _, _ in results]
+    stale = sorted(set(known) - set(names))
+    if stale and not filtered:
+        raise BenchError(f"tests/misses lists cases the bench has not: {', '.join(stale)}")
+    lines = [f"{'PASS' if ok else 'FAIL'} {name}: {detail}" for name, ok, detail in results]
+    failing = [name for name, ok, _ in results if not ok]
+    if failing:
+        lines.append("misses: " + ", ".join(failing))
+    for name in [name for name in names if name in known]:
+        lines.append(f"known miss {name} ({'failed' if name in failing else 'passed'}): {known[name]}")
+    return lines, sum(1 for name in failing if name not in known)
+
+
 def write_script(folder, name, writes):
     path = folder / f"{name}.regs"
     path.write_text("".join(f"{cycle} {address:02x} {data:04x}\n" for cycle, address, data in writes))
@@ -505,16 +525,16 @@ def main(argv=None):
             print(f"logic bench failed: no case matches {' '.join(args.case)}", file=sys.stderr)
             return 1
 
-    passed = sum(1 for _, ok, _ in bench.results if ok)
-    failed = len(bench.results) - passed
-    for name, ok, detail in bench.results:
-        print(f"{'PASS' if ok else 'FAIL'} {name}: {detail}")
-    misses = [name for name, ok, _ in bench.results if not ok]
-    if misses:
-        print("misses: " + ", ".join(misses))
-    print(f"failures = {failed}")
+    try:
+        lines, failures = tally(bench.results, misses.listed("logic"), filtered=bool(args.case))
+    except (misses.MissesError, BenchError) as error:
+        print(f"logic bench failed: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    print(f"failures = {failures}")
     print(f"cal_fail_caught = {bench.cal_fail_caught}")
-    print(f"{passed} passed, {failed} failed")
+    passed = sum(1 for _, ok, _ in bench.results if ok)
+    print(f"{passed} passed, {len(bench.results) - passed} failed")
     return 0
 
 

@@ -55,7 +55,7 @@ The test command builds the netlists, runs the unit tests and the logic's testbe
 
     make test
 
-`tests/misses` is the one list of known misses, and `make test` prints it before the unit tests. Each line names one case as `KIND NAME  reason`, where KIND is `pytest` (a node id such as `tests/test_measure.py::test_name`), `rtl` (a unit bench case as `bench:case`, for example `trim:reset_values`) or `logic` (a logic bench case), and lines starting with `#` are comments. A listed case that fails is printed and does not fail the run, a listed case that passes is printed as passing, and a case that fails and is not listed fails the run. A line goes in only for a fault that cannot be mended at once, with its reason. A line with an unknown kind or no reason fails every run that reads the list (`tools/misses.py`, read by `tests/conftest.py` and both unit bench scripts).
+`tests/misses` is the one list of known misses, and `make test` prints it before the unit tests. Each line names one case as `KIND NAME  reason`, where KIND is `pytest` (a node id such as `tests/test_measure.py::test_name`), `rtl` (a unit bench case as `bench:case`, for example `trim:reset_values`) or `logic` (a logic bench case), and lines starting with `#` are comments. A listed case that fails is printed and does not fail the run, a listed case that passes is printed as passing, and a case that fails and is not listed fails the run. A line goes in only for a fault that cannot be mended at once, with its reason. A line with an unknown kind or no reason fails every run that reads the list (`tools/misses.py`, read by `tests/conftest.py`, both unit bench scripts and the logic bench, whose `failures` figure leaves out a listed case).
 
 Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus Verilog and Verilator) with the SKY130A PDK in `$PDK_ROOT`, and `signoff`, the project's sign-off command. `make` installs the two Python packages it needs (numpy and pytest) when they are missing. `.ci/run` installs everything and calls `make test`.
 
