@@ -215,68 +215,152 @@ def test_falling_trim_gain_fails():
         char.trim_gain([0, -64, 63], [0.0, 0.096, -0.0945])
 
 
-def slicer_log(offsets, gains, step_mv=24.0, reference_gain=0.99, drop=None, extra=""):
+def linear_slicers(offsets, gains, ladder_gains=(0.99, 0.99), step_mv=24.0):
+    """Threshold of each slicer against trim code and monitor level, straight in both."""
+    def threshold(name, code, level):
+        index = char.SLICERS.index(name)
+        value = offsets[index] + gains[index] * code
+        if name == "mon":
+            value += (level - 8) * step_mv * 1e-3 * (ladder_gains[0] if level < 8 else ladder_gains[1])
+        return value
+    return threshold
+
+
+def slicer_log(threshold, cases=None, names=char.SLICERS, drop=None, extra="", centre_shift=0, step_mv=24.0):
+    """The slicer deck's log for slicers whose threshold at (code, level) is threshold(name, code, level)."""
+    cases = char.slicer_cases() if cases is None else cases
     lines = []
-    for case_index, case in enumerate(char.slicer_cases()):
-        for slicer, name in enumerate(char.DECK_SLICERS):
-            level = (case["level"] - 8) * step_mv * 1e-3 * reference_gain if name == "mon" else 0.0
-            threshold = offsets[slicer] + gains[slicer] * case["trim"][name] + level
-            for step, mid, one in run_bisection(threshold, *char.search_window(case, name), char.HALVINGS):
-                if drop == (case_index, slicer, step):
-                    continue
-                lines.append(f"bisect {case_index} {slicer} {step} {mid:.6E} {one}")
-    for level in range(16):
-        lines.append(f"ladder {level} {(level - 8) * step_mv * 1e-3:.6g}")
+    zero, centre = {}, {}
+    for case_index, case in enumerate(cases):
+        for slicer, name in enumerate(names):
+            if name not in case["slicers"]:
+                continue
+            if case["trim"] == "zero":
+                code = 0
+            elif case["trim"] == "given":
+                code = case["codes"][name]
+            else:
+                code = centre[name] + case["step"]
+            low, high = char.search_window(case, name, code, zero.get(name, 0.0))
+            lines.append(f"trial {case_index} {slicer} {code} {case['level']} {low:.6e} {high:.6e}")
+            records = run_bisection(threshold(name, code, case["level"]), low, high, case["halvings"])
+            for step, mid, one in records:
+                if drop != (case_index, slicer, step):
+                    lines.append(f"bisect {case_index} {slicer} {step} {mid:.6E} {one}")
+            if case["trim"] == "zero":
+                zero[name] = char.replay_bisection(records, low, high, case["halvings"])
+                centre[name] = char.cancelling_code(zero[name]) + centre_shift
+                lines.append(f"centre {slicer} {centre[name]}")
+    lines += [f"ladder {level} {(level - 8) * step_mv * 1e-3:.6g}" for level in range(16)]
     return "\n".join(lines) + "\n" + extra
 
 
-def test_slicer_results_known_answer():
-    offsets = [0.002, -0.004]
-    gains = [0.0015, 0.00125]
-    result = char.slicer_results(slicer_log(offsets, gains))
-    step = 2 * char.SEARCH_HALF_WIDTH_V / 2 ** char.HALVINGS
-    # d1, e0 and e1 take d0's figures
-    assert result["slicer_offset"] == pytest.approx([0.002] * 4 + [-0.004], abs=step)
-    assert result["trim_gain"] == pytest.approx([0.0015] * 4 + [0.00125], rel=0.02)
-    assert result["reference_gain"] == pytest.approx([0.99, 0.99], abs=0.002)
-    assert result["ladder"][0] == pytest.approx(-0.192 * 0.99, abs=0.5e-3)
+OFFSETS = [0.002, -0.003, 0.0007, 0.04, -0.004]
+GAINS = [0.0015, 0.0014, 0.0013, 0.00145, 0.00125]
+
+
+def test_every_slicer_gets_its_own_offset_and_gain():
+    result = char.slicer_results(slicer_log(linear_slicers(OFFSETS, GAINS)))
+    bin_v = 2 * char.LOCAL_HALF_WIDTH_V / 2 ** char.HALVINGS
+    assert result["slicer_offset"] == pytest.approx(OFFSETS, abs=2 * bin_v)
+    assert result["trim_gain"] == pytest.approx(GAINS, rel=0.04)
+    assert result["threshold_at_zero"] == pytest.approx(OFFSETS, abs=2 * char.ZERO_HALF_WIDTH_V / 2 ** char.HALVINGS)
+    # 40 mV on e1 is cancelled near code -28, the others near 0
+    assert result["cancelling_code"] == [-1, 2, 0, -29, 3]
+    assert result["reference_gain"] == pytest.approx([0.99, 0.99], abs=0.004)
     assert result["ladder"][8] == pytest.approx(0.0, abs=1e-9)
 
 
+@pytest.mark.parametrize("offset", [0.04, -0.04])
+def test_trim_gain_is_the_slope_about_the_cancelling_code(offset):
+    # a trim that flattens toward its ends: the slope at code c is 1.5 mV (1 - 0.004 |c|)
+    def threshold(name, code, level):
+        value = offset + 0.0015 * (code - 0.002 * code * abs(code))
+        return value + ((level - 8) * 0.024 if name == "mon" else 0.0)
+
+    result = char.slicer_results(slicer_log(threshold))
+    crossing = next(code for code in np.arange(-64, 64, 0.01)
+                    if np.sign(threshold("d0", code, 8)) != np.sign(threshold("d0", code + 0.01, 8)))
+    for index in range(5):
+        gain, intercept = result["trim_gain"][index], result["slicer_offset"][index]
+        assert gain == pytest.approx(0.0015 * (1 - 0.004 * abs(crossing)), rel=0.04)
+        # the model's line crosses zero where the transistors do, within a fifth of a code
+        assert -intercept / gain == pytest.approx(crossing, abs=0.2)
+        # one straight line over the whole range would put it more than a code away
+        whole = (threshold("d0", 63, 8) - threshold("d0", -64, 8)) / 127
+        assert abs(-offset / whole - crossing) > 1
+
+
 def test_ladder_halves_get_their_own_gain():
-    offsets = [0.0, 0.006]
-    lines = []
-    for case_index, case in enumerate(char.slicer_cases()):
-        for slicer, name in enumerate(char.DECK_SLICERS):
-            level = case["level"] - 8
-            gain = 0.99 if level < 0 else 0.82
-            reference = level * 0.024 * gain if name == "mon" else 0.0
-            threshold = offsets[slicer] + 0.0015 * case["trim"][name] + reference
-            for step, mid, one in run_bisection(threshold, *char.search_window(case, name), char.HALVINGS):
-                lines.append(f"bisect {case_index} {slicer} {step} {mid:.6E} {one}")
-    lines += [f"ladder {level} {(level - 8) * 0.024:.6g}" for level in range(16)]
-    result = char.slicer_results("\n".join(lines) + "\n")
-    assert result["reference_gain"] == pytest.approx([0.99, 0.82], abs=0.003)
-    assert result["ladder"][15] + result["slicer_offset"][4] == pytest.approx(0.168 * 0.82 + 0.006, abs=3e-4)
-    assert result["ladder"][0] + result["slicer_offset"][4] == pytest.approx(-0.192 * 0.99 + 0.006, abs=3e-4)
+    offsets = [0.0, 0.0, 0.0, 0.0, 0.006]
+    result = char.slicer_results(slicer_log(linear_slicers(offsets, [0.0015] * 5, ladder_gains=(0.99, 0.82))))
+    assert result["reference_gain"] == pytest.approx([0.99, 0.82], abs=0.004)
+    assert result["ladder"][15] + result["slicer_offset"][4] == pytest.approx(0.168 * 0.82 + 0.006, abs=5e-4)
+    assert result["ladder"][0] + result["slicer_offset"][4] == pytest.approx(-0.192 * 0.99 + 0.006, abs=5e-4)
 
 
 def test_slicer_results_with_a_dropped_step_fail():
-    log = slicer_log([0.0] * 2, [0.0015] * 2, drop=(2, 1, 7))
+    log = slicer_log(linear_slicers(OFFSETS, GAINS), drop=(2, 4, 7))
     with pytest.raises(char.CharacteriseError, match="mon, case 2: bisection steps"):
         char.slicer_results(log)
 
 
-def test_garbled_bisection_line_fails():
-    log = slicer_log([0.0] * 2, [0.0015] * 2, extra="bisect 0 1 3 0.0x 1\n")
+@pytest.mark.parametrize("extra", ["bisect 0 1 3 0.0x 1\n", "trial 1 2 -4 8 -0.03\n", "centre 1 x\n"])
+def test_garbled_lines_fail(extra):
     with pytest.raises(char.CharacteriseError, match="garbled"):
-        char.slicer_results(log)
+        char.slicer_results(slicer_log(linear_slicers(OFFSETS, GAINS), extra=extra))
 
 
-def test_missing_ladder_level_fails():
-    log = "\n".join(line for line in slicer_log([0.0] * 2, [0.0015] * 2).splitlines() if line != "ladder 15 0.168")
+def test_search_about_a_code_the_offset_does_not_give_fails():
+    with pytest.raises(char.CharacteriseError, match="centred on code"):
+        char.slicer_results(slicer_log(linear_slicers(OFFSETS, GAINS), centre_shift=3))
+
+
+def test_missing_trial_or_ladder_level_fails():
+    log = slicer_log(linear_slicers(OFFSETS, GAINS))
+    with pytest.raises(char.CharacteriseError, match="no trial"):
+        char.slicer_results("\n".join(line for line in log.splitlines() if not line.startswith("trial 2 3 ")))
     with pytest.raises(char.CharacteriseError, match="ladder"):
-        char.slicer_results(log)
+        char.slicer_results("\n".join(line for line in log.splitlines() if line != "ladder 15 0.168"))
+
+
+def test_a_window_other_than_the_schedule_fails():
+    log = slicer_log(linear_slicers(OFFSETS, GAINS))
+    moved = re.sub(r"^(trial 1 0 \S+ 8) (\S+)", lambda match: f"{match.group(1)} {float(match.group(2)) + 0.001:.6e}",
+                   log, flags=re.MULTILINE)
+    with pytest.raises(char.CharacteriseError, match="window"):
+        char.slicer_results(moved)
+
+
+def test_cancelling_code_rounds_away_from_zero_and_stays_inside_the_range():
+    gain = char.EXPECTED_TRIM_GAIN_V
+    assert char.cancelling_code(0.04) == -29
+    assert char.cancelling_code(-0.04) == 29
+    assert char.cancelling_code(2.5 * gain) == -3
+    assert char.cancelling_code(-2.5 * gain) == 3
+    assert char.cancelling_code(0.2) == -64 + char.TRIM_SPAN
+    assert char.cancelling_code(-0.2) == 63 - char.TRIM_SPAN
+
+
+@pytest.mark.parametrize("residuals", [{"d0": -0.0042, "d1": 0.0009, "e0": 0.0, "e1": 0.0031},
+                                       {"d0": 0.04, "d1": -0.0012, "e0": -0.05, "e1": 0.0}])
+def test_residual_thresholds_at_trained_codes(residuals):
+    codes = {"d0": -27, "d1": 1, "e0": 0, "e1": -2}
+    names = ("d0", "d1", "e0", "e1")
+    case = char.residual_case(codes)
+    log = slicer_log(lambda name, code, level: residuals[name], cases=[case], names=names)
+    found = char.residual_thresholds(log, codes)
+    assert found == pytest.approx(residuals, abs=2 * char.RESIDUAL_HALF_WIDTH_V / 2 ** char.RESIDUAL_HALVINGS)
+    with pytest.raises(char.CharacteriseError, match="expected code"):
+        char.residual_thresholds(log, {**codes, "d1": 2})
+
+
+def test_residual_beyond_its_window_fails():
+    codes = {"d0": 0, "d1": 0, "e0": 0, "e1": 0}
+    log = slicer_log(lambda name, code, level: 0.12 if name == "e0" else 0.0, cases=[char.residual_case(codes)],
+                     names=("d0", "d1", "e0", "e1"))
+    with pytest.raises(char.CharacteriseError, match="e0.*outside"):
+        char.residual_thresholds(log, codes)
 
 
 def test_noise_results():
@@ -462,8 +546,32 @@ def test_failing_deck_fails(tmp_path):
         char.run_deck(deck)
 
 
-def test_slicer_deck_runs_klu_and_saves_every_vector_it_reads():
-    deck = char.slicer_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8, 1.0)
+CELLS = """.subckt slicer inp inn clk outp outn trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] ibias vdd vss
+.ends
+.subckt mon_slicer inp inn refp refn clk en outp outn trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0]
++ ibias vdd vss
+.ends
+.subckt demux d clk div q0 q1 vdd vss
+.ends
+.subckt ladder refp refn level[3] level[2] level[1] level[0] en vdd vss
+.ends
+.subckt div2 clk rst q qb qh vdd vss
+.ends
+.subckt bias ibias_in ibias_out[6] ibias_out[5] ibias_out[4] ibias_out[3] ibias_out[2] ibias_out[1] ibias_out[0] en vdd vss
+.ends
+"""
+
+
+def lane_deck(tmp_path, lane_text=None, **options):
+    cells = tmp_path / "cells.spice"
+    cells.write_text(CELLS)
+    lane = tmp_path / "rx_lane.spice"
+    lane.write_text(lane_text or (ROOT / "spice" / "rx_lane.spice").read_text())
+    return char.slicer_deck(pathlib.Path("h"), cells, 1.8, 1.0, lane=lane, **options)
+
+
+def test_slicer_deck_runs_klu_and_saves_every_vector_it_reads(tmp_path):
+    deck = lane_deck(tmp_path)
     head, control = deck.split(".control")
     assert head.splitlines()[-1] == ".option klu"
     saves = [line for line in control.splitlines() if line.startswith("save ")]
@@ -471,6 +579,70 @@ def test_slicer_deck_runs_klu_and_saves_every_vector_it_reads():
     saved = set(saves[0].split()[1:])
     read = set(re.findall(r"v\([a-z0-9_]+\)", control.replace(saves[0], "")))
     assert read and read <= saved
+
+
+def test_slicer_deck_holds_the_lanes_own_instances_each_on_its_own_input(tmp_path):
+    deck = lane_deck(tmp_path)
+    lane = char.lane_instances((ROOT / "spice" / "rx_lane.spice").read_text())
+    lines = {line.split()[0]: line.split() for line in deck.splitlines() if line.startswith("x")}
+    for index, name in enumerate(char.SLICERS):
+        instance = char.LANE_SLICERS[name]
+        expected = [f"in{index}p", f"in{index}n"] + ["0" if net == "vss" else net for net in lane[instance][3:]]
+        assert lines[instance][1:] == expected
+        assert f"rp{index} sp{index} in{index}p 50" in deck and f"rn{index} sn{index} in{index}n 50" in deck
+        assert f"alter vp{index} dc = $&vin" in deck
+    # every slicer output drives the demux that it drives in the lane, retimed by the master divider
+    for demux in ("xdd0", "xdd1", "xde0", "xde1", "xdm", "xladder", "xbias", "xdiv1"):
+        assert lines[demux][1:] == ["0" if net == "vss" else net for net in lane[demux][1:]]
+    assert not any(line.startswith(("xctle", "xdco", "xpd", "xcd")) for line in deck.splitlines())
+    for net in ("ckd0", "ckd1", "cke0", "cke1", "ckm", "ckdv"):
+        assert f"rck_{net} sck_{net} {net} 100" in deck
+    # the trim codes reach each slicer through the lane's own trim pins
+    for index, port in enumerate(("trd0", "trd1", "tre0", "tre1", "trm")):
+        for bit in range(7):
+            assert f"vtrim{index}_{bit} {port}[{bit}] 0 0" in deck
+
+
+def test_slicer_deck_sets_trim_bits_in_twos_complement(tmp_path):
+    deck = lane_deck(tmp_path)
+    formulas = re.findall(r"^let level = 1.8 \* (.*)$", deck, re.MULTILINE)[:7]
+    assert len(formulas) == 7
+    for code in range(-64, 64):
+        unsigned = code + 128 * (code < 0)
+        levels = [eval(formula.replace("floor", "math.floor"), {"math": __import__("math"), "unsigned": unsigned})
+                  * 1.8 for formula in formulas]
+        assert levels == char.trim_levels(code, 1.8)
+
+
+def test_slicer_deck_takes_a_changed_instance_from_the_lane(tmp_path):
+    text = (ROOT / "spice" / "rx_lane.spice").read_text()
+    wrapped = text.replace(
+        "xsd1 vinp vinn ckd1 sd1p sd1n trd1[6] trd1[5] trd1[4] trd1[3] trd1[2] trd1[1] trd1[0] ib3 vdd_slicer vss slicer",
+        "xsd1 vinp vinn ckd1 sd1p sd1n trd1[6] trd1[5] trd1[4] trd1[3] trd1[2] trd1[1] trd1[0] ib3 vdd_slicer vss slicer_skewed")
+    assert wrapped != text
+    wrapped += ".subckt slicer_skewed inp inn clk outp outn trim[6] trim[5] trim[4] trim[3] trim[2] trim[1] trim[0] ibias vdd vss\n.ends\n"
+    deck = lane_deck(tmp_path, wrapped)
+    assert any(line.startswith("xsd1 in1p in1n ") and line.endswith(" slicer_skewed") for line in deck.splitlines())
+
+
+def test_slicer_deck_refuses_a_lane_whose_slicer_misses_the_ctle(tmp_path):
+    text = (ROOT / "spice" / "rx_lane.spice").read_text().replace("xse0 vinp vinn", "xse0 vinx vinn")
+    with pytest.raises(char.CharacteriseError, match="xse0"):
+        lane_deck(tmp_path, text)
+    text = (ROOT / "spice" / "rx_lane.spice").read_text().replace("tre1[6] tre1[5]", "tre1[5] tre1[6]")
+    with pytest.raises(char.CharacteriseError, match="tre1"):
+        lane_deck(tmp_path, text)
+
+
+def test_residual_deck_holds_the_four_data_and_edge_slicers_at_their_codes(tmp_path):
+    codes = {"d0": -27, "d1": 3, "e0": 0, "e1": -1}
+    deck = lane_deck(tmp_path, cases=[char.residual_case(codes)], names=("d0", "d1", "e0", "e1"))
+    assert "xsmon" not in deck and "xladder" not in deck and "ladder " not in deck
+    assert [line for line in deck.splitlines() if line.startswith("let code")] == [
+        "let code0 = -27", "let code1 = 3", "let code2 = 0", "let code3 = -1"]
+    assert f"while step < {char.RESIDUAL_HALVINGS}" in deck
+    # the monitor's mirror output has no cell in this deck
+    assert "rib6 ib6 0 10k" in deck
 
 
 def test_noise_deck_stays_on_the_default_solver():
@@ -481,18 +653,6 @@ def test_noise_deck_stays_on_the_default_solver():
 
 def instances(deck, cell):
     return [line.split() for line in deck.splitlines() if line.startswith("x") and line.split()[-1] == cell]
-
-
-def test_slicer_deck_loads_every_slicer_output_with_a_demux_on_a_real_divider():
-    deck = char.slicer_deck(pathlib.Path("h"), pathlib.Path("n"), 1.8, 1.0)
-    assert not re.search(r"^c\S* o\d[pn] ", deck, re.MULTILINE)
-    demuxes = {fields[1]: fields for fields in instances(deck, "demux")}
-    assert sorted(demuxes) == [f"o{index}p" for index in range(len(char.DECK_SLICERS))]
-    for index in range(len(char.DECK_SLICERS)):
-        assert demuxes[f"o{index}p"][2] == f"clk{index}"
-    divider = instances(deck, "div2")
-    assert len(divider) == 1 and all(fields[3] == divider[0][3] for fields in demuxes.values())
-    assert f"rckdiv sckdiv {divider[0][1]} 100" in deck
 
 
 def test_noise_deck_loads_its_slicers_with_demuxes():
@@ -512,14 +672,16 @@ def test_ladder_deck_reads_every_level_in_turn():
 
 
 @pytest.mark.parametrize("gain, ladder_gain", [(1.16e-3, 0.82), (1.58e-3, 1.07)])
-def test_search_windows_hold_the_corners_thresholds(gain, ladder_gain):
+@pytest.mark.parametrize("offset", [0.0, 0.04, -0.06])
+def test_search_windows_hold_the_corners_thresholds(gain, ladder_gain, offset):
     levels = {0: -0.2, 8: 0.0, 15: 0.175}
     for case in char.slicer_cases():
-        for name in char.DECK_SLICERS:
-            low, high = char.search_window(case, name)
-            threshold = gain * case["trim"][name]
+        for name in case["slicers"]:
+            code = 0 if case["trim"] == "zero" else char.cancelling_code(offset) + case["step"]
+            threshold = offset + gain * code
             if name == "mon":
                 threshold += levels[case["level"]] * (1.0 if case["level"] < 8 else ladder_gain)
+            low, high = char.search_window(case, name, code, offset)
             assert low < threshold < high
 
 

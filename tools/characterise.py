@@ -16,7 +16,7 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 
-from lane_bench import (BIAS_UA, CHANNELS, MAX_STEP_PS, NOMINAL_UI_PS, TRAN_STEP_PS,  # noqa: E402
+from lane_bench import (BIAS_UA, CHANNELS, MAX_STEP_PS, NOMINAL_UI_PS, ROOT, TRAN_STEP_PS,  # noqa: E402
                         BenchError, bits_of, deck, front_body)
 from signals import prbs7, read_wrdata  # noqa: E402
 
@@ -24,10 +24,11 @@ GRID = 64
 PULSE_UI = 24
 BOOST_CODES = (0, 1, 2, 3)
 SLICERS = ("d0", "d1", "e0", "e1", "mon")
-# the four data slicers are one cell on equal bias mirror outputs, clocks and demuxes in the lane, and
-# gave equal thresholds to the bin wherever all four were searched, so the deck searches d0 for them
-DECK_SLICERS = ("d0", "mon")
-SAME_AS = {"d0": "d0", "d1": "d0", "e0": "d0", "e1": "d0", "mon": "mon"}
+# each slicer's instance in spice/rx_lane.spice, the lane port that carries its trim code, and the
+# master divider whose outputs retime the demuxes
+LANE_SLICERS = {"d0": "xsd0", "d1": "xsd1", "e0": "xse0", "e1": "xse1", "mon": "xsmon"}
+TRIM_PORTS = {"d0": "trd0", "d1": "trd1", "e0": "tre0", "e1": "tre1", "mon": "trm"}
+LANE_DIVIDER = "xdiv1"
 UI = NOMINAL_UI_PS * 1e-12
 FRONT_VECTORS = ["v(vinp)", "v(vinn)"]
 
@@ -45,11 +46,28 @@ ONSET_FRACTION = 0.01
 COARSE_ONSET_FRACTION = 0.1
 MIN_PULSE_PEAK = 0.01
 
-# slicer threshold searches: each slicer's window is centred on its expected threshold
-SEARCH_HALF_WIDTH_V = 0.06
+# slicer threshold searches
 HALVINGS = 8
 EXPECTED_TRIM_GAIN_V = 1.4e-3
 EXPECTED_LADDER_V = {0: -0.19, 8: 0.0, 15: 0.155}
+# the search at code 0 covers the whole trim range; the later ones are centred on the threshold
+# expected from it, and the monitor's ladder gain (0.82 to 1.07) widens those at levels 0 and 15
+ZERO_HALF_WIDTH_V = 0.096
+LOCAL_HALF_WIDTH_V = 0.032
+LADDER_HALF_WIDTH_V = 0.064
+# the trim gain is fitted over the codes this far either side of the one that cancels the offset
+TRIM_SPAN = 4
+# the lane's own search at the trained codes reaches an offset that the trim never saw
+RESIDUAL_HALF_WIDTH_V = 0.1
+RESIDUAL_HALVINGS = 9
+# (trim code: "zero" or a step from the cancelling code, the monitor's level, the slicers searched)
+SLICER_CASES = (
+    ("zero", 0, 8, SLICERS),
+    ("about", -TRIM_SPAN, 8, SLICERS),
+    ("about", TRIM_SPAN, 8, SLICERS),
+    ("about", 0, 0, SLICERS),
+    ("about", 0, 15, ("mon",)),
+)
 CLOCK_RISE_NS = 0.1
 # the monitor's trim gain reads 12% low on the first evaluation from the precharged state, while
 # the ladder settles against its kickback, so every search reads the second one
@@ -58,8 +76,6 @@ DECIDE_AT_NS = 3.05
 # at ff gave bursts of wrong decisions that follow where the steps fall
 SLICER_STEP_PS = 20
 DECISION_RUN_NS = 3.08
-# (data slicers' trim, monitor's trim, monitor's level) of each search
-SLICER_CASES = ((0, 0, 8), (-64, 63, 8), (63, 0, 0), (32, 0, 15))
 PROBE_DROP_V = 0.3
 LATCH_DROP_V = 0.45
 NOISE_FROM_HZ = 1e3
@@ -313,19 +329,274 @@ def trim_levels(code, vdd):
 
 
 def slicer_cases():
-    """Trim code of every slicer and the monitor's level, for each threshold search."""
-    cases = []
-    for data_trim, mon_trim, level in SLICER_CASES:
-        cases.append({"trim": {"d0": data_trim, "mon": mon_trim}, "level": level})
-    return cases
+    """Trim code, monitor level and searched slicers of each threshold search of the characterisation."""
+    return [{"trim": kind, "step": step, "level": level, "slicers": searched, "halvings": HALVINGS}
+            for kind, step, level, searched in SLICER_CASES]
 
 
-def search_window(case, name):
-    """Bisection window (low, high) of one slicer in one search, about its expected threshold."""
-    centre = EXPECTED_TRIM_GAIN_V * case["trim"][name]
+def search_window(case, name, code, zero=0.0):
+    """Bisection window (low, high) of one slicer at a trim code, about its expected threshold.
+
+    `zero` is the slicer's threshold at code 0 when the code is a step from the cancelling one. A
+    case with trim "given" searches about 0 V with its own half width, because its codes are trained.
+    """
+    if case["trim"] == "given":
+        return -case["half_width"], case["half_width"]
+    centre = zero + EXPECTED_TRIM_GAIN_V * code
     if name == "mon":
         centre += EXPECTED_LADDER_V[case["level"]]
-    return centre - SEARCH_HALF_WIDTH_V, centre + SEARCH_HALF_WIDTH_V
+    if case["trim"] == "zero":
+        half = ZERO_HALF_WIDTH_V
+    elif name == "mon" and case["level"] != 8:
+        half = LADDER_HALF_WIDTH_V
+    else:
+        half = LOCAL_HALF_WIDTH_V
+    return centre - half, centre + half
+
+
+def cancelling_code(zero):
+    """Trim code expected to cancel a threshold of `zero` at code 0, kept TRIM_SPAN inside the range.
+
+    Halves round away from zero, as ngspice's nint does.
+    """
+    code = int(np.sign(-zero) * np.floor(abs(zero) / EXPECTED_TRIM_GAIN_V + 0.5))
+    return min(max(code, -64 + TRIM_SPAN), 63 - TRIM_SPAN)
+
+
+def joined_lines(text):
+    lines = []
+    for line in text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def subckt_ports(*texts):
+    """Port names of every subcircuit defined in the given netlist texts."""
+    ports = {}
+    for text in texts:
+        for line in joined_lines(text):
+            fields = line.split()
+            if len(fields) >= 2 and fields[0].lower() == ".subckt":
+                ports[fields[1]] = [field for field in fields[2:] if "=" not in field]
+    return ports
+
+
+def lane_instances(text, name="rx_lane"):
+    """Instance lines of one subcircuit by instance name, each as its list of fields."""
+    instances = {}
+    inside = False
+    for line in joined_lines(text):
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt":
+            inside = len(fields) > 1 and fields[1] == name
+        elif fields[0].lower().startswith(".ends"):
+            inside = False
+        elif inside and fields[0].lower().startswith("x"):
+            instances[fields[0]] = fields
+    if not instances:
+        raise CharacteriseError(f"the lane netlist has no instances in subcircuit {name}")
+    return instances
+
+
+def connections(fields, ports):
+    """Port to net of one instance line."""
+    cell = fields[-1]
+    if cell not in ports:
+        raise CharacteriseError(f"{fields[0]} is a {cell}, which no netlist defines")
+    nets = fields[1:-1]
+    if len(nets) != len(ports[cell]):
+        raise CharacteriseError(f"{fields[0]} has {len(nets)} nets, {cell} has {len(ports[cell])} ports")
+    return dict(zip(ports[cell], nets))
+
+
+def lane_slicer_circuit(names, vdd, bias_scale, lane_text, cells_text):
+    """The lane's own instance lines of the named slicers, with their demuxes, master divider, bias and
+    (for the monitor) ladder, each slicer on an input of its own.
+
+    Returns the lines and, for each slicer, its decision net and the sources of its input legs.
+    """
+    ports = subckt_ports(cells_text, lane_text)
+    instances = lane_instances(lane_text)
+    kept, rename = [], {}
+    decisions, clocks, trims = {}, [], {}
+    for index, name in enumerate(names):
+        instance = LANE_SLICERS[name]
+        if instance not in instances:
+            raise CharacteriseError(f"the lane has no slicer instance {instance} for {name}")
+        fields = instances[instance]
+        connected = connections(fields, ports)
+        if (connected.get("inp"), connected.get("inn")) != ("vinp", "vinn"):
+            raise CharacteriseError(f"{instance} does not take the ctle output vinp vinn on inp inn")
+        wanted = [f"{TRIM_PORTS[name]}[{bit}]" for bit in reversed(range(7))]
+        if [connected.get(f"trim[{bit}]") for bit in reversed(range(7))] != wanted:
+            raise CharacteriseError(f"{instance} does not take its trim code from {TRIM_PORTS[name]}")
+        rename[instance] = {"vinp": f"in{index}p", "vinn": f"in{index}n"}
+        kept.append(instance)
+        decisions[name] = connected["outp"]
+        clocks.append(connected["clk"])
+        trims[name] = wanted
+        loads = [other for other, line in instances.items()
+                 if other != instance and connected["outp"] in line[1:-1]]
+        if len(loads) != 1:
+            raise CharacteriseError(f"{instance}'s output {connected['outp']} drives {len(loads)} instances, not one demux")
+        kept += loads
+        if name == "mon":
+            ladders = [other for other, line in instances.items() if line[-1] == "ladder"]
+            if len(ladders) != 1:
+                raise CharacteriseError(f"the lane has {len(ladders)} ladders")
+            kept += ladders
+    biases = [other for other, line in instances.items() if line[-1] == "bias"]
+    if len(biases) != 1 or LANE_DIVIDER not in instances:
+        raise CharacteriseError(f"the lane needs one bias cell and the divider {LANE_DIVIDER}")
+    kept += biases + [LANE_DIVIDER]
+
+    lines = []
+    used = set()
+    for instance in kept:
+        fields = instances[instance]
+        nets = [rename.get(instance, {}).get(net, net) for net in fields[1:-1]]
+        nets = ["0" if net == "vss" else net for net in nets]
+        used.update(nets)
+        lines.append(" ".join([instance] + nets + [fields[-1]]))
+
+    divider = connections(instances[LANE_DIVIDER], ports)
+    bias = connections(instances[biases[0]], ports)
+    drive = [f"v{net} {net} 0 {vdd}" for net in sorted(used) if net.startswith("vdd_")]
+    drive += [f"ibias {bias['ibias_in']} 0 {BIAS_UA * bias_scale}u", f"vbias_en {bias['en']} 0 {vdd}",
+              f"vrst {divider['rst']} 0 pwl(0 {vdd} 1n {vdd} 1.05n 0)"]
+    # mirror outputs whose blocks are not in the deck (ctle, dco, unsearched slicers)
+    drive += [f"rib{bit} {bias[f'ibias_out[{bit}]']} 0 10k" for bit in range(7)
+              if sum(line.split()[1:-1].count(bias[f"ibias_out[{bit}]"]) for line in lines) < 2]
+    # each slicer has its own clock buffer in the lane, and one shared source moved the
+    # thresholds at the trim code ends by 6 to 9%
+    for net in clocks + [divider["clk"]]:
+        drive += [f"vck_{net} sck_{net} 0 pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)",
+                  f"rck_{net} sck_{net} {net} 100"]
+    for index, name in enumerate(names):
+        drive += [f"vtrim{index}_{bit} {net} 0 0" for bit, net in zip(reversed(range(7)), trims[name])]
+    if "mon" in names:
+        ladder = connections(instances[[k for k in kept if instances[k][-1] == "ladder"][0]], ports)
+        drive += [f"vlevel{bit} {ladder[f'level[{bit}]']} 0 0" for bit in range(4)]
+        drive.append(f"vmon_en {ladder['en']} 0 {vdd}")
+    vcm = vdd - 0.45
+    sources = {}
+    for index, name in enumerate(names):
+        drive += [f"vp{index} sp{index} 0 {vcm}", f"vn{index} sn{index} 0 {vcm}",
+                  f"rp{index} sp{index} in{index}p 50", f"rn{index} sn{index} in{index}n 50"]
+        sources[name] = (f"vp{index}", f"vn{index}")
+    return drive + lines, decisions, sources
+
+
+def slicer_deck(header, netlist, vdd, bias_scale, cases=None, names=SLICERS, lane=None, step_ps=SLICER_STEP_PS):
+    """Thresholds of the lane's slicer instances by bisection, every named slicer searched in the same transients.
+
+    A case's trim is "zero" (code 0), "about" (a step from the code that cancels the threshold found at
+    code 0, which must come first) or "given" (the case's own codes).
+    """
+    cases = slicer_cases() if cases is None else cases
+    lane_path = pathlib.Path(lane) if lane is not None else ROOT / "spice" / "rx_lane.spice"
+    netlist_path = pathlib.Path(netlist)
+    cells_text = netlist_path.read_text() if netlist_path.is_file() else ""
+    circuit, decisions, sources = lane_slicer_circuit(names, vdd, bias_scale, lane_path.read_text(), cells_text)
+    vcm = vdd - 0.45
+    half = vdd / 2
+    lines = [
+        "* thresholds of the lane's slicer instances by bisection",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {lane_path}",
+        *circuit,
+        # klu suits the transients and operating points here, never the noise deck
+        ".option klu",
+        ".control",
+        "set num_threads=1",
+        "option numdgt=7",
+        # every tran starts from an operating point with metastable latches, which plain newton
+        # iteration rarely finds, so go straight to gmin stepping
+        "option noopiter",
+        "save " + " ".join(f"v({decisions[name]})" for name in names),
+    ]
+    for case_index, case in enumerate(cases):
+        if case["trim"] == "about" and cases[0]["trim"] != "zero":
+            raise CharacteriseError("a search about the cancelling code needs the search at code 0 first")
+
+        # trim codes, as two's complement on the lane's trim pins
+        for index, name in enumerate(names):
+            if case["trim"] == "zero":
+                lines.append(f"let code{index} = 0")
+            elif case["trim"] == "about":
+                lines.append(f"let code{index} = centre{index} + ({case['step']})")
+            else:
+                lines.append(f"let code{index} = {int(case['codes'][name])}")
+            lines.append(f"let unsigned = code{index} + 128 * (code{index} lt 0)")
+            for bit in range(7):
+                lines += [f"let level = {vdd} * (floor(unsigned / {2 ** bit}) - 2 * floor(unsigned / {2 ** (bit + 1)}))",
+                          f"alter vtrim{index}_{bit} dc = $&level"]
+        if "mon" in names:
+            lines += [f"alter vlevel{bit} dc = {vdd if (case['level'] >> bit) & 1 else 0}" for bit in range(4)]
+
+        # windows about each searched slicer's expected threshold
+        searched = [index for index, name in enumerate(names) if name in case["slicers"]]
+        for index in searched:
+            name = names[index]
+            if case["trim"] == "given":
+                low, high = search_window(case, name, 0)
+                lines += [f"let low{index} = {low:.6g}", f"let high{index} = {high:.6g}"]
+            else:
+                low, high = search_window(case, name, 0)
+                zero = f"zero{index} + " if case["trim"] == "about" else ""
+                lines += [f"let low{index} = {zero}{EXPECTED_TRIM_GAIN_V:g} * code{index} + {low:.6g}",
+                          f"let high{index} = {zero}{EXPECTED_TRIM_GAIN_V:g} * code{index} + {high:.6g}"]
+            lines.append(f"echo trial {case_index} {index} $&code{index} {case['level']} $&low{index} $&high{index}")
+
+        lines += ["let step = 0", f"while step < {case['halvings']}"]
+        for index in searched:
+            plus, minus = sources[names[index]]
+            lines += [
+                f"  let mid{index} = (low{index} + high{index}) / 2",
+                f"  let vin = {vcm} + mid{index} / 2",
+                f"  alter {plus} dc = $&vin",
+                f"  let vin = {vcm} - mid{index} / 2",
+                f"  alter {minus} dc = $&vin",
+            ]
+        lines.append(f"  tran {min(TRAN_STEP_PS, step_ps)}p {DECISION_RUN_NS}n 0 {step_ps}p")
+        for index in searched:
+            lines += [
+                f"  meas tran vout{index} find v({decisions[names[index]]}) at={DECIDE_AT_NS}n",
+                f"  let decision = vout{index} gt {half}",
+                f"  set one{index} = $&decision",
+            ]
+        # vectors made after tran belong to its plot, so decisions leave it as variables
+        lines += ["  setplot const", "  destroy all"]
+        for index in searched:
+            lines += [
+                f"  echo bisect {case_index} {index} $&step $&mid{index} $one{index}",
+                f"  if $one{index} > 0",
+                f"    let high{index} = mid{index}",
+                "  else",
+                f"    let low{index} = mid{index}",
+                "  end",
+            ]
+        lines += ["  let step = step + 1", "end"]
+
+        # the code that cancels each threshold found at code 0, kept inside the range for the steps about it
+        if case["trim"] == "zero":
+            for index in searched:
+                lines += [f"let zero{index} = (low{index} + high{index}) / 2",
+                          f"let centre{index} = nint(-zero{index} / {EXPECTED_TRIM_GAIN_V:g})",
+                          f"let centre{index} = centre{index} - (centre{index} gt {63 - TRIM_SPAN}) * "
+                          f"(centre{index} - {63 - TRIM_SPAN})",
+                          f"let centre{index} = centre{index} - (centre{index} lt {-64 + TRIM_SPAN}) * "
+                          f"(centre{index} + {64 - TRIM_SPAN})",
+                          f"echo centre {index} $&centre{index}"]
+
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
 
 
 def demux_loads(vdd, pairs, clock_source):
@@ -340,98 +611,6 @@ def demux_loads(vdd, pairs, clock_source):
     for output, clock in pairs:
         lines.append(f"xq{output} {output} {clock} div {output}_q0 {output}_q1 vdd 0 demux")
     return lines
-
-
-def slicer_deck(header, netlist, vdd, bias_scale, step_ps=SLICER_STEP_PS):
-    vcm = vdd - 0.45
-    clock_source = f"pulse(0 {vdd} {CLOCK_RISE_NS}n 60p 60p 0.94n 2n)"
-    lines = [
-        "* slicer thresholds by bisection and ladder levels",
-        f".include {header}",
-        f".include {netlist}",
-        f"vdd vdd 0 {vdd}",
-        f"ibias_in ibias_in 0 {BIAS_UA * bias_scale}u",
-        f"vbias_en bias_en 0 {vdd}",
-        "xbias ibias_in ib6 ib5 ib4 ib3 ib2 ib1 ib0 bias_en vdd 0 bias",
-        # the ctle, dco and d1 to e1 mirror outputs have no cell here
-        *[f"rib{index} ib{index} 0 10k" for index in range(6) if index != 2],
-    ]
-    # each slicer has its own clock buffer in the lane, and one shared source moved the
-    # thresholds at the trim code ends by 6 to 9%
-    for index in range(len(DECK_SLICERS)):
-        lines += [f"vck{index} sck{index} 0 {clock_source}",
-                  f"rck{index} sck{index} clk{index} 100"]
-    for bit in range(4):
-        lines.append(f"vl{bit} lv{bit} 0 {vdd if (8 >> bit) & 1 else 0}")
-    lines.append("xlad refp refn lv3 lv2 lv1 lv0 vdd vdd 0 ladder")
-    for index, name in enumerate(DECK_SLICERS):
-        trims = " ".join(f"t{index}_{bit}" for bit in reversed(range(7)))
-        lines += [
-            f"vp{index} sp{index} 0 {vcm}",
-            f"vn{index} sn{index} 0 {vcm}",
-            f"rp{index} sp{index} in{index}p 50",
-            f"rn{index} sn{index} in{index}n 50",
-            *[f"vt{index}{bit} t{index}_{bit} 0 0" for bit in range(7)],
-        ]
-        if name == "mon":
-            lines.append(f"x{index} in{index}p in{index}n refp refn clk{index} vdd o{index}p o{index}n {trims} ib6 vdd 0 mon_slicer")
-        else:
-            lines.append(f"x{index} in{index}p in{index}n clk{index} o{index}p o{index}n {trims} ib2 vdd 0 slicer")
-    # outp drives its demux as in the lane, where outn drives nothing
-    lines += demux_loads(vdd, [(f"o{index}p", f"clk{index}") for index in range(len(DECK_SLICERS))], clock_source)
-
-    half = vdd / 2
-    control = [
-        # klu suits the transients and operating points here, never the noise deck
-        ".option klu",
-        ".control",
-        "set num_threads=1",
-        "option numdgt=7",
-        # every tran starts from an operating point with metastable latches, which plain newton
-        # iteration rarely finds, so go straight to gmin stepping
-        "option noopiter",
-        "save " + " ".join(f"v(o{index}p)" for index in range(len(DECK_SLICERS))),
-    ]
-    for case_index, case in enumerate(slicer_cases()):
-        for index, name in enumerate(DECK_SLICERS):
-            for bit, level in enumerate(trim_levels(case["trim"][name], vdd)):
-                control.append(f"alter vt{index}{bit} dc = {level}")
-        for bit in range(4):
-            control.append(f"alter vl{bit} dc = {vdd if (case['level'] >> bit) & 1 else 0}")
-        for index, name in enumerate(DECK_SLICERS):
-            low, high = search_window(case, name)
-            control += [f"let low{index} = {low:.6g}", f"let high{index} = {high:.6g}"]
-        control += ["let step = 0", f"while step < {HALVINGS}"]
-        for index in range(len(DECK_SLICERS)):
-            control += [
-                f"  let mid{index} = (low{index} + high{index}) / 2",
-                f"  let vin = {vcm} + mid{index} / 2",
-                f"  alter vp{index} dc = $&vin",
-                f"  let vin = {vcm} - mid{index} / 2",
-                f"  alter vn{index} dc = $&vin",
-            ]
-        control.append(f"  tran {min(TRAN_STEP_PS, step_ps)}p {DECISION_RUN_NS}n 0 {step_ps}p")
-        for index in range(len(DECK_SLICERS)):
-            control += [
-                f"  meas tran vout{index} find v(o{index}p) at={DECIDE_AT_NS}n",
-                f"  let decision = vout{index} gt {half}",
-                f"  set one{index} = $&decision",
-            ]
-        # vectors made after tran belong to its plot, so decisions leave it as variables
-        control += ["  setplot const", "  destroy all"]
-        for index in range(len(DECK_SLICERS)):
-            control += [
-                f"  echo bisect {case_index} {index} $&step $&mid{index} $one{index}",
-                f"  if $one{index} > 0",
-                f"    let high{index} = mid{index}",
-                "  else",
-                f"    let low{index} = mid{index}",
-                "  end",
-            ]
-        control += ["  let step = step + 1", "end"]
-
-    control += ["quit", ".endc", ".end"]
-    return "\n".join(lines + control) + "\n"
 
 
 def noise_deck(header, netlist, vdd, bias_scale, probe_path):
@@ -739,42 +918,116 @@ def noise_results(text):
     return results
 
 
-def slicer_results(text):
-    bisections, ladder, _ = parse_slicer_log(text)
-    cases = slicer_cases()
-    thresholds = {}
-    for case_index in range(len(cases)):
-        for slicer, name in enumerate(DECK_SLICERS):
+def parse_trials(text):
+    """Code, level and window of every search, and the cancelling code of each slicer, from the slicer deck's log."""
+    trials, centres = {}, {}
+    for line in text.splitlines():
+        fields = line.split()
+        if fields[:1] == ["trial"]:
+            if len(fields) != 7 or not all(re.fullmatch(NUMBER, field) for field in fields[1:]):
+                raise CharacteriseError(f"garbled trial line: {line!r}")
+            case, slicer, code, level = (float(field) for field in fields[1:5])
+            if code != round(code):
+                raise CharacteriseError(f"trial line with a trim code that is not whole: {line!r}")
+            key = (int(case), int(slicer))
+            if key in trials:
+                raise CharacteriseError(f"case {key[0]} of slicer {key[1]} is tried twice")
+            trials[key] = (int(code), int(level), float(fields[5]), float(fields[6]))
+        elif fields[:1] == ["centre"]:
+            if len(fields) != 3 or not all(re.fullmatch(NUMBER, field) for field in fields[1:]):
+                raise CharacteriseError(f"garbled centre line: {line!r}")
+            centres[int(float(fields[1]))] = int(round(float(fields[2])))
+    return trials, centres
+
+
+def slicer_thresholds(text, cases, names):
+    """Threshold and trim code of every search, keyed by (case, slicer name), replayed from the log.
+
+    The code and window of each search must be the ones the schedule gives from the searches before it.
+    """
+    bisections, _, _ = parse_slicer_log(text)
+    trials, centres = parse_trials(text)
+    thresholds, codes, zero = {}, {}, {}
+    for case_index, case in enumerate(cases):
+        for slicer, name in enumerate(names):
+            if name not in case["slicers"]:
+                continue
+            where = f"slicer {name}, case {case_index}"
+            if (case_index, slicer) not in trials:
+                raise CharacteriseError(f"{where}: no trial line")
+            code, level, low, high = trials[case_index, slicer]
+            if case["trim"] == "zero":
+                expected = 0
+            elif case["trim"] == "given":
+                expected = int(case["codes"][name])
+            else:
+                if name not in zero or slicer not in centres:
+                    raise CharacteriseError(f"{where}: no cancelling code before the search about it")
+                # a threshold on a rounding boundary may round either way in the deck
+                if abs(centres[slicer] - cancelling_code(zero[name])) > 1:
+                    raise CharacteriseError(f"{where}: the deck centred on code {centres[slicer]}, "
+                                            f"the threshold at code 0 gives {cancelling_code(zero[name])}")
+                expected = centres[slicer] + case["step"]
+            if code != expected or level != case["level"]:
+                raise CharacteriseError(f"{where}: tried code {code} at level {level}, "
+                                        f"expected code {expected} at level {case['level']}")
+            window = search_window(case, name, code, zero.get(name, 0.0))
+            if abs(low - window[0]) > 1e-5 or abs(high - window[1]) > 1e-5:
+                raise CharacteriseError(f"{where}: window {low:.6g} to {high:.6g} V, expected "
+                                        f"{window[0]:.6g} to {window[1]:.6g} V")
             records = bisections.get((case_index, slicer))
             if not records:
-                raise CharacteriseError(f"no bisection of slicer {name} in case {case_index}")
+                raise CharacteriseError(f"{where}: no bisection")
             try:
-                low, high = search_window(cases[case_index], name)
-                thresholds[case_index, slicer] = replay_bisection(records, low, high, HALVINGS)
+                thresholds[case_index, name] = replay_bisection(records, low, high, case["halvings"])
             except CharacteriseError as error:
-                raise CharacteriseError(f"slicer {name}, case {case_index}: {error}") from None
+                raise CharacteriseError(f"{where}: {error}") from None
+            codes[case_index, name] = code
+            if case["trim"] == "zero":
+                zero[name] = thresholds[case_index, name]
+    return thresholds, codes
+
+
+def local_line(points):
+    """Trim gain and the value at code 0 of the line fitted through (code, threshold) points."""
+    codes, thresholds = (np.asarray(values, dtype=float) for values in zip(*points))
+    gain = trim_gain(codes, thresholds)
+    return gain, float(np.mean(thresholds) - gain * np.mean(codes))
+
+
+def slicer_results(text):
+    """Offsets, trim gains and ladder of the five slicers from the slicer deck's and the ladder deck's logs.
+
+    Each slicer's line is fitted through its searches at level 8 about the cancelling code, so the model
+    meets the transistors where training ends, and ``slicer_offset`` is that line at code 0.
+    """
+    cases = slicer_cases()
+    thresholds, codes = slicer_thresholds(text, cases, SLICERS)
+    _, ladder, _ = parse_slicer_log(text)
     if sorted(ladder) != list(range(16)):
         raise CharacteriseError(f"ladder levels {sorted(ladder)}, expected 0 to 15")
 
-    offset, gain = {}, {}
-    for slicer, name in enumerate(DECK_SLICERS):
-        points = [(case["trim"][name], thresholds[index, slicer]) for index, case in enumerate(cases)
-                  if name != "mon" or case["level"] == 8]
-        offset[name] = thresholds[[index for index, case in enumerate(cases)
-                                   if case["trim"][name] == 0 and (name != "mon" or case["level"] == 8)][0], slicer]
-        gain[name] = trim_gain(*zip(*points))
-    offsets = [offset[SAME_AS[name]] for name in SLICERS]
-    gains = [gain[SAME_AS[name]] for name in SLICERS]
-    levels = np.array([ladder[level] for level in range(16)])
-    mon = DECK_SLICERS.index("mon")
-    by_level = {case["level"]: index for index, case in enumerate(cases) if case["trim"]["mon"] == 0}
-    mon_offset = thresholds[by_level[8], mon]
+    offsets, gains, at_zero, centres = [], [], [], []
+    for name in SLICERS:
+        local = [(codes[index, name], thresholds[index, name]) for index, case in enumerate(cases)
+                 if case["trim"] == "about" and (index, name) in thresholds
+                 and (name != "mon" or case["level"] == 8)]
+        gain, offset = local_line(local)
+        gains.append(gain)
+        offsets.append(offset)
+        at_zero.append(thresholds[0, name])
+        centres.append(int(np.median([code for code, _ in local])))
 
-    # each half of the ladder gets its own gain, because at ff the monitor follows the upper
-    # levels less closely than the lower ones
+    # the monitor follows each half of the ladder with its own gain, read at its cancelling code,
+    # because at ff it follows the upper levels less closely than the lower ones
+    levels = np.array([ladder[level] for level in range(16)])
+    mon = SLICERS.index("mon")
     gains_by_half = []
     for end in (0, 15):
-        gain = (thresholds[by_level[end], mon] - mon_offset) / levels[end]
+        index = next(index for index, case in enumerate(cases)
+                     if case["level"] == end and (index, "mon") in thresholds)
+        line = offsets[mon] + gains[mon] * codes[index, "mon"]
+        gain = (thresholds[index, "mon"] - line) / levels[end]
         if not 0.5 < gain < 1.5:
             raise CharacteriseError(f"the monitor follows ladder level {end} with a gain of {gain:.3f}")
         gains_by_half.append(gain)
@@ -782,10 +1035,24 @@ def slicer_results(text):
     return {
         "slicer_offset": offsets,
         "trim_gain": gains,
+        "threshold_at_zero": at_zero,
+        "cancelling_code": centres,
         "ladder_dc": levels.tolist(),
         "ladder": scaled.tolist(),
         "reference_gain": gains_by_half,
     }
+
+
+def residual_case(codes, names=("d0", "d1", "e0", "e1")):
+    """One search of the named slicers at their trained codes, about 0 V, wide enough for an untrimmed offset."""
+    return {"trim": "given", "codes": {name: codes[name] for name in names}, "step": 0, "level": 8,
+            "slicers": tuple(names), "halvings": RESIDUAL_HALVINGS, "half_width": RESIDUAL_HALF_WIDTH_V}
+
+
+def residual_thresholds(text, codes, names=("d0", "d1", "e0", "e1")):
+    """Threshold (V) of each named slicer at its trained code, from a residual deck's log."""
+    thresholds, _ = slicer_thresholds(text, [residual_case(codes, names)], names)
+    return {name: thresholds[0, name] for name in names}
 
 
 def trim_gain(codes, thresholds):
@@ -892,10 +1159,10 @@ def characterise(header, netlist, corner, vdd, bias_scale, work):
     folder.mkdir(exist_ok=True)
     decks["slicers"] = folder / "slicers.spice"
     decks["slicers"].write_text(slicer_deck(header, netlist, vdd, bias_scale))
-    decks["noise"] = folder / "noise.spice"
-    decks["noise"].write_text(noise_deck(header, netlist, vdd, bias_scale, probe))
     decks["ladder"] = folder / "ladder.spice"
     decks["ladder"].write_text(ladder_deck(header, netlist, vdd))
+    decks["noise"] = folder / "noise.spice"
+    decks["noise"].write_text(noise_deck(header, netlist, vdd, bias_scale, probe))
     import clock_char
 
     folder = work / "rank"
@@ -977,9 +1244,12 @@ def figures(measured):
     short_codes = measured["front"]["lane_short"]["codes"].values()
     rows.append(("zero_residual_uv", f"{max(entry['zero_residual'] for entry in short_codes) * 1e6:.1f}"))
     slicers = measured["slicers"]
-    for name, offset, gain in zip(SLICERS, slicers["slicer_offset"], slicers["trim_gain"]):
-        rows.append((f"slicer_offset_{name}_mv", f"{offset * 1e3:.3f}"))
-        rows.append((f"trim_gain_{name}_mv", f"{gain * 1e3:.4f}"))
+    for index, name in enumerate(SLICERS):
+        rows.append((f"slicer_offset_{name}_mv", f"{slicers['slicer_offset'][index] * 1e3:.3f}"))
+        rows.append((f"trim_gain_{name}_mv", f"{slicers['trim_gain'][index] * 1e3:.4f}"))
+        if "threshold_at_zero" in slicers:
+            rows.append((f"threshold_at_zero_{name}_mv", f"{slicers['threshold_at_zero'][index] * 1e3:.3f}"))
+            rows.append((f"cancelling_code_{name}", slicers["cancelling_code"][index]))
     rows.append(("ladder_gain_low", f"{slicers['reference_gain'][0]:.4f}"))
     rows.append(("ladder_gain_high", f"{slicers['reference_gain'][1]:.4f}"))
     rows.append(("noise_rms_uv", f"{slicers['noise_rms'] * 1e6:.1f}"))
