@@ -261,12 +261,18 @@ GAINS = [0.0015, 0.0014, 0.0013, 0.00145, 0.00125]
 
 def test_every_slicer_gets_its_own_offset_and_gain():
     result = char.slicer_results(slicer_log(linear_slicers(OFFSETS, GAINS)))
-    bin_v = 2 * char.LOCAL_HALF_WIDTH_V / 2 ** char.HALVINGS
-    assert result["slicer_offset"] == pytest.approx(OFFSETS, abs=2 * bin_v)
+    bin_v = 2 * char.LOCAL_HALF_WIDTH_V / 2 ** 8
+    # the line is fitted about the cancelling code, so its value at code 0 carries the bins times the lever
+    assert result["slicer_offset"] == pytest.approx(OFFSETS, abs=1e-3)
+    for index, code in enumerate(result["cancelling_code"]):
+        line = result["slicer_offset"][index] + result["trim_gain"][index] * code
+        assert line == pytest.approx(OFFSETS[index] + GAINS[index] * code, abs=bin_v)
     assert result["trim_gain"] == pytest.approx(GAINS, rel=0.04)
-    assert result["threshold_at_zero"] == pytest.approx(OFFSETS, abs=2 * char.ZERO_HALF_WIDTH_V / 2 ** char.HALVINGS)
-    # 40 mV on e1 is cancelled near code -28, the others near 0
-    assert result["cancelling_code"] == [-1, 2, 0, -29, 3]
+    assert result["threshold_at_zero"] == pytest.approx(OFFSETS, abs=2 * char.ZERO_HALF_WIDTH_V / 2 ** 6)
+    # 40 mV on e1 is cancelled near code -29, the others near 0, within the search at code 0's bins
+    assert result["cancelling_code"][3] == -29
+    for code, offset in zip(result["cancelling_code"], OFFSETS):
+        assert abs(code + offset / char.EXPECTED_TRIM_GAIN_V) <= 1.6
     assert result["reference_gain"] == pytest.approx([0.99, 0.99], abs=0.004)
     assert result["ladder"][8] == pytest.approx(0.0, abs=1e-9)
 

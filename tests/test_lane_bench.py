@@ -7,8 +7,8 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "tools"))
 
-from lane_bench import (DEMUX_OUTPUTS, RANK_WORD, SETTLE_UI, BenchError, lane_body,  # noqa: E402
-                        rank_bits)
+from lane_bench import (DEMUX_OUTPUTS, RANK_WORD, SAMPLE_PHASES, SETTLE_UI, BenchError, d0_margins,  # noqa: E402
+                        lane_body, lane_d0_samples, model_d0_samples, rank_bits, residual_lsb, voltage_margin)
 from signals import prbs7  # noqa: E402
 
 UI = 1e-9
@@ -99,3 +99,147 @@ def test_lane_body_loads_every_demux_output_with_the_first_rank():
     assert connection["vdd"] == "vdd_rank" and connection["vss"] == "0"
     assert "vdd_rank vdd_rank 0 1.8" in body
     assert set(RANK_WORD) <= set(DEMUX_OUTPUTS)
+
+
+# trim residuals
+
+GAINS = {"d0": 1.5e-3, "d1": 1.4e-3, "e0": 1.6e-3, "e1": 1.5e-3}
+
+
+@pytest.mark.parametrize("order", [("d0", "d1", "e0", "e1"), ("e1", "e0", "d1", "d0")])
+def test_worst_residual_counts_magnitude_with_either_sign_in_either_order(order):
+    # d1 sits 3 LSB below zero, e0 2 LSB above: d1 is the worse
+    thresholds = {"d0": 0.3e-3, "d1": -4.2e-3, "e0": 3.2e-3, "e1": -0.75e-3}
+    lsb, worst = residual_lsb({name: thresholds[name] for name in order}, GAINS)
+    assert worst == "d1"
+    assert lsb["d1"] == pytest.approx(-3.0)
+    assert lsb["e0"] == pytest.approx(2.0)
+    assert lsb["e1"] == pytest.approx(-0.5)
+    flipped, worst = residual_lsb({name: -thresholds[name] for name in order}, GAINS)
+    assert worst == "d1" and flipped["d1"] == pytest.approx(3.0)
+
+
+def test_residual_in_lsb_of_each_slicers_own_gain():
+    lsb, worst = residual_lsb({"d0": 3.0e-3, "e0": 3.0e-3}, {"d0": 1.5e-3, "e0": 1.0e-3})
+    assert lsb == pytest.approx({"d0": 2.0, "e0": 3.0})
+    assert worst == "e0"
+
+
+@pytest.mark.parametrize("thresholds, gains", [({}, GAINS), ({"d0": 1e-3}, {}), ({"d0": 1e-3}, {"d0": 0.0}),
+                                               ({"d0": float("nan")}, GAINS), ({"d0": 1e-3}, {"d0": -1.5e-3})])
+def test_residual_with_missing_or_bad_input_fails(thresholds, gains):
+    with pytest.raises(BenchError):
+        residual_lsb(thresholds, gains)
+
+
+# d0 voltage margin, model against transistors
+
+def test_voltage_margin_is_the_smaller_side_in_either_order():
+    # ones at least 0.30 V above a 0.02 V threshold, zeros at most 0.10 V below it
+    values = np.array([0.32, -0.08, 0.40, -0.30, 0.35])
+    bits = np.array([1, 0, 1, 0, 1])
+    assert voltage_margin(values, bits, 0.02) == pytest.approx(0.10)
+    assert voltage_margin(-values, 1 - bits, -0.02) == pytest.approx(0.10)
+    assert voltage_margin(values, bits, -0.02) == pytest.approx(0.06)
+    # a zero above the threshold is a negative margin
+    assert voltage_margin(values, bits, -0.09) == pytest.approx(-0.01)
+
+
+@pytest.mark.parametrize("values, bits", [([0.3, 0.2], [1, 1]), ([0.3], [1, 0]), ([0.3, float("nan")], [1, 0]),
+                                          ([], [])])
+def test_voltage_margin_with_bad_input_fails(values, bits):
+    with pytest.raises(BenchError):
+        voltage_margin(values, bits, 0.0)
+
+
+def nrz_wave(bits, period, t_first, high=0.3, low=-0.2, rise=0.25):
+    """Bits as levels with linear transitions over `rise` UI from each boundary."""
+    t = np.arange(t_first - period, t_first + (len(bits) + 1) * period, period / 200)
+    position = (t - t_first) / period
+    index = np.clip(np.floor(position).astype(int), 0, len(bits) - 1)
+    level = np.where(np.asarray(bits)[index] == 1, high, low)
+    previous = np.where(np.asarray(bits)[np.clip(index - 1, 0, None)] == 1, high, low)
+    blend = np.clip((position - index) / rise, 0, 1)
+    return t, previous + (level - previous) * blend
+
+
+def test_lane_d0_samples_at_the_clock_edges():
+    bits = prbs7(200)
+    t, v = nrz_wave(bits, UI, T_FIRST)
+    # d0 takes every other bit, 0.6 UI into it
+    edges = T_FIRST + (np.arange(40, 180, 2) + 0.6) * UI
+    values, sampled, index, phase = lane_d0_samples(t, v, edges, bits, T_FIRST, UI)
+    assert phase == pytest.approx(0.6)
+    assert list(index) == list(range(40, 180, 2))
+    assert list(sampled) == [bits[k] for k in index]
+    assert voltage_margin(values, sampled, 0.01) == pytest.approx(0.21, abs=1e-3)
+    with pytest.raises(BenchError):
+        lane_d0_samples(t, v, edges + 500 * UI, bits, T_FIRST, UI)
+
+
+def model_rows(bits, high=0.3, low=-0.2):
+    """Samples of a model whose CTLE output is the bit's level, ramped over the bit's first quarter."""
+    grid = np.arange(SAMPLE_PHASES) / SAMPLE_PHASES
+    rows = []
+    for k, bit in enumerate(bits):
+        previous = bits[k - 1] if k else bits[0]
+        a, b = (high if previous else low), (high if bit else low)
+        rows.append(a + (b - a) * np.clip(grid / 0.25, 0, 1))
+    return np.array(rows)
+
+
+def test_model_d0_samples_take_only_the_lanes_prbs_positions():
+    bits = np.array(prbs7(127 * 3)[5:5 + 300])
+    values = model_rows(bits)
+    # one pattern is made weaker in the model; the lane never sampled its position
+    weak = 5 + 17
+    values[np.nonzero((np.arange(bits.size) + 5) % 127 == weak % 127)[0]] *= 0.5
+    positions = {k % 127 for k in range(40, 180, 2)} - {weak % 127}
+    at, sampled = model_d0_samples(bits, values, 0.6, positions)
+    assert voltage_margin(at, sampled, 0.01) == pytest.approx(0.21, abs=1e-3)
+    at, sampled = model_d0_samples(bits, values, 0.6, positions | {weak % 127})
+    assert voltage_margin(at, sampled, 0.01) < 0.15
+    # a phase in the first quarter meets the ramp
+    at, sampled = model_d0_samples(bits, values, 0.0625, positions)
+    assert voltage_margin(at, sampled, 0.0) < 0.2
+
+
+def test_model_d0_samples_refuse_bad_input():
+    bits = np.array(prbs7(300))
+    values = model_rows(bits)
+    with pytest.raises(BenchError):
+        model_d0_samples(bits, values[:, :32], 0.5, {1, 2})
+    with pytest.raises(BenchError):
+        model_d0_samples(bits, values, 1.2, {1, 2})
+    garbled = bits.copy()
+    garbled[200] ^= 1
+    with pytest.raises(BenchError):
+        model_d0_samples(garbled, values, 0.5, {1, 2})
+    with pytest.raises(BenchError):
+        model_d0_samples(bits, values, 0.5, set())
+
+
+def test_d0_margins_known_answer(tmp_path):
+    period = UI
+    bits = prbs7(200)
+    t, v = nrz_wave(bits, period, T_FIRST)
+    edges = T_FIRST + (np.arange(40, 180, 2) + 0.6) * period
+    model_bits = prbs7(127 * 3)
+    rows = model_rows(model_bits, high=0.33, low=-0.22)
+    samples = tmp_path / "samples.txt"
+    samples.write_text("# phases 64\n" + "".join(
+        f"{bit} " + " ".join(f"{value:.6e}" for value in row) + "\n" for bit, row in zip(model_bits, rows)))
+    phases = tmp_path / "phase.txt"
+    phases.write_text("# d0 sampling phase in UI after the bit boundary\n" + "".join(
+        f"{0.55 + 0.1 * (k % 2):.6f}\n" for k in range(400)))
+    training = {"samples": samples, "phase": phases, "threshold_v": (0.01, 0.0)}
+    figures = d0_margins(training, -0.01, t, v, edges, bits, T_FIRST, period)
+    # the model: ones 0.32 above, zeros 0.23 below; the lane: ones 0.31 above, zeros 0.19 below
+    assert float(figures["d0_margin_model_mv"]) == pytest.approx(230.0, abs=0.5)
+    assert float(figures["d0_margin_lane_mv"]) == pytest.approx(190.0, abs=0.5)
+    assert float(figures["d0_margin_error_pct"]) == pytest.approx(100 * (230 / 190 - 1), abs=0.5)
+    assert float(figures["d0_phase_model_ui"]) == pytest.approx(0.6)
+    assert float(figures["d0_phase_lane_ui"]) == pytest.approx(0.6)
+    # a lane whose d0 threshold lies beyond its zeros has no margin to compare
+    with pytest.raises(BenchError, match="margin"):
+        d0_margins(training, -0.25, t, v, edges, bits, T_FIRST, period)

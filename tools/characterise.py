@@ -47,7 +47,6 @@ COARSE_ONSET_FRACTION = 0.1
 MIN_PULSE_PEAK = 0.01
 
 # slicer threshold searches
-HALVINGS = 8
 EXPECTED_TRIM_GAIN_V = 1.4e-3
 EXPECTED_LADDER_V = {0: -0.19, 8: 0.0, 15: 0.155}
 # the search at code 0 covers the whole trim range; the later ones are centred on the threshold
@@ -60,13 +59,14 @@ TRIM_SPAN = 4
 # the lane's own search at the trained codes reaches an offset that the trim never saw
 RESIDUAL_HALF_WIDTH_V = 0.1
 RESIDUAL_HALVINGS = 9
-# (trim code: "zero" or a step from the cancelling code, the monitor's level, the slicers searched)
+# (trim code: "zero" or a step from the cancelling code, the monitor's level, the slicers searched,
+# halvings); the search at code 0 only has to place the cancelling code within a code or so
 SLICER_CASES = (
-    ("zero", 0, 8, SLICERS),
-    ("about", -TRIM_SPAN, 8, SLICERS),
-    ("about", TRIM_SPAN, 8, SLICERS),
-    ("about", 0, 0, SLICERS),
-    ("about", 0, 15, ("mon",)),
+    ("zero", 0, 8, SLICERS, 6),
+    ("about", -TRIM_SPAN, 8, SLICERS, 8),
+    ("about", TRIM_SPAN, 8, SLICERS, 8),
+    ("about", 0, 0, SLICERS, 7),
+    ("about", 0, 15, ("mon",), 7),
 )
 CLOCK_RISE_NS = 0.1
 # the monitor's trim gain reads 12% low on the first evaluation from the precharged state, while
@@ -330,8 +330,8 @@ def trim_levels(code, vdd):
 
 def slicer_cases():
     """Trim code, monitor level and searched slicers of each threshold search of the characterisation."""
-    return [{"trim": kind, "step": step, "level": level, "slicers": searched, "halvings": HALVINGS}
-            for kind, step, level, searched in SLICER_CASES]
+    return [{"trim": kind, "step": step, "level": level, "slicers": searched, "halvings": halvings}
+            for kind, step, level, searched, halvings in SLICER_CASES]
 
 
 def search_window(case, name, code, zero=0.0):

@@ -67,6 +67,9 @@ RANK_READ_NS = 2.0
 # lag search reaches RANK_LAG_UI further back
 RANK_LEAD_UI = 2
 RANK_LAG_UI = 12
+# the data and edge slicers whose thresholds are searched at their trained codes
+TRIMMED_SLICERS = ("d0", "d1", "e0", "e1")
+SAMPLE_PHASES = 64
 # crossings cluster by the run length before them, so every median is taken over one whole
 # prbs7 period to keep its mix of patterns the same in every run
 PRBS_PERIOD = 127
@@ -371,7 +374,7 @@ def lane_codes(bench, header, netlist, corner, vdd, bias_scale, work):
     par = characterised(header, netlist, corner, vdd, bias_scale, work)
     training = model_run.train(par, MODEL_CHANNELS[bench], work / "model")
     table = read_par(par)
-    return training["codes"], {key: table[key] for key in ("phase_data", "phase_edge", "dco_freq")}, training
+    return training["codes"], {key: table[key] for key in ("phase_data", "phase_edge", "dco_freq", "trim_gain")}, training
 
 
 def model_agreement(training, t, diff, bits, period, t_first):
@@ -395,6 +398,121 @@ def model_agreement(training, t, diff, bits, period, t_first):
         "eye_height_error_pct": f"{abs(model['height'] / lane['height'] - 1) * 100:.2f}",
         "eye_width_error_pct": f"{abs(model['width'] / lane['width'] - 1) * 100:.2f}",
         "model_edge_phase_ps": f"{training['edge_phase_ps']:.1f}",
+    }
+
+
+def residual_lsb(thresholds, gains):
+    """Each slicer's threshold in trim LSBs, and the slicer with the largest magnitude."""
+    if not thresholds:
+        raise BenchError("no slicer thresholds to judge")
+    lsb = {}
+    for name, threshold in thresholds.items():
+        gain = gains.get(name)
+        if gain is None or not np.isfinite(gain) or gain <= 0:
+            raise BenchError(f"slicer {name} has no positive trim gain ({gain})")
+        if not np.isfinite(threshold):
+            raise BenchError(f"slicer {name}'s threshold is not finite")
+        lsb[name] = threshold / gain
+    return lsb, max(lsb, key=lambda name: abs(lsb[name]))
+
+
+def trim_residuals(header, netlist, vdd, bias_scale, work, codes, gains):
+    """Threshold of each data and edge slicer at its trained code, by bisection on the lane's own instance."""
+    from characterise import CharacteriseError, residual_case, residual_thresholds, run_deck, slicer_deck
+
+    folder = work / "residual"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "residual.spice"
+    path.write_text(slicer_deck(header, netlist, vdd, bias_scale, cases=[residual_case(codes, TRIMMED_SLICERS)],
+                                names=TRIMMED_SLICERS))
+    try:
+        text, cpu = run_deck(path)
+        thresholds = residual_thresholds(text, codes, TRIMMED_SLICERS)
+    except CharacteriseError as error:
+        raise BenchError(f"residual search: {error}") from None
+    lsb, worst = residual_lsb(thresholds, gains)
+    figures = {}
+    for name in TRIMMED_SLICERS:
+        figures[f"trim_code_{name}"] = codes[name]
+        figures[f"residual_{name}_mv"] = f"{thresholds[name] * 1e3:.3f}"
+        figures[f"residual_{name}_lsb"] = f"{lsb[name]:.2f}"
+    figures["trim_residual_lsb"] = f"{abs(lsb[worst]):.2f}"
+    figures["residual_cpu_s"] = f"{cpu:.1f}"
+    return thresholds, figures
+
+
+def voltage_margin(values, bits, threshold):
+    """Smaller of the lowest one's height above the threshold and the highest zero's depth below it (V)."""
+    values = np.asarray(values, dtype=float)
+    bits = np.asarray(bits)
+    if values.ndim != 1 or values.shape != bits.shape or values.size == 0:
+        raise BenchError(f"{values.size} samples for {bits.size} bits")
+    if not np.all(np.isfinite(values)) or not np.isfinite(threshold):
+        raise BenchError("a sample or the threshold is not finite")
+    if set(np.unique(bits)) != {0, 1}:
+        raise BenchError("the sampled bits must hold both ones and zeros, and nothing else")
+    return float(min(values[bits == 1].min() - threshold, threshold - values[bits == 0].max()))
+
+
+def lane_d0_samples(t, diff, edges, bits, t_first, period):
+    """CTLE output at each d0 clock edge, the bit under it and the edge's mean phase in its bit (UI)."""
+    edges = np.asarray(edges, dtype=float)
+    position = (edges - t_first) / period
+    index = np.floor(position).astype(int)
+    if edges.size == 0 or index.min() < 0 or index.max() >= len(bits):
+        raise BenchError("the d0 clock edges lie outside the transmitted bits")
+    values = sample(t, diff, edges)
+    return values, np.asarray(bits)[index], index, float(np.mean(position - index))
+
+
+def model_d0_samples(bits, values, phase, positions):
+    """The model's noiseless CTLE output at `phase` (UI after the bit boundary) for each of its bits whose
+    place in the PRBS7 period is one of `positions`."""
+    bits = np.asarray(bits)
+    values = np.asarray(values, dtype=float)
+    if values.ndim != 2 or values.shape != (bits.size, SAMPLE_PHASES):
+        raise BenchError(f"the model's samples are {values.shape}, expected ({bits.size}, {SAMPLE_PHASES})")
+    if not 0 <= phase < 1:
+        raise BenchError(f"the model's d0 phase {phase:.3f} UI is outside its bit")
+    try:
+        start = prbs7_phase(bits[:PRBS_PERIOD].tolist())
+    except ValueError as error:
+        raise BenchError(f"the model's samples: {error}") from None
+    places = (start + np.arange(bits.size)) % PRBS_PERIOD
+    if not np.array_equal(bits, np.asarray(prbs7(PRBS_PERIOD))[places]):
+        raise BenchError("the model's sampled bits do not follow PRBS7")
+    keep = np.isin(places, list(positions))
+    if not keep.any():
+        raise BenchError("the model's samples hold none of the lane's sampled bits")
+    grid = np.arange(SAMPLE_PHASES) / SAMPLE_PHASES
+    at_phase = np.array([np.interp(phase, grid, row) for row in values[keep]])
+    return at_phase, bits[keep]
+
+
+def d0_margins(training, lane_threshold, t, diff, d0_edges, bits, t_first, period):
+    """The model's and the transistors' voltage margin at their own d0 sampling instants and trained thresholds."""
+    import margin
+
+    lane_values, lane_bits, index, lane_phase = lane_d0_samples(t, diff, d0_edges, bits, t_first, period)
+    lane_margin = voltage_margin(lane_values, lane_bits, lane_threshold)
+    if lane_margin <= 0:
+        raise BenchError(f"the transistor d0 slicer's margin is {lane_margin * 1e3:.1f} mV, so the model "
+                         "cannot be compared with it")
+    try:
+        model_bits, model_values = margin.read_samples(training["samples"])
+        model_phase = float(np.mean(margin.read_phases(training["phase"])))
+    except margin.MarginError as error:
+        raise BenchError(f"the model's d0 record: {error}") from None
+    values, sampled = model_d0_samples(model_bits, model_values, model_phase, set(index % PRBS_PERIOD))
+    model_margin = voltage_margin(values, sampled, training["threshold_v"][0])
+    return {
+        "d0_phase_model_ui": f"{model_phase:.4f}",
+        "d0_phase_lane_ui": f"{lane_phase:.4f}",
+        "d0_threshold_model_mv": f"{training['threshold_v'][0] * 1e3:.3f}",
+        "d0_threshold_lane_mv": f"{lane_threshold * 1e3:.3f}",
+        "d0_margin_model_mv": f"{model_margin * 1e3:.2f}",
+        "d0_margin_lane_mv": f"{lane_margin * 1e3:.2f}",
+        "d0_margin_error_pct": f"{abs(model_margin / lane_margin - 1) * 100:.2f}",
     }
 
 
@@ -431,6 +549,11 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
     codes, tables, training = lane_codes(bench, header, netlist, corner, vdd, bias_scale, work)
     channel = CHANNELS[bench]
     figures = {}
+
+    # each data and edge slicer's transistor threshold at its trained code
+    gains = dict(zip(("d0", "d1", "e0", "e1", "mon"), tables["trim_gain"]))
+    thresholds, residuals = trim_residuals(header, netlist, vdd, bias_scale, work, codes["trim"], gains)
+    figures.update(residuals)
 
     # the front run needs a period before the lane deck runs, so it takes the characterised table's
     ui = table_period(tables, codes)
@@ -559,6 +682,7 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
         lane_edge = e0_landing - shift
         figures["lane_edge_phase_ps"] = f"{lane_edge * 1e12:.1f}"
         figures["edge_phase_error_ps"] = f"{abs(training['edge_phase_ps'] - lane_edge * 1e12):.1f}"
+        figures.update(d0_margins(training, thresholds["d0"], t, diff, landings["d0"], bits, t_first, period))
 
     total = 0.0
     for supply in SUPPLIES:
