@@ -49,39 +49,61 @@ The script refuses a pulse that peaks below 10 mV or is larger negative than pos
 Slicers and ladder
 ------------------
 
-The four data slicers are one cell on equal outputs of the bias cell's mirror, each with its own clock and demux, so they decide alike. A deck that searched all four gave the same thresholds to the bin at tt, ss and ff, at 20 and 40 ps (``runs/numerics/slicer_step.txt``). The slicer deck therefore holds d0 and the monitor slicer, and ``slicer_offset`` and ``trim_gain`` of d1, e0 and e1 are those of d0. Searching all four took three times the CPU (78 against 26 s at tt).
+The slicer deck holds the lane's own slicer instances. It reads ``spice/rx_lane.spice`` and copies the instance lines of ``xsd0``, ``xsd1``, ``xse0``, ``xse1`` and ``xsmon`` with the cell, bias mirror output, supply and trim pins that the lane gives them, together with the demux that each slicer's ``outp`` drives, the ladder, the bias cell and the master divider ``xdiv1``, whose ``diva`` and ``clk250`` retime the demuxes. An offset or a changed cell on one lane instance therefore reaches ``model.par``. The deck refuses a lane whose slicer does not take ``vinp`` and ``vinn`` on its inputs, whose trim pins are not its own lane port (``trd0`` to ``trm``), or whose output drives anything other than one demux.
 
-Both slicers are driven through 50 ohm per leg from their own DC sources at vdd - 0.45 V and fed by the bias cell (``ib2`` for d0, ``ib6`` for the monitor, as in the lane). Each ``outp`` drives a demux clocked by its slicer's clock, as in the lane, where ``outn`` drives nothing. The demuxes take ``div`` from one div2, clocked by a source of its own through 100 ohm and held in reset until 1 ns. The monitor takes its reference from a ladder cell. Each slicer has its own 500 MHz clock source with 60 ps edges through 100 ohm, because each has its own clock buffer in the lane. With one source shared by all five slicers, the thresholds at trim codes -64 and +63 moved by 6% (data slicers) and 9% (monitor).
+The one change from the lane is the input. Each slicer gets its own pair of DC sources at vdd - 0.45 V through 50 ohm a leg in place of the shared CTLE output, so all five can be searched in the same transients. Each slicer clock net (``ckd0`` to ``ckm``) and the divider's ``ckdv`` have their own 500 MHz source with 60 ps edges through 100 ohm, because each has its own clock buffer in the lane. With one source shared by all five slicers, the thresholds at trim codes -64 and +63 moved by 6% (data slicers) and 9% (monitor). The divider is held in reset until 1 ns, and the bias mirror outputs of the CTLE and the DCO are loaded with 10 kohm. The trim codes are set on the lane's trim pins in two's complement, computed in the ``.control`` loop from the code under search.
 
-Every threshold is found by bisection in a ``.control`` loop, 8 halvings of a 120 mV window centred on the threshold expected from a trim LSB of 1.4 mV and the ladder's nominal levels (0.47 mV bins). The two slicers are searched in the same transients. The deck prints each step and decision, and the script replays the steps, so a missing or inconsistent step, or a threshold at the edge of its window, fails the run. The windows hold every threshold seen at tt, ss and ff with at least 39 mV to spare.
-
-Each transient reads the decision of the second clock edge from the precharged state, as the cell testbenches do. On the first edge the monitor's trim gain reads 12% lower (1.194 against 1.344 mV at tt), because the ladder's outputs have not yet settled against the monitor's kickback. From the second to the fourth edge the thresholds at the trim code ends moved by less than 0.3 mV.
+Every threshold is found by bisection in a ``.control`` loop, and all searched slicers are bisected in the same transients. Each slicer is first searched at code 0. The deck then rounds -threshold / 1.4 mV to the code that cancels the slicer's offset (kept 4 codes inside the trim range) and searches 4 codes either side of it, and the data and edge slicers also at that code. The monitor is searched at its cancelling code at ladder levels 0 and 15.
 
 .. list-table::
    :header-rows: 1
 
    * - Search
-     - d0 trim code
-     - Monitor trim code
+     - Trim code
      - Monitor level
+     - Slicers
+     - Window
+     - Halvings
    * - 0
      - 0
-     - 0
      - 8
+     - all five
+     - ±96 mV about 0
+     - 6 (3 mV bins)
    * - 1
-     - -64
-     - +63
+     - c - 4
      - 8
+     - all five
+     - ±32 mV about the expected threshold
+     - 8 (0.25 mV)
    * - 2
-     - +63
-     - 0
-     - 0
+     - c + 4
+     - 8
+     - all five
+     - ±32 mV
+     - 8
    * - 3
-     - +32
+     - c
      - 0
+     - all five
+     - ±32 mV (monitor ±64 mV)
+     - 7
+   * - 4
+     - c
      - 15
+     - monitor
+     - ±64 mV
+     - 7
 
-``slicer_offset`` is the threshold of search 0. ``trim_gain`` is the least-squares slope of threshold against trim code, over the four searches for d0 and searches 0 and 1 for the monitor. The ladder's outputs are read by an operating point at each of the 16 levels in a deck of the ladder alone, because the monitor's reference pair draws no current at DC. The monitor follows them with a gain near one, taken for each half of the ladder as the threshold of search 2 or 3 less the monitor's offset, over the ladder's own level 0 or 15. ``ladder`` holds each level times the gain of its half, so the model's monitor threshold ``ladder[level] + slicer_offset[mon] + trim_gain[mon] * trim`` meets the measured thresholds at levels 0, 8 and 15.
+Here c is each slicer's own cancelling code. Every later window is centred on the threshold at code 0 plus 1.4 mV a code and the ladder's nominal level (-190, 0 and +155 mV at levels 0, 8 and 15). The monitor's wider window covers its ladder gain of 0.82 to 1.07 at the corners. The deck prints each search's code, level and window, the cancelling code, and each step and decision. The script replays them, so a missing or inconsistent step, a code or window other than the schedule gives from the searches before it, or a threshold at the edge of its window fails the run.
+
+``trim_gain`` is the least-squares slope of threshold against trim code over the searches about the cancelling code at level 8 (three for the data and edge slicers, two for the monitor), which is where training ends. ``slicer_offset`` is that line's value at code 0, so the model's threshold ``slicer_offset + trim_gain * trim`` meets the transistors' about the trained code. It differs from the threshold measured at code 0 by the trim DAC's curvature, and ``measured.json`` keeps both (``threshold_at_zero`` and ``cancelling_code``). A single line over the whole trim range put the code that cancels a 40 mV offset one code away from the transistors' (design review T11).
+
+Each transient reads the decision of the second clock edge from the precharged state, as the cell testbenches do. On the first edge the monitor's trim gain reads 12% lower (1.194 against 1.344 mV at tt), because the ladder's outputs have not yet settled against the monitor's kickback. From the second to the fourth edge the thresholds at the trim code ends moved by less than 0.3 mV.
+
+The ladder's outputs are read by an operating point at each of the 16 levels in a deck of the ladder alone, because the monitor's reference pair draws no current at DC. Reading them in the slicer deck instead added 36 CPU s at tt (16 operating points of the whole deck, from the command line), where the ladder deck takes 0.5 s under sign-off. The monitor follows the ladder with a gain near one, taken for each half as the threshold of search 3 or 4 less the monitor's line at its cancelling code, over the ladder's own level 0 or 15. ``ladder`` holds each level times the gain of its half, so the model's monitor threshold ``ladder[level] + slicer_offset[mon] + trim_gain[mon] * trim`` meets the measured thresholds at levels 0, 8 and 15.
+
+The lane bench searches the data and edge slicers once more at their trained codes (``residual_case()``) with the same deck, as described in ``doc/datasheet.rst``.
 
 Slicer noise
 ------------
@@ -318,4 +340,4 @@ The ``.dc`` sweeps run with the default tolerances. At ff a sweep point often fa
 Tests
 -----
 
-``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner, the parsing of a slicer log with a dropped step or a garbled line and d0's figures given to d1, e0 and e1, the demux and divider on every slicer output of the slicer and noise decks, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, the first rank's setup and hold from a log of known boundaries in either order, with a dropped step, a search that never fails and a missing clock to q, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_clock_char.py`` checks the demux and first-rank times on waveforms with known edges (each demux's high time and retiming delay, the divider's edges, the clock leaf, a rising and a falling output's clock to q, the monitor's taken from e0), an output that never changes and a missing waveform, the reversing input and the kit cells written only when the netlist lacks them. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.
+``tests/test_characterise.py`` checks the measurement code without ngspice: the pulse, bulk delay and swing of a linear front end with a known symbol response, the zero-mode residual and the worst of four codes in both orders, the replay of a bisection at known thresholds with missing, inconsistent and out-of-window steps, trim codes and gains, the search windows against the thresholds of every corner at offsets of 0 and ±40 to 60 mV, a slicer log of five slicers with unequal offsets and gains (each keeps its own), a trim that flattens toward its ends (the gain is the slope about the cancelling code, and the model's line crosses zero within a fifth of a code of the transistors'), the cancelling code's rounding and range, a log with a dropped step, a garbled line, a missing search, a moved window or a search about the wrong code, the residual search at given codes and one beyond its window, the slicer deck's instance lines against the lane's (own inputs, lane trim pins, the lane's demuxes, ladder, bias and master divider, a changed cell taken as the lane has it, and a lane whose slicer misses the CTLE output or its trim port), the two's-complement trim bits the deck computes for every code, the demuxes of the noise deck, the ladder deck's level codes, the front-end deck's boost code of every run, the scaling of the DCO table by the loaded ring and the nominal code that follows, the first rank's setup and hold from a log of known boundaries in either order, with a dropped step, a search that never fails and a missing clock to q, and the writer and reader of ``model.par`` with garbled and missing input. ``tests/test_clock_char.py`` checks the demux and first-rank times on waveforms with known edges (each demux's high time and retiming delay, the divider's edges, the clock leaf, a rising and a falling output's clock to q, the monitor's taken from e0), an output that never changes and a missing waveform, the reversing input and the kit cells written only when the netlist lacks them. ``tests/test_dco_bench.py`` checks the clock code: the Gray decoding of the ``.dc`` deck and the return to code order, the sparse fine sweep's codes and the 256 currents built from it for a DAC of known unequal segments, the anchor run's codes, frequencies, currents and missing records, the tap routes and the receivers on each clock of ``clock_body()``, the taps that rotated selectors share, the settings of the phase run and their schedule, the phase tables fitted from known delays and selector offsets (and a run that leaves a code unread, a selector untied or no reference), ring periods, phases and pulls of known waveforms.

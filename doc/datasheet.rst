@@ -43,7 +43,7 @@ receiver energy, monitor gated      13.62 pJ/bit       14.39 pJ/bit       14.16 
 PRBS run, CPU a UI                  8.38 s             6.83 s             9.64 s             8.52 s
 =================================== ================== ================== ================== ================== ===================
 
-Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder). Every trim is 0, because the lane's slicers carry no mismatch and the characterisation measures d1, e0 and e1 as d0 (``doc/characterise.rst``).
+Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder). In the runs above every trim was 0, because the lane's slicers carry no mismatch and the characterisation then measured d1, e0 and e1 as d0. The characterisation now measures each slicer as the lane instantiates it (``doc/characterise.rst``), and the trims and thresholds it leads to are given under *Slicer thresholds at the trained codes* below.
 
 .. image:: img/eye_lane_tt.png
 
@@ -75,6 +75,17 @@ first rank power                    0.339 mW           0.305 mW           0.373 
 =================================== ================== ================== ==================
 
 The setup and hold are the least over the ten outputs at the trained codes, with the monitor at code 8. The ``capture`` bench gives them over every data and monitor code (below). On the short channel at tt (``lane_short``, same run) the first rank read 0 errors in 140 bits, with 497.5 ps of setup and 1976.6 ps of hold and 0.338 mW.
+
+Slicer thresholds at the trained codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+After training, the lane bench searches the threshold of each data and edge slicer at its trained trim code on the lane's own instance, in a deck of the four slicers as ``spice/rx_lane.spice`` instantiates them, with their demuxes and master divider, each on its own input (``residual_case()`` of ``tools/characterise.py``, 9 halvings of ±100 mV, 0.39 mV bins). The trained code is set on the lane's trim pins, so the trim DAC inside each slicer applies it. The bench prints each threshold in mV and in LSBs of that slicer's characterised trim gain, and ``trim_residual_lsb``, the largest magnitude of the four, which must be at most 2 LSB at every corner (row ``trim_residual``).
+
+The bench also compares the model and the transistors at the d0 slicer's sampling instant. The model's margin is its noiseless CTLE output (``samples.txt`` of its training) at the mean of its d0 phase record, against its trained d0 threshold, over the bits of the PRBS7 period that the lane's d0 sampled. The transistors' margin is the CTLE output of the lane run at each rising ``ckd0`` edge in the compared window against d0's threshold from the search above. Each margin is the smaller of the lowest one's height above the threshold and the highest zero's depth below it, and ``d0_margin_error_pct`` is the model's against the transistors'.
+
+SLICER_TABLE
+
+The 40 mV case is a scratch copy with ``runs/trim/d0_offset_40mv.patch`` (a source of 40 mV in series with d0's input), recorded in ``runs/trim/d0_offset_40mv_tt.txt``. A copy with 40 mV on d1 and the characterisation giving d1, e0 and e1 the figures of d0, as it did before it measured each instance (``tests/faults/trim_residual_unseen.patch``), trains d1 near code 0 and fails the row (``runs/checks/trim_residual.txt``).
 
 Capture at the first rank
 ~~~~~~~~~~~~~~~~~~~~~~~~~

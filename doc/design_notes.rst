@@ -732,3 +732,16 @@ Capture bench at the crossed corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: the capture bench, run at the four crossings through a copy of ``tools/crossed_corners.py`` that allowed it, stopped at once with "no step limit for corner ss_cold" (and likewise at the other three). Cause: the bench keys its start codes, step limits and load ratios by the names tt, ss and ff only. Not fixed: the crossings' headroom and swing come from the phase scan's headroom run instead (``runs/crossed/*_phases.txt``), and their first-rank setup and hold were not measured.
+
+Trim path to the lane's slicers
+-------------------------------
+
+Slicer offsets that never reached the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with 40 mV in series with the input of one lane slicer, the model trained that slicer's trim as if it had no offset (design review T11). Cause: the slicer deck bisected fresh copies of the generic ``slicer`` and ``mon_slicer`` cells, d0 and the monitor only, and gave d1, e0 and e1 the figures of d0, so nothing in ``spice/rx_lane.spice`` reached ``model.par``. The trim gain was one straight line over codes -64 to +63. Fix: the slicer deck copies the lane's own five instance lines with their demuxes, ladder, bias cell and master divider, each slicer on its own input, and fits each trim gain about the code that cancels that slicer's offset (``doc/characterise.rst``). The lane bench then bisects each data and edge slicer at its trained code (``trim_residual_lsb``, at most 2 LSB). The runs are recorded in ``runs/trim/``.
+
+Ladder levels in the slicer deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: reading the ladder's 16 levels by operating point inside the five-slicer deck raised its CPU from 81 to 118 s at tt (command line). Cause: each operating point of the whole deck needs gmin stepping through the metastable latches of five slicers and five demuxes. Fix: the levels stay in the deck of the ladder alone, which takes 0.5 s under sign-off.
