@@ -804,3 +804,16 @@ Missing decisions in the lane's bit count
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Symptom: on synthetic waveforms, ``measure.rank_words`` and ``measure.demux_decisions`` read a clock that stopped early, a slicer clock that skipped an edge, an output that never moved and outputs held at 0.5, 0.9 and 1.3 V without complaint. Cause: they dropped the reads after a stopped clock, paired a demux read with the wrong slicer edge after a skipped one, and took any voltage above or below half the supply as a bit. Fix: the first rank's clock must rise evenly from the start of the read to within 1.5 periods of the waveform's end, every demux read must take exactly the two slicer clock edges since the one before (an even spacing from the waveform's start would trip on the ring's start-up, whose first d0 edges in the lane at tt are 1.725 to 1.99 ns apart), ``rclk`` must rise to within 1.5 periods of the end, every read must lie in the lower or upper quarter of the supply, and an output that holds one level at every read raises. ``compare_bits`` takes the positions that hold no decision (``missing``), each an error at every lag. The lane at tt (``signoff sim signoff/eyemap.toml lane --corner tt``) read again with the mended code gave the same 0 errors in 140 bits at the first rank and the same 120 decisions per demux. Note that the lane bench still puts ``1 - bits[k]`` in place of a missing demux decision, which counts as correct whenever the chosen lag is not 2 and the neighbouring bit differs. It should pass those positions as ``missing``. Shown by ``tests/test_measure.py``, which failed 23 of 192 on the former code (``runs/checks/bit_count_missing_decision.txt``).
+
+Trim path to the lane's slicers
+-------------------------------
+
+Slicer offsets that never reached the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: with 40 mV in series with the input of one lane slicer, the model trained that slicer's trim as if it had no offset (design review T11). Cause: the slicer deck bisected fresh copies of the generic ``slicer`` and ``mon_slicer`` cells, d0 and the monitor only, and gave d1, e0 and e1 the figures of d0, so nothing in ``spice/rx_lane.spice`` reached ``model.par``. The trim gain was one straight line over codes -64 to +63. Fix: the slicer deck copies the lane's own five instance lines with their demuxes, ladder, bias cell and master divider, each slicer on its own input, and fits each trim gain about the code that cancels that slicer's offset (``doc/characterise.rst``). The lane bench then bisects each data and edge slicer at its trained code (``trim_residual_lsb``, at most 2 LSB). The runs are recorded in ``runs/trim/``.
+
+Ladder levels in the slicer deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Symptom: reading the ladder's 16 levels by operating point inside the five-slicer deck raised its CPU from 81 to 118 s at tt (command line). Cause: each operating point of the whole deck needs gmin stepping through the metastable latches of five slicers and five demuxes. Fix: the levels stay in the deck of the ladder alone, which takes 0.5 s under sign-off.
