@@ -635,9 +635,11 @@ def lane_run(bench, header, netlist, corner, vdd, bias_scale, work):
         raise BenchError("no demux decisions after settling")
     start = indices[0]
 
-    # a missing decision counts as an error
-    stream = [received.get(k, 1 - bits[k]) for k in range(start, indices[-1] + 1)]
-    demux_errors, demux_checked, lag = compare_bits(bits[start + 2:], stream, settle=4, max_lag=4)
+    # a missing decision is an error at every lag
+    span = range(start, indices[-1] + 1)
+    stream = [received.get(k, 0) for k in span]
+    absent = [position for position, k in enumerate(span) if k not in received]
+    demux_errors, demux_checked, lag = compare_bits(bits[start + 2:], stream, settle=4, max_lag=4, missing=absent)
     figures["demux_bit_errors"] = demux_errors
     figures["demux_bits_checked"] = demux_checked
     figures["bit_lag_ui"] = lag - 2
