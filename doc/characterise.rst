@@ -258,6 +258,8 @@ Figures are from the schematic netlists (``make netlists``) with ``python3 tools
      - -0.124%
      - +0.067%
 
+The slicer rows above are from the deck of d0 and the monitor alone, with one line over the whole trim range. The deck of the lane's five instances, fitted about the cancelling code, gave in the ``lane`` benches' characterisations (``signoff sim signoff/eyemap.toml lane --corner CORNER``, ``char/measured.json``) trim gains of 1.556 and 1.525 mV a code at tt, 1.525 and 1.463 at ss and 1.587 and 1.525 at ff (data slicers and monitor), so the slope about the trained code is 5 to 12% steeper than the whole-range line. Their slicer offsets, the lines' values at code 0, lie within 0.1 mV of zero at every corner.
+
 The demux and first-rank keys below are from the characterisation of the ``model`` bench at each corner (``signoff sim signoff/eyemap.toml model --corner CORNER``, ``char/measured.json``), on the demux cell whose outputs both change on the rising ``rclk`` edge. Times of the divider are in a frame that starts at the d0 clock's rising edge.
 
 .. list-table::
