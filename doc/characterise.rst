@@ -333,7 +333,7 @@ Run time
 
 With the first rank in the phase run and the rank deck, the ``model`` bench's characterisation took 165.8, 218.4 and 244.6 CPU s at tt, ss and ff (phase run 68.0, 91.5 and 138.5 s, rank deck 11.9, 6.9 and 7.7 s), one bench at a time on a machine shared with other jobs. ``measured.json`` gives them as ``cpu_s``, and the command line prints them as ``cpu_s_*``.
 
-The phase run takes most of the time, because the receivers cost about twice the rest of the clock network per simulated nanosecond, and about 1.7 times as much at ff as at tt. Without them the same run took 19, 19 and 29 CPU s. These runs stay 11 to 14 s under the plan's 180 CPU s a corner at tt and ss and exceed it by 76 s at ff. The extracted DCO, at 1.3 to 1.5 times the schematic's CPU in the anchors and the phase run, would add about 23 to 40 s at tt and ss and 39 to 65 s at ff. The slicer deck with all four data slicers took three times the CPU of d0 and the monitor alone (78 against 26 s at tt). A phase run with a 15 ns first setting and 4 ns steps (2 ns read) took 8 and 26 s less at ss and ff, but moved the ss tables by up to 10 ps, raised the fit residual to 3.0 and 2.2 ps and read a pull of 0.117% at ss, so the settings stay as above.
+The phase run takes most of the time, because the receivers cost about twice the rest of the clock network per simulated nanosecond, and about 1.7 times as much at ff as at tt. Without them the same run took 19, 19 and 29 CPU s. These runs stay 11 to 14 s under the plan's 180 CPU s a corner at tt and ss and exceed it by 76 s at ff. The extracted DCO, at 1.3 to 1.5 times the schematic's CPU in the anchors and the phase run, would add about 23 to 40 s at tt and ss and 39 to 65 s at ff. The slicer deck of the lane's five instances with the searches about each cancelling code (36 transients) took 96.1 CPU s at tt, against 39.2 s for the former deck of d0 and the monitor alone (32 transients), both run from the command line one after the other on the same shared machine with the sign-off header of the tt lane run. In the lane benches' characterisations it took 106, 105 and 137 CPU s at tt, ss and ff, and the whole characterisation 259, 272 and 374 CPU s, above the plan's 180 s (``cpu_characterise`` in ``signoff/pending``). The lane's own search at the trained codes took 13 to 18 CPU s. A phase run with a 15 ns first setting and 4 ns steps (2 ns read) took 8 and 26 s less at ss and ff, but moved the ss tables by up to 10 ps, raised the fit residual to 3.0 and 2.2 ps and read a pull of 0.117% at ss, so the settings stay as above.
 
 The figures that follow are from scratch decks of the schematic built from ``clock_body()`` at band 7, fine 128, without the receivers. In 30 ns of the DCO with its six selectors and cml2cmos at the 40 ps limit, ngspice took 1379 time points (268 of them rejected) and 16196 iterations at ff, against 771 points (none rejected) and 3536 iterations at tt. The rejections come from the truncation error at the output edges of cml2cmos. A larger ``itl4`` left them unchanged, the same network without its cml2cmos took 768 points at ff, and one cml2cmos with its output and dummy inverters removed rejected 3 points in 30 ns instead of 55. The lane and its clock run hold the same six cml2cmos.
 

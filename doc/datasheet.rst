@@ -83,7 +83,31 @@ After training, the lane bench searches the threshold of each data and edge slic
 
 The bench also compares the model and the transistors at the d0 slicer's sampling instant. The model's margin is its noiseless CTLE output (``samples.txt`` of its training) at the mean of its d0 phase record, against its trained d0 threshold, over the bits of the PRBS7 period that the lane's d0 sampled. The transistors' margin is the CTLE output of the lane run at each rising ``ckd0`` edge in the compared window against d0's threshold from the search above. Each margin is the smaller of the lowest one's height above the threshold and the highest zero's depth below it, and ``d0_margin_error_pct`` is the model's against the transistors'.
 
-SLICER_TABLE
+Figures from ``signoff sim signoff/eyemap.toml lane --corner CORNER`` at e9ec8ff (``runs/trim/lane_tt.txt``, ``lane_ss.txt``, ``lane_ff.txt``), schematic with the extracted DCO, long channel, on a machine shared with other jobs. The thresholds at code 0 come from the characterisation's first search, whose 3 mV bins put -1.5 mV for a threshold between -3 and 0 mV. The trim gains are those about each slicer's cancelling code, and every trim gain and threshold is measured on the lane's own instance.
+
+============================== ======================= ======================= ======================= ======================= =============
+Figure                         tt                      ss                      ff                      tt, 40 mV on d0         limit
+============================== ======================= ======================= ======================= ======================= =============
+threshold at code 0, d0 (mV)   -1.5                    -1.5                    -1.5                    +40.5
+threshold at code 0, d1 to mon -1.5 -1.5 -1.5 -1.5     -1.5 -1.5 -1.5 -1.5     -1.5 -1.5 -1.5 -1.5     -1.5 -1.5 -1.5 -1.5
+trim gain, d0 (mV a code)      1.5562                  1.5250                  1.5875                  1.5250
+trim gain, d1 to mon           1.556 1.556 1.556 1.525 1.525 1.525 1.525 1.463 1.587 1.587 1.587 1.525 1.556 1.556 1.556 1.525
+slicer_offset, d0 (mV)         +0.094                  +0.042                  -0.021                  +39.292
+trained trims, d0 d1 e0 e1     -1 0 -1 -1              0 -1 0 -1               0 0 0 0                 -26 0 -1 -1
+threshold at trained code, d0  -1.37 mV                -0.20 mV                -0.20 mV                -0.59 mV
+threshold at trained code, d1  -0.20 mV                -1.37 mV                -0.20 mV                -0.20 mV
+threshold at trained code, e0  -1.37 mV                -0.20 mV                -0.20 mV                -1.37 mV
+threshold at trained code, e1  -1.37 mV                -1.37 mV                -0.20 mV                -1.37 mV
+trim_residual_lsb              0.88 LSB                0.90 LSB                0.12 LSB                0.88 LSB                at most 2 LSB
+d0 phase, model and lane (UI)  0.5037, 0.4989          0.5200, 0.5023          0.5079, 0.4972          0.5037, 0.4990
+d0 margin, model               271.78 mV               222.94 mV               223.40 mV               272.89 mV
+d0 margin, transistors         270.86 mV               223.16 mV               221.45 mV               271.48 mV
+d0 margin, model against lane  0.34%                   0.10%                   0.88%                   0.52%
+PRBS7 bit errors, first rank   0 in 140                0 in 140                0 in 141                0 in 140                0
+slicer deck, characterisation  106 CPU s               105 CPU s               137 CPU s               105 CPU s
+characterisation, total        259 CPU s               272 CPU s               374 CPU s               256 CPU s
+residual search                13.3 CPU s              17.5 CPU s              12.9 CPU s              14.1 CPU s
+============================== ======================= ======================= ======================= ======================= =============
 
 The 40 mV case is a scratch copy with ``runs/trim/d0_offset_40mv.patch`` (a source of 40 mV in series with d0's input), recorded in ``runs/trim/d0_offset_40mv_tt.txt``. A copy with 40 mV on d1 and the characterisation giving d1, e0 and e1 the figures of d0, as it did before it measured each instance (``tests/faults/trim_residual_unseen.patch``), trains d1 near code 0 and fails the row (``runs/checks/trim_residual.txt``).
 
