@@ -158,7 +158,7 @@ Settings 1 to 3 move each selector by one load step within its tap, which settle
 
 ``clock_skew_ps`` gives, for d0, d1, e0, e1 and the monitor, the clock's delay after the ring's rising tap in the last setting (the lane's codes) less the delay that the model gives it, in ps. The model places e0 ``phase_edge`` after d0, d1 and e1 half a ring period after d0 and e0, and the monitor at ``phase_mon`` of its code 8, all from d0. So d0 and e0 read 0 by construction, d1 and e1 carry their static skew against their partners (another cml2cmos instance on the inverted taps, with its own load), and the monitor the fit's residual at code 8. The phase run saves ``ckd1`` for this. At tt the skews were 0, -2.5, 0, -0.3 and -2.0 ps.
 
-``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and the monitor's enable reaches no device of the clock network, because its selector runs on ``clk_en``: those four values are 0. At ss the ring is still settling from its start, and its frequency falls by about 0.05% between the two settings (36 to 51 ns after ``dco_en`` rises), so the pull there (0.049%, with or without the receivers) is that drift, as it was in the earlier run of 24 segments (0.094%). The ``dco`` bench measures the pull on settled runs at the converged step limit.
+``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and those three values are 0. The monitor's enable gates only the monitor slicer's clock and the ladder, and the ``dco`` bench's pull run reads its pull (``pull_mon_en_pct``, 0.0033% at tt) within the floor of its reference segments, so the seventh value is 0 as well. At ss the ring is still settling from its start, and its frequency falls by about 0.05% between the two settings (36 to 51 ns after ``dco_en`` rises), so the pull there (0.049%, with or without the receivers) is that drift, as it was in the earlier run of 24 segments (0.094%). The ``dco`` bench measures the pull on settled runs at the converged step limit.
 
 The last setting also gives the frequency of the loaded ring at that code. ``dco_freq`` is the DCO-alone table scaled by the ratio of that frequency to the table's own, and holds band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry of the scaled table nearest 500 MHz, and ``ui_s`` is half its period. The ratio is taken at the phase run's code because it depends on the code. With the tap route estimates and the receivers the loaded ring ran 0.140% below the DCO alone at tt (band 6, fine 70), 0.124% below at ss and 0.067% above at ff, against 0.049% below, 0.003% above and 0.195% above with 30 fF loads and no tap routes. The nominal code can then lie a few fine steps from the phase run's code, or in a neighbouring band at nearly the same frequency. A few fine steps move the phase tables by about 0.1% of their values, less than their repeatability.
 

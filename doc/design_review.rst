@@ -182,7 +182,7 @@ The first transistor lane was read and run at tt after it closed, and a reading 
 Review of the trained lane at every corner
 ------------------------------------------
 
-The landed lane was read at every corner, with its benches, logic and model, and a clean clone's ``.ci/run`` was run. The cases below are those fixed so far. The others (T5 to T8, T10 and T11) stand in ``signoff/pending`` as ``review_T5`` to ``review_T11`` until their parts are built.
+The landed lane was read at every corner, with its benches, logic and model, and a clean clone's ``.ci/run`` was run. Every case below has its fix, and each new check was shown once to fail on its own fault in a copy (``runs/checks/``).
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +213,38 @@ The landed lane was read at every corner, with its benches, logic and model, and
      - high
      - ``make extracted`` merges each of the 241 parallel groups of Magic's extraction into one device with ``m`` (``tools/merge_parallel.py``), keeping all 1,217 capacitors and the junction areas. ``cells/dco.sch`` has no ``cw_*`` loads, and both configurations name the merged netlist with their ``extracted`` key, so the dco, model, lane and lane_short benches and the characterisation simulate the drawn DCO. The lane adds its own estimate of the tap routes to the selectors (``cw_tap0`` to ``cw_tap7``, 14 fF each).
      - the dco rows, ``dco_pull`` and every lane, model and agreement row at tt, ss and ff in ``.ci/run``; the datasheet's extracted wiring against the estimates
+   * - T5
+     - The RTL unit benches exited 0 on a failed case. With a wrong reset value in ``rtl/trim.sv`` the script printed "5 passed, 1 failed" and ``make test`` went on.
+     - high
+     - ``tests/misses`` is the one list of known misses, read by ``tools/misses.py``. Both unit bench scripts, ``tests/conftest.py`` and the logic bench fail on a failing case that the list does not name, print a listed one with its reason, and fail on a garbled list, a missing or miscounted summary, a case named twice, a compile error or a crash. Every testbench case prints its own ``PASS`` or ``FAIL`` line. ``make test`` prints the list first.
+     - ``tests/faults/trim_reset_value.patch`` makes ``make rtl-test`` fail and ``make test`` stop (``runs/checks/rtl_unit_misses.txt``, and a pytest case that applies it to a copy)
+   * - T6
+     - The margin counted the slicer's noise alone, an assumed 3 ps of jitter and a 0.2 ps per-cycle DCO walk that no run measured, and no clock skew, and the agreement compared the front end with itself.
+     - medium
+     - Characterisation takes the input-referred noise of the transmitter's legs, termination, CTLE and slicer together from ``.noise`` at every boost code, the ring's period jitter from a seeded ``trrandom`` run with each stage's noise from ``.noise`` injected at the ring's own nodes (``tools/dco_jitter.py``), and each slicer clock's skew from the phase run. The model's ring walks by the measured jitter, and the margin adds the ring's walk over the loop's latency and the assumed 3 ps for the clock path after the ring, and offsets each data slicer by its skew. The model bench prints every term. The lane prints the model's voltage margin at the trained d0 instant beside the transistors' at the same instant.
+     - the model bench at tt, ss and ff (``dco_jitter_ps``, ``noise_assumed_mv``, ``rj_assumed_ps``, ``clock_skew_ps`` beside each margin; the datasheet's margin table); ``runs/numerics/dco_jitter_step.txt``; ``d0_margin_error_pct`` of the lane; ``runs/checks/noise_output_referred.txt``, ``jitter_*.txt``, ``margin_skew_sign.txt``
+   * - T7
+     - No training moved the threshold, because every training ended at the middle level, and the trim ratio register was never written from the measured trim gain.
+     - medium
+     - The harness writes ``TRIM_RATIO`` from the characterised trim gain before START. Two logic bench cases train on an eye moved by +36 mV and -36 mV at the CTLE output, and their thresholds must land within half a ladder step and one trim step of the eye's centre. On the long channel's own eye (about 276 mV each way at d0's phase) training cannot move the middle level, because the eye is wider than the ladder's 180 mV, so these cases scale the pulses by 0.45.
+     - ``runs/checks/logic_eye_offset.txt`` (threshold sign swapped, and half the step) and ``logic_trim_ratio.txt`` (ratio left at reset)
+   * - T8
+     - Cases that could not see their fault: the end-band cases started at band 8, the cdr bench passed one failure without checking which, the reset test sampled once in IDLE, and a missing lane decision or a ``max`` for a ``min`` in the margin passed every test.
+     - medium
+     - The ``band0`` and ``band15`` cases put the reference in band 0 and band 15, which the neighbouring band cannot reach. ``tb/cdr_tb.sv`` passes its ``swapped_sign`` case only when it fails as a swapped detector should. The reset test writes START and checks every output and every register at every cycle through training. A clock that stops or skips, an output that never moves and a missing demux decision are errors in the lane's bit count. The margin's worst over the data slicers has a known-answer test in both orders.
+     - ``runs/checks/logic_end_band.txt``, ``cdr_swapped_case.txt``, ``reset_through_training.txt`` (the trainer's resets removed give 4 unknown outputs), ``bit_count_missing_decision.txt``, ``margin_worst_max.txt``
    * - T9
      - The characterisation loaded every ``cml2cmos`` with an ideal 30 fF where the lane's slicer and demux clock pins hang, and each slicer output with an ideal 8 fF.
      - medium
      - The phase run and the ``dco`` bench's pull run drive the lane's own slicer, demux and divider clock pins from each ``cml2cmos``, with the tap route estimates, and the slicer deck loads each slicer output with its demux on a real divider. The loads moved the monitor table 16 to 35 ps earlier against d0 at tt and the data table by -5 to +3 ps.
      - ``runs/phases/loads_tt.txt``, ``loads_ss.txt`` and ``loads_ff.txt`` (tables and pull before and after); the ``dco`` bench's pull run, which drives the same receivers (``dco_pull`` at tt, ss and ff)
+   * - T10
+     - Stale records: the logic bench's parameter set, superseded design notes, the monitor-enable pull quoted with three figures, and review rows 13 and L6.
+     - low
+     - ``tests/cases/model_tt/model.par`` is remade by its generator at the commit its README names. Superseded notes say so and name what replaced them, and rows 13 and L6 describe the CDR's three-LSB step and the search's windows. The monitor-enable pull was measured again and found to be 0.8% at tt: the monitor slicer's enable cut its bias branch, which moved the bias cell's shared gate line. The slicer now gates only its clock, and the ``dco`` bench's pull run gates the monitor in one segment (``pull_mon_en_pct``, 0.0033% at tt).
+     - ``tests/cases/model_tt/README.md``; the ``dco`` bench at tt, ss and ff; the design note "Monitor slicer's enable pulled the DCO through the bias cell"
+   * - T11
+     - Characterisation measured fresh copies of the slicer cell, and copied d0's threshold to d1, e0 and e1, so an offset on one lane slicer never reached ``model.par``, and nothing showed the trim cancelling an offset on the transistors.
+     - medium
+     - Characterisation bisects the lane's own five slicer instances, taken from ``spice/rx_lane.spice`` with their loads, each on its own input, and fits each trim gain about the code that cancels its offset. The lane bench bisects each data and edge slicer's threshold at its trained code on its instance and prints it, and the row ``trim_residual`` (a row of the project's own) holds the worst within 2 trim LSBs at every corner. With 40 mV on d0 (a recorded patch on a copy), characterisation read 39.3 mV, training chose code -26, and the transistors' threshold was -0.59 mV (-0.38 LSB), with 0 errors in 140 bits at tt.
+     - ``trim_residual`` at tt, ss and ff; ``runs/trim/d0_offset_40mv_tt.txt`` and ``lane_tt.txt``; ``runs/checks/trim_residual.txt``

@@ -178,8 +178,9 @@ def clock_body(band, fine, controls, vdd, bias_scale, receivers=False, flips_ns=
     """Sources and instances of the DCO with the lane's six selectors and cml2cmos.
 
     controls maps a selector name to a code or to a list of (time_s, code). As in the lane, every
-    selector runs on clk_en, and mon_en reaches no device here. With receivers, each cml2cmos drives
-    the lane's slicer, demux or divider clock pins instead of SLICER_CLOCK_LOAD_F.
+    selector runs on clk_en. With receivers, each cml2cmos drives the lane's slicer, demux or divider
+    clock pins instead of SLICER_CLOCK_LOAD_F, and mon_en (monitor, a level or (time_s, level) steps)
+    gates the monitor slicer and the ladder.
     """
     codes = dict(LANE_CODES, **controls)
     unknown = set(codes) - set(CONTROLS)
@@ -909,7 +910,7 @@ def phase_tables(header, netlist, work, vdd, bias_scale, band, fine, max_step_ps
     phase_data, phase_mon, phase_edge, residual = phase_figures([settings[k] for k in kept],
                                                                 [phases[k] for k in kept], period)
     pull = abs(frequencies[pulled[0]] / loaded - 1.0)
-    # the monitor's enable reaches no device of the clock network, because its selector runs on clk_en
+    # the monitor's enable moves the ring by less than the dco bench's floor (pull_mon_en_pct), so it is 0 here
     dco_pull = np.array([pull if name in PULL_CODES else 0.0 for name in ("d0", "d1", "e0", "e1", "mon", "div")]
                         + [0.0])
     skews = clock_skews([phases[k] for k in references], period, phase_edge, phase_mon)
