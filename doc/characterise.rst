@@ -158,7 +158,7 @@ Settings 1 to 3 move each selector by one load step within its tap, which settle
 
 ``clock_skew_ps`` gives, for d0, d1, e0, e1 and the monitor, the clock's delay after the ring's rising tap in the last setting (the lane's codes) less the delay that the model gives it, in ps. The model places e0 ``phase_edge`` after d0, d1 and e1 half a ring period after d0 and e0, and the monitor at ``phase_mon`` of its code 8, all from d0. So d0 and e0 read 0 by construction, d1 and e1 carry their static skew against their partners (another cml2cmos instance on the inverted taps, with its own load), and the monitor the fit's residual at code 8. The phase run saves ``ckd1`` for this. At tt the skews were 0, -2.5, 0, -0.3 and -2.0 ps.
 
-``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and those three values are 0. The monitor's enable gates only the monitor slicer's clock and the ladder, and the ``dco`` bench's pull run reads its pull (``pull_mon_en_pct``, 0.0033% at tt) within the floor of its reference segments, so the seventh value is 0 as well. At ss the ring is still settling from its start, and its frequency falls by about 0.05% between the two settings (36 to 51 ns after ``dco_en`` rises), so the pull there (0.049%, with or without the receivers) is that drift, as it was in the earlier run of 24 segments (0.094%). The ``dco`` bench measures the pull on settled runs at the converged step limit.
+``dco_pull`` has seven values, the pull of each selector (d0, d1, e0, e1, mon, div) followed by that of the monitor's enable. d0, d1 and the monitor take the relative change of the ring's frequency in setting 4 against setting 5, each read from the ring's zero crossings over the setting's last 4.5 ns. The lane ties e0, e1 and the divider's selector to code 0, so they never move, and those three values are 0. The monitor's enable gates only the monitor slicer's clock and the ladder, and the ``dco`` bench's pull run reads its pull (``pull_mon_en_pct``, 0.0017%, 0.0011% and 0.0048% at tt, ss and ff in the clean run of e22edac) within the floor of its reference segments, so the seventh value is 0 as well. At ss the ring is still settling from its start, and its frequency falls by about 0.05% between the two settings (36 to 51 ns after ``dco_en`` rises), so the pull there (0.049%, with or without the receivers) is that drift, as it was in the earlier run of 24 segments (0.094%). The ``dco`` bench measures the pull on settled runs at the converged step limit.
 
 The last setting also gives the frequency of the loaded ring at that code. ``dco_freq`` is the DCO-alone table scaled by the ratio of that frequency to the table's own, and holds band ``b`` and fine code ``f`` at index 256 b + f. The nominal code is the entry of the scaled table nearest 500 MHz, and ``ui_s`` is half its period. The ratio is taken at the phase run's code because it depends on the code. With the tap route estimates and the receivers the loaded ring ran 0.140% below the DCO alone at tt (band 6, fine 70), 0.124% below at ss and 0.067% above at ff, against 0.049% below, 0.003% above and 0.195% above with 30 fF loads and no tap routes. The nominal code can then lie a few fine steps from the phase run's code, or in a neighbouring band at nearly the same frequency. A few fine steps move the phase tables by about 0.1% of their values, less than their repeatability.
 
@@ -356,7 +356,7 @@ The front end's noise deck and the DCO's two jitter decks took 7.7, 6.1 and 9.3 
 
 With the first rank in the phase run and the rank deck, the ``model`` bench's characterisation took 165.8, 218.4 and 244.6 CPU s at tt, ss and ff (phase run 68.0, 91.5 and 138.5 s, rank deck 11.9, 6.9 and 7.7 s), one bench at a time on a machine shared with other jobs. ``measured.json`` gives them as ``cpu_s``, and the command line prints them as ``cpu_s_*``.
 
-The phase run takes most of the time, because the receivers cost about twice the rest of the clock network per simulated nanosecond, and about 1.7 times as much at ff as at tt. Without them the same run took 19, 19 and 29 CPU s. These runs stay 11 to 14 s under the plan's 180 CPU s a corner at tt and ss and exceed it by 76 s at ff. The extracted DCO, at 1.3 to 1.5 times the schematic's CPU in the anchors and the phase run, would add about 23 to 40 s at tt and ss and 39 to 65 s at ff. The slicer deck of the lane's five instances with the searches about each cancelling code (36 transients) took 96.1 CPU s at tt, against 39.2 s for the former deck of d0 and the monitor alone (32 transients), both run from the command line one after the other on the same shared machine with the sign-off header of the tt lane run. In the lane benches' characterisations it took 106, 105 and 137 CPU s at tt, ss and ff, and the whole characterisation 259, 272 and 374 CPU s, above the plan's 180 s (``cpu_characterise`` in ``signoff/pending``). The lane's own search at the trained codes took 13 to 18 CPU s. A phase run with a 15 ns first setting and 4 ns steps (2 ns read) took 8 and 26 s less at ss and ff, but moved the ss tables by up to 10 ps, raised the fit residual to 3.0 and 2.2 ps and read a pull of 0.117% at ss, so the settings stay as above.
+The phase run takes most of the time, because the receivers cost about twice the rest of the clock network per simulated nanosecond, and about 1.7 times as much at ff as at tt. Without them the same run took 19, 19 and 29 CPU s. These runs stay 11 to 14 s under the plan's 180 CPU s a corner at tt and ss and exceed it by 76 s at ff. The extracted DCO, at 1.3 to 1.5 times the schematic's CPU in the anchors and the phase run, would add about 23 to 40 s at tt and ss and 39 to 65 s at ff. The slicer deck of the lane's five instances with the searches about each cancelling code (36 transients) took 96.1 CPU s at tt, against 39.2 s for the former deck of d0 and the monitor alone (32 transients), both run from the command line one after the other on the same shared machine with the sign-off header of the tt lane run. In the lane benches' characterisations it took 106, 105 and 137 CPU s at tt, ss and ff, and the whole characterisation 259, 272 and 374 CPU s, above the plan's 180 s (``cpu_characterise`` in ``signoff/pending``). The lane's own search at the trained codes took 13 to 18 CPU s. In the clean run of e22edac, with the front end's noise at every boost code and the ring's jitter run, the ten characterisations took 338 to 503 CPU s, of which the slicer deck took 107 to 142 s and the jitter decks 43 to 74 s. A phase run with a 15 ns first setting and 4 ns steps (2 ns read) took 8 and 26 s less at ss and ff, but moved the ss tables by up to 10 ps, raised the fit residual to 3.0 and 2.2 ps and read a pull of 0.117% at ss, so the settings stay as above.
 
 The figures that follow are from scratch decks of the schematic built from ``clock_body()`` at band 7, fine 128, without the receivers. In 30 ns of the DCO with its six selectors and cml2cmos at the 40 ps limit, ngspice took 1379 time points (268 of them rejected) and 16196 iterations at ff, against 771 points (none rejected) and 3536 iterations at tt. The rejections come from the truncation error at the output edges of cml2cmos. A larger ``itl4`` left them unchanged, the same network without its cml2cmos took 768 points at ff, and one cml2cmos with its output and dummy inverters removed rejected 3 points in 30 ns instead of 55. The lane and its clock run hold the same six cml2cmos.
 

@@ -19,31 +19,32 @@ ff     ff      1.89 V    -40 C     low          23 uA
 Lane
 ----
 
-The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, benches ``lane`` and ``lane_short``, schematic with the extracted DCO.
+The lane benches characterise the blocks at the corner (``tools/characterise.py``), train the logic on the real-number model, and run the whole transistor lane with the codes that the logic chose. Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of e22edac, benches ``lane`` and ``lane_short``, schematic with the extracted DCO.
 
 =================================== ================== ================== ================== ================== ===================
 Figure                              tt, long           ss, long           ff, long           tt, short          limit
 =================================== ================== ================== ================== ================== ===================
-trained boost, band, fine           2, 7, 122          1, 14, 84          2, 4, 87           1, 7, 122
-trained data phase, trims           0, all 0           0, all 0           0, all 0           0, all 0
+trained boost, band, fine           2, 7, 122          1, 14, 84          2, 4, 87           0, 7, 122
+trained data phase                  0                  0                  0                  0
+trained trims d0, d1, e0, e1, mon   -1, 0, -1, -1, 0   0, 0, 0, -1, -1    -1, 0, -1, 0, 0    -1, 0, -1, -1, 0
 bit period, characterised table     1000.620 ps        1000.705 ps        1000.851 ps        1000.620 ps
-bit period in the lane deck         999.438 ps         1000.159 ps        999.478 ps         999.400 ps
-DCO period change, idle to data     0.0006%            0.0189%            0.0202%            0.0023%            at most 0.05%
+bit period in the lane deck         999.438 ps         1000.162 ps        999.472 ps         999.397 ps
+DCO period change, idle to data     0.0106%            0.0180%            0.0009%            0.0051%            at most 0.05%
 PRBS7 bit errors, first rank        0                  0                  0                  0                  0
 bits compared after 40 UI           140                140                141                140                at least 127
-eye height at the CTLE output       553.7 mV           450.4 mV           453.3 mV           729.3 mV           at least 60 mV (ss)
-eye width at the CTLE output        0.906 UI           0.932 UI           0.960 UI           0.992 UI           at least 0.55 UI (ss)
-model eye height, width             552.5 mV, 0.912 UI 450.6 mV, 0.934 UI 451.5 mV, 0.964 UI 724.9 mV, 0.996 UI
-model against transistor eye (%)    0.21, 0.56         0.05, 0.21         0.39, 0.39         0.59, 0.42         at most 20
-transmitted transitions, spread     4.4 ps             6.3 ps             5.1 ps             4.6 ps
-e0 landing, walk over the bits      -8.8 ps, 0.7 ps    -5.1 ps, 0.9 ps    -9.8 ps, 0.3 ps    -2.7 ps, 1.0 ps
-d0 landing against the data code    6.6 ps             5.2 ps             9.9 ps             0.4 ps             at most 31 ps
-model edge phase, lane edge phase   +3.4, -10.4 ps     +4.4, -7.2 ps      -0.8, -11.6 ps     +1.5, -2.3 ps
-receiver energy, monitor gated      13.62 pJ/bit       14.39 pJ/bit       14.16 pJ/bit       13.60 pJ/bit       at most 24 pJ/bit (tt)
-PRBS run, CPU a UI                  8.38 s             6.83 s             9.64 s             8.52 s
+eye height at the CTLE output       554.5 mV           450.3 mV           454.3 mV           711.3 mV           at least 60 mV (ss)
+eye width at the CTLE output        0.906 UI           0.932 UI           0.961 UI           0.995 UI           at least 0.55 UI (ss)
+model eye height, width             552.5 mV, 0.912 UI 450.6 mV, 0.934 UI 451.5 mV, 0.964 UI 710.5 mV, 0.998 UI
+model against transistor eye (%)    0.36, 0.57         0.08, 0.21         0.61, 0.31         0.11, 0.30         at most 20
+transmitted transitions, spread     4.6 ps             8.2 ps             4.7 ps             4.3 ps
+e0 landing, walk over the bits      -8.6 ps, 0.8 ps    -5.2 ps, 0.7 ps    -9.7 ps, 0.5 ps    -2.7 ps, 1.2 ps
+d0 landing against the data code    6.3 ps             5.2 ps             9.8 ps             0.4 ps             at most 31 ps
+model edge phase, lane edge phase   +3.1, -10.5 ps     +4.6, -8.0 ps      -0.8, -11.2 ps     -0.5, -2.2 ps
+receiver energy, monitor gated      13.73 pJ/bit       14.48 pJ/bit       14.29 pJ/bit       13.71 pJ/bit       at most 24 pJ/bit (tt)
+PRBS run, CPU a UI                  7.85 s             6.69 s             9.30 s             8.16 s
 =================================== ================== ================== ================== ================== ===================
 
-Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder). In the runs above every trim was 0, because the lane's slicers carry no mismatch and the characterisation then measured d1, e0 and e1 as d0. The characterisation now measures each slicer as the lane instantiates it (``doc/characterise.rst``), and the trims and thresholds it leads to are given under *Slicer thresholds at the trained codes* below.
+Each bench reads its codes from its own model run (``model/train_long/codes.toml`` or ``model/train_short/codes.toml`` in its run folder). The lane's slicers carry no mismatch, so the trims of -1 and 0 cancel the slicers' own systematic threshold of about -1.5 mV at code 0 (below).
 
 .. image:: img/eye_lane_tt.png
 
@@ -62,7 +63,7 @@ Read at the logic's first rank
 
 Every demux output drives one flip-flop of the kit (``spice/first_rank.spice``), clocked by the lane's own ``clk250`` through four kit clock buffers that stand for the flow's clock tree, on a supply source of its own (``vdd_rank``) outside the energy row. Both outputs of a demux change on the rising edge of its ``rclk`` (``doc/cells/demux.rst``). ``clk250`` is the master divider's ``qh``, and the rank takes the outputs on its falling edge, which the tree's inverting root turns into the rising edge at ``clk_leaf``. The bench reads ``r_d0q0``, ``r_d1q0``, ``r_d0q1`` and ``r_d1q1``, in that order, 2 ns after each rising ``clk_leaf`` edge from 42 UI on, and compares the bits with the PRBS over lags of up to 12 UI. A missing or extra ``clk_leaf`` edge fails the bench. The same bits are also read at the demux outputs by the slicer clock edges that took them (``demux_bit_errors``), and the setup and hold of all ten demux outputs against ``clk_leaf`` are measured at the trained codes.
 
-Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, bench ``lane``, schematic with the extracted DCO, long channel.
+Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of e22edac, bench ``lane``, schematic with the extracted DCO, long channel.
 
 =================================== ================== ================== ==================
 Figure                              tt                 ss                 ff
@@ -70,11 +71,11 @@ Figure                              tt                 ss                 ff
 bit errors, bits at the first rank  0, 140             0, 140             0, 141
 bit errors, bits at the demuxes     0, 140             0, 140             0, 140
 latency to the first rank           6 UI               6 UI               5 UI
-setup, hold at the first rank       497.1, 1976.6 ps   569.7, 1878.0 ps   458.6, 2013.5 ps
+setup, hold at the first rank       497.6, 1976.6 ps   570.0, 1877.8 ps   458.2, 2014.8 ps
 first rank power                    0.339 mW           0.305 mW           0.373 mW
 =================================== ================== ================== ==================
 
-The setup and hold are the least over the ten outputs at the trained codes, with the monitor at code 8. The ``capture`` bench gives them over every data and monitor code (below). On the short channel at tt (``lane_short``, same run) the first rank read 0 errors in 140 bits, with 497.5 ps of setup and 1976.6 ps of hold and 0.338 mW.
+The setup and hold are the least over the ten outputs at the trained codes, with the monitor at code 8. The ``capture`` bench gives them over every data and monitor code (below). On the short channel at tt (``lane_short``, same run) the first rank read 0 errors in 140 bits, with 497.3 ps of setup and 1977.0 ps of hold and 0.339 mW.
 
 Slicer thresholds at the trained codes
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -109,17 +110,19 @@ characterisation, total        259 CPU s               272 CPU s               3
 residual search                13.3 CPU s              17.5 CPU s              12.9 CPU s              14.1 CPU s
 ============================== ======================= ======================= ======================= ======================= =============
 
+In the clean run of e22edac (``signoff run signoff/eyemap.toml``, same benches) the trained trims were those of the lane table above, ``trim_residual_lsb`` was 0.88, 0.90 and 0.86 LSB at tt, ss and ff, and the d0 margin was 271.83 mV in the model against 271.31 mV on the transistors at tt (0.19%), 222.94 against 222.75 mV at ss (0.09%) and 221.78 against 220.32 mV at ff (0.66%). On the short channel at tt it was 352.60 against 353.71 mV (0.31%).
+
 The 40 mV case is a scratch copy with ``runs/trim/d0_offset_40mv.patch`` (a source of 40 mV in series with d0's input), recorded in ``runs/trim/d0_offset_40mv_tt.txt``. A copy with 40 mV on d1 and the characterisation giving d1, e0 and e1 the figures of d0, as it did before it measured each instance (``tests/faults/trim_residual_unseen.patch``), trains d1 near code 0 and fails the row (``runs/checks/trim_residual.txt``).
 
 Capture at the first rank
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
-From ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, bench ``capture`` (``doc/capture.rst``), schematic with the extracted DCO: the clock network, slicers, demuxes, dividers and first rank, with every data and monitor code stepped in one run.
+From ``signoff run signoff/eyemap.toml`` on a clean clone of e22edac, bench ``capture`` (``doc/capture.rst``), schematic with the extracted DCO: the clock network, slicers, demuxes, dividers and first rank, with every data and monitor code stepped in one run.
 
 =================================== ================== ================== ================== ===============
 Figure                              tt                 ss                 ff                 limit
 =================================== ================== ================== ================== ===============
-setup at the first rank             505.0 ps (e1)      569.3 ps (e1)      462.4 ps (e1)      at least 150 ps
+setup at the first rank             505.3 ps (e1)      569.3 ps (e1)      462.4 ps (e1)      at least 150 ps
 hold at the first rank              1394.1 ps (mon 0)  1282.8 ps (mon 0)  1466.5 ps (mon 0)  at least 150 ps
 least CML tail Vds - Vdsat          357.2 mV           66.7 mV            558.7 mV           at least 50 mV
 selector swing spread over codes    2.98%              2.58%              2.72%              at most 10%
@@ -130,48 +133,49 @@ The least headroom is the monitor selector's multiplexer tail at tt and ff and t
 Model
 -----
 
-The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff sim signoff/eyemap.toml model --corner CORNER --out build/signoff/modelC_CORNER`` at commit 4aea03b, from the model with parameters from the schematic netlists and the DCO's extracted layout.
+The logic is trained on the real-number model (``model/``, Verilator) with parameters made in ngspice at the corner (``doc/model.rst``, ``doc/characterise.rst``). Figures from ``signoff run signoff/eyemap.toml`` on a clean clone of e22edac, bench ``model``, from the model with parameters from the schematic netlists and the DCO's extracted layout.
 
 =========================================== =================== =================== =================== ================
 Figure                                      tt                  ss                  ff                  limit
 =========================================== =================== =================== =================== ================
-lock from bands 0, 7, 15 and band-6 targets 27.6 us             42.9 us             27.6 us             at most 40 us
+lock from bands 0, 7, 15 and band-6 targets 27.6 us             27.6 us             27.6 us             at most 40 us
 training, long channel                      0.689 ms            0.689 ms            0.689 ms            at most 5 ms
 training, short channel                     0.689 ms            0.689 ms            0.689 ms            at most 5 ms
-margin at 1e-12, long channel               0.698 UI            0.374 UI            0.785 UI            at least 0.25 UI
-margin at 1e-12, short channel              0.776 UI            0.398 UI            0.810 UI            at least 0.4 UI
+margin at 1e-12, long channel               0.776 UI            0.774 UI            0.798 UI            at least 0.25 UI
+margin at 1e-12, short channel              0.844 UI            0.828 UI            0.839 UI            at least 0.4 UI
 random jitter assumed (``rj_assumed_ps``)   3 ps rms            3 ps rms            3 ps rms
-DCO period jitter (``dco_jitter_ps``)       2.95 ps rms         7.86 ps rms         1.92 ps rms
-Gaussian jitter of the margin               9.8 ps rms          25.0 ps rms         6.8 ps rms
+DCO period jitter (``dco_jitter_ps``)       1.63 ps rms         1.94 ps rms         1.45 ps rms
+Gaussian jitter of the margin               5.96 ps rms         6.82 ps rms         5.49 ps rms
 noise at the slicer input, long channel     1.171 mV            1.242 mV            1.073 mV
-noise at the slicer input, short channel    1.163 mV            1.248 mV            1.075 mV
+noise at the slicer input, short channel    1.170 mV            1.242 mV            1.068 mV
 clock offset d0, d1                         +2.1, -0.4 ps       +3.9, +0.6 ps       +2.3, -0.8 ps
 clock skew d1, e1, monitor                  -2.5, -0.3, -2.0 ps -3.3, -0.9, -3.5 ps -3.1, -1.3, -1.6 ps
 =========================================== =================== =================== =================== ================
 
-At ss the lock from band 15 at 0 ppm took 42.9 us, of which 19.5 us in CDR lock, and the short channel's margin is 0.398 UI, so both rows are missed there. Both follow from the ring's period jitter of 7.86 ps at ss, where the DCO runs near the top of band 14 and its stages carry twice the noise current of tt (17.0 against 7.8 pA/sqrt(Hz)). The jitter is measured with noise sources that change every 40 ps, the lane's step limit, and at tt a 10 ps step gave 4.19 ps against 2.87 ps (``runs/numerics/dco_jitter_step.txt``), so these margins are upper bounds.
-
-The margins are estimates from the model's noiseless samples, its CDR phase record, which carries the ring's walk, and the terms above (``tools/margin.py``). The Gaussian jitter is the assumed 3 ps with the ring's walk over ten periods, the loop's latency. The noise is that of the trained boost code, from ``.noise`` of the transmitter's legs, termination, CTLE and slicer, referred to the slicer's input. A clock offset is where a data slicer samples against the model's placement of it, positive when late. It is its own skew, less the mean of e0's and e1's and less the monitor's. The skews are each clock's delay against where the model's selectors put it (d0 and e0 are 0 by construction). The training time is the same on both channels, because the length of a scan is set by its dwell and pixel count. In model time at tt, bring-up takes 23.45 us of frequency acquisition, 2.1 to 3.1 us of CDR lock and 1.45 us of trim (logic bench, ``doc/logic.rst``).
+The margins are estimates from the model's noiseless samples, its CDR phase record, which carries the ring's walk, and the terms above (``tools/margin.py``). The Gaussian jitter is the assumed 3 ps for the clock path after the ring with the ring's walk over ten periods, the loop's latency. The ring's period jitter comes from a seeded transient-noise run with each stage's ``.noise`` injected at the ring's own nodes, and is converged at the lane's 40 ps step (1.64, 1.64 and 1.70 ps at 40, 20 and 10 ps at tt, ``runs/numerics/dco_jitter_step.txt``). The noise is that of the trained boost code, from ``.noise`` of the transmitter's legs, termination, CTLE and slicer, referred to the slicer's input. A clock offset is where a data slicer samples against the model's placement of it, positive when late. It is its own skew, less the mean of e0's and e1's and less the monitor's. The skews are each clock's delay against where the model's selectors put it (d0 and e0 are 0 by construction). The training time is the same on both channels, because the length of a scan is set by its dwell and pixel count. In model time at tt, bring-up takes 23.45 us of frequency acquisition, 2.1 to 3.1 us of CDR lock and 1.45 us of trim (logic bench, ``doc/logic.rst``).
 
 Oscillator
 ----------
 
-From ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos driving the lane's slicer, demux and divider clock pins, and each segment read over whole 8 ns periods of the divider's 125 MHz clock.
+From ``signoff run signoff/eyemap.toml`` on a clean clone of e22edac, bench ``dco``, extracted layout, with the bench current fed through the bias cell as in the lane. The range and fine steps are at the converged time step of 10 ps (``runs/numerics/``). The pull runs at the lane's 40 ps limit, where it came within 0.0016% of the 10 ps figure (``runs/numerics/pull_*.txt``), with each cml2cmos driving the lane's slicer, demux and divider clock pins, and each segment read over whole 8 ns periods of the divider's 125 MHz clock. A selector's pull is the spread of its end codes and the lane code about the drift line through the reference segments, and one segment gates the monitor (``pull_mon_en_pct``). The reference segments' largest residual from that line is the run's floor.
 
-================================================ ============ ============ ============ ===============
-Figure                                           tt           ss           ff           limit
-================================================ ============ ============ ============ ===============
-lowest frequency                                 259.0 MHz    215.3 MHz    292.4 MHz    at most 500 MHz
-highest frequency                                721.4 MHz    536.8 MHz    931.6 MHz    at least 500 MHz
-code nearest 500 MHz (band, fine)                7, 112       14, 70       4, 79
-fine step in that band (%)                       0.039-0.046  0.024-0.028  0.059-0.074  at most 0.1
-fine steps that do not raise the frequency       0            0            0            0
-smallest band overlap, share of the fine range   0.50         0.52         0.49
-largest pull over selector codes and enable (%)  0.0084       0.0100       0.0187       at most 0.02
-dco power, selectors and cml2cmos power          2.89, 6.58 mW 3.49, 7.48 mW 2.68, 6.57 mW
-================================================ ============ ============ ============ ===============
+=============================================== ============== ============== ============== ================
+Figure                                          tt             ss             ff             limit
+=============================================== ============== ============== ============== ================
+lowest frequency                                259.0 MHz      215.3 MHz      292.4 MHz      at most 500 MHz
+highest frequency                               721.4 MHz      536.7 MHz      931.5 MHz      at least 500 MHz
+code nearest 500 MHz (band, fine)               7, 112         14, 70         4, 79
+fine step in that band (%)                      0.039-0.046    0.024-0.028    0.059-0.074    at most 0.1
+fine steps that do not raise the frequency      0              0              0              0
+smallest band overlap, share of the fine range  0.50           0.52           0.49
+largest pull over selector codes (%)            0.0086         0.0070         0.0172         at most 0.02
+pull of the monitor's enable (%)                0.0017         0.0011         0.0048         at most 0.02
+floor of the pull run (%)                       0.0016         0.0031         0.0060
+dco power                                       2.89 mW        3.49 mW        2.68 mW
+selectors and cml2cmos power                    6.58 mW        7.48 mW        6.57 mW
+=============================================== ============== ============== ============== ================
 
-The six selectors and their cml2cmos draw 6.58 mW at tt, above the plan's 5.0 mW budget for them, because each selector now has two limiting stages and a coupling bias (``doc/cells/phase_sel.rst``). The receiver's energy stays within its row. The pull at ff, 0.0187%, is close to its 0.02% limit; d1's and the monitor's end codes set it.
+The six selectors and their cml2cmos draw 6.58 mW at tt, above the plan's 5.0 mW budget for them, because each selector now has two limiting stages and a coupling bias (``doc/cells/phase_sel.rst``). The receiver's energy stays within its row. The pull at ff, 0.0172%, is the closest to its 0.02% limit, and d1's and the monitor's end codes set it. The monitor slicer's enable gates only its clock, because a switch in its bias branch moved the bias cell's shared gate line and the DCO by 0.8% (``doc/cells/mon_slicer.rst``).
 
 At the lane's 40 ps step limit the period is 0.146% (tt), 0.125% (ss) and 0.132% (ff) longer than at 10 ps on the schematic (``runs/numerics/``). The lane and the characterisation share the 40 ps limit, so trained codes carry between them.
 
@@ -243,7 +247,7 @@ Monitor code 0 sets the worst setup and the e1 demux, which retimes the divider'
 Energy by block
 ---------------
 
-From the supply source of each block over the compared bits, tt, long channel, trained codes (``energy_*_pj`` of the lane bench in ``signoff run signoff/eyemap.toml`` on a clean clone of 608485c, schematic with the extracted DCO).
+From the supply source of each block over the compared bits, tt, long channel, trained codes (``energy_*_pj`` of the lane bench in ``signoff run signoff/eyemap.toml`` on a clean clone of e22edac, schematic with the extracted DCO).
 
 ================================================ =============
 Block                                            pJ/bit
@@ -251,16 +255,16 @@ Block                                            pJ/bit
 rx_term (vcm divider)                            0.063
 ctle                                             2.747
 four slicers with trim                           0.633
-monitor (slicer, ladder), gated                  0.000
+monitor (slicer, ladder), gated                  0.072
 five demuxes                                     0.295
 dco with its tap followers                       2.904
 six phase selectors and six cml2cmos             6.609
 dividers                                         0.115
-bias                                             0.251
-total                                            13.617
+bias                                             0.287
+total                                            13.725
 ================================================ =============
 
-The monitor's selector stays on while the monitor is gated (``monitor_selector_gate`` in ``signoff/pending``), and its share is in the selectors' line. The logic's power comes from the flow, which is not built yet, so it is not included. In the lane run the first rank's ten flip-flops and its clock-tree stand-in draw 0.339 mW at tt from their own supply (``first_rank_mw``), which is not in the table.
+The monitor's selector stays on while the monitor is gated (``monitor_selector_gate`` in ``signoff/pending``), and its share is in the selectors' line. The gated monitor slicer keeps its bias current and its trim DAC's 40 uA, because cutting them pulled the DCO (``doc/cells/mon_slicer.rst``), which adds 0.072 pJ/bit on its own supply and 0.036 pJ/bit in the bias cell. The logic's power comes from the flow, which is not built yet, so it is not included. In the lane run the first rank's ten flip-flops and its clock-tree stand-in draw 0.339 mW at tt from their own supply (``first_rank_mw``), which is not in the table.
 
 Channels
 --------

@@ -739,7 +739,7 @@ Monitor enable
 Monitor slicer's enable pulled the DCO through the bias cell
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Symptom: with ``mon_en`` toggled every 13 ns, the ring ran 0.5 to 1.0% fast in each stretch with the monitor off at a 40 ps limit and 0.6 to 0.8% at 10 ps, and even the stretches with it on did not return to the first (tt, band 7, fine 112, scratch runs of the clock network with the lane's receivers built from ``clock_char.clock_body``). With only the ladder's enable toggled the change was 0.0025%. Cause: the monitor slicer's enable opened a switch between ``ibias`` and the trim DAC's diode. The bias cell's output for the monitor then went into triode, its channel charge moved the bias cell's shared pmos gate line by 9 mV, and that line settles in about 15 ns, so the DCO's reference current followed. On enable, the DAC's diode and gates (about 8 pF) took more than 100 ns to charge again. A dummy diode behind a second switch did not help, because one 0.5 um by 8 um unit cannot carry 20 uA. Fix: the monitor slicer gates only its clock, and ``ibias`` flows into the DAC's 64-unit diode at all times, as in the data slicer. The same scratch run then gave 0.0029%, 0.0043% and 0.0019% at tt, ss and ff, and the ``dco`` bench's pull run gates the monitor in one of its segments (``pull_mon_en_pct``). The gated monitor draws 40 uA more from ``vdd_mon``. The earlier figures for the monitor's enable (4.36%, 2.8% and 3%, and 1.4 to 2.1% in "Monitor selector on mon_en, again") were all taken with this switch in the slicer, so each held this pull as well. With the switch removed, moving the monitor's selector onto ``mon_en`` still moved the ring by 1.6 to 2.3% at tt (same scratch run), so the selector stays on ``clk_en``.
+Symptom: with ``mon_en`` toggled every 13 ns, the ring ran 0.5 to 1.0% fast in each stretch with the monitor off at a 40 ps limit and 0.6 to 0.8% at 10 ps, and even the stretches with it on did not return to the first (tt, band 7, fine 112, scratch runs of the clock network with the lane's receivers built from ``clock_char.clock_body``). With only the ladder's enable toggled the change was 0.0025%. Cause: the monitor slicer's enable opened a switch between ``ibias`` and the trim DAC's diode. The bias cell's output for the monitor then went into triode, its channel charge moved the bias cell's shared pmos gate line by 9 mV, and that line settles in about 15 ns, so the DCO's reference current followed. On enable, the DAC's diode and gates (about 8 pF) took more than 100 ns to charge again. A dummy diode behind a second switch did not help, because one 0.5 um by 8 um unit cannot carry 20 uA. Fix: the monitor slicer gates only its clock, and ``ibias`` flows into the DAC's 64-unit diode at all times, as in the data slicer. The same scratch run then gave 0.0029%, 0.0043% and 0.0019% at tt, ss and ff, and the ``dco`` bench's pull run gates the monitor in one of its segments (``pull_mon_en_pct``, 0.0017%, 0.0011% and 0.0048% at tt, ss and ff in the clean run of e22edac). The gated monitor draws 40 uA more from ``vdd_mon``. The earlier figures for the monitor's enable (4.36%, 2.8% and 3%, and 1.4 to 2.1% in "Monitor selector on mon_en, again") were all taken with this switch in the slicer, so each held this pull as well. With the switch removed, moving the monitor's selector onto ``mon_en`` still moved the ring by 1.6 to 2.3% at tt (same scratch run), so the selector stays on ``clk_en``.
 
 Selector pull grew with the number of reference segments
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -241,7 +241,7 @@ The landed lane was read at every corner, with its benches, logic and model, and
    * - T10
      - Stale records: the logic bench's parameter set, superseded design notes, the monitor-enable pull quoted with three figures, and review rows 13 and L6.
      - low
-     - ``tests/cases/model_tt/model.par`` is remade by its generator at the commit its README names. Superseded notes say so and name what replaced them, and rows 13 and L6 describe the CDR's three-LSB step and the search's windows. The monitor-enable pull was measured again and found to be 0.8% at tt: the monitor slicer's enable cut its bias branch, which moved the bias cell's shared gate line. The slicer now gates only its clock, and the ``dco`` bench's pull run gates the monitor in one segment (``pull_mon_en_pct``, 0.0033% at tt).
+     - ``tests/cases/model_tt/model.par`` is remade by its generator at the commit its README names. Superseded notes say so and name what replaced them, and rows 13 and L6 describe the CDR's three-LSB step and the search's windows. The monitor-enable pull was measured again and found to be 0.8% at tt: the monitor slicer's enable cut its bias branch, which moved the bias cell's shared gate line. The slicer now gates only its clock, and the ``dco`` bench's pull run gates the monitor in one segment (``pull_mon_en_pct``, 0.0017%, 0.0011% and 0.0048% at tt, ss and ff in the clean run of e22edac).
      - ``tests/cases/model_tt/README.md``; the ``dco`` bench at tt, ss and ff; the design note "Monitor slicer's enable pulled the DCO through the bias cell"
    * - T11
      - Characterisation measured fresh copies of the slicer cell, and copied d0's threshold to d1, e0 and e1, so an offset on one lane slicer never reached ``model.par``, and nothing showed the trim cancelling an offset on the transistors.

@@ -20,30 +20,33 @@ The lane runs on transistors with the codes that the logic found on the real-num
 |---|---|---|---|---|---|
 | PRBS7 bit errors on trained codes, long channel, at the logic's first rank | 0 | 0 in 140 bits | 0 in 140 bits | 0 in 141 bits | schematic, extracted DCO |
 | PRBS7 bit errors on trained codes, short channel, at the logic's first rank | 0 | 0 in 140 bits | | | schematic, extracted DCO |
-| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 554 mV, 0.906 UI | 450 mV, 0.932 UI | 453 mV, 0.960 UI | schematic |
-| model against transistor eye, height and width | at most 20% | 0.21%, 0.56% | 0.05%, 0.21% | 0.39%, 0.39% | model, schematic |
-| d0 landing against the trained data code | at most 31 ps | 6.6 ps | 5.2 ps | 9.9 ps | schematic, extracted DCO |
+| eye at the CTLE output, long channel | 60 mV, 0.55 UI at ss | 554 mV, 0.906 UI | 450 mV, 0.932 UI | 454 mV, 0.961 UI | schematic |
+| model against transistor eye, height and width | at most 20% | 0.36%, 0.57% | 0.08%, 0.21% | 0.61%, 0.31% | model, schematic |
+| model against transistor voltage margin at the trained d0 instant | | 0.19% | 0.09% | 0.66% | model, schematic |
+| d0 landing against the trained data code | at most 31 ps | 6.3 ps | 5.2 ps | 9.8 ps | schematic, extracted DCO |
+| each data and edge slicer's threshold at its trained trim code, worst | at most 2 trim LSB | 0.88 LSB | 0.90 LSB | 0.86 LSB | schematic |
 | setup and hold at the logic's first rank, every data and monitor code | at least 150 ps each | 505 ps, 1394 ps | 569 ps, 1283 ps | 462 ps, 1467 ps | schematic, extracted DCO |
 | least Vds - Vdsat of any CML tail of the clock network | at least 50 mV | 357 mV | 67 mV | 559 mV | schematic, extracted DCO |
 | selector output swing, spread over its codes | at most 10% | 2.98% | 2.58% | 2.72% | schematic, extracted DCO |
-| receiver energy, monitor gated | at most 24 pJ/bit | 13.62 pJ/bit | | | schematic, extracted DCO |
-| model lock from any band, ±300 ppm | at most 40 µs | 26.6 µs | 27.6 µs | 27.6 µs | model |
+| receiver energy, monitor gated | at most 24 pJ/bit | 13.73 pJ/bit | | | schematic, extracted DCO |
+| model lock from any band, ±300 ppm | at most 40 µs | 27.6 µs | 27.6 µs | 27.6 µs | model |
 | model training, long and short channel | at most 5 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | 0.689 ms, 0.689 ms | model |
-| model margin at 1e-12, long channel | at least 0.25 UI | 0.829 UI | 0.833 UI | 0.836 UI | model |
-| model margin at 1e-12, short channel | at least 0.4 UI | 0.895 UI | 0.916 UI | 0.879 UI | model |
+| model margin at 1e-12, long channel | at least 0.25 UI | 0.776 UI | 0.774 UI | 0.798 UI | model |
+| model margin at 1e-12, short channel | at least 0.4 UI | 0.844 UI | 0.828 UI | 0.839 UI | model |
+| ring period jitter in the margin (`dco_jitter_ps`), noise at the slicer input | | 1.63 ps, 1.17 mV | 1.94 ps, 1.24 mV | 1.45 ps, 1.07 mV | model, schematic, extracted DCO |
 | DCO range (10 ps step) | holds 500 MHz | 259 to 721 MHz | 215 to 537 MHz | 292 to 932 MHz | extracted layout |
 | DCO fine step, band of 500 MHz | at most 0.1%, monotonic | 0.039 to 0.046% | 0.024 to 0.028% | 0.059 to 0.074% | extracted layout |
-| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0084% | 0.0100% | 0.0187% | extracted layout |
+| DCO pull over selector codes and monitor enable | at most 0.02% | 0.0086% | 0.0070% | 0.0172% | extracted layout |
 | residual slicer offset after trim, worst of 20 mismatch samples | at most 10 mV | 1.75 mV | | | schematic |
 | DCO range in `signoff/dco.toml`, distance from 500 MHz to its nearer end | at least 0.03% | 45.1% | 7.8% | 41.0% | extracted layout |
 | DCO layout: DRC errors, LVS | 0, match | 0, match | | | layout |
-| logic bench around the model | 0 failed checks | 0 (33 cases) | | | model |
+| logic bench around the model | 0 failed checks | 0 (35 cases) | | | model |
 | unknown outputs after reset | 0 | 0 | | | Icarus |
 | channel loss at 500 MHz, long and short | 14 to 14.5 dB, 2 to 2.5 dB | 14.20 dB, 2.20 dB | | | channel model |
 
-Every figure in the table is from `signoff run` on a clean clone of 608485c (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
+Every figure in the table is from `signoff run` on a clean clone of e22edac (`.ci/run`). An empty cell is a corner that the row does not name. `doc/datasheet.rst` has the trained codes, the energy of each block and the phase tables. `signoff/pending` lists every row and part that is not met or not built, with its reason.
 
-The margins are estimates from the model: its noiseless samples, its CDR phase record, the slicers' input-referred noise from `.noise` (0.82 mV rms at tt) and an assumed random jitter of 3 ps rms (`tools/margin.py`). A lane run compares about 140 bits after settling, read at the outputs of the logic's first rank (the kit's flip-flops on every demux output, clocked by the falling edge of the lane's own `clk250`, the master divider's `qh`). That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
+The margins are estimates from the model (`tools/margin.py`): its noiseless samples and its CDR phase record, which carries the ring's walk at its measured period jitter, the input-referred noise of the transmitter's legs, termination, CTLE and slicer from `.noise` at the trained boost code, each data slicer's clock skew from the phase run, the ring's walk over the loop's latency, and an assumed 3 ps rms for the clock path after the ring. The datasheet gives every term at every corner. A lane run compares about 140 bits after settling, read at the outputs of the logic's first rank (the kit's flip-flops on every demux output, clocked by the falling edge of the lane's own `clk250`, the master divider's `qh`). That is a functional check of the transistors and proves no low error rate, and ngspice's devices add no noise in a transient.
 
 ## Commands
 
@@ -63,9 +66,9 @@ Both need the tools of this machine's image on `PATH` (ngspice, xschem, Icarus V
 
 Every lane, lane_short and model bench starts from the characterisation of its corner, measured with `tools/characterise.py` in its own run folder, so a clean run characterises ten times (three model benches, three lanes, one lane_short and the three model benches of the `ctle_boost_plates` fault). Benches share no results and keep nothing between them. The model bench then builds and runs the model (about 1 CPU minute), and the lane benches run the transistor lane: a front-end run at the characterised DCO period, and one PRBS run of 241 to 246 UI whose transmitter is clocked by the lane's own e0 clock, so no separate clock run is needed.
 
-In the clean run below, with the machine fully loaded, the characterisation took 150 to 279 CPU seconds at tt, 236 and 266 at ss and 302 and 340 at ff (`char/measured.json` of each bench), most of it the clock network's phase run with the lane's receivers and the first rank as its loads and the slicer deck. The PRBS run took 8.38, 6.83 and 9.64 CPU seconds a UI at tt, ss and ff and 8.52 on the short channel (`lane_cpu_s_per_ui`), which is 34, 28 and 40 CPU minutes for the PRBS run alone, before the bench's characterisation, training and front-end run, against 4.48, 3.68 and 5.39 before the first rank and the selectors' limiting stages joined the deck (`cpu_lane` in `signoff/pending`). The `capture` bench took 332, 282 and 552 CPU seconds. The `dco` bench took 376, 326 and 593 CPU seconds (`cpu_s`), most of it the pull run, whose cml2cmos drive the lane's slicer, demux and divider clock pins, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench a few seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) took under 2 CPU minutes, the range runs 18 to 20 CPU seconds a corner.
+In the clean run below, with the machine fully loaded, the characterisation took 356 to 361 CPU seconds at tt, 338 to 402 at ss and 426 to 503 at ff (`char/measured.json` of each bench), most of it the clock network's phase run with the lane's receivers and the first rank as its loads (167 to 264 s with the DCO table and the ring's jitter run), the slicer deck of the lane's five slicer instances (107 to 142 s) and the ring's transient-noise run (43 to 74 s). The PRBS run took 7.85, 6.69 and 9.30 CPU seconds a UI at tt, ss and ff and 8.16 on the short channel (`lane_cpu_s_per_ui`), which is 32, 27 and 38 CPU minutes for the PRBS run alone, before the bench's characterisation, training and front-end run, against 4.48, 3.68 and 5.39 before the first rank and the selectors' limiting stages joined the deck (`cpu_lane` in `signoff/pending`). The search of each slicer's threshold at its trained code took 19 to 24 CPU seconds. The `capture` bench took 335, 286 and 535 CPU seconds. The `dco` bench took 462, 414 and 685 CPU seconds (`cpu_s`), most of it the pull run, whose cml2cmos drive the lane's slicer, demux and divider clock pins, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench 10 CPU seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) took under 2 CPU minutes.
 
-On a clean clone of 608485c with 8 cores and an empty `HOME`, `.ci/run` took 56 minutes of wall time and 261 CPU minutes (`/usr/bin/time`, user and system time of every child), above the project's budget of about 200 CPU minutes (`ci_cpu` and the `cpu_*` rows in `signoff/pending`). The sign-off's main stage took about 47 minutes, set by the ff lane, and its faults 7 minutes.
+On a clean clone of e22edac with 8 cores and an empty `HOME`, `.ci/run` took 57 minutes of wall time and 289 CPU minutes (`/usr/bin/time`, user and system time of every child), above the project's budget of about 200 CPU minutes (`ci_cpu` and the `cpu_*` rows in `signoff/pending`). The sign-off's main stage took about 47 minutes, set by the ff lane, and its faults 8 minutes.
 
 ## Sign-off
 
