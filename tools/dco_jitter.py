@@ -46,27 +46,23 @@ def probe_cell(netlist_text):
     The taps ph[k] are source followers of the ring nodes, so noise injected at the taps never enters the
     ring's loop and reads as white jitter on the measured edges instead of a walk of the ring's phase.
     """
-    lines = netlist_text.splitlines()
-    starts = [index for index, line in enumerate(lines) if line.lower().split()[:2] == [".subckt", "dco"]]
-    if len(starts) != 1:
-        raise JitterError(f"the netlist holds {len(starts)} dco cells, expected one")
-    end = next((index for index in range(starts[0], len(lines)) if lines[index].lower().startswith(".ends")), None)
-    if end is None:
-        raise JitterError("the dco cell has no .ends")
-    header = starts[0] + 1
-    while header < end and lines[header].startswith("+"):
-        header += 1
-    body = lines[header:end]
-    ports = " ".join(lines[starts[0]:header]).replace("\n+", " ").split()[2:]
-    ports = [port.lstrip("+") for port in ports if port != "+"]
+    from characterise import CharacteriseError, joined_lines, subckt_with_ports
+
+    cells = [line.split() for line in joined_lines(netlist_text) if line.lower().split()[:2] == [".subckt", "dco"]]
+    if len(cells) != 1:
+        raise JitterError(f"the netlist holds {len(cells)} dco cells, expected one")
     nodes = [RING_NODE.format(k) for k in range(8)]
-    if any(node in ports for node in nodes):
+    if any(node in cells[0][2:] for node in nodes):
         raise JitterError("the ring nodes are already ports of the dco cell")
-    text = "\n".join(body)
-    missing = [node for node in nodes if not re.search(rf"(?<![\w\[\]]){re.escape(node)}(?![\w\[\]])", text)]
+    try:
+        text = subckt_with_ports(netlist_text, "dco", PROBE_CELL, nodes)
+    except CharacteriseError as error:
+        raise JitterError(str(error)) from None
+    body = text.split("\n", 1)[1]
+    missing = [node for node in nodes if not re.search(rf"(?<![\w\[\]]){re.escape(node)}(?![\w\[\]])", body)]
     if missing:
         raise JitterError(f"the dco cell has no ring node {', '.join(missing)}")
-    return "\n".join([f".subckt {PROBE_CELL} {' '.join(ports + nodes)}", *body, ".ends", ""])
+    return text
 
 
 def ring_body(band, fine, vdd, bias_scale, enabled=False):
