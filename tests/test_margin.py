@@ -114,7 +114,9 @@ def test_files_round_trip(tmp_path):
     bits, values = nrz_samples()
     write_samples(tmp_path / "samples.txt", bits, values)
     (tmp_path / "phase.txt").write_text("# d0\n" + "\n".join(["0.42"] * 300) + "\n")
-    result = margin.margin_files(tmp_path / "samples.txt", tmp_path / "phase.txt", 0.0, 1e-4, UI, rj_ps=20.0)
+    read_bits, read_values = margin.read_samples(tmp_path / "samples.txt")
+    result = margin.margin(read_bits, read_values, margin.read_phases(tmp_path / "phase.txt"), 0.0, 1e-4, UI,
+                           rj_ps=20.0)
     assert result == pytest.approx(expected_margin(bits, 0.42, 0.02), abs=0.004)
 
 

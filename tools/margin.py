@@ -233,11 +233,6 @@ def worst_margin(bits, values, phases, thresholds, offsets_ps, noise_rms, ui_s, 
     return margins[index], index
 
 
-def margin_files(samples, phases, threshold, noise_rms, ui_s, rj_ps=RJ_ASSUMED_PS, offset_ps=0.0):
-    bits, values = read_samples(samples)
-    return margin(bits, values, read_phases(phases), threshold, noise_rms, ui_s, rj_ps, offset_ps=offset_ps)
-
-
 def read_summary(path):
     path = pathlib.Path(path)
     if not path.is_file():
