@@ -68,7 +68,7 @@ Every lane, lane_short and model bench starts from the characterisation of its c
 
 In the clean run below, with the machine fully loaded, the characterisation took 356 to 361 CPU seconds at tt, 338 to 402 at ss and 426 to 503 at ff (`char/measured.json` of each bench), most of it the clock network's phase run with the lane's receivers and the first rank as its loads (167 to 264 s with the DCO table and the ring's jitter run), the slicer deck of the lane's five slicer instances (107 to 142 s) and the ring's transient-noise run (43 to 74 s). The PRBS run took 7.85, 6.69 and 9.30 CPU seconds a UI at tt, ss and ff and 8.16 on the short channel (`lane_cpu_s_per_ui`), which is 32, 27 and 38 CPU minutes for the PRBS run alone, before the bench's characterisation, training and front-end run, against 4.48, 3.68 and 5.39 before the first rank and the selectors' limiting stages joined the deck (`cpu_lane` in `signoff/pending`). The search of each slicer's threshold at its trained code took 19 to 24 CPU seconds. The `capture` bench took 335, 286 and 535 CPU seconds. The `dco` bench took 462, 414 and 685 CPU seconds (`cpu_s`), most of it the pull run, whose cml2cmos drive the lane's slicer, demux and divider clock pins, the `slicer_trim` bench 45 to 75 CPU seconds a sample (20 samples), the logic bench about 2.5 CPU minutes and the reset bench 10 CPU seconds. The faults rerun the model bench at three corners, the slicer mismatch run, the logic bench and the DCO's LVS. `signoff run signoff/dco.toml` (DRC, LVS, extraction and the range at three corners) took under 2 CPU minutes.
 
-On a clean clone of e22edac with 8 cores and an empty `HOME`, `.ci/run` took 57 minutes of wall time and 289 CPU minutes (`/usr/bin/time`, user and system time of every child), above the project's budget of about 200 CPU minutes (`ci_cpu` and the `cpu_*` rows in `signoff/pending`). The sign-off's main stage took about 47 minutes, set by the ff lane, and its faults 8 minutes.
+On a clean clone of 8248d7e with 8 cores and an empty `HOME`, `.ci/run` took 54 minutes of wall time and 277 CPU minutes (`/usr/bin/time`, user and system time of every child), above the project's budget of about 200 CPU minutes (`ci_cpu` and the `cpu_*` rows in `signoff/pending`). The sign-off's main stage took about 45 minutes, set by the ff lane, and its faults 7 minutes. That run gave the same figures as the run of e22edac quoted above, which differs from it only in two code clean-ups and documents.
 
 ## Sign-off
 
